@@ -1,0 +1,525 @@
+# ============================================================================
+# loop_bench.py  Whole-loop lock run on transistors
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from cedrin import loopgain, measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ----------------------------------------------------------------------------
+# Run settings
+# ----------------------------------------------------------------------------
+
+RATIO        = 20
+TARGET_HZ    = 5.0e9
+FREF_HZ      = 250e6
+TREF         = 1 / FREF_HZ
+SET_CODE     = 32
+START_CODE   = 54        # first sample 22 taps late
+LOCK_WINDOW  = 4         # taps either side of the set point
+ALPHA        = 0.125
+KI_SHIFT     = 5         # Ki = Kp / 32
+LOCK_COUNT   = 8
+SKIP_CYCLES  = 3         # DIV edges spent in the reset synchroniser and the first update
+RUN_CYCLES   = 40
+SLICE_DELAYS = (100e-12, 190e-12, 280e-12, 370e-12)
+BEHAVIOURAL  = ("refbuf", "dco", "divider", "tdc")
+DCO_START    = ".ic v(xtop.xdco.n1)=0"
+
+FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                      r"unable to open|undefined parameter|too (few|many) parameters|no such vector")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def environment():
+    try:
+        setup = {
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+    # Bring-up only: CEDRIN_BEHAVIOURAL names blocks replaced by their models.
+    stand_ins = os.environ.get("CEDRIN_BEHAVIOURAL", "").replace(",", " ").split()
+    if unknown := [name for name in stand_ins if name not in BEHAVIOURAL]:
+        raise BenchError(f"no behavioural model of {', '.join(unknown)}; there are {', '.join(BEHAVIOURAL)}")
+    setup["stand_ins"] = stand_ins
+    return setup
+
+
+def folded(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """{name: body lines} of every .subckt, continuation lines folded."""
+    found, name = {}, None
+    for line in folded(text):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            found[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name:
+            found[name].append(words)
+    return found
+
+
+def without(text, names):
+    """The netlist less the named subcircuits."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        elif words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept) + "\n"
+
+
+def device_count(text, top):
+    """FinFETs under one subcircuit, every instance expanded."""
+    parts = subcircuits(text)
+    if top not in parts:
+        raise BenchError(f"no subcircuit {top} in the netlist")
+
+    def count(name):
+        total = 0
+        for words in parts[name]:
+            first = words[0][0].lower()
+            if first in "nm":
+                total += 1
+            elif first == "x":
+                plain = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+                child = plain[-1].lower()
+                if child in parts:
+                    total += count(child)
+        return total
+
+    return count(top)
+
+
+def prepare(setup, log):
+    """Cells, stand-ins and levels, in the order that ngspice must read them."""
+    stand_ins = setup["stand_ins"]
+    replaced = set(stand_ins) | ({"div23", "retime"} if "divider" in stand_ins else set())
+    cells = setup["folder"] / "loop_cells.spice"
+    cells.write_text(without(setup["netlist"].read_text(), replaced))
+    levels = [ROOT / "model" / "spice" / f"{name}.sp" for name in stand_ins]
+    if "divider" not in stand_ins:
+        levels.append(ROOT / "spice" / "divider.sp")
+    levels.append(ROOT / "spice" / "cedrin.sp")
+    setup["cells"], setup["levels"] = cells, levels
+    setup["start"] = "" if "dco" in stand_ins else DCO_START
+    whole = cells.read_text() + "".join(path.read_text() for path in levels)
+    devices = device_count(whole, "cedrin")
+    log(f"corner {setup['corner']}, {setup['vdd']:g} V; behavioural blocks: {', '.join(stand_ins) or 'none'}")
+    log(f"FinFETs in the analog top: {devices}")
+    return devices
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+def ngspice(setup, name, deck):
+    """Run one deck in the bench's folder; return its log, or stop the bench."""
+    folder = setup["folder"]
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    fault = FAILURES.search(text)
+    if done.returncode != 0 or fault:
+        raise BenchError(f"ngspice run {name} failed ({fault[0].strip() if fault else 'exit code ' + str(done.returncode)}); see {log}")
+    # ASAP7 can abort with exit code 0, so the analysis must be seen to end.
+    if "Total analysis time" not in text:
+        raise BenchError(f"ngspice run {name} ended before its analysis did; see {log}")
+    return text
+
+
+def measured(text, name):
+    match = re.search(rf"(?im)^{name}\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        raise BenchError(f"the measure {name} found nothing")
+    return float(match[1])
+
+
+def cpu_seconds(text):
+    return float(re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", text)[1])
+
+
+def time_points(text):
+    match = re.search(r"(?i)transient timepoints\s*=\s*([0-9]+)", text) or re.search(r"No\. of Data Rows : ([0-9]+)", text)
+    return int(match[1]) if match else -1
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def preamble(setup, title):
+    return [
+        f"* {title}",
+        f".include {setup['header']}",
+        f".include {setup['cells']}",
+        *(f".include {path}" for path in setup["levels"]),
+        "Vdd VDD 0 {vdd}",
+        ".options method=trap",
+    ]
+
+
+def static_codes(coarse, fine, vdd):
+    """Logic-side code levels from DC sources, for runs without the logic."""
+    lines = []
+    for name, value, width in (("LC", coarse, 5), ("LF", fine, 7), ("LP", RATIO - 16, 4)):
+        lines += [f"V{name}{k} {name}{k} 0 {vdd * bit:g}" for k, bit in enumerate(bits(value, width))]
+    return lines + ["VLCAL LCAL 0 0"]
+
+
+def top_instance():
+    tdc = " ".join(f"Q{k}" for k in range(64))
+    return [f"Xtop VDD 0 REF_IN CLK_OUT CLK_REF CLK_FB LC0 LC1 LC2 LC3 LC4 LF0 LF1 LF2 LF3 LF4 LF5 LF6 "
+            f"LP0 LP1 LP2 LP3 LCAL {tdc} cedrin", "Cload CLK_OUT 0 100f"]
+
+
+def dco_deck(setup, coarse, fine, stop="4n", edges=(6, 16)):
+    """The DCO with its code drivers, divider and output driver, at fixed codes."""
+    lines = preamble(setup, f"DCO at coarse {coarse} fine {fine}") + static_codes(coarse, fine, setup["vdd"])
+    lines += [f"Xdc{k} 0 VDD LC{k} C{k} INVx1_ASAP7_75t_L" for k in range(5)]
+    lines += [f"Xdf{k} 0 VDD LF{k} F{k} INVx1_ASAP7_75t_L" for k in range(7)]
+    for k in range(4):
+        lines += [f"Xdp{k}a 0 VDD LP{k} PN{k} INVx1_ASAP7_75t_L", f"Xdp{k}b 0 VDD PN{k} P{k} INVx1_ASAP7_75t_L"]
+    lines += [
+        "Xdco VDD 0 C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 OUTDIV OUTCLK dco",
+        "Xdivider VDD 0 OUTDIV P0 P1 P2 P3 DIV DIVLATE divider",
+        "Xclkfb 0 VDD DIV CLK_FB BUFx2_ASAP7_75t_L",
+        "Xoutdrv VDD 0 OUTCLK CLK_OUT outdrv",
+        "Cload CLK_OUT 0 100f",
+        setup["start"].replace("xtop.", ""),
+        f".tran 1p {stop} 0 2p",
+        f".meas tran first when v(OUTDIV)={{vdd/2}} rise={edges[0]}",
+        f".meas tran last when v(OUTDIV)={{vdd/2}} rise={edges[1]}",
+        f".meas tran freq param='{edges[1] - edges[0]}/(last-first)'",
+    ]
+    return lines
+
+
+def dco_frequency(setup, coarse, fine):
+    deck = dco_deck(setup, coarse, fine) + [".end"]
+    return measured(ngspice(setup, f"dco_c{coarse}_f{fine}", "\n".join(deck) + "\n"), "freq")
+
+
+def div_edges(setup, coarse, fine):
+    """DIV rising edges of the DCO and divider alone, at fixed codes."""
+    deck = dco_deck(setup, coarse, fine, stop="18n")
+    deck += [f".meas tran div{k} when v(DIV)={{vdd/2}} rise={k}" for k in range(1, 5)] + [".end"]
+    text = ngspice(setup, "div_edges", "\n".join(deck) + "\n")
+    return [measured(text, f"div{k}") for k in range(1, 5)]
+
+
+def slice_deck(setup, coarse, fine, ref_edges):
+    """The analog top at fixed codes, with chosen reference edges: the timed slice."""
+    vdd = setup["vdd"]
+    points = ["0 0"]
+    for edge in ref_edges:
+        points += [f"{edge - 30e-12:.6e} 0", f"{edge + 30e-12:.6e} {vdd:g}",
+                   f"{edge + 1.97e-9:.6e} {vdd:g}", f"{edge + 2.03e-9:.6e} 0"]
+    stop = ref_edges[-1] + 3.5e-9
+    lines = preamble(setup, "analog top at fixed codes") + static_codes(coarse, fine, vdd)
+    lines += ["Vref REF_SRC 0 pwl(" + " ".join(points) + ")", "Rref REF_SRC REF_IN 100", *top_instance(), setup["start"]]
+    lines += [f".tran 1p {stop:.6e} 0 2p", ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+              "wrdata slice.dat v(REF_IN) v(xtop.refb) v(xtop.div) " + " ".join(f"v(Q{k})" for k in range(64)),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def cosim_lines(setup):
+    """Bridges and the logic's co-simulation model."""
+    vdd = setup["vdd"]
+    tdc_in = " ".join(f"dq{k}" for k in reversed(range(64)))
+    inputs = " ".join(["zero"] * 21 + ["drst", "dclkref", "dclkfb", tdc_in])
+    outputs = ([f"dcode{k}" for k in reversed(range(7))] + ["dcalfail", "dlol", "dlock", "dcal"]
+               + [f"dp{k}" for k in reversed(range(4))] + [f"df{k}" for k in reversed(range(7))]
+               + [f"dc{k}" for k in reversed(range(5))])
+    analog = ([f"code{k}" for k in reversed(range(7))] + ["calfail", "lol", "lock", "LCAL"]
+              + [f"LP{k}" for k in reversed(range(4))] + [f"LF{k}" for k in reversed(range(7))]
+              + [f"LC{k}" for k in reversed(range(5))])
+    return [
+        "Vzero ZERO_A 0 0",
+        "Vrst RST_A 0 pwl(0 0 50p 0 60p {vdd})",
+        "Azero ZERO_A zero logic_in",
+        "Arst RST_A drst logic_in",
+        "Aclk [CLK_REF CLK_FB] [dclkref dclkfb] logic_in",
+        "Atdc [" + " ".join(f"Q{k}" for k in reversed(range(64))) + f"] [{tdc_in}] logic_in",
+        f"Alogic [{inputs}] [{' '.join(outputs)}] logic",
+        f"Aout [{' '.join(outputs)}] [{' '.join(analog)}] logic_out",
+        f".model logic_in adc_bridge (in_low={vdd / 2 - 0.05:g} in_high={vdd / 2 + 0.05:g} rise_delay=1p fall_delay=1p)",
+        f".model logic_out dac_bridge (out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1e-15 t_rise=15p t_fall=15p)",
+        f".model logic d_cosim (simulation=\"{setup['cosim']}\" delay=1p)",
+    ]
+
+
+def loop_deck(setup, ref_delay, stop):
+    vdd = setup["vdd"]
+    saved = ["v(REF_IN)", "v(xtop.refb)", "v(xtop.div)", "v(xtop.outdiv)", "v(lock)", "v(lol)"]
+    saved += [f"v(LF{k})" for k in range(7)] + [f"v(code{k})" for k in range(7)]
+    lines = preamble(setup, "whole loop")
+    lines += [f"Vref REF_SRC 0 pulse(0 {vdd:g} {ref_delay:.6e} 60p 60p 1.94n 4n)", "Rref REF_SRC REF_IN 100",
+              *top_instance(), *cosim_lines(setup), setup["start"]]
+    lines += [f".tran 1p {stop:.6e} 0 2p", ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+              "wrdata loop.dat " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Steps
+# ----------------------------------------------------------------------------
+
+def find_codes(setup, log):
+    """Band and fine code for 5.0 GHz from the bench's own DCO runs."""
+    low, high, middles = 0, 31, {}
+    while low < high:
+        middle = (low + high + 1) // 2
+        middles[middle] = dco_frequency(setup, middle, 64)
+        log(f"DCO coarse {middle:2d} fine 64: {middles[middle] / 1e9:.4f} GHz")
+        low, high = (middle, high) if middles[middle] <= TARGET_HZ else (low, middle - 1)
+
+    # the band whose middle lies nearest 5.0 GHz
+    for coarse in (low, low + 1):
+        if coarse <= 31 and coarse not in middles:
+            middles[coarse] = dco_frequency(setup, coarse, 64)
+            log(f"DCO coarse {coarse:2d} fine 64: {middles[coarse] / 1e9:.4f} GHz")
+    coarse = min((code for code in (low, low + 1) if code in middles), key=lambda code: abs(middles[code] - TARGET_HZ))
+    below, above = dco_frequency(setup, coarse, 32), dco_frequency(setup, coarse, 96)
+    kdco = (above - below) / 64
+    log(f"DCO coarse {coarse:2d} fine 32 and 96: {below / 1e9:.4f} and {above / 1e9:.4f} GHz, {kdco / 1e6:.3f} MHz a code")
+    if kdco <= 0:
+        raise BenchError("the DCO's frequency does not rise with the fine code")
+    fine = int(round(32 + (TARGET_HZ - below) / kdco))
+    if not 0 <= fine <= 127:
+        raise BenchError(f"5.0 GHz lies outside band {coarse} (fine code {fine} needed)")
+    frequency = dco_frequency(setup, coarse, fine)
+    log(f"DCO coarse {coarse:2d} fine {fine:3d}: {frequency / 1e9:.4f} GHz")
+    return coarse, fine, kdco, frequency
+
+
+def waveforms(path):
+    time_axis, vectors = measure.read_wrdata(path)
+    return time_axis, {name.lower(): values for name, values in vectors.items()}
+
+
+def tdc_codes(time_axis, vectors, times, vdd):
+    """Thermometer ones of the sampled word at the given times; odd taps read inverted."""
+    codes = np.zeros(len(times), dtype=int)
+    for k in range(64):
+        level = np.interp(times, time_axis, vectors[f"v(q{k})"]) > vdd / 2
+        codes += (level ^ bool(k % 2)).astype(int)
+    return codes
+
+
+def timed_slice(setup, coarse, fine, log):
+    """Run the analog top at fixed codes, and fit the TDC's tap and offset."""
+    edges = div_edges(setup, coarse, fine)
+    refs = [edge - delay for edge, delay in zip(edges, SLICE_DELAYS)]
+    deck, stop = slice_deck(setup, coarse, fine, refs)
+    text = ngspice(setup, "slice", deck)
+    seconds = cpu_seconds(text)
+    log(f"timed slice: {stop * 1e9:.1f} ns of the analog top in {seconds:.0f} s of CPU, {time_points(text)} time points")
+    vdd = setup["vdd"]
+    time_axis, vectors = waveforms(setup["folder"] / "slice.dat")
+    refb = measure.crossings(time_axis, vectors["v(xtop.refb)"], vdd / 2, "rise")
+    ref_in = measure.crossings(time_axis, vectors["v(ref_in)"], vdd / 2, "rise")
+    div = measure.crossings(time_axis, vectors["v(xtop.div)"], vdd / 2, "rise")
+    delays = measure.ref_to_div_delays(refb, div)
+    div = div[len(div) - len(delays):]
+    codes = tdc_codes(time_axis, vectors, div + 1e-9, vdd)
+    for delay, code in zip(delays, codes):
+        log(f"slice: REFB to DIV {delay * 1e12:.1f} ps, TDC code {code}")
+    inside = (codes >= 2) & (codes <= 62)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("the slice gave fewer than two TDC codes inside the span, so the tap can't be fitted")
+    tap, offset = np.polyfit(codes[inside], delays[inside], 1)
+    if tap <= 0:
+        raise BenchError("the TDC code falls as the delay grows")
+    ref_lag = float(np.mean(refb[: len(ref_in)] - ref_in[: len(refb)]))
+    return {"tap": tap, "offset": offset, "ref_lag": ref_lag, "cpu": seconds, "length": stop, "div": edges}
+
+
+def build_cosim(setup, presets):
+    out = setup["folder"] / "cosim"
+    command = [str(ROOT / "rtl" / "build_cosim.sh"), str(out), *(f"{name}={value}" for name, value in presets.items())]
+    with open(setup["folder"] / "cosim.log", "w") as stream:
+        done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    library = out / "cedrin_cosim.so"
+    if done.returncode != 0 or not library.is_file():
+        raise BenchError(f"the logic's co-simulation library did not build; see {setup['folder'] / 'cosim.log'}")
+    return library
+
+
+def word(time_axis, vectors, prefix, width, times, vdd):
+    """A bus read from its analog bits at the given times."""
+    value = np.zeros(len(times), dtype=int)
+    for k in range(width):
+        value += (np.interp(times, time_axis, vectors[f"v({prefix}{k})"]) > vdd / 2).astype(int) << k
+    return value
+
+
+def analyse(setup, fit, gains, log):
+    """Per-cycle delays, counts and corrections from the loop's waveforms."""
+    vdd, tap = setup["vdd"], fit["tap"]
+    set_point = fit["offset"] + SET_CODE * tap
+    time_axis, vectors = waveforms(setup["folder"] / "loop.dat")
+    refb = measure.crossings(time_axis, vectors["v(xtop.refb)"], vdd / 2, "rise")
+    div = measure.crossings(time_axis, vectors["v(xtop.div)"], vdd / 2, "rise")
+    dco = measure.crossings(time_axis, vectors["v(xtop.outdiv)"], vdd / 2, "rise")
+    delays = measure.ref_to_div_delays(refb, div)
+    div = div[len(div) - len(delays):]
+    counts = measure.cycles_between(dco, div)
+    periods = measure.periods(div)
+    lock = np.interp(div, time_axis, vectors["v(lock)"]) > vdd / 2
+    fine = word(time_axis, vectors, "lf", 7, div + 0.5 * TREF, vdd)
+    codes = word(time_axis, vectors, "code", 7, div + 0.75 * TREF, vdd)
+    error = (delays - set_point) / tap
+
+    log("first TDC codes after start: " + " ".join(str(code) for code in codes[SKIP_CYCLES - 1:SKIP_CYCLES + 5]))
+    start_error = abs(delays[0] - set_point)
+
+    # count and sign of the correction in every cycle the logic acts on
+    kp, ki = gains
+    checked = count_errors = sign_errors = 0
+    for n in range(SKIP_CYCLES, len(div) - 2):
+        checked += 1
+        count_errors += int(counts[n] != RATIO)
+        wanted = kp * (error[n] - error[n - 1]) + ki * error[n]
+        step = int(fine[n + 1]) - int(fine[n])
+        # the code must move as the PI law asks for the measured phase error
+        if abs(wanted) >= 1.5 and step * wanted < 0:
+            sign_errors += 1
+            log(f"cycle {n}: the fine code moved {step:+d} where the phase error asks for {wanted:+.1f}")
+        # and a higher fine code must shorten the DCO period
+        if abs(step) >= 2 and (periods[n + 1] - periods[n]) * step > 0:
+            sign_errors += 1
+            log(f"cycle {n}: the fine code moved {step:+d} and the DIV period moved the same way")
+
+    held = measure.held_cycles(delays, set_point, LOCK_WINDOW * tap, lock)
+    frequency = float("nan")
+    if held >= 2:
+        window = dco[(dco >= div[-held]) & (dco <= div[-1])]
+        frequency = measure.mean_frequency(window)
+    table = setup["folder"] / "loop_cycles.csv"
+    with open(table, "w") as stream:
+        stream.write("time_ns,delay_ps,fine_code,lock,code,count\n")
+        for n in range(len(div)):
+            count = counts[n] if n < len(counts) else -1
+            stream.write(f"{div[n] * 1e9:.4f},{(delays[n] - set_point) * 1e12:.2f},{fine[n]},{int(lock[n])},{codes[n]},{count}\n")
+    log(f"cycles held in lock at the end: {held}; per-cycle table in {table}")
+    return {"held": held, "start_error": start_error, "frequency": frequency, "checked": checked,
+            "count_errors": count_errors, "sign_errors": sign_errors, "first_code": int(codes[SKIP_CYCLES - 1])}
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    setup = environment()
+    setup["folder"].mkdir(parents=True, exist_ok=True)
+    progress = open(setup["folder"] / "loop_progress.log", "w")
+
+    def log(text):
+        print(f"# {text}", flush=True)
+        progress.write(text + "\n")
+        progress.flush()
+
+    print(f"devices = {prepare(setup, log)}")
+
+    coarse, fine, kdco, frequency = find_codes(setup, log)
+    print(f"coarse_5g = {coarse}")
+    print(f"fine_5g = {fine}")
+    print(f"kdco_mhz = {kdco / 1e6:.4f}")
+    if setup["corner"] != "tt":
+        log(f"the settling run at {setup['corner']} takes the specification's two-run form, "
+            "whose behavioural blocks are fitted by the model bench; it is not built yet, so no loop figure is printed")
+        return 0
+
+    fit = timed_slice(setup, coarse, fine, log)
+    log(f"TDC from the slice: {fit['tap'] * 1e12:.2f} ps a tap, code 32 at "
+        f"{(fit['offset'] + SET_CODE * fit['tap']) * 1e12:.1f} ps from REFB to DIV")
+    print(f"tap_ps = {fit['tap'] * 1e12:.3f}")
+
+    # gains for the planned phase gain, from the measured fine step and tap
+    kp = loopgain.kp_for_alpha(ALPHA, kdco, frequency, fit["tap"], FREF_HZ)
+    kp_register = max(1, int(round(kp * 256)))
+    ki_register = max(1, int(round(kp_register / 2 ** KI_SHIFT)))
+    log(f"Kp {kp:.4f} (register {kp_register}), Ki register {ki_register}")
+    presets = {"RESET_RATIO": RATIO, "RESET_COARSE": coarse, "RESET_FINE": fine, "RESET_KP": kp_register,
+               "RESET_KI": ki_register, "RESET_LOCK_COUNT": LOCK_COUNT}
+    setup["cosim"] = build_cosim(setup, presets)
+
+    # whole loop, with the first DIV edge START_CODE taps after its REF edge
+    start_delay = fit["offset"] + START_CODE * fit["tap"]
+    ref_delay = (fit["div"][0] - start_delay - fit["ref_lag"]) % TREF
+    stop = fit["div"][0] + RUN_CYCLES * TREF
+    log(f"whole loop: {stop * 1e9:.0f} ns, about {fit['cpu'] * stop / fit['length'] / 60:.0f} min of CPU from the slice")
+    started = time.time()
+    text = ngspice(setup, "loop", loop_deck(setup, ref_delay, stop))
+    log(f"whole loop done in {(time.time() - started) / 60:.1f} min")
+    print(f"time_points = {time_points(text)}")
+    print(f"cpu_seconds = {cpu_seconds(text):.0f}")
+
+    result = analyse(setup, fit, (kp_register / 256, ki_register / 256), log)
+    print(f"first_code = {result['first_code']}")
+    if not setup["stand_ins"]:
+        print(f"transistor_lock_cycles = {result['held']}")
+    print(f"lock_cycles = {result['held']}")
+    print(f"start_error_ps = {result['start_error'] * 1e12:.2f}")
+    print(f"freq_ghz = {result['frequency'] / 1e9:.5f}")
+    print(f"cycles_checked = {result['checked']}")
+    print(f"count_errors = {result['count_errors']}")
+    print(f"sign_errors = {result['sign_errors']}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as fault:
+        print(f"loop bench stopped: {fault}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,27 @@
+// ============================================================================
+// cedrin_sync.sv  Two-flop synchroniser
+// ============================================================================
+
+`timescale 1ps/1ps
+
+module cedrin_sync #(
+  parameter int WIDTH = 1
+) (
+  input  logic             clk,
+  input  logic             reset,
+  input  logic [WIDTH-1:0] d,
+  output logic [WIDTH-1:0] q
+);
+
+  logic [WIDTH-1:0] meta;
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      meta <= '0;
+      q    <= '0;
+    end else begin
+      meta <= d;
+      q    <= meta;
+    end
+
+endmodule

@@ -1,0 +1,46 @@
+# ============================================================================
+# rtl.mk  Make rules for the Cedrin logic
+# ============================================================================
+# Included from the top Makefile. Paths are relative to the project root.
+
+RTL_SOURCES   := rtl/cedrin_pkg.sv rtl/cedrin_reg.sv rtl/cedrin_sync.sv \
+                 rtl/cedrin_reset_sync.sv rtl/cedrin_loop.sv rtl/cedrin_ctrl.sv
+RTL_COSIM_DIR := build/cosim
+RTL_COSIM     := $(RTL_COSIM_DIR)/cedrin_cosim.so
+RTL_TB_DIR    := build/tb
+RTL_TB        := $(RTL_TB_DIR)/ctrl_tb.vvp
+
+.PHONY: cosim cosim-smoke tb rtl-lint
+
+# ----------------------------------------------------------------------------
+# Co-simulation library, default reset values
+# ----------------------------------------------------------------------------
+
+cosim: $(RTL_COSIM)
+
+$(RTL_COSIM): $(RTL_SOURCES) rtl/cedrin_cosim.sv rtl/build_cosim.sh
+	rtl/build_cosim.sh $(RTL_COSIM_DIR)
+
+cosim-smoke: $(RTL_COSIM)
+	ngspice -b tb/cosim_smoke.sp > $(RTL_COSIM_DIR)/smoke.log 2>&1
+	grep -E '^[a-z_]+ = ' $(RTL_COSIM_DIR)/smoke.log
+	grep -q '^smoke_failures = 0$$' $(RTL_COSIM_DIR)/smoke.log
+
+# ----------------------------------------------------------------------------
+# Testbench and lint
+# ----------------------------------------------------------------------------
+# Icarus only warns where it makes an implicit net of an unresolved name,
+# so any compile warning fails the build.
+
+tb: $(RTL_TB)
+	vvp -n $(RTL_TB)
+
+$(RTL_TB): $(RTL_SOURCES) tb/ctrl_tb.sv
+	mkdir -p $(RTL_TB_DIR)
+	iverilog -g2012 -Wall -s ctrl_tb -o $@ $(RTL_SOURCES) tb/ctrl_tb.sv \
+	  2> $(RTL_TB_DIR)/iverilog.log || { cat $(RTL_TB_DIR)/iverilog.log; rm -f $@; exit 1; }
+	@if [ -s $(RTL_TB_DIR)/iverilog.log ]; then \
+	  cat $(RTL_TB_DIR)/iverilog.log; rm -f $@; exit 1; fi
+
+rtl-lint:
+	verilator --lint-only -Wall -Wno-UNUSEDPARAM --top-module cedrin_ctrl $(RTL_SOURCES)

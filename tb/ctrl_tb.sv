@@ -1,0 +1,546 @@
+// ============================================================================
+// ctrl_tb.sv  Self-checking testbench of cedrin_ctrl
+// ============================================================================
+
+`timescale 1ps/1ps
+
+module ctrl_tb;
+
+  import cedrin_pkg::*;
+
+  localparam int          PERIOD      = 4000;   // 250 MHz
+  localparam int          FB_HIGH     = 1333;   // DIV high time
+  localparam int          TDC_SETTLE  = 50;     // TDC word valid after DIV rises
+  localparam logic [63:0] ODD_TAPS    = {32{2'b10}};
+
+  // Reset values of the main instance, away from the defaults
+  localparam logic [4:0]  DUT_RATIO      = 5'd24;
+  localparam logic [9:0]  DUT_KP         = 10'd100;
+  localparam logic [9:0]  DUT_KI         = 10'd3;
+  localparam logic [15:0] DUT_LOCK_COUNT = 16'd8;
+  localparam logic [4:0]  DUT_COARSE     = 5'd11;
+  localparam logic [6:0]  DUT_FINE       = 7'd50;
+
+  // --------------------------------------------------------------------------
+  // Clocks and stimulus
+  // --------------------------------------------------------------------------
+
+  logic        clk_fb = 1'b0, clk_ref = 1'b0, rst_n = 1'b1;
+  logic [63:0] tdc_q;
+  logic [3:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
+
+  // clk_ref leads clk_fb by 200 ps, as REFB leads DIV in lock
+  initial begin
+    #(PERIOD - 200);
+    forever begin
+      clk_ref = 1'b1; #(PERIOD / 2);
+      clk_ref = 1'b0; #(PERIOD / 2);
+    end
+  end
+
+  initial begin
+    #PERIOD;
+    forever begin
+      clk_fb = 1'b1; #FB_HIGH;
+      clk_fb = 1'b0; #(PERIOD - FB_HIGH);
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Instances
+  // --------------------------------------------------------------------------
+
+  logic [15:0] reg_rdata, default_rdata;
+  logic [4:0]  coarse, default_coarse;
+  logic [6:0]  fine, default_fine, tdc_code, default_tdc_code;
+  logic [3:0]  div_p, default_div_p;
+  logic        tdc_cal, lock, lol, cal_fail;
+  logic        default_tdc_cal, default_lock, default_lol, default_cal_fail;
+
+  cedrin_ctrl #(
+    .RESET_RATIO      (DUT_RATIO),
+    .RESET_KP         (DUT_KP),
+    .RESET_KI         (DUT_KI),
+    .RESET_LOCK_COUNT (DUT_LOCK_COUNT),
+    .RESET_COARSE     (DUT_COARSE),
+    .RESET_FINE       (DUT_FINE)
+  ) dut (
+    .clk_fb, .clk_ref, .rst_n, .tdc_q,
+    .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .coarse, .fine, .div_p, .tdc_cal, .lock, .lol, .cal_fail, .tdc_code
+  );
+
+  cedrin_ctrl dut_default (
+    .clk_fb, .clk_ref, .rst_n, .tdc_q,
+    .reg_addr, .reg_wdata, .reg_we(1'b0), .reg_rdata(default_rdata),
+    .coarse(default_coarse), .fine(default_fine), .div_p(default_div_p),
+    .tdc_cal(default_tdc_cal), .lock(default_lock), .lol(default_lol),
+    .cal_fail(default_cal_fail), .tdc_code(default_tdc_code)
+  );
+
+  // --------------------------------------------------------------------------
+  // Bookkeeping
+  // --------------------------------------------------------------------------
+
+  int passed = 0, failed = 0, unknown_outputs = 0, untimed_changes = 0;
+  bit watch = 1'b0;
+
+  task automatic check(input bit condition, input string name);
+    if (condition)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL %s at %0t ps", name, $time);
+    end
+  endtask
+
+  // Unknown outputs, from the first reset on. The reduction XOR is used
+  // because $isunknown of this wide concatenation misreports in Icarus.
+  logic [85:0] observed;
+
+  assign observed = {reg_rdata, coarse, fine, div_p, tdc_cal, lock, lol, cal_fail,
+                     tdc_code, default_rdata, default_coarse, default_fine,
+                     default_div_p, default_tdc_cal, default_lock, default_lol,
+                     default_cal_fail, default_tdc_code};
+
+  always @(posedge clk_fb or posedge clk_ref)
+    if (watch && (^observed) === 1'bx) begin
+      unknown_outputs++;
+      if (unknown_outputs <= 4)
+        $display("unknown output at %0t ps: %b", $time, observed);
+    end
+
+  // The codes may change only at a rising edge of clk_fb, outside reset
+  always @(coarse or fine)
+    if (watch && rst_n && ($time % PERIOD) != 0) begin
+      untimed_changes++;
+      $display("code change off the clk_fb edge at %0t ps", $time);
+    end
+
+  // --------------------------------------------------------------------------
+  // Helpers
+  // --------------------------------------------------------------------------
+
+  function automatic logic [63:0] thermometer(input int code);
+    thermometer = (code <= 0) ? 64'd0 : ({64{1'b1}} >> (64 - code));
+  endfunction
+
+  function automatic logic [63:0] tdc_word(input logic [63:0] therm);
+    tdc_word = therm ^ ODD_TAPS;
+  endfunction
+
+  function automatic int ones(input logic [63:0] word);
+    ones = 0;
+    for (int k = 0; k < 64; k++)
+      ones += word[k];
+  endfunction
+
+  // TDC model: every rising edge of clk_fb samples a new word, which is the
+  // idle code 32 unless a case has scheduled another.
+  logic [63:0] scheduled_word = 64'hAAAAAAAA_55555555;
+
+  initial tdc_q = 64'hAAAAAAAA_55555555;
+
+  always @(posedge clk_fb) begin
+    logic [63:0] word;
+    word           = scheduled_word;
+    scheduled_word = tdc_word(thermometer(32));
+    #TDC_SETTLE tdc_q = word;
+  end
+
+  // One sample, taken by the coming rising edge
+  task automatic present_word(input logic [63:0] word);
+    scheduled_word = word;
+    @(posedge clk_fb);
+    #(TDC_SETTLE + 1);
+  endtask
+
+  task automatic present(input int code);
+    present_word(tdc_word(thermometer(code)));
+  endtask
+
+  task automatic present_cycles(input int code, input int cycles);
+    repeat (cycles) present(code);
+  endtask
+
+  // Just after the next rising edge, when the codes have moved
+  task automatic after_edge;
+    @(posedge clk_fb);
+    #10;
+  endtask
+
+  task automatic reg_write(input logic [3:0] addr, input logic [15:0] data);
+    @(negedge clk_ref);
+    reg_addr  = addr;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(negedge clk_ref);
+    reg_we    = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [3:0] addr, output logic [15:0] data);
+    @(negedge clk_ref);
+    reg_addr = addr;
+    #1 data = reg_rdata;
+  endtask
+
+  // Settings reach clk_fb within four cycles, and a reload one cycle later
+  task automatic settle;
+    present_cycles(32, 8);
+  endtask
+
+  task automatic start_tracking;
+    reg_write(ADDR_STATE, 16'(STATE_TRACK));
+    while (!dut.loop.tracking)
+      present(32);
+  endtask
+
+  // Loop opened, settings and presets loaded, lock and lol cleared, then
+  // tracking from the preset codes
+  task automatic configure(input int ratio, input int kp, input int ki, input int fine_preset);
+    reg_write(ADDR_STATE, 16'(STATE_HOLD));
+    settle;
+    reg_write(ADDR_RATIO, 16'(ratio));
+    reg_write(ADDR_KP, 16'(kp));
+    reg_write(ADDR_KI, 16'(ki));
+    reg_write(ADDR_PRESET_FINE, 16'(fine_preset));
+    reg_write(ADDR_CONTROL, 16'b11);
+    settle;
+    start_tracking;
+  endtask
+
+  // Integrator in Q7.8 through the register port
+  task automatic read_integrator(output int value);
+    logic [15:0] data;
+    present_cycles(32, 10);
+    reg_read(ADDR_INTEGRATOR, data);
+    value = data;
+  endtask
+
+  function automatic real abs_real(input real x);
+    abs_real = (x < 0.0) ? -x : x;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Cases
+  // --------------------------------------------------------------------------
+
+  task automatic test_reset_values;
+    logic [15:0] data;
+
+    check(coarse == DUT_COARSE && fine == DUT_FINE && div_p == DUT_RATIO - 16,
+          "codes and divider word take the parameter reset values");
+    check(default_coarse == 5'd16 && default_fine == 7'd64 && default_div_p == 4'd4,
+          "default reset values 16, 64 and N = 20");
+    check(!tdc_cal && !cal_fail && !lock && !lol, "status outputs clear after reset");
+
+    reg_read(ADDR_RATIO, data);         check(data == DUT_RATIO, "RATIO reset value");
+    reg_read(ADDR_KP, data);            check(data == DUT_KP, "KP reset value");
+    reg_read(ADDR_KI, data);            check(data == DUT_KI, "KI reset value");
+    reg_read(ADDR_LOCK_COUNT, data);    check(data == DUT_LOCK_COUNT, "LOCK_COUNT reset value");
+    reg_read(ADDR_PRESET_COARSE, data); check(data == DUT_COARSE, "PRESET_COARSE reset value");
+    reg_read(ADDR_PRESET_FINE, data);   check(data == DUT_FINE, "PRESET_FINE reset value");
+    reg_read(ADDR_STATE, data);         check(data == STATE_TRACK, "STATE resets to tracking");
+    reg_read(ADDR_CODES, data);
+    check(data == {1'b0, DUT_FINE, 3'd0, DUT_COARSE}, "CODES read back the presets");
+    reg_read(ADDR_INTEGRATOR, data);
+    check(data == {1'b0, DUT_FINE, 8'd0}, "integrator starts at the preset fine code");
+
+    reg_read(ADDR_RATIO, data);
+    check(default_rdata == 16'd20, "default RATIO 20");
+    reg_read(ADDR_KP, data);
+    check(default_rdata == 16'd64, "default KP 64");
+    reg_read(ADDR_KI, data);
+    check(default_rdata == 16'd2, "default KI 2");
+    reg_read(ADDR_LOCK_COUNT, data);
+    check(default_rdata == 16'd64, "default LOCK_COUNT 64");
+    reg_read(ADDR_STATUS, data);
+    check(default_rdata[6:4] == STATE_TRACK, "default state is tracking");
+  endtask
+
+  task automatic test_decoder;
+    int          seed = 7;
+    logic [63:0] therm;
+    int          mismatches = 0;
+
+    reg_write(ADDR_STATE, 16'(STATE_HOLD));
+    settle;
+
+    // every clean code
+    for (int code = 0; code <= 64; code++) begin
+      present(code);
+      @(negedge clk_fb); #10;
+      if (tdc_code != code)
+        mismatches++;
+    end
+    check(mismatches == 0, "clean thermometer codes 0 to 64 with odd taps inverted");
+
+    // bubbles at the transition and random words
+    mismatches = 0;
+    for (int trial = 0; trial < 200; trial++) begin
+      int code = 2 + ($unsigned($random(seed)) % 61);
+      therm = thermometer(code);
+      therm[code - 2] = 1'b0;
+      therm[code + 1] = 1'b1;
+      if (trial % 4 == 3)
+        therm = {$random(seed), $random(seed)};
+      present_word(tdc_word(therm));
+      @(negedge clk_fb); #10;
+      if (tdc_code != ones(therm))
+        mismatches++;
+    end
+    check(mismatches == 0, "bubbled and random words decode to their count of ones");
+
+    check(tdc_word(thermometer(32)) == 64'hAAAAAAAA_55555555, "code 32 word as the TDC gives it");
+    present(32);
+    @(negedge clk_fb); #10;
+    check(tdc_code == 32 && dut.loop.error == 0, "e = 0 at code 32");
+  endtask
+
+  task automatic test_zero_error_and_sign;
+    int integrator;
+
+    configure(20, 64, 2, 64);
+    present_cycles(32, 10);
+    after_edge;
+    check(fine == 64, "code 32 leaves the fine code alone");
+    read_integrator(integrator);
+    check(integrator == 64 * 256, "code 32 leaves the integrator alone");
+
+    present(40);
+    after_edge;
+    check(fine > 64, "late DIV (e > 0) raises the fine code");
+    present_cycles(32, 1);
+    configure(20, 64, 2, 64);
+    present(24);
+    after_edge;
+    check(fine < 64, "early DIV (e < 0) lowers the fine code");
+    present_cycles(32, 1);
+  endtask
+
+  task automatic test_latency;
+    logic [6:0] fine_old;
+
+    configure(20, 64, 2, 64);
+    present(44);
+    fine_old = fine;
+
+    // not at the falling edge that reads the word
+    @(negedge clk_fb); #10;
+    check(fine == fine_old, "codes hold through the falling edge that reads the word");
+
+    // just before and just after the next rising edge
+    #(PERIOD - FB_HIGH - 40);
+    check(fine == fine_old, "codes hold until the next rising edge");
+    @(posedge clk_fb);
+    #1;
+    check(fine == 7'd67, "codes move at exactly the next rising edge (64 + 3.1)");
+  endtask
+
+  task automatic test_gains;
+    int  ratios[3] = '{16, 20, 24};
+    int  integrator;
+    real ideal;
+
+    foreach (ratios[i]) begin
+      int ratio = ratios[i];
+
+      // proportional: kp = 1 fine code per TDC code at N = 20, e = +24
+      configure(ratio, 256, 0, 64);
+      present(56);
+      after_edge;
+      ideal = 24.0 * 20.0 / ratio;
+      check(abs_real(real'(fine) - 64.0 - ideal) <= 0.5,
+            $sformatf("Kp scaled by 20/N at N = %0d (fine %0d, ideal %0.2f)", ratio, fine, 64.0 + ideal));
+      present(32);
+      after_edge;
+      check(fine == 64, $sformatf("no integral term with ki = 0 at N = %0d", ratio));
+
+      // integral: ki = 1 fine code per TDC code at N = 20, e = +4
+      configure(ratio, 0, 256, 64);
+      present(36);
+      after_edge;
+      read_integrator(integrator);
+      ideal = 4.0 * 20.0 / ratio * 256.0;
+      check(abs_real(real'(integrator) - 64.0 * 256.0 - ideal) <= 0.01 * ideal,
+            $sformatf("Ki scaled by 20/N at N = %0d (%0d, ideal %0.1f)", ratio, integrator - 64 * 256, ideal));
+
+      // design gains kp = 64, ki = 2 for one cycle at e = +32: 0.25 code at N = 20
+      configure(ratio, 64, 2, 64);
+      present(63);
+      after_edge;
+      read_integrator(integrator);
+      ideal = 31.0 * 2.0 / 256.0 * 20.0 / ratio * 256.0;
+      check(abs_real(real'(integrator) - 64.0 * 256.0 - ideal) <= 1.0,
+            $sformatf("Ki = Kp/32 step at N = %0d (%0d, ideal %0.2f)", ratio, integrator - 64 * 256, ideal));
+      check(div_p == ratio - 16, $sformatf("div_p = N - 16 at N = %0d", ratio));
+    end
+  endtask
+
+  task automatic test_clamps;
+    int integrator;
+
+    configure(20, 256, 256, 64);
+    present_cycles(63, 12);
+    after_edge;
+    check(fine == 127, "fine code clamps at 127");
+    read_integrator(integrator);
+    check(integrator == 127 * 256, "integrator clamps at 127");
+    present(31);
+    after_edge;
+    check(fine == 125, "no windup at the top (127 - 1 - 1)");
+
+    configure(20, 256, 256, 64);
+    present_cycles(1, 12);
+    after_edge;
+    check(fine == 0, "fine code clamps at 0");
+    read_integrator(integrator);
+    check(integrator == 0, "integrator clamps at 0");
+    present(33);
+    after_edge;
+    check(fine == 2, "no windup at the bottom (0 + 1 + 1)");
+  endtask
+
+  task automatic test_lock;
+    logic [15:0] data;
+    bit          early = 1'b0;
+
+    reg_write(ADDR_LOCK_COUNT, 16'd8);
+    configure(20, 64, 2, 64);
+    check(!dut.loop.lock && !lock, "no lock when tracking starts");
+
+    // Tracking starts with one idle sample at code 32, so six more good
+    // ones, one at |e| = 4, then seven good leave the run one short.
+    for (int k = 0; k < 6; k++) begin
+      present((k % 2) ? 29 : 35);
+      early |= dut.loop.lock;
+    end
+    present(36);
+    early |= dut.loop.lock;
+    for (int k = 0; k < 7; k++) begin
+      present(33);
+      early |= dut.loop.lock;
+    end
+    after_edge;
+    early |= dut.loop.lock;
+    check(!early, "lock waits for lock_count consecutive samples with |e| < 4");
+    present(31);
+    after_edge;
+    check(dut.loop.lock, "lock after exactly lock_count samples");
+    present_cycles(32, 3);
+    check(lock, "lock output through the clk_ref synchroniser");
+
+    // three saturated samples do not lose lock, four do
+    present_cycles(64, 3);
+    present(32);
+    after_edge;
+    check(dut.loop.lock && !dut.loop.lol, "three saturated samples keep lock");
+    present_cycles(0, 3);
+    present(64);
+    check(dut.loop.lock, "lock held through three saturated samples");
+    after_edge;
+    check(!dut.loop.lock && dut.loop.lol, "fourth saturated sample drops lock and sets lol");
+    present_cycles(32, 3);
+    check(!lock && lol, "lock and lol outputs after loss");
+    reg_read(ADDR_STATUS, data);
+    check(data[1:0] == 2'b10, "STATUS shows lol without lock");
+    present_cycles(32, 12);
+    check(lol, "lol is sticky");
+    check(lock, "lock returns after lock_count good samples");
+
+    reg_write(ADDR_CONTROL, 16'd1 << CONTROL_CLEAR_LOL);
+    present_cycles(32, 8);
+    check(!lol, "lol cleared by a CONTROL write");
+  endtask
+
+  task automatic test_hold;
+    configure(20, 64, 2, 64);
+    reg_write(ADDR_PRESET_COARSE, 16'd9);
+    reg_write(ADDR_STATE, 16'(STATE_HOLD));
+    reg_write(ADDR_CONTROL, 16'd1 << CONTROL_RELOAD);
+    settle;
+    check(coarse == 5'd9 && fine == 7'd64, "reload takes the preset codes");
+    present_cycles(50, 4);
+    after_edge;
+    check(fine == 7'd64 && !dut.loop.lock, "hold state freezes the codes");
+    reg_write(ADDR_STATE, 16'(STATE_TRACK));
+    present_cycles(32, 6);
+  endtask
+
+  // Behavioural loop: the DCO is 0.53 TDC codes per fine code per cycle off
+  // its lock frequency, the target lies 0.3 code above the preset, and DIV
+  // starts 17 codes (about 100 ps) late.
+  task automatic test_closed_loop;
+    real phase = 17.0, target = 64.3;
+    int  lock_cycle = -1, slips = 0;
+    real worst_after_lock = 0.0;
+
+    reg_write(ADDR_LOCK_COUNT, 16'd8);
+    configure(20, 64, 2, 64);
+    for (int n = 0; n < 80; n++) begin
+      int code = 32 + $rtoi(phase + ((phase < 0.0) ? -0.5 : 0.5));
+      if (code < 0)  code = 0;
+      if (code > 64) code = 64;
+      present(code);
+      #10;
+      phase = phase + 0.53 * (target - real'(fine));
+      if (code == 0 || code == 64)
+        slips++;
+      if (lock_cycle < 0 && dut.loop.lock)
+        lock_cycle = n;
+      if (lock_cycle >= 0 && abs_real(phase) > worst_after_lock)
+        worst_after_lock = abs_real(phase);
+    end
+    $display("closed loop: lock at cycle %0d, worst |e| after lock %0.2f codes",
+             lock_cycle, worst_after_lock);
+    check(lock_cycle > 0 && lock_cycle <= 30, "closed loop locks within 30 cycles");
+    check(worst_after_lock < 4.0, "closed loop stays within 4 codes after lock");
+    check(slips == 0 && !dut.loop.lol, "closed loop never saturates");
+    present_cycles(32, 2);
+  endtask
+
+  task automatic test_reset_again;
+    @(negedge clk_ref);
+    rst_n = 1'b0;
+    #(2 * PERIOD);
+    check(coarse == DUT_COARSE && fine == DUT_FINE && !lol && !lock,
+          "reset restores the parameter values and clears lol");
+    rst_n = 1'b1;
+    present_cycles(32, 4);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Sequence
+  // --------------------------------------------------------------------------
+
+  initial begin
+    #10  rst_n = 1'b0;
+    #100 watch = 1'b1;
+    #(3 * PERIOD) rst_n = 1'b1;
+    present_cycles(32, 4);
+
+    test_reset_values;
+    test_decoder;
+    test_zero_error_and_sign;
+    test_latency;
+    test_gains;
+    test_clamps;
+    test_lock;
+    test_hold;
+    test_closed_loop;
+    test_reset_again;
+
+    check(unknown_outputs == 0, "no unknown output after reset");
+    check(untimed_changes == 0, "codes change only at clk_fb rising edges");
+    $display("unknown_outputs = %0d", unknown_outputs);
+    if (failed != 0)
+      $fatal(0);
+    $finish(0);
+  end
+
+  final
+    $display("%0d passed, %0d failed", passed, failed);
+
+endmodule

@@ -1,0 +1,316 @@
+# ============================================================================
+# test_measure.py  Waveform measurements on known signals
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cedrin import measure
+
+CASES   = Path(__file__).parent / "cases"
+WRDATA  = CASES / "wrdata_edges.txt"
+PS      = 1e-12
+NS      = 1e-9
+
+
+def _write(path, text):
+    path.write_text(text, encoding="ascii")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# wrdata reader on a file written by ngspice
+# ----------------------------------------------------------------------------
+
+def test_wrdata_pairs_with_header():
+    time, vectors = measure.read_wrdata(WRDATA)
+    assert list(vectors) == ["v(ref)", "v(div)", "v(clk)"]
+    assert time[0] == 0.0 and time[-1] == pytest.approx(8.6 * NS)
+    assert all(values.size == time.size for values in vectors.values())
+    assert vectors["v(ref)"].max() == pytest.approx(0.7)
+
+
+def test_wrdata_edges_known_answer():
+    time, vectors = measure.read_wrdata(WRDATA)
+    ref = measure.crossings(time, vectors["v(ref)"], 0.35, "rise")
+    div = measure.crossings(time, vectors["v(div)"], 0.35, "rise")
+    clk = measure.crossings(time, vectors["v(clk)"], 0.35, "rise")
+    np.testing.assert_allclose(ref, [10 * PS, 4010 * PS, 8010 * PS], atol=1e-15)
+    np.testing.assert_allclose(div, [225 * PS, 4225 * PS, 8225 * PS], atol=1e-15)
+    np.testing.assert_allclose(measure.ref_to_div_delays(ref, div), 215 * PS, atol=1e-15)
+    assert list(measure.cycles_between(clk, div)) == [8, 8]
+    assert measure.mean_frequency(clk) == pytest.approx(2e9, rel=1e-9)
+
+
+def test_wrdata_without_header(tmp_path):
+    lines = WRDATA.read_text().splitlines()[1:]
+    path = _write(tmp_path / "plain.txt", "\n".join(lines) + "\n")
+    time, vectors = measure.read_wrdata(path, names=["ref", "div", "clk"])
+    reference_time, reference = measure.read_wrdata(WRDATA)
+    np.testing.assert_array_equal(time, reference_time)
+    np.testing.assert_array_equal(vectors["clk"], reference["v(clk)"])
+    assert list(measure.read_wrdata(path)[1]) == ["v1", "v2", "v3"]
+
+
+def test_wrdata_single_scale(tmp_path):
+    time, vectors = measure.read_wrdata(WRDATA)
+    rows = ["  ".join(f"{value:.8e}" for value in row)
+            for row in zip(time, vectors["v(ref)"], vectors["v(div)"])]
+    named = _write(tmp_path / "named.txt", "time v(ref) v(div)\n" + "\n".join(rows) + "\n")
+    bare = _write(tmp_path / "bare.txt", "\n".join(rows) + "\n")
+
+    _, named_vectors = measure.read_wrdata(named)
+    assert list(named_vectors) == ["v(ref)", "v(div)"]
+    np.testing.assert_array_equal(named_vectors["v(div)"], vectors["v(div)"])
+
+    _, bare_vectors = measure.read_wrdata(bare, single_scale=True)
+    np.testing.assert_array_equal(bare_vectors["v2"], vectors["v(div)"])
+    with pytest.raises(ValueError, match="single_scale"):
+        measure.read_wrdata(bare)
+
+
+GARBLED = {
+    "empty": ("", "no data"),
+    "header only": ("time v(a) time v(b)\n", "header line but no data"),
+    "text in data": ("0 0 0 0\n1e-12 x 1e-12 0.1\n", "line 2: not a number"),
+    "short row": ("0 0 0 0\n1e-12 0.1 1e-12\n", "line 2: 3 columns where 4"),
+    "nan": ("0 0 0 0\n1e-12 nan 1e-12 0\n", "line 2: NaN"),
+    "time backwards": ("0 0 0 0\n2e-12 0 2e-12 0\n1e-12 0 1e-12 0\n", "line 3: time is not strictly"),
+    "repeated time": ("0 0 0 0\n0 1 0 1\n", "line 2: time is not strictly"),
+    "scales differ": ("0 0 0 0\n1e-12 0 2e-12 0\n", "line 2: scale column 3 differs"),
+    "one column": ("0\n1e-12\n", "needs a scale and at least one vector"),
+    "bad header": ("time v(a) time\n0 0 0\n", r"no \(scale, value\) pair layout"),
+    "scale out of place": ("time v(a) v(b) time\n0 0 0 0\n", "repeated out of pair order"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_wrdata_garbled(tmp_path, case):
+    text, message = GARBLED[case]
+    path = _write(tmp_path / "garbled.txt", text)
+    with pytest.raises(ValueError, match=message):
+        measure.read_wrdata(path)
+
+
+def test_wrdata_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_wrdata_wrong_name_count():
+    with pytest.raises(ValueError, match="2 names given for 3 vectors"):
+        measure.read_wrdata(WRDATA, names=["ref", "div"])
+
+
+# ----------------------------------------------------------------------------
+# Crossings, periods and frequency
+# ----------------------------------------------------------------------------
+
+def test_crossings_of_a_triangle():
+    # 0 V at 0 ps, 1 V at 100 ps, 0 V at 200 ps, 1 V at 300 ps
+    time = np.array([0, 100, 200, 300]) * PS
+    voltage = np.array([0.0, 1.0, 0.0, 1.0])
+    np.testing.assert_allclose(measure.crossings(time, voltage, 0.25, "rise"), [25 * PS, 225 * PS])
+    np.testing.assert_allclose(measure.crossings(time, voltage, 0.25, "fall"), [175 * PS])
+
+
+def test_crossing_on_a_sample_counts_once():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    voltage = np.array([0.0, 0.5, 1.0, 1.0])
+    np.testing.assert_allclose(measure.crossings(time, voltage, 0.5), [1.0])
+
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 1 * NS, 2001)
+    voltage = 0.35 + 0.35 * np.sin(2 * np.pi * 5e9 * time)
+    rise = measure.crossings(time, voltage, 0.35, "rise")
+    fall = measure.crossings(time, voltage, 0.35, "fall")
+    np.testing.assert_allclose(rise, np.arange(1, 5) * 200 * PS, atol=1e-16)
+    np.testing.assert_allclose(fall, 100 * PS + np.arange(5) * 200 * PS, atol=1e-16)
+    assert measure.mean_frequency(rise) == pytest.approx(5e9, rel=1e-6)
+
+
+def test_periods_and_frequency():
+    edges = np.array([0, 200, 410, 600]) * PS
+    np.testing.assert_allclose(measure.periods(edges), np.array([200, 210, 190]) * PS)
+    assert measure.mean_frequency(edges) == pytest.approx(5e9)
+
+
+@pytest.mark.parametrize("time, voltage, message", [
+    (None, [0, 1], "time is missing"),
+    ([0, 1], None, "voltage is missing"),
+    ([], [], "at least 2"),
+    ([0, 1, 2], [0, 1], "differ in length"),
+    ([0, 2, 1], [0, 1, 0], "not strictly increasing"),
+    ([0, 1, 2], [0, np.nan, 1], "NaN"),
+    ([0, 1, 2], ["0", "1", "0"], "numeric"),
+    ([[0, 1], [2, 3]], [0, 1], "one-dimensional"),
+])
+def test_crossings_refusals(time, voltage, message):
+    with pytest.raises(ValueError, match=message):
+        measure.crossings(time, voltage, 0.5)
+
+
+def test_crossings_bad_edge_and_level():
+    with pytest.raises(ValueError, match="edge must be one of"):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+    with pytest.raises(ValueError, match="level must be finite"):
+        measure.crossings([0, 1], [0, 1], np.nan)
+
+
+@pytest.mark.parametrize("edges", [None, [], [1e-9], [2e-9, 1e-9], [0, np.nan]])
+def test_periods_refusals(edges):
+    with pytest.raises(ValueError):
+        measure.periods(edges)
+    with pytest.raises(ValueError):
+        measure.mean_frequency(edges)
+
+
+# ----------------------------------------------------------------------------
+# REF to DIV delays and cycle counts
+# ----------------------------------------------------------------------------
+
+def test_delays_follow_latest_ref_edge():
+    ref = np.array([0, 4000, 8000, 12000]) * PS
+    div = np.array([190, 4250, 8120]) * PS
+    np.testing.assert_allclose(measure.ref_to_div_delays(ref, div), np.array([190, 250, 120]) * PS)
+
+
+def test_delays_drop_leading_div_edges():
+    ref = np.array([1000, 5000, 9000]) * PS
+    div = np.array([300, 1200, 5300]) * PS
+    np.testing.assert_allclose(measure.ref_to_div_delays(ref, div), np.array([200, 300]) * PS)
+
+
+def test_div_edge_on_a_ref_edge_has_zero_delay():
+    ref = np.array([0, 4000, 8000]) * PS
+    div = np.array([100, 4000, 8300]) * PS
+    np.testing.assert_allclose(measure.ref_to_div_delays(ref, div), np.array([100, 0, 300]) * PS)
+
+
+def test_two_div_edges_in_one_ref_period_is_a_slip():
+    ref = np.array([0, 4000, 8000]) * PS
+    div = np.array([200, 4100, 7900]) * PS
+    with pytest.raises(ValueError, match="cycle slip or wrong ratio"):
+        measure.ref_to_div_delays(ref, div)
+
+
+def test_ref_period_without_div_edge_is_a_slip():
+    ref = np.array([0, 4000, 8000, 12000]) * PS
+    div = np.array([200, 8200]) * PS
+    with pytest.raises(ValueError, match="no DIV edge in the REF period"):
+        measure.ref_to_div_delays(ref, div)
+
+
+def test_delays_refusals():
+    with pytest.raises(ValueError, match="no DIV edge follows"):
+        measure.ref_to_div_delays([5e-9], [1e-9, 2e-9])
+    with pytest.raises(ValueError, match="REF edges is missing"):
+        measure.ref_to_div_delays(None, [1e-9])
+    with pytest.raises(ValueError, match="DIV edges needs at least 1"):
+        measure.ref_to_div_delays([1e-9], [])
+    with pytest.raises(ValueError, match="DIV edges is not strictly increasing"):
+        measure.ref_to_div_delays([0.0], [2e-9, 1e-9])
+
+
+def test_cycles_between_div_edges():
+    clock = np.arange(0, 100) * 0.2 * NS + 10 * PS
+    div = clock[[0, 20, 41, 60]] + 15 * PS
+    assert list(measure.cycles_between(clock, div)) == [20, 21, 19]
+
+
+def test_clock_edge_on_a_div_edge_ends_its_period():
+    clock = np.arange(0, 30) * 1.0
+    assert list(measure.cycles_between(clock, [0.5, 10.0, 20.0])) == [10, 10]
+    assert list(measure.cycles_between(clock, [0.5, 10.5, 20.0])) == [10, 10]
+    assert list(measure.cycles_between(clock, [0.5, 9.5, 20.0])) == [9, 11]
+
+
+def test_cycles_between_needs_clock_on_both_sides():
+    clock = np.arange(10, 100) * 0.2 * NS
+    with pytest.raises(ValueError, match="do not span"):
+        measure.cycles_between(clock, [1 * NS, 5 * NS])
+    with pytest.raises(ValueError, match="do not span"):
+        measure.cycles_between(clock, [5 * NS, 25 * NS])
+    with pytest.raises(ValueError, match="at least 2"):
+        measure.cycles_between(clock, [5 * NS])
+
+
+# ----------------------------------------------------------------------------
+# Held cycles
+# ----------------------------------------------------------------------------
+
+def test_held_cycles_counts_from_the_end():
+    delays = np.array([300, 250, 192, 188, 240, 191, 189, 190]) * PS
+    flags = [0, 0, 1, 1, 1, 1, 1, 1]
+    assert measure.held_cycles(delays, 190 * PS, 24 * PS, flags) == 3
+
+
+def test_held_cycles_needs_the_lock_flag():
+    delays = np.full(6, 190 * PS)
+    assert measure.held_cycles(delays, 190 * PS, 24 * PS, [1, 1, 1, 0, 1, 1]) == 2
+    assert measure.held_cycles(delays, 190 * PS, 24 * PS, [1, 1, 1, 1, 1, 0]) == 0
+    assert measure.held_cycles(delays, 190 * PS, 24 * PS, np.ones(6, dtype=bool)) == 6
+
+
+def test_held_cycles_tolerance_is_two_sided_and_inclusive():
+    # delays in ps, so the band edges are exact
+    flags = [1, 1, 1]
+    assert measure.held_cycles([166.0, 214.0, 190.0], 190.0, 24.0, flags) == 3
+    assert measure.held_cycles([165.9, 214.0, 190.0], 190.0, 24.0, flags) == 2
+    assert measure.held_cycles([190.0, 214.1, 190.0], 190.0, 24.0, flags) == 1
+    assert measure.held_cycles([-190.0, -190.0, -190.0], 190.0, 24.0, flags) == 0
+
+
+@pytest.mark.parametrize("delays, flags, tolerance, message", [
+    ([1e-10, 2e-10], [1], 1e-11, "differ in length"),
+    ([1e-10, 2e-10], [1, 0.7], 1e-11, "0 or 1 only"),
+    ([1e-10, np.nan], [1, 1], 1e-11, "NaN"),
+    ([], [], 1e-11, "at least 1"),
+    ([1e-10], [1], -1e-11, "must not be negative"),
+    ([1e-10], None, 1e-11, "lock flags is missing"),
+])
+def test_held_cycles_refusals(delays, flags, tolerance, message):
+    with pytest.raises(ValueError, match=message):
+        measure.held_cycles(delays, 1e-10, tolerance, flags)
+
+
+# ----------------------------------------------------------------------------
+# Worst values
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values", [[1.0, 3.0, -2.0], [-2.0, 3.0, 1.0]])
+def test_worst_in_both_orders(values):
+    assert measure.worst(values, "max") == 3.0
+    assert measure.worst(values, "min") == -2.0
+    assert measure.worst(values, "abs") == 3.0
+
+
+@pytest.mark.parametrize("values", [[-4.0, 3.0], [3.0, -4.0]])
+def test_worst_magnitude_keeps_its_sign(values):
+    assert measure.worst(values, "abs") == -4.0
+
+
+@pytest.mark.parametrize("values", [[10.0, 14.0], [14.0, 10.0]])
+def test_margin_in_both_orders(values):
+    assert measure.margin(values, 16.0, "max") == 2.0
+    assert measure.margin(values, 12.0, "max") == -2.0
+    assert measure.margin(values, 4.0, "min") == 6.0
+    assert measure.margin(values, 11.0, "min") == -1.0
+
+
+def test_worst_refusals():
+    with pytest.raises(ValueError, match="values is missing"):
+        measure.worst(None, "max")
+    with pytest.raises(ValueError, match="at least 1"):
+        measure.worst([], "max")
+    with pytest.raises(ValueError, match="NaN"):
+        measure.worst([1.0, np.nan], "max")
+    with pytest.raises(ValueError, match="kind must be one of"):
+        measure.worst([1.0], "largest")
+    with pytest.raises(ValueError, match="kind must be one of"):
+        measure.margin([1.0], 2.0, "abs")
+    with pytest.raises(ValueError, match="bound must be finite"):
+        measure.margin([1.0], np.inf, "max")
