@@ -13,31 +13,20 @@
 
 Vsup  vsup 0 {vdd}
 
-* Logic code bits, each through a resistor into the kit code driver
-Vlc0  slc0 0 0
-Vlc1  slc1 0 0
-Vlc2  slc2 0 0
-Vlc3  slc3 0 0
-Vlc4  slc4 0 0
-Vlf0  slf0 0 0
-Vlf1  slf1 0 0
-Vlf2  slf2 0 0
-Vlf3  slf3 0 0
-Vlf4  slf4 0 0
-Vlf5  slf5 0 0
-Vlf6  slf6 0 0
-Rlc0  slc0 lc0 1k
-Rlc1  slc1 lc1 1k
-Rlc2  slc2 lc2 1k
-Rlc3  slc3 lc3 1k
-Rlc4  slc4 lc4 1k
-Rlf0  slf0 lf0 1k
-Rlf1  slf1 lf1 1k
-Rlf2  slf2 lf2 1k
-Rlf3  slf3 lf3 1k
-Rlf4  slf4 lf4 1k
-Rlf5  slf5 lf5 1k
-Rlf6  slf6 lf6 1k
+* Logic code bits. Each drives its kit code driver, whose output impedance
+* is the source impedance the DCO sees in the analog top.
+Vlc0  lc0 0 0
+Vlc1  lc1 0 0
+Vlc2  lc2 0 0
+Vlc3  lc3 0 0
+Vlc4  lc4 0 0
+Vlf0  lf0 0 0
+Vlf1  lf1 0 0
+Vlf2  lf2 0 0
+Vlf3  lf3 0 0
+Vlf4  lf4 0 0
+Vlf5  lf5 0 0
+Vlf6  lf6 0 0
 
 Xdc0  0 vsup lc0 c0 INVx1_ASAP7_75t_L
 Xdc1  0 vsup lc1 c1 INVx1_ASAP7_75t_L
@@ -64,26 +53,34 @@ Cwclk  outclk 0 {cwire}
 * The ring leaves the operating point with one node held low
 .ic v(xdco.n1)=0
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 chgtol=1e-16 noinit
 
 * ----------------------------------------------------------------------------
 * Code sweep
 * ----------------------------------------------------------------------------
 * Every code is a separate transient from the operating point. The code
 * sources are changed with alter, because alterparam and reset re-read the
-* whole netlist and cost several seconds each. The period is the mean over
-* the rising edges of OUT_DIV in a window of about 1 ns that starts after
-* 0.4 ns of settling. Repeated runs of one code agree to about 2 fs in a
-* 190 ps period (1e-5), under 0.02 fine step.
+* whole netlist and cost several seconds each. The period is read at ring
+* node n1 between its second and third rising edges, because the first
+* period carries the start-up and runs about 8% long. The period then drifts
+* by another 0.2% over ten cycles while the inner nets of open switches
+* settle, but adjacent fine codes drift alike. Their period difference holds
+* to about 3 fs from cycle to cycle, 2% of a fine step at tt and 4% at ff.
+* In the tt sweep the fine steps scatter about a smooth curve by 0.015 LSB
+* rms and 0.05 LSB at most, which bounds the resolution.
+*
+* chgtol=1e-16 keeps the time step control aware of the small charges in
+* the kit cells' parasitic nodes. With the default, runs at the fast corner
+* stop with "timestep too small".
 
 .control
 set noaskquit
-save outdiv
 op
 let vh = v(vsup)
 set vhalf = "$&vh"
 let vmid = vh/2
 set vmid = "$&vmid"
+save xdco.n1
 
 setplot new
 set results = $curplot
@@ -92,9 +89,7 @@ let fhi    = vector(32)*0
 let fsweep = vector(128)*0
 let vh     = $vhalf
 
-* settling time, window and maximum time step (s)
-let tsettle = 0.4e-9
-let twindow = 1.0e-9
+* maximum time step (s)
 let tmax    = 2e-12
 
 * state: 0 f_min, 1 f_max, 2 search for the lowest band reaching 4 GHz,
@@ -102,7 +97,7 @@ let tmax    = 2e-12
 let state  = 0
 let band   = 0
 let fine   = 0
-let fguess = 1.5
+let fguess = 1.2
 let fmin   = 0
 let fmax   = 0
 let slope  = 0
@@ -129,24 +124,18 @@ while state < 5
     let k = k + 1
   end
 
-  * run, longer until the window holds enough edges
+  * run until the third rising edge of n1, longer if it has not come
   let freq = -1
   let stretch = 1
   while freq < 0
-    let edges = floor(twindow*fguess*1e9/stretch) + 1
-    if edges < 4
-      let edges = 4
-    end
-    let tstop = tsettle + (edges + 1.5)*stretch/(fguess*1e9)
+    let tstop = 2.6*stretch/(fguess*1e9)
     set tstops = "$&tstop"
     set tmaxs = "$&tmax"
-    set tsets = "$&tsettle"
-    set nedge = "$&edges"
     tran 1p $tstops 0 $tmaxs
     let ta = -1
     let tb = -1
-    meas tran ta when v(outdiv)=$vmid rise=1 td=$tsets
-    meas tran tb when v(outdiv)=$vmid rise=$nedge td=$tsets
+    meas tran ta when v(xdco.n1)=$vmid rise=2
+    meas tran tb when v(xdco.n1)=$vmid rise=3
     set tastr = "$&ta"
     set tbstr = "$&tb"
     set runplot = $curplot
@@ -155,7 +144,7 @@ while state < 5
     let ta = $tastr
     let tb = $tbstr
     if tb > ta
-      let freq = (edges - 1)/(tb - ta)/1e9
+      let freq = 1/(tb - ta)/1e9
     end
     if freq < 0
       let stretch = stretch*2
@@ -171,7 +160,7 @@ while state < 5
     let flo[0] = freq
     let band = 31
     let fine = 127
-    let fguess = fmin*3
+    let fguess = fmin*2.5
     let state = 1
   else
     if state = 1
@@ -184,7 +173,7 @@ while state < 5
         let band = 0
       end
       let fine = 127
-      let fguess = 0.9/(1/fmax + (31 - band)*slope)
+      let fguess = 0.8/(1/fmax + (31 - band)*slope)
       let state = 2
     else
       if state = 2
@@ -207,18 +196,20 @@ while state < 5
             let state = 5
           end
         end
-        let fguess = 0.9/(1/fmax + (31 - band + 1.6*(1 - fine/127))*slope)
+        let fguess = 0.8/(1/fmax + (31 - band + 1.6*(1 - fine/127))*slope)
       else
         if state = 3
           if fine = 127
             let fhi[band] = freq
-            let fine = 0
           else
             let flo[band] = freq
+          end
+          let fine = 127
+          if fhi[band] > 0
             let flow = flo[band]
             let fhigh = fhi[band]
             echo "band $&band: $&flow $&fhigh GHz"
-            if freq > 6.0
+            if flow > 6.0
               let bstop = band
               let state = 4
             else
@@ -227,11 +218,13 @@ while state < 5
                 let state = 4
               else
                 let band = band + 1
-                let fine = 127
-                if fhi[band] > 0
-                  let fine = 0
-                end
+                let fine = 0
               end
+            end
+          else
+            if flo[band] > 6.0
+              let bstop = band
+              let state = 4
             end
           end
           if state = 4
@@ -264,7 +257,10 @@ while state < 5
               let fsweep[127] = fhi[b5]
             end
           end
-          let fguess = 0.9/(1/fmax + (31 - band + 1.6*(1 - fine/127))*slope)
+          let fguess = 0.8/(1/fmax + (31 - band + 1.6*(1 - fine/127))*slope)
+          if state = 4
+            let fguess = 0.97*flo[b5]
+          end
         else
           if state = 4
             let fsweep[fine] = freq
@@ -287,7 +283,7 @@ end
 echo "f_min_ghz = $&fmin"
 echo "f_max_ghz = $&fmax"
 
-* overlap and band step over adjacent bands that both reach 4 to 6 GHz
+* band step of every band reaching 4 to 6 GHz, overlap of pairs that both do
 let omin = 1e9
 let smin = 1e9
 let smax = -1e9

@@ -24,16 +24,16 @@ TARGET_HZ    = 5.0e9
 FREF_HZ      = 250e6
 TREF         = 1 / FREF_HZ
 SET_CODE     = 32
-START_CODE   = 54        # first sample 22 taps late
+START_ERROR  = 150e-12   # first sample this late on the set point
+REF_LAG      = 46e-12    # REF source's half edge and the reference buffer
+MAX_STEP     = "4p"
 LOCK_WINDOW  = 4         # taps either side of the set point
 ALPHA        = 0.125
 KI_SHIFT     = 5         # Ki = Kp / 32
 LOCK_COUNT   = 8
 SKIP_CYCLES  = 3         # DIV edges spent in the reset synchroniser and the first update
-RUN_CYCLES   = 40
-SLICE_DELAYS = (100e-12, 190e-12, 280e-12, 370e-12)
+RUN_CYCLES   = 34
 BEHAVIOURAL  = ("refbuf", "dco", "divider", "tdc")
-DCO_START    = ".ic v(xtop.xdco.n1)=0"
 
 FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                       r"unable to open|undefined parameter|too (few|many) parameters|no such vector")
@@ -141,7 +141,6 @@ def prepare(setup, log):
         levels.append(ROOT / "spice" / "divider.sp")
     levels.append(ROOT / "spice" / "cedrin.sp")
     setup["cells"], setup["levels"] = cells, levels
-    setup["start"] = "" if "dco" in stand_ins else DCO_START
     whole = cells.read_text() + "".join(path.read_text() for path in levels)
     devices = device_count(whole, "cedrin")
     log(f"corner {setup['corner']}, {setup['vdd']:g} V; behavioural blocks: {', '.join(stand_ins) or 'none'}")
@@ -201,14 +200,30 @@ def preamble(setup, title):
         f".include {setup['cells']}",
         *(f".include {path}" for path in setup["levels"]),
         "Vdd VDD 0 {vdd}",
-        ".options method=trap",
+        # A small chgtol keeps the step control aware of the kit cells' parasitic
+        # nodes, and abstol=1e-11 stopped a time step collapse in a code driver.
+        # KLU took a quarter of the CPU of the default solver on the TDC.
+        ".options method=trap chgtol=1e-17 abstol=1e-11 klu",
     ]
 
 
-def static_codes(coarse, fine, vdd):
+def start(setup, path):
+    """Initial conditions of the ring and the divider's state, so that every
+    run starts alike. The TDC's dynamic nodes float at DC, so runs use uic."""
+    lines = []
+    if "dco" not in setup["stand_ins"]:
+        lines.append(f".ic v({path}xdco.n1)=0 v({path}xdco.n2)={{vdd}} v({path}xdco.n3)=0")
+    if "divider" not in setup["stand_ins"]:
+        divider = f"{path}xdivider."
+        lines.append(".ic " + " ".join(f"v({divider}xcell{k}.toggle_slave)={{vdd}} v({divider}mod{k})=0" for k in range(4)))
+        lines.append(f".ic v({divider}xretime.slave)={{vdd}} v({divider}xlate.slave)={{vdd}}")
+    return lines
+
+
+def static_codes(coarse, fine, vdd, ratio=RATIO):
     """Logic-side code levels from DC sources, for runs without the logic."""
     lines = []
-    for name, value, width in (("LC", coarse, 5), ("LF", fine, 7), ("LP", RATIO - 16, 4)):
+    for name, value, width in (("LC", coarse, 5), ("LF", fine, 7), ("LP", ratio - 16, 4)):
         lines += [f"V{name}{k} {name}{k} 0 {vdd * bit:g}" for k, bit in enumerate(bits(value, width))]
     return lines + ["VLCAL LCAL 0 0"]
 
@@ -219,9 +234,10 @@ def top_instance():
             f"LP0 LP1 LP2 LP3 LCAL {tdc} cedrin", "Cload CLK_OUT 0 100f"]
 
 
-def dco_deck(setup, coarse, fine, stop="4n", edges=(6, 16)):
+def dco_deck(setup, coarse, fine, stop="4n", edges=(3, 8)):
     """The DCO with its code drivers, divider and output driver, at fixed codes."""
-    lines = preamble(setup, f"DCO at coarse {coarse} fine {fine}") + static_codes(coarse, fine, setup["vdd"])
+    ring = "OUTDIV" if "dco" in setup["stand_ins"] else "xdco.n1"
+    lines = preamble(setup, f"DCO at coarse {coarse} fine {fine}") + static_codes(coarse, fine, setup["vdd"], setup.get("ratio", RATIO))
     lines += [f"Xdc{k} 0 VDD LC{k} C{k} INVx1_ASAP7_75t_L" for k in range(5)]
     lines += [f"Xdf{k} 0 VDD LF{k} F{k} INVx1_ASAP7_75t_L" for k in range(7)]
     for k in range(4):
@@ -232,10 +248,10 @@ def dco_deck(setup, coarse, fine, stop="4n", edges=(6, 16)):
         "Xclkfb 0 VDD DIV CLK_FB BUFx2_ASAP7_75t_L",
         "Xoutdrv VDD 0 OUTCLK CLK_OUT outdrv",
         "Cload CLK_OUT 0 100f",
-        setup["start"].replace("xtop.", ""),
-        f".tran 1p {stop} 0 2p",
-        f".meas tran first when v(OUTDIV)={{vdd/2}} rise={edges[0]}",
-        f".meas tran last when v(OUTDIV)={{vdd/2}} rise={edges[1]}",
+        *start(setup, ""),
+        f".tran 1p {stop} 0 {MAX_STEP} uic",
+        f".meas tran first when v({ring})={{vdd/2}} rise={edges[0]}",
+        f".meas tran last when v({ring})={{vdd/2}} rise={edges[1]}",
         f".meas tran freq param='{edges[1] - edges[0]}/(last-first)'",
     ]
     return lines
@@ -248,26 +264,10 @@ def dco_frequency(setup, coarse, fine):
 
 def div_edges(setup, coarse, fine):
     """DIV rising edges of the DCO and divider alone, at fixed codes."""
-    deck = dco_deck(setup, coarse, fine, stop="18n")
-    deck += [f".meas tran div{k} when v(DIV)={{vdd/2}} rise={k}" for k in range(1, 5)] + [".end"]
+    deck = dco_deck(setup, coarse, fine, stop="10n")
+    deck += [f".meas tran div{k} when v(DIV)={{vdd/2}} rise={k}" for k in range(1, 4)] + [".end"]
     text = ngspice(setup, "div_edges", "\n".join(deck) + "\n")
-    return [measured(text, f"div{k}") for k in range(1, 5)]
-
-
-def slice_deck(setup, coarse, fine, ref_edges):
-    """The analog top at fixed codes, with chosen reference edges: the timed slice."""
-    vdd = setup["vdd"]
-    points = ["0 0"]
-    for edge in ref_edges:
-        points += [f"{edge - 30e-12:.6e} 0", f"{edge + 30e-12:.6e} {vdd:g}",
-                   f"{edge + 1.97e-9:.6e} {vdd:g}", f"{edge + 2.03e-9:.6e} 0"]
-    stop = ref_edges[-1] + 3.5e-9
-    lines = preamble(setup, "analog top at fixed codes") + static_codes(coarse, fine, vdd)
-    lines += ["Vref REF_SRC 0 pwl(" + " ".join(points) + ")", "Rref REF_SRC REF_IN 100", *top_instance(), setup["start"]]
-    lines += [f".tran 1p {stop:.6e} 0 2p", ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
-              "wrdata slice.dat v(REF_IN) v(xtop.refb) v(xtop.div) " + " ".join(f"v(Q{k})" for k in range(64)),
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop
+    return [measured(text, f"div{k}") for k in range(1, 4)]
 
 
 def cosim_lines(setup):
@@ -283,9 +283,9 @@ def cosim_lines(setup):
               + [f"LC{k}" for k in reversed(range(5))])
     return [
         "Vzero ZERO_A 0 0",
-        "Vrst RST_A 0 pwl(0 0 50p 0 60p {vdd})",
-        "Azero ZERO_A zero logic_in",
-        "Arst RST_A drst logic_in",
+        "Vrst RST_A 0 pwl(0 0 150p 0 160p {vdd})",
+        "Azero [ZERO_A] [zero] logic_in",
+        "Arst [RST_A] [drst] logic_in",
         "Aclk [CLK_REF CLK_FB] [dclkref dclkfb] logic_in",
         "Atdc [" + " ".join(f"Q{k}" for k in reversed(range(64))) + f"] [{tdc_in}] logic_in",
         f"Alogic [{inputs}] [{' '.join(outputs)}] logic",
@@ -302,9 +302,11 @@ def loop_deck(setup, ref_delay, stop):
     saved += [f"v(LF{k})" for k in range(7)] + [f"v(code{k})" for k in range(7)]
     lines = preamble(setup, "whole loop")
     lines += [f"Vref REF_SRC 0 pulse(0 {vdd:g} {ref_delay:.6e} 60p 60p 1.94n 4n)", "Rref REF_SRC REF_IN 100",
-              *top_instance(), *cosim_lines(setup), setup["start"]]
-    lines += [f".tran 1p {stop:.6e} 0 2p", ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
-              "wrdata loop.dat " + " ".join(saved), ".endc", ".end"]
+              *top_instance(), *cosim_lines(setup), *start(setup, "xtop.")]
+    # XSPICE devices cut trtol from 7 to 1 unless xtrtol says otherwise, which
+    # made the run 2.5 times slower.
+    lines += [f".tran 1p {stop:.6e} 0 {MAX_STEP} uic", ".control", "set xtrtol=7", "run", "rusage all",
+              "set wr_singlescale", "set wr_vecnames", "wrdata loop.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -312,29 +314,29 @@ def loop_deck(setup, ref_delay, stop):
 # Steps
 # ----------------------------------------------------------------------------
 
-def find_codes(setup, log):
-    """Band and fine code for 5.0 GHz from the bench's own DCO runs."""
+def find_codes(setup, log, target=TARGET_HZ):
+    """Band and fine code for the target frequency from the bench's own DCO runs."""
     low, high, middles = 0, 31, {}
     while low < high:
         middle = (low + high + 1) // 2
         middles[middle] = dco_frequency(setup, middle, 64)
         log(f"DCO coarse {middle:2d} fine 64: {middles[middle] / 1e9:.4f} GHz")
-        low, high = (middle, high) if middles[middle] <= TARGET_HZ else (low, middle - 1)
+        low, high = (middle, high) if middles[middle] <= target else (low, middle - 1)
 
-    # the band whose middle lies nearest 5.0 GHz
+    # the band whose middle lies nearest the target
     for coarse in (low, low + 1):
         if coarse <= 31 and coarse not in middles:
             middles[coarse] = dco_frequency(setup, coarse, 64)
             log(f"DCO coarse {coarse:2d} fine 64: {middles[coarse] / 1e9:.4f} GHz")
-    coarse = min((code for code in (low, low + 1) if code in middles), key=lambda code: abs(middles[code] - TARGET_HZ))
+    coarse = min((code for code in (low, low + 1) if code in middles), key=lambda code: abs(middles[code] - target))
     below, above = dco_frequency(setup, coarse, 32), dco_frequency(setup, coarse, 96)
     kdco = (above - below) / 64
     log(f"DCO coarse {coarse:2d} fine 32 and 96: {below / 1e9:.4f} and {above / 1e9:.4f} GHz, {kdco / 1e6:.3f} MHz a code")
     if kdco <= 0:
         raise BenchError("the DCO's frequency does not rise with the fine code")
-    fine = int(round(32 + (TARGET_HZ - below) / kdco))
+    fine = int(round(32 + (target - below) / kdco))
     if not 0 <= fine <= 127:
-        raise BenchError(f"5.0 GHz lies outside band {coarse} (fine code {fine} needed)")
+        raise BenchError(f"the target lies outside band {coarse} (fine code {fine} needed)")
     frequency = dco_frequency(setup, coarse, fine)
     log(f"DCO coarse {coarse:2d} fine {fine:3d}: {frequency / 1e9:.4f} GHz")
     return coarse, fine, kdco, frequency
@@ -354,32 +356,52 @@ def tdc_codes(time_axis, vectors, times, vdd):
     return codes
 
 
-def timed_slice(setup, coarse, fine, log):
-    """Run the analog top at fixed codes, and fit the TDC's tap and offset."""
-    edges = div_edges(setup, coarse, fine)
-    refs = [edge - delay for edge, delay in zip(edges, SLICE_DELAYS)]
-    deck, stop = slice_deck(setup, coarse, fine, refs)
-    text = ngspice(setup, "slice", deck)
-    seconds = cpu_seconds(text)
-    log(f"timed slice: {stop * 1e9:.1f} ns of the analog top in {seconds:.0f} s of CPU, {time_points(text)} time points")
+def tdc_deck(setup, delays):
+    """The TDC behind the reference buffer, stopped at chosen delays."""
     vdd = setup["vdd"]
-    time_axis, vectors = waveforms(setup["folder"] / "slice.dat")
-    refb = measure.crossings(time_axis, vectors["v(xtop.refb)"], vdd / 2, "rise")
-    ref_in = measure.crossings(time_axis, vectors["v(ref_in)"], vdd / 2, "rise")
-    div = measure.crossings(time_axis, vectors["v(xtop.div)"], vdd / 2, "rise")
-    delays = measure.ref_to_div_delays(refb, div)
-    div = div[len(div) - len(delays):]
-    codes = tdc_codes(time_axis, vectors, div + 1e-9, vdd)
+    starts = [0.5e-9 + 3e-9 * k for k in range(len(delays))]
+    ref, stop = ["0 0"], ["0 0"]
+    for start, delay in zip(starts, delays):
+        ref += [f"{start:.6e} 0", f"{start + 60e-12:.6e} {vdd:g}", f"{start + 1.5e-9:.6e} {vdd:g}", f"{start + 1.56e-9:.6e} 0"]
+        edge = start + REF_LAG + delay - 15e-12
+        stop += [f"{edge:.6e} 0", f"{edge + 30e-12:.6e} {vdd:g}", f"{edge + 1.0e-9:.6e} {vdd:g}", f"{edge + 1.03e-9:.6e} 0"]
+    tdc = " ".join(f"Q{k}" for k in range(64))
+    lines = preamble(setup, "TDC behind the reference buffer")
+    lines += [
+        "Vref REF_SRC 0 pwl(" + " ".join(ref) + ")", "Rref REF_SRC REF_IN 100",
+        "Vstop STOP_SRC 0 pwl(" + " ".join(stop) + ")", "Rstop STOP_SRC STOP_IN 100",
+        "Xrefbuf VDD 0 REF_IN REFB refbuf",
+        "Xstop 0 VDD STOP_IN STOP BUFx2_ASAP7_75t_L",
+        "VCAL CAL 0 0",
+        f"Xtdc VDD 0 REFB STOP REFB STOP CAL {tdc} tdc",
+        *[f"Cq{k} Q{k} 0 {{cwire}}" for k in range(64)],
+        "Cwrefb REFB 0 {cwire}", "Cwstop STOP 0 {cwire}",
+        f".tran 1p {starts[-1] + 2.5e-9:.6e} 0 {MAX_STEP} uic",
+        ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+        "wrdata tdc.dat v(REFB) v(STOP) " + " ".join(f"v(Q{k})" for k in range(64)),
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tdc_fit(setup, log):
+    """Tap and offset of the TDC from two sampled codes."""
+    vdd = setup["vdd"]
+    ngspice(setup, "tdc", tdc_deck(setup, (120e-12, 300e-12)))
+    time_axis, vectors = waveforms(setup["folder"] / "tdc.dat")
+    refb = measure.crossings(time_axis, vectors["v(refb)"], vdd / 2, "rise")
+    stop = measure.crossings(time_axis, vectors["v(stop)"], vdd / 2, "rise")
+    delays = measure.ref_to_div_delays(refb, stop)
+    stop = stop[len(stop) - len(delays):]
+    codes = tdc_codes(time_axis, vectors, stop + 1e-9, vdd)
     for delay, code in zip(delays, codes):
-        log(f"slice: REFB to DIV {delay * 1e12:.1f} ps, TDC code {code}")
-    inside = (codes >= 2) & (codes <= 62)
-    if np.count_nonzero(inside) < 2:
-        raise BenchError("the slice gave fewer than two TDC codes inside the span, so the tap can't be fitted")
-    tap, offset = np.polyfit(codes[inside], delays[inside], 1)
+        log(f"TDC run: REFB to STOP {delay * 1e12:.1f} ps, code {code}")
+    if not np.all((codes >= 2) & (codes <= 62)):
+        raise BenchError("a TDC code of the fitting run is outside the span, so the tap can't be fitted")
+    tap = (delays[1] - delays[0]) / (codes[1] - codes[0])
     if tap <= 0:
         raise BenchError("the TDC code falls as the delay grows")
-    ref_lag = float(np.mean(refb[: len(ref_in)] - ref_in[: len(refb)]))
-    return {"tap": tap, "offset": offset, "ref_lag": ref_lag, "cpu": seconds, "length": stop, "div": edges}
+    return tap, delays[0] - codes[0] * tap
 
 
 def build_cosim(setup, presets):
@@ -401,10 +423,9 @@ def word(time_axis, vectors, prefix, width, times, vdd):
     return value
 
 
-def analyse(setup, fit, gains, log):
+def analyse(setup, tap, set_point, gains, log):
     """Per-cycle delays, counts and corrections from the loop's waveforms."""
-    vdd, tap = setup["vdd"], fit["tap"]
-    set_point = fit["offset"] + SET_CODE * tap
+    vdd = setup["vdd"]
     time_axis, vectors = waveforms(setup["folder"] / "loop.dat")
     refb = measure.crossings(time_axis, vectors["v(xtop.refb)"], vdd / 2, "rise")
     div = measure.crossings(time_axis, vectors["v(xtop.div)"], vdd / 2, "rise")
@@ -479,13 +500,13 @@ def main():
             "whose behavioural blocks are fitted by the model bench; it is not built yet, so no loop figure is printed")
         return 0
 
-    fit = timed_slice(setup, coarse, fine, log)
-    log(f"TDC from the slice: {fit['tap'] * 1e12:.2f} ps a tap, code 32 at "
-        f"{(fit['offset'] + SET_CODE * fit['tap']) * 1e12:.1f} ps from REFB to DIV")
-    print(f"tap_ps = {fit['tap'] * 1e12:.3f}")
+    tap, offset = tdc_fit(setup, log)
+    set_point = offset + SET_CODE * tap
+    log(f"TDC: {tap * 1e12:.2f} ps a tap, code 32 at {set_point * 1e12:.1f} ps from REFB to STOP")
+    print(f"tap_ps = {tap * 1e12:.3f}")
 
     # gains for the planned phase gain, from the measured fine step and tap
-    kp = loopgain.kp_for_alpha(ALPHA, kdco, frequency, fit["tap"], FREF_HZ)
+    kp = loopgain.kp_for_alpha(ALPHA, kdco, frequency, tap, FREF_HZ)
     kp_register = max(1, int(round(kp * 256)))
     ki_register = max(1, int(round(kp_register / 2 ** KI_SHIFT)))
     log(f"Kp {kp:.4f} (register {kp_register}), Ki register {ki_register}")
@@ -493,18 +514,22 @@ def main():
                "RESET_KI": ki_register, "RESET_LOCK_COUNT": LOCK_COUNT}
     setup["cosim"] = build_cosim(setup, presets)
 
-    # whole loop, with the first DIV edge START_CODE taps after its REF edge
-    start_delay = fit["offset"] + START_CODE * fit["tap"]
-    ref_delay = (fit["div"][0] - start_delay - fit["ref_lag"]) % TREF
-    stop = fit["div"][0] + RUN_CYCLES * TREF
-    log(f"whole loop: {stop * 1e9:.0f} ns, about {fit['cpu'] * stop / fit['length'] / 60:.0f} min of CPU from the slice")
+    # whole loop, with the first DIV edge START_ERROR later than the set point
+    # the first DIV edge clear of the start-up transient
+    first_div = next(edge for edge in div_edges(setup, coarse, fine) + [float("inf")] if edge > 0.5e-9)
+    if first_div == float("inf"):
+        raise BenchError("DIV did not rise after the start-up transient")
+    ref_delay = (first_div - set_point - START_ERROR - REF_LAG) % TREF
+    stop = first_div + RUN_CYCLES * TREF
+    log(f"whole loop: {stop * 1e9:.0f} ns, first DIV edge at {first_div * 1e9:.3f} ns")
     started = time.time()
     text = ngspice(setup, "loop", loop_deck(setup, ref_delay, stop))
-    log(f"whole loop done in {(time.time() - started) / 60:.1f} min")
+    seconds = cpu_seconds(text)
+    log(f"whole loop done in {(time.time() - started) / 60:.1f} min, {seconds / (stop * 1e9):.1f} s of CPU a nanosecond")
     print(f"time_points = {time_points(text)}")
-    print(f"cpu_seconds = {cpu_seconds(text):.0f}")
+    print(f"cpu_seconds = {seconds:.0f}")
 
-    result = analyse(setup, fit, (kp_register / 256, ki_register / 256), log)
+    result = analyse(setup, tap, set_point, (kp_register / 256, ki_register / 256), log)
     print(f"first_code = {result['first_code']}")
     if not setup["stand_ins"]:
         print(f"transistor_lock_cycles = {result['held']}")
@@ -517,9 +542,14 @@ def main():
     return 0
 
 
-if __name__ == "__main__":
+def run(bench_main, name):
+    """Exit with the bench's status; a fault stops it with a one-line reason."""
     try:
-        sys.exit(main())
+        sys.exit(bench_main())
     except (BenchError, ValueError) as fault:
-        print(f"loop bench stopped: {fault}", file=sys.stderr)
+        print(f"{name} bench stopped: {fault}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run(main, "loop")
