@@ -257,9 +257,14 @@ def dco_deck(setup, coarse, fine, stop="4n", edges=(3, 8)):
     return lines
 
 
-def dco_frequency(setup, coarse, fine):
-    deck = dco_deck(setup, coarse, fine) + [".end"]
-    return measured(ngspice(setup, f"dco_c{coarse}_f{fine}", "\n".join(deck) + "\n"), "freq")
+def dco_frequency(setup, coarse, fine, settled=False):
+    """Frequency at fixed codes. The period shrinks by about 0.2% over the
+    first nanoseconds while the open switches' inner nets settle, which is
+    two to three fine codes, so a settled reading starts after 4 ns."""
+    stop, edges = ("7n", (20, 30)) if settled else ("4n", (3, 8))
+    deck = dco_deck(setup, coarse, fine, stop, edges) + [".end"]
+    name = f"dco_c{coarse}_f{fine}" + "_settled" * settled
+    return measured(ngspice(setup, name, "\n".join(deck) + "\n"), "freq")
 
 
 def div_edges(setup, coarse, fine):
@@ -329,16 +334,23 @@ def find_codes(setup, log, target=TARGET_HZ):
             middles[coarse] = dco_frequency(setup, coarse, 64)
             log(f"DCO coarse {coarse:2d} fine 64: {middles[coarse] / 1e9:.4f} GHz")
     coarse = min((code for code in (low, low + 1) if code in middles), key=lambda code: abs(middles[code] - target))
-    below, above = dco_frequency(setup, coarse, 32), dco_frequency(setup, coarse, 96)
+    below, above = dco_frequency(setup, coarse, 32, True), dco_frequency(setup, coarse, 96, True)
     kdco = (above - below) / 64
     log(f"DCO coarse {coarse:2d} fine 32 and 96: {below / 1e9:.4f} and {above / 1e9:.4f} GHz, {kdco / 1e6:.3f} MHz a code")
     if kdco <= 0:
         raise BenchError("the DCO's frequency does not rise with the fine code")
+
+    # The integrator moves a code in about 30 cycles, so the preset must be the nearest code.
     fine = int(round(32 + (target - below) / kdco))
-    if not 0 <= fine <= 127:
-        raise BenchError(f"the target lies outside band {coarse} (fine code {fine} needed)")
-    frequency = dco_frequency(setup, coarse, fine)
-    log(f"DCO coarse {coarse:2d} fine {fine:3d}: {frequency / 1e9:.4f} GHz")
+    for attempt in range(3):
+        if not 0 <= fine <= 127:
+            raise BenchError(f"the target lies outside band {coarse} (fine code {fine} needed)")
+        frequency = dco_frequency(setup, coarse, fine, True)
+        log(f"DCO coarse {coarse:2d} fine {fine:3d}: {frequency / 1e9:.4f} GHz")
+        step = int(round((target - frequency) / kdco))
+        if step == 0 or attempt == 2:
+            break
+        fine += step
     return coarse, fine, kdco, frequency
 
 
