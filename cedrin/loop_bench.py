@@ -444,7 +444,8 @@ def analyse(setup, tap, set_point, gains, log):
     dco = measure.crossings(time_axis, vectors["v(xtop.outdiv)"], vdd / 2, "rise")
     delays = measure.ref_to_div_delays(refb, div)
     div = div[len(div) - len(delays):]
-    counts = measure.cycles_between(dco, div)
+    # DCO cycles in every DIV period that the run holds to its end
+    counts = measure.cycles_between(dco, div[(div > dco[0]) & (div < dco[-1])])
     periods = measure.periods(div)
     lock = np.interp(div, time_axis, vectors["v(lock)"]) > vdd / 2
     fine = word(time_axis, vectors, "lf", 7, div + 0.5 * TREF, vdd)
@@ -457,7 +458,7 @@ def analyse(setup, tap, set_point, gains, log):
     # count and sign of the correction in every cycle the logic acts on
     kp, ki = gains
     checked = count_errors = sign_errors = 0
-    for n in range(SKIP_CYCLES, len(div) - 2):
+    for n in range(SKIP_CYCLES, min(len(div) - 2, len(counts))):
         checked += 1
         count_errors += int(counts[n] != RATIO)
         wanted = kp * (error[n] - error[n - 1]) + ki * error[n]
