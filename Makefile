@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cedrin.toml
 
-.PHONY: all lock test unit plots clean
+.PHONY: all lock test unit tuning clean
 
 all: cosim
 
@@ -17,7 +17,18 @@ include rtl/rtl.mk
 
 lock: cosim
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m cedrin.plots lock build/signoff/cedrin.sim.loop/spec/loop/tt/loop_cycles.csv doc/lock_transient_tt.png
+	$(PYTHON) -m cedrin.plots lock build/signoff/cedrin.sim.loop/spec/loop/tt/loop_cycles.csv \
+	  doc/lock_transient_tt.png --set-point-ps 0
+
+# ----------------------------------------------------------------------------
+# DCO tuning curve at typical, from the DCO bench's band lines
+# ----------------------------------------------------------------------------
+
+tuning:
+	signoff sim $(CONFIG) dco --corner tt
+	awk 'BEGIN {print "coarse,f_fine0_ghz,f_fine127_ghz"} /^band [0-9]+:/ {sub(":", "", $$2); print $$2 "," $$3 "," $$4}' \
+	  build/signoff/cedrin.sim.dco/spec/dco/tt/run.log > build/dco_bands_tt.csv
+	$(PYTHON) -m cedrin.plots tuning build/dco_bands_tt.csv doc/dco_tuning_tt.png
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -15,7 +15,25 @@ Cedrin is an integer-N all-digital PLL that clocks the PHY of a wide stacked-mem
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (pre-layout SPICE with estimated wire loads), at the corners that the specification's row names. The run is `signoff sim signoff/cedrin.toml BENCH --corner C`, or the CI run of `signoff run`, which repeats them. The table lists each row with the run that made its figure.
+
+| Row | Limit | Worst figure | Run |
+|---|---|---|---|
+| dco_low, lowest DCO frequency | at most 4.0 GHz | 3.800 GHz (ff) | dco bench, tt ss ff |
+| dco_high, highest DCO frequency | at least 6.0 GHz | 6.496 GHz (ss) | dco bench, tt ss ff |
+| dco_overlap, band overlap over 4 to 6 GHz | at least 30% | 40.4% (ff) | dco bench, tt ss ff |
+| dco_fine_dnl, fine-bank DNL | at most 0.5 LSB | 0.294 LSB (ss) | dco bench, tt ss ff |
+| divider_ratios, miscounts at 6.3 GHz | 0 | 0 | divider bench, ss |
+| divider_tested, ratios run | at least 9 | 9 | divider bench, ss |
+| div_short_state_high (project row), ratios with DIV low shorter than high | 0 | 0 | divider bench, ss |
+| tdc_span, span of 64 taps | at least 250 ps | 348.9 ps (ff) | tdc bench, tt ss ff |
+| power at 6.0 GHz | at most 32 mW | POWER_MW | power bench, tt |
+| lock_transistors_tt, cycles held at the end | at least 8 | LOCK_HELD | loop bench, tt, every block on transistors |
+| lock_start_error | at least 100 ps | START_ERROR | loop bench, tt |
+| lock_frequency | 4.99 to 5.01 GHz | LOCK_FREQ | loop bench, tt |
+| lock_count_errors, lock_sign_errors | 0 | COUNT_SIGN | loop bench, tt |
+
+The loop rows at ss and ff, the spur, the model's rows (bandwidth, peaking, jitter, drift, cold start, agreement), the mismatch rows and the logic and flow rows are open, each with its reason in `signoff/pending`. The analytic sampled loop of `cedrin.loopgain` gives 7.8 MHz and 1.4 dB for the planned alpha of 0.125 with Ki = Kp/32 and one cycle of latency; that is a calculation, not the model row.
 
 ## Tools
 
