@@ -24,7 +24,7 @@ TARGET_HZ    = 5.0e9
 FREF_HZ      = 250e6
 TREF         = 1 / FREF_HZ
 SET_CODE     = 32
-START_ERROR  = 150e-12   # first sample this late on the set point
+START_ERROR  = 125e-12   # first sample this late on the set point
 REF_LAG      = 46e-12    # REF source's half edge and the reference buffer
 MAX_STEP     = "4p"
 LOCK_WINDOW  = 4         # taps either side of the set point
@@ -32,7 +32,7 @@ ALPHA        = 0.125
 KI_SHIFT     = 5         # Ki = Kp / 32
 LOCK_COUNT   = 8
 SKIP_CYCLES  = 3         # DIV edges spent in the reset synchroniser and the first update
-RUN_CYCLES   = 34
+RUN_CYCLES   = 31
 BEHAVIOURAL  = ("refbuf", "dco", "divider", "tdc")
 
 FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -260,8 +260,8 @@ def dco_deck(setup, coarse, fine, stop="4n", edges=(3, 8)):
 def dco_frequency(setup, coarse, fine, settled=False):
     """Frequency at fixed codes. The period shrinks by about 0.2% over the
     first nanoseconds while the open switches' inner nets settle, which is
-    two to three fine codes, so a settled reading starts after 4 ns."""
-    stop, edges = ("7n", (20, 30)) if settled else ("4n", (3, 8))
+    two to three fine codes, so a settled reading starts after 3 ns."""
+    stop, edges = ("5n", (15, 24)) if settled else ("4n", (3, 8))
     deck = dco_deck(setup, coarse, fine, stop, edges) + [".end"]
     name = f"dco_c{coarse}_f{fine}" + "_settled" * settled
     return measured(ngspice(setup, name, "\n".join(deck) + "\n"), "freq")
@@ -269,7 +269,7 @@ def dco_frequency(setup, coarse, fine, settled=False):
 
 def div_edges(setup, coarse, fine):
     """DIV rising edges of the DCO and divider alone, at fixed codes."""
-    deck = dco_deck(setup, coarse, fine, stop="10n")
+    deck = dco_deck(setup, coarse, fine, stop="6n")
     deck += [f".meas tran div{k} when v(DIV)={{vdd/2}} rise={k}" for k in range(1, 4)] + [".end"]
     text = ngspice(setup, "div_edges", "\n".join(deck) + "\n")
     return [measured(text, f"div{k}") for k in range(1, 4)]
@@ -334,7 +334,8 @@ def find_codes(setup, log, target=TARGET_HZ):
             middles[coarse] = dco_frequency(setup, coarse, 64)
             log(f"DCO coarse {coarse:2d} fine 64: {middles[coarse] / 1e9:.4f} GHz")
     coarse = min((code for code in (low, low + 1) if code in middles), key=lambda code: abs(middles[code] - target))
-    below, above = dco_frequency(setup, coarse, 32, True), dco_frequency(setup, coarse, 96, True)
+    # both ends drift alike, so the slope needs no settled reading
+    below, above = dco_frequency(setup, coarse, 32), dco_frequency(setup, coarse, 96)
     kdco = (above - below) / 64
     log(f"DCO coarse {coarse:2d} fine 32 and 96: {below / 1e9:.4f} and {above / 1e9:.4f} GHz, {kdco / 1e6:.3f} MHz a code")
     if kdco <= 0:
