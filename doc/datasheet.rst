@@ -96,7 +96,16 @@ state.
 4. Results
 ==========
 
-RESULTS_TABLE
+The table of results, with the run that made each figure, is kept in the
+project's README so that it is written once. Every figure there is from the
+schematic: pre-layout SPICE with 0.15 fF of wire on every local net. The
+power figure covers the analog top, code drivers and clock buffers, and not
+the logic, which has no transistor netlist yet.
+
+Two figures of the DCO bench bear on the loop at tt: the fine step at
+5.0 GHz is 3.65 MHz, and a band step is 72 fine codes. The loop bench reads
+its own DCO and TDC before each run and sets Kp for a phase gain of 0.125
+from them (a 7.2 ps tap gave Kp = 0.314, register 80, and Ki register 2).
 
 5. Open items
 =============

@@ -1,0 +1,9 @@
+# Power: a deck that searched its own codes ran out of time
+
+**Symptom.** The power deck, which searched the band and fine code for 6.0 GHz in its own control script before measuring, had not finished after the bench's 15 minutes at tt.
+
+**Cause.** A deck holds one circuit, so every search run simulated the whole analog top, TDC included, for 2.6 ns. Five band runs and two fine runs took about 12 minutes under load before the power run began.
+
+**Fix.** The power bench is a command that shares the loop bench's DCO search, which runs the DCO with its code drivers, divider and output driver alone, and then runs the analog top once for 10.5 ns at the codes found (coarse 25, fine 78 at tt, 6.0025 GHz). It reads the supply current over two reference periods after 2.5 ns.
+
+**Run.** `signoff sim signoff/cedrin.toml power --corner tt`: 1.034 mW.
