@@ -130,7 +130,8 @@ covers it. A run of a later release is marked *not run yet*.
      - Band-step error held to 2 fine codes by a stored correction for each
        coarse step; the logic bench fails if lol rises or the error passes 10
        codes in a drift step.
-     - Logic bench (not built yet).
+     - Logic bench (not built yet). The DCO bench prints the spread of
+       the band steps: 2.1, 1.2 and 3.6 fine codes at tt, ss and ff.
    * - R4
      - DIV is not symmetrical; if its low state were the short one the PI
        update would get 1.33 ns at ratio 24 and 6.0 GHz.
