@@ -443,6 +443,8 @@ def analyse(setup, tap, set_point, gains, log):
     refb = measure.crossings(time_axis, vectors["v(xtop.refb)"], vdd / 2, "rise")
     div = measure.crossings(time_axis, vectors["v(xtop.div)"], vdd / 2, "rise")
     dco = measure.crossings(time_axis, vectors["v(xtop.outdiv)"], vdd / 2, "rise")
+    # DIV can rise once in the start-up transient, before the divider counts
+    div = div[div > 0.5e-9]
     delays = measure.ref_to_div_delays(refb, div)
     div = div[len(div) - len(delays):]
     # DCO cycles in every DIV period that the run holds to its end
