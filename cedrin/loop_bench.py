@@ -152,7 +152,7 @@ def prepare(setup, log):
 # ngspice
 # ----------------------------------------------------------------------------
 
-def ngspice(setup, name, deck):
+def ngspice(setup, name, deck, retry=True):
     """Run one deck in the bench's folder; return its log, or stop the bench."""
     folder = setup["folder"]
     (folder / f"{name}.sp").write_text(deck)
@@ -161,6 +161,11 @@ def ngspice(setup, name, deck):
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     fault = FAILURES.search(text)
+    # A time step collapse in a kit cell's parasitic node came and went with
+    # the code and the solver settings; Gear integration ran those cases clean.
+    if retry and fault and "too small" in fault[0].lower() and "method=trap" in deck:
+        print(f"# ngspice run {name}: time step too small, run again with Gear integration", flush=True)
+        return ngspice(setup, name + "_gear", deck.replace("method=trap", "method=gear"), False)
     if done.returncode != 0 or fault:
         raise BenchError(f"ngspice run {name} failed ({fault[0].strip() if fault else 'exit code ' + str(done.returncode)}); see {log}")
     # ASAP7 can abort with exit code 0, so the analysis must be seen to end.
@@ -201,9 +206,9 @@ def preamble(setup, title):
         *(f".include {path}" for path in setup["levels"]),
         "Vdd VDD 0 {vdd}",
         # A small chgtol keeps the step control aware of the kit cells' parasitic
-        # nodes, and abstol=1e-11 stopped a time step collapse in a code driver.
+        # nodes, and abstol=1e-10 stopped a time step collapse in a code driver.
         # KLU took a quarter of the CPU of the default solver on the TDC.
-        ".options method=trap chgtol=1e-17 abstol=1e-11 klu",
+        ".options method=trap chgtol=1e-17 abstol=1e-10 klu",
     ]
 
 

@@ -4,6 +4,6 @@
 
 **Cause.** Not traced to one device. The kit cells' parasitic networks hold charges near 1e-17 C, and the default absolute current tolerance let Newton stall there.
 
-**Fix.** `abstol=1e-11` in the loop bench and the power bench. A 2 ps step limit also ran clean but doubles the time points.
+**Fix.** `abstol=1e-11` cleared the first case, but the DCO run at coarse 22, fine 32 then collapsed at 3.29 ns at the same node. Of six variants of that run, the default solver, Gear integration, a 2 ps step limit and `abstol=1e-10` ran clean, and `gmin=1e-10` and `rshunt=1e9` did not. The benches use `abstol=1e-10`, which also ran the search codes 16, 20, 23 and 24 clean, and a run that still collapses is run once more with Gear integration, which takes about twice the CPU.
 
-**Run.** `div_edges` deck of the loop bench at tt, six variants run side by side.
+**Run.** `div_edges` and `dco_c22_f32` decks of the loop bench at tt, six variants each, run side by side.
