@@ -198,7 +198,7 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def preamble(setup, title):
+def preamble(setup, title, abstol="1e-10"):
     return [
         f"* {title}",
         f".include {setup['header']}",
@@ -206,9 +206,10 @@ def preamble(setup, title):
         *(f".include {path}" for path in setup["levels"]),
         "Vdd VDD 0 {vdd}",
         # A small chgtol keeps the step control aware of the kit cells' parasitic
-        # nodes, and abstol=1e-10 stopped a time step collapse in a code driver.
-        # KLU took a quarter of the CPU of the default solver on the TDC.
-        ".options method=trap chgtol=1e-17 abstol=1e-10 klu",
+        # nodes. The absolute tolerance that ran clean differed between the DCO
+        # runs (1e-10) and the whole loop (1e-11). KLU took a quarter of the CPU
+        # of the default solver on the TDC.
+        f".options method=trap chgtol=1e-17 abstol={abstol} klu",
     ]
 
 
@@ -274,10 +275,10 @@ def dco_frequency(setup, coarse, fine, settled=False):
 
 def div_edges(setup, coarse, fine):
     """DIV rising edges of the DCO and divider alone, at fixed codes."""
-    deck = dco_deck(setup, coarse, fine, stop="6n")
-    deck += [f".meas tran div{k} when v(DIV)={{vdd/2}} rise={k}" for k in range(1, 4)] + [".end"]
+    deck = dco_deck(setup, coarse, fine, stop="9n")
+    deck += [f".meas tran div{k} when v(DIV)={{vdd/2}} rise={k}" for k in range(1, 3)] + [".end"]
     text = ngspice(setup, "div_edges", "\n".join(deck) + "\n")
-    return [measured(text, f"div{k}") for k in range(1, 4)]
+    return [measured(text, f"div{k}") for k in range(1, 3)]
 
 
 def cosim_lines(setup):
@@ -310,7 +311,7 @@ def loop_deck(setup, ref_delay, stop):
     vdd = setup["vdd"]
     saved = ["v(REF_IN)", "v(xtop.refb)", "v(xtop.div)", "v(xtop.outdiv)", "v(lock)", "v(lol)"]
     saved += [f"v(LF{k})" for k in range(7)] + [f"v(code{k})" for k in range(7)]
-    lines = preamble(setup, "whole loop")
+    lines = preamble(setup, "whole loop", abstol="1e-11")
     lines += [f"Vref REF_SRC 0 pulse(0 {vdd:g} {ref_delay:.6e} 60p 60p 1.94n 4n)", "Rref REF_SRC REF_IN 100",
               *top_instance(), *cosim_lines(setup), *start(setup, "xtop.")]
     # XSPICE devices cut trtol from 7 to 1 unless xtrtol says otherwise, which
