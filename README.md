@@ -29,10 +29,10 @@ Every figure below is from the schematic (pre-layout SPICE with estimated wire l
 | tdc_span, span of 64 taps | at least 250 ps | 348.9 ps (ff) | tdc bench, tt ss ff |
 | power at 6.0 GHz (analog top, logic not included) | at most 32 mW | 1.034 mW at 6.0025 GHz | power bench, tt |
 | lock_transistors_tt, cycles held at the end | at least 8 | not recorded yet | loop bench, tt, every block on transistors |
-| lock_start_error | at least 100 ps | 154 ps in a four-cycle run aimed at 150 ps (the bench now aims at 125 ps) | loop bench, tt, four cycles |
-| lock_count_errors | 0 | 0 in a four-cycle run (20 DCO cycles every period) | loop bench, tt, four cycles |
+| lock_start_error | at least 100 ps | 154 ps in a four-cycle run aimed at 150 ps, with an earlier DCO (the bench now aims at 125 ps) | loop bench, tt, four cycles |
+| lock_count_errors | 0 | 0 in the same four-cycle run (20 DCO cycles every period) | loop bench, tt, four cycles |
 
-The whole transistor loop at tt (1,176 FinFETs, 31 reference cycles) takes about 90 minutes of CPU and had not completed in a recorded run when this table was written. Its four-cycle run started 154 ps late, counted 20 DCO cycles in every DIV period and raised the fine code by 7 in the first update, as the PI law asks for 22 codes of error. The lock rows are judged by the CI run of `signoff run`.
+The whole transistor loop at tt (1,176 FinFETs, 31 reference cycles) takes about 90 minutes of CPU and had not completed in a recorded run when this table was written. A four-cycle run, made with an earlier version of the DCO and a 150 ps start, started 154 ps late, counted 20 DCO cycles in every DIV period and raised the fine code by 7 in its first update, as the PI law asks for 22 codes of error. The lock rows are judged by the CI run of `signoff run`.
 
 The loop rows at ss and ff, the spur, the model's rows (bandwidth, peaking, jitter, drift, cold start, agreement), the mismatch rows and the logic and flow rows are open, each with its reason in `signoff/pending`. The analytic sampled loop of `cedrin.loopgain` gives 7.8 MHz and 1.4 dB for the planned alpha of 0.125 with Ki = Kp/32 and one cycle of latency; that is a calculation, not the model row.
 
