@@ -536,8 +536,8 @@ def main():
                "RESET_KI": ki_register, "RESET_LOCK_COUNT": LOCK_COUNT}
     setup["cosim"] = build_cosim(setup, presets)
 
-    # whole loop, with the first DIV edge START_ERROR later than the set point
-    # the first DIV edge clear of the start-up transient
+    # whole loop: REF placed so that the first DIV edge clear of the start-up
+    # transient comes START_ERROR after the set point
     first_div = next(edge for edge in div_edges(setup, coarse, fine) + [float("inf")] if edge > 0.5e-9)
     if first_div == float("inf"):
         raise BenchError("DIV did not rise after the start-up transient")
