@@ -264,9 +264,9 @@ def dco_deck(setup, coarse, fine, stop="4n", edges=(3, 8)):
 
 
 def dco_frequency(setup, coarse, fine, settled=False):
-    """Frequency at fixed codes. The period shrinks by about 0.2% over the
-    first nanoseconds while the open switches' inner nets settle, which is
-    two to three fine codes, so a settled reading starts after 3 ns."""
+    """Frequency at fixed codes. The frequency drifts over the first
+    nanoseconds while the open switches' inner nets settle, by up to two or
+    three fine codes, so a settled reading starts after 3 ns."""
     stop, edges = ("5n", (15, 24)) if settled else ("4n", (3, 8))
     deck = dco_deck(setup, coarse, fine, stop, edges) + [".end"]
     name = f"dco_c{coarse}_f{fine}" + "_settled" * settled
