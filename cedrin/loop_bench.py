@@ -26,7 +26,8 @@ TREF         = 1 / FREF_HZ
 SET_CODE     = 32
 START_ERROR  = 125e-12   # first sample this late on the set point
 REF_LAG      = 46e-12    # REF source's half edge and the reference buffer
-MAX_STEP     = "4p"
+MAX_STEP     = "3p"      # about 67 steps a DCO cycle at 5 GHz
+RETRY_STEP   = "2p"      # for a run whose time step collapsed at 3 ps
 LOCK_WINDOW  = 4         # taps either side of the set point
 ALPHA        = 0.125
 KI_SHIFT     = 5         # Ki = Kp / 32
@@ -161,11 +162,11 @@ def ngspice(setup, name, deck, retry=True):
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     fault = FAILURES.search(text)
-    # A time step collapse in a kit cell's parasitic node came and went with
-    # the code and the solver settings; Gear integration ran those cases clean.
-    if retry and fault and "too small" in fault[0].lower() and "method=trap" in deck:
-        print(f"# ngspice run {name}: time step too small, run again with Gear integration", flush=True)
-        return ngspice(setup, name + "_gear", deck.replace("method=trap", "method=gear"), False)
+    # With the default tolerances, steps of 4 ps collapsed and steps of 3 ps
+    # and 2 ps ran clean; a run that still collapses is run again at 2 ps.
+    if retry and fault and "too small" in fault[0].lower():
+        print(f"# ngspice run {name}: time step too small, run again with {RETRY_STEP} steps", flush=True)
+        return ngspice(setup, name + "_short_steps", deck.replace(f" {MAX_STEP} ", f" {RETRY_STEP} "), False)
     if done.returncode != 0 or fault:
         raise BenchError(f"ngspice run {name} failed ({fault[0].strip() if fault else 'exit code ' + str(done.returncode)}); see {log}")
     # ASAP7 can abort with exit code 0, so the analysis must be seen to end.
@@ -198,18 +199,17 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def preamble(setup, title, abstol="1e-10"):
+def preamble(setup, title):
     return [
         f"* {title}",
         f".include {setup['header']}",
         f".include {setup['cells']}",
         *(f".include {path}" for path in setup["levels"]),
         "Vdd VDD 0 {vdd}",
-        # A small chgtol keeps the step control aware of the kit cells' parasitic
-        # nodes. The absolute tolerance that ran clean differed between the DCO
-        # runs (1e-10) and the whole loop (1e-11). KLU took a quarter of the CPU
-        # of the default solver on the TDC.
-        f".options method=trap chgtol=1e-17 abstol={abstol} klu",
+        # Default tolerances with a 3 ps step limit: tighter charge tolerances
+        # took twice the time points, and looser steps collapsed. KLU took a
+        # quarter of the CPU of the default solver on the TDC.
+        ".options method=trap klu",
     ]
 
 
@@ -255,7 +255,7 @@ def dco_deck(setup, coarse, fine, stop="4n", edges=(3, 8)):
         "Xoutdrv VDD 0 OUTCLK CLK_OUT outdrv",
         "Cload CLK_OUT 0 100f",
         *start(setup, ""),
-        f".tran 1p {stop} 0 {MAX_STEP} uic",
+        f".tran {MAX_STEP} {stop} 0 {MAX_STEP} uic",
         f".meas tran first when v({ring})={{vdd/2}} rise={edges[0]}",
         f".meas tran last when v({ring})={{vdd/2}} rise={edges[1]}",
         f".meas tran freq param='{edges[1] - edges[0]}/(last-first)'",
@@ -311,12 +311,12 @@ def loop_deck(setup, ref_delay, stop):
     vdd = setup["vdd"]
     saved = ["v(REF_IN)", "v(xtop.refb)", "v(xtop.div)", "v(xtop.outdiv)", "v(lock)", "v(lol)"]
     saved += [f"v(LF{k})" for k in range(7)] + [f"v(code{k})" for k in range(7)]
-    lines = preamble(setup, "whole loop", abstol="1e-11")
+    lines = preamble(setup, "whole loop")
     lines += [f"Vref REF_SRC 0 pulse(0 {vdd:g} {ref_delay:.6e} 60p 60p 1.94n 4n)", "Rref REF_SRC REF_IN 100",
               *top_instance(), *cosim_lines(setup), *start(setup, "xtop.")]
     # XSPICE devices cut trtol from 7 to 1 unless xtrtol says otherwise, which
     # made the run 2.5 times slower.
-    lines += [f".tran 1p {stop:.6e} 0 {MAX_STEP} uic", ".control", "set xtrtol=7", "run", "rusage all",
+    lines += [f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP} uic", ".control", "set xtrtol=7", "run", "rusage all",
               "set wr_singlescale", "set wr_vecnames", "wrdata loop.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -395,7 +395,7 @@ def tdc_deck(setup, delays):
         f"Xtdc VDD 0 REFB STOP REFB STOP CAL {tdc} tdc",
         *[f"Cq{k} Q{k} 0 {{cwire}}" for k in range(64)],
         "Cwrefb REFB 0 {cwire}", "Cwstop STOP 0 {cwire}",
-        f".tran 1p {starts[-1] + 2.5e-9:.6e} 0 {MAX_STEP} uic",
+        f".tran {MAX_STEP} {starts[-1] + 2.5e-9:.6e} 0 {MAX_STEP} uic",
         ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
         "wrdata tdc.dat v(REFB) v(STOP) " + " ".join(f"v(Q{k})" for k in range(64)),
         ".endc", ".end",

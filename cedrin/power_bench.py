@@ -14,11 +14,11 @@ def power_deck(setup, coarse, fine):
     """The analog top at fixed codes with the reference running. The logic is
     not in this deck, so the figure is the analog top into its 100 fF load."""
     vdd = setup["vdd"]
-    lines = bench.preamble(setup, "analog top at 6.0 GHz", abstol="1e-11") + bench.static_codes(coarse, fine, vdd, RATIO)
+    lines = bench.preamble(setup, "analog top at 6.0 GHz") + bench.static_codes(coarse, fine, vdd, RATIO)
     lines += [
         f"Vref REF_SRC 0 pulse(0 {vdd:g} 0.5n 60p 60p 1.94n 4n)", "Rref REF_SRC REF_IN 100",
         *bench.top_instance(), *bench.start(setup, "xtop."),
-        f".tran 1p {SETTLE + WINDOW:.6e} 0 {bench.MAX_STEP} uic",
+        f".tran {bench.MAX_STEP} {SETTLE + WINDOW:.6e} 0 {bench.MAX_STEP} uic",
         f".meas tran supply avg i(Vdd) from={SETTLE:.6e} to={SETTLE + WINDOW:.6e}",
         ".meas tran first when v(xtop.outdiv)={vdd/2} rise=20",
         ".meas tran last when v(xtop.outdiv)={vdd/2} rise=60",

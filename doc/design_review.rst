@@ -43,7 +43,8 @@ covers it. A run of a later release is marked *not run yet*.
        start in tracking, lock qualifier 8 in transistor runs, held cycles
        counted from the waveforms.
      - Loop bench at tt, which prints the device count, time points and CPU
-       seconds, and sets its time limit from a timed slice.
+       seconds, and sets its time limit from a timed slice (1,176 FinFETs
+       and 2,205 s of CPU in the recorded run).
    * - DR3
      - Wire load on the inner nets of a binary fine bank gives a step of
        about 5 LSB at code 127 to 128.
@@ -70,7 +71,7 @@ covers it. A run of a later release is marked *not run yet*.
      - Every register's reset value is a parameter; the loop bench builds the
        logic with its ratio, gains and codes, so it starts in tracking.
      - Loop bench at tt, which prints the first TDC codes after start and
-       lock_start_error.
+       lock_start_error (codes 48, 46, 44 and 129.5 ps in the recorded run).
    * - DR7
      - Band search could stop in a band whose fine range misses the target,
        and the logic could hang with no cal_fail.

@@ -27,12 +27,16 @@ Every figure below is from the schematic (pre-layout SPICE with estimated wire l
 | divider_tested, ratios run | at least 9 | 9 | divider bench, ss |
 | div_short_state_high (project row), ratios with DIV low shorter than high | 0 | 0 | divider bench, ss |
 | tdc_span, span of 64 taps | at least 250 ps | 348.9 ps (ff) | tdc bench, tt ss ff |
-| power at 6.0 GHz (analog top, logic not included) | at most 32 mW | 1.034 mW at 6.0025 GHz | power bench, tt |
-| lock_transistors_tt, cycles held at the end | at least 8 | not recorded yet | loop bench, tt, every block on transistors |
-| lock_start_error | at least 100 ps | 154 ps in a four-cycle run aimed at 150 ps, with an earlier DCO (the bench now aims at 125 ps) | loop bench, tt, four cycles |
-| lock_count_errors | 0 | 0 in the same four-cycle run (20 DCO cycles every period) | loop bench, tt, four cycles |
+| power at 6.0 GHz (analog top, logic not included) | at most 32 mW | 1.035 mW at 5.9985 GHz | power bench, tt |
+| lock_transistors_tt, cycles held at the end | at least 8 | 11 | loop bench, tt, every block on transistors |
+| lock, cycles held at the end | at least 8 | 11 (tt; ss and ff open) | loop bench, tt |
+| lock_start_error | at least 100 ps | 129.5 ps | loop bench, tt |
+| lock_frequency, over the held cycles | 4.99 to 5.01 GHz | 5.0003 GHz | loop bench, tt |
+| lock_cycles_checked | at least 10 | 27 | loop bench, tt |
+| lock_count_errors | 0 | 0 | loop bench, tt |
+| lock_sign_errors | 0 | 0 | loop bench, tt |
 
-The whole transistor loop at tt (1,176 FinFETs, 31 reference cycles) takes about 90 minutes of CPU and had not completed in a recorded run when this table was written. A four-cycle run, made with an earlier version of the DCO and a 150 ps start, started 154 ps late, counted 20 DCO cycles in every DIV period and raised the fine code by 7 in its first update, as the PI law asks for 22 codes of error. The lock rows are judged by the CI run of `signoff run`.
+The loop bench at tt finds the 5.0 GHz codes (coarse 22, fine 71) from its own DCO runs, fits the TDC (6.92 ps a tap), sets Kp for a phase gain of 0.125 and runs the whole analog top on transistors (1,176 FinFETs) with the logic in co-simulation for 31 reference cycles. The recorded run, `signoff sim signoff/cedrin.toml loop --corner tt`, took 2,205 s of CPU for the 128 ns deck (43,302 time points). Its lock transient is in `doc/lock_transient_tt.png`.
 
 The loop rows at ss and ff, the spur, the model's rows (bandwidth, peaking, jitter, drift, cold start, agreement), the mismatch rows and the logic and flow rows are open, each with its reason in `signoff/pending`. The analytic sampled loop of `cedrin.loopgain` gives 7.8 MHz and 1.4 dB for the planned alpha of 0.125 with Ki = Kp/32 and one cycle of latency; that is a calculation, not the model row.
 
@@ -45,7 +49,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make lock     # whole transistor loop at typical, with the lock transient PNG
     make test     # unit tests, logic testbench, co-simulation check, signoff run
 
-`make` alone builds the logic's co-simulation library, and `make tuning` draws the DCO tuning curve at tt. `.ci/run` installs what CI needs and runs `make test`. The CI time has not been measured whole yet. The loop bench dominates it: its timed slice, 20 ns of the whole loop in 863 s of CPU with eight runs side by side, puts the run near 90 minutes, against CI's limit of 120.
+`make` alone builds the logic's co-simulation library, and `make tuning` draws the DCO tuning curve at tt. `.ci/run` installs what CI needs and runs `make test`. The loop bench at tt is the longest run, about 43 minutes with its DCO search and TDC fit.
 
 ## Contents
 

@@ -1,9 +1,9 @@
-# Loop: time step collapse in a code driver
+# Loop: time step collapse with the DCO running
 
-**Symptom.** Runs of the DCO with its divider stopped after 0.6 to 6 ns with "timestep too small" at an inner node of the coarse bit 0 code driver (`xdc0.n_m0_d`, a parasitic node of the kit inverter). It happened with and without KLU, with chgtol of 1e-16 and 1e-17, with gmin and rshunt, and with or without the operating point.
+**Symptom.** Runs of the DCO with its divider, and of the whole loop, stopped with "timestep too small" after 0.02 to 6.4 ns. The node named was the coarse bit 0 code net (`c0`) or the inner node of its kit inverter (`xdc0.n_m0_d`), or no node ("cause unrecorded") in the whole loop. Most of the stops came a few picoseconds after a whole number of DCO periods (200 ps) from the set start, so at one phase of the ring.
 
-**Cause.** Not traced to one device. It came and went with the codes and the solver settings, always at a parasitic node of a kit cell, whose charges are near 1e-17 C.
+**Cause.** Not traced to one device. The stop is not the kit cell's parasitic network: with the bit 0 driver replaced by an ideal source behind 1 kOhm, or with plain two-device inverters in place of the kit cells, the run still stopped at `c0`. It comes with large time steps. With the default tolerances, a 4 ps step limit stopped every DCO and loop variant tried, a 10 ps limit stopped within 40 ps, and a 3 ps or 2 ps limit ran clean. Raising trtol to 10 or more, reltol to 2e-3, or chgtol to 1e-16 or 1e-15 brought the stops back. Gear integration, gmin, rshunt and itl4 did not clear them.
 
-**Fix.** `abstol=1e-11` cleared the first case, but the DCO run at coarse 22, fine 32 then collapsed at 3.29 ns at the same node. Of six variants of that run, the default solver, Gear integration, a 2 ps step limit and `abstol=1e-10` ran clean, and `gmin=1e-10` and `rshunt=1e9` did not. The DCO runs use `abstol=1e-10`, which also ran the search codes 16, 20, 23 and 24 clean. The whole loop is the other way round: with `abstol=1e-10` it collapsed at 2.81 ns, and with `abstol=1e-11` it ran 16 ns clean (and 20 ns with the earlier DCO), so the loop and power decks keep 1e-11. Any run that still collapses is run once more with Gear integration, which took about twice the CPU.
+**Fix.** Every deck of the loop and power benches runs with the default tolerances and a 3 ps step limit (about 67 steps a DCO cycle). A run that still stops is run once more with a 2 ps limit. The earlier fix, chgtol=1e-17 with abstol of 1e-10 or 1e-11 at 4 ps, also ran clean, but its step control took 590 accepted and 220 rejected steps a nanosecond, about twice the CPU (see the note on loop CPU).
 
-**Run.** `div_edges` and `dco_c22_f32` decks of the loop bench at tt, six variants each, run side by side.
+**Run.** `dco_c22_f71_settled` deck of the loop bench at tt (5 ns), 23 variants, and a 10 ns whole-loop deck at tt, 17 variants, run side by side.
