@@ -49,7 +49,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make lock     # whole transistor loop at typical, with the lock transient PNG
     make test     # unit tests, logic testbench, co-simulation check, signoff run
 
-`make` alone builds the logic's co-simulation library, and `make tuning` draws the DCO tuning curve at tt. `.ci/run` installs what CI needs and runs `make test`. The loop bench at tt is the longest run, about 43 minutes with its DCO search and TDC fit.
+`make` alone builds the logic's co-simulation library, and `make tuning` draws the DCO tuning curve at tt. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` held to two cores took 79 minutes, of which `signoff run` took 74 and ended SIGNOFF OPEN with every failure on the open list. The loop bench at tt is the longest run in it, about 50 minutes with its DCO search and TDC fit, and it gave the same lock figures as the table.
 
 ## Contents
 
