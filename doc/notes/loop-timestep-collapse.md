@@ -2,8 +2,8 @@
 
 **Symptom.** Runs of the DCO with its divider, and of the whole loop, stopped with "timestep too small" after 0.02 to 6.4 ns. The node named was the coarse bit 0 code net (`c0`) or the inner node of its kit inverter (`xdc0.n_m0_d`), or no node ("cause unrecorded") in the whole loop. Most of the stops came a few picoseconds after a whole number of DCO periods (200 ps) from the set start, so at one phase of the ring.
 
-**Cause.** Not traced to one device. The stop is not the kit cell's parasitic network: with the bit 0 driver replaced by an ideal source behind 1 kOhm, or with plain two-device inverters in place of the kit cells, the run still stopped at `c0`. It comes with large time steps. With the default tolerances, a 4 ps step limit stopped every DCO and loop variant tried, a 10 ps limit stopped within 40 ps, and a 3 ps or 2 ps limit ran clean. Raising trtol to 10 or more, reltol to 2e-3, or chgtol to 1e-16 or 1e-15 brought the stops back. Gear integration, gmin, rshunt and itl4 did not clear them.
+**Cause.** Not traced to one device. The stop is not the kit cell's parasitic network: with the code drivers replaced by ideal sources behind 1 kOhm, or with plain two-device inverters in place of the kit cells, the run still stopped at `c0`. It comes with large time steps. With the default tolerances and a 4 ps step limit, every whole-loop variant stopped (trap, Gear, abstol 1e-11, plain inverters) and about half of the DCO variants did. A 10 ps limit stopped within about 40 ps, and a 3 ps or 2 ps limit ran clean in both decks. From the tight setting below, raising trtol to 20, reltol to 2e-3 or chgtol to 1e-16 brought the stops back. rshunt=1e9 and itl4=100 did not clear them.
 
 **Fix.** Every deck of the loop and power benches runs with the default tolerances and a 3 ps step limit (about 67 steps a DCO cycle). A run that still stops is run once more with a 2 ps limit. The earlier fix, chgtol=1e-17 with abstol of 1e-10 or 1e-11 at 4 ps, also ran clean, but its step control took 590 accepted and 220 rejected steps a nanosecond, about twice the CPU (see the note on loop CPU).
 
-**Run.** `dco_c22_f71_settled` deck of the loop bench at tt (5 ns), 23 variants, and a 10 ns whole-loop deck at tt, 17 variants, run side by side.
+**Run.** `dco_c22_f71_settled` deck of the loop bench at tt (5 ns), about 35 variants, and a 10 ns whole-loop deck at tt, 20 variants, run side by side.
