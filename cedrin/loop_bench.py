@@ -165,8 +165,11 @@ def ngspice(setup, name, deck, retry=True):
     # With the default tolerances, steps of 4 ps collapsed and steps of 3 ps
     # and 2 ps ran clean; a run that still collapses is run again at 2 ps.
     if retry and fault and "too small" in fault[0].lower():
+        shorter, count = TRAN.subn(lambda line: transient(line["stop"], RETRY_STEP), deck)
+        if count != 1:
+            raise BenchError(f"ngspice run {name}: time step too small, and its deck has no .tran line to rerun with {RETRY_STEP} steps")
         print(f"# ngspice run {name}: time step too small, run again with {RETRY_STEP} steps", flush=True)
-        return ngspice(setup, name + "_short_steps", deck.replace(f" {MAX_STEP} ", f" {RETRY_STEP} "), False)
+        return ngspice(setup, name + "_short_steps", shorter, False)
     if done.returncode != 0 or fault:
         raise BenchError(f"ngspice run {name} failed ({fault[0].strip() if fault else 'exit code ' + str(done.returncode)}); see {log}")
     # ASAP7 can abort with exit code 0, so the analysis must be seen to end.
@@ -194,6 +197,14 @@ def time_points(text):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
+
+def transient(stop, step=MAX_STEP):
+    """The .tran line of every deck: the step limit is also the first step."""
+    return f".tran {step} {stop} 0 {step} uic"
+
+
+TRAN = re.compile(rf"(?m)^\.tran {MAX_STEP} (?P<stop>\S+) 0 {MAX_STEP} uic$")
+
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
@@ -255,7 +266,7 @@ def dco_deck(setup, coarse, fine, stop="4n", edges=(3, 8)):
         "Xoutdrv VDD 0 OUTCLK CLK_OUT outdrv",
         "Cload CLK_OUT 0 100f",
         *start(setup, ""),
-        f".tran {MAX_STEP} {stop} 0 {MAX_STEP} uic",
+        transient(stop),
         f".meas tran first when v({ring})={{vdd/2}} rise={edges[0]}",
         f".meas tran last when v({ring})={{vdd/2}} rise={edges[1]}",
         f".meas tran freq param='{edges[1] - edges[0]}/(last-first)'",
@@ -316,7 +327,7 @@ def loop_deck(setup, ref_delay, stop):
               *top_instance(), *cosim_lines(setup), *start(setup, "xtop.")]
     # XSPICE devices cut trtol from 7 to 1 unless xtrtol says otherwise, which
     # made the run 2.5 times slower.
-    lines += [f".tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP} uic", ".control", "set xtrtol=7", "run", "rusage all",
+    lines += [transient(f"{stop:.6e}"), ".control", "set xtrtol=7", "run", "rusage all",
               "set wr_singlescale", "set wr_vecnames", "wrdata loop.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -395,7 +406,7 @@ def tdc_deck(setup, delays):
         f"Xtdc VDD 0 REFB STOP REFB STOP CAL {tdc} tdc",
         *[f"Cq{k} Q{k} 0 {{cwire}}" for k in range(64)],
         "Cwrefb REFB 0 {cwire}", "Cwstop STOP 0 {cwire}",
-        f".tran {MAX_STEP} {starts[-1] + 2.5e-9:.6e} 0 {MAX_STEP} uic",
+        transient(f"{starts[-1] + 2.5e-9:.6e}"),
         ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
         "wrdata tdc.dat v(REFB) v(STOP) " + " ".join(f"v(Q{k})" for k in range(64)),
         ".endc", ".end",

@@ -18,7 +18,7 @@ def power_deck(setup, coarse, fine):
     lines += [
         f"Vref REF_SRC 0 pulse(0 {vdd:g} 0.5n 60p 60p 1.94n 4n)", "Rref REF_SRC REF_IN 100",
         *bench.top_instance(), *bench.start(setup, "xtop."),
-        f".tran {bench.MAX_STEP} {SETTLE + WINDOW:.6e} 0 {bench.MAX_STEP} uic",
+        bench.transient(f"{SETTLE + WINDOW:.6e}"),
         f".meas tran supply avg i(Vdd) from={SETTLE:.6e} to={SETTLE + WINDOW:.6e}",
         ".meas tran first when v(xtop.outdiv)={vdd/2} rise=20",
         ".meas tran last when v(xtop.outdiv)={vdd/2} rise=60",

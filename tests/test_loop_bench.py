@@ -94,3 +94,34 @@ def test_environment_refuses_a_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(loop_bench.BenchError, match="through signoff"):
         loop_bench.environment()
+
+
+# ----------------------------------------------------------------------------
+# Step limit of a repeated run
+# ----------------------------------------------------------------------------
+
+def test_collapsed_run_is_repeated_with_the_shorter_step(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(argv, cwd, stdout, stderr):
+        deck = (cwd / argv[-1]).read_text()
+        decks.append(deck)
+        stdout.write("doAnalyses: TRAN:  Timestep too small\n" if len(decks) == 1 else "Total analysis time (seconds) = 1\n")
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(loop_bench.subprocess, "run", fake_run)
+    deck = "* deck\nR1 a 0 1k\n" + loop_bench.transient("5n") + "\n.end\n"
+    text = loop_bench.ngspice({"folder": tmp_path}, "run", deck)
+    assert "Total analysis time" in text
+    assert decks[1] == deck.replace(".tran 3p 5n 0 3p uic", ".tran 2p 5n 0 2p uic")
+    assert (tmp_path / "run_short_steps.sp").is_file()
+
+
+def test_collapsed_run_without_a_tran_line_stops(tmp_path, monkeypatch):
+    def fake_run(argv, cwd, stdout, stderr):
+        stdout.write("doAnalyses: TRAN:  Timestep too small\n")
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(loop_bench.subprocess, "run", fake_run)
+    with pytest.raises(loop_bench.BenchError, match="no .tran line"):
+        loop_bench.ngspice({"folder": tmp_path}, "run", "* deck\n.tran 1p 5n\n.end\n")
