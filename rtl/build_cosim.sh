@@ -31,7 +31,7 @@ for setting in "$@"; do
   name=${setting%%=*}
   value=${setting#*=}
   case "$name" in
-    RESET_RATIO|RESET_KP|RESET_KI|RESET_LOCK_COUNT|RESET_COARSE|RESET_FINE|RESET_STATE) ;;
+    RESET_RATIO|RESET_KP|RESET_KI|RESET_LOCK_COUNT|RESET_COARSE|RESET_FINE|RESET_STATE|RESET_BAND_STEP) ;;
     *) echo "$0: unknown parameter '$name'" >&2; exit 2 ;;
   esac
   if [ "$setting" = "$name" ] || ! [[ "$value" =~ ^[0-9]+$ ]]; then
@@ -80,7 +80,7 @@ fi
 expected_inputs='VL_DATA(,in_vec_high,23,0)
 VL_DATA(,in_vec_middle,31,0)
 VL_DATA(,in_vec_low,31,0)'
-expected_outputs='VL_DATA(,out_vec,26,0)'
+expected_outputs='VL_DATA(,out_vec,27,0)'
 
 actual_inputs=$(grep -v '^/\*' cedrin_cosim_obj_dir/inputs.h)
 actual_outputs=$(grep -v '^/\*' cedrin_cosim_obj_dir/outputs.h)

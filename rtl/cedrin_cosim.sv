@@ -9,7 +9,7 @@
 // ports of the same storage class in declaration order, so the three must
 // each stay 17 to 32 bits wide and in this order. A d_cosim instance lists
 // the input nodes from in_vec[87] down to in_vec[0], then the output nodes
-// from out_vec[26] down to out_vec[0].
+// from out_vec[27] down to out_vec[0].
 //
 // in_vec     Signal
 // [87:72]    reg_wdata[15:0]
@@ -21,6 +21,7 @@
 // [63:0]     tdc_q[63:0]
 //
 // out_vec    Signal
+// [27]       tdc_late
 // [26:20]    tdc_code[6:0]
 // [19]       cal_fail
 // [18]       lol
@@ -41,22 +42,24 @@ module cedrin_cosim
   // Plain integers, so that Verilator takes -G values without width errors
   parameter int RESET_RATIO      = 20,
   parameter int RESET_KP         = 64,
-  parameter int RESET_KI         = 2,
+  parameter int RESET_KI         = 64,
   parameter int RESET_LOCK_COUNT = 64,
   parameter int RESET_COARSE     = 16,
   parameter int RESET_FINE       = 64,
-  parameter int RESET_STATE      = int'(STATE_TRACK)
+  parameter int RESET_STATE      = int'(STATE_TRACK),
+  parameter int RESET_BAND_STEP  = 72
 ) (
   input  logic [23:0] in_vec_high,
   input  logic [31:0] in_vec_middle,
   input  logic [31:0] in_vec_low,
-  output logic [26:0] out_vec
+  output logic [27:0] out_vec
 );
 
   if (RESET_RATIO < 16 || RESET_RATIO > 31 || RESET_KP < 0 || RESET_KP > 1023 ||
-      RESET_KI < 0 || RESET_KI > 1023 || RESET_LOCK_COUNT < 0 ||
+      RESET_KI < 0 || RESET_KI > 65535 || RESET_LOCK_COUNT < 0 ||
       RESET_LOCK_COUNT > 65535 || RESET_COARSE < 0 || RESET_COARSE > 31 ||
-      RESET_FINE < 0 || RESET_FINE > 127 || RESET_STATE < 0 || RESET_STATE > 7)
+      RESET_FINE < 0 || RESET_FINE > 127 || RESET_STATE < 0 || RESET_STATE > 7 ||
+      RESET_BAND_STEP < 0 || RESET_BAND_STEP > 127)
   begin : gen_range_check
     $error("a reset value is out of its register's range");
   end
@@ -68,11 +71,12 @@ module cedrin_cosim
   cedrin_ctrl #(
     .RESET_RATIO      (5'(RESET_RATIO)),
     .RESET_KP         (10'(RESET_KP)),
-    .RESET_KI         (10'(RESET_KI)),
+    .RESET_KI         (16'(RESET_KI)),
     .RESET_LOCK_COUNT (16'(RESET_LOCK_COUNT)),
     .RESET_COARSE     (5'(RESET_COARSE)),
     .RESET_FINE       (7'(RESET_FINE)),
-    .RESET_STATE      (3'(RESET_STATE))
+    .RESET_STATE      (3'(RESET_STATE)),
+    .RESET_BAND_STEP  (7'(RESET_BAND_STEP))
   ) ctrl (
     .clk_fb    (in_vec[64]),
     .clk_ref   (in_vec[65]),
@@ -82,6 +86,7 @@ module cedrin_cosim
     .reg_wdata (in_vec[87:72]),
     .tdc_q     (in_vec[63:0]),
     .reg_rdata (),
+    .tdc_late  (out_vec[27]),
     .tdc_code  (out_vec[26:20]),
     .cal_fail  (out_vec[19]),
     .lol       (out_vec[18]),

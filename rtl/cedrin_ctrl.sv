@@ -9,11 +9,12 @@ module cedrin_ctrl
 #(
   parameter logic [4:0]  RESET_RATIO      = 5'd20,
   parameter logic [9:0]  RESET_KP         = 10'd64,
-  parameter logic [9:0]  RESET_KI         = 10'd2,
+  parameter logic [15:0] RESET_KI         = 16'd64,
   parameter logic [15:0] RESET_LOCK_COUNT = 16'd64,
   parameter logic [4:0]  RESET_COARSE     = 5'd16,
   parameter logic [6:0]  RESET_FINE       = 7'd64,
-  parameter logic [2:0]  RESET_STATE      = STATE_TRACK
+  parameter logic [2:0]  RESET_STATE      = STATE_TRACK,
+  parameter logic [6:0]  RESET_BAND_STEP  = 7'd72
 ) (
   input  logic        clk_fb,
   input  logic        clk_ref,
@@ -29,6 +30,7 @@ module cedrin_ctrl
   output logic [6:0]  fine,
   output logic [3:0]  div_p,
   output logic        tdc_cal,
+  output logic        tdc_late,
   output logic        lock,
   output logic        lol,
   output logic        cal_fail,
@@ -51,32 +53,18 @@ module cedrin_ctrl
   // --------------------------------------------------------------------------
   // Register file (clk_ref)
   // --------------------------------------------------------------------------
-  // Address  Name           Bits                                Access
-  //  0       RATIO          [4:0] N, writes below 16 give 16    rw
-  //  1       KP             [9:0] 2^-8 fine codes per TDC code  rw
-  //  2       KI             [9:0] 2^-8 fine codes per TDC code  rw
-  //  3       LOCK_COUNT     [15:0] cycles with |e| < 4          rw
-  //  4       PRESET_COARSE  [4:0]                               rw
-  //  5       PRESET_FINE    [6:0]                               rw
-  //  6       STATE          [2:0] requested state               rw
-  //  7       CONTROL        [0] reload codes, [1] clear lol     write 1
-  //  8       STATUS         [0] lock, [1] lol, [2] cal_fail,    ro
-  //                         [6:4] loop state
-  //  9       CODES          [4:0] coarse, [14:8] fine           ro
-  // 10       TDC_CODE       [6:0] last decoded code             ro
-  // 11       INTEGRATOR     [14:0] Q7.8 fine codes              ro
-  // The kp and ki values are set for N = 20, and the loop scales both by
-  // 20 / N.
+  // The map is in the datasheet. KP and KI are set for N = 20 and scaled by
+  // 20 / N; KI is 32 times finer than KP, so KI = KP gives Ki = Kp/32.
 
   logic [4:0]  ratio_ref, preset_coarse_ref;
-  logic [9:0]  kp_ref, ki_ref;
-  logic [15:0] lock_count_ref;
-  logic [6:0]  preset_fine_ref;
+  logic [9:0]  kp_ref;
+  logic [15:0] ki_ref, lock_count_ref;
+  logic [6:0]  preset_fine_ref, band_step_ref;
   logic [2:0]  state_ref;
   logic [4:0]  ratio_written;
 
   logic        write_ratio, write_kp, write_ki, write_lock_count;
-  logic        write_preset_coarse, write_preset_fine, write_state;
+  logic        write_preset_coarse, write_preset_fine, write_state, write_band_step;
 
   assign write_ratio         = reg_we && reg_addr == ADDR_RATIO;
   assign write_kp            = reg_we && reg_addr == ADDR_KP;
@@ -85,6 +73,7 @@ module cedrin_ctrl
   assign write_preset_coarse = reg_we && reg_addr == ADDR_PRESET_COARSE;
   assign write_preset_fine   = reg_we && reg_addr == ADDR_PRESET_FINE;
   assign write_state         = reg_we && reg_addr == ADDR_STATE;
+  assign write_band_step     = reg_we && reg_addr == ADDR_BAND_STEP;
   assign ratio_written       = reg_wdata[4] ? reg_wdata[4:0] : 5'd16;
 
   cedrin_reg #(.WIDTH(5), .RESET(RESET_RATIO)) ratio_reg (
@@ -95,9 +84,9 @@ module cedrin_ctrl
     .clk(clk_ref), .reset(reset_ref), .enable(write_kp),
     .d(reg_wdata[9:0]), .q(kp_ref));
 
-  cedrin_reg #(.WIDTH(10), .RESET(RESET_KI)) ki_reg (
+  cedrin_reg #(.WIDTH(16), .RESET(RESET_KI)) ki_reg (
     .clk(clk_ref), .reset(reset_ref), .enable(write_ki),
-    .d(reg_wdata[9:0]), .q(ki_ref));
+    .d(reg_wdata), .q(ki_ref));
 
   cedrin_reg #(.WIDTH(16), .RESET(RESET_LOCK_COUNT)) lock_count_reg (
     .clk(clk_ref), .reset(reset_ref), .enable(write_lock_count),
@@ -115,116 +104,170 @@ module cedrin_ctrl
     .clk(clk_ref), .reset(reset_ref), .enable(write_state),
     .d(reg_wdata[2:0]), .q(state_ref));
 
-  // Commands travel as toggles inside the settings word, so each one reaches
-  // clk_fb with the settings written before it.
-  logic settings_toggle, reload_toggle, clear_toggle;
-
-  always_ff @(posedge clk_ref or posedge reset_ref)
-    if (reset_ref) begin
-      settings_toggle <= 1'b0;
-      reload_toggle   <= 1'b0;
-      clear_toggle    <= 1'b0;
-    end else if (reg_we) begin
-      settings_toggle <= !settings_toggle;
-      if (reg_addr == ADDR_CONTROL) begin
-        reload_toggle <= reload_toggle ^ reg_wdata[CONTROL_RELOAD];
-        clear_toggle  <= clear_toggle  ^ reg_wdata[CONTROL_CLEAR_LOL];
-      end
-    end
+  cedrin_reg #(.WIDTH(7), .RESET(RESET_BAND_STEP)) band_step_reg (
+    .clk(clk_ref), .reset(reset_ref), .enable(write_band_step),
+    .d(reg_wdata[6:0]), .q(band_step_ref));
 
   // --------------------------------------------------------------------------
   // Settings into clk_fb
   // --------------------------------------------------------------------------
-  // The toggle changes with the settings, and the two flops of its
-  // synchroniser hold the load back until the settings have been stable for
-  // a clk_fb cycle. Settings are quasi-static, so their bits need no
-  // synchronisers of their own.
+  // Each transfer copies every setting into a hold register and toggles the
+  // request once. clk_fb loads the copy when the request arrives and answers
+  // with the acknowledge toggle, and the hold register changes only after the
+  // answer is back. Writes that arrive during a transfer leave it pending, so
+  // the last value written always reaches the loop. Commands are held as
+  // pending bits and cross as toggles within the same copy.
 
-  localparam int SETTINGS_WIDTH = 5 + 10 + 10 + 16 + 5 + 7 + 3 + 2;
+  localparam int SETTINGS_WIDTH = 5 + 10 + 16 + 16 + 5 + 7 + 3 + 7 + 3;
   localparam logic [SETTINGS_WIDTH-1:0] SETTINGS_RESET = {
     RESET_RATIO, RESET_KP, RESET_KI, RESET_LOCK_COUNT,
-    RESET_COARSE, RESET_FINE, RESET_STATE, 2'b00};
+    RESET_COARSE, RESET_FINE, RESET_STATE, RESET_BAND_STEP, 3'b000};
 
-  logic [SETTINGS_WIDTH-1:0] settings_ref, settings_fb;
-  logic                      toggle_fb, toggle_seen, settings_load;
+  logic                      write_any, write_control, transfer_idle, transfer_start;
+  logic                      settings_pending, settings_busy;
+  logic [2:0]                command_written, command_pending, command_toggle;
+  logic                      settings_request, settings_acknowledge;
+  logic                      acknowledge_ref_side, request_fb_side;
+  logic [SETTINGS_WIDTH-1:0] settings_ref, settings_hold, settings_fb;
   logic [4:0]                ratio_fb, preset_coarse_fb;
-  logic [9:0]                kp_fb, ki_fb;
-  logic [15:0]               lock_count_fb;
-  logic [6:0]                preset_fine_fb;
-  logic [2:0]                state_fb;
-  logic                      reload_fb, clear_fb, reload_done, clear_done;
+  logic [9:0]                kp_fb;
+  logic [15:0]               ki_fb, lock_count_fb;
+  logic [6:0]                preset_fine_fb, band_step_fb;
+  logic [2:0]                state_fb, command_fb, command_done;
+
+  assign write_control   = reg_we && reg_addr == ADDR_CONTROL;
+  assign write_any       = (reg_we && reg_addr <= ADDR_CONTROL) || write_band_step;
+  assign command_written = write_control ? {reg_wdata[CONTROL_RESTART], reg_wdata[CONTROL_CLEAR_LOL],
+                                            reg_wdata[CONTROL_RELOAD]} : 3'b000;
+  assign transfer_idle   = settings_request == acknowledge_ref_side;
+  assign transfer_start  = transfer_idle && settings_pending;
+  assign settings_busy   = settings_pending || !transfer_idle;
 
   assign settings_ref = {ratio_ref, kp_ref, ki_ref, lock_count_ref,
-                         preset_coarse_ref, preset_fine_ref, state_ref,
-                         reload_toggle, clear_toggle};
+                         preset_coarse_ref, preset_fine_ref, state_ref, band_step_ref,
+                         command_toggle ^ command_pending};
 
-  cedrin_sync settings_sync (.clk(clk_fb), .reset(reset_fb), .d(settings_toggle), .q(toggle_fb));
+  always_ff @(posedge clk_ref or posedge reset_ref)
+    if (reset_ref) begin
+      settings_pending <= 1'b0;
+      command_pending  <= 3'b000;
+      command_toggle   <= 3'b000;
+      settings_request <= 1'b0;
+    end else begin
+      settings_pending <= write_any || (settings_pending && !transfer_idle);
+      if (transfer_start) begin
+        settings_request <= !settings_request;
+        command_toggle   <= command_toggle ^ command_pending;
+      end
+      command_pending <= (transfer_start ? 3'b000 : command_pending) | command_written;
+    end
+
+  cedrin_reg #(.WIDTH(SETTINGS_WIDTH), .RESET(SETTINGS_RESET)) settings_hold_reg (
+    .clk(clk_ref), .reset(reset_ref), .enable(transfer_start),
+    .d(settings_ref), .q(settings_hold));
+
+  cedrin_sync settings_request_sync (
+    .clk(clk_fb), .reset(reset_fb), .d(settings_request), .q(request_fb_side));
 
   always_ff @(posedge clk_fb or posedge reset_fb)
     if (reset_fb) begin
-      toggle_seen <= 1'b0;
-      reload_done <= 1'b0;
-      clear_done  <= 1'b0;
+      settings_acknowledge <= 1'b0;
+      command_done         <= 3'b000;
     end else begin
-      toggle_seen <= toggle_fb;
-      reload_done <= reload_fb;
-      clear_done  <= clear_fb;
+      settings_acknowledge <= request_fb_side;
+      command_done         <= command_fb;
     end
 
-  assign settings_load = toggle_fb != toggle_seen;
-
   cedrin_reg #(.WIDTH(SETTINGS_WIDTH), .RESET(SETTINGS_RESET)) settings_fb_reg (
-    .clk(clk_fb), .reset(reset_fb), .enable(settings_load),
-    .d(settings_ref), .q(settings_fb));
+    .clk(clk_fb), .reset(reset_fb), .enable(request_fb_side != settings_acknowledge),
+    .d(settings_hold), .q(settings_fb));
+
+  cedrin_sync settings_acknowledge_sync (
+    .clk(clk_ref), .reset(reset_ref), .d(settings_acknowledge), .q(acknowledge_ref_side));
 
   assign {ratio_fb, kp_fb, ki_fb, lock_count_fb, preset_coarse_fb,
-          preset_fine_fb, state_fb, reload_fb, clear_fb} = settings_fb;
+          preset_fine_fb, state_fb, band_step_fb, command_fb} = settings_fb;
 
   // --------------------------------------------------------------------------
-  // Loop (clk_fb)
+  // Reference count into clk_fb
+  // --------------------------------------------------------------------------
+  // A Gray count of clk_ref cycles crosses through a plain synchroniser, since
+  // one bit changes at a time. The frequency windows of the sequencer read it.
+
+  logic [9:0] ref_binary, ref_gray, ref_gray_fb, ref_count_fb;
+
+  always_ff @(posedge clk_ref or posedge reset_ref)
+    if (reset_ref) begin
+      ref_binary <= '0;
+      ref_gray   <= '0;
+    end else begin
+      ref_binary <= ref_binary + 10'd1;
+      ref_gray   <= (ref_binary + 10'd1) ^ ((ref_binary + 10'd1) >> 1);
+    end
+
+  cedrin_sync #(.WIDTH(10)) ref_count_sync (
+    .clk(clk_fb), .reset(reset_fb), .d(ref_gray), .q(ref_gray_fb));
+
+  always_comb
+    for (int k = 0; k < 10; k++)
+      ref_count_fb[k] = ^(ref_gray_fb >> k);
+
+  // --------------------------------------------------------------------------
+  // Loop and sequencer (clk_fb)
   // --------------------------------------------------------------------------
 
   logic [14:0] integrator_readback;
-  logic        lock_fb, lol_fb;
+  logic [3:0]  loop_state;
+  logic [9:0]  tdc_period, kp_calibrated;
+  logic [10:0] band_step_last;
+  logic        lock_fb, lol_fb, cal_fail_fb;
 
   cedrin_loop #(
-    .RESET_RATIO  (RESET_RATIO),
-    .RESET_KP     (RESET_KP),
-    .RESET_KI     (RESET_KI),
-    .RESET_COARSE (RESET_COARSE),
-    .RESET_FINE   (RESET_FINE)
+    .RESET_RATIO     (RESET_RATIO),
+    .RESET_KP        (RESET_KP),
+    .RESET_KI        (RESET_KI),
+    .RESET_COARSE    (RESET_COARSE),
+    .RESET_FINE      (RESET_FINE),
+    .RESET_STATE     (RESET_STATE),
+    .RESET_BAND_STEP (RESET_BAND_STEP)
   ) loop (
     .clk_fb,
     .reset               (reset_fb),
     .tdc_q,
+    .ref_count           (ref_count_fb),
     .ratio               (ratio_fb),
     .kp                  (kp_fb),
     .ki                  (ki_fb),
     .lock_count          (lock_count_fb),
     .preset_coarse       (preset_coarse_fb),
     .preset_fine         (preset_fine_fb),
-    .state               (state_fb),
-    .reload              (reload_fb != reload_done),
-    .clear_lol           (clear_fb != clear_done),
+    .mode                (state_fb),
+    .band_step           (band_step_fb),
+    .reload              (command_fb[0] != command_done[0]),
+    .clear_lol           (command_fb[1] != command_done[1]),
+    .restart             (command_fb[2] != command_done[2]),
     .coarse,
     .fine,
     .div_p,
+    .tdc_cal,
+    .tdc_late,
     .tdc_code,
     .integrator_readback,
+    .state               (loop_state),
+    .tdc_period,
+    .kp_calibrated,
+    .band_step_last,
     .lock                (lock_fb),
-    .lol                 (lol_fb)
+    .lol                 (lol_fb),
+    .cal_fail            (cal_fail_fb)
   );
-
-  assign tdc_cal = 1'b0;
 
   // --------------------------------------------------------------------------
   // Status into clk_ref
   // --------------------------------------------------------------------------
 
-  cedrin_sync #(.WIDTH(2)) status_sync (
-    .clk(clk_ref), .reset(reset_ref), .d({lock_fb, lol_fb}), .q({lock, lol}));
-
-  assign cal_fail = 1'b0;
+  cedrin_sync #(.WIDTH(3)) status_sync (
+    .clk(clk_ref), .reset(reset_ref), .d({lock_fb, lol_fb, cal_fail_fb}), .q({lock, lol, cal_fail}));
 
   // --------------------------------------------------------------------------
   // Read-back snapshot
@@ -233,9 +276,11 @@ module cedrin_ctrl
   // domains. clk_fb copies its values when a request arrives, and clk_ref
   // takes the copy once the acknowledge is back, so a word is never torn.
 
-  localparam int SNAPSHOT_WIDTH = 5 + 7 + 7 + 15 + 3;
+  localparam logic [3:0] LOOP_STATE_RESET = RESET_STATE == STATE_START ? LOOP_RESTART :
+                                            RESET_STATE == STATE_TRACK ? LOOP_TRACK : LOOP_HOLD;
+  localparam int SNAPSHOT_WIDTH = 5 + 7 + 7 + 15 + 4 + 10 + 10 + 11;
   localparam logic [SNAPSHOT_WIDTH-1:0] SNAPSHOT_RESET = {
-    RESET_COARSE, RESET_FINE, 7'd32, RESET_FINE, 8'd0, RESET_STATE};
+    RESET_COARSE, RESET_FINE, 7'd32, RESET_FINE, 8'd0, LOOP_STATE_RESET, 10'd0, 10'd0, 11'd0};
 
   logic [SNAPSHOT_WIDTH-1:0] snapshot_fb, snapshot_ref;
   logic                      request, request_fb, acknowledge, acknowledge_ref;
@@ -250,7 +295,9 @@ module cedrin_ctrl
 
   cedrin_reg #(.WIDTH(SNAPSHOT_WIDTH), .RESET(SNAPSHOT_RESET)) snapshot_fb_reg (
     .clk(clk_fb), .reset(reset_fb), .enable(request_fb != acknowledge),
-    .d({coarse, fine, tdc_code, integrator_readback, state_fb}), .q(snapshot_fb));
+    .d({coarse, fine, tdc_code, integrator_readback, loop_state, tdc_period, kp_calibrated,
+        band_step_last}),
+    .q(snapshot_fb));
 
   cedrin_sync acknowledge_sync (.clk(clk_ref), .reset(reset_ref), .d(acknowledge), .q(acknowledge_ref));
 
@@ -271,24 +318,31 @@ module cedrin_ctrl
   logic [4:0]  coarse_ref;
   logic [6:0]  fine_ref, tdc_code_ref;
   logic [14:0] integrator_ref;
-  logic [2:0]  state_now;
+  logic [3:0]  state_now;
+  logic [9:0]  tdc_period_ref, kp_calibrated_ref;
+  logic [10:0] band_step_last_ref;
 
-  assign {coarse_ref, fine_ref, tdc_code_ref, integrator_ref, state_now} = snapshot_ref;
+  assign {coarse_ref, fine_ref, tdc_code_ref, integrator_ref, state_now, tdc_period_ref,
+          kp_calibrated_ref, band_step_last_ref} = snapshot_ref;
 
   always_comb
     case (reg_addr)
-      ADDR_RATIO:         reg_rdata = {11'd0, ratio_ref};
-      ADDR_KP:            reg_rdata = {6'd0, kp_ref};
-      ADDR_KI:            reg_rdata = {6'd0, ki_ref};
-      ADDR_LOCK_COUNT:    reg_rdata = lock_count_ref;
-      ADDR_PRESET_COARSE: reg_rdata = {11'd0, preset_coarse_ref};
-      ADDR_PRESET_FINE:   reg_rdata = {9'd0, preset_fine_ref};
-      ADDR_STATE:         reg_rdata = {13'd0, state_ref};
-      ADDR_STATUS:        reg_rdata = {9'd0, state_now, 1'b0, cal_fail, lol, lock};
-      ADDR_CODES:         reg_rdata = {1'b0, fine_ref, 3'd0, coarse_ref};
-      ADDR_TDC_CODE:      reg_rdata = {9'd0, tdc_code_ref};
-      ADDR_INTEGRATOR:    reg_rdata = {1'b0, integrator_ref};
-      default:            reg_rdata = 16'd0;
+      ADDR_RATIO:          reg_rdata = {11'd0, ratio_ref};
+      ADDR_KP:             reg_rdata = {6'd0, kp_ref};
+      ADDR_KI:             reg_rdata = ki_ref;
+      ADDR_LOCK_COUNT:     reg_rdata = lock_count_ref;
+      ADDR_PRESET_COARSE:  reg_rdata = {11'd0, preset_coarse_ref};
+      ADDR_PRESET_FINE:    reg_rdata = {9'd0, preset_fine_ref};
+      ADDR_STATE:          reg_rdata = {13'd0, state_ref};
+      ADDR_STATUS:         reg_rdata = {8'd0, state_now, settings_busy, cal_fail, lol, lock};
+      ADDR_CODES:          reg_rdata = {1'b0, fine_ref, 3'd0, coarse_ref};
+      ADDR_TDC_CODE:       reg_rdata = {9'd0, tdc_code_ref};
+      ADDR_INTEGRATOR:     reg_rdata = {1'b0, integrator_ref};
+      ADDR_BAND_STEP:      reg_rdata = {9'd0, band_step_ref};
+      ADDR_TDC_PERIOD:     reg_rdata = {6'd0, tdc_period_ref};
+      ADDR_KP_CALIBRATED:  reg_rdata = {6'd0, kp_calibrated_ref};
+      ADDR_BAND_STEP_LAST: reg_rdata = {5'd0, band_step_last_ref};
+      default:             reg_rdata = 16'd0;
     endcase
 
 endmodule

@@ -1,5 +1,5 @@
 // ============================================================================
-// cedrin_loop.sv  TDC decoder, PI filter and lock detector
+// cedrin_loop.sv  Sequencer, TDC decoder, PI filter and lock detector
 // ============================================================================
 
 `timescale 1ps/1ps
@@ -7,51 +7,80 @@
 module cedrin_loop
   import cedrin_pkg::*;
 #(
-  parameter logic [4:0] RESET_RATIO  = 5'd20,
-  parameter logic [9:0] RESET_KP     = 10'd64,
-  parameter logic [9:0] RESET_KI     = 10'd2,
-  parameter logic [4:0] RESET_COARSE = 5'd16,
-  parameter logic [6:0] RESET_FINE   = 7'd64
+  parameter logic [4:0]  RESET_RATIO     = 5'd20,
+  parameter logic [9:0]  RESET_KP        = 10'd64,
+  parameter logic [15:0] RESET_KI        = 16'd64,
+  parameter logic [4:0]  RESET_COARSE    = 5'd16,
+  parameter logic [6:0]  RESET_FINE      = 7'd64,
+  parameter logic [2:0]  RESET_STATE     = STATE_TRACK,
+  parameter logic [6:0]  RESET_BAND_STEP = 7'd72
 ) (
   input  logic        clk_fb,
   input  logic        reset,
   input  logic [63:0] tdc_q,
+  input  logic [9:0]  ref_count,
 
   input  logic [4:0]  ratio,
   input  logic [9:0]  kp,
-  input  logic [9:0]  ki,
+  input  logic [15:0] ki,
   input  logic [15:0] lock_count,
   input  logic [4:0]  preset_coarse,
   input  logic [6:0]  preset_fine,
-  input  logic [2:0]  state,
+  input  logic [2:0]  mode,
+  input  logic [6:0]  band_step,
   input  logic        reload,
   input  logic        clear_lol,
+  input  logic        restart,
 
   output logic [4:0]  coarse,
   output logic [6:0]  fine,
   output logic [3:0]  div_p,
+  output logic        tdc_cal,
+  output logic        tdc_late,
   output logic [6:0]  tdc_code,
   output logic [14:0] integrator_readback,
+  output logic [3:0]  state,
+  output logic [9:0]  tdc_period,
+  output logic [9:0]  kp_calibrated,
+  output logic [10:0] band_step_last,
   output logic        lock,
-  output logic        lol
+  output logic        lol,
+  output logic        cal_fail
 );
 
   // --------------------------------------------------------------------------
-  // Number formats
+  // Number formats and sequencer constants
   // --------------------------------------------------------------------------
 
-  localparam int FRAC       = 16;              // fraction bits of the integrator
-  localparam int I_WIDTH    = 7 + FRAC;        // Q7.16, fine codes
-  localparam int GAIN_WIDTH = 10 + 9;          // kp times gain_scale, Q.16
-  localparam int SUM_WIDTH  = 28;              // signed datapath
+  localparam int FRAC       = 21;              // fraction bits of the integrator
+  localparam int I_WIDTH    = 7 + FRAC;        // Q7.21, fine codes
+  localparam int GAIN_WIDTH = 16 + 9;          // gains in 2^-21 fine codes
+  localparam int SUM_WIDTH  = 36;              // signed datapath
+  localparam int STEP_SHIFT = FRAC - 4;        // band steps are Q7.4
 
   localparam logic [I_WIDTH-1:0]          I_MAX        = {7'd127, {FRAC{1'b0}}};
   localparam logic [I_WIDTH-1:0]          I_RESET      = {RESET_FINE, {FRAC{1'b0}}};
   localparam logic signed [SUM_WIDTH-1:0] SUM_I_MAX    = {{(SUM_WIDTH - I_WIDTH){1'b0}}, I_MAX};
   localparam logic signed [SUM_WIDTH-1:0] HALF         = SUM_WIDTH'(1) << (FRAC - 1);
-  localparam logic [GAIN_WIDTH-1:0]       KP_EFF_RESET = GAIN_WIDTH'(RESET_KP) * GAIN_WIDTH'(gain_scale(RESET_RATIO));
+  localparam logic [GAIN_WIDTH-1:0]       KP_EFF_RESET = (GAIN_WIDTH'(RESET_KP) * GAIN_WIDTH'(gain_scale(RESET_RATIO))) << 5;
   localparam logic [GAIN_WIDTH-1:0]       KI_EFF_RESET = GAIN_WIDTH'(RESET_KI) * GAIN_WIDTH'(gain_scale(RESET_RATIO));
-  localparam logic [3:0]                  DIV_P_RESET  = RESET_RATIO[3:0];
+  localparam logic [10:0]                 STEP_RESET   = {RESET_BAND_STEP, 4'd0};
+  localparam logic [3:0]                  STATE_RESET  = RESET_STATE == STATE_START ? LOOP_RESTART :
+                                                         RESET_STATE == STATE_TRACK ? LOOP_TRACK : LOOP_HOLD;
+
+  localparam logic [6:0]  FINE_SEARCH   = 7'd114;  // 10% of the range from the fast end
+  localparam logic [6:0]  FINE_LOW      = 7'd13;   // centre window of drift tracking
+  localparam logic [6:0]  FINE_HIGH     = 7'd114;
+  localparam int          TRIAL_MARGIN  = 16;
+  localparam logic [9:0]  WINDOW_SHORT  = 10'd32;  // clk_ref cycles
+  localparam logic [9:0]  WINDOW_MEDIUM = 10'd64;
+  localparam logic [9:0]  WINDOW_LONG   = 10'd256;
+  localparam int          CAL_SKIP      = 2;       // samples after a TDC mode change
+  localparam int          CAL_SAMPLES   = 16;
+  localparam int          GAIN_STEP     = 4;       // fine codes
+  localparam int          GAIN_CYCLES   = 64;
+  localparam logic [11:0] ACQUIRE_LIMIT = 12'd2048;
+  localparam logic [6:0]  SETTLE_CYCLES = 7'd64;
 
   // Odd taps of the line are inverted at the sampling elements
   localparam logic [63:0] ODD_TAPS = {32{2'b10}};
@@ -96,118 +125,680 @@ module cedrin_loop
   assign tdc_code = code;
 
   // --------------------------------------------------------------------------
-  // Gains scaled by the ratio
+  // Registers of the sequencer
   // --------------------------------------------------------------------------
 
-  logic [GAIN_WIDTH-1:0] scale, kp_scaled, ki_scaled, kp_eff, ki_eff;
+  logic [3:0]         state_next;
+  logic [4:0]         coarse_next, ratio_applied, ratio_applied_next;
+  logic [6:0]         fine_next;
+  logic [I_WIDTH-1:0] integrator, integrator_next;
+  logic [2:0]         mode_applied;
+  logic [10:0]        step_table      [32];
+  logic [10:0]        step_table_next [32];
+  logic [31:0]        step_measured, step_measured_next;
 
-  assign scale     = {10'd0, gain_scale(ratio)};
-  assign kp_scaled = {9'd0, kp} * scale;
-  assign ki_scaled = {9'd0, ki} * scale;
+  cedrin_reg #(.WIDTH(4), .RESET(STATE_RESET)) state_reg (
+    .clk(clk_fb), .reset, .enable(1'b1), .d(state_next), .q(state));
+
+  cedrin_reg #(.WIDTH(5), .RESET(RESET_COARSE)) coarse_reg (
+    .clk(clk_fb), .reset, .enable(1'b1), .d(coarse_next), .q(coarse));
+
+  cedrin_reg #(.WIDTH(7), .RESET(RESET_FINE)) fine_reg (
+    .clk(clk_fb), .reset, .enable(1'b1), .d(fine_next), .q(fine));
+
+  cedrin_reg #(.WIDTH(I_WIDTH), .RESET(I_RESET)) integrator_reg (
+    .clk(clk_fb), .reset, .enable(1'b1), .d(integrator_next), .q(integrator));
+
+  cedrin_reg #(.WIDTH(5), .RESET(RESET_RATIO)) ratio_applied_reg (
+    .clk(clk_fb), .reset, .enable(1'b1), .d(ratio_applied_next), .q(ratio_applied));
+
+  cedrin_reg #(.WIDTH(3), .RESET(RESET_STATE)) mode_reg (
+    .clk(clk_fb), .reset, .enable(1'b1), .d(mode), .q(mode_applied));
+
+  for (genvar b = 0; b < 32; b++) begin : gen_step_table
+    cedrin_reg #(.WIDTH(11), .RESET(STEP_RESET)) step_reg (
+      .clk(clk_fb), .reset, .enable(1'b1), .d(step_table_next[b]), .q(step_table[b]));
+  end
+
+  assign div_p = ratio_applied[3:0];
+
+  // Working registers, all zero at reset
+  logic [11:0]        counter, counter_next;
+  logic [1:0]         phase, phase_next;
+  logic               window_run, window_run_next;
+  logic [9:0]         window_start, window_start_next, window_count, window_count_next;
+  logic [9:0]         window_length, window_length_next;
+  logic [10:0]        cal_sum, cal_sum_next, offset_sum, offset_sum_next;
+  logic signed [11:0] gain_sum, gain_sum_next;
+  logic [6:0]         gain_base, gain_base_next, previous_code;
+  logic               tdc_cal_next, tdc_late_next;
+  logic [9:0]         tdc_period_next, kp_calibrated_next;
+  logic               calibrated, calibrated_next;
+  logic               divide_run, divide_run_next;
+  logic [3:0]         divide_bit, divide_bit_next;
+  logic [11:0]        divide_rest, divide_rest_next;
+  logic [13:0]        quotient, quotient_next;
+  logic [6:0]         settle, settle_next;
+  logic               refine_armed, refine_armed_next, refine_up, refine_up_next;
+  logic [4:0]         refine_boundary, refine_boundary_next;
+  logic [I_WIDTH-1:0] refine_before, refine_before_next;
+  logic               trial_done, trial_done_next;
+  logic [10:0]        band_step_last_next;
+
+  always_ff @(posedge clk_fb or posedge reset)
+    if (reset) begin
+      counter         <= '0;
+      phase           <= '0;
+      window_run      <= 1'b0;
+      window_start    <= '0;
+      window_count    <= '0;
+      window_length   <= '0;
+      cal_sum         <= '0;
+      offset_sum      <= '0;
+      gain_sum        <= '0;
+      gain_base       <= '0;
+      previous_code   <= '0;
+      tdc_cal         <= 1'b0;
+      tdc_late        <= 1'b0;
+      tdc_period      <= '0;
+      kp_calibrated   <= '0;
+      calibrated      <= 1'b0;
+      divide_run      <= 1'b0;
+      divide_bit      <= '0;
+      divide_rest     <= '0;
+      quotient        <= '0;
+      settle          <= '0;
+      refine_armed    <= 1'b0;
+      refine_up       <= 1'b0;
+      refine_boundary <= '0;
+      refine_before   <= '0;
+      trial_done      <= 1'b0;
+      band_step_last  <= '0;
+      step_measured   <= '0;
+    end else begin
+      counter         <= counter_next;
+      phase           <= phase_next;
+      window_run      <= window_run_next;
+      window_start    <= window_start_next;
+      window_count    <= window_count_next;
+      window_length   <= window_length_next;
+      cal_sum         <= cal_sum_next;
+      offset_sum      <= offset_sum_next;
+      gain_sum        <= gain_sum_next;
+      gain_base       <= gain_base_next;
+      if (sample_valid)
+        previous_code <= code;
+      tdc_cal         <= tdc_cal_next;
+      tdc_late        <= tdc_late_next;
+      tdc_period      <= tdc_period_next;
+      kp_calibrated   <= kp_calibrated_next;
+      calibrated      <= calibrated_next;
+      divide_run      <= divide_run_next;
+      divide_bit      <= divide_bit_next;
+      divide_rest     <= divide_rest_next;
+      quotient        <= quotient_next;
+      settle          <= settle_next;
+      refine_armed    <= refine_armed_next;
+      refine_up       <= refine_up_next;
+      refine_boundary <= refine_boundary_next;
+      refine_before   <= refine_before_next;
+      trial_done      <= trial_done_next;
+      band_step_last  <= band_step_last_next;
+      step_measured   <= step_measured_next;
+    end
+
+  // --------------------------------------------------------------------------
+  // Gains
+  // --------------------------------------------------------------------------
+  // Preset gains are set for N = 20 and scaled by 20 / N. A calibrated Kp is
+  // measured at the ratio in use, and its Ki is exactly Kp/32.
+
+  logic [GAIN_WIDTH-1:0] scale, kp_wanted, ki_wanted, kp_eff, ki_eff;
+
+  assign scale     = {16'd0, gain_scale(ratio_applied)};
+  assign kp_wanted = calibrated ? {2'd0, kp_calibrated, 13'd0} : ({15'd0, kp} * scale) << 5;
+  assign ki_wanted = calibrated ? {7'd0, kp_calibrated, 8'd0}  : {9'd0, ki} * scale;
 
   cedrin_reg #(.WIDTH(GAIN_WIDTH), .RESET(KP_EFF_RESET)) kp_eff_reg (
-    .clk(clk_fb), .reset, .enable(1'b1), .d(kp_scaled), .q(kp_eff));
+    .clk(clk_fb), .reset, .enable(1'b1), .d(kp_wanted), .q(kp_eff));
 
   cedrin_reg #(.WIDTH(GAIN_WIDTH), .RESET(KI_EFF_RESET)) ki_eff_reg (
-    .clk(clk_fb), .reset, .enable(1'b1), .d(ki_scaled), .q(ki_eff));
+    .clk(clk_fb), .reset, .enable(1'b1), .d(ki_wanted), .q(ki_eff));
 
-  cedrin_reg #(.WIDTH(4), .RESET(DIV_P_RESET)) div_p_reg (
-    .clk(clk_fb), .reset, .enable(1'b1), .d(ratio[3:0]), .q(div_p));
+  // --------------------------------------------------------------------------
+  // Coarse steps of drift tracking, acquisition and the band-step trial
+  // --------------------------------------------------------------------------
+  // A step moves the coarse code by one and the integrator by the stored band
+  // step in the same update, so the DCO frequency barely moves. In tracking
+  // the loop then opens for two cycles, and the phase change over the first
+  // of them gives the error of the stored step, which is taken out of the
+  // integrator before the loop closes again.
+
+  logic        tracking, acquiring, stepping, loop_closed, update;
+  logic        lock_detected, good, settled;
+  logic [10:0] step_up_size, step_down_size;
+  logic        drift_up, drift_down, rail_up, rail_down, trial_up, trial_down;
+  logic        step_up, step_down;
+
+  assign tracking    = state == LOOP_TRACK;
+  assign acquiring   = state == LOOP_ACQUIRE;
+  assign stepping    = state == LOOP_STEP;
+  assign loop_closed = tracking || (acquiring && counter >= 12'(CAL_SKIP));
+  assign update      = loop_closed && sample_valid;
+  assign settled     = settle == 7'd0;
+
+  assign step_up_size   = step_table[coarse];
+  assign step_down_size = step_table[coarse - 5'd1];
+
+  assign drift_up   = lock_detected && good && settled && fine > FINE_HIGH && coarse != 5'd31;
+  assign drift_down = lock_detected && good && settled && fine < FINE_LOW  && coarse != 5'd0;
+  assign rail_up    = acquiring && settled && integrator == I_MAX && coarse != 5'd31;
+  assign rail_down  = acquiring && settled && integrator == '0    && coarse != 5'd0;
+  // The trial waits until the step lands TRIAL_MARGIN codes inside the centre
+  // window, so that drift tracking does not step straight back.
+  assign trial_up   = tracking && !trial_done && lock_detected && good && settled && coarse != 5'd31 &&
+                      {1'b0, fine} >= {1'b0, step_up_size[10:4]} + 8'(FINE_LOW) + 8'(TRIAL_MARGIN);
+  assign trial_down = tracking && !trial_done && lock_detected && good && settled && coarse != 5'd0 &&
+                      {1'b0, fine} + {1'b0, step_down_size[10:4]} + 8'(TRIAL_MARGIN) <= 8'(FINE_HIGH);
+
+  assign step_up   = update && (drift_up || rail_up || trial_up);
+  assign step_down = update && !step_up && (drift_down || rail_down || trial_down);
 
   // --------------------------------------------------------------------------
   // PI filter
   // --------------------------------------------------------------------------
 
-  logic [I_WIDTH-1:0]          integrator, integrator_next;
-  logic [6:0]                  fine_next;
-  logic signed [SUM_WIDTH-1:0] error_wide, kp_wide, ki_wide;
-  logic signed [SUM_WIDTH-1:0] integrator_sum, control_sum, rounded;
-  logic                        tracking, update;
-
-  assign tracking = (state == STATE_TRACK);
-  assign update   = tracking && sample_valid;
+  logic signed [SUM_WIDTH-1:0] error_wide, kp_wide, ki_wide, step_wide;
+  logic signed [SUM_WIDTH-1:0] base_sum, integrator_sum, control_sum, rounded;
+  logic [I_WIDTH-1:0]          integrator_base, integrator_pi;
+  logic [6:0]                  fine_pi;
 
   assign error_wide = {{(SUM_WIDTH - 8){error[7]}}, error};
   assign kp_wide    = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, kp_eff};
   assign ki_wide    = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, ki_eff};
+  assign step_wide  = step_up   ? -($signed({25'd0, step_up_size})   <<< STEP_SHIFT) :
+                      step_down ?   $signed({25'd0, step_down_size}) <<< STEP_SHIFT  : '0;
 
   // integrator with anti-windup
-  assign integrator_sum  = {{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator} + ki_wide * error_wide;
-  assign integrator_next = integrator_sum < 0         ? '0 :
+  assign base_sum        = {{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator} + step_wide;
+  assign integrator_base = base_sum < 0         ? '0 :
+                           base_sum > SUM_I_MAX ? I_MAX :
+                                                  base_sum[I_WIDTH-1:0];
+  assign integrator_sum  = {{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator_base} + ki_wide * error_wide;
+  assign integrator_pi   = integrator_sum < 0         ? '0 :
                            integrator_sum > SUM_I_MAX ? I_MAX :
                                                         integrator_sum[I_WIDTH-1:0];
 
   // proportional path, rounded half up and clamped
-  assign control_sum = {{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator_next} + kp_wide * error_wide;
+  assign control_sum = {{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator_pi} + kp_wide * error_wide;
   assign rounded     = (control_sum + HALF) >>> FRAC;
-  assign fine_next   = rounded < 0   ? 7'd0   :
+  assign fine_pi     = rounded < 0   ? 7'd0   :
                        rounded > 127 ? 7'd127 :
                                        rounded[6:0];
 
-  cedrin_reg #(.WIDTH(I_WIDTH), .RESET(I_RESET)) integrator_reg (
-    .clk(clk_fb), .reset, .enable(reload || update),
-    .d(reload ? {preset_fine, {FRAC{1'b0}}} : integrator_next), .q(integrator));
-
-  cedrin_reg #(.WIDTH(7), .RESET(RESET_FINE)) fine_reg (
-    .clk(clk_fb), .reset, .enable(reload || update),
-    .d(reload ? preset_fine : fine_next), .q(fine));
-
-  cedrin_reg #(.WIDTH(5), .RESET(RESET_COARSE)) coarse_reg (
-    .clk(clk_fb), .reset, .enable(reload), .d(preset_coarse), .q(coarse));
-
   assign integrator_readback = integrator[I_WIDTH-1:FRAC-8];
+
+  // --------------------------------------------------------------------------
+  // Frequency windows
+  // --------------------------------------------------------------------------
+  // A window counts clk_fb cycles while the synchronised clk_ref count moves
+  // by window_length. The synchroniser's delay is the same at both ends.
+
+  logic [9:0] elapsed;
+  logic       window_done;
+
+  assign elapsed     = ref_count - window_start;
+  assign window_done = window_run && elapsed >= window_length;
+
+  // --------------------------------------------------------------------------
+  // Band-step refinement
+  // --------------------------------------------------------------------------
+  // SETTLE_CYCLES after a step taken in lock, the integrator's change across
+  // the step is the band step at that boundary. The first one measured also
+  // replaces the nominal value at every boundary not yet measured.
+
+  logic signed [I_WIDTH:0] refine_difference;
+  logic signed [I_WIDTH:0] refine_rounded;
+  logic [10:0]             refine_value;
+  logic                    refine_now, refine_valid;
+
+  assign refine_difference = refine_up ? $signed({1'b0, refine_before}) - $signed({1'b0, integrator}) :
+                                         $signed({1'b0, integrator}) - $signed({1'b0, refine_before});
+  assign refine_rounded    = (refine_difference + (I_WIDTH + 1)'(1 << (STEP_SHIFT - 1))) >>> STEP_SHIFT;
+  assign refine_valid      = refine_rounded >= 16 && refine_rounded <= 2032;
+  assign refine_value      = refine_rounded[10:0];
+  assign refine_now        = update && settle == 7'd1 && refine_armed && lock_detected;
+
+  // --------------------------------------------------------------------------
+  // Gain measurement
+  // --------------------------------------------------------------------------
+  // The loop is opened and the fine code stepped by GAIN_STEP in a balanced
+  // pattern (up 4, down 8, up 4 cycles, four times). The phase moves GAIN_STEP
+  // times G taps a cycle against the step, G being the TDC codes a fine code
+  // moves the phase in one reference cycle. The sum over 64 cycles is 256 G,
+  // and Kp = 0.125 / G, in 2^-8 units, is 8192 over that sum. A change of
+  // fine code set at one rising edge shows in the sample read two edges later.
+
+  function automatic logic gain_sign(input logic [1:0] quarter);
+    gain_sign = quarter == 2'd0 || quarter == 2'd3;
+  endfunction
+
+  logic signed [7:0] code_step;
+  logic [1:0]        gain_quarter_seen;
+
+  assign code_step       = $signed({1'b0, code}) - $signed({1'b0, previous_code});
+  assign gain_quarter_seen = 2'((counter - 12'd2) >> 2);
 
   // --------------------------------------------------------------------------
   // Lock detector
   // --------------------------------------------------------------------------
   // Lock needs lock_count consecutive samples with |e| < 4 (a count of 0 acts
-  // as 1). Four consecutive saturated samples drop lock and set lol, which
-  // stays set until reset or a clear command.
+  // as 1). In tracking, lock is lost, and lol set until reset or a clear
+  // command, after four saturated samples in a row, or while locked after
+  // LOSS_RUN samples in a row with |e| of 4 or more. The second rule catches
+  // a frequency error that keeps the code inside the span.
+
+  localparam int LOSS_RUN = 32;
 
   logic [15:0] lock_run;
   logic [2:0]  saturated_run;
-  logic        good, saturated, lock_reached, lost;
+  logic [5:0]  wide_run;
+  logic        saturated, lock_reached, lost;
 
   assign good         = (error > -8'sd4) && (error < 8'sd4);
   assign saturated    = (code == 7'd0) || (code == 7'd64);
   assign lock_reached = good && ({1'b0, lock_run} + 17'd1 >= {1'b0, lock_count});
-  assign lost         = saturated && (saturated_run >= 3'd3);
+  assign lost         = tracking && update &&
+                        ((saturated && saturated_run >= 3'd3) ||
+                         (lock_detected && settled && !good && wide_run >= 6'(LOSS_RUN - 1)));
+
+  // Tracking and its coarse steps form one span for the detector
+  function automatic logic [1:0] lock_span(input logic [3:0] loop_state);
+    lock_span = loop_state == LOOP_ACQUIRE ? 2'd1 :
+                (loop_state == LOOP_TRACK || loop_state == LOOP_STEP) ? 2'd2 : 2'd0;
+  endfunction
+
+  logic lock_restart;
+
+  assign lock_restart = lock_span(state) == 2'd0 || lock_span(state_next) != lock_span(state);
 
   always_ff @(posedge clk_fb or posedge reset)
     if (reset) begin
       lock_run      <= '0;
       saturated_run <= '0;
-      lock          <= 1'b0;
+      wide_run      <= '0;
+      lock_detected <= 1'b0;
       lol           <= 1'b0;
-    end else if (!tracking) begin
-      lock_run      <= '0;
-      saturated_run <= '0;
-      lock          <= 1'b0;
-      if (clear_lol)
-        lol <= 1'b0;
-    end else if (!update) begin
-      if (clear_lol)
-        lol <= 1'b0;
     end else begin
-      if (!good)
-        lock_run <= '0;
-      else if (lock_run != 16'hffff)
-        lock_run <= lock_run + 16'd1;
-
-      if (!saturated)
+      if (lock_restart) begin
+        lock_run      <= '0;
         saturated_run <= '0;
-      else if (saturated_run != 3'd4)
-        saturated_run <= saturated_run + 3'd1;
+        wide_run      <= '0;
+        lock_detected <= 1'b0;
+      end else if (update) begin
+        if (!good)
+          lock_run <= '0;
+        else if (lock_run != 16'hffff)
+          lock_run <= lock_run + 16'd1;
 
-      if (lost) begin
-        lock <= 1'b0;
-        lol  <= 1'b1;
+        if (!saturated)
+          saturated_run <= '0;
+        else if (saturated_run != 3'd4)
+          saturated_run <= saturated_run + 3'd1;
+
+        if (good || lost)
+          wide_run <= '0;
+        else if (wide_run != 6'(LOSS_RUN))
+          wide_run <= wide_run + 6'd1;
+
+        if (lost)
+          lock_detected <= 1'b0;
+        else if (lock_reached)
+          lock_detected <= 1'b1;
+      end
+
+      if (lost)
+        lol <= 1'b1;
+      else if (clear_lol)
+        lol <= 1'b0;
+    end
+
+  assign lock     = lock_detected && (tracking || stepping);
+  assign cal_fail = state == LOOP_FAIL;
+
+  // --------------------------------------------------------------------------
+  // Sequencer
+  // --------------------------------------------------------------------------
+
+  logic               start_mode, restart_now;
+  logic signed [15:0] count_error, fine_moved;
+  logic [6:0]         fine_counted;
+  logic signed [11:0] period_measured;
+  logic [9:0]         period_taps;
+  logic [11:0]        rest_shifted, quotient_bit;
+  logic [13:0]        quotient_with_bit;
+  logic [9:0]         kp_from_quotient;
+  logic               rest_fits;
+  logic [1:0]         gain_quarter_now;
+  logic signed [15:0] codes_per_count;
+
+  assign start_mode   = mode_applied == STATE_START;
+  assign restart_now  = (mode != mode_applied && mode == STATE_START) ||
+                        (start_mode && (restart || lost ||
+                         (ratio != ratio_applied && state != LOOP_RESTART)));
+  assign count_error  = $signed({6'd0, window_count}) - $signed({6'd0, window_length});
+
+  // fine code moved by the count error, at a nominal 16 codes a count over 64
+  // cycles and 4 over 256
+  assign codes_per_count = phase == 2'd0 ? 16'sd16 : 16'sd4;
+  assign fine_moved      = $signed({9'd0, fine}) - count_error * codes_per_count;
+  assign fine_counted = fine_moved < 0 ? 7'd0 : fine_moved > 127 ? 7'd127 : fine_moved[6:0];
+
+  // TDC period, offset subtracted, Q6.4 taps
+  assign period_measured = $signed({1'b0, cal_sum + {4'd0, code}}) - $signed({1'b0, offset_sum});
+  assign period_taps     = period_measured[9:0];
+
+  // one bit of 8192 / gain_sum
+  assign rest_shifted      = {divide_rest[10:0], divide_bit == 4'd13};
+  assign rest_fits         = rest_shifted >= gain_sum;
+  assign quotient_bit      = rest_fits ? rest_shifted - gain_sum : rest_shifted;
+  assign quotient_with_bit = quotient | (rest_fits ? 14'd1 << divide_bit : 14'd0);
+  assign kp_from_quotient  = quotient_with_bit > 14'd1023 ? 10'd1023 : quotient_with_bit[9:0];
+
+  assign gain_quarter_now = counter[3:2];
+
+  // Error of a coarse step: 1/G is 8 Kp, since alpha = Kp G = 0.125, so one
+  // TDC code of phase in a cycle is 8 Kp fine codes. A phase step of one
+  // code is within the quantisation, and the integrator is then kept.
+  logic signed [SUM_WIDTH-1:0] step_error, step_corrected;
+  logic [I_WIDTH-1:0]          integrator_corrected;
+  logic [6:0]                  fine_corrected;
+  logic                        step_missed;
+
+  assign step_missed          = code_step > 8'sd1 || code_step < -8'sd1;
+  assign step_error           = ({{(SUM_WIDTH - 8){code_step[7]}}, code_step} * kp_wide) <<< 3;
+  assign step_corrected       = {{(SUM_WIDTH - I_WIDTH){1'b0}}, fine, {FRAC{1'b0}}} + step_error;
+  assign integrator_corrected = step_corrected < 0         ? '0 :
+                                step_corrected > SUM_I_MAX ? I_MAX :
+                                                             step_corrected[I_WIDTH-1:0];
+  assign fine_corrected       = integrator_corrected[I_WIDTH-1:FRAC] +
+                                7'(integrator_corrected[FRAC-1] && integrator_corrected[I_WIDTH-1:FRAC] != 7'd127);
+
+  always_comb begin
+    state_next           = state;
+    coarse_next          = coarse;
+    fine_next            = fine;
+    integrator_next      = integrator;
+    ratio_applied_next   = start_mode ? ratio_applied : ratio;
+    counter_next         = counter + ((counter != 12'hfff) ? 12'd1 : 12'd0);
+    phase_next           = phase;
+    window_run_next      = window_run;
+    window_start_next    = window_start;
+    window_count_next    = window_count + ((window_count != 10'h3ff) ? 10'd1 : 10'd0);
+    window_length_next   = window_length;
+    cal_sum_next         = cal_sum;
+    offset_sum_next      = offset_sum;
+    gain_sum_next        = gain_sum;
+    gain_base_next       = gain_base;
+    tdc_cal_next         = 1'b0;
+    tdc_late_next        = 1'b0;
+    tdc_period_next      = tdc_period;
+    kp_calibrated_next   = kp_calibrated;
+    calibrated_next      = calibrated;
+    divide_run_next      = 1'b0;
+    divide_bit_next      = divide_bit;
+    divide_rest_next     = divide_rest;
+    quotient_next        = quotient;
+    settle_next          = settle;
+    refine_armed_next    = refine_armed;
+    refine_up_next       = refine_up;
+    refine_boundary_next = refine_boundary;
+    refine_before_next   = refine_before;
+    trial_done_next      = trial_done;
+    band_step_last_next  = band_step_last;
+    step_measured_next   = step_measured;
+    // every boundary follows BAND_STEP until a step is measured
+    for (int b = 0; b < 32; b++)
+      step_table_next[b] = (trial_done || step_measured[b]) ? step_table[b] : {band_step, 4'd0};
+
+    // ------------------------------------------------------------------------
+    // Closed loop: PI update, coarse steps and refinement
+    // ------------------------------------------------------------------------
+
+    if (update) begin
+      integrator_next = integrator_pi;
+      fine_next       = fine_pi;
+      if (settle != 7'd0)
+        settle_next = settle - 7'd1;
+      if (step_up || step_down) begin
+        if (tracking) begin
+          state_next   = LOOP_STEP;
+          counter_next = '0;
+        end
+        coarse_next          = step_up ? coarse + 5'd1 : coarse - 5'd1;
+        settle_next          = SETTLE_CYCLES;
+        refine_armed_next    = lock_detected;
+        refine_up_next       = step_up;
+        refine_boundary_next = step_up ? coarse : coarse - 5'd1;
+        refine_before_next   = integrator;
+      end
+      if (refine_now && refine_valid) begin
+        band_step_last_next = refine_value;
+        for (int b = 0; b < 32; b++)
+          if (b == int'(refine_boundary) || (!trial_done && !step_measured[b]))
+            step_table_next[b] = refine_value;
+        step_measured_next[refine_boundary] = 1'b1;
+        trial_done_next = 1'b1;
+      end
+      if (refine_now)
+        refine_armed_next = 1'b0;
+    end else if (!loop_closed && !stepping) begin
+      settle_next       = '0;
+      refine_armed_next = 1'b0;
+    end
+
+    // Kp = 8192 / gain_sum, one quotient bit a cycle
+    if (divide_run) begin
+      divide_rest_next = quotient_bit;
+      quotient_next    = quotient_with_bit;
+      if (divide_bit == 4'd0) begin
+        kp_calibrated_next = kp_from_quotient;
+        calibrated_next    = 1'b1;
       end else begin
-        if (lock_reached)
-          lock <= 1'b1;
-        if (clear_lol)
-          lol <= 1'b0;
+        divide_bit_next = divide_bit - 4'd1;
+        divide_run_next = 1'b1;
       end
     end
+
+    // ------------------------------------------------------------------------
+    // States
+    // ------------------------------------------------------------------------
+
+    case (state)
+      LOOP_RESTART: begin
+        // lowest band first, the new ratio one cycle later
+        coarse_next        = 5'd0;
+        fine_next          = FINE_SEARCH;
+        integrator_next    = {FINE_SEARCH, {FRAC{1'b0}}};
+        ratio_applied_next = ratio;
+        state_next         = LOOP_SEARCH;
+        phase_next         = 2'd0;
+        window_run_next    = 1'b0;
+        counter_next       = '0;
+      end
+
+      LOOP_SEARCH: begin
+        if (!window_run) begin
+          window_run_next    = 1'b1;
+          window_start_next  = ref_count;
+          window_count_next  = '0;
+          window_length_next = phase == 2'd0 ? WINDOW_SHORT : WINDOW_LONG;
+        end else if (window_done) begin
+          window_run_next = 1'b0;
+          case (phase)
+            2'd0:
+              if (window_count <= WINDOW_SHORT - 10'd2) begin
+                if (coarse == 5'd31)
+                  state_next = LOOP_FAIL;
+                else
+                  coarse_next = coarse + 5'd1;
+              end else
+                phase_next = 2'd1;
+            2'd1:
+              if (window_count >= WINDOW_LONG - 10'd1) begin
+                if (coarse == 5'd0) begin
+                  phase_next = 2'd2;
+                  fine_next  = 7'd0;
+                end else begin
+                  phase_next = 2'd0;
+                  state_next = LOOP_FREQUENCY;
+                end
+              end else if (coarse == 5'd31)
+                state_next = LOOP_FAIL;
+              else
+                coarse_next = coarse + 5'd1;
+            default:
+              // the lowest band at its slow end still runs fast
+              if (window_count >= WINDOW_LONG + 10'd2)
+                state_next = LOOP_FAIL;
+              else begin
+                fine_next  = FINE_SEARCH;
+                phase_next = 2'd0;
+                state_next = LOOP_FREQUENCY;
+              end
+          endcase
+        end
+        integrator_next = {fine_next, {FRAC{1'b0}}};
+      end
+
+      LOOP_FREQUENCY: begin
+        if (!window_run) begin
+          window_run_next    = 1'b1;
+          window_start_next  = ref_count;
+          window_count_next  = '0;
+          window_length_next = phase == 2'd0 ? WINDOW_MEDIUM : WINDOW_LONG;
+        end else if (window_done) begin
+          window_run_next = 1'b0;
+          fine_next = fine_counted;
+          if (phase == 2'd0)
+            phase_next = 2'd1;
+          else begin
+            state_next   = LOOP_TDC_OFFSET;
+            counter_next = '0;
+            cal_sum_next = '0;
+          end
+        end
+        integrator_next = {fine_next, {FRAC{1'b0}}};
+      end
+
+      LOOP_TDC_OFFSET, LOOP_TDC_PERIOD: begin
+        // START and STOP both from DIV, then STOP from DIV_LATE
+        tdc_cal_next  = 1'b1;
+        tdc_late_next = state == LOOP_TDC_PERIOD;
+        if (!sample_valid)
+          counter_next = counter;
+        else if (counter >= 12'(CAL_SKIP))
+          cal_sum_next = cal_sum + {4'd0, code};
+        if (sample_valid && counter == 12'(CAL_SKIP + CAL_SAMPLES - 1)) begin
+          counter_next = '0;
+          cal_sum_next = '0;
+          if (state == LOOP_TDC_OFFSET) begin
+            offset_sum_next = cal_sum + {4'd0, code};
+            state_next      = LOOP_TDC_PERIOD;
+          end else begin
+            tdc_period_next = period_taps;
+            tdc_cal_next    = 1'b0;
+            tdc_late_next   = 1'b0;
+            state_next      = (period_measured < 12'sd128 || period_measured > 12'sd992) ?
+                              LOOP_FAIL : LOOP_ACQUIRE;
+          end
+        end
+      end
+
+      LOOP_ACQUIRE: begin
+        if (counter >= ACQUIRE_LIMIT)
+          state_next = LOOP_FAIL;
+        else if (update && lock_detected && settled && !step_up && !step_down &&
+                 fine_pi >= FINE_LOW && fine_pi <= FINE_HIGH) begin
+          state_next     = LOOP_GAIN;
+          counter_next   = '0;
+          gain_base_next = fine_pi;
+          gain_sum_next  = '0;
+        end
+      end
+
+      LOOP_GAIN: begin
+        // the integrator holds while the fine code is stepped
+        integrator_next = integrator;
+        if (counter < 12'(GAIN_CYCLES))
+          fine_next = gain_sign(gain_quarter_now) ? gain_base + 7'(GAIN_STEP) : gain_base - 7'(GAIN_STEP);
+        else
+          fine_next = gain_base;
+        if (counter >= 12'd2 && counter < 12'(GAIN_CYCLES + 2))
+          gain_sum_next = gain_sign(gain_quarter_seen) ? gain_sum - 12'(code_step) : gain_sum + 12'(code_step);
+        if (counter == 12'(GAIN_CYCLES + 2)) begin
+          if (gain_sum < 12'sd9)
+            state_next = LOOP_FAIL;
+          else begin
+            state_next       = LOOP_TRACK;
+            divide_run_next  = 1'b1;
+            divide_bit_next  = 4'd13;
+            divide_rest_next = '0;
+            quotient_next    = '0;
+          end
+        end
+      end
+
+      LOOP_STEP: begin
+        // the step's error shows in the sample after the first open cycle
+        if (counter >= 12'd1 && sample_valid) begin
+          if (step_missed) begin
+            integrator_next = integrator_corrected;
+            fine_next       = fine_corrected;
+          end
+          state_next = LOOP_TRACK;
+        end
+      end
+
+      LOOP_FAIL: begin
+        coarse_next     = 5'd0;
+        fine_next       = 7'd0;
+        integrator_next = '0;
+      end
+
+      LOOP_HOLD, LOOP_TRACK: begin
+        if (reload && !start_mode) begin
+          coarse_next     = preset_coarse;
+          fine_next       = preset_fine;
+          integrator_next = {preset_fine, {FRAC{1'b0}}};
+        end
+      end
+
+      default: state_next = LOOP_HOLD;
+    endcase
+
+    // ------------------------------------------------------------------------
+    // Mode changes and restarts
+    // ------------------------------------------------------------------------
+
+    if (restart_now) begin
+      state_next         = LOOP_RESTART;
+      ratio_applied_next = ratio_applied;
+      coarse_next        = 5'd0;
+      fine_next          = FINE_SEARCH;
+      integrator_next    = {FINE_SEARCH, {FRAC{1'b0}}};
+      calibrated_next    = 1'b0;
+      divide_run_next    = 1'b0;
+      trial_done_next    = 1'b0;
+      step_measured_next = '0;
+      settle_next        = '0;
+      refine_armed_next  = 1'b0;
+      for (int b = 0; b < 32; b++)
+        step_table_next[b] = {band_step, 4'd0};
+    end else if (mode != mode_applied) begin
+      state_next = mode == STATE_TRACK ? LOOP_TRACK : LOOP_HOLD;
+      ratio_applied_next = ratio;
+    end
+  end
 
 endmodule

@@ -7,33 +7,54 @@
 package cedrin_pkg;
 
   // --------------------------------------------------------------------------
-  // Loop states
+  // Modes requested through STATE
   // --------------------------------------------------------------------------
-  // The start-up steps of the sequencer take the codes between these two.
 
   localparam logic [2:0] STATE_HOLD  = 3'd0;
+  localparam logic [2:0] STATE_START = 3'd1;
   localparam logic [2:0] STATE_TRACK = 3'd6;
+
+  // --------------------------------------------------------------------------
+  // Loop states
+  // --------------------------------------------------------------------------
+
+  localparam logic [3:0] LOOP_HOLD       = 4'd0;
+  localparam logic [3:0] LOOP_SEARCH     = 4'd1;
+  localparam logic [3:0] LOOP_FREQUENCY  = 4'd2;
+  localparam logic [3:0] LOOP_TDC_OFFSET = 4'd3;
+  localparam logic [3:0] LOOP_TDC_PERIOD = 4'd4;
+  localparam logic [3:0] LOOP_ACQUIRE    = 4'd5;
+  localparam logic [3:0] LOOP_TRACK      = 4'd6;
+  localparam logic [3:0] LOOP_GAIN       = 4'd7;
+  localparam logic [3:0] LOOP_STEP       = 4'd8;
+  localparam logic [3:0] LOOP_FAIL       = 4'd9;
+  localparam logic [3:0] LOOP_RESTART    = 4'd10;
 
   // --------------------------------------------------------------------------
   // Register addresses
   // --------------------------------------------------------------------------
 
-  localparam logic [3:0] ADDR_RATIO         = 4'd0;
-  localparam logic [3:0] ADDR_KP            = 4'd1;
-  localparam logic [3:0] ADDR_KI            = 4'd2;
-  localparam logic [3:0] ADDR_LOCK_COUNT    = 4'd3;
-  localparam logic [3:0] ADDR_PRESET_COARSE = 4'd4;
-  localparam logic [3:0] ADDR_PRESET_FINE   = 4'd5;
-  localparam logic [3:0] ADDR_STATE         = 4'd6;
-  localparam logic [3:0] ADDR_CONTROL       = 4'd7;
-  localparam logic [3:0] ADDR_STATUS        = 4'd8;
-  localparam logic [3:0] ADDR_CODES         = 4'd9;
-  localparam logic [3:0] ADDR_TDC_CODE      = 4'd10;
-  localparam logic [3:0] ADDR_INTEGRATOR    = 4'd11;
+  localparam logic [3:0] ADDR_RATIO          = 4'd0;
+  localparam logic [3:0] ADDR_KP             = 4'd1;
+  localparam logic [3:0] ADDR_KI             = 4'd2;
+  localparam logic [3:0] ADDR_LOCK_COUNT     = 4'd3;
+  localparam logic [3:0] ADDR_PRESET_COARSE  = 4'd4;
+  localparam logic [3:0] ADDR_PRESET_FINE    = 4'd5;
+  localparam logic [3:0] ADDR_STATE          = 4'd6;
+  localparam logic [3:0] ADDR_CONTROL        = 4'd7;
+  localparam logic [3:0] ADDR_STATUS         = 4'd8;
+  localparam logic [3:0] ADDR_CODES          = 4'd9;
+  localparam logic [3:0] ADDR_TDC_CODE       = 4'd10;
+  localparam logic [3:0] ADDR_INTEGRATOR     = 4'd11;
+  localparam logic [3:0] ADDR_BAND_STEP      = 4'd12;
+  localparam logic [3:0] ADDR_TDC_PERIOD     = 4'd13;
+  localparam logic [3:0] ADDR_KP_CALIBRATED  = 4'd14;
+  localparam logic [3:0] ADDR_BAND_STEP_LAST = 4'd15;
 
   // CONTROL bits, write 1 to act
   localparam int CONTROL_RELOAD    = 0;
   localparam int CONTROL_CLEAR_LOL = 1;
+  localparam int CONTROL_RESTART   = 2;
 
   // --------------------------------------------------------------------------
   // Gain scale against the ratio

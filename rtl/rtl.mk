@@ -10,7 +10,7 @@ RTL_COSIM     := $(RTL_COSIM_DIR)/cedrin_cosim.so
 RTL_TB_DIR    := build/tb
 RTL_TB        := $(RTL_TB_DIR)/ctrl_tb.vvp
 
-.PHONY: cosim cosim-smoke tb rtl-lint
+.PHONY: cosim cosim-smoke tb rtl-lint logic-bench
 
 # ----------------------------------------------------------------------------
 # Co-simulation library, default reset values
@@ -44,3 +44,10 @@ $(RTL_TB): $(RTL_SOURCES) tb/ctrl_tb.sv
 
 rtl-lint:
 	verilator --lint-only -Wall -Wno-UNUSEDPARAM --top-module cedrin_ctrl $(RTL_SOURCES)
+
+# ----------------------------------------------------------------------------
+# Logic bench around the model, and the Icarus reset test
+# ----------------------------------------------------------------------------
+
+logic-bench:
+	$(PYTHON) -m cedrin.logic_bench

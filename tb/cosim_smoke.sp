@@ -4,7 +4,7 @@ Cedrin logic co-simulation smoke test
 * ============================================================================
 * Run from the project root after the cosim build (make cosim):
 *   ngspice -b tb/cosim_smoke.sp
-* The library has its default reset values: N = 20, kp = 64, ki = 2,
+* The library has its default reset values: N = 20, kp = 64, ki = 64,
 * coarse 16, fine 64, tracking. rst_n is held high from the start, so the
 * logic must show its presets before the first clock edge.
 
@@ -53,7 +53,7 @@ Ain [clk_fb clk_ref step step_n one zero]
 * ----------------------------------------------------------------------------
 * Inputs from in_vec[87] down to in_vec[0]: reg_wdata, reg_addr, reg_we,
 * rst_n, clk_ref, clk_fb, then tdc_q[63:40], tdc_q[39:32], tdc_q[31:0].
-* Outputs from out_vec[26] down to out_vec[0].
+* Outputs from out_vec[27] down to out_vec[0].
 
 .model cedrin d_cosim(simulation="build/cosim/cedrin_cosim.so" delay=1p)
 
@@ -70,6 +70,7 @@ Acedrin [
 + d_zero d_one d_zero d_one d_zero d_one d_zero d_one
 + d_zero d_one d_zero d_one d_zero d_one d_zero d_one
 + ] [
++ tdc_late
 + code6 code5 code4 code3 code2 code1 code0
 + cal_fail lol lock tdc_cal
 + div_p3 div_p2 div_p1 div_p0
@@ -78,11 +79,11 @@ Acedrin [
 + ] cedrin
 
 Aout [code6 code5 code4 code3 code2 code1 code0
-+ div_p3 div_p2 div_p1 div_p0 lock
++ div_p3 div_p2 div_p1 div_p0 lock tdc_late
 + fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + coarse4 coarse3 coarse2 coarse1 coarse0]
 + [a_code6 a_code5 a_code4 a_code3 a_code2 a_code1 a_code0
-+ a_div_p3 a_div_p2 a_div_p1 a_div_p0 a_lock
++ a_div_p3 a_div_p2 a_div_p1 a_div_p0 a_lock a_tdc_late
 + a_fine6 a_fine5 a_fine4 a_fine3 a_fine2 a_fine1 a_fine0
 + a_coarse4 a_coarse3 a_coarse2 a_coarse1 a_coarse0] dac
 
@@ -110,6 +111,7 @@ meas tran code_after   find v(code_value)   at=13.6n
 meas tran fine_before  find v(fine_value)   at=15.9n
 meas tran fine_after   find v(fine_value)   at=16.2n
 meas tran lock_end     find v(a_lock)       at=17.9n
+meas tran late_end     find v(a_tdc_late)   at=17.9n
 
 echo "fine_start = $&fine_start"
 echo "coarse_start = $&coarse_start"
@@ -121,7 +123,7 @@ echo "fine_after = $&fine_after"
 
 * Expected: presets 64, 16 and N - 16 = 4 before any edge, code 32 then 40
 * at the falling edge, fine 64 until the next rising edge and then
-* round(64 + 8 * 2/256 + 8 * 64/256) = 66.
+* round(64 + 8 * 64/8192 + 8 * 64/256) = 66, with tdc_late low.
 let failures = 0
 if abs(fine_start - 64) > 0.01
   let failures = failures + 1
@@ -145,6 +147,9 @@ if abs(fine_after - 66) > 0.01
   let failures = failures + 1
 end
 if lock_end > 0.01
+  let failures = failures + 1
+end
+if late_end > 0.01
   let failures = failures + 1
 end
 echo "smoke_failures = $&failures"

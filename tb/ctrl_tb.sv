@@ -16,7 +16,7 @@ module ctrl_tb;
   // Reset values of the main instance, away from the defaults
   localparam logic [4:0]  DUT_RATIO      = 5'd24;
   localparam logic [9:0]  DUT_KP         = 10'd100;
-  localparam logic [9:0]  DUT_KI         = 10'd3;
+  localparam logic [15:0] DUT_KI         = 16'd100;
   localparam logic [15:0] DUT_LOCK_COUNT = 16'd8;
   localparam logic [4:0]  DUT_COARSE     = 5'd11;
   localparam logic [6:0]  DUT_FINE       = 7'd50;
@@ -56,8 +56,8 @@ module ctrl_tb;
   logic [4:0]  coarse, default_coarse;
   logic [6:0]  fine, default_fine, tdc_code, default_tdc_code;
   logic [3:0]  div_p, default_div_p;
-  logic        tdc_cal, lock, lol, cal_fail;
-  logic        default_tdc_cal, default_lock, default_lol, default_cal_fail;
+  logic        tdc_cal, tdc_late, lock, lol, cal_fail;
+  logic        default_tdc_cal, default_tdc_late, default_lock, default_lol, default_cal_fail;
 
   cedrin_ctrl #(
     .RESET_RATIO      (DUT_RATIO),
@@ -69,16 +69,60 @@ module ctrl_tb;
   ) dut (
     .clk_fb, .clk_ref, .rst_n, .tdc_q,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .coarse, .fine, .div_p, .tdc_cal, .lock, .lol, .cal_fail, .tdc_code
+    .coarse, .fine, .div_p, .tdc_cal, .tdc_late, .lock, .lol, .cal_fail, .tdc_code
   );
 
   cedrin_ctrl dut_default (
     .clk_fb, .clk_ref, .rst_n, .tdc_q,
     .reg_addr, .reg_wdata, .reg_we(1'b0), .reg_rdata(default_rdata),
     .coarse(default_coarse), .fine(default_fine), .div_p(default_div_p),
-    .tdc_cal(default_tdc_cal), .lock(default_lock), .lol(default_lol),
+    .tdc_cal(default_tdc_cal), .tdc_late(default_tdc_late), .lock(default_lock), .lol(default_lol),
     .cal_fail(default_cal_fail), .tdc_code(default_tdc_code)
   );
+
+  // Crossing instances, with clk_fb 10% slower and 10% faster than clk_ref
+  // and at phases unrelated to it
+  logic        clk_fb_slow = 1'b0, clk_fb_fast = 1'b0, reg_we_cross = 1'b0;
+  logic [15:0] slow_rdata, fast_rdata;
+  logic [4:0]  slow_coarse, fast_coarse;
+  logic [6:0]  slow_fine, fast_fine, slow_tdc_code, fast_tdc_code;
+  logic [3:0]  slow_div_p, fast_div_p;
+  logic [6:0]  slow_flags, fast_flags;
+
+  initial begin
+    #1370;
+    forever begin
+      clk_fb_slow = 1'b1; #1467;
+      clk_fb_slow = 1'b0; #2933;
+    end
+  end
+
+  initial begin
+    #730;
+    forever begin
+      clk_fb_fast = 1'b1; #1200;
+      clk_fb_fast = 1'b0; #2400;
+    end
+  end
+
+  cedrin_ctrl dut_slow (
+    .clk_fb(clk_fb_slow), .clk_ref, .rst_n, .tdc_q(64'hAAAAAAAA_55555555),
+    .reg_addr, .reg_wdata, .reg_we(reg_we_cross), .reg_rdata(slow_rdata),
+    .coarse(slow_coarse), .fine(slow_fine), .div_p(slow_div_p),
+    .tdc_cal(slow_flags[0]), .tdc_late(slow_flags[1]), .lock(slow_flags[2]),
+    .lol(slow_flags[3]), .cal_fail(slow_flags[4]), .tdc_code(slow_tdc_code)
+  );
+
+  cedrin_ctrl dut_fast (
+    .clk_fb(clk_fb_fast), .clk_ref, .rst_n, .tdc_q(64'hAAAAAAAA_55555555),
+    .reg_addr, .reg_wdata, .reg_we(reg_we_cross), .reg_rdata(fast_rdata),
+    .coarse(fast_coarse), .fine(fast_fine), .div_p(fast_div_p),
+    .tdc_cal(fast_flags[0]), .tdc_late(fast_flags[1]), .lock(fast_flags[2]),
+    .lol(fast_flags[3]), .cal_fail(fast_flags[4]), .tdc_code(fast_tdc_code)
+  );
+
+  assign slow_flags[6:5] = 2'b00;
+  assign fast_flags[6:5] = 2'b00;
 
   // --------------------------------------------------------------------------
   // Bookkeeping
@@ -98,11 +142,11 @@ module ctrl_tb;
 
   // Unknown outputs, from the first reset on. The reduction XOR is used
   // because $isunknown of this wide concatenation misreports in Icarus.
-  logic [85:0] observed;
+  logic [87:0] observed;
 
-  assign observed = {reg_rdata, coarse, fine, div_p, tdc_cal, lock, lol, cal_fail,
+  assign observed = {reg_rdata, coarse, fine, div_p, tdc_cal, tdc_late, lock, lol, cal_fail,
                      tdc_code, default_rdata, default_coarse, default_fine,
-                     default_div_p, default_tdc_cal, default_lock, default_lol,
+                     default_div_p, default_tdc_cal, default_tdc_late, default_lock, default_lol,
                      default_cal_fail, default_tdc_code};
 
   always @(posedge clk_fb or posedge clk_ref)
@@ -234,7 +278,7 @@ module ctrl_tb;
           "codes and divider word take the parameter reset values");
     check(default_coarse == 5'd16 && default_fine == 7'd64 && default_div_p == 4'd4,
           "default reset values 16, 64 and N = 20");
-    check(!tdc_cal && !cal_fail && !lock && !lol, "status outputs clear after reset");
+    check(!tdc_cal && !tdc_late && !cal_fail && !lock && !lol, "status outputs clear after reset");
 
     reg_read(ADDR_RATIO, data);         check(data == DUT_RATIO, "RATIO reset value");
     reg_read(ADDR_KP, data);            check(data == DUT_KP, "KP reset value");
@@ -253,7 +297,7 @@ module ctrl_tb;
     reg_read(ADDR_KP, data);
     check(default_rdata == 16'd64, "default KP 64");
     reg_read(ADDR_KI, data);
-    check(default_rdata == 16'd2, "default KI 2");
+    check(default_rdata == 16'd64, "default KI 64 (Kp/32)");
     reg_read(ADDR_LOCK_COUNT, data);
     check(default_rdata == 16'd64, "default LOCK_COUNT 64");
     reg_read(ADDR_STATUS, data);
@@ -302,7 +346,7 @@ module ctrl_tb;
   task automatic test_zero_error_and_sign;
     int integrator;
 
-    configure(20, 64, 2, 64);
+    configure(20, 64, 64, 64);
     present_cycles(32, 10);
     after_edge;
     check(fine == 64, "code 32 leaves the fine code alone");
@@ -313,7 +357,7 @@ module ctrl_tb;
     after_edge;
     check(fine > 64, "late DIV (e > 0) raises the fine code");
     present_cycles(32, 1);
-    configure(20, 64, 2, 64);
+    configure(20, 64, 64, 64);
     present(24);
     after_edge;
     check(fine < 64, "early DIV (e < 0) lowers the fine code");
@@ -323,7 +367,7 @@ module ctrl_tb;
   task automatic test_latency;
     logic [6:0] fine_old;
 
-    configure(20, 64, 2, 64);
+    configure(20, 64, 64, 64);
     present(44);
     fine_old = fine;
 
@@ -359,7 +403,7 @@ module ctrl_tb;
       check(fine == 64, $sformatf("no integral term with ki = 0 at N = %0d", ratio));
 
       // integral: ki = 1 fine code per TDC code at N = 20, e = +4
-      configure(ratio, 0, 256, 64);
+      configure(ratio, 0, 8192, 64);
       present(36);
       after_edge;
       read_integrator(integrator);
@@ -367,12 +411,12 @@ module ctrl_tb;
       check(abs_real(real'(integrator) - 64.0 * 256.0 - ideal) <= 0.01 * ideal,
             $sformatf("Ki scaled by 20/N at N = %0d (%0d, ideal %0.1f)", ratio, integrator - 64 * 256, ideal));
 
-      // design gains kp = 64, ki = 2 for one cycle at e = +32: 0.25 code at N = 20
-      configure(ratio, 64, 2, 64);
+      // design gains kp = 64, ki = 64 for one cycle at e = +31: 0.24 code at N = 20
+      configure(ratio, 64, 64, 64);
       present(63);
       after_edge;
       read_integrator(integrator);
-      ideal = 31.0 * 2.0 / 256.0 * 20.0 / ratio * 256.0;
+      ideal = 31.0 * 64.0 / 8192.0 * 20.0 / ratio * 256.0;
       check(abs_real(real'(integrator) - 64.0 * 256.0 - ideal) <= 1.0,
             $sformatf("Ki = Kp/32 step at N = %0d (%0d, ideal %0.2f)", ratio, integrator - 64 * 256, ideal));
       check(div_p == ratio - 16, $sformatf("div_p = N - 16 at N = %0d", ratio));
@@ -382,7 +426,9 @@ module ctrl_tb;
   task automatic test_clamps;
     int integrator;
 
-    configure(20, 256, 256, 64);
+    // no lock, so drift tracking leaves the codes at the rails
+    reg_write(ADDR_LOCK_COUNT, 16'd1000);
+    configure(20, 256, 8192, 64);
     present_cycles(63, 12);
     after_edge;
     check(fine == 127, "fine code clamps at 127");
@@ -390,9 +436,9 @@ module ctrl_tb;
     check(integrator == 127 * 256, "integrator clamps at 127");
     present(31);
     after_edge;
-    check(fine == 125, "no windup at the top (127 - 1 - 1)");
+    check(fine == 125, $sformatf("no windup at the top (127 - 1 - 1, fine %0d coarse %0d)", fine, coarse));
 
-    configure(20, 256, 256, 64);
+    configure(20, 256, 8192, 64);
     present_cycles(1, 12);
     after_edge;
     check(fine == 0, "fine code clamps at 0");
@@ -401,6 +447,7 @@ module ctrl_tb;
     present(33);
     after_edge;
     check(fine == 2, "no windup at the bottom (0 + 1 + 1)");
+    reg_write(ADDR_LOCK_COUNT, 16'(DUT_LOCK_COUNT));
   endtask
 
   task automatic test_lock;
@@ -408,7 +455,7 @@ module ctrl_tb;
     bit          early = 1'b0;
 
     reg_write(ADDR_LOCK_COUNT, 16'd8);
-    configure(20, 64, 2, 64);
+    configure(20, 64, 64, 64);
     check(!dut.loop.lock && !lock, "no lock when tracking starts");
 
     // Tracking starts with one idle sample at code 32, so six more good
@@ -453,10 +500,165 @@ module ctrl_tb;
     reg_write(ADDR_CONTROL, 16'd1 << CONTROL_CLEAR_LOL);
     present_cycles(32, 8);
     check(!lol, "lol cleared by a CONTROL write");
+
+    // a frequency error that keeps the code inside the span
+    check(dut.loop.lock, "locked before a run of |e| = 5");
+    present_cycles(37, 16);
+    present_cycles(27, 15);
+    present(37);
+    check(dut.loop.lock && !dut.loop.lol, "31 samples with |e| >= 4 keep lock");
+    after_edge;
+    check(!dut.loop.lock && dut.loop.lol, "the 32nd sample with |e| >= 4 drops lock and sets lol");
+    present_cycles(32, 3);
+    check(!lock && lol, "lock and lol outputs after a wide run");
+    reg_write(ADDR_CONTROL, 16'd1 << CONTROL_CLEAR_LOL);
+    present_cycles(32, 8);
+  endtask
+
+  // Sequencer entry: with clk_fb at the reference rate and the TDC model
+  // held at code 32, the band search stops in the lowest band, the counted
+  // step leaves the fine code alone, and the TDC period reads 0 taps, which
+  // must end in cal_fail with the lowest band held.
+  task automatic test_sequence;
+    bit          visited [16];
+    bit          offset_mode = 1'b0, period_mode = 1'b0, wrong_mode = 1'b0;
+    int          cycles = 0;
+    logic [15:0] data;
+
+    foreach (visited[k])
+      visited[k] = 1'b0;
+    reg_write(ADDR_STATE, 16'(STATE_START));
+    while (dut.loop.state != LOOP_SEARCH && cycles < 20) begin
+      present(32);
+      cycles++;
+    end
+    check(coarse == 5'd0 && fine == 7'd114 && div_p == 4'd4,
+          $sformatf("band search starts in the lowest band with the fine code at 114 (%0d, %0d, div_p %0d)",
+                    coarse, fine, div_p));
+
+    cycles = 0;
+    while (dut.loop.state != LOOP_FAIL && cycles < 2000) begin
+      visited[dut.loop.state] = 1'b1;
+      if (dut.loop.state == LOOP_TDC_OFFSET && tdc_cal && !tdc_late)
+        offset_mode = 1'b1;
+      if (dut.loop.state == LOOP_TDC_PERIOD && tdc_cal && tdc_late)
+        period_mode = 1'b1;
+      if (dut.loop.state == LOOP_SEARCH && (tdc_cal || tdc_late))
+        wrong_mode = 1'b1;
+      present(32);
+      cycles++;
+    end
+    $display("sequence: cal_fail after %0d cycles", cycles);
+    check(visited[LOOP_SEARCH] && visited[LOOP_FREQUENCY] && visited[LOOP_TDC_OFFSET] &&
+          visited[LOOP_TDC_PERIOD], "search, frequency step and both TDC calibrations in turn");
+    check(offset_mode && period_mode && !wrong_mode,
+          "tdc_cal with tdc_late low for the offset and high for the period");
+    present_cycles(32, 4);
+    check(cal_fail && !lock && coarse == 5'd0 && fine == 7'd0,
+          "a zero TDC period ends in cal_fail with the lowest band held");
+    reg_read(ADDR_STATUS, data);
+    check(data[2] && data[7:4] == LOOP_FAIL, "STATUS shows cal_fail and the fail state");
+
+    reg_write(ADDR_CONTROL, 16'd1 << CONTROL_RESTART);
+    cycles = 0;
+    while (dut.loop.state != LOOP_SEARCH && cycles < 20) begin
+      present(32);
+      cycles++;
+    end
+    check(dut.loop.state == LOOP_SEARCH && coarse == 5'd0 && fine == 7'd114,
+          "a restart command leaves cal_fail for the band search");
+
+    reg_write(ADDR_STATE, 16'(STATE_TRACK));
+    configure(20, 64, 64, 64);
+    present_cycles(32, 4);
+    check(!cal_fail && dut.loop.state == LOOP_TRACK, "tracking again after the sequencer");
+  endtask
+
+  // Register crossing: back-to-back writes, a write held for two and for
+  // three cycles, and a register written twice in a row, each repeated at
+  // drifting phases of the two crossing clocks.
+  task automatic cross_wait;
+    int waited = 0;
+    @(negedge clk_ref);
+    reg_addr = ADDR_STATUS;
+    #1;
+    while ((slow_rdata[3] || fast_rdata[3]) && waited < 64) begin
+      @(negedge clk_ref);
+      #1;
+      waited++;
+    end
+    repeat (12) @(posedge clk_ref);
+  endtask
+
+  task automatic test_crossing;
+    localparam int TRIALS = 24;
+    int lost_pairs = 0, lost_held2 = 0, lost_held3 = 0, lost_repeat = 0, busy_seen = 0;
+
+    for (int trial = 0; trial < TRIALS; trial++) begin
+      logic [9:0]  kp_value, kp_last;
+      logic [15:0] ki_value, count2, count3;
+
+      kp_value = 10'(100 + 37 * trial);
+      ki_value = 16'(1000 + 411 * trial);
+      count2   = 16'(200 + trial);
+      count3   = 16'(300 + trial);
+      kp_last  = 10'(900 - 13 * trial);
+      #(173 * trial);
+
+      // KP then KI on consecutive cycles
+      @(negedge clk_ref);
+      reg_addr = ADDR_KP; reg_wdata = 16'(kp_value); reg_we_cross = 1'b1;
+      @(negedge clk_ref);
+      reg_addr = ADDR_KI; reg_wdata = ki_value;
+      @(negedge clk_ref);
+      reg_we_cross = 1'b0;
+      reg_addr = ADDR_STATUS;
+      #1;
+      if (slow_rdata[3] && fast_rdata[3])
+        busy_seen++;
+      cross_wait;
+      if (dut_slow.kp_fb != kp_value || dut_slow.ki_fb != ki_value ||
+          dut_fast.kp_fb != kp_value || dut_fast.ki_fb != ki_value)
+        lost_pairs++;
+
+      // held for two cycles, then for three
+      @(negedge clk_ref);
+      reg_addr = ADDR_LOCK_COUNT; reg_wdata = count2; reg_we_cross = 1'b1;
+      repeat (2) @(negedge clk_ref);
+      reg_we_cross = 1'b0;
+      cross_wait;
+      if (dut_slow.lock_count_fb != count2 || dut_fast.lock_count_fb != count2)
+        lost_held2++;
+
+      @(negedge clk_ref);
+      reg_addr = ADDR_LOCK_COUNT; reg_wdata = count3; reg_we_cross = 1'b1;
+      repeat (3) @(negedge clk_ref);
+      reg_we_cross = 1'b0;
+      cross_wait;
+      if (dut_slow.lock_count_fb != count3 || dut_fast.lock_count_fb != count3)
+        lost_held3++;
+
+      // the same register twice in a row
+      @(negedge clk_ref);
+      reg_addr = ADDR_KP; reg_wdata = 16'(kp_value ^ 10'h155); reg_we_cross = 1'b1;
+      @(negedge clk_ref);
+      reg_wdata = 16'(kp_last);
+      @(negedge clk_ref);
+      reg_we_cross = 1'b0;
+      cross_wait;
+      if (dut_slow.kp_fb != kp_last || dut_fast.kp_fb != kp_last)
+        lost_repeat++;
+    end
+
+    check(lost_pairs == 0, $sformatf("back-to-back KP and KI writes cross (%0d of %0d lost)", lost_pairs, TRIALS));
+    check(lost_held2 == 0, $sformatf("a write held two cycles crosses (%0d of %0d lost)", lost_held2, TRIALS));
+    check(lost_held3 == 0, $sformatf("a write held three cycles crosses (%0d of %0d lost)", lost_held3, TRIALS));
+    check(lost_repeat == 0, $sformatf("the last of two writes to one register wins (%0d of %0d lost)", lost_repeat, TRIALS));
+    check(busy_seen == TRIALS, $sformatf("STATUS busy while a write crosses (%0d of %0d)", busy_seen, TRIALS));
   endtask
 
   task automatic test_hold;
-    configure(20, 64, 2, 64);
+    configure(20, 64, 64, 64);
     reg_write(ADDR_PRESET_COARSE, 16'd9);
     reg_write(ADDR_STATE, 16'(STATE_HOLD));
     reg_write(ADDR_CONTROL, 16'd1 << CONTROL_RELOAD);
@@ -478,7 +680,7 @@ module ctrl_tb;
     real worst_after_lock = 0.0;
 
     reg_write(ADDR_LOCK_COUNT, 16'd8);
-    configure(20, 64, 2, 64);
+    configure(20, 64, 64, 64);
     for (int n = 0; n < 80; n++) begin
       int code = 32 + $rtoi(phase + ((phase < 0.0) ? -0.5 : 0.5));
       if (code < 0)  code = 0;
@@ -530,6 +732,8 @@ module ctrl_tb;
     test_lock;
     test_hold;
     test_closed_loop;
+    test_sequence;
+    test_crossing;
     test_reset_again;
 
     check(unknown_outputs == 0, "no unknown output after reset");
