@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -19,22 +20,33 @@ ROOT = Path(__file__).resolve().parents[1]
 # Run settings
 # ----------------------------------------------------------------------------
 
-RATIO        = 20
-TARGET_HZ    = 5.0e9
-FREF_HZ      = 250e6
-TREF         = 1 / FREF_HZ
-SET_CODE     = 32
-START_ERROR  = 125e-12   # first sample this late on the set point
-REF_LAG      = 46e-12    # REF source's half edge and the reference buffer
-MAX_STEP     = "3p"      # about 67 steps a DCO cycle at 5 GHz
-RETRY_STEP   = "2p"      # for a run whose time step collapsed at 3 ps
-LOCK_WINDOW  = 4         # taps either side of the set point
-ALPHA        = 0.125
-KI_SHIFT     = 5         # Ki = Kp / 32
-LOCK_COUNT   = 8
-SKIP_CYCLES  = 3         # DIV edges spent in the reset synchroniser and the first update
-RUN_CYCLES   = 31
-BEHAVIOURAL  = ("refbuf", "dco", "divider", "tdc")
+RATIO         = 20         # CEDRIN_LOOP_RATIO overrides it
+RATIO_RANGE   = (16, 24)
+START_ERROR   = 125e-12    # first sample this late on the set point; CEDRIN_LOOP_START_PS overrides it
+START_LIMIT   = 200e-12    # either sign, inside the TDC's span about the set point
+FREF_HZ       = 250e6
+TREF          = 1 / FREF_HZ
+SET_CODE      = 32
+REF_LAG       = 46e-12     # REF source's half edge and the reference buffer
+MAX_STEP      = "3p"       # about 67 steps a DCO cycle at 5 GHz
+RETRY_STEP    = "2p"       # for a run whose time step collapsed at 3 ps
+LOCK_WINDOW   = 4          # taps either side of the set point
+ALPHA         = 0.125
+KI_SHIFT      = 5          # Ki = Kp / 32
+KP_UNIT       = 2 ** -8    # fine codes per TDC code, one KP step
+KI_UNIT       = 2 ** -13   # fine codes per TDC code, one KI step
+LOCK_COUNT    = 8
+RUN_CYCLES    = 31
+START_UP      = TREF / 4   # the divider's initial state gives one DIV edge inside it
+CODE_READ     = TREF / 20  # after a clk_fb falling edge, for the logic's code output
+BEHAVIOURAL   = ("refbuf", "dco", "divider", "tdc")
+
+# DCO readings
+QUICK_EDGES   = (3, 8)     # rising edges of a quick reading, counted from the start
+QUICK_FLOOR   = 0.4        # of the target: the search reads band 16 first (3.75 GHz at tt)
+SETTLE        = 3e-9       # for the open fine switches' inner nets
+SETTLED_SPAN  = 9          # periods of a settled reading
+SETTLED_FLOOR = 0.8        # of the target, for codes chosen to reach it
 
 FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                       r"unable to open|undefined parameter|too (few|many) parameters|no such vector")
@@ -64,7 +76,30 @@ def environment():
     if unknown := [name for name in stand_ins if name not in BEHAVIOURAL]:
         raise BenchError(f"no behavioural model of {', '.join(unknown)}; there are {', '.join(BEHAVIOURAL)}")
     setup["stand_ins"] = stand_ins
+    setup["cpu"] = 0.0
     return setup
+
+
+def override(name, default, low, high, kind=float):
+    """A run setting from the environment, range checked."""
+    text = os.environ.get(name, "").strip()
+    if not text:
+        return default
+    try:
+        value = kind(text)
+    except ValueError:
+        raise BenchError(f"{name}={text!r} is not a {'whole ' if kind is int else ''}number") from None
+    if not low <= value <= high:
+        raise BenchError(f"{name}={text} lies outside {low:g} to {high:g}")
+    return value
+
+
+def loop_settings():
+    """Ratio and start error of the lock run."""
+    ratio = override("CEDRIN_LOOP_RATIO", RATIO, *RATIO_RANGE, kind=int)
+    limit = START_LIMIT * 1e12
+    start = override("CEDRIN_LOOP_START_PS", START_ERROR * 1e12, -limit, limit) * 1e-12
+    return {"ratio": ratio, "start_error": start}
 
 
 def folded(text):
@@ -158,8 +193,11 @@ def ngspice(setup, name, deck, retry=True):
     folder = setup["folder"]
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setup["cpu"] = setup.get("cpu", 0.0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
     fault = FAILURES.search(text)
     # With the default tolerances, steps of 4 ps collapsed and steps of 3 ps
@@ -186,12 +224,17 @@ def measured(text, name):
 
 
 def cpu_seconds(text):
-    return float(re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", text)[1])
+    match = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", text)
+    if not match:
+        raise BenchError("the ngspice log holds no analysis time")
+    return float(match[1])
 
 
 def time_points(text):
     match = re.search(r"(?i)transient timepoints\s*=\s*([0-9]+)", text) or re.search(r"No\. of Data Rows : ([0-9]+)", text)
-    return int(match[1]) if match else -1
+    if not match:
+        raise BenchError("the ngspice log holds no count of time points")
+    return int(match[1])
 
 
 # ----------------------------------------------------------------------------
@@ -237,24 +280,23 @@ def start(setup, path):
     return lines
 
 
-def static_codes(coarse, fine, vdd, ratio=RATIO):
+def static_codes(coarse, fine, vdd, ratio):
     """Logic-side code levels from DC sources, for runs without the logic."""
     lines = []
     for name, value, width in (("LC", coarse, 5), ("LF", fine, 7), ("LP", ratio - 16, 4)):
         lines += [f"V{name}{k} {name}{k} 0 {vdd * bit:g}" for k, bit in enumerate(bits(value, width))]
-    return lines + ["VLCAL LCAL 0 0"]
+    return lines + ["VLCAL LCAL 0 0", "VLLATE LLATE 0 0"]
 
 
 def top_instance():
     tdc = " ".join(f"Q{k}" for k in range(64))
     return [f"Xtop VDD 0 REF_IN CLK_OUT CLK_REF CLK_FB LC0 LC1 LC2 LC3 LC4 LF0 LF1 LF2 LF3 LF4 LF5 LF6 "
-            f"LP0 LP1 LP2 LP3 LCAL {tdc} cedrin", "Cload CLK_OUT 0 100f"]
+            f"LP0 LP1 LP2 LP3 LCAL LLATE {tdc} cedrin", "Cload CLK_OUT 0 100f"]
 
 
-def dco_deck(setup, coarse, fine, stop="4n", edges=(3, 8)):
+def dco_deck(setup, coarse, fine, stop):
     """The DCO with its code drivers, divider and output driver, at fixed codes."""
-    ring = "OUTDIV" if "dco" in setup["stand_ins"] else "xdco.n1"
-    lines = preamble(setup, f"DCO at coarse {coarse} fine {fine}") + static_codes(coarse, fine, setup["vdd"], setup.get("ratio", RATIO))
+    lines = preamble(setup, f"DCO at coarse {coarse} fine {fine}") + static_codes(coarse, fine, setup["vdd"], setup["ratio"])
     lines += [f"Xdc{k} 0 VDD LC{k} C{k} INVx1_ASAP7_75t_L" for k in range(5)]
     lines += [f"Xdf{k} 0 VDD LF{k} F{k} INVx1_ASAP7_75t_L" for k in range(7)]
     for k in range(4):
@@ -266,30 +308,41 @@ def dco_deck(setup, coarse, fine, stop="4n", edges=(3, 8)):
         "Xoutdrv VDD 0 OUTCLK CLK_OUT outdrv",
         "Cload CLK_OUT 0 100f",
         *start(setup, ""),
-        transient(stop),
-        f".meas tran first when v({ring})={{vdd/2}} rise={edges[0]}",
-        f".meas tran last when v({ring})={{vdd/2}} rise={edges[1]}",
-        f".meas tran freq param='{edges[1] - edges[0]}/(last-first)'",
+        transient(f"{stop:.6e}"),
     ]
     return lines
 
 
-def dco_frequency(setup, coarse, fine, settled=False):
-    """Frequency at fixed codes. The frequency drifts over the first
-    nanoseconds while the open switches' inner nets settle, by up to two or
-    three fine codes, so a settled reading starts after 3 ns."""
-    stop, edges = ("5n", (15, 24)) if settled else ("4n", (3, 8))
-    deck = dco_deck(setup, coarse, fine, stop, edges) + [".end"]
+def dco_reading(target, settled):
+    """Stop time and measures of one DCO reading, long enough for a ring
+    well below the target. The frequency drifts over the first nanoseconds
+    while the open switches' inner nets settle, by up to two or three fine
+    codes, so a settled reading starts SETTLE into the run."""
+    if settled:
+        first, last = (f"rise=1 td={SETTLE:.6e}", f"rise={1 + SETTLED_SPAN} td={SETTLE:.6e}")
+        span, stop = SETTLED_SPAN, SETTLE + (SETTLED_SPAN + 2) / (SETTLED_FLOOR * target)
+    else:
+        first, last = (f"rise={QUICK_EDGES[0]}", f"rise={QUICK_EDGES[1]}")
+        span, stop = QUICK_EDGES[1] - QUICK_EDGES[0], (QUICK_EDGES[1] + 1) / (QUICK_FLOOR * target)
+    return stop, [f".meas tran first when v({{ring}})={{vdd/2}} {first}",
+                  f".meas tran last when v({{ring}})={{vdd/2}} {last}",
+                  f".meas tran freq param='{span}/(last-first)'"]
+
+
+def dco_frequency(setup, coarse, fine, target, settled=False):
+    """Frequency at fixed codes."""
+    ring = "OUTDIV" if "dco" in setup["stand_ins"] else "xdco.n1"
+    stop, measures = dco_reading(target, settled)
+    deck = dco_deck(setup, coarse, fine, stop) + [line.replace("{ring}", ring) for line in measures] + [".end"]
     name = f"dco_c{coarse}_f{fine}" + "_settled" * settled
     return measured(ngspice(setup, name, "\n".join(deck) + "\n"), "freq")
 
 
-def div_edges(setup, coarse, fine):
-    """DIV rising edges of the DCO and divider alone, at fixed codes."""
-    deck = dco_deck(setup, coarse, fine, stop="9n")
-    deck += [f".meas tran div{k} when v(DIV)={{vdd/2}} rise={k}" for k in range(1, 3)] + [".end"]
-    text = ngspice(setup, "div_edges", "\n".join(deck) + "\n")
-    return [measured(text, f"div{k}") for k in range(1, 3)]
+def first_div_edge(setup, coarse, fine):
+    """The first DIV rising edge after the start-up, DCO and divider alone at fixed codes."""
+    deck = dco_deck(setup, coarse, fine, START_UP + 1.25 * TREF)
+    deck += [f".meas tran first_div when v(DIV)={{vdd/2}} rise=1 td={START_UP:.6e}", ".end"]
+    return measured(ngspice(setup, "div_edges", "\n".join(deck) + "\n"), "first_div")
 
 
 def cosim_lines(setup):
@@ -297,10 +350,10 @@ def cosim_lines(setup):
     vdd = setup["vdd"]
     tdc_in = " ".join(f"dq{k}" for k in reversed(range(64)))
     inputs = " ".join(["zero"] * 21 + ["drst", "dclkref", "dclkfb", tdc_in])
-    outputs = ([f"dcode{k}" for k in reversed(range(7))] + ["dcalfail", "dlol", "dlock", "dcal"]
+    outputs = (["dlate"] + [f"dcode{k}" for k in reversed(range(7))] + ["dcalfail", "dlol", "dlock", "dcal"]
                + [f"dp{k}" for k in reversed(range(4))] + [f"df{k}" for k in reversed(range(7))]
                + [f"dc{k}" for k in reversed(range(5))])
-    analog = ([f"code{k}" for k in reversed(range(7))] + ["calfail", "lol", "lock", "LCAL"]
+    analog = (["LLATE"] + [f"code{k}" for k in reversed(range(7))] + ["calfail", "lol", "lock", "LCAL"]
               + [f"LP{k}" for k in reversed(range(4))] + [f"LF{k}" for k in reversed(range(7))]
               + [f"LC{k}" for k in reversed(range(5))])
     return [
@@ -318,12 +371,17 @@ def cosim_lines(setup):
     ]
 
 
+def reference(vdd, delay):
+    """The 250 MHz reference source, 60 ps edges."""
+    return f"Vref REF_SRC 0 pulse(0 {vdd:g} {delay:.6e} 60p 60p {TREF / 2 - 60e-12:.6e} {TREF:.6e})"
+
+
 def loop_deck(setup, ref_delay, stop):
     vdd = setup["vdd"]
-    saved = ["v(REF_IN)", "v(xtop.refb)", "v(xtop.div)", "v(xtop.outdiv)", "v(lock)", "v(lol)"]
+    saved = ["v(REF_IN)", "v(xtop.refb)", "v(xtop.div)", "v(xtop.outdiv)", "v(CLK_FB)", "v(lock)", "v(lol)"]
     saved += [f"v(LF{k})" for k in range(7)] + [f"v(code{k})" for k in range(7)]
     lines = preamble(setup, "whole loop")
-    lines += [f"Vref REF_SRC 0 pulse(0 {vdd:g} {ref_delay:.6e} 60p 60p 1.94n 4n)", "Rref REF_SRC REF_IN 100",
+    lines += [reference(vdd, ref_delay), "Rref REF_SRC REF_IN 100",
               *top_instance(), *cosim_lines(setup), *start(setup, "xtop.")]
     # XSPICE devices cut trtol from 7 to 1 unless xtrtol says otherwise, which
     # made the run 2.5 times slower.
@@ -336,23 +394,23 @@ def loop_deck(setup, ref_delay, stop):
 # Steps
 # ----------------------------------------------------------------------------
 
-def find_codes(setup, log, target=TARGET_HZ):
+def find_codes(setup, log, target):
     """Band and fine code for the target frequency from the bench's own DCO runs."""
     low, high, middles = 0, 31, {}
     while low < high:
         middle = (low + high + 1) // 2
-        middles[middle] = dco_frequency(setup, middle, 64)
+        middles[middle] = dco_frequency(setup, middle, 64, target)
         log(f"DCO coarse {middle:2d} fine 64: {middles[middle] / 1e9:.4f} GHz")
         low, high = (middle, high) if middles[middle] <= target else (low, middle - 1)
 
     # the band whose middle lies nearest the target
     for coarse in (low, low + 1):
         if coarse <= 31 and coarse not in middles:
-            middles[coarse] = dco_frequency(setup, coarse, 64)
+            middles[coarse] = dco_frequency(setup, coarse, 64, target)
             log(f"DCO coarse {coarse:2d} fine 64: {middles[coarse] / 1e9:.4f} GHz")
     coarse = min((code for code in (low, low + 1) if code in middles), key=lambda code: abs(middles[code] - target))
     # both ends drift alike, so the slope needs no settled reading
-    below, above = dco_frequency(setup, coarse, 32), dco_frequency(setup, coarse, 96)
+    below, above = dco_frequency(setup, coarse, 32, target), dco_frequency(setup, coarse, 96, target)
     kdco = (above - below) / 64
     log(f"DCO coarse {coarse:2d} fine 32 and 96: {below / 1e9:.4f} and {above / 1e9:.4f} GHz, {kdco / 1e6:.3f} MHz a code")
     if kdco <= 0:
@@ -363,7 +421,7 @@ def find_codes(setup, log, target=TARGET_HZ):
     for attempt in range(3):
         if not 0 <= fine <= 127:
             raise BenchError(f"the target lies outside band {coarse} (fine code {fine} needed)")
-        frequency = dco_frequency(setup, coarse, fine, True)
+        frequency = dco_frequency(setup, coarse, fine, target, True)
         log(f"DCO coarse {coarse:2d} fine {fine:3d}: {frequency / 1e9:.4f} GHz")
         step = int(round((target - frequency) / kdco))
         if step == 0 or attempt == 2:
@@ -372,9 +430,13 @@ def find_codes(setup, log, target=TARGET_HZ):
     return coarse, fine, kdco, frequency
 
 
-def waveforms(path):
+def waveforms(path, names=()):
+    """Vectors of a wrdata file by lower-case name; every one named must be there."""
     time_axis, vectors = measure.read_wrdata(path)
-    return time_axis, {name.lower(): values for name, values in vectors.items()}
+    vectors = {name.lower(): values for name, values in vectors.items()}
+    if missing := [name for name in names if name not in vectors]:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    return time_axis, vectors
 
 
 def tdc_codes(time_axis, vectors, times, vdd):
@@ -453,44 +515,64 @@ def word(time_axis, vectors, prefix, width, times, vdd):
     return value
 
 
+LOOP_VECTORS = ("v(xtop.refb)", "v(xtop.div)", "v(xtop.outdiv)", "v(clk_fb)", "v(lock)",
+                *(f"v(lf{k})" for k in range(7)), *(f"v(code{k})" for k in range(7)))
+
+
 def analyse(setup, tap, set_point, gains, log):
     """Per-cycle delays, counts and corrections from the loop's waveforms."""
-    vdd = setup["vdd"]
-    time_axis, vectors = waveforms(setup["folder"] / "loop.dat")
+    vdd, ratio = setup["vdd"], setup["ratio"]
+    time_axis, vectors = waveforms(setup["folder"] / "loop.dat", LOOP_VECTORS)
     refb = measure.crossings(time_axis, vectors["v(xtop.refb)"], vdd / 2, "rise")
     div = measure.crossings(time_axis, vectors["v(xtop.div)"], vdd / 2, "rise")
     dco = measure.crossings(time_axis, vectors["v(xtop.outdiv)"], vdd / 2, "rise")
-    # DIV can rise once in the start-up transient, before the divider counts
-    div = div[div > 0.5e-9]
+    falls = measure.crossings(time_axis, vectors["v(clk_fb)"], vdd / 2, "fall")
+    if div.size < 3 or dco.size < 2:
+        raise BenchError(f"the run holds {div.size} DIV and {dco.size} DCO rising edges")
+    div = div[div > START_UP]
     delays = measure.ref_to_div_delays(refb, div)
     div = div[len(div) - len(delays):]
     # DCO cycles in every DIV period that the run holds to its end
     counts = measure.cycles_between(dco, div[(div > dco[0]) & (div < dco[-1])])
     periods = measure.periods(div)
+    cycles = min(len(periods), len(counts))
+    if cycles < 3:
+        raise BenchError(f"the run holds {cycles} whole DIV periods after the start-up")
     lock = np.interp(div, time_axis, vectors["v(lock)"]) > vdd / 2
+    # fine[n] is the code in force over periods[n]
     fine = word(time_axis, vectors, "lf", 7, div + 0.5 * TREF, vdd)
-    codes = word(time_axis, vectors, "code", 7, div + 0.75 * TREF, vdd)
-    error = (delays - set_point) / tap
 
-    log("first TDC codes after start: " + " ".join(str(code) for code in codes[SKIP_CYCLES - 1:SKIP_CYCLES + 5]))
-    start_error = abs(delays[0] - set_point)
+    # The logic reads each DIV edge's word on the clk_fb falling edge that
+    # follows it; the first is the word of the start error.
+    after = np.searchsorted(falls, div, side="right")
+    if np.any(np.diff(after[:cycles + 1]) != 1):
+        raise BenchError("clk_fb does not fall once in every DIV period")
+    read = np.where(after < len(falls), falls[np.minimum(after, len(falls) - 1)] + CODE_READ, np.inf)
+    codes = word(time_axis, vectors, "code", 7, np.minimum(read, time_axis[-1]), vdd)
+    codes[read > time_axis[-1]] = -1
+    start_error = delays[0] - set_point
+    log(f"start error {start_error * 1e12:+.1f} ps; TDC codes read from the start: "
+        + " ".join(str(code) for code in codes[:6]))
 
-    # count and sign of the correction in every cycle the logic acts on
+    # counts and the sign of the correction in every whole DIV period
+    count_errors = int(np.sum(counts[:cycles] != ratio))
+    for n in np.flatnonzero(counts[:cycles] != ratio):
+        log(f"cycle {n}: {counts[n]} DCO cycles where the ratio is {ratio}")
+    dco_periods = periods[:cycles] / counts[:cycles]
+    moved, wrong = measure.period_sign_errors(fine[:cycles], dco_periods)
+    for n in wrong:
+        log(f"cycle {n}: the fine code moved {int(fine[n]) - int(fine[n - 1]):+d} and the DCO period "
+            f"by {(dco_periods[n] - dco_periods[n - 1]) * 1e15:+.1f} fs")
+    # The integrator must follow the summed TDC error: a DIV edge late on the
+    # set point means a DCO behind the reference, which the loop must speed up.
     kp, ki = gains
-    checked = count_errors = sign_errors = 0
-    for n in range(SKIP_CYCLES, min(len(div) - 2, len(counts))):
-        checked += 1
-        count_errors += int(counts[n] != RATIO)
-        wanted = kp * (error[n] - error[n - 1]) + ki * error[n]
-        step = int(fine[n + 1]) - int(fine[n])
-        # the code must move as the PI law asks for the measured phase error
-        if abs(wanted) >= 1.5 and step * wanted < 0:
-            sign_errors += 1
-            log(f"cycle {n}: the fine code moved {step:+d} where the phase error asks for {wanted:+.1f}")
-        # and a higher fine code must shorten the DCO period
-        if abs(step) >= 2 and (periods[n + 1] - periods[n]) * step > 0:
-            sign_errors += 1
-            log(f"cycle {n}: the fine code moved {step:+d} and the DIV period moved the same way")
+    integrator_wrong = measure.integrator_sign_error(fine[:cycles], codes[:cycles] - SET_CODE, kp, ki)
+    if integrator_wrong:
+        log(f"the integrator moved against the summed TDC error over cycles 1 to {cycles - 1}")
+    sign_checks = len(moved) + (integrator_wrong is not None)
+    sign_errors = len(wrong) + bool(integrator_wrong)
+    log(f"sign checks: {len(moved)} fine-code moves, integrator check "
+        + {None: "not fired", False: "passed", True: "failed"}[integrator_wrong])
 
     held = measure.held_cycles(delays, set_point, LOCK_WINDOW * tap, lock)
     frequency = float("nan")
@@ -504,8 +586,34 @@ def analyse(setup, tap, set_point, gains, log):
             count = counts[n] if n < len(counts) else -1
             stream.write(f"{div[n] * 1e9:.4f},{(delays[n] - set_point) * 1e12:.2f},{fine[n]},{int(lock[n])},{codes[n]},{count}\n")
     log(f"cycles held in lock at the end: {held}; per-cycle table in {table}")
-    return {"held": held, "start_error": start_error, "frequency": frequency, "checked": checked,
-            "count_errors": count_errors, "sign_errors": sign_errors, "first_code": int(codes[SKIP_CYCLES - 1])}
+    return {"held": held, "start_error": start_error, "frequency": frequency, "checked": cycles,
+            "count_errors": count_errors, "sign_checks": sign_checks, "sign_errors": sign_errors,
+            "first_code": int(codes[0])}
+
+
+def report(result, transistors):
+    """The lock figures; a run in which no sign check fired fails."""
+    print(f"first_code = {result['first_code']}")
+    if transistors:
+        print(f"transistor_lock_cycles = {result['held']}")
+    print(f"lock_cycles = {result['held']}")
+    print(f"start_error_ps = {abs(result['start_error']) * 1e12:.2f}")
+    print(f"freq_ghz = {result['frequency'] / 1e9:.5f}")
+    print(f"cycles_checked = {result['checked']}")
+    print(f"count_errors = {result['count_errors']}")
+    print(f"sign_checks = {result['sign_checks']}")
+    print(f"sign_errors = {result['sign_errors']}")
+    if result["sign_checks"] == 0:
+        raise BenchError("no sign check fired: the fine code never moved and the integrator moved less than a code")
+
+
+def gain_registers(kp, ratio):
+    """KP and KI register values for a wanted Kp, with Ki = Kp/32, and the
+    gains that they give. The logic scales both registers by round(256 * 20 / N) / 256."""
+    scale = round(256 * 20 / ratio) / 256
+    kp_register = max(1, int(round(kp / (KP_UNIT * scale))))
+    ki_register = max(1, int(round(kp_register * KP_UNIT / 2 ** KI_SHIFT / KI_UNIT)))
+    return kp_register, ki_register, (kp_register * KP_UNIT * scale, ki_register * KI_UNIT * scale)
 
 
 # ----------------------------------------------------------------------------
@@ -514,6 +622,19 @@ def analyse(setup, tap, set_point, gains, log):
 
 def main():
     setup = environment()
+    try:
+        return lock_run(setup)
+    finally:
+        print(f"bench_cpu_seconds = {setup['cpu']:.0f}")
+
+
+def lock_run(setup):
+    setup.update(loop_settings())
+    if setup["corner"] != "tt":
+        print(f"# the loop at {setup['corner']} takes the specification's two-run form, whose settling run "
+              "is not built yet; nothing is simulated and no loop figure is printed", flush=True)
+        return 0
+
     setup["folder"].mkdir(parents=True, exist_ok=True)
     progress = open(setup["folder"] / "loop_progress.log", "w")
 
@@ -522,16 +643,15 @@ def main():
         progress.write(text + "\n")
         progress.flush()
 
+    ratio, start_error = setup["ratio"], setup["start_error"]
+    target = ratio * FREF_HZ
+    log(f"ratio {ratio}, {target / 1e9:.2f} GHz, start error {start_error * 1e12:+.1f} ps")
     print(f"devices = {prepare(setup, log)}")
 
-    coarse, fine, kdco, frequency = find_codes(setup, log)
-    print(f"coarse_5g = {coarse}")
-    print(f"fine_5g = {fine}")
+    coarse, fine, kdco, frequency = find_codes(setup, log, target)
+    print(f"coarse_preset = {coarse}")
+    print(f"fine_preset = {fine}")
     print(f"kdco_mhz = {kdco / 1e6:.4f}")
-    if setup["corner"] != "tt":
-        log(f"the settling run at {setup['corner']} takes the specification's two-run form, "
-            "whose behavioural blocks are fitted by the model bench; it is not built yet, so no loop figure is printed")
-        return 0
 
     tap, offset = tdc_fit(setup, log)
     set_point = offset + SET_CODE * tap
@@ -540,19 +660,17 @@ def main():
 
     # gains for the planned phase gain, from the measured fine step and tap
     kp = loopgain.kp_for_alpha(ALPHA, kdco, frequency, tap, FREF_HZ)
-    kp_register = max(1, int(round(kp * 256)))
-    ki_register = max(1, int(round(kp_register / 2 ** KI_SHIFT)))
-    log(f"Kp {kp:.4f} (register {kp_register}), Ki register {ki_register}")
-    presets = {"RESET_RATIO": RATIO, "RESET_COARSE": coarse, "RESET_FINE": fine, "RESET_KP": kp_register,
+    kp_register, ki_register, gains = gain_registers(kp, ratio)
+    log(f"Kp {kp:.4f}: KP register {kp_register}, KI register {ki_register}, "
+        f"Kp {gains[0]:.4f} and Ki {gains[1]:.5f} after the ratio's scale")
+    presets = {"RESET_RATIO": ratio, "RESET_COARSE": coarse, "RESET_FINE": fine, "RESET_KP": kp_register,
                "RESET_KI": ki_register, "RESET_LOCK_COUNT": LOCK_COUNT}
     setup["cosim"] = build_cosim(setup, presets)
 
-    # whole loop: REF placed so that the first DIV edge clear of the start-up
-    # transient comes START_ERROR after the set point
-    first_div = next(edge for edge in div_edges(setup, coarse, fine) + [float("inf")] if edge > 0.5e-9)
-    if first_div == float("inf"):
-        raise BenchError("DIV did not rise after the start-up transient")
-    ref_delay = (first_div - set_point - START_ERROR - REF_LAG) % TREF
+    # whole loop: REF placed so that the first DIV edge after the start-up
+    # comes start_error after the set point
+    first_div = first_div_edge(setup, coarse, fine)
+    ref_delay = (first_div - set_point - start_error - REF_LAG) % TREF
     stop = first_div + RUN_CYCLES * TREF
     log(f"whole loop: {stop * 1e9:.0f} ns, first DIV edge at {first_div * 1e9:.3f} ns")
     started = time.time()
@@ -562,16 +680,7 @@ def main():
     print(f"time_points = {time_points(text)}")
     print(f"cpu_seconds = {seconds:.0f}")
 
-    result = analyse(setup, tap, set_point, (kp_register / 256, ki_register / 256), log)
-    print(f"first_code = {result['first_code']}")
-    if not setup["stand_ins"]:
-        print(f"transistor_lock_cycles = {result['held']}")
-    print(f"lock_cycles = {result['held']}")
-    print(f"start_error_ps = {result['start_error'] * 1e12:.2f}")
-    print(f"freq_ghz = {result['frequency'] / 1e9:.5f}")
-    print(f"cycles_checked = {result['checked']}")
-    print(f"count_errors = {result['count_errors']}")
-    print(f"sign_errors = {result['sign_errors']}")
+    report(analyse(setup, tap, set_point, gains, log), not setup["stand_ins"])
     return 0
 
 

@@ -291,6 +291,55 @@ def held_cycles(delays, set_point, tolerance, lock_flags):
     return int(held.size if broken.size == 0 else held.size - 1 - broken[-1])
 
 
+def period_sign_errors(codes, periods):
+    """Cycles in which the code moves, and those of them whose period moved
+    the same way.
+
+    codes[n] is the code in force over periods[n]. A higher code must give a
+    shorter period, so every move from codes[n - 1] to codes[n] is checked
+    against the change from periods[n - 1] to periods[n]. A period that does
+    not change shows no sign and counts as wrong. Returns two index arrays,
+    (moved, wrong).
+    """
+    codes = _vector("codes", codes, minimum=2)
+    periods = _vector("periods", periods, minimum=2)
+    _same_length("codes", codes, "periods", periods)
+    if np.any(periods <= 0):
+        raise ValueError(f"periods must be above 0, index {np.flatnonzero(periods <= 0)[0]} is not")
+
+    step = np.diff(codes)
+    change = np.diff(periods)
+    moved = np.flatnonzero(step != 0) + 1
+    wrong = moved[step[moved - 1] * change[moved - 1] >= 0]
+    return moved, wrong
+
+
+def integrator_sign_error(codes, errors, kp, ki, floor=1.0):
+    """Sign of a PI integrator, seen through the codes it sets.
+
+    codes[n] is the code set by errors[n - 1], as round(I[n] + kp * errors[n - 1])
+    with I[n] = I[n - 1] + ki * errors[n - 1] for an integrator of the right
+    sign. The integrator's change from the first update to the last is
+    estimated from the codes less their proportional parts, to within one
+    code, and must have the sign of the errors summed between the two. The
+    check fires when ki times that sum reaches floor codes. Returns None when
+    it does not fire, else True for a wrong sign (or no change) and False for
+    a right one.
+    """
+    codes = _vector("codes", codes, minimum=3)
+    errors = _vector("errors", errors, minimum=3)
+    _same_length("codes", codes, "errors", errors)
+    kp, ki, floor = _scalar("kp", kp), _scalar("ki", ki), _scalar("floor", floor)
+    if ki <= 0 or kp < 0 or floor < 1:
+        raise ValueError(f"need kp >= 0, ki > 0 and floor >= 1, got {kp!r}, {ki!r} and {floor!r}")
+
+    summed = errors[1:-1].sum()
+    if ki * abs(summed) < floor:
+        return None
+    integrator = codes[1:] - kp * errors[:-1]
+    return bool((integrator[-1] - integrator[0]) * summed <= 0)
+
+
 # ----------------------------------------------------------------------------
 # Worst values
 # ----------------------------------------------------------------------------

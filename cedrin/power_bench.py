@@ -4,10 +4,12 @@
 
 from cedrin import loop_bench as bench
 
-TARGET_HZ = 6.0e9
 RATIO     = 24
+TARGET_HZ = RATIO * bench.FREF_HZ
+TOLERANCE = 0.005                        # of the target frequency
 SETTLE    = 2.5e-9
-WINDOW    = 8.0e-9      # two reference periods
+WINDOW    = 2 * bench.TREF
+PERIODS   = int(0.9 * WINDOW * TARGET_HZ)  # DCO periods counted inside the window
 
 
 def power_deck(setup, coarse, fine):
@@ -16,19 +18,32 @@ def power_deck(setup, coarse, fine):
     vdd = setup["vdd"]
     lines = bench.preamble(setup, "analog top at 6.0 GHz") + bench.static_codes(coarse, fine, vdd, RATIO)
     lines += [
-        f"Vref REF_SRC 0 pulse(0 {vdd:g} 0.5n 60p 60p 1.94n 4n)", "Rref REF_SRC REF_IN 100",
+        bench.reference(vdd, 0.5e-9), "Rref REF_SRC REF_IN 100",
         *bench.top_instance(), *bench.start(setup, "xtop."),
         bench.transient(f"{SETTLE + WINDOW:.6e}"),
         f".meas tran supply avg i(Vdd) from={SETTLE:.6e} to={SETTLE + WINDOW:.6e}",
-        ".meas tran first when v(xtop.outdiv)={vdd/2} rise=20",
-        ".meas tran last when v(xtop.outdiv)={vdd/2} rise=60",
+        f".meas tran first when v(xtop.outdiv)={{vdd/2}} rise=1 td={SETTLE:.6e}",
+        f".meas tran last when v(xtop.outdiv)={{vdd/2}} rise={1 + PERIODS} td={SETTLE:.6e}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def check_frequency(frequency):
+    if abs(frequency / TARGET_HZ - 1) > TOLERANCE:
+        raise bench.BenchError(f"the analog top ran at {frequency / 1e9:.4f} GHz, more than "
+                               f"{TOLERANCE:.1%} from {TARGET_HZ / 1e9:.1f} GHz")
+
+
 def main():
     setup = bench.environment()
+    try:
+        return power_run(setup)
+    finally:
+        print(f"bench_cpu_seconds = {setup['cpu']:.0f}")
+
+
+def power_run(setup):
     setup["folder"].mkdir(parents=True, exist_ok=True)
     setup["ratio"] = RATIO
 
@@ -39,11 +54,12 @@ def main():
     coarse, fine, _, _ = bench.find_codes(setup, log, TARGET_HZ)
     text = bench.ngspice(setup, "power", power_deck(setup, coarse, fine))
     supply = bench.measured(text, "supply")
-    frequency = 40 / (bench.measured(text, "last") - bench.measured(text, "first"))
+    frequency = PERIODS / (bench.measured(text, "last") - bench.measured(text, "first"))
     print(f"coarse_6g = {coarse}")
     print(f"fine_6g = {fine}")
     print(f"f_ghz = {frequency / 1e9:.4f}")
     print(f"total_mw = {-supply * setup['vdd'] * 1e3:.4f}")
+    check_frequency(frequency)
     return 0
 
 

@@ -278,6 +278,97 @@ def test_held_cycles_refusals(delays, flags, tolerance, message):
 
 
 # ----------------------------------------------------------------------------
+# Sign of the correction
+# ----------------------------------------------------------------------------
+
+def test_period_sign_errors_of_a_right_dco():
+    codes   = [71, 72, 72, 70, 71]
+    periods = np.array([200.0, 199.9, 199.9, 200.2, 200.1]) * PS
+    moved, wrong = measure.period_sign_errors(codes, periods)
+    assert list(moved) == [1, 3, 4]
+    assert list(wrong) == []
+
+
+def test_period_sign_errors_of_a_wrong_dco():
+    codes   = [71, 72, 72, 70, 71]
+    periods = np.array([200.0, 200.1, 200.1, 199.8, 199.9]) * PS
+    moved, wrong = measure.period_sign_errors(codes, periods)
+    assert list(wrong) == [1, 3, 4]
+
+
+def test_period_sign_errors_of_a_single_wrong_move_in_both_directions():
+    up   = measure.period_sign_errors([64, 65, 65], np.array([200.0, 200.1, 200.1]) * PS)
+    down = measure.period_sign_errors([65, 64, 64], np.array([200.0, 199.9, 199.9]) * PS)
+    assert list(up[1]) == [1] and list(down[1]) == [1]
+
+
+def test_period_that_does_not_move_counts_as_wrong():
+    moved, wrong = measure.period_sign_errors([64, 66], [4e-9, 4e-9])
+    assert list(moved) == [1] and list(wrong) == [1]
+
+
+def test_period_sign_errors_without_moves():
+    moved, wrong = measure.period_sign_errors([64, 64, 64], [4e-9, 3.9e-9, 4.1e-9])
+    assert moved.size == 0 and wrong.size == 0
+
+
+@pytest.mark.parametrize("codes, periods, message", [
+    ([64, 65, 66], [4e-9, 4e-9], "differ in length"),
+    ([64], [4e-9], "at least 2"),
+    ([64, 65], [4e-9, -4e-9], "above 0"),
+    ([64, np.nan], [4e-9, 4e-9], "NaN"),
+    (None, [4e-9, 4e-9], "codes is missing"),
+])
+def test_period_sign_errors_refusals(codes, periods, message):
+    with pytest.raises(ValueError, match=message):
+        measure.period_sign_errors(codes, periods)
+
+
+def _pi_codes(errors, kp, ki, sign, start=64.0):
+    """Codes of a PI filter whose integrator has the given sign."""
+    integrator, codes = start, [int(start)]
+    for error in errors[:-1]:
+        integrator += sign * ki * error
+        codes.append(int(np.floor(integrator + kp * error + 0.5)))
+    return codes
+
+
+@pytest.mark.parametrize("lag", [1, -1])
+def test_integrator_sign_of_a_right_and_a_wrong_pi(lag):
+    errors = lag * np.array([18, 16, 14, 12, 10, 9, 8, 7, 6, 5, 5, 4, 3, 3, 2, 2, 1, 1, 0, 0])
+    kp, ki = 0.3, 0.3 / 4
+    assert measure.integrator_sign_error(_pi_codes(errors, kp, ki, 1), errors, kp, ki) is False
+    assert measure.integrator_sign_error(_pi_codes(errors, kp, ki, -1), errors, kp, ki) is True
+
+
+def test_integrator_check_fires_from_one_code():
+    # ki times the errors summed between the first and last updates: 0.9, then
+    # 1.0; the first error sets the first update and the last sets none
+    kp, ki = 0.3, 0.1
+    short = [6, 3, 3, 3, 6]
+    assert measure.integrator_sign_error(_pi_codes(short, kp, ki, 1), short, kp, ki) is None
+    reached = [6, 4, 3, 3, 6]
+    assert measure.integrator_sign_error(_pi_codes(reached, kp, ki, 1), reached, kp, ki) is False
+
+
+def test_integrator_that_does_not_move_counts_as_wrong():
+    errors = [0, 5, 5, 5, 0]
+    assert measure.integrator_sign_error([64, 64, 64, 64, 64], errors, 0.0, 0.1) is True
+
+
+@pytest.mark.parametrize("codes, errors, kp, ki, message", [
+    ([64, 65, 66, 67], [1, 1, 1], 0.3, 0.01, "differ in length"),
+    ([64, 65], [1, 1], 0.3, 0.01, "at least 3"),
+    ([64, 65, 66], [1, 1, 1], 0.3, 0.0, "ki > 0"),
+    ([64, 65, 66], [1, 1, 1], -0.3, 0.01, "kp >= 0"),
+    ([64, 65, 66], [1, np.inf, 1], 0.3, 0.01, "infinity"),
+])
+def test_integrator_sign_refusals(codes, errors, kp, ki, message):
+    with pytest.raises(ValueError, match=message):
+        measure.integrator_sign_error(codes, errors, kp, ki)
+
+
+# ----------------------------------------------------------------------------
 # Worst values
 # ----------------------------------------------------------------------------
 
