@@ -7,9 +7,10 @@ CONFIG := signoff/cedrin.toml
 
 .PHONY: all lock test unit tuning clean
 
-all: cosim
+all: cosim model
 
 include rtl/rtl.mk
+include model/model.mk
 
 # ----------------------------------------------------------------------------
 # Whole transistor loop at typical

@@ -41,42 +41,71 @@ Xdf4  0 vsup lf4 f4 INVx1_ASAP7_75t_L
 Xdf5  0 vsup lf5 f5 INVx1_ASAP7_75t_L
 Xdf6  0 vsup lf6 f6 INVx1_ASAP7_75t_L
 
+* Wire load on the code lines, as in the analog top. Each transient starts
+* with every line at its driven level (set through its capacitor's ic),
+* because a large switch's gate that a kit INVx1 charges from 0 V is still
+* rising when the period is read.
+Cwc0  c0 0 {cwire}
+Cwc1  c1 0 {cwire}
+Cwc2  c2 0 {cwire}
+Cwc3  c3 0 {cwire}
+Cwc4  c4 0 {cwire}
+Cwf0  f0 0 {cwire}
+Cwf1  f1 0 {cwire}
+Cwf2  f2 0 {cwire}
+Cwf3  f3 0 {cwire}
+Cwf4  f4 0 {cwire}
+Cwf5  f5 0 {cwire}
+Cwf6  f6 0 {cwire}
+
 Xdco  vsup 0 c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 outdiv outclk dco
 
-* Divider clock load (first 2/3 cell and two retime flops, about 2.4 fF)
-Xlddiv 0 vsup outdiv lddiv INVx4_ASAP7_75t_L
-* Output driver input (about 1.2 fF)
-Xldclk 0 vsup outclk ldclk INVx2_ASAP7_75t_L
-Cwdiv  outdiv 0 {cwire}
-Cwclk  outclk 0 {cwire}
+* Next stages. OUT_DIV clocks the divider's first cell and both retiming
+* flops, with their data held low. OUT_CLK drives the output driver into
+* its 100 fF load.
+Xcell0   vsup 0 outdiv 0 0 mod0 out0 div23 size=2
+Xretime  vsup 0 outdiv 0 div retime
+Xlate    vsup 0 outdiv 0 div_late retime
+Xoutdrv  vsup 0 outclk clk_out outdrv
+Cload    clk_out  0 100f
 
-* The ring leaves the operating point with one node held low
-.ic v(xdco.n1)=0
+Cwdiv    outdiv   0 {cwire}
+Cwclk    outclk   0 {cwire}
+Cwout0   out0     0 {cwire}
+Cwmod0   mod0     0 {cwire}
+Cwret    div      0 {cwire}
+Cwlate   div_late 0 {cwire}
 
-.options method=trap reltol=1e-4 chgtol=1e-16 noinit
+* Every transient starts from a state of the running ring (uic), with n2
+* high, the other ring nodes low and the code lines at their levels. The
+* inner nets of the coarse bank on n2 start at n2's level behind an open
+* switch and at 0 V behind a closed one, through the initial voltages of
+* their capacitors, which are set with each code. An inner net that starts
+* at 0 V under a high node swings one swing low, and it pumps back up over
+* many nanoseconds, which holds the frequency up to 0.4% high. Inner nets
+* that start as they will settle give the settled period from the second
+* cycle. No operating point is solved, which also saves its gmin stepping
+* on the floating keeper nodes of the divider cell.
+.ic v(xdco.n1)=0 v(xdco.n2)={vdd} v(xdco.n3)=0
+
+.options method=trap reltol=1e-3 chgtol=1e-16 klu
 
 * ----------------------------------------------------------------------------
 * Code sweep
 * ----------------------------------------------------------------------------
-* Every code is a separate transient from the operating point. The code
-* sources are changed with alter, because alterparam and reset re-read the
-* whole netlist and cost several seconds each. The period is read at ring
-* node n1 between its second and third rising edges, because the first
-* period carries the start-up and runs about 8% long. The period then drifts
-* by another 0.2% over ten cycles while the inner nets of open switches
-* settle, but adjacent fine codes drift alike. Their period difference holds
-* to about 3 fs from cycle to cycle, 2% of a fine step at tt and 4% at ff.
-* In the tt sweep the fine steps scatter about a smooth curve by 0.015 LSB
-* rms and 0.05 LSB at most, which bounds the resolution.
+* Every code is a separate transient. The code sources are changed with
+* alter, because alterparam and reset re-read the whole netlist and cost
+* several seconds each. The period is read at ring node n1 between its
+* second and third rising edges, within 0.005% of the period tens of cycles
+* later.
 *
 * chgtol=1e-16 keeps the time step control aware of the small charges in
-* the kit cells' parasitic nodes. With the default, runs at the fast corner
-* stop with "timestep too small".
+* the kit cells' parasitic nodes. With the default, runs stop with
+* "timestep too small".
 
 .control
 set noaskquit
-op
-let vh = v(vsup)
+let vh = @vsup[dc]
 set vhalf = "$&vh"
 let vmid = vh/2
 set vmid = "$&vmid"
@@ -97,7 +126,7 @@ let tmax    = 2e-12
 let state  = 0
 let band   = 0
 let fine   = 0
-let fguess = 1.2
+let fguess = 1.5
 let fmin   = 0
 let fmax   = 0
 let slope  = 0
@@ -111,7 +140,11 @@ while state < 5
   let k = 0
   while k < 5
     let bit = (code - 2*floor(code/2))*vh
+    let line = vh - bit
     alter vlc$&k dc = $&bit
+    alter cwc$&k ic = $&line
+    alter c.xdco.ccb2$&k ic = $&line
+    alter c.xdco.cwcb2$&k ic = $&bit
     let code = floor(code/2)
     let k = k + 1
   end
@@ -119,23 +152,36 @@ while state < 5
   let k = 0
   while k < 7
     let bit = (code - 2*floor(code/2))*vh
+    let line = vh - bit
     alter vlf$&k dc = $&bit
+    alter cwf$&k ic = $&line
     let code = floor(code/2)
     let k = k + 1
   end
 
-  * run until the third rising edge of n1, longer if it has not come
+  * run to the third rising edge of n1, longer if it has not come
   let freq = -1
   let stretch = 1
   while freq < 0
-    let tstop = 2.6*stretch/(fguess*1e9)
+    let tstop = 2.4*stretch/(fguess*1e9)
     set tstops = "$&tstop"
     set tmaxs = "$&tmax"
-    tran 1p $tstops 0 $tmaxs
+    tran 1p $tstops 0 $tmaxs uic
+
+    * Rising edges are counted on the waveform first, so that each measure
+    * finds its edge.
+    let np    = length(time)
+    let last  = np - 1
+    let prev  = np - 2
+    let above = v(xdco.n1) gt $vmid
+    let step  = above[1,$&last] - above[0,$&prev]
+    let nrise = floor(mean(step gt 0.5)*length(step) + 0.5)
     let ta = -1
     let tb = -1
-    meas tran ta when v(xdco.n1)=$vmid rise=2
-    meas tran tb when v(xdco.n1)=$vmid rise=3
+    if nrise >= 3
+      meas tran ta when v(xdco.n1)=$vmid rise=2
+      meas tran tb when v(xdco.n1)=$vmid rise=3
+    end
     set tastr = "$&ta"
     set tbstr = "$&tb"
     set runplot = $curplot

@@ -71,29 +71,77 @@ Xp2       0 vdd_bench p2_r   p2     INVx1_ASAP7_75t_L
 Xp3       0 vdd_bench p3_r   p3     INVx1_ASAP7_75t_L
 
 * ----------------------------------------------------------------------------
+* Next stage
+* ----------------------------------------------------------------------------
+* The analog top's input devices on DIV and DIV_LATE, copied here from its
+* netlist: the TDC's input select and one leg of the calibration STOP select.
+
+.subckt tdc_select VDD VSS A SEL_A B SEL_B Y
+Na_n      Y   A      na   VSS  nmos_lvt  nfin=2  l=20n  $ as the TDC select
+Nsa_n     na  SEL_A  VSS  VSS  nmos_lvt  nfin=2  l=20n  $ as the TDC select
+Nb_n      Y   B      nb   VSS  nmos_lvt  nfin=2  l=20n  $ as the TDC select
+Nsb_n     nb  SEL_B  VSS  VSS  nmos_lvt  nfin=2  l=20n  $ as the TDC select
+Na_p      p   A      VDD  VDD  pmos_lvt  nfin=2  l=20n  $ as the TDC select
+Nsa_p     p   SEL_A  VDD  VDD  pmos_lvt  nfin=2  l=20n  $ as the TDC select
+Nb_p      Y   B      p    VDD  pmos_lvt  nfin=2  l=20n  $ as the TDC select
+Nsb_p     Y   SEL_B  p    VDD  pmos_lvt  nfin=2  l=20n  $ as the TDC select
+Cna       na  VSS    {cwire}
+Cnb       nb  VSS    {cwire}
+Cp        p   VSS    {cwire}
+.ends tdc_select
+
+.subckt late_leg VDD VSS IN EN EN_N OUT
+Nin_p     pu   IN    VDD  VDD  pmos_lvt  nfin=2  l=20n  $ as the analog top
+Nen_p     OUT  EN_N  pu   VDD  pmos_lvt  nfin=2  l=20n  $ as the analog top
+Nen_n     OUT  EN    pd   VSS  nmos_lvt  nfin=2  l=20n  $ as the analog top
+Nin_n     pd   IN    VSS  VSS  nmos_lvt  nfin=2  l=20n  $ as the analog top
+Cpu       pu   VSS   {cwire}
+Cpd       pd   VSS   {cwire}
+.ends late_leg
+
+* ----------------------------------------------------------------------------
 * Divider and its loads
 * ----------------------------------------------------------------------------
 Xdut      vdd_div 0 ck p0 p1 p2 p3 div div_late  divider
 
-* DIV feeds the logic's clock buffer and the TDC STOP input, DIV_LATE the
-* STOP_CAL input. Each TDC input is about 2 fF of gate and wire, so these
-* loads are not scaled by cscale.
-Xclkfb    0 vdd_bench div    clk_fb  BUFx2_ASAP7_75t_L
-Cstop     div       0  2f
-Ccal      div_late  0  2f
+* DIV drives the TDC's STOP and START_CAL inputs, the logic's clock buffer
+* and one leg of the calibration STOP select. DIV_LATE drives the other leg
+* and a copy of each of the rest, and the copy of the DIV_LATE flop's input
+* switch. The selects sit as in tracking (CAL and LLATE low).
+Xstop     vdd_bench 0 div      vdd_bench stop_cal  0 stop_n      tdc_select
+Xstart    vdd_bench 0 0        vdd_bench div       0 start_n     tdc_select
+Xclkfb    0 vdd_bench div      clk_fb    BUFx2_ASAP7_75t_L
+Xlegdiv   vdd_bench 0 div      vdd_bench 0         sel_n         late_leg
+Xleglate  vdd_bench 0 div_late 0         vdd_bench sel_n         late_leg
+Nsel_p    stop_cal  sel_n  vdd_bench  vdd_bench  pmos_lvt nfin=2 l=20n  $ as the analog top
+Nsel_n    stop_cal  sel_n  0          0          nmos_lvt nfin=2 l=20n  $ as the analog top
+
+Xcopystop  vdd_bench 0 div_late vdd_bench 0         0 copy_stop   tdc_select
+Xcopystart vdd_bench 0 0        vdd_bench div_late  0 copy_start  tdc_select
+Xcopyfb    0 vdd_bench div_late copy_fb   BUFx2_ASAP7_75t_L
+Ncopyd_n   copy_d    0          div_late  0          nmos_lvt nfin=1 l=20n  $ as the flop's input switch
+Ncopyd_p   copy_d    vdd_bench  div_late  vdd_bench  pmos_lvt nfin=1 l=20n  $ as the flop's input switch
 
 * ----------------------------------------------------------------------------
 * Wire load
 * ----------------------------------------------------------------------------
-Cw01      clk_b     0  {cwire}
-Cw02      ck        0  {cwire}
-Cw03      p0        0  {cwire}
-Cw04      p1        0  {cwire}
-Cw05      p2        0  {cwire}
-Cw06      p3        0  {cwire}
-Cw07      div       0  {cwire}
-Cw08      div_late  0  {cwire}
-Cw09      clk_fb    0  {cwire}
+Cw01      clk_b       0  {cwire}
+Cw02      ck          0  {cwire}
+Cw03      p0          0  {cwire}
+Cw04      p1          0  {cwire}
+Cw05      p2          0  {cwire}
+Cw06      p3          0  {cwire}
+Cw07      div         0  {cwire}
+Cw08      div_late    0  {cwire}
+Cw09      clk_fb      0  {cwire}
+Cw10      stop_n      0  {cwire}
+Cw11      start_n     0  {cwire}
+Cw12      sel_n       0  {cwire}
+Cw13      stop_cal    0  {cwire}
+Cw14      copy_stop   0  {cwire}
+Cw15      copy_start  0  {cwire}
+Cw16      copy_fb     0  {cwire}
+Cw17      copy_d      0  {cwire}
 
 * ----------------------------------------------------------------------------
 * Initial state
@@ -110,7 +158,8 @@ Rflag     flag_7g   0  1meg
 
 * The operating point fails at ss and -40 C without rshunt, because the inner
 * nodes of off keeper stacks have no DC path when leakage is that low. The
-* 1 Gohm shunts leak under 1 nA a node, far below any switching current.
+* bench runs at that crossing outside CI, so the shunts stay at every corner.
+* At 1 Gohm they leak under 1 nA a node, far below any switching current.
 .options method=trap reltol=2e-3 noinit klu rshunt=1e9
 
 .control
@@ -377,6 +426,7 @@ if nruns eq 2
   echo "wrong_ratios_7g = $&wrong_ratios_7g"
   echo "ratios_tested_7g = $&ratios_tested_7g"
 end
+rusage all
 .endc
 
 .end

@@ -152,6 +152,73 @@ Xload61 0 vdd q61 qn61 INVx1_ASAP7_75t_L
 Xload62 0 vdd q62 qn62 INVx1_ASAP7_75t_L
 Xload63 0 vdd q63 qn63 INVx1_ASAP7_75t_L
 
+* The bits' wire load is here, since the Q nets belong to the level above
+* the TDC.
+Cq0   q0   0 {cwire}
+Cq1   q1   0 {cwire}
+Cq2   q2   0 {cwire}
+Cq3   q3   0 {cwire}
+Cq4   q4   0 {cwire}
+Cq5   q5   0 {cwire}
+Cq6   q6   0 {cwire}
+Cq7   q7   0 {cwire}
+Cq8   q8   0 {cwire}
+Cq9   q9   0 {cwire}
+Cq10  q10  0 {cwire}
+Cq11  q11  0 {cwire}
+Cq12  q12  0 {cwire}
+Cq13  q13  0 {cwire}
+Cq14  q14  0 {cwire}
+Cq15  q15  0 {cwire}
+Cq16  q16  0 {cwire}
+Cq17  q17  0 {cwire}
+Cq18  q18  0 {cwire}
+Cq19  q19  0 {cwire}
+Cq20  q20  0 {cwire}
+Cq21  q21  0 {cwire}
+Cq22  q22  0 {cwire}
+Cq23  q23  0 {cwire}
+Cq24  q24  0 {cwire}
+Cq25  q25  0 {cwire}
+Cq26  q26  0 {cwire}
+Cq27  q27  0 {cwire}
+Cq28  q28  0 {cwire}
+Cq29  q29  0 {cwire}
+Cq30  q30  0 {cwire}
+Cq31  q31  0 {cwire}
+Cq32  q32  0 {cwire}
+Cq33  q33  0 {cwire}
+Cq34  q34  0 {cwire}
+Cq35  q35  0 {cwire}
+Cq36  q36  0 {cwire}
+Cq37  q37  0 {cwire}
+Cq38  q38  0 {cwire}
+Cq39  q39  0 {cwire}
+Cq40  q40  0 {cwire}
+Cq41  q41  0 {cwire}
+Cq42  q42  0 {cwire}
+Cq43  q43  0 {cwire}
+Cq44  q44  0 {cwire}
+Cq45  q45  0 {cwire}
+Cq46  q46  0 {cwire}
+Cq47  q47  0 {cwire}
+Cq48  q48  0 {cwire}
+Cq49  q49  0 {cwire}
+Cq50  q50  0 {cwire}
+Cq51  q51  0 {cwire}
+Cq52  q52  0 {cwire}
+Cq53  q53  0 {cwire}
+Cq54  q54  0 {cwire}
+Cq55  q55  0 {cwire}
+Cq56  q56  0 {cwire}
+Cq57  q57  0 {cwire}
+Cq58  q58  0 {cwire}
+Cq59  q59  0 {cwire}
+Cq60  q60  0 {cwire}
+Cq61  q61  0 {cwire}
+Cq62  q62  0 {cwire}
+Cq63  q63  0 {cwire}
+
 Cqn0  qn0  0 {cwire}
 Cqn1  qn1  0 {cwire}
 Cqn2  qn2  0 {cwire}

@@ -47,7 +47,6 @@ Cx       x   VSS {cwire}
 Cy       y   VSS {cwire}
 Cy1      y1  VSS {cwire}
 Cq1      q1  VSS {cwire}
-Cq       Q   VSS {cwire}
 
 .ends tdc_stage
 

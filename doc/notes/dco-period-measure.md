@@ -10,7 +10,7 @@ The tap buffer edge is fast, and the measure command interpolates linearly betwe
 
 ## 3. Fix
 
-The bench measures the period at the ring node v(xdco.n1) at vdd/2. The scatter fell to about 0.003 ps per crossing. The period still drifts upward by 0.2 to 0.45 ps over the first 15 cycles while the inner nets of open switches settle, but adjacent fine codes drift alike and their difference holds to about 0.003 ps from cycle to cycle. The first period after the operating point carries the start-up and runs about 8% long (226.8 ps against 209.3 ps at band 22, fine 0, tt), so the bench reads the second period. A bench run that read the first period gave f_max = 8.77 GHz at tt instead of the settled value.
+The bench measures the period at the ring node v(xdco.n1) at vdd/2. The scatter fell to about 0.003 ps per crossing. The period still drifts upward by 0.2 to 0.45 ps over the first 15 cycles while the inner nets of open switches settle, but adjacent fine codes drift alike and their difference holds to about 0.003 ps from cycle to cycle. The first period after the operating point carries the start-up and runs about 8% long (226.8 ps against 209.3 ps at band 22, fine 0, tt), so the bench reads the second period. A bench run that read the first period gave f_max = 8.77 GHz at tt instead of the settled value. The start and the reading window were changed later, as the note "DCO band ends read before the ring had settled" describes.
 
 ## 4. Run
 
