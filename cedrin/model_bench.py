@@ -1,0 +1,431 @@
+# ============================================================================
+# model_bench.py  Loop dynamics, drift and cold start from the model
+# ============================================================================
+
+import csv
+import os
+import re
+import time
+
+import numpy as np
+
+from cedrin import loop_bench as bench
+from cedrin import loopgain, model_fit, noise_budget
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+
+RATIOS          = (16, 20, 24)
+FREF_HZ         = 250e6
+BANDWIDTH_MHZ   = (4.0, 16.0)
+PEAKING_DB      = 3.0
+ALPHA           = 0.125          # preset phase gain, Ki = Kp/32
+KP_SCALE        = 256            # KP register: Kp in fine codes per TDC code, times 256
+KP_LIMIT        = 1023           # 10-bit KP register
+# Steps as shares of half the TDC span, averaged, and the response taken
+# over GATE_CYCLES after the step. The fine code's limit cycle wanders by
+# about 15% of a mid-sized step long after the loop has settled, and a
+# single step read that wander as peaking.
+STEP_SHARES     = (0.4, 0.5, 0.6, -0.4, -0.5, -0.6)
+GATE_CYCLES     = 200
+SETTLE_CYCLES   = 300            # preset start to step, about three settling times
+WATCHDOG_CYCLES = 25000          # 100 us of reference cycles
+RAMPS_MS        = (("ramp", 10.0), ("ramp5", 5.0))
+GRID_POINTS     = 4000
+DROP_DB         = 3.0
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class ModelError(bench.BenchError):
+    pass
+
+
+class ResponseError(ModelError):
+    """A step response that can't be read as one."""
+
+
+# ----------------------------------------------------------------------------
+# Closed loop from a phase step
+# ----------------------------------------------------------------------------
+
+def normalised(errors, step):
+    """Per-cycle phase error after a reference phase step, as a share of the
+    step. errors[0] is the first sample that carries the step and must read
+    the step itself, with either sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 16:
+        raise ModelError(f"a step response needs at least 16 cycles, got {errors.size}")
+    if not np.all(np.isfinite(errors)):
+        raise ModelError("the step response holds a value that is not a number")
+    if not np.isfinite(step) or step == 0:
+        raise ModelError(f"the phase step must be a non-zero number, got {step!r}")
+    share = errors[0] / step
+    if abs(abs(share) - 1) > 0.25:
+        raise ResponseError(f"the first sample after the step reads {share:.2f} of the step, not all of it")
+    return errors / (np.sign(errors[0]) * abs(step))
+
+
+def impulse_response(errors, step):
+    """Closed-loop impulse response: differences of the loop's output phase."""
+    return np.diff(1 - normalised(errors, step), prepend=0.0)
+
+
+def transfer(impulse, freq_hz, fref_hz=FREF_HZ):
+    """H(f) of an impulse response taken once a reference cycle."""
+    z = np.exp(-2j * np.pi * np.outer(np.atleast_1d(freq_hz), np.arange(impulse.size)) / fref_hz)
+    return z @ impulse
+
+
+def bandwidth_peaking(errors, step, fref_hz=FREF_HZ):
+    """-3 dB frequency (Hz) and peaking (dB) of the closed loop, both against
+    its DC gain, from a phase-step response. A loop whose output does not
+    settle within 20% of the step has no bandwidth, so it reads 0 Hz and its
+    peaking is taken against the step itself."""
+    impulse = impulse_response(errors, step)
+    dc = impulse.sum()
+    grid = np.geomspace(fref_hz / (4 * impulse.size), fref_hz / 2, GRID_POINTS)
+    if not 0.8 <= dc <= 1.2:
+        level = 20 * np.log10(np.abs(transfer(impulse, grid, fref_hz)))
+        return 0.0, max(float(level.max()), 0.0)
+    level = 20 * np.log10(np.abs(transfer(impulse, grid, fref_hz)) / dc)
+    below = np.flatnonzero(level <= -DROP_DB)
+    if below.size == 0 or below[0] == 0:
+        raise ModelError("the response has no -3 dB point inside the searched range")
+    low, high = grid[below[0] - 1], grid[below[0]]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if 20 * np.log10(abs(transfer(impulse, middle, fref_hz)[0]) / dc) <= -DROP_DB:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high), max(float(level.max()), 0.0)
+
+
+def sampled_loop_errors(alpha, ratio, latency, cycles, step=1.0):
+    """Phase error of the analytic sampled PI loop after a reference step,
+    L = alpha (1 + r z/(z - 1)) z^-latency / (z - 1)."""
+    phase = np.zeros(cycles + 1)
+    commands = np.zeros(cycles)
+    errors = np.zeros(cycles)
+    integral = 0.0
+    for n in range(cycles):
+        errors[n] = step - phase[n]
+        integral += errors[n]
+        commands[n] = alpha * (errors[n] + ratio * integral)
+        phase[n + 1] = phase[n] + (commands[n - latency] if n >= latency else 0.0)
+    return errors
+
+
+def fitted_loop(response, latency=1):
+    """alpha and Ki/Kp of the analytic sampled loop nearest a normalised
+    phase-step response, by least squares."""
+    from scipy.optimize import minimize
+
+    response = np.asarray(response, dtype=float)
+
+    def misfit(point):
+        alpha, ratio = point
+        if alpha <= 0 or ratio < 0 or not loopgain.is_stable(alpha, ratio, latency):
+            return 1e9
+        return float(np.sum((sampled_loop_errors(alpha, ratio, latency, response.size) - response) ** 2))
+
+    best = minimize(misfit, [ALPHA, 1 / 32], method="Nelder-Mead", options={"xatol": 1e-5, "fatol": 1e-9})
+    if not best.success or best.fun >= 1e9:
+        raise ModelError("no sampled loop fits the model's step response")
+    return float(best.x[0]), float(best.x[1]), float(np.sqrt(best.fun / response.size))
+
+
+def worst(figures, low=None, high=None):
+    """(key, value) of the figure with the least margin to its limits."""
+    if not figures:
+        raise ModelError("no figure to pick the worst from")
+
+    def margin(value):
+        margins = [value - low if low is not None else np.inf, high - value if high is not None else np.inf]
+        return min(margins)
+
+    key = min(figures, key=lambda name: margin(figures[name]))
+    return key, figures[key]
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+def build_model(setup, log):
+    folder = setup["folder"] / "model"
+    with open(setup["folder"] / "model_build.log", "w") as stream:
+        code = model_fit.timed_run([str(bench.ROOT / "model" / "build.sh"), str(folder)], bench.ROOT, stream, "build")
+    binary = folder / "cedrin_model"
+    if code != 0 or not binary.is_file():
+        raise ModelError(f"the model did not build; see {setup['folder'] / 'model_build.log'}")
+    log(f"model built in {folder}")
+    return binary
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise ModelError(f"the model printed {line.strip()!r}, which is not a number") from None
+    return figures
+
+
+def run_model(setup, binary, name, arguments):
+    """One model case; its printed figures, or a stop on a failed run."""
+    log_path = setup["folder"] / f"model_{name}.log"
+    command = [str(binary), f"+fit={setup['fit_path']}", *arguments]
+    with open(log_path, "w") as stream:
+        code = model_fit.timed_run(command, setup["folder"], stream, "model")
+    text = log_path.read_text(errors="replace")
+    figures = parse_figures(text)
+    # Cycle slips are assertions, so a run that slips exits non-zero; its
+    # slips are a figure when they are the only assertions that failed.
+    slipped = "slips" in figures and figures["slips"] > 0 and figures.get("assertion_failures") == figures["slips"]
+    if code != 0 and not slipped:
+        raise ModelError(f"model case {name} failed (exit code {code}); see {log_path}")
+    return figures
+
+
+def read_cycles(path):
+    """The model's per-cycle CSV as columns."""
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    needed = ("cycle", "phase_error_s", "lock")
+    if not rows or any(name not in rows[0] for name in needed):
+        raise ModelError(f"{path} has no rows or lacks a column of {', '.join(needed)}")
+    try:
+        return {name: np.array([float(row[name]) for row in rows]) for name in needed}
+    except (TypeError, ValueError):
+        raise ModelError(f"{path} holds a value that is not a number") from None
+
+
+def step_errors(cycles, step_cycle, step):
+    """Phase errors from the first sample that carries the step."""
+    after = cycles["cycle"] > step_cycle
+    before = cycles["phase_error_s"][~after][-8:]
+    if before.size < 8:
+        raise ModelError("fewer than 8 cycles were recorded before the step")
+    errors = cycles["phase_error_s"][after] - before.mean()
+    jumped = np.flatnonzero(np.abs(errors) > 0.5 * abs(step))
+    if jumped.size == 0 or jumped[0] > 2:
+        raise ResponseError("no sample within two cycles of the step carries it")
+    return errors[jumped[0]:]
+
+
+# ----------------------------------------------------------------------------
+# Gains and presets from the fit
+# ----------------------------------------------------------------------------
+
+def presets(fit, ratio):
+    """Coarse and fine codes nearest the ratio's frequency at the corner,
+    in the nearest band where none holds it."""
+    target = ratio * FREF_HZ
+    coarse = model_fit.band_for(fit.bands[1], target)
+    fine = min(range(model_fit.FINE_CODES), key=lambda code: abs(fit.frequency(coarse, code) - target))
+    return coarse, fine
+
+
+def preset_gains(fit):
+    """KP and KI registers for alpha = 0.125 at N = 20 from the fitted fine
+    step and tap. KI counts Ki in 2^-13 fine codes, so KI = KP gives Ki = Kp/32."""
+    coarse, fine = presets(fit, 20)
+    low, high = fit.bands[1][coarse]
+    kdco = (high - low) / (model_fit.FINE_CODES - 1)
+    kp = loopgain.kp_for_alpha(ALPHA, kdco, 20 * FREF_HZ, fit.tdc_tap_s, FREF_HZ)
+    register = min(KP_LIMIT, max(1, int(round(kp * KP_SCALE))))
+    return register, register, kdco
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def step_runs(setup, binary, ratio, gains, cold):
+    """Averaged phase-step response at one ratio, or None where the loop
+    does not lock before the step."""
+    fit = setup["fit"]
+    coarse, fine = presets(fit, ratio)
+    gains_used = "calibrated" if cold else "preset"
+    responses = []
+    for index, share in enumerate(STEP_SHARES):
+        step = share * 32 * fit.tdc_tap_s
+        name = f"step_{ratio}_{gains_used}_{index}"
+        table = setup["folder"] / f"{name}.csv"
+        arguments = ["+case=step", f"+ratio={ratio}", f"+coarse={coarse}", f"+fine={fine}", f"+kp={gains[0]}",
+                     f"+ki={gains[1]}", f"+step_ps={step * 1e12:.3f}", f"+after={GATE_CYCLES + 10}",
+                     f"+max_cycles={WATCHDOG_CYCLES}", f"+cold={int(cold)}", f"+csv={table}"]
+        if not cold:
+            arguments += [f"+settle={SETTLE_CYCLES}", "+start_ps=0"]
+        figures = run_model(setup, binary, name, arguments)
+        if figures.get("lock_cycle", -1) < 0 and cold:
+            return None
+        if "step_cycle" not in figures:
+            raise ModelError(f"model case {name} printed no step_cycle")
+        cycles = read_cycles(table)
+        errors = step_errors(cycles, figures["step_cycle"], step)[:GATE_CYCLES]
+        if errors.size < GATE_CYCLES:
+            raise ModelError(f"model case {name} recorded {errors.size} cycles after the step, not {GATE_CYCLES}")
+        responses.append(normalised(errors, step))
+    return np.mean(responses, axis=0)
+
+
+def step_case(setup, binary, ratio, gains, log):
+    """Bandwidth and peaking at one ratio: calibrated gains from a cold
+    start, or the preset gains where calibration fails."""
+    response = step_runs(setup, binary, ratio, gains, True)
+    gains_used = "calibrated"
+    if response is None:
+        log(f"ratio {ratio}: no lock from the cold start, so the steps run with the preset gains")
+        gains_used = "preset"
+        try:
+            response = step_runs(setup, binary, ratio, gains, False)
+        except ResponseError as fault:
+            log(f"ratio {ratio}: with the preset gains the model's loop gives no step response ({fault}), "
+                "so it has no bandwidth and reads 0 MHz, and its peaking is not measured")
+            return 0.0, None
+    bandwidth, peaking = bandwidth_peaking(response, 1.0)
+    if bandwidth > 0:
+        setup.setdefault("responses", {})[ratio] = response
+    half_span = 32 * setup["fit"].tdc_tap_s * 1e12
+    log(f"ratio {ratio}: bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB, from the model's response to "
+        f"reference phase steps of +-{min(STEP_SHARES, key=abs) * half_span:.0f} to +-{max(STEP_SHARES) * half_span:.0f} ps "
+        f"with {gains_used} gains, averaged over {len(STEP_SHARES)} steps and {GATE_CYCLES} cycles")
+    if bandwidth == 0:
+        log(f"ratio {ratio}: the model's loop did not settle after the steps, so it has no bandwidth and reads 0 MHz")
+    return bandwidth / 1e6, peaking
+
+
+def noise_figures(setup, kdco, log):
+    """Jitter estimate, supply sensitivity and ripple jitter through the
+    loop that the model's response at ratio 20 fits."""
+    names = ("jitter_ps", "supply_mhz_per_mv", "ripple_jitter_ps")
+    if 20 not in setup.get("responses", {}):
+        log(f"the model's loop gave no step response at ratio 20, so it has no jitter to estimate and "
+            f"{', '.join(names)} are not printed")
+        return
+
+    fit = setup["fit"]
+    coarse, fine = presets(fit, 20)
+    alpha, ki_over_kp, misfit = fitted_loop(setup["responses"][20])
+    log(f"the model's loop at ratio 20 is nearest the sampled loop with alpha {alpha:.4f} and Ki/Kp 1/{1 / ki_over_kp:.1f} "
+        f"(rms misfit {misfit:.3f} of the step); the noise budget takes these")
+    loop = {"alpha": alpha, "ki_over_kp": ki_over_kp, "latency_cycles": 1, "tdc_tap_s": fit.tdc_tap_s,
+            "fine_step_hz": kdco, "f0_hz": 20 * FREF_HZ, "ratio": 20, "fref_hz": FREF_HZ, "coarse": coarse, "fine": fine}
+    # CI must not write into doc/, so the plot is drawn only when asked for
+    plot = bench.ROOT / "doc" / "phase_noise_tt.png" if os.environ.get("CEDRIN_PLOT_NOISE") else None
+    terms = noise_budget.budget(setup, loop, log, plot)
+    model_fit.CPU_SECONDS["ngspice"] += terms.get("cpu_seconds", 0.0)
+    log("jitter_ps is an estimate of random jitter from simulated sensitivities and device noise, shaped by the "
+        "model's loop; supply_mhz_per_mv and ripple_jitter_ps come from the schematic DCO")
+    for name in names:
+        if name not in terms:
+            raise ModelError(f"the noise budget gave no {name}")
+        print(f"{name} = {terms[name]:.4f}")
+
+
+def main():
+    started = time.time()
+    setup = bench.environment()
+    setup["temp"] = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not np.isfinite(setup["temp"]):
+        raise ModelError("SIGNOFF_TEMP is not set: run this bench through signoff")
+    setup["folder"].mkdir(parents=True, exist_ok=True)
+    progress = open(setup["folder"] / "model_progress.log", "w")
+
+    def log(text):
+        print(f"# {text}", flush=True)
+        progress.write(text + "\n")
+        progress.flush()
+
+    bench.prepare(setup, log)
+
+    # fit from the corner's own block runs
+    fit, notes, tdc = model_fit.fit_corner(setup, log)
+    setup["fit"], setup["fit_path"] = fit, setup["folder"] / f"cedrin_{setup['corner']}.fit"
+    model_fit.write_fit(fit, setup["fit_path"], notes)
+    for note in notes[1:]:
+        log(note)
+    log(f"fit written to {setup['fit_path']}; {model_fit.CPU_SECONDS['ngspice']:.0f} s of ngspice CPU")
+    error = 100 * (tdc["cal_tap_s"] / fit.tdc_tap_s - 1)
+    log(f"TDC tap (schematic, analog top) {fit.tdc_tap_s * 1e12:.3f} ps fitted on the line, {tdc['cal_tap_s'] * 1e12:.3f} ps calibrated "
+        f"(DIV against DIV_LATE less the offset with both from DIV), {error:+.2f}%, "
+        + ("within" if abs(error) <= 3 else "outside") + " 3%")
+    offset_code, late_code = tdc["cal_codes"]
+    log(f"calibration codes {offset_code} and {late_code} over a {tdc['dco_period_s'] * 1e12:.2f} ps DCO period give "
+        f"{tdc['dco_period_s'] / (late_code - offset_code) * 1e12:.3f} ps a code before averaging")
+    print(f"tdc_tap_ps = {fit.tdc_tap_s * 1e12:.4f}")
+    print(f"tdc_cal_tap_ps = {tdc['cal_tap_s'] * 1e12:.4f}")
+    print(f"tdc_cal_error_pct = {error:.3f}")
+
+    # model
+    binary = build_model(setup, log)
+    kp, ki, kdco = preset_gains(fit)
+    log(f"preset gains KP {kp} and KI {ki} (alpha {ALPHA} at N = 20, Ki = Kp/32) from a {kdco / 1e6:.3f} MHz fine step "
+        f"and a {fit.tdc_tap_s * 1e12:.3f} ps tap")
+
+    bandwidths, peakings = {}, {}
+    for ratio in RATIOS:
+        bandwidths[ratio], peakings[ratio] = step_case(setup, binary, ratio, (kp, ki), log)
+    ratio, value = worst(bandwidths, *BANDWIDTH_MHZ)
+    log(f"bandwidth from the model's phase-step response, worst of ratios {', '.join(map(str, RATIOS))} at ratio {ratio}")
+    print(f"bandwidth_mhz = {value:.3f}")
+    if None in peakings.values():
+        log("peaking is not printed, since a ratio gave no step response")
+    else:
+        ratio, value = worst(peakings, high=PEAKING_DB)
+        log(f"peaking from the model's phase-step response, worst at ratio {ratio}")
+        print(f"peaking_db = {value:.3f}")
+
+    # drift ramps
+    for name, span in RAMPS_MS:
+        figures = run_model(setup, binary, name, ["+case=ramp", "+ratio=20", f"+ramp_ms={span:g}",
+                                                   f"+max_cycles={WATCHDOG_CYCLES}"])
+        if figures.get("lock_cycle", -1) < 0 or "slips" not in figures:
+            log(f"{name}: the model never locked before the ramp, so the ramp was not run and its figures are not printed")
+            continue
+        # the peak over the ramp alone where the model gives it, else the peak since lock
+        peak = "ramp_peak_error_ui" if "ramp_peak_error_ui" in figures else "peak_error_ui"
+        if peak not in figures:
+            raise ModelError(f"model case {name} printed no peak phase error")
+        log(f"{name}: -40 to 125 C in {span:g} ms at ratio 20 in the model, {figures.get('coarse_steps', 0):g} coarse steps, "
+            f"peak error {figures.get('peak_error_ui', float('nan')):.5f} UI since lock; {peak} is printed")
+        print(f"{name}_slips = {figures['slips']:g}")
+        print(f"{name}_peak_error_ui = {figures[peak]:.5f}")
+
+    # cold start
+    times = {}
+    for ratio in RATIOS:
+        figures = run_model(setup, binary, f"cold_{ratio}", ["+case=cold", f"+ratio={ratio}", f"+max_cycles={WATCHDOG_CYCLES}"])
+        if "lock_us" in figures:
+            times[ratio] = figures["lock_us"]
+            log(f"ratio {ratio}: lock {times[ratio]:.2f} us after reset in the model")
+        else:
+            times[ratio] = WATCHDOG_CYCLES / FREF_HZ * 1e6
+            log(f"ratio {ratio}: no lock in the model ({'cal_fail' if figures.get('cal_fail') else 'watchdog'}); "
+                f"the watchdog's {times[ratio]:.0f} us stands in its place, so the row fails on its value")
+    ratio, value = worst(times, high=20.0)
+    log(f"time from reset to lock in the model, worst at ratio {ratio}")
+    print(f"cold_lock_us = {value:.3f}")
+
+    if setup["corner"] == "tt":
+        noise_figures(setup, kdco, log)
+
+    seconds = model_fit.CPU_SECONDS
+    log(f"CPU: ngspice {seconds['ngspice']:.0f} s, model runs {seconds['model']:.0f} s, model build {seconds['build']:.0f} s; "
+        f"{(time.time() - started) / 60:.1f} min elapsed")
+    print(f"bench_cpu_seconds = {seconds['ngspice'] + seconds['model']:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    bench.run(main, "model")

@@ -1,0 +1,165 @@
+# ============================================================================
+# test_model_bench.py  Bandwidth, peaking and worst picks of the model bench
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from cedrin import loopgain, model_bench
+from cedrin.model_bench import ModelError
+from test_model_fit import sample_fit
+
+
+# ----------------------------------------------------------------------------
+# Bandwidth and peaking on the analytic sampled loop
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("alpha, ratio, latency, megahertz", [
+    (0.2, 1 / 20, 0, 11.2),
+    (0.2, 1 / 20, 1, 15.1),
+    (0.2, 1 / 20, 2, 19.6),
+    (0.125, 1 / 32, 1, 7.8),
+])
+def test_bandwidth_of_the_sampled_loop(alpha, ratio, latency, megahertz):
+    errors = model_bench.sampled_loop_errors(alpha, ratio, latency, 2000, step=130e-12)
+    bandwidth, _ = model_bench.bandwidth_peaking(errors, 130e-12)
+    assert bandwidth / 1e6 == pytest.approx(megahertz, abs=0.06)
+
+
+def test_peaking_of_the_planned_loop():
+    errors = model_bench.sampled_loop_errors(0.125, 1 / 32, 1, 2000)
+    _, peaking = model_bench.bandwidth_peaking(errors, 1.0)
+    assert peaking == pytest.approx(1.4, abs=0.05)
+    assert peaking == pytest.approx(loopgain.peaking(0.125, 1 / 32, 1), abs=1e-3)
+
+
+def test_a_falling_step_gives_the_same_loop():
+    rising = model_bench.sampled_loop_errors(0.125, 1 / 32, 1, 400, step=100e-12)
+    falling = model_bench.sampled_loop_errors(0.125, 1 / 32, 1, 400, step=-100e-12)
+    assert model_bench.bandwidth_peaking(falling, 100e-12) == pytest.approx(
+        model_bench.bandwidth_peaking(rising, 100e-12), rel=1e-9)
+
+
+def test_a_loop_that_does_not_follow_has_no_bandwidth():
+    # the output phase creeps to a third of the step
+    errors = 1.0 - np.linspace(0, 1 / 3, 400)
+    bandwidth, _ = model_bench.bandwidth_peaking(errors, 1.0)
+    assert bandwidth == 0.0
+
+
+@pytest.mark.parametrize("errors, message", [
+    (np.full(400, 0.5), "0.50 of the step"),
+    (np.ones(10), "at least 16"),
+    (np.r_[1.0, np.nan, np.zeros(398)], "not a number"),
+])
+def test_a_bad_response_is_refused(errors, message):
+    with pytest.raises(ModelError, match=message):
+        model_bench.bandwidth_peaking(errors, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Worst of the ratios
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("figures, expected", [
+    ({16: 5.0, 20: 14.5}, (16, 5.0)),
+    ({16: 14.5, 20: 5.0}, (20, 5.0)),
+    ({16: 4.5, 24: 15.0}, (16, 4.5)),
+    ({16: 15.0, 24: 4.5}, (24, 4.5)),
+    ({16: 9.0, 20: 17.0, 24: 3.0}, (20, 17.0)),
+])
+def test_worst_bandwidth_in_either_order(figures, expected):
+    assert model_bench.worst(figures, 4.0, 16.0) == expected
+
+
+@pytest.mark.parametrize("figures, expected", [
+    ({16: 1.2, 20: 2.1}, (20, 2.1)),
+    ({16: 2.1, 20: 1.2}, (16, 2.1)),
+])
+def test_worst_peaking_in_either_order(figures, expected):
+    assert model_bench.worst(figures, high=3.0) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ModelError):
+        model_bench.worst({}, 4.0, 16.0)
+
+
+# ----------------------------------------------------------------------------
+# Model output
+# ----------------------------------------------------------------------------
+
+def write_cycles(path, errors, step_at):
+    lines = ["cycle,time_s,phase_error_s,tdc_code,fine,coarse,lock"]
+    for cycle, error in enumerate(errors, 1):
+        lines.append(f"{cycle},{cycle * 4e-9:.6e},{error:.6e},32,64,22,{int(cycle > 3)}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_step_errors_start_at_the_sample_that_carries_the_step(tmp_path):
+    response = model_bench.sampled_loop_errors(0.125, 1 / 32, 1, 300, step=-120e-12)
+    errors = np.r_[np.full(20, 2e-12), 2e-12 + response]
+    write_cycles(tmp_path / "step.csv", errors, 20)
+    cycles = model_bench.read_cycles(tmp_path / "step.csv")
+    picked = model_bench.step_errors(cycles, 20, 120e-12)
+    assert picked[0] == pytest.approx(-120e-12, rel=1e-6)
+    assert picked.size == 300
+    bandwidth, peaking = model_bench.bandwidth_peaking(picked, 120e-12)
+    assert bandwidth / 1e6 == pytest.approx(7.8, abs=0.1)
+
+
+def test_read_cycles_refuses_a_garbled_table(tmp_path):
+    path = tmp_path / "step.csv"
+    path.write_text("cycle,time_s,phase_error_s,lock\n1,4e-9,1.0e-12,0\n2,8e-9,x,0\n")
+    with pytest.raises(ModelError, match="not a number"):
+        model_bench.read_cycles(path)
+    path.write_text("cycle,time_s,lock\n1,4e-9,0\n")
+    with pytest.raises(ModelError, match="lacks a column"):
+        model_bench.read_cycles(path)
+    with pytest.raises(ModelError, match="cannot read"):
+        model_bench.read_cycles(tmp_path / "nowhere.csv")
+
+
+def test_parse_figures():
+    text = "lock_cycle = 1716\n- Verilator: $finish at 10us\nslips = 0\n"
+    assert model_bench.parse_figures(text) == {"lock_cycle": 1716.0, "slips": 0.0}
+    with pytest.raises(ModelError, match="not a number"):
+        model_bench.parse_figures("lock_us = 3.2us\n")
+
+
+# ----------------------------------------------------------------------------
+# Presets from the fit
+# ----------------------------------------------------------------------------
+
+def test_preset_gains_follow_the_fine_step_and_tap():
+    fit = sample_fit()
+    kp, ki, kdco = model_bench.preset_gains(fit)
+    coarse, _ = model_bench.presets(fit, 20)
+    low, high = fit.bands[1][coarse]
+    assert kdco == pytest.approx((high - low) / 127)
+    expected = 0.125 * 250e6 * 5e9 * 6.92e-12 / kdco
+    assert kp == ki == round(256 * expected)
+
+
+def test_presets_land_nearest_the_target():
+    fit = sample_fit()
+    coarse, fine = model_bench.presets(fit, 20)
+    assert abs(fit.frequency(coarse, fine) - 5.0e9) < (fit.bands[1][coarse][1] - fit.bands[1][coarse][0]) / 127
+
+
+def test_steps_of_either_sign_average_to_the_same_response():
+    rising = model_bench.sampled_loop_errors(0.125, 1 / 32, 1, 300, step=120e-12)
+    # the model's error falls when the reference steps later, so its sign is free
+    falling = -model_bench.sampled_loop_errors(0.125, 1 / 32, 1, 300, step=120e-12)
+    assert model_bench.normalised(rising, 120e-12)[0] == pytest.approx(1.0)
+    assert model_bench.normalised(falling, -120e-12) == pytest.approx(model_bench.normalised(rising, 120e-12))
+    average = np.mean([model_bench.normalised(rising, 120e-12), model_bench.normalised(falling, 120e-12)], axis=0)
+    assert model_bench.bandwidth_peaking(average, 1.0)[0] / 1e6 == pytest.approx(7.8, abs=0.06)
+
+
+def test_fitted_loop_recovers_the_gains():
+    response = model_bench.sampled_loop_errors(0.14, 1 / 28, 1, 200)
+    alpha, ratio, misfit = model_bench.fitted_loop(response)
+    assert alpha == pytest.approx(0.14, rel=1e-3)
+    assert ratio == pytest.approx(1 / 28, rel=1e-3)
+    assert misfit < 1e-4

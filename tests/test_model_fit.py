@@ -1,0 +1,215 @@
+# ============================================================================
+# test_model_fit.py  Fit file, tables and TDC line fit
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cedrin import model_fit
+from cedrin.model_fit import FitError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def sample_fit():
+    """A fit with unequal bands and a bowed fine profile."""
+    bands = []
+    for factor in (1.03, 1.0, 0.955):
+        table = []
+        for coarse in range(32):
+            low = factor / (440e-12 - 10.5e-12 * coarse)
+            table.append((low, low * 1.09))
+        bands.append(table)
+    codes = np.arange(128)
+    fine = list(codes / 127 + 0.02 * np.sin(np.pi * codes / 127))
+    fine[0], fine[-1] = 0.0, 1.0
+    return model_fit.Fit("tt", 25.0, 0.7, (-40.0, 25.0, 125.0), bands, fine,
+                         6.92e-12, -16.7e-12, -18.1e-12, 16.0e-12, 18.0e-12)
+
+
+# ----------------------------------------------------------------------------
+# Fit file
+# ----------------------------------------------------------------------------
+
+def test_round_trip(tmp_path):
+    fit = sample_fit()
+    path = tmp_path / "tt.fit"
+    model_fit.write_fit(fit, path, ["written by the test"])
+    back = model_fit.read_fit(path)
+    assert back.corner == "tt" and back.dco_temps == (-40.0, 25.0, 125.0)
+    assert np.allclose(np.array(back.bands), np.array(fit.bands), rtol=1e-9)
+    assert np.allclose(back.fine, fit.fine, atol=1e-9)
+    assert back.tdc_offset_s == pytest.approx(-16.7e-12, rel=1e-6)
+    assert back.tdc_cal_offset_s == pytest.approx(-18.1e-12, rel=1e-6)
+    assert back.frequency(22, 127, 2) == pytest.approx(fit.bands[2][22][1], rel=1e-9)
+
+
+def test_corner_at_an_end_repeats_its_table(tmp_path):
+    fit = sample_fit()
+    fit.temp_c, fit.dco_temps = 125.0, (-40.0, 125.0, 125.0)
+    fit.bands[1] = fit.bands[2]
+    model_fit.write_fit(fit, tmp_path / "ss.fit")
+    text = (tmp_path / "ss.fit").read_text()
+    assert text.count("\nband 125 0 ") == 1 and text.count("\nband ") == 64
+    assert model_fit.read_fit(tmp_path / "ss.fit").bands[1][0] == pytest.approx(fit.bands[2][0])
+
+
+def edited(tmp_path, change):
+    path = tmp_path / "tt.fit"
+    model_fit.write_fit(sample_fit(), path)
+    lines = change(path.read_text().splitlines())
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines + ["tdc_gain 1"], "unknown record"),
+    (lambda lines: [line for line in lines if not line.startswith("div_delay_s")], "no div_delay_s"),
+    (lambda lines: [line.replace("tdc_tap_s 6", "tdc_tap_s x6") for line in lines], "not a number"),
+    (lambda lines: [line for line in lines if not line.startswith("band 25 7 ")], "at 25 C for coarse 7"),
+    (lambda lines: [line.replace("band 25 3 ", "band 25 4 ") for line in lines], "band 25 4 is repeated"),
+    (lambda lines: [line.replace("band 125 3 ", "band 120 3 ") for line in lines], "matches no dco_temps"),
+    (lambda lines: [line.replace("fine 90 ", "fine 90 0.1 #") for line in lines], "does not rise"),
+    (lambda lines: lines + ["vdd 0.7"], "repeated"),
+])
+def test_reader_refuses_a_bad_file(tmp_path, change, message):
+    with pytest.raises(FitError, match=message):
+        model_fit.read_fit(edited(tmp_path, change))
+
+
+def test_reader_refuses_the_garbled_case():
+    with pytest.raises(FitError, match="not a number"):
+        model_fit.read_fit(CASES / "fit_garbled.txt")
+
+
+def test_reader_refuses_a_missing_file(tmp_path):
+    with pytest.raises(FitError, match="cannot read"):
+        model_fit.read_fit(tmp_path / "nowhere.fit")
+
+
+def test_writer_refuses_a_profile_that_misses_its_ends(tmp_path):
+    fit = sample_fit()
+    fit.fine[-1] = 0.98
+    with pytest.raises(FitError, match="exactly 0"):
+        model_fit.write_fit(fit, tmp_path / "bad.fit")
+    assert not (tmp_path / "bad.fit").exists()
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def test_end_table_scales_by_the_interpolated_ratio():
+    corner = [(4e9 + 1e8 * coarse, 4.2e9 + 1e8 * coarse) for coarse in range(32)]
+    bands = (0, 8, 16, 24, 31)
+    # ratio 1.04 at band 0 falling to 1.00 at band 16, then flat; 1% more at fine 127
+    ratio = lambda coarse: 1.04 - 0.0025 * min(coarse, 16)
+    measured = {}
+    for band in bands:
+        measured[(band, 0)] = corner[band][0] * ratio(band)
+        measured[(band, 127)] = corner[band][1] * ratio(band) * 1.01
+    table = model_fit.end_table(corner, measured, bands)
+    assert table[4][0] == pytest.approx(corner[4][0] * 1.03, rel=1e-12)
+    assert table[12][1] == pytest.approx(corner[12][1] * 1.01 * 1.01, rel=1e-12)
+    assert table[28][0] == pytest.approx(corner[28][0] * 1.00, rel=1e-12)
+
+
+def test_fine_profile_interpolates_between_runs():
+    readings = {code: 5e9 + 3.6e6 * code + 2e3 * code**2 for code in model_fit.FINE_SAMPLES}
+    profile = model_fit.fine_profile(readings)
+    span = readings[127] - readings[0]
+    assert profile[0] == 0.0 and profile[127] == 1.0
+    assert profile[8] == pytest.approx((readings[8] - readings[0]) / span, abs=1e-12)
+    # code 12 lies between runs 8 and 16, where the chord lies 32 kHz above the bow
+    exact = (3.6e6 * 12 + 2e3 * 144) / span
+    assert profile[12] == pytest.approx(exact + 32e3 / span, abs=1e-9)
+
+
+def test_corner_table_fills_the_bottoms_from_the_ratio():
+    readings = {(coarse, 127): 4e9 + 1e8 * coarse for coarse in range(32)}
+    bands = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+    for band in bands:
+        readings[(band, 0)] = readings[(band, 127)] * (0.90 + 0.001 * band)
+    table = model_fit.corner_table(readings, bands)
+    assert table[6] == pytest.approx((readings[(6, 127)] * 0.906, readings[(6, 127)]), rel=1e-12)
+    assert table[8][0] == readings[(8, 0)]
+
+
+def test_band_for_takes_the_nearest_middle_or_the_nearest_band():
+    table = [(4.6e9, 4.9e9), (4.8e9, 5.1e9), (4.95e9, 5.25e9)]
+    assert model_fit.band_for(table, 5.0e9) == 1
+    assert model_fit.band_for(table, 5.2e9) == 2
+    gaps = [(4.0e9, 4.05e9), (4.3e9, 4.35e9), (4.6e9, 4.65e9)]
+    assert model_fit.band_for(gaps, 4.4e9) == 1
+    assert model_fit.band_for(gaps, 4.5e9) == 2
+
+
+def test_runs_go_from_the_highest_frequency_down():
+    assert model_fit.by_frequency([(3, 0), (5, 127), (5, 0), (3, 127)]) == [(5, 127), (5, 0), (3, 127), (3, 0)]
+
+
+# ----------------------------------------------------------------------------
+# Header and TDC line
+# ----------------------------------------------------------------------------
+
+def test_header_at_moves_only_the_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include models.pm\n.temp 25\n.param vdd=0.7\n")
+    setup = {"header": header, "folder": tmp_path}
+    text = model_fit.header_at(setup, -40).read_text()
+    assert ".temp -40\n" in text and ".temp 25" not in text and ".param vdd=0.7" in text
+
+
+@pytest.mark.parametrize("body", ["* tt\n.param vdd=0.7\n", ".temp 25\n.temp 125\n"])
+def test_header_at_needs_one_temp_line(tmp_path, body):
+    header = tmp_path / "header.spice"
+    header.write_text(body)
+    with pytest.raises(FitError, match=".temp lines"):
+        model_fit.header_at({"header": header, "folder": tmp_path}, 125)
+
+
+def line_vectors(start, tap, vdd=0.7, edge=4e-12):
+    """Tap waveforms of an inverter line started at start, alternate taps falling."""
+    time_axis = np.arange(0, 1.2e-9, 0.5e-12)
+    vectors = {}
+    for k in range(64):
+        crossing = start + 3e-12 + tap * k
+        ramp = np.clip((time_axis - crossing) / edge + 0.5, 0, 1) * vdd
+        vectors[f"v(xtop.xtdc.tap{k})"] = vdd - ramp if k % 2 == 0 else ramp
+    return time_axis, vectors
+
+
+def test_line_sample_gives_tap_and_fractional_code():
+    time_axis, vectors = line_vectors(0.1e-9, 7e-12)
+    clock = 0.1e-9 + 3e-12 + 7e-12 * 20.25
+    tap, fraction, spread = model_fit.line_sample(time_axis, vectors, 0.1e-9, clock, 0.7)
+    assert tap == pytest.approx(7e-12, rel=1e-3)
+    assert fraction == pytest.approx(20.25, abs=0.02)
+    assert spread < 0.2e-12
+
+
+def test_line_sample_refuses_a_dead_tap():
+    time_axis, vectors = line_vectors(0.1e-9, 7e-12)
+    vectors["v(xtop.xtdc.tap40)"] = np.zeros_like(time_axis)
+    with pytest.raises(FitError, match="tap 40 never switched"):
+        model_fit.line_sample(time_axis, vectors, 0.1e-9, 0.3e-9, 0.7)
+
+
+def test_sampler_shift_reproduces_every_code():
+    # samplers that decide 0.3 of a tap after the clock crosses the line
+    fractions = (21.45, 4.62, 32.95)
+    samples = [{"fraction": fraction, "code": int(np.floor(fraction + 0.3))} for fraction in fractions]
+    shift = model_fit.sampler_shift(samples, print)
+    assert all(np.floor(fraction + shift) == sample["code"] for fraction, sample in zip(fractions, samples))
+    assert 0.05 <= shift < 0.38
+
+
+def test_shorter_steps_rewrites_the_transient():
+    deck = "* title\n.include header\n.tran 3p 1.0e-08 0 3p uic\n.end\n"
+    shorter = model_fit.shorter_steps(deck)
+    assert shorter.splitlines()[1] == ".options chgtol=1e-16"
+    assert ".tran 2p 1.0e-08 0 2p uic" in shorter and "3p" not in shorter
+    with pytest.raises(FitError, match="one .tran line"):
+        model_fit.shorter_steps("* title\n.end\n")
