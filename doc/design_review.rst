@@ -12,7 +12,9 @@ Cedrin design review
 Two reviews were made of the plan before circuit work, by reviewers who had
 no part in it and who worked concrete cases by hand. Findings DR1 to DR12 come
 from the first review and were fixed in the plan. Cases R1 to R4 come from a
-second review of the plan and were checked against the design as built. The
+second review of the plan and were checked against the design as built.
+Findings RV1 to RV15 come from a review of the first loop, made by reading
+its netlists, benches, logic and scripts and by short held-out runs. The
 table gives each finding with its severity, the fix and the test or run that
 covers it. A run of a later release is marked *not run yet*.
 
@@ -34,7 +36,8 @@ covers it. A run of a later release is marked *not run yet*.
        one reference cycle from the sampling edge to the registered code.
      - Unit test of the sampled-loop bandwidth (``tests/test_loopgain.py``),
        logic testbench latency case (``tb/ctrl_tb.sv``); rows bandwidth and
-       peaking (model bench, not run yet).
+       peaking at tt, ss and ff for N = 16, 20 and 24 (model bench: 7.33 to
+       7.52 MHz and at most 2.12 dB).
    * - DR2
      - The transistor loop had about 2,100 FinFETs and would have run one to
        three hours.
@@ -79,20 +82,27 @@ covers it. A run of a later release is marked *not run yet*.
      - Fine code held near the fast end during the search, a long window to
        confirm the last step, a counted frequency step, range checks and a
        watchdog ending in cal_fail.
-     - Logic bench and cold_start row (not built yet).
+     - Logic bench cases offset_sweep, cal_fail_low and cal_fail_high; row
+       cold_start at tt, ss and ff for N = 16, 20 and 24 (model bench, at
+       most 8.44 us).
    * - DR8
      - A drift step is hitless only if the band step is known to about 10
        codes.
      - Serious
      - Band step measured in lock across one trial step and refined after
        every drift step.
-     - Drift rows with the band step offset in the model (not built yet).
+     - Logic bench cases drift_step and trial_error (the stored step 20
+       codes off); rows drift_slips and drift_error at tt, ss and ff (model
+       bench, 0 slips, at most 0.0135 UI). The run with the band step offset
+       by 10 and 25 codes in the model bench is not built yet.
    * - DR9
      - A fine capacitor fault ten times too large was cancelled by gain
        normalisation, so it could not fail its row.
      - Serious
      - The planted fault is a fine unit ten times too small.
-     - Fault entry on the bandwidth row (not built yet).
+     - Fault entry ``tests/faults/fine_unit_small.patch`` on the bandwidth
+       row. Tried at tt on a copy: calibration failed at every ratio,
+       bandwidth read 0 MHz and cold_start the 100 us watchdog.
    * - DR10
      - Ten divider mismatch seeds did not fit the time limit.
      - Serious
@@ -115,15 +125,16 @@ covers it. A run of a later release is marked *not run yet*.
      - Serious
      - The trial is deferred until the fine code lies in an overlap region,
        and steps towards the band that shares it.
-     - Logic bench (not built yet).
+     - Logic bench case trial_mid (the trial waits at fine 71 and measures
+       71.4 codes against 72.1 in the fit).
    * - R2
      - A ratio written after reset changes div_p but starts no band search,
        so a new ratio far from the old band never locks.
      - Serious
      - A ratio write or a loss of lock restarts the sequencer from the lowest
        band before div_p changes.
-     - cold_start with the ratio written through the register port, and a
-       logic case (not built yet).
+     - Logic bench case ratio_write (coarse 0 before div_p changed, relock
+       in 7.86 us).
    * - R3
      - A band step wrong by 10 fine codes gives about 190 ps of phase error
        after a drift step, which can saturate the TDC at the fast corner.
@@ -131,8 +142,9 @@ covers it. A run of a later release is marked *not run yet*.
      - Band-step error held to 2 fine codes by a stored correction for each
        coarse step; the logic bench fails if lol rises or the error passes 10
        codes in a drift step.
-     - Logic bench (not built yet). The DCO bench prints the spread of
-       the band steps: 2.1, 1.2 and 3.6 fine codes at tt, ss and ff.
+     - Logic bench case drift_step (4 coarse steps, worst error 3 codes,
+       no lol). The DCO bench prints the spread of the band steps: 3.3, 2.7
+       and 3.6 fine codes at tt, ss and ff.
    * - R4
      - DIV is not symmetrical; if its low state were the short one the PI
        update would get 1.33 ns at ratio 24 and 6.0 GHz.
@@ -141,3 +153,109 @@ covers it. A run of a later release is marked *not run yet*.
        The flow constrains clk_fb with the shortest low time.
      - Project row div_short_state_high (divider bench, ss); flow constraint
        (not built yet).
+   * - RV1
+     - The loop bench's sign check needed a wanted correction of 1.5 codes
+       or a step of 2 and never fired in the first tt run, and a loop of
+       the wrong sign fed through the same analysis also gave 0 errors.
+     - Serious
+     - Every cycle in which the fine code moves is checked against the next
+       DCO period, the integrator's change against the summed phase error,
+       and the bench fails when no check fired.
+     - Unit tests of the analysis with a wrong-sign DCO and a wrong-sign
+       integrator (``tests/test_loop_bench.py``); loop bench at tt, 7 checks
+       fired and 0 sign errors.
+   * - RV2
+     - The analysis and code search had no tests, and the settled DCO
+       reading assumed 5 GHz, so a loop at 4.0 GHz stopped the bench.
+     - Serious
+     - Windows follow the DCO and reference periods; ratio and start error
+       are settings of the bench.
+     - Analysis tests on synthetic waveforms at ratios 16, 20 and 24 and
+       start errors of either sign, a 21-count cycle and a missing vector.
+   * - RV3
+     - A toggle on every clk_ref edge with reg_we lost back-to-back writes
+       and writes held for two cycles.
+     - Serious
+     - Request and acknowledge, one toggle a transfer, and a busy bit in
+       STATUS.
+     - Testbench instances with clk_fb at 4.4 and 3.6 ns (the old crossing
+       lost writes there on a copy); logic bench case crossing.
+   * - RV4
+     - Calibration from DIV against DIV_LATE carried the TDC's -16.7 ps
+       START-to-STOP offset, so the period read 8 to 10% wrong.
+     - Serious
+     - A STOP_CAL select between DIV and DIV_LATE through the same devices,
+       DIV_LATE loaded like DIV, and the offset measured first and
+       subtracted.
+     - Model bench at tt, ss and ff, which prints the calibrated tap against
+       the tap fitted on the line (within 0.5%).
+   * - RV5
+     - The TDC's STOP net is one node, so skew along the line can't show.
+     - Serious
+     - One wire segment a stage.
+     - Not built yet (mismatch work).
+   * - RV6
+     - Block benches loaded DIV with ideal 2 fF and the DCO outputs with
+       smaller inverters than the real next stages.
+     - Serious
+     - Each bench loads its block with the real next stage.
+     - Divider bench (TDC select inputs, clock buffer, calibration select)
+       and DCO bench (first div23 cell, both retime flops, output driver).
+   * - RV7
+     - The ring moves about 11 MHz a millivolt, and no row covers supply
+       ripple.
+     - Serious
+     - Supply sensitivity and ripple jitter are datasheet figures, and the
+       ring needs a regulated supply.
+     - Model bench at tt (noise budget): 11.3 MHz a millivolt.
+   * - RV8
+     - Lock stayed high through a large unsaturated error.
+     - Minor
+     - Lock drops after 32 samples in a row with \|e\| of 4 or more.
+     - Testbench case (31 samples keep lock, the 32nd drops it); logic bench
+       case frequency_step.
+   * - RV9
+     - Ki/Kp came out 1/38.5 from register rounding.
+     - Minor
+     - KI in 2^-13 units, so KI = KP gives Ki = Kp/32 exactly.
+     - Logic testbench; register map.
+   * - RV10
+     - The DCO bench read the second period after the operating point, up
+       to 0.3% high.
+     - Minor
+     - Each run starts from the ring's running state with the bank nets
+       set, so the period is settled from the second cycle.
+     - DCO bench at every corner.
+   * - RV11
+     - Q nets carried two wire loads; the divider bench set rshunt on every
+       node.
+     - Minor
+     - One wire load a Q net. rshunt stays, because the divider's operating
+       point fails at ss and -40 C without it.
+     - TDC bench at every corner; divider bench at ss and ss_w2.
+   * - RV12
+     - Bench checks passed silently: power off 6.0 GHz, a missing count of
+       time points, the first TDC code taken after the first update.
+     - Minor
+     - Each fails or prints what it claims.
+     - Unit tests of the loop and power benches.
+   * - RV13
+     - The TDC samplers do not regenerate; undecided bits and DNL are judged
+       by no row.
+     - Serious
+     - Undecided bits and DNL printed for every mismatch seed.
+     - Not built yet (mismatch work).
+   * - RV14
+     - The 31-cycle transistor run ends near the loop's undershoot, before
+       it has settled.
+     - Serious
+     - The lock rows come from a settling run with event-driven DCO and
+       divider, run until its printed criterion holds; the transistor run
+       keeps lock_transistors_tt.
+     - RV14_COVER
+   * - RV15
+     - With doubled wire load the bands overlap by only 15.0% at ss_w2 and
+       9.8% at ff_w2.
+     - Serious
+     - Banks that hold their steps across the parasitic.
+     - Row dco_overlap_wire2, open with its figures (mismatch work).
