@@ -1,5 +1,5 @@
 # ============================================================================
-# loop_bench.py  Whole-loop lock run on transistors
+# loop_bench.py  Loop bench: DCO search, TDC fit, transistor runs
 # ============================================================================
 
 import os
@@ -7,12 +7,11 @@ import re
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from cedrin import loopgain, measure
+from cedrin import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -376,12 +375,12 @@ def reference(vdd, delay):
     return f"Vref REF_SRC 0 pulse(0 {vdd:g} {delay:.6e} 60p 60p {TREF / 2 - 60e-12:.6e} {TREF:.6e})"
 
 
-def loop_deck(setup, ref_delay, stop):
+def loop_deck(setup, ref_delay, stop, reference_line=None):
     vdd = setup["vdd"]
     saved = ["v(REF_IN)", "v(xtop.refb)", "v(xtop.div)", "v(xtop.outdiv)", "v(CLK_FB)", "v(lock)", "v(lol)"]
     saved += [f"v(LF{k})" for k in range(7)] + [f"v(code{k})" for k in range(7)]
     lines = preamble(setup, "whole loop")
-    lines += [reference(vdd, ref_delay), "Rref REF_SRC REF_IN 100",
+    lines += [reference_line or reference(vdd, ref_delay), "Rref REF_SRC REF_IN 100",
               *top_instance(), *cosim_lines(setup), *start(setup, "xtop.")]
     # XSPICE devices cut trtol from 7 to 1 unless xtrtol says otherwise, which
     # made the run 2.5 times slower.
@@ -591,14 +590,12 @@ def analyse(setup, tap, set_point, gains, log):
             "first_code": int(codes[0])}
 
 
-def report(result, transistors):
-    """The lock figures; a run in which no sign check fired fails."""
+def report(result, whole):
+    """The count and sign figures of a transistor run, and its held cycles
+    for a whole run; a run in which no sign check fired fails."""
     print(f"first_code = {result['first_code']}")
-    if transistors:
+    if whole:
         print(f"transistor_lock_cycles = {result['held']}")
-    print(f"lock_cycles = {result['held']}")
-    print(f"start_error_ps = {abs(result['start_error']) * 1e12:.2f}")
-    print(f"freq_ghz = {result['frequency'] / 1e9:.5f}")
     print(f"cycles_checked = {result['checked']}")
     print(f"count_errors = {result['count_errors']}")
     print(f"sign_checks = {result['sign_checks']}")
@@ -621,67 +618,23 @@ def gain_registers(kp, ratio):
 # ----------------------------------------------------------------------------
 
 def main():
+    # imported here, since the corner runs import this module
+    from cedrin import loop_corners
+
     setup = environment()
     try:
-        return lock_run(setup)
+        setup.update(loop_settings())
+        setup["folder"].mkdir(parents=True, exist_ok=True)
+        with open(setup["folder"] / "loop_progress.log", "w") as progress:
+
+            def log(text):
+                print(f"# {text}", flush=True)
+                progress.write(text + "\n")
+                progress.flush()
+
+            return loop_corners.corner_bench(setup, log)
     finally:
         print(f"bench_cpu_seconds = {setup['cpu']:.0f}")
-
-
-def lock_run(setup):
-    setup.update(loop_settings())
-    if setup["corner"] != "tt":
-        print(f"# the loop at {setup['corner']} takes the specification's two-run form, whose settling run "
-              "is not built yet; nothing is simulated and no loop figure is printed", flush=True)
-        return 0
-
-    setup["folder"].mkdir(parents=True, exist_ok=True)
-    progress = open(setup["folder"] / "loop_progress.log", "w")
-
-    def log(text):
-        print(f"# {text}", flush=True)
-        progress.write(text + "\n")
-        progress.flush()
-
-    ratio, start_error = setup["ratio"], setup["start_error"]
-    target = ratio * FREF_HZ
-    log(f"ratio {ratio}, {target / 1e9:.2f} GHz, start error {start_error * 1e12:+.1f} ps")
-    print(f"devices = {prepare(setup, log)}")
-
-    coarse, fine, kdco, frequency = find_codes(setup, log, target)
-    print(f"coarse_preset = {coarse}")
-    print(f"fine_preset = {fine}")
-    print(f"kdco_mhz = {kdco / 1e6:.4f}")
-
-    tap, offset = tdc_fit(setup, log)
-    set_point = offset + SET_CODE * tap
-    log(f"TDC: {tap * 1e12:.2f} ps a tap, code 32 at {set_point * 1e12:.1f} ps from REFB to STOP")
-    print(f"tap_ps = {tap * 1e12:.3f}")
-
-    # gains for the planned phase gain, from the measured fine step and tap
-    kp = loopgain.kp_for_alpha(ALPHA, kdco, frequency, tap, FREF_HZ)
-    kp_register, ki_register, gains = gain_registers(kp, ratio)
-    log(f"Kp {kp:.4f}: KP register {kp_register}, KI register {ki_register}, "
-        f"Kp {gains[0]:.4f} and Ki {gains[1]:.5f} after the ratio's scale")
-    presets = {"RESET_RATIO": ratio, "RESET_COARSE": coarse, "RESET_FINE": fine, "RESET_KP": kp_register,
-               "RESET_KI": ki_register, "RESET_LOCK_COUNT": LOCK_COUNT}
-    setup["cosim"] = build_cosim(setup, presets)
-
-    # whole loop: REF placed so that the first DIV edge after the start-up
-    # comes start_error after the set point
-    first_div = first_div_edge(setup, coarse, fine)
-    ref_delay = (first_div - set_point - start_error - REF_LAG) % TREF
-    stop = first_div + RUN_CYCLES * TREF
-    log(f"whole loop: {stop * 1e9:.0f} ns, first DIV edge at {first_div * 1e9:.3f} ns")
-    started = time.time()
-    text = ngspice(setup, "loop", loop_deck(setup, ref_delay, stop))
-    seconds = cpu_seconds(text)
-    log(f"whole loop done in {(time.time() - started) / 60:.1f} min, {seconds / (stop * 1e9):.1f} s of CPU a nanosecond")
-    print(f"time_points = {time_points(text)}")
-    print(f"cpu_seconds = {seconds:.0f}")
-
-    report(analyse(setup, tap, set_point, gains, log), not setup["stand_ins"])
-    return 0
 
 
 def run(bench_main, name):
@@ -694,4 +647,8 @@ def run(bench_main, name):
 
 
 if __name__ == "__main__":
-    run(main, "loop")
+    # Run the imported module, not this copy of it, so that the corner runs
+    # and this function share one BenchError.
+    from cedrin import loop_bench
+
+    loop_bench.run(loop_bench.main, "loop")

@@ -117,7 +117,8 @@ covers it. A run of a later release is marked *not run yet*.
      - The spur window held the phase step.
      - Minor
      - The spur is taken from settled cycles of a whole transistor run.
-     - Row ref_spur at ss (not run yet).
+     - Row ref_spur at ss, from eight settled cycles of the transistor run
+       ahead of its reference step (-67.2 dBc).
    * - R1
      - With 40% overlap a band step moves the target by 60% of the fine
        range, so a trial step taken with the fine code between 40% and 60%
@@ -252,7 +253,9 @@ covers it. A run of a later release is marked *not run yet*.
      - The lock rows come from a settling run with event-driven DCO and
        divider, run until its printed criterion holds; the transistor run
        keeps lock_transistors_tt.
-     - RV14_COVER
+     - Rows lock, lock_start_error and lock_frequency from the settling run
+       at tt, ss and ff (loop bench, settled after 84, 75 and 75 cycles);
+       settling criterion tests in ``tests/test_loop_corners.py``.
    * - RV15
      - With doubled wire load the bands overlap by only 15.0% at ss_w2 and
        9.8% at ff_w2.

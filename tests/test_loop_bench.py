@@ -389,13 +389,15 @@ def test_run_without_a_sign_check_fails(tmp_path, capsys):
     assert "sign_checks = 0\n" in printed and "transistor_lock_cycles = " in printed
 
 
-def test_report_prints_the_rows(tmp_path, capsys):
+def test_report_prints_the_transistor_rows(tmp_path, capsys):
     result, _, _ = analysed(tmp_path, start=-125e-12)
     loop_bench.report(result, False)
     printed = capsys.readouterr().out
-    assert "start_error_ps = 125.00\n" in printed
+    assert f"cycles_checked = {result['checked']}\n" in printed
     assert f"sign_checks = {result['sign_checks']}\n" in printed
-    assert "transistor_lock_cycles" not in printed
+    # the lock rows come from the settling run, never from this one
+    assert "transistor_lock_cycles" not in printed and "lock_cycles" not in printed
+    assert "start_error_ps" not in printed and "freq_ghz" not in printed
 
 
 # ----------------------------------------------------------------------------
@@ -543,19 +545,24 @@ def signoff_environment(monkeypatch, tmp_path, corner):
     monkeypatch.delenv("CEDRIN_BEHAVIOURAL", raising=False)
 
 
-@pytest.mark.parametrize("corner", ["ss", "ff"])
-def test_loop_bench_off_typical_simulates_nothing(monkeypatch, tmp_path, capsys, corner):
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_loop_bench_runs_the_corner_flow(monkeypatch, tmp_path, capsys, corner):
     signoff_environment(monkeypatch, tmp_path, corner)
+    from cedrin import loop_corners
 
-    def refuse(*arguments, **options):
-        raise AssertionError("a simulation was started")
+    seen = {}
 
-    monkeypatch.setattr(loop_bench, "ngspice", refuse)
-    monkeypatch.setattr(loop_bench.subprocess, "run", refuse)
+    def corner_bench(setup, log):
+        seen.update(setup)
+        log("corner flow")
+        return 0
+
+    monkeypatch.setattr(loop_corners, "corner_bench", corner_bench)
     assert loop_bench.main() == 0
     printed = capsys.readouterr().out.splitlines()
-    assert printed[0].startswith(f"# the loop at {corner}") and "settling run" in printed[0]
-    assert printed[-1] == "bench_cpu_seconds = 0"
+    assert seen["corner"] == corner and seen["ratio"] == loop_bench.RATIO
+    assert printed == ["# corner flow", "bench_cpu_seconds = 0"]
+    assert (tmp_path / "loop_progress.log").read_text() == "corner flow\n"
 
 
 def test_failed_bench_still_prints_its_cpu(monkeypatch, tmp_path, capsys):

@@ -15,30 +15,52 @@ Cedrin is an integer-N all-digital PLL that clocks the PHY of a wide stacked-mem
 
 ## Results
 
-Every figure below is from the schematic (pre-layout SPICE with estimated wire loads), at the corners that the specification's row names. The run is `signoff sim signoff/cedrin.toml BENCH --corner C`, or the CI run of `signoff run`, which repeats them. The table lists each row with the run that made its figure.
+Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net.
 
-| Row | Limit | Worst figure | Run |
-|---|---|---|---|
-| dco_low, lowest DCO frequency | at most 4.0 GHz | 3.800 GHz (ff) | dco bench, tt ss ff |
-| dco_high, highest DCO frequency | at least 6.0 GHz | 6.496 GHz (ss) | dco bench, tt ss ff |
-| dco_overlap, band overlap over 4 to 6 GHz | at least 30% | 40.4% (ff) | dco bench, tt ss ff |
-| dco_fine_dnl, fine-bank DNL | at most 0.5 LSB | 0.294 LSB (ss) | dco bench, tt ss ff |
-| divider_ratios, miscounts at 6.3 GHz | 0 | 0 | divider bench, ss |
-| divider_tested, ratios run | at least 9 | 9 | divider bench, ss |
-| div_short_state_high (project row), ratios with DIV low shorter than high | 0 | 0 | divider bench, ss |
-| tdc_span, span of 64 taps | at least 250 ps | 348.9 ps (ff) | tdc bench, tt ss ff |
-| power at 6.0 GHz (analog top, logic not included) | at most 32 mW | 1.035 mW at 5.9985 GHz | power bench, tt |
-| lock_transistors_tt, cycles held at the end | at least 8 | 11 | loop bench, tt, every block on transistors |
-| lock, cycles held at the end | at least 8 | 11 (tt; ss and ff open) | loop bench, tt |
-| lock_start_error | at least 100 ps | 129.5 ps | loop bench, tt |
-| lock_frequency, over the held cycles | 4.99 to 5.01 GHz | 5.0003 GHz | loop bench, tt |
-| lock_cycles_checked | at least 10 | 27 | loop bench, tt |
-| lock_count_errors | 0 | 0 | loop bench, tt |
-| lock_sign_errors | 0 | 0 | loop bench, tt |
+| Row | Limit | Worst figure | From | Run |
+|---|---|---|---|---|
+| dco_low, lowest DCO frequency | at most 4.0 GHz | 3.800 GHz (ff) | schematic | dco bench, tt ss ff |
+| dco_high, highest DCO frequency | at least 6.0 GHz | 6.465 GHz (ss) | schematic | dco bench, tt ss ff |
+| dco_overlap, band overlap over 4 to 6 GHz | at least 30% | 40.30% (ff) | schematic | dco bench, tt ss ff |
+| dco_fine_dnl, fine-bank DNL | at most 0.5 LSB | 0.304 LSB (ss) | schematic | dco bench, tt ss ff |
+| dco_low_wire2 | at most 4.0 GHz | 3.796 GHz (ff_w2) | schematic | dco bench, ss_w2 ff_w2 |
+| dco_high_wire2 | at least 6.0 GHz | 6.055 GHz (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
+| dco_overlap_wire2 | at least 30% | **9.76% (ff_w2), not met, open** | schematic | dco bench, ss_w2 ff_w2 |
+| dco_fine_dnl_wire2 | at most 0.5 LSB | 0.196 LSB (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
+| divider_ratios, miscounts at 6.3 GHz | 0 | 0 | schematic | divider bench, ss |
+| divider_tested, ratios run | at least 9 | 9 | schematic | divider bench, ss |
+| divider_ratios_wire2, divider_tested_wire2 | 0, at least 9 | 0, 9 | schematic | divider bench, ss_w2 |
+| div_short_state_high (project row), ratios with DIV low shorter than high | 0 | 0 | schematic | divider bench, ss |
+| tdc_span, span of 64 taps | at least 250 ps | 348.9 ps (ff) | schematic | tdc bench, tt ss ff |
+| tdc_span_wire2 | at least 250 ps | 451.7 ps (ff_w2) | schematic | tdc bench, ff_w2 |
+| power at 6.0 GHz (analog top, logic not included) | at most 32 mW | 1.035 mW at 5.9985 GHz | schematic | power bench, tt |
+| power_wire2 | at most 32 mW | 1.051 mW at 6.001 GHz | schematic | power bench, tt_w2 |
+| lock_transistors_tt, cycles held at the end, every block on transistors | at least 8 | 12 (held in the lock window, not settled) | schematic | loop bench, tt, 31-cycle transistor run |
+| lock, cycles held at the end of the settling run | at least 8 | 54 (ff) | schematic, event-driven DCO, divider and TDC fitted at the corner | loop bench, settling run, tt ss ff |
+| lock_start_error | at least 100 ps | 120.0 ps (ss, ff) | as lock | loop bench, settling run, tt ss ff |
+| lock_frequency, over the held cycles | 4.99 to 5.01 GHz | 4.9996 GHz (ss) | as lock | loop bench, settling run, tt ss ff |
+| lock_cycles_checked | at least 10 | 10 (ff) | schematic, every block on transistors | loop bench, transistor run, tt ss ff |
+| lock_count_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
+| lock_sign_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
+| ref_spur | at most -35 dBc | -67.2 dBc | schematic | loop bench, ss, eight settled cycles of the transistor run |
+| model_agreement, model against transistors after a phase step | at most 20% of the step | 13.9% (ss) | model and schematic | loop bench, tt ss ff |
+| bandwidth | 4 to 16 MHz | 7.33 MHz (ff, N = 16) | model | model bench, tt ss ff |
+| peaking | under 3 dB | 2.12 dB (tt, N = 16) | model | model bench, tt ss ff |
+| jitter, random, 10 kHz to 100 MHz | at most 5 ps rms | 2.15 ps, an estimate from device noise and the DCO's impulse sensitivity | model | model bench, tt |
+| jitter_stretch | at most 4 ps rms | 2.15 ps | model | model bench, tt |
+| drift_slips, 10 ms ramp | 0 | 0 | model | model bench, tt ss ff |
+| drift_error, 10 ms ramp | at most 0.2 UI | 0.0135 UI (ss) | model | model bench, tt ss ff |
+| drift_fast_slips, drift_fast_error (stretch), 5 ms ramp | 0, at most 0.2 UI | 0, 0.0132 UI (ss) | model | model bench, tt ss ff |
+| cold_start, reset to lock at N = 16, 20, 24 | at most 20 us | 8.44 us (ss) | model | model bench, tt ss ff |
+| logic_failures | 0 | 0 | model | logic bench |
+| logic_cases | at least 6 | 12 | model | logic bench |
+| logic_reset, outputs unknown after reset | 0 | 0 | Icarus | logic bench |
 
-The loop bench at tt finds the 5.0 GHz codes (coarse 22, fine 71) from its own DCO runs, fits the TDC (6.92 ps a tap), sets Kp for a phase gain of 0.125 and runs the whole analog top on transistors (1,176 FinFETs) with the logic in co-simulation for 31 reference cycles. The recorded run, `signoff sim signoff/cedrin.toml loop --corner tt`, took 2,205 s of CPU for the 128 ns deck (43,302 time points). Its lock transient is in `doc/lock_transient_tt.png`.
+The model bench fits the model at its corner from its own block runs (every band at three temperatures, the fine profile, the TDC, reference buffer and divider on the analog top) and closes it around the RTL. The logic bench runs its cases around the model with a typical fit written for tests (`tests/cases/model_fit_tt.txt`, typed from the recorded typical figures). The jitter is an estimate of random jitter from simulated sensitivities and device noise: ngspice has no periodic noise analysis, the flicker term uses BSIM-CMG's default parameters, which the ASAP7 cards leave uncalibrated, and the ring's 40 nm devices lie outside the cards' 21 nm fit. The figures by corner and by source are in `doc/datasheet.rst`.
 
-The loop rows at ss and ff, the spur, the model's rows (bandwidth, peaking, jitter, drift, cold start, agreement), the mismatch rows and the logic and flow rows are open, each with its reason in `signoff/pending`. The analytic sampled loop of `cedrin.loopgain` gives 7.8 MHz and 1.4 dB for the planned alpha of 0.125 with Ki = Kp/32 and one cycle of latency; that is a calculation, not the model row.
+The loop bench runs the specification's two-run form at each corner. Its settling run has the DCO, divider, reference buffer and TDC event-driven (XSPICE `d_osc` and `d_fdiv` and digital delay lines), fitted by the bench's own DCO and TDC runs at that corner, with the logic in co-simulation, and runs until the error's mean and slope over its last 16 cycles lie within half a tap and 0.02 tap a cycle. Its transistor runs have every analog block on transistors (1,214 FinFETs): at tt the 31-cycle run from a 130 ps start, and at ss and ff a run started in lock from the settled codes, with a 60 ps reference step. The recorded runs are `signoff sim signoff/cedrin.toml loop --corner C` on this tree; at tt the transistor run took 1,825 s of CPU for its 128 ns (43,297 time points). Its lock transient is in `doc/lock_transient_tt.png`.
+
+The mismatch rows, the flow rows, the comparison against the original divider and the crossings of the analog top are open, each with its reason in `signoff/pending`. signoff's own table labels the model rows "met on the schematic"; those figures come from the model, as the table above says.
 
 ## Tools
 
@@ -49,7 +71,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make lock     # whole transistor loop at typical, with the lock transient PNG
     make test     # unit tests, logic testbench, co-simulation check, signoff run
 
-`make` alone builds the logic's co-simulation library, and `make tuning` draws the DCO tuning curve at tt. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` held to two cores took 79 minutes, of which `signoff run` took 74 and ended SIGNOFF OPEN with every failure on the open list. The loop bench at tt is the longest run in it, about 50 minutes with its DCO search and TDC fit, and it gave the same lock figures as the table.
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. CI_TIME
 
 ## Contents
 
@@ -59,9 +81,9 @@ The table lists the folders.
 |---|---|
 | spice/ | one hand-written subcircuit a file, and the divider and analog top levels |
 | benches/ | ngspice decks, one a bench |
-| rtl/, tb/ | the logic, its co-simulation wrapper, its testbench |
-| model/spice/ | behavioural stand-ins on the blocks' ports |
-| cedrin/ | Python: divider ratio, waveform measurements, loop gain, plots, loop bench |
+| rtl/, tb/ | the logic, its co-simulation wrapper, its testbench, the logic bench and the reset test |
+| model/ | the real-number model and its runner; model/spice/ holds behavioural and event-driven stand-ins on the blocks' ports |
+| cedrin/ | Python: divider ratio, waveform measurements, loop gain, plots, the loop, power, model and logic benches, the model fit, the noise budget |
 | signoff/ | the sign-off configuration, the locked limits, the open items |
 | doc/ | datasheet, design review table, design notes, plots |
-| tests/ | unit tests; tests/cases/ holds inputs written here |
+| tests/ | unit tests; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
