@@ -71,7 +71,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make lock     # whole transistor loop at typical, with the lock transient PNG
     make test     # unit tests, logic testbench, co-simulation check, signoff run
 
-`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. CI_TIME
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` with an empty HOME on all eight cores of this machine took 45 minutes and ended SIGNOFF OPEN, with 34 of 45 specification items met, every failure on the open list, and the three planted faults caught. The benches' own CPU, as each prints it, summed to about 135 minutes (DCO bench 23, divider 6, TDC 5, power 8, model 22, logic 1, loop 70, of which the tt loop bench took 30), and the faults' reruns took about 25 more. The loop bench at tt is the longest single run. A run held to two cores was not made for this release.
 
 ## Contents
 
