@@ -404,6 +404,24 @@ def step_sample(corner):
     return SPUR_CYCLES + 1 if corner == "ss" else 1
 
 
+def transistor_run(setup, name, deck, stop, timing, gains, log):
+    """One run with every block on transistors: its CPU, the bench's
+    per-cycle analysis, and the per-cycle errors and fine codes."""
+    tap, set_point = timing
+    cpu, started = setup["cpu"], time.time()
+    text = bench.ngspice(setup, "loop", deck)
+    seconds = bench.cpu_seconds(text)
+    log(f"{name} done in {(time.time() - started) / 60:.1f} min, "
+        f"{seconds / (stop * 1e9):.1f} s of CPU a nanosecond")
+    print(f"time_points = {bench.time_points(text)}")
+    print(f"cpu_seconds = {seconds:.0f}")
+    result = bench.analyse(setup, tap, set_point, gains, log)
+    result["cpu"] = setup["cpu"] - cpu
+    table = read_table(setup["folder"] / "loop_cycles.csv", ("delay_ps", "fine_code"))
+    result["errors"], result["fine"] = table["delay_ps"] * 1e-12, table["fine_code"]
+    return result
+
+
 def locked_run(setup, codes, tdc, settled_fine, gains, presets, log):
     """Every block on transistors from the settled codes, REF placed for
     zero error and stepped at step_sample; per-cycle errors and figures."""
@@ -419,17 +437,8 @@ def locked_run(setup, codes, tdc, settled_fine, gains, presets, log):
     log(f"locked run: every block on transistors from coarse {coarse} fine {settled_fine} (integrator "
         f"{settled_fine}), REF placed for zero error and moved {REF_STEP * 1e12:.0f} ps later from sample "
         f"{first}, {stop * 1e9:.1f} ns")
-    cpu, started = setup["cpu"], time.time()
-    text = bench.ngspice(setup, "loop", locked_deck(setup, ref_delay, step_edge, stop))
-    seconds = bench.cpu_seconds(text)
-    log(f"locked run done in {(time.time() - started) / 60:.1f} min, "
-        f"{seconds / (stop * 1e9):.1f} s of CPU a nanosecond")
-    print(f"time_points = {bench.time_points(text)}")
-    print(f"cpu_seconds = {seconds:.0f}")
-    result = bench.analyse(setup, tap, set_point, gains, log)
-    result["cpu"] = setup["cpu"] - cpu
-    table = read_table(setup["folder"] / "loop_cycles.csv", ("delay_ps", "fine_code"))
-    result["errors"] = table["delay_ps"] * 1e-12
+    result = transistor_run(setup, "locked run", locked_deck(setup, ref_delay, step_edge, stop), stop,
+                            (tap, set_point), gains, log)
     result["step_sample"] = first
     if setup["corner"] == "ss":
         dco, div = dco_edges(setup)
@@ -577,15 +586,5 @@ def whole_run(setup, codes, tdc, gains, log):
     ref_delay = (first_div - set_point - setup["start_error"] - bench.REF_LAG) % bench.TREF
     stop = first_div + bench.RUN_CYCLES * bench.TREF
     log(f"whole transistor run: {stop * 1e9:.0f} ns, first DIV edge at {first_div * 1e9:.3f} ns")
-    cpu, started = setup["cpu"], time.time()
-    text = bench.ngspice(setup, "loop", bench.loop_deck(setup, ref_delay, stop))
-    seconds = bench.cpu_seconds(text)
-    log(f"whole transistor run done in {(time.time() - started) / 60:.1f} min, "
-        f"{seconds / (stop * 1e9):.1f} s of CPU a nanosecond")
-    print(f"time_points = {bench.time_points(text)}")
-    print(f"cpu_seconds = {seconds:.0f}")
-    result = bench.analyse(setup, tap, set_point, gains, log)
-    result["cpu"] = setup["cpu"] - cpu
-    table = read_table(setup["folder"] / "loop_cycles.csv", ("delay_ps", "fine_code"))
-    result["errors"], result["fine"] = table["delay_ps"] * 1e-12, table["fine_code"]
-    return result
+    return transistor_run(setup, "whole transistor run", bench.loop_deck(setup, ref_delay, stop), stop,
+                          (tap, set_point), gains, log)
