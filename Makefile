@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cedrin.toml
 
-.PHONY: all lock test unit tuning clean
+.PHONY: all lock test unit tuning wire2 mismatch100 crossings clean
 
 all: cosim model
 
@@ -30,6 +30,21 @@ tuning:
 	awk 'BEGIN {print "coarse,f_fine0_ghz,f_fine127_ghz"} /^band [0-9]+:/ {sub(":", "", $$2); print $$2 "," $$3 "," $$4}' \
 	  build/signoff/cedrin.sim.dco/spec/dco/tt/run.log > build/dco_bands_tt.csv
 	$(PYTHON) -m cedrin.plots tuning build/dco_bands_tt.csv doc/dco_tuning_tt.png
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded under doc/sweeps
+# ----------------------------------------------------------------------------
+# Loop and model at the doubled-wire corners, and the mismatch benches there
+wire2: cosim model
+	$(PYTHON) -m cedrin.sweep wire2
+
+# A hundred seeds of each mismatch bench, in slices run side by side
+mismatch100:
+	$(PYTHON) -m cedrin.sweep mismatch100
+
+# Slow and cold, and fast, hot and low supply: loop, DCO and TDC
+crossings: cosim model
+	$(PYTHON) -m cedrin.sweep crossings
 
 # ----------------------------------------------------------------------------
 # Tests

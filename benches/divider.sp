@@ -5,6 +5,9 @@ Cedrin divider bench, ratios 16 to 24 at 6.3 GHz (25 to 31 at 7.0 GHz with run_7
 
 .param cwire=0.15f cscale=1 vdd=0.7
 .param fin=6.3e9 pbase=0 run_7g=0
+.param periods=4 settle=1
+.csparam periods={periods}
+.csparam settle={settle}
 .param tin={1/fin} td={tin/2} tedge=20p
 
 .include ../spice/divider.sp
@@ -12,14 +15,15 @@ Cedrin divider bench, ratios 16 to 24 at 6.3 GHz (25 to 31 at 7.0 GHz with run_7
 * ----------------------------------------------------------------------------
 * Program schedule
 * ----------------------------------------------------------------------------
-* Step j runs N = 16 + pbase + j for four DIV periods, one to settle and three
-* to measure. Each change lands about two input periods after a DIV rising
-* edge, in the short high state and ahead of every swallow window. The times
-* hold because the initial conditions below start the chain in a known state.
+* Step j runs N = 16 + pbase + j for `periods` DIV periods (four), the first
+* `settle` (one) to settle and the rest, at most three, to measure. Each
+* change lands about two input periods after a DIV rising edge, in the short
+* high state and ahead of every swallow window. The times hold because the
+* initial conditions below start the chain in a known state.
 .func bitof(v, k)   {floor(v/pow(2,k)) - 2*floor(v/pow(2,k+1))}
 .func pword(j)      {min(pbase + j, 15)}
 .func level(j, k)   {vdd*(1 - bitof(pword(j), k))}
-.func tchange(j)    {td + (3.5 + 4*(j*(16 + pbase) + j*(j - 1)/2))*tin}
+.func tchange(j)    {td + (3.5 + periods*(j*(16 + pbase) + j*(j - 1)/2))*tin}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -186,6 +190,7 @@ let margin_min       = 1
 let power_uw         = 0
 let nruns            = 1
 
+let nmeas = periods - settle
 let run = 0
 while run lt nruns
   let f      = fin_list[run]
@@ -197,7 +202,7 @@ while run lt nruns
 
   let tin   = 1/f
   let td    = tin/2
-  let ncyc  = 4*(nsteps*(16 + pb) + nsteps*(nsteps - 1)/2)
+  let ncyc  = periods*(nsteps*(16 + pb) + nsteps*(nsteps - 1)/2)
   let tstop = td + (ncyc + 5)*tin
   let tmax  = tin/30
   tran 0.5p $&tstop 0 $&tmax
@@ -213,7 +218,7 @@ while run lt nruns
 * ----------------------------------------------------------------------------
 * Edge times
 * ----------------------------------------------------------------------------
-  let nmax  = 4*nsteps + 10
+  let nmax  = periods*nsteps + 10
   let np    = length(time)
   let last  = np - 1
   let prev  = np - 2
@@ -287,9 +292,10 @@ while run lt nruns
   let j = 0
   while j lt nsteps
     let n       = 16 + pb + j
-    let tchange = td + (3.5 + 4*(j*(16 + pb) + j*(j - 1)/2))*tin
+    let tchange = td + (3.5 + periods*(j*(16 + pb) + j*(j - 1)/2))*tin
 
-* The period holding the change settles; step 0 settles on the first period.
+* i0 is the period holding the change, step 0's is the first period, and
+* the first `settle` periods from it are skipped.
     let i0 = -1
     let k = 0
     while k lt nrise
@@ -313,12 +319,12 @@ while run lt nruns
     let highs    = vector(3)*0 - 1
     let lows     = vector(3)*0 - 1
     let m = 0
-    while m lt 3
+    while m lt nmeas
       let a = -1
       let b = -1
-      if (i0 ge 0) and (i0 + m + 2 lt nrise)
-        let a = rises[i0 + m + 1]
-        let b = rises[i0 + m + 2]
+      if (i0 ge 0) and (i0 + settle + m + 1 lt nrise)
+        let a = rises[i0 + settle + m]
+        let b = rises[i0 + settle + m + 1]
       end
       if a gt 0
         let measured = measured + 1
@@ -387,7 +393,7 @@ while run lt nruns
     let l0   = lows[0]
     let fghz = f/1e9
     echo "ratio $&n at $&fghz GHz: $&c0 $&c1 $&c2, high $&h0 low $&l0, P changed $&offset input periods after DIV rose"
-    if measured eq 3
+    if measured eq nmeas
       if run eq 0
         let ratios_tested = ratios_tested + 1
       else

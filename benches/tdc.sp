@@ -288,7 +288,10 @@ Cqn63 qn63 0 {cwire}
 * Analysis
 * ----------------------------------------------------------------------------
 
-.tran 1p 18.9n 0 50p uic
+* Steps between edges are held to 10 ps. At 50 ps the run stopped at ff_w2
+* with the time step collapsed on the CAL driver's inner node, and at 20 ps
+* it stopped at the slow and cold crossing (ss, -40 C) on the START input.
+.tran 1p 18.9n 0 10p uic
 
 .control
 set num_threads=1
@@ -307,6 +310,13 @@ meas tran t_tap63 when v(xtdc.tap63)=half rise=1 from=1n
 let tap = (t_tap63 - t_tap0)/63
 let tap_ps = tap*1e12
 let span_ps = 64*tap_ps
+
+* STOP skew, the line's ends against the driver's entry in the middle
+meas tran t_clk0  when v(xtdc.clk0)=half  rise=1 from=1n
+meas tran t_clk31 when v(xtdc.clk31)=half rise=1 from=1n
+meas tran t_clk63 when v(xtdc.clk63)=half rise=1 from=1n
+let skew_start_ps = (t_clk0 - t_clk31)*1e12
+let skew_end_ps = (t_clk63 - t_clk31)*1e12
 
 * edge times
 let ncycle = 5
@@ -456,6 +466,8 @@ let power_mw = -i_tdc*vsupply*1e3
 
 echo "tap_ps = $&tap_ps"
 echo "span_ps = $&span_ps"
+echo "stop_skew_start_ps = $&skew_start_ps"
+echo "stop_skew_end_ps = $&skew_end_ps"
 echo "offset_ps = $&offset_ps"
 echo "code_errors = $&code_errors"
 echo "settle_errors = $&settle_errors"

@@ -79,6 +79,15 @@ def environment():
     return setup
 
 
+def process(setup):
+    """The corner's process (tt, ss or ff), which picks the runs a bench
+    makes, so that tt_w2 runs as tt and a crossing at ss as ss."""
+    found = os.environ.get("SIGNOFF_PROCESS", "").strip() or setup["corner"].split("_")[0]
+    if found not in ("tt", "ss", "ff"):
+        raise BenchError(f"corner {setup['corner']} has process {found!r}, where tt, ss or ff is needed")
+    return found
+
+
 def override(name, default, low, high, kind=float):
     """A run setting from the environment, range checked."""
     text = os.environ.get(name, "").strip()
@@ -266,12 +275,57 @@ def preamble(setup, title):
     ]
 
 
-def start(setup, path):
+CAPACITANCE = re.compile(r"^\{?\s*([0-9.]+(?:e-?\d+)?)\s*f\b", re.I)
+
+
+def farads(word):
+    """A designed capacitor's value in fF, from '{0.56f*cscale}' or '0.8f'."""
+    match = CAPACITANCE.match(word)
+    if not match:
+        raise BenchError(f"cannot read the capacitor value {word!r}")
+    return float(match[1])
+
+
+def high_node_banks(netlist_text, node="n2"):
+    """(inner net, code port, share) of every bank cell on the ring node that
+    starts high. Behind an open switch the inner net swings between 0 V and
+    the cell's share of the node, its series capacitor over that plus any
+    designed capacitor from the inner net to ground."""
+    body = subcircuits(netlist_text).get("dco")
+    if body is None:
+        raise BenchError("the netlist holds no dco subcircuit")
+    to_ground = {}
+    for words in body:
+        if words[0][0].lower() == "c" and words[2].lower() == "vss" and "cwire" not in words[3].lower():
+            to_ground[words[1].lower()] = to_ground.get(words[1].lower(), 0.0) + farads(words[3])
+    gates = {words[1].lower(): words[2] for words in body
+             if words[0][0].lower() == "n" and words[3].lower() == "vss" and re.fullmatch(r"(?i)[cf]\d", words[2])}
+    cells = []
+    for words in body:
+        if words[0][0].lower() == "c" and words[1].lower() == node and words[2].lower() in gates:
+            series = farads(words[3])
+            cells.append((words[2], gates[words[2].lower()].upper(), series / (series + to_ground.get(words[2].lower(), 0.0))))
+    if not cells:
+        raise BenchError(f"no bank cell of the dco hangs on {node}")
+    return cells
+
+
+def start(setup, path, codes=None):
     """Initial conditions of the ring and the divider's state, so that every
-    run starts alike. The TDC's dynamic nodes float at DC, so runs use uic."""
+    run starts alike. The TDC's dynamic nodes float at DC, so runs use uic.
+    With the codes given, the inner nets of the bank cells on n2 start where
+    they settle. An inner net left at 0 V under the high node holds the
+    frequency up to 0.4% high for many nanoseconds."""
     lines = []
     if "dco" not in setup["stand_ins"]:
         lines.append(f".ic v({path}xdco.n1)=0 v({path}xdco.n2)={{vdd}} v({path}xdco.n3)=0")
+        if codes is not None:
+            if "banks" not in setup:
+                setup["banks"] = high_node_banks(setup["netlist"].read_text())
+            levels = {**{f"C{k}": bit for k, bit in enumerate(bits(codes[0], 5))},
+                      **{f"F{k}": bit for k, bit in enumerate(bits(codes[1], 7))}}
+            lines += [f".ic v({path}xdco.{net})={share * setup['vdd'] * levels[port]:.4f}"
+                      for net, port, share in setup["banks"]]
     if "divider" not in setup["stand_ins"]:
         divider = f"{path}xdivider."
         lines.append(".ic " + " ".join(f"v({divider}xcell{k}.toggle_slave)={{vdd}} v({divider}mod{k})=0" for k in range(4)))
@@ -306,7 +360,7 @@ def dco_deck(setup, coarse, fine, stop):
         "Xclkfb 0 VDD DIV CLK_FB BUFx2_ASAP7_75t_L",
         "Xoutdrv VDD 0 OUTCLK CLK_OUT outdrv",
         "Cload CLK_OUT 0 100f",
-        *start(setup, ""),
+        *start(setup, "", (coarse, fine)),
         transient(f"{stop:.6e}"),
     ]
     return lines
@@ -375,13 +429,13 @@ def reference(vdd, delay):
     return f"Vref REF_SRC 0 pulse(0 {vdd:g} {delay:.6e} 60p 60p {TREF / 2 - 60e-12:.6e} {TREF:.6e})"
 
 
-def loop_deck(setup, ref_delay, stop, reference_line=None):
+def loop_deck(setup, ref_delay, stop, reference_line=None, codes=None):
     vdd = setup["vdd"]
     saved = ["v(REF_IN)", "v(xtop.refb)", "v(xtop.div)", "v(xtop.outdiv)", "v(CLK_FB)", "v(lock)", "v(lol)"]
     saved += [f"v(LF{k})" for k in range(7)] + [f"v(code{k})" for k in range(7)]
     lines = preamble(setup, "whole loop")
     lines += [reference_line or reference(vdd, ref_delay), "Rref REF_SRC REF_IN 100",
-              *top_instance(), *cosim_lines(setup), *start(setup, "xtop.")]
+              *top_instance(), *cosim_lines(setup), *start(setup, "xtop.", codes)]
     # XSPICE devices cut trtol from 7 to 1 unless xtrtol says otherwise, which
     # made the run 2.5 times slower.
     lines += [transient(f"{stop:.6e}"), ".control", "set xtrtol=7", "run", "rusage all",
@@ -478,7 +532,9 @@ def tdc_deck(setup, delays):
 def tdc_fit(setup, log):
     """Tap and offset of the TDC from two sampled codes."""
     vdd = setup["vdd"]
-    ngspice(setup, "tdc", tdc_deck(setup, (120e-12, 300e-12)))
+    # Both samples stay inside the span at ff, where the offset reaches about
+    # -25 ps and the taps at the far end of the line read short.
+    ngspice(setup, "tdc", tdc_deck(setup, (100e-12, 260e-12)))
     time_axis, vectors = waveforms(setup["folder"] / "tdc.dat")
     refb = measure.crossings(time_axis, vectors["v(refb)"], vdd / 2, "rise")
     stop = measure.crossings(time_axis, vectors["v(stop)"], vdd / 2, "rise")

@@ -30,6 +30,7 @@ AGREEMENT_CYCLES = 31          # cycles of the tt comparison
 BAND_RATIO       = 1.03        # a coarse code, for bands that the step runs never visit
 BAND_CEILING     = 6.9e9       # top of filled-in bands, under the model divider's 7.0 GHz
 DIV_DELAY        = 13e-12      # DCO tap edge to DIV in the tt transistor run
+NO_TRIAL_STEP    = 127         # BAND_STEP for the runs from preset codes
 
 
 class CornerError(bench.BenchError):
@@ -375,10 +376,10 @@ def stepped_reference(vdd, ref_delay, step_edge, step, edges):
     return "Vref REF_SRC 0 pwl(" + " ".join(points) + ")"
 
 
-def locked_deck(setup, ref_delay, step_edge, stop):
+def locked_deck(setup, ref_delay, step_edge, stop, codes=None):
     edges = int(stop / bench.TREF) + 2
     return bench.loop_deck(setup, ref_delay, stop,
-                           stepped_reference(setup["vdd"], ref_delay, step_edge, REF_STEP, edges))
+                           stepped_reference(setup["vdd"], ref_delay, step_edge, REF_STEP, edges), codes)
 
 
 def dco_edges(setup):
@@ -429,7 +430,7 @@ def locked_run(setup, codes, tdc, settled_fine, gains, presets, log):
     setup["cosim"] = bench.build_cosim(setup, {**presets, "RESET_FINE": settled_fine})
     tap, offset = tdc
     set_point = offset + bench.SET_CODE * tap
-    first = step_sample(setup["corner"])
+    first = step_sample(bench.process(setup))
     first_div = bench.first_div_edge(setup, coarse, settled_fine)
     ref_delay = (first_div - set_point - bench.REF_LAG) % bench.TREF
     step_edge = int(round((first_div + first * bench.TREF - set_point - bench.REF_LAG - ref_delay) / bench.TREF))
@@ -437,10 +438,10 @@ def locked_run(setup, codes, tdc, settled_fine, gains, presets, log):
     log(f"locked run: every block on transistors from coarse {coarse} fine {settled_fine} (integrator "
         f"{settled_fine}), REF placed for zero error and moved {REF_STEP * 1e12:.0f} ps later from sample "
         f"{first}, {stop * 1e9:.1f} ns")
-    result = transistor_run(setup, "locked run", locked_deck(setup, ref_delay, step_edge, stop), stop,
+    result = transistor_run(setup, "locked run", locked_deck(setup, ref_delay, step_edge, stop, (coarse, settled_fine)), stop,
                             (tap, set_point), gains, log)
     result["step_sample"] = first
-    if setup["corner"] == "ss":
+    if bench.process(setup) == "ss":
         dco, div = dco_edges(setup)
         window = spur_window(dco, div, 0, SPUR_CYCLES)
         result["spur"] = spur_dbc(window, bench.FREF_HZ)
@@ -455,7 +456,8 @@ def model_step(setup, binary, codes, fine, registers):
     from the sample that carries it."""
     kp_register, ki_register = registers
     arguments = [f"+ratio={setup['ratio']}", f"+coarse={codes[0]}", f"+fine={fine}", f"+kp={kp_register}",
-                 f"+ki={ki_register}", f"+lock_count={bench.LOCK_COUNT}", f"+settle={SPUR_CYCLES}",
+                 f"+ki={ki_register}", f"+lock_count={bench.LOCK_COUNT}", f"+band_step={NO_TRIAL_STEP}",
+                 f"+settle={SPUR_CYCLES}",
                  f"+step_ps={REF_STEP * 1e12:.3f}", f"+after={STEP_CYCLES + 4}"]
     table = run_model(setup, binary, "step", arguments)
     text = (setup["folder"] / "model_step.log").read_text()
@@ -478,7 +480,8 @@ def model_start(setup, binary, codes, tap, start_error, registers):
     # The model measures from the middle of code 32, the bench from its start.
     start_ps = (start_error - 0.5 * tap) * 1e12
     arguments = [f"+ratio={setup['ratio']}", f"+coarse={codes[0]}", f"+fine={codes[1]}", f"+kp={kp_register}",
-                 f"+ki={ki_register}", f"+lock_count={bench.LOCK_COUNT}", f"+start_ps={start_ps:.3f}",
+                 f"+ki={ki_register}", f"+lock_count={bench.LOCK_COUNT}", f"+band_step={NO_TRIAL_STEP}",
+                 f"+start_ps={start_ps:.3f}",
                  "+settle=1", "+step_ps=0", f"+after={AGREEMENT_CYCLES + 8}"]
     table = run_model(setup, binary, "start", arguments)
     return from_first_update(table["phase_error_s"] + 0.5 * tap, table["fine"], codes[1])
@@ -520,8 +523,11 @@ def corner_bench(setup, log):
     registers = (kp_register, ki_register)
     log(f"Kp {kp:.4f}: KP register {kp_register}, KI register {ki_register}, "
         f"Kp {gains[0]:.4f} and Ki {gains[1]:.5f} after the ratio's scale")
+    # BAND_STEP at its top holds off the band-step trial, which would leave the
+    # preset band that the settling run's DCO models. The model bench and the
+    # logic bench run the trial.
     presets = {"RESET_RATIO": ratio, "RESET_COARSE": coarse, "RESET_FINE": fine, "RESET_KP": kp_register,
-               "RESET_KI": ki_register, "RESET_LOCK_COUNT": bench.LOCK_COUNT}
+               "RESET_KI": ki_register, "RESET_LOCK_COUNT": bench.LOCK_COUNT, "RESET_BAND_STEP": NO_TRIAL_STEP}
     setup["cosim"] = bench.build_cosim(setup, presets)
 
     # settling run: the lock rows
@@ -543,7 +549,7 @@ def corner_bench(setup, log):
     write_model_fit(setup, codes, tdc, setup["fit_path"])
     log(f"model fit written to {setup['fit_path']} (preset band and TDC measured, the rest filled in)")
 
-    if setup["corner"] == "tt":
+    if bench.process(setup) == "tt":
         result = whole_run(setup, codes, tdc, gains, log)
         transistor = from_first_update(result["errors"], result["fine"], fine)
         model = model_start(setup, binary, codes, tap, result["start_error"], registers)
@@ -562,7 +568,7 @@ def corner_bench(setup, log):
         if "spur" in result:
             print(f"# ref_spur_dbc: locked run at ss, {SPUR_CYCLES} settled cycles ahead of the step")
             print(f"ref_spur_dbc = {result['spur']:.2f}")
-    bench.report(result, setup["corner"] == "tt" and not setup.get("stand_ins"))
+    bench.report(result, bench.process(setup) == "tt" and not setup.get("stand_ins"))
 
     # agreement over the same cycles of both runs
     if transistor.size < count or len(model) < count:
@@ -586,5 +592,5 @@ def whole_run(setup, codes, tdc, gains, log):
     ref_delay = (first_div - set_point - setup["start_error"] - bench.REF_LAG) % bench.TREF
     stop = first_div + bench.RUN_CYCLES * bench.TREF
     log(f"whole transistor run: {stop * 1e9:.0f} ns, first DIV edge at {first_div * 1e9:.3f} ns")
-    return transistor_run(setup, "whole transistor run", bench.loop_deck(setup, ref_delay, stop), stop,
+    return transistor_run(setup, "whole transistor run", bench.loop_deck(setup, ref_delay, stop, codes=(coarse, fine)), stop,
                           (tap, set_point), gains, log)

@@ -417,7 +417,7 @@ def main():
     log(f"time from reset to lock in the model, worst at ratio {ratio}")
     print(f"cold_lock_us = {value:.3f}")
 
-    if setup["corner"] == "tt":
+    if bench.process(setup) == "tt":
         noise_figures(setup, kdco, log)
 
     seconds = model_fit.CPU_SECONDS

@@ -443,7 +443,7 @@ def calibration_deck(setup, coarse, fine, first_div, period):
         f"VLLATE LLATE 0 pwl(0 0 {late_on:.6e} 0 {late_on + 15e-12:.6e} {vdd:g})",
         "Xtop " + " ".join(net.get(port, port) for port in ports) + " cedrin",
         "Cload CLK_OUT 0 100f",
-        *bench.start(setup, "xtop."),
+        *bench.start(setup, "xtop.", (coarse, fine)),
         bench.transient(f"{stop:.6e}"),
     ]
     saved = ["v(REF_IN)", "v(xtop.refb)", "v(xtop.div)", "v(xtop.divlate)", "v(xtop.outdiv)", "v(xtop.xtdc.clk)"]

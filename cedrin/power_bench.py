@@ -19,7 +19,7 @@ def power_deck(setup, coarse, fine):
     lines = bench.preamble(setup, "analog top at 6.0 GHz") + bench.static_codes(coarse, fine, vdd, RATIO)
     lines += [
         bench.reference(vdd, 0.5e-9), "Rref REF_SRC REF_IN 100",
-        *bench.top_instance(), *bench.start(setup, "xtop."),
+        *bench.top_instance(), *bench.start(setup, "xtop.", (coarse, fine)),
         bench.transient(f"{SETTLE + WINDOW:.6e}"),
         f".meas tran supply avg i(Vdd) from={SETTLE:.6e} to={SETTLE + WINDOW:.6e}",
         f".meas tran first when v(xtop.outdiv)={{vdd/2}} rise=1 td={SETTLE:.6e}",

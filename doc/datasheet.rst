@@ -48,9 +48,10 @@ their device counts.
      - 4
    * - dco
      - VDD VSS C0..C4 F0..F6 OUT_DIV OUT_CLK
-     - three starved inverters at twice the minimum length; 5-bit coarse
-       bank on every node; 127 identical fine units on one node
-     - 166
+     - three starved inverters at twice the minimum length; 31 identical
+       coarse cells on every node; 127 identical fine units taken in turn
+       from the three nodes
+     - 240
    * - div23
      - VDD VSS CK MODIN P MODOUT OUT
      - 2/3 cell of four static latches, the AND merged into the master
@@ -102,14 +103,51 @@ DIV is high for its short state (8 DCO periods), so the logic's half cycle
 from the falling edge of its loop clock to the next rising edge is the long
 state.
 
+The divider's margins under mismatch come from the divider mismatch bench
+(``signoff sim signoff/cedrin.toml divider_mismatch --corner C``,
+schematic). Each seed draws a threshold offset of 15 mV sigma for every one
+of the divider's 212 FinFETs and runs one transient at 6.3 GHz through the
+bench's real source impedance and loads, with P stepped from 16 to 24 and
+one DIV period measured at each ratio. The table gives the ten fixed seeds of
+the bench and the hundred of ``make mismatch100``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Seeds
+     - Wrong ratios
+     - DIV_LATE errors
+     - Least retiming margin (ps)
+   * - divider_mismatch, ss
+     - 1 to 10
+     - 0 of 90
+     - 0
+     - 75.99 (seed 10)
+   * - divider_mismatch, ss_w2
+     - 1 to 10
+     - 0 of 90
+     - 0
+     - 51.35 (seed 10)
+   * - mismatch100, ss
+     - 1 to 100
+     - 0 of 900
+     - 0
+     - 75.2 (seed 89)
+
+Without mismatch the retiming margin is 78.55 ps at ss, so the spread of
+threshold moves it by about 3 ps. The hundred-seed run is recorded seed by
+seed in ``doc/sweeps/mismatch100_divider_mismatch.csv``.
+
 4. DCO
 ======
 
 The ring's frequency is set by 32 coarse bands and 127 fine units, each band
-overlapping the next by about 40% of its span. The table gives the DCO bench's
-figures at each corner (``signoff sim signoff/cedrin.toml dco --corner C``,
-schematic). The fine step and the band step are those of the band that
-holds 5.0 GHz.
+overlapping the next by 44 to 52% of its span. The table gives the DCO
+bench's figures at each corner (``signoff sim signoff/cedrin.toml dco --corner
+C``, schematic). The fine step and the band step are those of the band that
+holds 5.0 GHz, and the spread is the largest difference between band steps
+over 4.0 to 6.0 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -121,53 +159,72 @@ holds 5.0 GHz.
      - Fine DNL (LSB)
      - Fine step (MHz)
      - Band step (codes)
-     - 5.0 GHz codes
+     - Spread (codes)
    * - tt
-     - 2.202
-     - 9.976
-     - 40.96
-     - 0.204
-     - 3.570
-     - 73.2
-     - 22, 71
+     - 2.234
+     - 11.42
+     - 50.0
+     - 0.121
+     - 4.197
+     - 62.6
+     - 1.89
    * - ss
-     - 1.300
-     - 6.465
-     - 40.59
-     - 0.304
-     - 5.552
-     - 75.5
-     - 29, 71
+     - 1.318
+     - 7.570
+     - 52.3
+     - 0.200
+     - 7.149
+     - 59.4
+     - 1.85
    * - ff
-     - 3.800
-     - 15.04
-     - 40.30
-     - 0.138
-     - 2.001
-     - 74.8
-     - 9, 88
+     - 3.856
+     - 16.75
+     - 48.3
+     - 0.117
+     - 2.284
+     - 65.2
+     - 0.95
+   * - tt_w2
+     - 2.232
+     - 9.983
+     - 46.1
+     - 0.118
+     - 3.827
+     - 67.8
+     - 1.07
    * - ss_w2
-     - 1.299
-     - 6.055
-     - 14.98
-     - 0.196
-     - 3.779
-     - 107.8
-     - 29, 111
+     - 1.317
+     - 6.605
+     - 48.4
+     - 0.160
+     - 6.281
+     - 64.8
+     - 0.82
    * - ff_w2
-     - 3.796
-     - 14.21
-     - 9.76
-     - 0.114
-     - 1.492
-     - 101.1
-     - 10, 28
+     - 3.853
+     - 14.74
+     - 44.0
+     - 0.130
+     - 2.105
+     - 70.8
+     - 1.77
 
-The overlap with doubled wire load misses the specification's 30%. The fine
-unit (0.305 fF) is about the size of the wire on its own inner net, so the
-fine step shrinks by about a third when that wire doubles while the band step
-barely moves. The banks are redesigned in the mismatch work, and the row
-stands open until then.
+Both banks are built so that their steps hold when the wire load on every
+local net doubles. Each coarse bit switches 2^k identical cells on every ring
+node (4.75 fF behind a six-fin switch, each cell with its own inner net), so
+the bit weights stay binary whatever the wire on the inner nets, and the
+unequal sensitivities of the three nodes cancel in every bit. Each fine unit
+is 0.56 fF in series into an inner net that carries a designed 0.8 fF, so
+the wire on that net changes the step by about a tenth where it changed the
+old 0.305 fF unit's by a third. The fine units are taken in turn from the
+three nodes, which keeps the band step in fine codes flat from band to band.
+The open cells of both banks set the top of the range, and the ring carries
+no fixed load capacitor. At every corner and wire load the fine range covers
+at least 1.79 band steps and f_max lies at least 10% above 6.0 GHz. The
+design's tries are recorded in the notes "DCO band step drifted across bands
+with the fine bank on n3 alone", "DCO coarse cells shared out over the ring
+nodes gave uneven carries" and "DCO coarse cells on one ring node collapsed
+its swing".
 
 The figure ``dco_tuning_tt.png`` shows the bands that reach 4.0 to 6.0 GHz at
 tt. It is generated by ``make tuning`` from the band lines of the DCO bench's
@@ -183,8 +240,16 @@ The product must feed the ring from a regulated supply with under about
 ======
 
 The TDC's line is started by REFB and sampled by DIV. Its tap follows the
-inverter speed and is left untrimmed. The table gives the TDC bench's figures
-(``signoff sim signoff/cedrin.toml tdc --corner C``, schematic).
+inverter speed and is left untrimmed. The STOP net is drawn as one wire
+segment a stage (0.63 um, 32.4 ohm and the local wire load each, from the
+clock-wire resistance of the asap7 platform's layer settings), driven at the
+middle of the line, so each sampler sees its own clock arrival. Each sampler
+is a TSPC flip-flop with a sense inverter and an n keeper on its precharge
+node, twelve FinFETs, so a node left low by a decision at the set point is
+pulled to ground before the logic reads it. The table gives the TDC bench's
+figures (``signoff sim signoff/cedrin.toml tdc --corner C``, schematic). The
+skew is that of the clock at tap 0 and at tap 63 behind the clock at the
+middle.
 
 .. list-table::
    :header-rows: 1
@@ -193,31 +258,107 @@ inverter speed and is left untrimmed. The table gives the TDC bench's figures
      - Tap (ps)
      - Span (ps)
      - Offset (ps)
+     - STOP skew (ps)
    * - tt
      - 7.09
      - 453.7
-     - -16.7
+     - -26.1
+     - 6.3, 6.3
    * - ss
      - 9.57
      - 612.7
-     - -27.9
+     - -37.5
+     - 5.9, 5.8
    * - ff
      - 5.45
      - 348.9
-     - -12.3
+     - -23.9
+     - 7.0, 7.1
    * - ff_w2
      - 7.06
-     - 451.7
-     - -13.3
+     - 451.5
+     - -25.0
+     - 9.6, 9.6
 
-START reaches tap 0 through one inverter and STOP the samplers through three,
-which gives the offset. For calibration the line is fed by DIV (START_CAL)
-and sampled through a select (STOP_CAL) that passes DIV or DIV_LATE, one DCO
-period later, through the same devices. The logic reads the code with both
-inputs from DIV, then with DIV_LATE, and subtracts, so the offset drops out.
-The model bench's calibration run on the analog top read codes 5 and 33 at
-tt, 5 and 26 at ss and 5 and 42 at ff, and its calibrated tap lies within
-0.5% of the tap fitted on the line at every corner.
+START reaches tap 0 through one inverter and STOP the samplers through three
+and half the wire, which gives the offset. For calibration the line is fed by
+DIV (START_CAL) and sampled through a select (STOP_CAL) that passes DIV or
+DIV_LATE, one DCO period later, through the same devices. The logic reads the
+code with both inputs from DIV, then with DIV_LATE, and subtracts, so the
+offset drops out. The model bench's calibrated tap lies within 0.6% of the
+tap fitted on the line at every corner (section 7).
+
+The TDC's margins under mismatch come from the TDC mismatch bench
+(``signoff sim signoff/cedrin.toml tdc_mismatch --corner ff``, schematic).
+Each seed draws a threshold offset of 15 mV sigma for every FinFET of the
+TDC. One transient of the whole TDC behind the reference buffer, with a DIV
+driver like the retiming flop's and the real loads, gives every tap's
+arrival after START, every sampler's clock arrival after STOP and the word
+at the logic's read on the falling edge of clk_fb. A second and a third
+transient drive all 64 stage copies of the same seed at once, each sampler's
+clock swept against its own tap, a narrow sweep half a tap apart and then a
+fine sweep a sixth of a tap apart that runs to the logic's read. Each code
+transition is the tap's arrival less its sampler's clock arrival plus the
+sampler's set point, so the DNL is taken from the sorted transitions and is
+good to about a twelfth of a tap. A sample of the fine sweep is undecided
+when its output lies between 20% and 80% of the supply at the read. The
+table gives the ten fixed seeds at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Span (ps)
+     - DNL (LSB)
+     - Undecided (word, fine sweep)
+   * - 1
+     - 350.90
+     - 0.458
+     - 0, 0
+   * - 2
+     - 346.68
+     - 0.495
+     - 0, 1
+   * - 3
+     - 348.30
+     - 0.380
+     - 0, 0
+   * - 4
+     - 351.56
+     - 0.620
+     - 0, 0
+   * - 5
+     - 349.22
+     - 0.517
+     - 0, 0
+   * - 6
+     - 350.64
+     - 0.469
+     - 0, 0
+   * - 7
+     - 345.48
+     - 0.453
+     - 0, 1
+   * - 8
+     - 348.07
+     - 0.437
+     - 0, 0
+   * - 9
+     - 349.66
+     - 0.601
+     - 0, 0
+   * - 10
+     - 353.38
+     - 0.518
+     - 0, 1
+
+The least span is 345.5 ps against 250 ps and the largest DNL 0.620 LSB
+against the stretch limit of 1.0 LSB. Three of the 1,280 fine-sweep samples
+were undecided at the read, each on a rising tap where the precharge node was
+left just above the sense inverter's trip point, which the n keeper does not
+pull. No word of the whole-TDC runs held an undecided bit. A p keeper that
+closes the loop both ways is the open fix (note "TDC sampler left bits
+undecided at the logic's read").
 
 6. Logic
 ========
@@ -332,10 +473,11 @@ synchroniser holds the register file until then.
    * - 12
      - BAND_STEP
      - [6:0]
-     - 72
+     - 64
      - rw
      - nominal band step in fine codes, used at every coarse boundary until
-       one is measured
+       one is measured (the DCO bench reads 59 to 71 over the corners and
+       wire loads)
    * - 13
      - TDC_PERIOD
      - [9:0]
@@ -499,9 +641,9 @@ block runs. The table lists the cases and what they found in that run.
      - 4 steps, worst \|e\| 3 codes
    * - trial_mid
      - locked at fine 71 the trial waits, then the DCO is ramped until the
-       trial runs
-     - measured band step 71.38 codes against 72.11 in the fit, worst \|e\|
-       3 codes
+       trial runs from the reset BAND_STEP of 64, 8 codes below the fit
+     - measured band step 71.56 codes against 72.11 in the fit, worst \|e\|
+       5 codes
    * - trial_error
      - the same with BAND_STEP written as 52, 20 codes below the fit (DR8),
        lock held and the step measured within 2 codes

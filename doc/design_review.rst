@@ -193,8 +193,11 @@ covers it. A run of a later release is marked *not run yet*.
    * - RV5
      - The TDC's STOP net is one node, so skew along the line can't show.
      - Serious
-     - One wire segment a stage.
-     - Not built yet (mismatch work).
+     - One wire segment a stage (0.63 um, 32.4 ohm and the local wire
+       load each), driven at the middle of the line.
+     - TDC bench at tt, ss, ff and ff_w2, which prints the STOP skew to
+       both ends of the line (7.0 ps at ff); TDC mismatch bench at ff
+       and ff_w2, whose DNL comes from the skewed clock arrivals.
    * - RV6
      - Block benches loaded DIV with ideal 2 fF and the DCO outputs with
        smaller inverters than the real next stages.
@@ -244,8 +247,14 @@ covers it. A run of a later release is marked *not run yet*.
      - The TDC samplers do not regenerate; undecided bits and DNL are judged
        by no row.
      - Serious
-     - Undecided bits and DNL printed for every mismatch seed.
-     - Not built yet (mismatch work).
+     - Undecided bits and DNL printed for every mismatch seed; each sampler
+       gains a sense inverter and an n keeper, so a precharge node left
+       low after a late decision is pulled to ground.
+     - TDC mismatch bench at ff (rows tdc_span_mismatch,
+       tdc_mismatch_seeds, stretch tdc_dnl_mismatch). One sample near a
+       set point stays undecided in about one seed in five, where the
+       keeper does not act (a node left just above the sense inverter's
+       trip point); it is listed as open.
    * - RV14
      - The 31-cycle transistor run ends near the loop's undershoot, before
        it has settled.
@@ -260,5 +269,8 @@ covers it. A run of a later release is marked *not run yet*.
      - With doubled wire load the bands overlap by only 15.0% at ss_w2 and
        9.8% at ff_w2.
      - Serious
-     - Banks that hold their steps across the parasitic.
-     - Row dco_overlap_wire2, open with its figures (mismatch work).
+     - Banks that hold their steps across the parasitic: coarse bits of
+       identical cells on every node, fine units in series with a designed
+       0.8 fF on their inner nets, taken in turn from the three nodes.
+     - Rows dco_overlap_wire2 and dco_high_wire2 at ss_w2 and ff_w2 (DCO
+       bench: overlap 48.4% and 44.0%, f_max 6.605 GHz at ss_w2).

@@ -73,7 +73,8 @@ module cedrin_model;
   int    ratio, seed, preset_coarse, preset_fine, kp, ki, lock_count;
   int    cold, settle, after_cycles, max_cycles;
   real   step_ps, start_ps, factor_step, ramp_ms, temp_c, jitter_fs;
-  bit    settle_given;
+  bit    settle_given, band_step_given;
+  int    band_step;
 
   // --------------------------------------------------------------------------
   // Register access
@@ -165,6 +166,26 @@ module cedrin_model;
       wait_cycles(1);
   endtask
 
+  // Waits after lock until the coarse code has held and the phase error has
+  // stayed within two taps for 32 cycles, so that a step lands on a settled
+  // loop and not on the transient of a band-step trial made at lock.
+  task automatic wait_quiet(input int limit);
+    int start, quiet, coarse_seen;
+    start = run_cycle;
+    quiet = 0;
+    coarse_seen = plant.coarse_now;
+    while (quiet < 32 && run_cycle - start < limit) begin
+      wait_cycles(1);
+      if (plant.coarse_now != coarse_seen
+          || plant.phase_error_s > 2.0 * plant.tdc_tap_s || -plant.phase_error_s > 2.0 * plant.tdc_tap_s)
+        quiet = 0;
+      else
+        quiet++;
+      coarse_seen = plant.coarse_now;
+    end
+    $display("quiet_cycle = %0d", run_cycle);
+  endtask
+
   // --------------------------------------------------------------------------
   // Starts
   // --------------------------------------------------------------------------
@@ -179,6 +200,8 @@ module cedrin_model;
     write_register(ADDR_KP, 16'(kp));
     write_register(ADDR_KI, 16'(ki));
     write_register(ADDR_LOCK_COUNT, 16'(lock_count));
+    if (band_step_given)
+      write_register(ADDR_BAND_STEP, 16'(band_step));
     write_register(ADDR_PRESET_COARSE, 16'(preset_coarse));
     write_register(ADDR_PRESET_FINE, 16'(preset_fine));
     write_register(ADDR_CONTROL, 16'(1 << CONTROL_RELOAD));
@@ -248,6 +271,8 @@ module cedrin_model;
     settle_given  = $test$plusargs("settle=");
     after_cycles  = int_argument("after", 400, 1, 100000000);
     max_cycles    = int_argument("max_cycles", 25000, 1, 100000000);
+    band_step_given = $test$plusargs("band_step=");
+    band_step     = int_argument("band_step", 64, 0, 127);
     step_ps       = real_argument("step_ps", 100.0, -1500.0, 1500.0);
     start_ps      = real_argument("start_ps", 0.0, -1500.0, 1500.0);
     factor_step   = real_argument("factor_step", 0.0, -0.5, 0.5);
@@ -286,6 +311,8 @@ module cedrin_model;
         $display("cal_fail = %0d", cal_fail === 1'b1);
         finish(cpu_start);
       end
+      if (!settle_given)
+        wait_quiet(max_cycles);
 
       sum = 0.0;
       for (int n = 0; n < 8; n++) begin

@@ -47,7 +47,7 @@ module cedrin_cosim
   parameter int RESET_COARSE     = 16,
   parameter int RESET_FINE       = 64,
   parameter int RESET_STATE      = int'(STATE_TRACK),
-  parameter int RESET_BAND_STEP  = 72
+  parameter int RESET_BAND_STEP  = 64
 ) (
   input  logic [23:0] in_vec_high,
   input  logic [31:0] in_vec_middle,

@@ -14,7 +14,7 @@ module cedrin_ctrl
   parameter logic [4:0]  RESET_COARSE     = 5'd16,
   parameter logic [6:0]  RESET_FINE       = 7'd64,
   parameter logic [2:0]  RESET_STATE      = STATE_TRACK,
-  parameter logic [6:0]  RESET_BAND_STEP  = 7'd72
+  parameter logic [6:0]  RESET_BAND_STEP  = 7'd64
 ) (
   input  logic        clk_fb,
   input  logic        clk_ref,

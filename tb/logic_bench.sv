@@ -338,7 +338,7 @@ module logic_bench;
     real expected, measured;
     bit  exact;
 
-    exact = nominal_step == 72;
+    exact = nominal_step == 64;
     cold_start(20);
     if (!exact)
       reg_write(ADDR_BAND_STEP, 16'(nominal_step));
@@ -458,7 +458,7 @@ module logic_bench;
     else if (case_name == "cal_fail_high")   cannot_calibrate(24, 0.5, "a target above the highest band");
     else if (case_name == "ratio_write")     ratio_write;
     else if (case_name == "drift_step")      drift_step;
-    else if (case_name == "trial_mid")       trial_from_mid(72);
+    else if (case_name == "trial_mid")       trial_from_mid(64);
     else if (case_name == "trial_error")     trial_from_mid(52);
     else if (case_name == "crossing")        crossing;
     else if (case_name == "frequency_step")  frequency_step;

@@ -434,7 +434,7 @@ def test_code_search_finds_the_nearest_codes(monkeypatch, ratio):
     runs = []
     monkeypatch.setattr(loop_bench, "ngspice", fake_readings(runs))
     target = ratio * 250e6
-    setup = {"vdd": VDD, "ratio": ratio, "stand_ins": [], "header": "h", "cells": "c", "levels": []}
+    setup = {"vdd": VDD, "ratio": ratio, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp"}
     coarse, fine, kdco, frequency = loop_bench.find_codes(setup, lambda text: None, target)
     assert coarse == min(range(32), key=lambda code: abs(synthetic_dco(code, 64) - target))
     assert fine == min(range(128), key=lambda code: abs(synthetic_dco(coarse, code) - target))
@@ -588,8 +588,46 @@ def test_power_bench_frequency_outside_half_a_percent_fails(frequency):
 
 
 def test_power_deck_counts_periods_inside_its_window():
-    setup = {"vdd": VDD, "header": "h", "cells": "c", "levels": [], "stand_ins": []}
+    setup = {"vdd": VDD, "header": "h", "cells": "c", "levels": [], "stand_ins": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp"}
     deck = power_bench.power_deck(setup, 25, 78)
     assert f"rise={1 + power_bench.PERIODS} td=2.500000e-09" in deck
     # the counted periods end inside the supply window even 10% slow
     assert power_bench.PERIODS / (0.9 * 6.0e9) < power_bench.WINDOW
+
+
+def test_process_picks_the_runs(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    assert loop_bench.process({"corner": "tt_w2"}) == "tt"
+    assert loop_bench.process({"corner": "ss"}) == "ss"
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert loop_bench.process({"corner": "crossing"}) == "ff"
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.process({"corner": "tt"})
+
+
+def test_high_node_banks_start_where_they_settle(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((loop_bench.ROOT / "spice" / "dco.sp").read_text())
+    banks = loop_bench.high_node_banks(netlist.read_text())
+    coarse = [cell for cell in banks if cell[1].startswith("C")]
+    fine = [cell for cell in banks if cell[1].startswith("F")]
+    assert len(coarse) == 31 and len(fine) == 42
+    assert {share for _, _, share in coarse} == {1.0}
+    assert {round(share, 4) for _, _, share in fine} == {round(0.56 / (0.56 + 0.8), 4)}
+    setup = {"stand_ins": [], "netlist": netlist, "vdd": 0.7}
+    lines = loop_bench.start(setup, "xtop.", (1, 2))
+    levels = dict(re.findall(r"\.ic v\(xtop\.xdco\.(\w+)\)=([0-9.]+)", "\n".join(lines)))
+    # coarse bit 0 is one cell a node and fine bit 1 two units, one of them on n2
+    levels.pop("n1")
+    assert [net for net, value in levels.items() if float(value) > 0] == ["cb2_0", "fu1"]
+    assert float(levels["cb2_0"]) == pytest.approx(0.7) and float(levels["fu1"]) == pytest.approx(0.7 * 0.4118, abs=1e-3)
+    assert len(levels) == 73
+    assert not any("xdco.cb2" in line for line in loop_bench.start(setup, "xtop."))
+
+
+def test_high_node_banks_refuse_a_garbled_dco():
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.high_node_banks(".subckt other A\n.ends\n")
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.high_node_banks(".subckt dco VDD VSS\nCx n2 in1 {big*cscale}\nNx in1 C0 VSS VSS nmos_lvt\n.ends\n")
