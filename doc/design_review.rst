@@ -66,7 +66,8 @@ covers it. A run of a later release is marked *not run yet*.
      - A 5 ps tap leaves the TDC span under 250 ps at the fast corner.
      - Serious
      - About 6 ps a tap at tt, at least 290 ps of span at ff.
-     - Row tdc_span at every corner (TDC bench); mismatch rows (not run yet).
+     - Row tdc_span at every corner (TDC bench); rows tdc_span_mismatch and
+       tdc_mismatch_seeds at ff (TDC mismatch bench, least span 345.5 ps).
    * - DR6
      - Register writes after reset took 7 to 9 reference cycles, which lost
        the transistor run's preset phase.
@@ -106,8 +107,9 @@ covers it. A run of a later release is marked *not run yet*.
    * - DR10
      - Ten divider mismatch seeds did not fit the time limit.
      - Serious
-     - One transient a seed with P stepped.
-     - Divider mismatch bench (not built yet).
+     - One transient a seed with P stepped, one DIV period measured a ratio.
+     - Divider mismatch bench at ss: ten seeds in 323 s of CPU (rows
+       divider_mismatch and divider_mismatch_seeds).
    * - DR11
      - A second form of the loop gain lacked the ring's factor of six.
      - Minor
@@ -263,7 +265,7 @@ covers it. A run of a later release is marked *not run yet*.
        divider, run until its printed criterion holds; the transistor run
        keeps lock_transistors_tt.
      - Rows lock, lock_start_error and lock_frequency from the settling run
-       at tt, ss and ff (loop bench, settled after 84, 75 and 75 cycles);
+       at tt, ss and ff (loop bench, settled after 120, 84 and 81 cycles);
        settling criterion tests in ``tests/test_loop_corners.py``.
    * - RV15
      - With doubled wire load the bands overlap by only 15.0% at ss_w2 and

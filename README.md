@@ -15,52 +15,58 @@ Cedrin is an integer-N all-digital PLL that clocks the PHY of a wide stacked-mem
 
 ## Results
 
-Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net.
+Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`, section 11) gives every row's margin at both wire loads.
 
 | Row | Limit | Worst figure | From | Run |
 |---|---|---|---|---|
-| dco_low, lowest DCO frequency | at most 4.0 GHz | 3.800 GHz (ff) | schematic | dco bench, tt ss ff |
-| dco_high, highest DCO frequency | at least 6.0 GHz | 6.465 GHz (ss) | schematic | dco bench, tt ss ff |
-| dco_overlap, band overlap over 4 to 6 GHz | at least 30% | 40.30% (ff) | schematic | dco bench, tt ss ff |
-| dco_fine_dnl, fine-bank DNL | at most 0.5 LSB | 0.304 LSB (ss) | schematic | dco bench, tt ss ff |
-| dco_low_wire2 | at most 4.0 GHz | 3.796 GHz (ff_w2) | schematic | dco bench, ss_w2 ff_w2 |
-| dco_high_wire2 | at least 6.0 GHz | 6.055 GHz (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
-| dco_overlap_wire2 | at least 30% | **9.76% (ff_w2), not met, open** | schematic | dco bench, ss_w2 ff_w2 |
-| dco_fine_dnl_wire2 | at most 0.5 LSB | 0.196 LSB (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
+| dco_low, lowest DCO frequency | at most 4.0 GHz | 3.856 GHz (ff) | schematic | dco bench, tt ss ff |
+| dco_high, highest DCO frequency | at least 6.0 GHz | 7.570 GHz (ss) | schematic | dco bench, tt ss ff |
+| dco_overlap, band overlap over 4 to 6 GHz | at least 30% | 48.3% (ff) | schematic | dco bench, tt ss ff |
+| dco_fine_dnl, fine-bank DNL | at most 0.5 LSB | 0.200 LSB (ss) | schematic | dco bench, tt ss ff |
+| dco_low_wire2 | at most 4.0 GHz | 3.853 GHz (ff_w2) | schematic | dco bench, ss_w2 ff_w2 |
+| dco_high_wire2 | at least 6.0 GHz | 6.605 GHz (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
+| dco_overlap_wire2 | at least 30% | 44.0% (ff_w2) | schematic | dco bench, ss_w2 ff_w2 |
+| dco_fine_dnl_wire2 | at most 0.5 LSB | 0.160 LSB (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
 | divider_ratios, miscounts at 6.3 GHz | 0 | 0 | schematic | divider bench, ss |
 | divider_tested, ratios run | at least 9 | 9 | schematic | divider bench, ss |
 | divider_ratios_wire2, divider_tested_wire2 | 0, at least 9 | 0, 9 | schematic | divider bench, ss_w2 |
 | div_short_state_high (project row), ratios with DIV low shorter than high | 0 | 0 | schematic | divider bench, ss |
+| divider_mismatch, miscounts over ten seeds of 15 mV sigma | 0 | 0 of 90 | schematic | divider_mismatch bench, ss |
+| divider_mismatch_seeds | at least 10 | 10 | schematic | divider_mismatch bench, ss |
+| div_mismatch_late, div_mismatch_short_state_high (project rows) | 0, 0 | 0, 0 | schematic | divider_mismatch bench, ss |
 | tdc_span, span of 64 taps | at least 250 ps | 348.9 ps (ff) | schematic | tdc bench, tt ss ff |
-| tdc_span_wire2 | at least 250 ps | 451.7 ps (ff_w2) | schematic | tdc bench, ff_w2 |
-| power at 6.0 GHz (analog top, logic not included) | at most 32 mW | 1.035 mW at 5.9985 GHz | schematic | power bench, tt |
-| power_wire2 | at most 32 mW | 1.051 mW at 6.001 GHz | schematic | power bench, tt_w2 |
-| lock_transistors_tt, cycles held at the end, every block on transistors | at least 8 | 12 (held in the lock window, not settled) | schematic | loop bench, tt, 31-cycle transistor run |
-| lock, cycles held at the end of the settling run | at least 8 | 54 (ff) | schematic, event-driven DCO, divider and TDC fitted at the corner | loop bench, settling run, tt ss ff |
-| lock_start_error | at least 100 ps | 120.0 ps (ss, ff) | as lock | loop bench, settling run, tt ss ff |
-| lock_frequency, over the held cycles | 4.99 to 5.01 GHz | 4.9996 GHz (ss) | as lock | loop bench, settling run, tt ss ff |
+| tdc_span_wire2 | at least 250 ps | 451.5 ps (ff_w2) | schematic | tdc bench, ff_w2 |
+| tdc_span_mismatch, least span over ten seeds of 15 mV sigma | at least 250 ps | 345.5 ps | schematic | tdc_mismatch bench, ff |
+| tdc_mismatch_seeds | at least 10 | 10 | schematic | tdc_mismatch bench, ff |
+| tdc_dnl_mismatch (stretch) | at most 1.0 LSB | 0.620 LSB | schematic, from measured code transitions | tdc_mismatch bench, ff |
+| power at 6.0 GHz (analog top, logic not included) | at most 32 mW | 1.036 mW at 6.0027 GHz | schematic | power bench, tt |
+| power_wire2 | at most 32 mW | 1.052 mW at 5.9999 GHz | schematic | power bench, tt_w2 |
+| lock_transistors_tt, cycles held at the end, every block on transistors | at least 8 | LOOP_TT_HELD (held in the lock window, not settled) | schematic | loop bench, tt, 31-cycle transistor run |
+| lock, cycles held at the end of the settling run | at least 8 | LOCK_MIN | schematic, event-driven DCO, divider and TDC fitted at the corner | loop bench, settling run, tt ss ff |
+| lock_start_error | at least 100 ps | 120.0 ps | as lock | loop bench, settling run, tt ss ff |
+| lock_frequency, over the held cycles | 4.99 to 5.01 GHz | FREQ_WORST | as lock | loop bench, settling run, tt ss ff |
 | lock_cycles_checked | at least 10 | 10 (ff) | schematic, every block on transistors | loop bench, transistor run, tt ss ff |
 | lock_count_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
 | lock_sign_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
-| ref_spur | at most -35 dBc | -67.2 dBc | schematic | loop bench, ss, eight settled cycles of the transistor run |
-| model_agreement, model against transistors after a phase step | at most 20% of the step | 13.9% (ss) | model and schematic | loop bench, tt ss ff |
-| bandwidth | 4 to 16 MHz | 7.33 MHz (ff, N = 16) | model | model bench, tt ss ff |
-| peaking | under 3 dB | 2.12 dB (tt, N = 16) | model | model bench, tt ss ff |
-| jitter, random, 10 kHz to 100 MHz | at most 5 ps rms | 2.15 ps, an estimate from device noise and the DCO's impulse sensitivity | model | model bench, tt |
-| jitter_stretch | at most 4 ps rms | 2.15 ps | model | model bench, tt |
+| ref_spur | at most -35 dBc | SPUR | schematic | loop bench, ss, eight settled cycles of the transistor run |
+| model_agreement, model against transistors after a phase step | at most 20% of the step | **AGREE_SS (ss), not met, open**; AGREE_TT (tt), AGREE_FF (ff) | model and schematic | loop bench, tt ss ff |
+| bandwidth | 4 to 16 MHz | 7.42 MHz (ff, N = 24) | model | model bench, tt ss ff |
+| peaking | under 3 dB | 2.80 dB (ff, N = 20, with a band-step trial inside the response) | model | model bench, tt ss ff |
+| jitter, random, 10 kHz to 100 MHz | at most 5 ps rms | 2.41 ps, an estimate from device noise and the DCO's impulse sensitivity | model | model bench, tt |
+| jitter_stretch | at most 4 ps rms | 2.41 ps | model | model bench, tt |
 | drift_slips, 10 ms ramp | 0 | 0 | model | model bench, tt ss ff |
-| drift_error, 10 ms ramp | at most 0.2 UI | 0.0135 UI (ss) | model | model bench, tt ss ff |
-| drift_fast_slips, drift_fast_error (stretch), 5 ms ramp | 0, at most 0.2 UI | 0, 0.0132 UI (ss) | model | model bench, tt ss ff |
-| cold_start, reset to lock at N = 16, 20, 24 | at most 20 us | 8.44 us (ss) | model | model bench, tt ss ff |
+| drift_error, 10 ms ramp | at most 0.2 UI | 0.0137 UI (tt) | model | model bench, tt ss ff |
+| drift_fast_slips, drift_fast_error (stretch), 5 ms ramp | 0, at most 0.2 UI | 0, 0.0133 UI (tt) | model | model bench, tt ss ff |
+| cold_start, reset to lock at N = 16, 20, 24 | at most 20 us | 8.23 us (ss) | model | model bench, tt ss ff |
 | logic_failures | 0 | 0 | model | logic bench |
 | logic_cases | at least 6 | 12 | model | logic bench |
 | logic_reset, outputs unknown after reset | 0 | 0 | Icarus | logic bench |
 
-The model bench fits the model at its corner from its own block runs (every band at three temperatures, the fine profile, the TDC, reference buffer and divider on the analog top) and closes it around the RTL. The logic bench runs its cases around the model with a typical fit written for tests (`tests/cases/model_fit_tt.txt`, typed from the recorded typical figures). The jitter is an estimate of random jitter from simulated sensitivities and device noise: ngspice has no periodic noise analysis, the flicker term uses BSIM-CMG's default parameters, which the ASAP7 cards leave uncalibrated, and the ring's 40 nm devices lie outside the cards' 21 nm fit. The figures by corner and by source are in `doc/datasheet.rst`.
+The model bench fits the model at its corner from its own block runs (every band at three temperatures, the fine profile, the TDC, reference buffer and divider on the analog top) and closes it around the RTL. The logic bench runs its cases around the model with a typical fit written for tests (`tests/cases/model_fit_tt.txt`, generated by `model/tt_test_fit.py` from the typical figures of the DCO before its banks were redesigned). The jitter is an estimate of random jitter from simulated sensitivities and device noise: ngspice has no periodic noise analysis, the flicker term uses BSIM-CMG's default parameters, which the ASAP7 cards leave uncalibrated, and the ring's 40 nm devices lie outside the cards' 21 nm fit. The figures by corner and by source are in `doc/datasheet.rst`.
 
-The loop bench runs the specification's two-run form at each corner. Its settling run has the DCO, divider, reference buffer and TDC event-driven (XSPICE `d_osc` and `d_fdiv` and digital delay lines), fitted by the bench's own DCO and TDC runs at that corner, with the logic in co-simulation, and runs until the error's mean and slope over its last 16 cycles lie within half a tap and 0.02 tap a cycle. Its transistor runs have every analog block on transistors (1,214 FinFETs): at tt the 31-cycle run from a 130 ps start, and at ss and ff a run started in lock from the settled codes, with a 60 ps reference step. The recorded runs are `signoff sim signoff/cedrin.toml loop --corner C` on this tree; at tt the transistor run took 1,825 s of CPU for its 128 ns (43,297 time points). Its lock transient is in `doc/lock_transient_tt.png`.
+The loop bench runs the specification's two-run form at each corner. Its settling run has the DCO, divider, reference buffer and TDC event-driven (XSPICE `d_osc` and `d_fdiv` and digital delay lines), fitted by the bench's own DCO and TDC runs at that corner, with the logic in co-simulation, and runs until the error's mean and slope over its last 16 cycles lie within half a tap and 0.02 tap a cycle. Its runs write BAND_STEP as 127, which holds off the band-step trial, since the settling run's DCO models the preset band alone; the model bench and the logic bench run the trial. Its transistor runs have every analog block on transistors (1,480 FinFETs): at tt the 31-cycle run from a 130 ps start, and at ss and ff a run started in lock from the settled codes, with a 60 ps reference step. At ss the model agreement misses: the bench reads its settled DCO frequencies 3 ns after the ring starts, while the inner nets of the open bank cells are still settling, so the transistor run started in lock runs about 0.05% fast against its fitted zero, and at 125 C leakage adds a slower creep (note "Loop at ss: DCO inner nets still settling in the locked run"). Its lock transient is in `doc/lock_transient_tt.png`.
 
-The mismatch rows, the flow rows, the comparison against the original divider and the crossings of the analog top are open, each with its reason in `signoff/pending`. signoff's own table labels the model rows "met on the schematic"; those figures come from the model, as the table above says.
+The mismatch benches draw a 15 mV sigma threshold offset for every FinFET of the block from ten fixed seeds (`cedrin/mismatch.py`). The divider mismatch bench runs one transient at 6.3 GHz a seed with P stepped from 16 to 24. The TDC mismatch bench takes each code transition from the whole TDC's tap and clock arrivals and from each sampler's set point, found by sweeping all 64 stage copies of the seed at once, so its DNL is good to about a twelfth of a tap. The flow rows and the comparison against the original divider are open, each with its reason in `signoff/pending`. signoff's own table labels the model rows "met on the schematic"; those figures come from the model, as the table above says.
 
 ## Tools
 
@@ -68,10 +74,13 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 
 ## Use
 
-    make lock     # whole transistor loop at typical, with the lock transient PNG
-    make test     # unit tests, logic testbench, co-simulation check, signoff run
+    make lock         # whole transistor loop at typical, with the lock transient PNG
+    make test         # unit tests, logic testbench, co-simulation check, signoff run
+    make wire2        # loop and model at the doubled-wire corners, and the mismatch benches there
+    make mismatch100  # a hundred seeds of each mismatch bench
+    make crossings    # loop, DCO and TDC at slow and cold, and at fast, hot and low supply
 
-`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` with an empty HOME on all eight cores of this machine took 45 minutes and ended SIGNOFF OPEN, with 34 of 45 specification items met, every failure on the open list, and the three planted faults caught. The benches' own CPU, as each prints it, summed to about 135 minutes (DCO bench 23, divider 6, TDC 5, power 8, model 22, logic 1, loop 70, of which the tt loop bench took 30), and the faults' reruns took about 25 more. The loop bench at tt is the longest single run. A run held to two cores was not made for this release.
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` with an empty HOME on all eight cores, made on commit 8e2fc91 before the banks and samplers were redesigned, took 45 minutes and ended SIGNOFF OPEN; its benches' own CPU summed to about 135 minutes and the faults' reruns to about 25 more. The DCO now has 240 FinFETs where it had 166 and the TDC 924 where it had 732, which adds about 15% to every run of the analog top, and the two mismatch benches add about 15 to 22 minutes, so the summed CPU is estimated near 190 minutes, over the 180 that two cores allow in 100 minutes (listed in `signoff/pending` as ci_cpu_budget).
 
 ## Contents
 
@@ -83,7 +92,7 @@ The table lists the folders.
 | benches/ | ngspice decks, one a bench |
 | rtl/, tb/ | the logic, its co-simulation wrapper, its testbench, the logic bench and the reset test |
 | model/ | the real-number model and its runner; model/spice/ holds behavioural and event-driven stand-ins on the blocks' ports |
-| cedrin/ | Python: divider ratio, waveform measurements, loop gain, plots, the loop, power, model and logic benches, the model fit, the noise budget |
+| cedrin/ | Python: divider ratio, waveform measurements, loop gain, plots, the loop, power, model, logic and mismatch benches, the model fit, the noise budget, the runs outside CI |
 | signoff/ | the sign-off configuration, the locked limits, the open items |
-| doc/ | datasheet, design review table, design notes, plots |
+| doc/ | datasheet, design review table, design notes, plots; doc/sweeps/ holds the records of the runs outside CI, written by `cedrin/sweep.py` |
 | tests/ | unit tests; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
