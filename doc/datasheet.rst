@@ -1044,7 +1044,7 @@ models, 0.665 V, -40 C) and fast, hot and low (ff models, 0.665 V, 125 C), from
      - 521.9, 8.15, 0
      - 446.7, 6.98, 0
    * - Loop: cycles held, cycles checked, count and sign errors, agreement
-     - SLOW_COLD_LOOP
+     - 66, 18, 0 and 0, **30.9% of the step, not met**
      - 36, 10, 0 and 0, 12.6% of the step
 
 Every block works at both crossings. At 20 ps steps the TDC bench stopped at

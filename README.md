@@ -41,15 +41,15 @@ Each row of the specification is listed below with its limit, its worst figure, 
 | tdc_dnl_mismatch (stretch) | at most 1.0 LSB | 0.620 LSB | schematic, from measured code transitions | tdc_mismatch bench, ff |
 | power at 6.0 GHz (analog top, logic not included) | at most 32 mW | 1.036 mW at 6.0027 GHz | schematic | power bench, tt |
 | power_wire2 | at most 32 mW | 1.052 mW at 5.9999 GHz | schematic | power bench, tt_w2 |
-| lock_transistors_tt, cycles held at the end, every block on transistors | at least 8 | LOOP_TT_HELD (held in the lock window, not settled) | schematic | loop bench, tt, 31-cycle transistor run |
-| lock, cycles held at the end of the settling run | at least 8 | LOCK_MIN | schematic, event-driven DCO, divider and TDC fitted at the corner | loop bench, settling run, tt ss ff |
+| lock_transistors_tt, cycles held at the end, every block on transistors | at least 8 | 13 (held in the lock window, not settled) | schematic | loop bench, tt, 31-cycle transistor run |
+| lock, cycles held at the end of the settling run | at least 8 | 61 (ff) | schematic, event-driven DCO, divider and TDC fitted at the corner | loop bench, settling run, tt ss ff |
 | lock_start_error | at least 100 ps | 120.0 ps | as lock | loop bench, settling run, tt ss ff |
-| lock_frequency, over the held cycles | 4.99 to 5.01 GHz | FREQ_WORST | as lock | loop bench, settling run, tt ss ff |
+| lock_frequency, over the held cycles | 4.99 to 5.01 GHz | 4.9998 GHz | as lock | loop bench, settling run, tt ss ff |
 | lock_cycles_checked | at least 10 | 10 (ff) | schematic, every block on transistors | loop bench, transistor run, tt ss ff |
 | lock_count_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
 | lock_sign_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
-| ref_spur | at most -35 dBc | SPUR | schematic | loop bench, ss, eight settled cycles of the transistor run |
-| model_agreement, model against transistors after a phase step | at most 20% of the step | **AGREE_SS (ss), not met, open**; AGREE_TT (tt), AGREE_FF (ff) | model and schematic | loop bench, tt ss ff |
+| ref_spur | at most -35 dBc | -64.5 dBc | schematic | loop bench, ss, eight settled cycles of the transistor run |
+| model_agreement, model against transistors after a phase step | at most 20% of the step | **43.0% (ss), not met, open**; 5.9% (tt), 9.4% (ff) | model and schematic | loop bench, tt ss ff |
 | bandwidth | 4 to 16 MHz | 7.42 MHz (ff, N = 24) | model | model bench, tt ss ff |
 | peaking | under 3 dB | 2.80 dB (ff, N = 20, with a band-step trial inside the response) | model | model bench, tt ss ff |
 | jitter, random, 10 kHz to 100 MHz | at most 5 ps rms | 2.41 ps, an estimate from device noise and the DCO's impulse sensitivity | model | model bench, tt |
