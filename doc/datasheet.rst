@@ -819,7 +819,9 @@ start. At ss and ff the run starts in lock from the settled codes, and the
 reference then steps 60 ps later, at ss after eight settled cycles and at ff
 at once. The model, fitted to the same bench's readings, is run from the
 same codes and step, and the largest per-cycle difference of phase error is
-given in % of the step. The table gives the figures.
+given in % of the step. The table gives the figures, at tt and ss from the
+loop bench in the two-core CI run of commit 5d44048 and at ff from
+``signoff sim`` on the same code.
 
 .. list-table::
    :header-rows: 1
@@ -830,7 +832,7 @@ given in % of the step. The table gives the figures.
      - ff
      - Limit
    * - Settling run, cycles to the criterion
-     - 120
+     - 138
      - 84
      - 81
      -
@@ -840,7 +842,7 @@ given in % of the step. The table gives the figures.
      - 120.0
      - at least 100
    * - Cycles held in lock at the end
-     - 100
+     - 119
      - 67
      - 61
      - at least 8
@@ -860,12 +862,12 @@ given in % of the step. The table gives the figures.
      - 0, 0
      - 0, 0
    * - Sign checks that fired
-     - 6
+     - 8
      - 4
      - 4
      -
    * - Model against transistors (% of the step)
-     - 5.9
+     - 6.0
      - **43.0, not met**
      - 9.4
      - at most 20

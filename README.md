@@ -49,7 +49,7 @@ Each row of the specification is listed below with its limit, its worst figure, 
 | lock_count_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
 | lock_sign_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
 | ref_spur | at most -35 dBc | -64.5 dBc | schematic | loop bench, ss, eight settled cycles of the transistor run |
-| model_agreement, model against transistors after a phase step | at most 20% of the step | **43.0% (ss), not met, open**; 5.9% (tt), 9.4% (ff) | model and schematic | loop bench, tt ss ff |
+| model_agreement, model against transistors after a phase step | at most 20% of the step | **43.0% (ss), not met, open**; 6.0% (tt), 9.4% (ff) | model and schematic | loop bench, tt ss ff |
 | bandwidth | 4 to 16 MHz | 7.42 MHz (ff, N = 24) | model | model bench, tt ss ff |
 | peaking | under 3 dB | 2.80 dB (ff, N = 20, with a band-step trial inside the response) | model | model bench, tt ss ff |
 | jitter, random, 10 kHz to 100 MHz | at most 5 ps rms | 2.41 ps, an estimate from device noise and the DCO's impulse sensitivity | model | model bench, tt |
@@ -80,7 +80,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make mismatch100  # a hundred seeds of each mismatch bench
     make crossings    # loop, DCO and TDC at slow and cold, and at fast, hot and low supply
 
-`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` with an empty HOME on all eight cores, made on commit 8e2fc91 before the banks and samplers were redesigned, took 45 minutes and ended SIGNOFF OPEN; its benches' own CPU summed to about 135 minutes and the faults' reruns to about 25 more. The DCO now has 240 FinFETs where it had 166 and the TDC 924 where it had 732, which adds about 15% to every run of the analog top, and the two mismatch benches add about 15 to 22 minutes, so the summed CPU is estimated near 190 minutes, over the 180 that two cores allow in 100 minutes (listed in `signoff/pending` as ci_cpu_budget).
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` with an empty HOME on all eight cores, made on commit 8e2fc91 before the banks and samplers were redesigned, took 45 minutes and ended SIGNOFF OPEN; its benches' own CPU summed to about 135 minutes and the faults' reruns to about 25 more. The DCO now has 240 FinFETs where it had 166 and the TDC 924 where it had 732, which adds about 15% to every run of the analog top, and the two mismatch benches add about 15 to 22 minutes, so the summed CPU is estimated near 190 minutes, over the 180 that two cores allow in 100 minutes (listed in `signoff/pending` as ci_cpu_budget). A clean-clone run of `.ci/run` on commit 5d44048, held to two cores with an empty HOME, was started for this release. The runs outside CI shared the machine with it for its first hour and slowed its benches two to three times in CPU (its loop bench at tt took 6,385 s where a run beside fewer jobs took 2,239 s), so its time is no measure of the budget, and it had not ended when this was written.
 
 ## Contents
 
