@@ -1010,9 +1010,9 @@ The logic rows have no wire load and are left out.
      - 0, 51.35 ps (ss_w2)
 
 Every block row keeps its margin at twice the wire load. The DCO's range top
-falls by 13% and its overlap by 4 points, the TDC's tap lengthens by about a
-third, which widens its span, and the divider's retiming margin falls by a
-third. The loop at ff_w2 holds every lock row. The loop at ss_w2 stopped before
+falls by 13% and its overlap by 4 points, the TDC's tap lengthens by 29% at
+ff, which widens its span, and the divider's retiming margin falls by 29% at
+ss. The loop at ff_w2 holds every lock row. The loop at ss_w2 stopped before
 its transistor run: its TDC fitting run read code 19 at 118.6 ps and code 26
 at 278.7 ps, a 22.9 ps tap and a -316 ps offset that the model refuses. The
 first sample of that run comes 0.5 ns after the supply starts, while the line
