@@ -1,0 +1,17 @@
+# Fine-unit fault stops the model bench's fit
+
+## 1. Symptom
+
+The planted fault tests/faults/fine_unit_small.patch, regenerated for the redesigned fine unit (every series capacitor 0.056 fF in place of 0.56 fF), was applied to a scratch copy and the model bench run at tt. The bench found no band holding 5.0 GHz (coarse 17 spans 5.0252 to 5.0338 GHz) and then stopped in its fit with "band 31 at -40.0 C runs from 2.01063e+10 to 2.02043e+10 Hz". It printed no bandwidth, so the bandwidth row reads "not measured", and a stop is no catch for the fault check.
+
+## 2. Cause
+
+The redesigned ring has no fixed load, and the open fine units make part of the load at the top bands. With units ten times too small, band 31 at -40 C runs above 20 GHz, and the fit's check of the band table accepts bands between 1 and 20 GHz only. With the former DCO the fixed 19.5 fF load held the top band under that bound.
+
+## 3. Fix
+
+Not made in this release. The bands that lie above the model divider's 7.0 GHz are never used by the loop, so the fit should clip them, as the loop bench's fit already fills bands above its ceiling, and leave the bandwidth row to fail on its value. The fault stays on the open list until a CI run shows it caught.
+
+## 4. Run
+
+`signoff sim signoff/cedrin.toml model --corner tt` in a copy of the tree with the fault patch applied, schematic.
