@@ -43,9 +43,20 @@ BEHAVIOURAL   = ("refbuf", "dco", "divider", "tdc")
 # DCO readings
 QUICK_EDGES   = (3, 8)     # rising edges of a quick reading, counted from the start
 QUICK_FLOOR   = 0.4        # of the target: the search reads band 16 first (3.75 GHz at tt)
+NEAR_FLOOR    = 0.7        # of the target, for bands that the search expects near it
+SEARCH_START  = (16, 24)   # bands read first; the search goes on by a secant on the period
+COARSE_SEARCH_READS = 8    # bands the secant may read after the first two
 SETTLE        = 3e-9       # for the open fine switches' inner nets
+TDC_FIRST     = 1.5e-9     # first REF edge of the TDC fit, after the line's power-up (0.5 ns read it at ss_w2)
 SETTLED_SPAN  = 9          # periods of a settled reading
 SETTLED_FLOOR = 0.8        # of the target, for codes chosen to reach it
+
+# Start state of the open bank cells
+RING_NODES    = ("n1", "n2", "n3")
+START_HIGH    = "n2"       # the ring node that starts at VDD
+FLOOR_TRIALS  = (0.0, -0.02, -0.04, -0.06, -0.08, -0.10, -0.12)   # V, swing floors tried
+FLOOR_PERIODS = 10         # ring periods of the floor run, enough to see a net drift
+FLOOR_EDGE    = 35e-12     # edge of the ideal ring node
 
 FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                       r"unable to open|undefined parameter|too (few|many) parameters|no such vector")
@@ -286,46 +297,113 @@ def farads(word):
     return float(match[1])
 
 
-def high_node_banks(netlist_text, node="n2"):
-    """(inner net, code port, share) of every bank cell on the ring node that
-    starts high. Behind an open switch the inner net swings between 0 V and
-    the cell's share of the node, its series capacitor over that plus any
-    designed capacitor from the inner net to ground."""
+def bank_cells(netlist_text):
+    """Every bank cell of the dco: inner net, code port, ring node, share,
+    and its kind (series capacitor, designed capacitors to ground, switch).
+    Behind an open switch the inner net swings by the cell's share of the
+    node, its series capacitor over that plus any designed capacitor from
+    the inner net to ground."""
     body = subcircuits(netlist_text).get("dco")
     if body is None:
         raise BenchError("the netlist holds no dco subcircuit")
     to_ground = {}
     for words in body:
         if words[0][0].lower() == "c" and words[2].lower() == "vss" and "cwire" not in words[3].lower():
-            to_ground[words[1].lower()] = to_ground.get(words[1].lower(), 0.0) + farads(words[3])
-    gates = {words[1].lower(): words[2] for words in body
-             if words[0][0].lower() == "n" and words[3].lower() == "vss" and re.fullmatch(r"(?i)[cf]\d", words[2])}
+            to_ground.setdefault(words[1].lower(), []).append(words[3])
+    switches = {words[1].lower(): words for words in body
+                if words[0][0].lower() == "n" and words[3].lower() == "vss" and re.fullmatch(r"(?i)[cf]\d", words[2])}
     cells = []
     for words in body:
-        if words[0][0].lower() == "c" and words[1].lower() == node and words[2].lower() in gates:
-            series = farads(words[3])
-            cells.append((words[2], gates[words[2].lower()].upper(), series / (series + to_ground.get(words[2].lower(), 0.0))))
+        if words[0][0].lower() == "c" and words[1].lower() in RING_NODES and words[2].lower() in switches:
+            net = words[2].lower()
+            series, ground, switch = words[3], tuple(to_ground.get(net, ())), switches[net]
+            switch = switch[:switch.index("$")] if "$" in switch else switch   # a size's reason
+            share = farads(series) / (farads(series) + sum(farads(word) for word in ground))
+            cells.append({"net": words[2], "port": switch[2].upper(), "node": words[1].lower(), "share": share,
+                          "kind": (series, ground, tuple(switch[5:]))})
+    if not cells:
+        raise BenchError("no bank cell of the dco hangs on a ring node")
+    return cells
+
+
+def high_node_banks(netlist_text, node="n2"):
+    """(inner net, code port, share) of every bank cell on one ring node."""
+    cells = [(cell["net"], cell["port"], cell["share"]) for cell in bank_cells(netlist_text) if cell["node"] == node]
     if not cells:
         raise BenchError(f"no bank cell of the dco hangs on {node}")
     return cells
 
 
+def floor_deck(setup, kinds, frequency):
+    """Open cells of every kind under an ideal ring node, each started from
+    one of the trial swing floors, for FLOOR_PERIODS periods."""
+    period = 1 / frequency
+    lines = [f"* open bank cells at {frequency / 1e9:.3f} GHz", f".include {setup['header']}",
+             f"Vring RING 0 pulse(0 {{vdd}} 0 {FLOOR_EDGE:.3e} {FLOOR_EDGE:.3e} {period / 2 - FLOOR_EDGE:.6e} {period:.6e})"]
+    for index, (series, ground, switch) in enumerate(kinds):
+        for trial, floor in enumerate(FLOOR_TRIALS):
+            net = f"X{index}_{trial}"
+            lines += [f"Cs{index}_{trial} RING {net} {series}",
+                      *(f"Cg{index}_{trial}_{k} {net} 0 {word}" for k, word in enumerate(ground)),
+                      f"Nsw{index}_{trial} {net} 0 0 0 {' '.join(switch)}", f".ic v({net})={floor:.4f}"]
+    lines += [".options method=trap reltol=1e-5", f".tran 1p {FLOOR_PERIODS * period:.6e} 0 1p uic"]
+    for index in range(len(kinds)):
+        for trial in range(len(FLOOR_TRIALS)):
+            lines.append(f".meas tran end{index}_{trial} min v(X{index}_{trial}) "
+                         f"from={(FLOOR_PERIODS - 1) * period:.6e} to={FLOOR_PERIODS * period:.6e}")
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def balanced_floor(drifts, trials=FLOOR_TRIALS):
+    """The swing floor at which an open inner net neither gains nor loses
+    charge, between the trials whose drifts change sign; where none does,
+    the trial of least drift (leakage too small to move the net in a run)."""
+    for (low, high), (before, after) in zip(zip(trials, trials[1:]), zip(drifts, drifts[1:])):
+        if before == 0:
+            return low
+        if (before < 0) != (after < 0):
+            return low + (high - low) * before / (before - after)
+    return trials[int(np.argmin(np.abs(drifts)))]
+
+
+def open_floors(setup, cells):
+    """{kind: swing floor} of the open bank cells at the bench's corner, from
+    a short run of one cell of each kind at every trial floor. Leakage moves
+    an open inner net down until its negative peaks draw back what its
+    positive swing leaks; at ss and 125 C the floor settles near -45 mV with
+    a time constant of about 25 ns, so a run started at 0 V creeps."""
+    kinds = sorted({cell["kind"] for cell in cells})
+    frequency = setup.get("ratio", RATIO) * FREF_HZ
+    text = ngspice(setup, "bank_floors", floor_deck(setup, kinds, frequency))
+    floors = {}
+    for index, kind in enumerate(kinds):
+        drifts = [measured(text, f"end{index}_{trial}") - floor for trial, floor in enumerate(FLOOR_TRIALS)]
+        floors[kind] = balanced_floor(drifts)
+    return floors
+
+
 def start(setup, path, codes=None):
     """Initial conditions of the ring and the divider's state, so that every
     run starts alike. The TDC's dynamic nodes float at DC, so runs use uic.
-    With the codes given, the inner nets of the bank cells on n2 start where
-    they settle. An inner net left at 0 V under the high node holds the
-    frequency up to 0.4% high for many nanoseconds."""
+    With the codes given, every bank cell's inner net starts where it runs:
+    a closed cell at 0 V, an open one at its swing floor, raised by its share
+    of the node on n2, which starts high. An inner net left at 0 V under the
+    high node holds the frequency up to 0.4% high for many nanoseconds, and
+    one at a floor of 0 V creeps where the switches leak."""
     lines = []
     if "dco" not in setup["stand_ins"]:
         lines.append(f".ic v({path}xdco.n1)=0 v({path}xdco.n2)={{vdd}} v({path}xdco.n3)=0")
         if codes is not None:
             if "banks" not in setup:
-                setup["banks"] = high_node_banks(setup["netlist"].read_text())
+                setup["banks"] = bank_cells(setup["netlist"].read_text())
+            if "floors" not in setup:
+                setup["floors"] = open_floors(setup, setup["banks"])
             levels = {**{f"C{k}": bit for k, bit in enumerate(bits(codes[0], 5))},
                       **{f"F{k}": bit for k, bit in enumerate(bits(codes[1], 7))}}
-            lines += [f".ic v({path}xdco.{net})={share * setup['vdd'] * levels[port]:.4f}"
-                      for net, port, share in setup["banks"]]
+            for cell in setup["banks"]:
+                high = setup["vdd"] if cell["node"] == START_HIGH else 0.0
+                level = (setup["floors"][cell["kind"]] + cell["share"] * high) * levels[cell["port"]]
+                lines.append(f".ic v({path}xdco.{cell['net']})={level:.4f}")
     if "divider" not in setup["stand_ins"]:
         divider = f"{path}xdivider."
         lines.append(".ic " + " ".join(f"v({divider}xcell{k}.toggle_slave)={{vdd}} v({divider}mod{k})=0" for k in range(4)))
@@ -366,29 +444,36 @@ def dco_deck(setup, coarse, fine, stop):
     return lines
 
 
-def dco_reading(target, settled):
-    """Stop time and measures of one DCO reading, long enough for a ring
-    well below the target. The frequency drifts over the first nanoseconds
-    while the open switches' inner nets settle, by up to two or three fine
-    codes, so a settled reading starts SETTLE into the run."""
+def dco_reading(target, settled, floor=QUICK_FLOOR):
+    """Stop time and measures of one DCO reading, long enough for a ring at
+    the floor's share of the target. The frequency drifts over the first
+    nanoseconds while the open switches' inner nets settle, by up to two or
+    three fine codes, so a settled reading starts SETTLE into the run."""
     if settled:
         first, last = (f"rise=1 td={SETTLE:.6e}", f"rise={1 + SETTLED_SPAN} td={SETTLE:.6e}")
         span, stop = SETTLED_SPAN, SETTLE + (SETTLED_SPAN + 2) / (SETTLED_FLOOR * target)
     else:
         first, last = (f"rise={QUICK_EDGES[0]}", f"rise={QUICK_EDGES[1]}")
-        span, stop = QUICK_EDGES[1] - QUICK_EDGES[0], (QUICK_EDGES[1] + 1) / (QUICK_FLOOR * target)
+        span, stop = QUICK_EDGES[1] - QUICK_EDGES[0], (QUICK_EDGES[1] + 1) / (floor * target)
     return stop, [f".meas tran first when v({{ring}})={{vdd/2}} {first}",
                   f".meas tran last when v({{ring}})={{vdd/2}} {last}",
                   f".meas tran freq param='{span}/(last-first)'"]
 
 
-def dco_frequency(setup, coarse, fine, target, settled=False):
-    """Frequency at fixed codes."""
+def dco_frequency(setup, coarse, fine, target, settled=False, floor=QUICK_FLOOR):
+    """Frequency at fixed codes. A quick reading with a floor above the
+    bench's own, whose edges fell after the run's end, is run again at the
+    bench's floor."""
     ring = "OUTDIV" if "dco" in setup["stand_ins"] else "xdco.n1"
-    stop, measures = dco_reading(target, settled)
+    stop, measures = dco_reading(target, settled, floor)
     deck = dco_deck(setup, coarse, fine, stop) + [line.replace("{ring}", ring) for line in measures] + [".end"]
     name = f"dco_c{coarse}_f{fine}" + "_settled" * settled
-    return measured(ngspice(setup, name, "\n".join(deck) + "\n"), "freq")
+    try:
+        return measured(ngspice(setup, name, "\n".join(deck) + "\n"), "freq")
+    except BenchError:
+        if settled or floor <= QUICK_FLOOR:
+            raise
+    return dco_frequency(setup, coarse, fine, target, settled, QUICK_FLOOR)
 
 
 def first_div_edge(setup, coarse, fine):
@@ -438,7 +523,8 @@ def loop_deck(setup, ref_delay, stop, reference_line=None, codes=None):
               *top_instance(), *cosim_lines(setup), *start(setup, "xtop.", codes)]
     # XSPICE devices cut trtol from 7 to 1 unless xtrtol says otherwise, which
     # made the run 2.5 times slower.
-    lines += [transient(f"{stop:.6e}"), ".control", "set xtrtol=7", "run", "rusage all",
+    # Only the vectors read back are kept: the whole analog top's held 2 GB.
+    lines += [transient(f"{stop:.6e}"), ".save " + " ".join(saved), ".control", "set xtrtol=7", "run", "rusage all",
               "set wr_singlescale", "set wr_vecnames", "wrdata loop.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -448,22 +534,46 @@ def loop_deck(setup, ref_delay, stop, reference_line=None, codes=None):
 # ----------------------------------------------------------------------------
 
 def find_codes(setup, log, target):
-    """Band and fine code for the target frequency from the bench's own DCO runs."""
-    low, high, middles = 0, 31, {}
-    while low < high:
-        middle = (low + high + 1) // 2
-        middles[middle] = dco_frequency(setup, middle, 64, target)
-        log(f"DCO coarse {middle:2d} fine 64: {middles[middle] / 1e9:.4f} GHz")
-        low, high = (middle, high) if middles[middle] <= target else (low, middle - 1)
+    """Band and fine code for the target frequency from the bench's own DCO
+    runs. Each coarse code adds the same capacitance, so the ring's period
+    at fine 64 falls nearly linearly with the code: after the first two
+    bands, a secant on the period names the next band to read, until two
+    neighbouring bands hold the target between their middles. Bands read
+    after the first two lie near the target, so their runs are shorter."""
+    middles = {}
+
+    def read(coarse, floor):
+        middles[coarse] = dco_frequency(setup, coarse, 64, target, floor=floor)
+        log(f"DCO coarse {coarse:2d} fine 64: {middles[coarse] / 1e9:.4f} GHz")
+
+    for coarse in SEARCH_START:
+        read(coarse, QUICK_FLOOR)
+    for _ in range(COARSE_SEARCH_READS):
+        below = [code for code in middles if middles[code] <= target]
+        low = max(below) if below else -1
+        if (low == 31 or low + 1 in middles) and (low == -1 or low in middles):
+            break
+        # the next band: the secant through the two read bands nearest the target
+        a, b = sorted(sorted(middles, key=lambda code: abs(1 / middles[code] - 1 / target))[:2])
+        slope = (1 / middles[b] - 1 / middles[a]) / (b - a)
+        if not slope < 0:
+            raise BenchError(f"the DCO runs no faster at coarse {b} than at coarse {a}")
+        guess = int(np.clip(round(b + (1 / target - 1 / middles[b]) / slope), 0, 31))
+        if guess in middles:
+            # the secant points at a band read already: read its neighbour toward the target
+            guess = guess + 1 if middles[guess] <= target else guess - 1
+        if guess in middles or not 0 <= guess <= 31:
+            raise BenchError(f"the code search went round without finding two bands about {target / 1e9:.3f} GHz")
+        read(guess, NEAR_FLOOR)
+    else:
+        raise BenchError(f"the code search read {len(middles)} bands without finding two about {target / 1e9:.3f} GHz")
 
     # the band whose middle lies nearest the target
-    for coarse in (low, low + 1):
-        if coarse <= 31 and coarse not in middles:
-            middles[coarse] = dco_frequency(setup, coarse, 64, target)
-            log(f"DCO coarse {coarse:2d} fine 64: {middles[coarse] / 1e9:.4f} GHz")
     coarse = min((code for code in (low, low + 1) if code in middles), key=lambda code: abs(middles[code] - target))
     # both ends drift alike, so the slope needs no settled reading
-    below, above = dco_frequency(setup, coarse, 32, target), dco_frequency(setup, coarse, 96, target)
+    floor = NEAR_FLOOR * middles[coarse] / target
+    below = dco_frequency(setup, coarse, 32, target, floor=floor)
+    above = dco_frequency(setup, coarse, 96, target, floor=floor)
     kdco = (above - below) / 64
     log(f"DCO coarse {coarse:2d} fine 32 and 96: {below / 1e9:.4f} and {above / 1e9:.4f} GHz, {kdco / 1e6:.3f} MHz a code")
     if kdco <= 0:
@@ -504,7 +614,7 @@ def tdc_codes(time_axis, vectors, times, vdd):
 def tdc_deck(setup, delays):
     """The TDC behind the reference buffer, stopped at chosen delays."""
     vdd = setup["vdd"]
-    starts = [0.5e-9 + 3e-9 * k for k in range(len(delays))]
+    starts = [TDC_FIRST + 3e-9 * k for k in range(len(delays))]
     ref, stop = ["0 0"], ["0 0"]
     for start, delay in zip(starts, delays):
         ref += [f"{start:.6e} 0", f"{start + 60e-12:.6e} {vdd:g}", f"{start + 1.5e-9:.6e} {vdd:g}", f"{start + 1.56e-9:.6e} 0"]

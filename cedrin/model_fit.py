@@ -30,7 +30,15 @@ CAL_RATIO    = 16         # the shortest DIV period keeps the calibration run sh
 REF_LEAD     = 150e-12    # REFB ahead of DIV in the normal-mode sample, mid-span at every corner
 REF_LAG      = bench.REF_LAG
 TAPS         = 64
+LINE_TIME    = 1.2e-9     # after the last START: 64 taps of up to 18 ps (12.5 ps at ss_w2)
 MAX_STEP     = "2p"       # 3 ps collapsed at -40 C, chgtol or not
+
+# Band frequencies outside these bounds are misreads, not a ring. The top
+# band of a ring with too little load runs past 20 GHz at -40 C (the fine
+# unit fault reads 20.2 GHz); the plant never reaches it, since it stops
+# above the divider's 7 GHz, so the fit keeps it as read.
+BAND_LOW_HZ  = 1.0e9
+BAND_HIGH_HZ = 50.0e9
 
 # The DCO bench's chgtol, which keeps the step control aware of the kit
 # cells' small parasitic nodes. The first divider cell's stack nodes have no
@@ -39,11 +47,15 @@ MAX_STEP     = "2p"       # 3 ps collapsed at -40 C, chgtol or not
 DCO_OPTIONS  = ".options method=trap chgtol=1e-16 rshunt=1e9"
 
 # To keep the fit near 8 minutes of CPU a corner, three tables are sampled
-# and interpolated linearly. At the corner's temperature every band is run
-# at fine 127 and every fourth band at fine 0, and the rest take the ratio
-# of their ends from their neighbours. The temperature ends are run on every
+# and interpolated linearly. At the corner's temperature every second band
+# under band 24 and every band from 24 up is run at fine 127, and the rest
+# take their period from their neighbours; the ring's period is nearly
+# linear in the coarse capacitance except in the top bands, where it bows
+# most. Every fourth band is run at fine 0, and the rest take the ratio of
+# their ends from their neighbours. The temperature ends are run on every
 # eighth band, and the rest take the ratio to the corner's table. The fine
 # profile is run on every eighth code.
+TOP_BANDS     = tuple(range(0, 24, 2)) + tuple(range(24, COARSE_CODES))
 LOW_END_BANDS = tuple(range(0, COARSE_CODES, 4)) + (COARSE_CODES - 1,)
 END_BANDS     = tuple(range(0, COARSE_CODES, 8)) + (COARSE_CODES - 1,)
 FINE_SAMPLES  = tuple(range(0, FINE_CODES, 8)) + (FINE_CODES - 1,)
@@ -102,7 +114,7 @@ def check_fit(fit):
     for index, table in enumerate(fit.bands):
         for coarse, (bottom, top) in enumerate(table):
             bottom, top = _finite("band", bottom), _finite("band", top)
-            if not 1e9 < bottom < top < 20e9:
+            if not BAND_LOW_HZ < bottom < top < BAND_HIGH_HZ:
                 raise FitError(f"band {coarse} at {fit.dco_temps[index]} C runs from {bottom:.6g} to {top:.6g} Hz")
     if len(fit.fine) != FINE_CODES:
         raise FitError(f"the fine profile has {len(fit.fine)} codes, not {FINE_CODES}")
@@ -429,7 +441,7 @@ def calibration_deck(setup, coarse, fine, first_div, period):
     ref_edge = first_div - REF_LEAD - REF_LAG
     cal_on = first_div + 0.75 * period
     late_on = first_div + 1.75 * period
-    stop = first_div + 2 * period + 0.8e-9
+    stop = first_div + 2 * period + LINE_TIME
     net = {"VSS": "0"}
     lines = preamble(setup, "TDC calibration in the analog top")
     lines += [f"V{name}{k} {name}{k} 0 {vdd * bit:g}"
@@ -587,10 +599,14 @@ def end_table(corner_table, measured, bands=END_BANDS):
     return table
 
 
-def corner_table(readings, low_bands=LOW_END_BANDS):
-    """The corner's band table from every band's top and some bands' bottom:
-    the rest take the ratio of bottom to top interpolated between them."""
-    tops = [readings[(coarse, FINE_CODES - 1)] for coarse in range(COARSE_CODES)]
+def corner_table(readings, low_bands=LOW_END_BANDS, top_bands=TOP_BANDS):
+    """The corner's band table from some bands' tops and bottoms. A band
+    whose top was not run takes its period at fine 127 interpolated between
+    its neighbours; the bottoms take the ratio of bottom to top interpolated
+    between the bands run at fine 0."""
+    periods = [1 / readings[(band, FINE_CODES - 1)] for band in top_bands]
+    tops = [readings.get((coarse, FINE_CODES - 1)) or 1 / float(np.interp(coarse, top_bands, periods))
+            for coarse in range(COARSE_CODES)]
     ratios = [readings[(band, 0)] / tops[band] for band in low_bands]
     return [(tops[coarse] * float(np.interp(coarse, low_bands, ratios)), tops[coarse]) for coarse in range(COARSE_CODES)]
 
@@ -604,11 +620,12 @@ def fine_profile(readings, samples=FINE_SAMPLES):
     return profile
 
 
-def fit_corner(setup, log, low_bands=LOW_END_BANDS, end_bands=END_BANDS, fine_samples=FINE_SAMPLES):
+def fit_corner(setup, log, low_bands=LOW_END_BANDS, end_bands=END_BANDS, fine_samples=FINE_SAMPLES,
+               top_bands=TOP_BANDS):
     """Every model parameter at the setup's corner."""
     corner_temp = float(setup["temp"])
     ends = [temp for temp in (LOW_TEMP, HIGH_TEMP) if temp != corner_temp]
-    all_bands = [(coarse, FINE_CODES - 1) for coarse in range(COARSE_CODES)] + [(coarse, 0) for coarse in low_bands]
+    all_bands = [(coarse, FINE_CODES - 1) for coarse in top_bands] + [(coarse, 0) for coarse in low_bands]
     end_codes = [(coarse, fine) for coarse in end_bands for fine in (0, FINE_CODES - 1)]
 
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -617,7 +634,7 @@ def fit_corner(setup, log, low_bands=LOW_END_BANDS, end_bands=END_BANDS, fine_sa
         end_runs = {temp: pool.submit(dco_session, setup, by_frequency(end_codes), f"dco_bands_{temp:g}c", temp)
                     for temp in ends}
         readings = corner_run.result()
-        table = corner_table(readings, low_bands)
+        table = corner_table(readings, low_bands, top_bands)
         coarse = band_for(table)
         low, high = table[coarse]
         log(f"5.0 GHz band at {corner_temp:g} C: coarse {coarse}, {low / 1e9:.4f} to {high / 1e9:.4f} GHz"
@@ -627,8 +644,7 @@ def fit_corner(setup, log, low_bands=LOW_END_BANDS, end_bands=END_BANDS, fine_sa
         inner = [(coarse, fine) for fine in fine_samples if fine not in (0, FINE_CODES - 1)]
         middle = FINE_CODES // 2
         tdc_run = pool.submit(calibrate, setup, coarse, middle, table[coarse], log)
-        if (coarse, 0) not in readings:
-            inner.append((coarse, 0))
+        inner += [(coarse, fine) for fine in (0, FINE_CODES - 1) if (coarse, fine) not in readings]
         fine_run = pool.submit(dco_session, setup, by_frequency(inner), "dco_fine", corner_temp)
         tdc = tdc_run.result()
         fine_readings = {**readings, **fine_run.result()}
@@ -636,7 +652,7 @@ def fit_corner(setup, log, low_bands=LOW_END_BANDS, end_bands=END_BANDS, fine_sa
 
     # The fine profile's band gets its measured bottom, so that the profile
     # and the band's ends agree.
-    table[coarse] = (fine_readings[(coarse, 0)], table[coarse][1])
+    table[coarse] = (fine_readings[(coarse, 0)], fine_readings[(coarse, FINE_CODES - 1)])
     profile = fine_profile({fine: fine_readings[(coarse, fine)] for fine in fine_samples}, fine_samples)
     tables = {corner_temp: table}
     for temp, measured in ends_measured.items():
@@ -651,7 +667,9 @@ def fit_corner(setup, log, low_bands=LOW_END_BANDS, end_bands=END_BANDS, fine_sa
     check_fit(fit)
     notes = [
         f"Cedrin model fit at corner {setup['corner']}, written by cedrin.model_fit from the corner's own block runs.",
-        f"Band table at {corner_temp:g} C: every band run at fine 127, bands " + " ".join(str(band) for band in low_bands)
+        f"Band table at {corner_temp:g} C: bands " + " ".join(str(band) for band in top_bands)
+        + " run at fine 127, the rest of fine 127 from the period interpolated between them; bands "
+        + " ".join(str(band) for band in low_bands)
         + " at fine 0, the rest of fine 0 from the ratio of the ends interpolated between them.",
         "At the temperature ends bands " + " ".join(str(band) for band in end_bands)
         + " were run, the rest scaled by the ratio to the corner's table interpolated between them.",

@@ -141,8 +141,8 @@ def main(argv=None):
     parser.add_argument("--record", type=Path)
     parser.add_argument("--collect", action="store_true", help="record the jobs already run, running none")
     args = parser.parse_args(argv)
-    # slices of at most 15 seeds, so that none nears its bench's time limit
-    jobs = plan(args.sweep, args.seeds, parts=max(args.jobs, -(-args.seeds // 15)))
+    # slices of at most 10 seeds, the count that the bench runs in CI within its time limit
+    jobs = plan(args.sweep, args.seeds, parts=max(args.jobs, -(-args.seeds // 10)))
     if args.only:
         jobs = [entry for entry in jobs if entry["bench"] == args.only]
         if not jobs:

@@ -411,10 +411,10 @@ def synthetic_dco(coarse, fine):
     return 3.75e9 + 204e6 * (coarse - 16) + 3.64e6 * (fine - 64)
 
 
-def fake_readings(runs):
+def fake_readings(runs, dco=synthetic_dco):
     def ngspice(setup, name, deck, retry=True):
         coarse, fine = map(int, re.search(r"DCO at coarse (\d+) fine (\d+)", deck).groups())
-        frequency = synthetic_dco(coarse, fine)
+        frequency = dco(coarse, fine)
         stop = float(re.search(r"(?m)^\.tran \S+ (\S+)", deck)[1])
         times = {}
         for label, rise, delay in re.findall(r"(?m)^\.meas tran (\w+) when v\(\S+\)=\S+ rise=(\d+)(?: td=(\S+))?$", deck):
@@ -434,13 +434,50 @@ def test_code_search_finds_the_nearest_codes(monkeypatch, ratio):
     runs = []
     monkeypatch.setattr(loop_bench, "ngspice", fake_readings(runs))
     target = ratio * 250e6
-    setup = {"vdd": VDD, "ratio": ratio, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp"}
+    setup = {"vdd": VDD, "ratio": ratio, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": [], "floors": {}}
     coarse, fine, kdco, frequency = loop_bench.find_codes(setup, lambda text: None, target)
     assert coarse == min(range(32), key=lambda code: abs(synthetic_dco(code, 64) - target))
     assert fine == min(range(128), key=lambda code: abs(synthetic_dco(coarse, code) - target))
     assert kdco == pytest.approx(3.64e6, rel=1e-6)
     assert frequency == pytest.approx(synthetic_dco(coarse, fine), rel=1e-6)
     assert any(name.endswith("_settled") for name, _ in runs)
+
+
+def period_dco(coarse, fine):
+    # period linear in the coarse code, as identical cells give, bowed at the top
+    period = 430e-12 - 9.0e-12 * coarse + 0.02e-12 * coarse ** 2
+    return 1 / period + 3.64e6 * (fine - 64)
+
+
+@pytest.mark.parametrize("target", [4.0e9, 5.0e9, 6.0e9])
+def test_code_search_reads_few_bands(monkeypatch, target):
+    runs = []
+    monkeypatch.setattr(loop_bench, "ngspice", fake_readings(runs, period_dco))
+    setup = {"vdd": VDD, "ratio": 20, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": [], "floors": {}}
+    coarse, fine, _, _ = loop_bench.find_codes(setup, lambda text: None, target)
+    assert coarse == min(range(32), key=lambda code: abs(period_dco(code, 64) - target))
+    bands = [name for name, _ in runs if name.endswith("_f64")]
+    assert len(bands) <= 4
+    # bands after the first two run shorter than the first two
+    stops = dict(runs)
+    assert all(stops[name] < stops["dco_c16_f64"] for name in bands[2:])
+
+
+def test_code_search_reads_a_slow_guess_again_at_the_floor(monkeypatch):
+    # a ring that never reaches the target: the secant from bands 16 and 24
+    # names band 31, whose short run ends before its edges, so it is read
+    # again at the bench's floor, and the target lies above every band
+    def slow(coarse, fine):
+        return 2.0e9 + 0.025e9 * coarse + 3.64e6 * (fine - 64)
+
+    runs = []
+    monkeypatch.setattr(loop_bench, "ngspice", fake_readings(runs, slow))
+    setup = {"vdd": VDD, "ratio": 20, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": [], "floors": {}}
+    with pytest.raises(loop_bench.BenchError, match="outside band 31"):
+        loop_bench.find_codes(setup, lambda text: None, 5.0e9)
+    # the fake ngspice records only runs that measured; the short one failed
+    stops = [stop for name, stop in runs if name == "dco_c31_f64"]
+    assert stops == [pytest.approx((loop_bench.QUICK_EDGES[1] + 1) / (loop_bench.QUICK_FLOOR * 5.0e9))]
 
 
 def test_settled_reading_at_4_ghz_fits_its_run():
@@ -588,7 +625,7 @@ def test_power_bench_frequency_outside_half_a_percent_fails(frequency):
 
 
 def test_power_deck_counts_periods_inside_its_window():
-    setup = {"vdd": VDD, "header": "h", "cells": "c", "levels": [], "stand_ins": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp"}
+    setup = {"vdd": VDD, "header": "h", "cells": "c", "levels": [], "stand_ins": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": [], "floors": {}}
     deck = power_bench.power_deck(setup, 25, 78)
     assert f"rise={1 + power_bench.PERIODS} td=2.500000e-09" in deck
     # the counted periods end inside the supply window even 10% slow
@@ -606,7 +643,7 @@ def test_process_picks_the_runs(monkeypatch):
         loop_bench.process({"corner": "tt"})
 
 
-def test_high_node_banks_start_where_they_settle(tmp_path):
+def test_bank_cells_start_where_they_run(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text((loop_bench.ROOT / "spice" / "dco.sp").read_text())
     banks = loop_bench.high_node_banks(netlist.read_text())
@@ -615,15 +652,40 @@ def test_high_node_banks_start_where_they_settle(tmp_path):
     assert len(coarse) == 31 and len(fine) == 42
     assert {share for _, _, share in coarse} == {1.0}
     assert {round(share, 4) for _, _, share in fine} == {round(0.56 / (0.56 + 0.8), 4)}
-    setup = {"stand_ins": [], "netlist": netlist, "vdd": 0.7}
+    cells = loop_bench.bank_cells(netlist.read_text())
+    assert len(cells) == 3 * 31 + 127 and len({cell["kind"] for cell in cells}) == 2
+    floors = {kind: (-0.04 if kind[0].startswith("{4.75f") else -0.03) for kind in {cell["kind"] for cell in cells}}
+    setup = {"stand_ins": [], "netlist": netlist, "vdd": 0.7, "floors": floors}
     lines = loop_bench.start(setup, "xtop.", (1, 2))
-    levels = dict(re.findall(r"\.ic v\(xtop\.xdco\.(\w+)\)=([0-9.]+)", "\n".join(lines)))
-    # coarse bit 0 is one cell a node and fine bit 1 two units, one of them on n2
+    levels = {net: float(value) for net, value in re.findall(r"\.ic v\(xtop\.xdco\.(\w+)\)=(-?[0-9.]+)", "\n".join(lines))}
     levels.pop("n1")
-    assert [net for net, value in levels.items() if float(value) > 0] == ["cb2_0", "fu1"]
-    assert float(levels["cb2_0"]) == pytest.approx(0.7) and float(levels["fu1"]) == pytest.approx(0.7 * 0.4118, abs=1e-3)
-    assert len(levels) == 73
+    # coarse bit 0 is one cell a node and fine bit 1 two units, one of them on n2
+    assert sorted(net for net, value in levels.items() if value != 0) == ["cb1_0", "cb2_0", "cb3_0", "fu1", "fu2"]
+    assert levels["cb2_0"] == pytest.approx(0.7 - 0.04) and levels["cb1_0"] == pytest.approx(-0.04)
+    assert levels["fu1"] == pytest.approx(0.7 * 0.4118 - 0.03, abs=1e-3) and levels["fu2"] == pytest.approx(-0.03)
+    assert len(levels) == 3 * 31 + 127
     assert not any("xdco.cb2" in line for line in loop_bench.start(setup, "xtop."))
+
+
+def test_balanced_floor_lies_where_the_drift_changes_sign():
+    trials = (0.0, -0.02, -0.04, -0.06)
+    # drift falls with the floor's height: zero at -0.045
+    drifts = [-(floor + 0.045) * 0.1 for floor in trials]
+    assert loop_bench.balanced_floor(drifts, trials) == pytest.approx(-0.045)
+    assert loop_bench.balanced_floor([0.0, 1e-4, 2e-4, 3e-4], trials) == 0.0
+    # no sign change: the trial of least drift
+    assert loop_bench.balanced_floor([-3e-6, -2e-6, -1e-6, -2e-6], trials) == -0.04
+
+
+def test_floor_deck_runs_every_kind_at_every_trial(tmp_path):
+    kinds = [("{4.75f*cscale}", (), ("nmos_lvt", "nfin=6", "l=20n")),
+             ("{0.56f*cscale}", ("{0.8f*cscale}",), ("nmos_lvt", "nfin=2", "l=20n"))]
+    deck = loop_bench.floor_deck({"header": "h.spice"}, kinds, 5.0e9)
+    trials = len(loop_bench.FLOOR_TRIALS)
+    assert deck.count("\nNsw") == 2 * trials and deck.count("\nCg1_") == trials and "\nCg0_" not in deck
+    assert deck.count(".meas tran end") == 2 * trials
+    assert "pulse(0 {vdd} 0 3.500e-11 3.500e-11 6.500000e-11 2.000000e-10)" in deck
+    assert f".tran 1p {loop_bench.FLOOR_PERIODS * 200e-12:.6e} 0 1p uic" in deck
 
 
 def test_high_node_banks_refuse_a_garbled_dco():

@@ -89,6 +89,22 @@ def test_reader_refuses_a_missing_file(tmp_path):
         model_fit.read_fit(tmp_path / "nowhere.fit")
 
 
+def test_writer_keeps_a_top_band_above_20_ghz(tmp_path):
+    # The fine unit fault's top band at -40 C: a real ring, kept as read
+    fit = sample_fit()
+    fit.bands[0][31] = (20.1063e9, 20.2043e9)
+    model_fit.write_fit(fit, tmp_path / "fast.fit")
+    assert model_fit.read_fit(tmp_path / "fast.fit").bands[0][31][1] == pytest.approx(20.2043e9)
+
+
+@pytest.mark.parametrize("band", [(0.9e9, 1.2e9), (48e9, 52e9), (5.2e9, 5.1e9)])
+def test_writer_refuses_a_misread_band(tmp_path, band):
+    fit = sample_fit()
+    fit.bands[1][31] = band
+    with pytest.raises(FitError, match="band 31 at 25.0 C"):
+        model_fit.write_fit(fit, tmp_path / "bad.fit")
+
+
 def test_writer_refuses_a_profile_that_misses_its_ends(tmp_path):
     fit = sample_fit()
     fit.fine[-1] = 0.98
@@ -135,6 +151,28 @@ def test_corner_table_fills_the_bottoms_from_the_ratio():
     table = model_fit.corner_table(readings, bands)
     assert table[6] == pytest.approx((readings[(6, 127)] * 0.906, readings[(6, 127)]), rel=1e-12)
     assert table[8][0] == readings[(8, 0)]
+
+
+def test_corner_table_fills_the_tops_from_the_period():
+    # period linear in the code on even bands, so odd tops lie on the line
+    readings = {(coarse, 127): 1 / (300e-12 - 5e-12 * coarse) for coarse in range(0, 32, 2)}
+    readings[(31, 127)] = 1 / (300e-12 - 5e-12 * 31) * 1.01
+    bands = (0, 8, 16, 24, 31)
+    for band in bands:
+        readings[(band, 0)] = readings[(band, 127)] * 0.9
+    tops = tuple(range(0, 32, 2)) + (31,)
+    table = model_fit.corner_table(readings, bands, tops)
+    assert table[7][1] == pytest.approx(1 / 265e-12, rel=1e-12)
+    assert table[7][1] != pytest.approx(0.5 * (readings[(6, 127)] + readings[(8, 127)]), rel=1e-6)
+    assert table[30][1] == readings[(30, 127)]
+    assert table[29][0] == pytest.approx(0.9 * table[29][1], rel=1e-12)
+
+
+def test_corner_table_needs_every_listed_top():
+    readings = {(coarse, 127): 5e9 for coarse in range(0, 32, 2)}
+    readings.update({(band, 0): 4.5e9 for band in (0, 8, 16, 24, 30)})
+    with pytest.raises(KeyError):
+        model_fit.corner_table(readings, (0, 8, 16, 24, 30), tuple(range(0, 32, 2)) + (31,))
 
 
 def test_band_for_takes_the_nearest_middle_or_the_nearest_band():

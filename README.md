@@ -80,7 +80,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make mismatch100  # a hundred seeds of each mismatch bench
     make crossings    # loop, DCO and TDC at slow and cold, and at fast, hot and low supply
 
-`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` with an empty HOME on all eight cores, made on commit 8e2fc91 before the banks and samplers were redesigned, took 45 minutes and ended SIGNOFF OPEN; its benches' own CPU summed to about 135 minutes and the faults' reruns to about 25 more. The DCO now has 240 FinFETs where it had 166 and the TDC 924 where it had 732, which adds about 15% to every run of the analog top, and the two mismatch benches add about 15 to 22 minutes, so the summed CPU is estimated near 190 minutes, over the 180 that two cores allow in 100 minutes (listed in `signoff/pending` as ci_cpu_budget). A clean-clone run of `.ci/run` on commit 5d44048, held to two cores with an empty HOME, was started for this release. The runs outside CI shared the machine with it for its first hour and slowed its benches two to three times in CPU (its loop bench at tt took 6,385 s where a run beside fewer jobs took 2,239 s), so its time is no measure of the budget, and it had not ended when this was written.
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` with an empty HOME on all eight cores, made on commit 8e2fc91 before the banks and samplers were redesigned, took 45 minutes and ended SIGNOFF OPEN; its benches' own CPU summed to about 135 minutes and the faults' reruns to about 25 more. The DCO now has 240 FinFETs where it had 166 and the TDC 924 where it had 732, which adds about 15% to every run of the analog top, and the two mismatch benches add about 15 to 22 minutes, so the summed CPU is estimated near 190 minutes, over the 180 that two cores allow in 100 minutes (listed in `signoff/pending` as ci_cpu_budget). CI's own run on commit 5d44048, on two cores, took 118 minutes and ended SIGNOFF FAIL, with the fine-unit fault open (its fit stopped on a top band over 20 GHz, now mended) and a spec item that the kept part of its log does not name. The benches are now ordered longest first, and the code search, the model fit and the loop deck were cut (note "CI time on two cores").
 
 ## Contents
 

@@ -10,8 +10,8 @@ The redesigned ring has no fixed load, and the open fine units make part of the 
 
 ## 3. Fix
 
-Not made in this release. The bands that lie above the model divider's 7.0 GHz are never used by the loop, so the fit should clip them, as the loop bench's fit already fills bands above its ceiling, and leave the bandwidth row to fail on its value. The fault stays on the open list until a CI run shows it caught.
+The fit's band check now bounds a band between 1 and 50 GHz. It still stops on a misread, but it keeps a real ring that runs past 20 GHz in its top band. The plant never reaches that band, since it stops above the divider's 7.0 GHz. With the fault applied, the fit now runs to its end, and the model bench prints bandwidth_mhz = 0 at tt: the band nearest 5.0 GHz (coarse 17, 5.0251 to 5.0338 GHz) does not hold it, calibration fails at every ratio, and with the preset gains the model's loop gives no step response. The bandwidth row fails on that value, and cold_lock_us reads the watchdog's 100 us. The bench prints no jitter, peaking or drift figures, because the model's loop gave no step response, and those rows read "not measured". The bench took 1,182 s of ngspice CPU, with eight other runs on the machine.
 
 ## 4. Run
 
-`signoff sim signoff/cedrin.toml model --corner tt` in a copy of the tree with the fault patch applied, schematic.
+`signoff sim signoff/cedrin.toml model --corner tt` in a copy of the tree with the fault patch applied, before and after the fix, schematic.

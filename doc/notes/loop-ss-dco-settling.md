@@ -10,8 +10,18 @@ The DCO alone at the settled codes (coarse 28, fine 54, ss, 125 C), started from
 
 ## 3. Fix
 
-Not fixed in this release; the row model_agreement stays open at ss with this figure (attempt 1). Two fixes are open: take the loop bench's settled readings after the inner nets have settled (about 10 ns at ss), or start the transistor run from inner-net levels taken from a long DCO-only run at the settled codes. Either changes the start state or the fit of every run.
+Not fixed; the row model_agreement stays open at ss. Three attempts are recorded, each a `signoff sim signoff/cedrin.toml loop --corner ss` on a scratch copy of the tree, schematic, with other runs on the machine.
+
+| Attempt | Change | step_error_pct at ss |
+|---|---|---|
+| 1 | none: settled readings 3 ns into the run, inner nets of open cells started with their swing floor at 0 V, eight settled cycles ahead of the step | 42.98 |
+| 2 | settled readings 12 ns into the run | 36.68 |
+| 3 | open cells started at their leakage-balanced swing floor (below), four settled cycles ahead of the step | 47.97, against 59.88 with four cycles and no other change |
+
+Attempt 2 moved the reading at fine 53 from 4.9951 to 4.9954 GHz only, so the early settling is a small part. The rest is a creep through the run. A cell-level run shows its cause: an open coarse cell under an ideal node at 5 GHz, at ss and 125 C, started with its floor at 0 V, settles to a floor of -44.6 mV with a time constant of about 25 ns (-3.2 mV at 2 ns, -36.7 mV at 40 ns, -44.6 mV from 160 ns on), and an open fine unit to -37.0 mV. The open switches leak through the positive part of the swing until the negative peaks draw the charge back.
+
+Attempt 3 starts every open cell at that floor. The bench finds it from a run of one cell of each kind under an ideal node at the loop's frequency, started at seven trial floors from 0 to -120 mV: the floor whose drift over ten periods changes sign (at ss -41.6 mV for a coarse cell and -33.7 mV for a fine unit, at tt -11.3 and -8.1 mV, at ff -1.2 and -0.4 mV, each run taking 2 to 7 s of CPU). The settled reading at fine 54 rose from 5.0022 to 5.0029 GHz. The creep became smaller but did not go: ahead of the step the transistor error fell by 2.45 to 2.78 ps a cycle, against the model's steady 2.29 ps, and after the step the transistor DCO ran 1.3 ps a cycle (0.03%) ahead of the model at fine 53. Its cause beyond the open cells is not found yet. The start at the balanced floor is kept, because it is where the cells run; the four-cycle window is not (note "CI time on two cores"). The row's best figure is attempt 2's, 36.68%.
 
 ## 4. Run
 
-`signoff sim signoff/cedrin.toml loop --corner ss` (schematic), and a DCO-only deck of the loop bench's DCO reading at coarse 28 and fine 54 over 80 ns at ss, with every bank inner net saved.
+`signoff sim signoff/cedrin.toml loop --corner ss` (schematic), and a DCO-only deck of the loop bench's DCO reading at coarse 28 and fine 54 over 80 ns at ss, with every bank inner net saved. The cell-level run was a scratch deck of one open coarse cell and one open fine unit under a 5 GHz pulse with 35 ps edges, ss models at 125 C, 400 ns.

@@ -10,7 +10,7 @@ The fitting run starts its first REF edge 0.5 ns after the supplies start from z
 
 ## 3. Fix
 
-Not made in this release: the fitting run's first edge must come later (the TDC mismatch bench uses 0.5 ns after the line has settled, at 0.4 ns, at ff), and the bench should check the fitted tap against the span that 64 taps must cover. The loop at ss_w2 is recorded as not measured.
+The fitting run's first REF edge now comes 1.5 ns after the supplies start, and the second 3 ns after it, so both samples read a settled line at every corner and wire load. The run is 1 ns longer. The loop at ss_w2 has not been run again since the change.
 
 ## 4. Run
 

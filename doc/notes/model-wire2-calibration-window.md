@@ -10,7 +10,7 @@ The fit's analog-top run of the TDC stops 0.8 ns after the DIV edge of its last 
 
 ## 3. Fix
 
-Not made in this release: the run must end at least the line's length (64 taps at the slowest tap the bench can meet) after the last START. The model rows at ss_w2 are recorded as not measured.
+The run now ends 1.2 ns after the DIV edge of its last sample, the length of 64 taps of 18 ps, which is half again the slowest tap seen (12.5 ps at ss_w2). It is 0.4 ns longer at every corner. The model at ss_w2 has not been run again since the change.
 
 ## 4. Run
 

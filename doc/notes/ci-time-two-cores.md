@@ -1,0 +1,29 @@
+# CI time on two cores
+
+## 1. Symptom
+
+CI's run of `.ci/run` on commit 5d44048, on a machine of two cores, took 118 minutes of its 120 and ended SIGNOFF FAIL, with the spec check failed and the fine-unit fault open. The part of its log that CI kept does not show which spec item failed. The summed CPU of the benches, from the design runs, was estimated near 190 minutes, against the 180 minutes that two cores can give in 100.
+
+A clean-clone run of `signoff run` on all eight cores of this machine, with four scratch runs of the loop deck and a model bench beside it, stopped the TDC bench at tt, ss and ff at its 10-minute limit. Under that load the bench took more than ten times its CPU in elapsed time, so a bench limit near its CPU is a failure that load alone can cause.
+
+## 2. Cause
+
+Three things add up.
+
+- The benches' CPU. The whole loop at tt takes about 2,000 s of ngspice CPU, and the benches at ss and ff 1,000 to 1,500 s. The model bench's fit takes about 520 s a corner, and the fine-unit fault runs it again at all three corners. The DCO bench takes about 350 s at each of its five corners.
+- The order of the runs. signoff starts the benches in the order of the configuration, so on two cores the loop bench at tt, the longest single run, started after most of the block benches. The faults run after every spec item.
+- The time limits of short benches. A limit a few times a bench's CPU is not enough when it shares the cores with other runs.
+
+## 3. Fix
+
+- The loop and model benches are listed first in signoff/cedrin.toml, so the longest runs start first and the short block benches fill the cores beside them.
+- The code search of the loop and power benches (and the noise budget) reads the bands with a secant on the ring's period, which is nearly linear in the coarse code, instead of halving the code range. It reads four bands where it read five or six, and a band read after the first two, which lies near the target, runs for 2.6 ns instead of 4.5 ns. A short reading whose edges fall after its end is read again at the full length. At ss and ff the search found the same codes as before (coarse 28 fine 54, and coarse 8 fine 95), and at 6.0 GHz for the power bench coarse 24 fine 69.
+- The model fit runs the top of every second band under band 24 and of every band from 24 up, and takes the rest from the period interpolated between them. On the full tables of the tt, ss and ff fits, the largest error of this interpolation is 0.45, 0.40 and 0.54 fine codes, at band 23, against 0.87 codes for the interpolated band bottoms. It runs 20 band tops instead of 32.
+- The whole-loop deck saves only the vectors it writes out. It held all of the analog top's vectors, 2.1 GB at tt, which costs memory bandwidth beside other runs but little CPU (the same time points and 1,188 s against 1,192 s of CPU for a 14 ns deck).
+- The TDC bench's limit is 20 minutes.
+
+A 4 ps step limit on the loop deck was tried on a 14 ns deck at tt, which took 18% fewer Newton iterations. It moved the ring's 70th edge by 7.5 ps (0.05% in frequency), as large as the errors the model agreement row judges, and was not kept. Looser abstol and vntol cut the iterations by 3% only. Four settled cycles ahead of the reference step at ss in place of eight (a 62.5 MHz spur window) would save about 250 s, but the step then comes while the transistor DCO is still speeding up, and the model agreement at ss read 59.9% in place of 43.0%; it was not kept.
+
+## 4. Runs
+
+The 14 ns decks were the tt loop deck of the loop bench, run side by side outside signoff. The interpolation errors come from the band runs of the model bench at tt, ss and ff (`signoff sim signoff/cedrin.toml model --corner C`). The code searches are from `signoff sim signoff/cedrin.toml loop --corner ss` and `--corner ff` and `power --corner tt`, in a scratch copy of the tree. All are schematic runs.
