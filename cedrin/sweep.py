@@ -141,8 +141,9 @@ def main(argv=None):
     parser.add_argument("--record", type=Path)
     parser.add_argument("--collect", action="store_true", help="record the jobs already run, running none")
     args = parser.parse_args(argv)
-    # slices of at most 10 seeds, the count that the bench runs in CI within its time limit
-    jobs = plan(args.sweep, args.seeds, parts=max(args.jobs, -(-args.seeds // 10)))
+    # slices of at most 5 seeds, half the count that the bench runs in CI, so
+    # that a slice stays inside the bench's time limit on a loaded machine
+    jobs = plan(args.sweep, args.seeds, parts=max(args.jobs, -(-args.seeds // 5)))
     if args.only:
         jobs = [entry for entry in jobs if entry["bench"] == args.only]
         if not jobs:

@@ -691,12 +691,14 @@ error beyond half a reference period), a code out of range, an unknown value
 from the logic or a DCO faster than the divider's 7.0 GHz.
 
 The model bench (``python3 -m cedrin.model_bench``) fits the model from its
-own block runs at the corner. It runs every band at fine 127 and every fourth
-band at fine 0 at the corner's temperature, bands 0, 8, 16, 24 and 31 at
--40 and 125 C, every eighth fine code of the 5.0 GHz band, and one run of the
-analog top for the TDC, the reference buffer and the divider. A check against
-full tables at tt found at most 0.9 fine codes of error at 25 C and 2.2 at
-125 C above 6 GHz. Bandwidth and peaking come from the model's response to
+own block runs at the corner. At the corner's temperature it runs the top of
+every second band under band 24 and of every band from 24 up, and every
+fourth band at fine 0; bands 0, 8, 16, 24 and 31 at -40 and 125 C; every
+eighth fine code of the 5.0 GHz band; and one run of the analog top for the
+TDC, the reference buffer and the divider. A check against full tables at tt
+found at most 0.9 fine codes of error at 25 C and 2.2 at 125 C above 6 GHz,
+and the tops taken between the bands run lie within 0.54 codes of the full
+tables of the tt, ss and ff fits (note "CI time on two cores"). Bandwidth and peaking come from the model's response to
 six reference phase steps with the gains that the logic calibrated itself, at
 ratios 16, 20 and 24.
 
@@ -885,12 +887,25 @@ bench and the logic bench run the trial.
 
 At ss the transistor run drifts away from its placed zero before the step,
 by 1.9 ps in the first cycle and 2.5 ps in the eighth, with the fine code held,
-and its error trails the model's by up to 26 ps after the step. The bench
-reads its settled DCO frequencies 3 ns after the ring starts, while the inner
-nets of the open bank cells are still settling, so the fitted DCO of the
-settling run sits about 0.05% below the running transistor DCO. At 125 C the
-open switches' leakage adds a creep of 0.2 to 0.3 MHz every 8 ns (note "Loop
-at ss: DCO inner nets still settling in the locked run"). The row stays open.
+and its error trails the model's by up to 26 ps after the step: the transistor
+DCO speeds up through the run, by 0.03% to 0.05% against the model fitted from
+the bench's early readings. At 125 C the open switches leak, and an open
+cell's inner net settles from a floor of 0 V to about -45 mV with a time
+constant of about 25 ns. Three attempts are recorded in the note "Loop at ss:
+DCO inner nets still settling in the locked run". Settled readings taken
+12 ns into the run gave 36.7%, the best figure. Open cells started at their
+leakage-balanced floor, which the bench now finds at each corner from a run
+of one cell of each kind, took part of the creep away (48.0% against 59.9%
+in a set-up with four settled cycles ahead of the step). The rest of the
+creep is not traced, and the row stays open. The benches now start the open
+cells at that floor at every corner. The figures in the table above come
+from runs before that change; with it, the loop bench at ss read 36.7%, a
+spur of -66.1 dBc and 18 checked cycles with no count or sign error, in a
+two-core clean-clone run of commit 8344077 (schematic). In the same run the
+loop bench at tt held 13 cycles in lock at the end of the whole transistor
+run, with 30 cycles checked, no count or sign error and an agreement of 7.9%;
+its settling run settled after 104 cycles and held 84. That run did not reach
+ff before it was stopped.
 
 The spur comes from the DCO's rising edges over the eight settled cycles at
 ss ahead of the step. The window sets a frequency resolution of 31.25 MHz, so
@@ -1054,9 +1069,15 @@ the slow and cold crossing with its time step collapsed, and it now holds its
 steps to 10 ps at every corner (note "TDC testbench stopped at ff_w2 once the
 samplers regenerate"). The hundred-seed sweep of the divider mismatch bench
 (``python3 -m cedrin.sweep mismatch100 --only divider_mismatch``) is in
-section 3. The hundred-seed sweep of the TDC mismatch bench was started and
-stopped after a few seeds to leave the machine to the CI run, so it is not
-recorded.
+section 3. The hundred-seed sweep of the TDC mismatch bench
+(``python3 -m cedrin.sweep mismatch100 --only tdc_mismatch``, ff, schematic,
+slices of five seeds) was stopped after 94 seeds; seeds 93, 94, 95, 98, 99 and 100
+were not run. Over the 94 seeds the least span was 341.9 ps (seed 14, against
+at least 250 ps) and the largest DNL 0.699 LSB (seed 21, against at most 1),
+no word held an undecided bit at the logic's read, and 34 seeds left one to
+five of the 128 fine-sweep samples undecided, at most five in seed 21. Each
+slice of five seeds exits 1 on the ten-seed row, which judges a run in CI.
+The seeds are recorded in ``doc/sweeps/mismatch100_tdc_mismatch.csv``.
 
 12. Open items
 ==============
@@ -1066,5 +1087,5 @@ yet, is listed with its reason in the project's open-items list, which CI
 prints after each run. At this release these are the model agreement at ss
 (section 9), the flow rows, the comparison against the original divider, the
 TDC sampler's residual undecided samples (section 5), the loop and model at
-twice the wire load, the hundred-seed TDC mismatch sweep, and the summed CPU
+twice the wire load, the last six seeds of the hundred-seed TDC mismatch sweep, and the summed CPU
 of CI.

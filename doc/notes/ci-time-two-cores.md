@@ -27,3 +27,7 @@ A 4 ps step limit on the loop deck was tried on a 14 ns deck at tt, which took 1
 ## 4. Runs
 
 The 14 ns decks were the tt loop deck of the loop bench, run side by side outside signoff. The interpolation errors come from the band runs of the model bench at tt, ss and ff (`signoff sim signoff/cedrin.toml model --corner C`). The code searches are from `signoff sim signoff/cedrin.toml loop --corner ss` and `--corner ff` and `power --corner tt`, in a scratch copy of the tree. All are schematic runs.
+
+## 5. Two-core run of this change
+
+A clean-clone `.ci/run` of commit 8344077, held to cores 0 and 1 with an empty HOME, was started with nothing else on the machine. It did not end within the working session. The host ran slower than in the earlier runs: the same DCO reading deck of the loop bench at tt (1,932 time points) took 24.9 s of CPU in the morning and 56.6 s on an idle core during this run. The benches that ended took, in seconds of CPU: DCO 311 (tt), 278 (ss) and 502 (ff); divider 255 (ss); TDC 396 (tt), 299 (ss) and 446 (ff); power 603 (tt); the loop bench at ss 3,724 and at tt 5,749. The run was stopped after the loop bench at tt, about two hours in, with the loop bench at ff, the model, mismatch and logic benches, the doubled-wire corners and the faults still to run. From 45 minutes into the run, a sweep outside CI ran on the other six cores. The run's time is therefore no measure of the budget, which stays open.

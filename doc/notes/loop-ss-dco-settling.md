@@ -20,7 +20,7 @@ Not fixed; the row model_agreement stays open at ss. Three attempts are recorded
 
 Attempt 2 moved the reading at fine 53 from 4.9951 to 4.9954 GHz only, so the early settling is a small part. The rest is a creep through the run. A cell-level run shows its cause: an open coarse cell under an ideal node at 5 GHz, at ss and 125 C, started with its floor at 0 V, settles to a floor of -44.6 mV with a time constant of about 25 ns (-3.2 mV at 2 ns, -36.7 mV at 40 ns, -44.6 mV from 160 ns on), and an open fine unit to -37.0 mV. The open switches leak through the positive part of the swing until the negative peaks draw the charge back.
 
-Attempt 3 starts every open cell at that floor. The bench finds it from a run of one cell of each kind under an ideal node at the loop's frequency, started at seven trial floors from 0 to -120 mV: the floor whose drift over ten periods changes sign (at ss -41.6 mV for a coarse cell and -33.7 mV for a fine unit, at tt -11.3 and -8.1 mV, at ff -1.2 and -0.4 mV, each run taking 2 to 7 s of CPU). The settled reading at fine 54 rose from 5.0022 to 5.0029 GHz. The creep became smaller but did not go: ahead of the step the transistor error fell by 2.45 to 2.78 ps a cycle, against the model's steady 2.29 ps, and after the step the transistor DCO ran 1.3 ps a cycle (0.03%) ahead of the model at fine 53. Its cause beyond the open cells is not found yet. The start at the balanced floor is kept, because it is where the cells run; the four-cycle window is not (note "CI time on two cores"). The row's best figure is attempt 2's, 36.68%.
+Attempt 3 starts every open cell at that floor. The bench finds it from a run of one cell of each kind under an ideal node at the loop's frequency, started at seven trial floors from 0 to -120 mV: the floor whose drift over ten periods changes sign (at ss -41.6 mV for a coarse cell and -33.7 mV for a fine unit, at tt -11.3 and -8.1 mV, at ff -1.2 and -0.4 mV, each run taking 2 to 7 s of CPU). The settled reading at fine 54 rose from 5.0022 to 5.0029 GHz. The creep became smaller but did not go: ahead of the step the transistor error fell by 2.45 to 2.78 ps a cycle, against the model's steady 2.29 ps, and after the step the transistor DCO ran 1.3 ps a cycle (0.03%) ahead of the model at fine 53. Its cause beyond the open cells is not found yet. The start at the balanced floor is kept, because it is where the cells run; the four-cycle window is not (note "CI time on two cores"). With the start at the floor, eight settled cycles and readings 3 ns into the run, the loop bench at ss read 36.73% (spur -66.14 dBc, 18 cycles checked, no count or sign error) in the two-core clean-clone run of commit 8344077, about attempt 2's 36.68%.
 
 ## 4. Run
 
