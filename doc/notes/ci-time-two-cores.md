@@ -16,7 +16,7 @@ Three things add up.
 
 ## 3. Fix
 
-- The loop and model benches are listed first in signoff/cedrin.toml, so the longest runs start first and the short block benches fill the cores beside them.
+- The loop and model benches are listed first in signoff/cedrin.toml, in the hope that the longest runs would start first. They do not: in the two-core run below, signoff ran the deck benches (DCO, divider, TDC) before any command bench, and the loop bench at tt started about 25 minutes in.
 - The code search of the loop and power benches (and the noise budget) reads the bands with a secant on the ring's period, which is nearly linear in the coarse code, instead of halving the code range. It reads four bands where it read five or six, and a band read after the first two, which lies near the target, runs for 2.6 ns instead of 4.5 ns. A short reading whose edges fall after its end is read again at the full length. At ss and ff the search found the same codes as before (coarse 28 fine 54, and coarse 8 fine 95), and at 6.0 GHz for the power bench coarse 24 fine 69.
 - The model fit runs the top of every second band under band 24 and of every band from 24 up, and takes the rest from the period interpolated between them. On the full tables of the tt, ss and ff fits, the largest error of this interpolation is 0.45, 0.40 and 0.54 fine codes, at band 23, against 0.87 codes for the interpolated band bottoms. It runs 20 band tops instead of 32.
 - The whole-loop deck saves only the vectors it writes out. It held all of the analog top's vectors, 2.1 GB at tt, which costs memory bandwidth beside other runs but little CPU (the same time points and 1,188 s against 1,192 s of CPU for a 14 ns deck).
