@@ -177,8 +177,13 @@ def parse_figures(text):
     return figures
 
 
-def run_model(setup, binary, name, arguments):
-    """One model case; its printed figures, or a stop on a failed run."""
+def run_model(setup, binary, name, arguments, loop_may_fail=False):
+    """One model case; its printed figures, or a stop on a failed run.
+
+    A run that reached its end and failed only the plant's assertions (the
+    DCO above the divider's range, say) is a loop that failed, not a broken
+    run. Where the caller allows it, its figures come back with the count
+    in "loop_failures" and the first report in "loop_failure"."""
     log_path = setup["folder"] / f"model_{name}.log"
     command = [str(binary), f"+fit={setup['fit_path']}", *arguments]
     with open(log_path, "w") as stream:
@@ -187,10 +192,22 @@ def run_model(setup, binary, name, arguments):
     figures = parse_figures(text)
     # Cycle slips are assertions, so a run that slips exits non-zero; its
     # slips are a figure when they are the only assertions that failed.
-    slipped = "slips" in figures and figures["slips"] > 0 and figures.get("assertion_failures") == figures["slips"]
-    if code != 0 and not slipped:
-        raise ModelError(f"model case {name} failed (exit code {code}); see {log_path}")
+    failures = figures.get("assertion_failures", 0) - figures.get("slips", 0)
+    ended = "cycles" in figures and "assertion_failures" in figures
+    if code != 0 and not (ended and failures == 0):
+        if not (loop_may_fail and ended and failures > 0):
+            raise ModelError(f"model case {name} failed (exit code {code}); see {log_path}")
+        reports = [line.split(":", 1)[1].strip() for line in text.splitlines() if line.startswith("model assertion at")]
+        figures["loop_failures"] = failures
+        figures["loop_failure"] = reports[0] if reports else "no report printed"
     return figures
+
+
+def failed_loop(figures, name):
+    """How a run's loop failed, for the log, or None."""
+    if not figures.get("loop_failures"):
+        return None
+    return f"{figures['loop_failures']:g} model assertions failed in {name}, the first {figures['loop_failure']!r}"
 
 
 def read_cycles(path):
@@ -250,7 +267,7 @@ def preset_gains(fit):
 # Bench
 # ----------------------------------------------------------------------------
 
-def step_runs(setup, binary, ratio, gains, cold):
+def step_runs(setup, binary, ratio, gains, cold, log):
     """Averaged phase-step response at one ratio, or None where the loop
     does not lock before the step."""
     fit = setup["fit"]
@@ -266,7 +283,12 @@ def step_runs(setup, binary, ratio, gains, cold):
                      f"+max_cycles={WATCHDOG_CYCLES}", f"+cold={int(cold)}", f"+csv={table}"]
         if not cold:
             arguments += [f"+settle={SETTLE_CYCLES}", "+start_ps=0"]
-        figures = run_model(setup, binary, name, arguments)
+        figures = run_model(setup, binary, name, arguments, loop_may_fail=True)
+        if failed_loop(figures, name) and cold and figures.get("lock_cycle", -1) < 0:
+            log(f"ratio {ratio}: {failed_loop(figures, name)} before lock, so the cold start counts as no lock")
+            return None
+        if failed_loop(figures, name):
+            raise ResponseError(failed_loop(figures, name))
         if figures.get("lock_cycle", -1) < 0 and cold:
             return None
         if "step_cycle" not in figures:
@@ -282,17 +304,16 @@ def step_runs(setup, binary, ratio, gains, cold):
 def step_case(setup, binary, ratio, gains, log):
     """Bandwidth and peaking at one ratio: calibrated gains from a cold
     start, or the preset gains where calibration fails."""
-    response = step_runs(setup, binary, ratio, gains, True)
-    gains_used = "calibrated"
-    if response is None:
-        log(f"ratio {ratio}: no lock from the cold start, so the steps run with the preset gains")
-        gains_used = "preset"
+    for gains_used, cold in (("calibrated", True), ("preset", False)):
         try:
-            response = step_runs(setup, binary, ratio, gains, False)
+            response = step_runs(setup, binary, ratio, gains, cold, log)
         except ResponseError as fault:
-            log(f"ratio {ratio}: with the preset gains the model's loop gives no step response ({fault}), "
+            log(f"ratio {ratio}: with the {gains_used} gains the model's loop gives no step response ({fault}), "
                 "so it has no bandwidth and reads 0 MHz, and its peaking is not measured")
             return 0.0, None
+        if response is not None:
+            break
+        log(f"ratio {ratio}: no lock from the cold start, so the steps run with the preset gains")
     bandwidth, peaking = bandwidth_peaking(response, 1.0)
     if bandwidth > 0:
         setup.setdefault("responses", {})[ratio] = response
@@ -389,7 +410,11 @@ def main():
     # drift ramps
     for name, span in RAMPS_MS:
         figures = run_model(setup, binary, name, ["+case=ramp", "+ratio=20", f"+ramp_ms={span:g}",
-                                                   f"+max_cycles={WATCHDOG_CYCLES}"])
+                                                   f"+max_cycles={WATCHDOG_CYCLES}"], loop_may_fail=True)
+        if failed_loop(figures, name):
+            log(f"{name}: {failed_loop(figures, name)}; these are not slips, so the ramp's figures are not printed "
+                "and its rows fail unmeasured")
+            continue
         if figures.get("lock_cycle", -1) < 0 or "slips" not in figures:
             log(f"{name}: the model never locked before the ramp, so the ramp was not run and its figures are not printed")
             continue
@@ -405,8 +430,13 @@ def main():
     # cold start
     times = {}
     for ratio in RATIOS:
-        figures = run_model(setup, binary, f"cold_{ratio}", ["+case=cold", f"+ratio={ratio}", f"+max_cycles={WATCHDOG_CYCLES}"])
-        if "lock_us" in figures:
+        figures = run_model(setup, binary, f"cold_{ratio}", ["+case=cold", f"+ratio={ratio}", f"+max_cycles={WATCHDOG_CYCLES}"],
+                            loop_may_fail=True)
+        if failed_loop(figures, f"cold_{ratio}"):
+            times[ratio] = WATCHDOG_CYCLES / FREF_HZ * 1e6
+            log(f"ratio {ratio}: {failed_loop(figures, f'cold_{ratio}')}; the watchdog's {times[ratio]:.0f} us stands "
+                "in place of a lock time, so the row fails on its value")
+        elif "lock_us" in figures:
             times[ratio] = figures["lock_us"]
             log(f"ratio {ratio}: lock {times[ratio]:.2f} us after reset in the model")
         else:

@@ -140,6 +140,77 @@ Without mismatch the retiming margin is 78.55 ps at ss, so the spread of
 threshold moves it by about 3 ps. The hundred-seed run is recorded seed by
 seed in ``doc/sweeps/mismatch100_divider_mismatch.csv``.
 
+Comparison with the original divider
+------------------------------------
+
+The table sets this divider beside the one it follows (Li, Chen, Zhang and
+Zhang, 2008, abstract and sections 2 and 3). The original's figures are as
+the paper prints them. Its currents are read as 11 mA and 17 mA. The
+paper's stored text drops decimal points in places (0.35 um prints as 035),
+so the two currents carry that doubt. This divider's figures come from the
+divider bench on the schematic: ``signoff sim signoff/cedrin.toml divider
+--corner tt`` and ``--corner ss --at run_7g=1``, which adds ratios 25 to 31
+at 7.0 GHz to the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Original
+     - Cedrin
+   * - Process, supply
+     - 0.35 um CMOS, 3.3 V
+     - ASAP7 low-threshold FinFETs, 0.70 V
+   * - Latch style
+     - CML, 1 mA tail, 1 kohm load, 1 V swing
+     - static CMOS, AND merged into the master latch
+   * - Prescaler
+     - divide by 4 or 5, CML
+     - none
+   * - 2/3 cells
+     - 7, tail current scaled down the chain
+     - 4, two fins in cells 0 and 1 and one fin in cells 2 and 3
+   * - Highest input frequency
+     - 2.4 GHz measured single-ended at the prescaler, beyond 2.6 GHz
+       differential; 1 GHz into the 2/3 chain (post-layout simulation)
+     - 7.0 GHz into the first 2/3 cell at ss, ratios 25 to 31 all correct
+       (the highest frequency run)
+   * - Current and power
+     - 11 mA (prescaler) and 17 mA (2/3 chain) at 3.3 V, 36 mW and 56 mW
+     - 28.2 uA and 19.7 uW at 6.3 GHz (tt), 26.4 uA and 17.5 uW at 6.3 GHz
+       (ss), chain and retiming flop
+   * - Ratio range
+     - 128 to 255 in the chain, times 4 or 5 in the prescaler
+     - 16 to 31 (16 to 24 used), P = N - 16
+   * - Ratio function checked
+     - 5 x 255 = 1275 and 4 x 171 = 684, measured
+     - the same two settings through this project's ratio function, and
+       ratios 16 to 31 counted on the schematic
+
+The ratio function is Tout = (2^n + 2^(n-1) p(n-1) + ... + p0) Tin. With
+seven cells and every p set it gives 255, and with p5, p3, p1 and p0 set it
+gives 171, so the prescaler's 5 and 4 give the paper's 1275 and 684. The unit
+tests of the divider's ratio function (``tests/test_divider.py``) check both
+settings.
+
+Each of the three changes is backed by a figure of this design's benches.
+
+- Static latches with the AND in the master. At 0.70 V a CML latch would
+  stack a tail source, a clock pair and a data pair on a supply of about three
+  thresholds, while the static cell needs no bias. The static chain counts
+  every ratio from 25 to 31 correctly at 7.0 GHz at ss, 17% above the 6.0 GHz
+  that the DCO reaches in use, and draws 17.5 uW at 6.3 GHz at ss, against
+  the original's 1 mA tail in every CML latch.
+- No prescaler. The largest ratio is 24 and four cells reach 31, so no ratio
+  needs a prescaler. The first 2/3 cell runs at the DCO frequency itself: the
+  divider bench runs it at 6.3 GHz at ss with no wrong ratio over 16 to 24,
+  and the 7.0 GHz run above has none over 25 to 31.
+- Cells sized down the chain. A static cell has no tail current to scale, so
+  its fins are scaled instead. Cells 2 and 3 run at a quarter and an eighth
+  of the DCO frequency or less and have one fin. The retiming flop still
+  samples the chain's output with 78.55 ps of margin at 6.3 GHz at ss, and
+  63.8 ps in the 7.0 GHz run.
+
 4. DCO
 ======
 
@@ -998,11 +1069,11 @@ The logic rows have no wire load and are left out.
    * - bandwidth (MHz)
      - 4 to 16
      - 7.42 (ff)
-     - 6.78 (tt_w2), 7.99 (ff_w2)
+     - 6.78 (tt_w2), 7.86 (ss_w2), 7.99 (ff_w2)
    * - peaking (dB)
      - under 3
      - 2.80 (ff)
-     - 1.72 (tt_w2), 1.72 (ff_w2)
+     - 1.72 (tt_w2), 1.77 (ss_w2), 1.72 (ff_w2)
    * - jitter (ps rms, estimate)
      - at most 5
      - 2.41 (tt)
@@ -1010,11 +1081,11 @@ The logic rows have no wire load and are left out.
    * - drift_slips, drift_error (UI), 10 ms ramp
      - 0, at most 0.2
      - 0, 0.0137 (tt)
-     - 0, 0.0121 (tt_w2), 0.0072 (ff_w2)
+     - 0, 0.0121 (tt_w2), 0.0039 (ss_w2), 0.0072 (ff_w2)
    * - cold_start (us)
      - at most 20
      - 8.23 (ss)
-     - 7.98 (tt_w2), 7.32 (ff_w2)
+     - 7.98 (tt_w2), 8.64 (ss_w2), 7.32 (ff_w2)
    * - tdc_span_mismatch (ps), tdc_dnl_mismatch (LSB)
      - at least 250, at most 1.0
      - 345.5, 0.620 (ff)
@@ -1033,14 +1104,15 @@ at 278.7 ps, a 22.9 ps tap and a -316 ps offset that the model refuses. The
 first sample of that run comes 0.5 ns after the supply starts, while the line
 at the slow corner with twice the wire load is still settling, as the TDC
 mismatch bench found for one seed (note "TDC mismatch bench: a seed read the
-line's settling as START"). The model bench at ss_w2 stopped in its fit,
-because its analog-top calibration run ends 0.8 ns after the last START and
-the line at ss_w2 needs about as long (note "Model bench at ss_w2: calibration
-run ended before the line did"), so no model row is measured there. The model
-bench at tt_w2 and ff_w2 ran from ``python3 -m cedrin.sweep wire2 --only
-model`` (``doc/sweeps/wire2_model.csv``). The loop at tt_w2 was started and
-stopped unfinished, to leave the machine to the CI run, so it is not
-measured. The TDC mismatch bench
+line's settling as START"). The model bench at ss_w2 first stopped in its fit, because its analog-top
+calibration run ended 0.8 ns after the last START and the line at ss_w2 needs
+about as long (note "Model bench at ss_w2: calibration run ended before the
+line did"). With the run 1.2 ns long it ran to its end. The model bench at
+tt_w2, ss_w2 and ff_w2 ran from ``python3 -m cedrin.sweep wire2 --only
+model`` (``doc/sweeps/wire2_model.csv``). It exits 1 at each of them only
+because the jitter rows are stated at tt and are not printed there. The loop
+at tt_w2 was started and stopped unfinished, to leave the machine to the CI
+run, so it is not measured. The TDC mismatch bench
 at ff_w2 was run before its sweeps were narrowed, with the same circuit.
 
 The table gives the runs outside CI at the two crossings, slow and cold (ss
@@ -1071,10 +1143,11 @@ samplers regenerate"). The hundred-seed sweep of the divider mismatch bench
 (``python3 -m cedrin.sweep mismatch100 --only divider_mismatch``) is in
 section 3. The hundred-seed sweep of the TDC mismatch bench
 (``python3 -m cedrin.sweep mismatch100 --only tdc_mismatch``, ff, schematic,
-slices of five seeds) was stopped after 94 seeds; seeds 93, 94, 95, 98, 99 and 100
-were not run. Over the 94 seeds the least span was 341.9 ps (seed 14, against
-at least 250 ps) and the largest DNL 0.699 LSB (seed 21, against at most 1),
-no word held an undecided bit at the logic's read, and 34 seeds left one to
+slices of five seeds) ran all hundred seeds, the last two slices in a later
+session on the same circuit and bench. The least span was 341.9 ps
+(seed 14, against at least 250 ps) and the largest DNL 0.699 LSB (seed 21,
+against at most 1), so every seed meets both rows. No word held an undecided
+bit at the logic's read, and 38 seeds left one to
 five of the 128 fine-sweep samples undecided, at most five in seed 21. Each
 slice of five seeds exits 1 on the ten-seed row, which judges a run in CI.
 The seeds are recorded in ``doc/sweeps/mismatch100_tdc_mismatch.csv``.
@@ -1085,7 +1158,6 @@ The seeds are recorded in ``doc/sweeps/mismatch100_tdc_mismatch.csv``.
 Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in the project's open-items list, which CI
 prints after each run. At this release these are the model agreement at ss
-(section 9), the flow rows, the comparison against the original divider, the
-TDC sampler's residual undecided samples (section 5), the loop and model at
-twice the wire load, the last six seeds of the hundred-seed TDC mismatch sweep, and the summed CPU
+(section 9), the flow rows, the TDC sampler's residual undecided samples
+(section 5), the loop at twice the wire load (section 11) and the summed CPU
 of CI.

@@ -163,3 +163,62 @@ def test_fitted_loop_recovers_the_gains():
     assert alpha == pytest.approx(0.14, rel=1e-3)
     assert ratio == pytest.approx(1 / 28, rel=1e-3)
     assert misfit < 1e-4
+
+
+# ----------------------------------------------------------------------------
+# Model runs that fail
+# ----------------------------------------------------------------------------
+
+def fake_model(tmp_path, lines, code):
+    printed = tmp_path / "printed.txt"
+    printed.write_text("\n".join(lines) + "\n")
+    binary = tmp_path / "model"
+    binary.write_text(f"#!/bin/sh\ncat {printed}\nexit {code}\n")
+    binary.chmod(0o755)
+    return {"folder": tmp_path, "fit_path": tmp_path / "none.fit"}, binary
+
+
+OVERRUN = ["model assertion at 8.010 ns: DCO at 7.9003 GHz, above the divider's 7.00 GHz",
+           "lock_cycle = -1", "cal_fail = 1", "cycles = 664", "assertion_failures = 62"]
+
+
+def test_a_loop_that_overruns_the_divider_is_a_failed_loop_where_allowed(tmp_path):
+    setup, binary = fake_model(tmp_path, OVERRUN, 1)
+    figures = model_bench.run_model(setup, binary, "cold_16", [], loop_may_fail=True)
+    assert figures["loop_failures"] == 62
+    assert "above the divider" in figures["loop_failure"]
+    assert "62 model assertions failed" in model_bench.failed_loop(figures, "cold_16")
+
+
+def test_a_loop_that_overruns_the_divider_stops_the_bench_elsewhere(tmp_path):
+    setup, binary = fake_model(tmp_path, OVERRUN, 1)
+    with pytest.raises(ModelError, match="failed"):
+        model_bench.run_model(setup, binary, "step_16_preset_0", [])
+
+
+def test_a_run_cut_short_always_stops_the_bench(tmp_path):
+    setup, binary = fake_model(tmp_path, ["lock_cycle = -1"], 1)
+    with pytest.raises(ModelError, match="failed"):
+        model_bench.run_model(setup, binary, "cold_16", [], loop_may_fail=True)
+
+
+def test_slips_alone_are_figures(tmp_path):
+    setup, binary = fake_model(tmp_path, ["slips = 2", "cycles = 900", "assertion_failures = 2"], 1)
+    figures = model_bench.run_model(setup, binary, "ramp", [])
+    assert figures["slips"] == 2 and model_bench.failed_loop(figures, "ramp") is None
+
+
+def test_a_loop_that_fails_with_both_gains_reads_no_bandwidth(monkeypatch):
+    calls = []
+
+    def runs(setup, binary, ratio, gains, cold, log):
+        calls.append(cold)
+        if cold:
+            return None
+        raise model_bench.ResponseError("97 model assertions failed")
+
+    monkeypatch.setattr(model_bench, "step_runs", runs)
+    said = []
+    assert model_bench.step_case({}, None, 16, (1, 1), said.append) == (0.0, None)
+    assert calls == [True, False]
+    assert "preset gains the model's loop gives no step response" in said[-1]
