@@ -405,9 +405,19 @@ def step_sample(corner):
     return SPUR_CYCLES + 1 if corner == "ss" else 1
 
 
-def transistor_run(setup, name, deck, stop, timing, gains, log):
+class Misplaced(CornerError):
+    """A run whose own first DIV edge is not the one REF was placed on."""
+
+    def __init__(self, first_div):
+        super().__init__(f"the run's first DIV edge came at {first_div * 1e9:.4f} ns, not where REF was placed")
+        self.first_div = first_div
+
+
+def transistor_run(setup, name, deck, stop, timing, gains, log, first_div=None):
     """One run with every block on transistors: its CPU, the bench's
-    per-cycle analysis, and the per-cycle errors and fine codes."""
+    per-cycle analysis, and the per-cycle errors and fine codes. A run whose
+    first DIV edge lies half a DCO period or more from first_div stops with
+    Misplaced before its analysis."""
     tap, set_point = timing
     cpu, started = setup["cpu"], time.time()
     text = bench.ngspice(setup, "loop", deck)
@@ -416,11 +426,29 @@ def transistor_run(setup, name, deck, stop, timing, gains, log):
         f"{seconds / (stop * 1e9):.1f} s of CPU a nanosecond")
     print(f"time_points = {bench.time_points(text)}")
     print(f"cpu_seconds = {seconds:.0f}")
+    if first_div is not None:
+        _, div = dco_edges(setup)
+        if div.size and abs(div[0] - first_div) >= 0.5 / (setup["ratio"] * bench.FREF_HZ):
+            raise Misplaced(div[0])
     result = bench.analyse(setup, tap, set_point, gains, log)
     result["cpu"] = setup["cpu"] - cpu
     table = read_table(setup["folder"] / "loop_cycles.csv", ("delay_ps", "fine_code"))
     result["errors"], result["fine"] = table["delay_ps"] * 1e-12, table["fine_code"]
     return result
+
+
+def placed_run(name, first_div, run, log):
+    """run(first_div) with REF placed from the first DIV edge of the DCO and
+    divider alone. The ring's start decides which DCO edge the divider counts
+    first, and at twice the wire load the whole analog top can count another,
+    so a run that did is run once more with REF placed on its own edge."""
+    try:
+        return run(first_div)
+    except Misplaced as misplaced:
+        log(f"{name}: its first DIV edge came at {misplaced.first_div * 1e9:.4f} ns, "
+            f"{(misplaced.first_div - first_div) * 1e12:+.1f} ps from the DCO and divider alone, which counted another "
+            "DCO edge first; the run is repeated with REF placed on its own edge")
+        return run(misplaced.first_div)
 
 
 def locked_run(setup, codes, tdc, settled_fine, gains, presets, log):
@@ -431,15 +459,18 @@ def locked_run(setup, codes, tdc, settled_fine, gains, presets, log):
     tap, offset = tdc
     set_point = offset + bench.SET_CODE * tap
     first = step_sample(bench.process(setup))
-    first_div = bench.first_div_edge(setup, coarse, settled_fine)
-    ref_delay = (first_div - set_point - bench.REF_LAG) % bench.TREF
-    step_edge = int(round((first_div + first * bench.TREF - set_point - bench.REF_LAG - ref_delay) / bench.TREF))
-    stop = first_div + (first + STEP_CYCLES - 1 + 0.6) * bench.TREF
-    log(f"locked run: every block on transistors from coarse {coarse} fine {settled_fine} (integrator "
-        f"{settled_fine}), REF placed for zero error and moved {REF_STEP * 1e12:.0f} ps later from sample "
-        f"{first}, {stop * 1e9:.1f} ns")
-    result = transistor_run(setup, "locked run", locked_deck(setup, ref_delay, step_edge, stop, (coarse, settled_fine)), stop,
-                            (tap, set_point), gains, log)
+
+    def run(first_div):
+        ref_delay = (first_div - set_point - bench.REF_LAG) % bench.TREF
+        step_edge = int(round((first_div + first * bench.TREF - set_point - bench.REF_LAG - ref_delay) / bench.TREF))
+        stop = first_div + (first + STEP_CYCLES - 1 + 0.6) * bench.TREF
+        log(f"locked run: every block on transistors from coarse {coarse} fine {settled_fine} (integrator "
+            f"{settled_fine}), REF placed for zero error and moved {REF_STEP * 1e12:.0f} ps later from sample "
+            f"{first}, {stop * 1e9:.1f} ns")
+        return transistor_run(setup, "locked run", locked_deck(setup, ref_delay, step_edge, stop, (coarse, settled_fine)),
+                              stop, (tap, set_point), gains, log, first_div)
+
+    result = placed_run("locked run", bench.first_div_edge(setup, coarse, settled_fine), run, log)
     result["step_sample"] = first
     if bench.process(setup) == "ss":
         dco, div = dco_edges(setup)
@@ -588,9 +619,12 @@ def whole_run(setup, codes, tdc, gains, log):
     coarse, fine = codes[:2]
     tap, offset = tdc
     set_point = offset + bench.SET_CODE * tap
-    first_div = bench.first_div_edge(setup, coarse, fine)
-    ref_delay = (first_div - set_point - setup["start_error"] - bench.REF_LAG) % bench.TREF
-    stop = first_div + bench.RUN_CYCLES * bench.TREF
-    log(f"whole transistor run: {stop * 1e9:.0f} ns, first DIV edge at {first_div * 1e9:.3f} ns")
-    return transistor_run(setup, "whole transistor run", bench.loop_deck(setup, ref_delay, stop, codes=(coarse, fine)), stop,
-                          (tap, set_point), gains, log)
+
+    def run(first_div):
+        ref_delay = (first_div - set_point - setup["start_error"] - bench.REF_LAG) % bench.TREF
+        stop = first_div + bench.RUN_CYCLES * bench.TREF
+        log(f"whole transistor run: {stop * 1e9:.0f} ns, first DIV edge at {first_div * 1e9:.3f} ns")
+        return transistor_run(setup, "whole transistor run", bench.loop_deck(setup, ref_delay, stop, codes=(coarse, fine)),
+                              stop, (tap, set_point), gains, log, first_div)
+
+    return placed_run("whole transistor run", bench.first_div_edge(setup, coarse, fine), run, log)

@@ -425,3 +425,25 @@ def test_corner_flow_fails_when_the_model_is_short(monkeypatch, tmp_path):
     monkeypatch.setattr(loop_corners, "model_step", lambda *arguments: np.zeros(5))
     with pytest.raises(loop_corners.CornerError, match="where 10 are needed"):
         loop_corners.corner_bench(setup, lambda text: None)
+
+
+def test_a_run_that_counted_another_dco_edge_first_is_placed_again():
+    placed, said = [], []
+
+    def run(first_div):
+        placed.append(first_div)
+        if len(placed) == 1:
+            raise loop_corners.Misplaced(4.2592e-9)
+        return {"placed": first_div}
+
+    assert loop_corners.placed_run("locked run", 4.4540e-9, run, said.append) == {"placed": 4.2592e-9}
+    assert placed == [4.4540e-9, 4.2592e-9]
+    assert "-194.8 ps" in said[0]
+
+
+def test_a_run_placed_twice_wrong_stops_the_bench():
+    def run(first_div):
+        raise loop_corners.Misplaced(first_div - 2e-10)
+
+    with pytest.raises(loop_corners.CornerError, match="not where REF was placed"):
+        loop_corners.placed_run("locked run", 4.4540e-9, run, lambda text: None)
