@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cedrin.toml
 
-.PHONY: all lock test unit tuning wire2 mismatch100 crossings clean
+.PHONY: all lock test unit tuning flow wire2 mismatch100 crossings clean
 
 all: cosim model
 
@@ -30,6 +30,15 @@ tuning:
 	awk 'BEGIN {print "coarse,f_fine0_ghz,f_fine127_ghz"} /^band [0-9]+:/ {sub(":", "", $$2); print $$2 "," $$3 "," $$4}' \
 	  build/signoff/cedrin.sim.dco/spec/dco/tt/run.log > build/dco_bands_tt.csv
 	$(PYTHON) -m cedrin.plots tuning build/dco_bands_tt.csv doc/dco_tuning_tt.png
+
+# ----------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow, outside CI, with the layout PNG
+# ----------------------------------------------------------------------------
+
+flow:
+	$(PYTHON) -m cedrin.flow_bench
+	$${PYTHON_EXE:-python3} flow/layout_png.py \
+	  build/flow_bench/flow/results/asap7/cedrin_ctrl/base/6_final.gds doc/logic_layout.png
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded under doc/sweeps

@@ -1011,7 +1011,8 @@ it. The first column comes from the CI run of ``signoff run``, whose benches
 repeat the ``signoff sim`` runs named in sections 3 to 10. The block rows at
 twice the load run in CI as well. The loop and model rows at twice the load
 come from ``python3 -m cedrin.sweep wire2``, the generator behind
-``make wire2``, recorded job by job in ``doc/sweeps/wire2.csv``; the mismatch
+``make wire2``, recorded job by job in ``doc/sweeps/wire2_loop.csv`` and
+``doc/sweeps/wire2_model.csv``; the mismatch
 rows at twice the load come from the mismatch benches run while designing.
 The logic rows have no wire load and are left out.
 
@@ -1050,22 +1051,30 @@ The logic rows have no wire load and are left out.
      - at most 32
      - 1.036 (tt)
      - 1.052 (tt_w2)
+   * - lock_transistors_tt, cycles held at the end of the whole transistor run
+     - at least 8
+     - 13 (tt)
+     - 14 (tt_w2)
    * - lock, cycles held in the settling run
      - at least 8
      - 61 (ff)
-     - 47 (ff_w2); tt_w2 and ss_w2 not measured
+     - 31 (tt_w2), 64 (ss_w2), 47 (ff_w2)
    * - lock_start_error, lock_frequency
      - 100 ps, 4.99 to 5.01 GHz
      - 120.0 ps, 4.9998 GHz
-     - 120.0 ps, 4.9998 GHz (ff_w2)
+     - 120.0 ps at each, 5.0001 GHz (tt_w2), 4.9997 GHz (ss_w2), 4.9998 GHz (ff_w2)
    * - lock_cycles_checked, count and sign errors
      - at least 10, 0, 0
      - 10, 0, 0 (ff)
-     - 10, 0, 0 (ff_w2)
+     - 30 (tt_w2), 18 (ss_w2), 10 (ff_w2); 0, 0 at each
    * - model_agreement (% of the step)
      - at most 20
      - **43.0 (ss), not met**
-     - 3.1 (ff_w2)
+     - 11.4 (tt_w2), 9.9 (ss_w2), 3.1 (ff_w2)
+   * - ref_spur (dBc)
+     - at most -35
+     - -64.5 (ss)
+     - -51.2 (ss_w2)
    * - bandwidth (MHz)
      - 4 to 16
      - 7.42 (ff)
@@ -1098,22 +1107,33 @@ The logic rows have no wire load and are left out.
 Every block row keeps its margin at twice the wire load. The DCO's range top
 falls by 13% and its overlap by 4 points, the TDC's tap lengthens by 29% at
 ff, which widens its span, and the divider's retiming margin falls by 29% at
-ss. The loop at ff_w2 holds every lock row. The loop at ss_w2 stopped before
-its transistor run: its TDC fitting run read code 19 at 118.6 ps and code 26
-at 278.7 ps, a 22.9 ps tap and a -316 ps offset that the model refuses. The
-first sample of that run comes 0.5 ns after the supply starts, while the line
-at the slow corner with twice the wire load is still settling, as the TDC
-mismatch bench found for one seed (note "TDC mismatch bench: a seed read the
-line's settling as START"). The model bench at ss_w2 first stopped in its fit, because its analog-top
+ss.
+
+The loop holds every lock row at tt_w2, ss_w2 and ff_w2, and meets the model
+agreement at each of them. It needed two mends first. At ss_w2 the TDC
+fitting run read a settling line, because its first sample came 0.5 ns after
+the supply started (note "Loop bench at ss_w2: TDC fitting run read a
+settling line"), and it now comes at 1.5 ns. Then at ss_w2 and at tt_w2 the
+transistor run started about one DCO period off, because the whole analog
+top counted a different DCO edge first than the DCO and divider alone, from
+whose run the bench places REF (note "Loop bench at twice the wire load: REF
+placed one DCO period off"). The bench now checks the first DIV edge of each
+transistor run and runs it again on its own edge when it is off, which it did
+at both corners. The agreement at ss_w2 (9.9%) is far better than at ss
+(36.7% to 43.0%), and these runs do not explain why. Each loop job exits 1
+only because rows stated at another corner (the whole transistor run at tt,
+the spur at ss) are not printed there. The loop at ff_w2 ran in the session
+before, on the code before the balanced start of the open bank cells.
+
+The model bench at ss_w2 first stopped in its fit, because its analog-top
 calibration run ended 0.8 ns after the last START and the line at ss_w2 needs
 about as long (note "Model bench at ss_w2: calibration run ended before the
 line did"). With the run 1.2 ns long it ran to its end. The model bench at
 tt_w2, ss_w2 and ff_w2 ran from ``python3 -m cedrin.sweep wire2 --only
 model`` (``doc/sweeps/wire2_model.csv``). It exits 1 at each of them only
-because the jitter rows are stated at tt and are not printed there. The loop
-at tt_w2 was started and stopped unfinished, to leave the machine to the CI
-run, so it is not measured. The TDC mismatch bench
-at ff_w2 was run before its sweeps were narrowed, with the same circuit.
+because the jitter rows are stated at tt and are not printed there. The TDC
+mismatch bench at ff_w2 was run before its sweeps were narrowed, with the
+same circuit.
 
 The table gives the runs outside CI at the two crossings, slow and cold (ss
 models, 0.665 V, -40 C) and fast, hot and low (ff models, 0.665 V, 125 C), from
