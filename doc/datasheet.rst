@@ -737,6 +737,71 @@ The bench printed ``failures = 0``, ``cases = 12`` and ``unknown_outputs =
 fault that gives the PI integrator the wrong sign, applied to a copy of the
 project, the same bench printed 23 failures, because no case locked.
 
+6.6 Place and route
+-------------------
+
+The logic is placed and routed by the kit's stock OpenROAD flow on the asap7
+platform with the low-threshold cells, from one script (``flow/run.sh``) and
+its settings (``flow/config.mk``), with no copy of the flow in the project.
+Synthesis maps at the slow corner, and every repair after it sees the slow
+and the fast Liberty corner. The constraints (``flow/cedrin_ctrl.sdc``) set
+clk_ref and clk_fb at 250 MHz, with a 5% derate early and late. DIV is high
+for its short state, so the PI update has clk_fb's low time, from the falling
+edge to the next rising edge. That half cycle is held to the shortest DIV
+low time that the divider bench measures over ratios 16 to 24, 8 input
+periods at 6.3 GHz (1270 ps, against 1333 ps at 6.0 GHz). The register
+port's crossing is an asynchronous clock group, because every setting
+crosses as a held word behind a request and acknowledge pair of toggles.
+The flow's ``make lvs`` fails as installed and was not run.
+
+The flow bench (``python3 -m cedrin.flow_bench``, or ``make flow``) runs the
+script and times the routed netlist with its extracted parasitics in OpenSTA,
+one Liberty corner at a time. It is not part of CI, because under signoff it
+runs on one thread and took 52 minutes of CPU, which two cores cannot add to
+CI within 100 minutes (note "Flow bench over its CPU budget"). The table
+gives its figures from one run under ``signoff sim`` on the routed design
+(about 11,600 cells after synthesis, 1,182 of them flip-flops).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Violations after detailed routing
+     - 0
+     - 0
+   * - Worst setup slack, slow corner (ns)
+     - **-2.667, not met**
+     - at least 0
+   * - Worst hold slack, slow corner (ns)
+     - 0.042
+     - at least 0
+   * - Worst setup slack, fast corner (ns)
+     - **-0.830, not met**
+     - at least 0
+   * - Worst hold slack, fast corner (ns)
+     - 0.020
+     - at least 0
+   * - Derate, early and late (%)
+     - 5
+     - at least 5
+   * - Power at 250 MHz, typical Liberty corner (mW)
+     - 0.985
+     -
+
+Both setup rows miss in the half cycle. The logic reads the whole decoded
+TDC code combinationally after the falling edge: the 64-input ones count
+alone takes 1.36 ns at the slow corner, and the path to the fine-code
+register 3.94 ns, against 1.27 ns (note "Flow: half-cycle paths from the
+TDC sample miss the DIV low time"). Only the PI update needs the one-cycle
+latency, so the lock detector, the calibration sums and the sequencer can
+take the code from a rising-edge register, and the update needs a faster
+ones count and gain products prepared ahead of the code. That change to the
+logic is not made yet. The power assumes 0.1 toggles a cycle on every net.
+``logic_layout.png`` shows the routed metal (M2 to M7), drawn from the flow's
+GDS by ``flow/layout_png.py``.
+
 7. Model
 ========
 
@@ -774,7 +839,8 @@ six reference phase steps with the gains that the logic calibrated itself, at
 ratios 16, 20 and 24.
 
 The table gives the model bench's figures, each the worst of its ratios
-(``signoff sim signoff/cedrin.toml model --corner C``, model).
+(``signoff sim signoff/cedrin.toml model --corner C``, model), from the
+two-core clean-clone CI run of commit 4ad094c.
 
 .. list-table::
    :header-rows: 1
@@ -785,14 +851,14 @@ The table gives the model bench's figures, each the worst of its ratios
      - ff
      - Limit
    * - Bandwidth (MHz)
-     - 7.63
      - 7.47
-     - 7.42
+     - 7.40
+     - 7.29
      - 4 to 16
    * - Peaking (dB)
-     - 1.73
-     - 1.62
-     - 2.80
+     - 1.74
+     - 1.77
+     - 1.74
      - under 3
    * - Slips, 10 ms ramp
      - 0
@@ -800,9 +866,9 @@ The table gives the model bench's figures, each the worst of its ratios
      - 0
      - 0
    * - Peak error, 10 ms ramp (UI)
-     - 0.0137
-     - 0.0075
-     - 0.0066
+     - 0.0073
+     - 0.0085
+     - 0.0065
      - 0.2
    * - Slips, 5 ms ramp
      - 0
@@ -810,26 +876,26 @@ The table gives the model bench's figures, each the worst of its ratios
      - 0
      - 0 (stretch)
    * - Peak error, 5 ms ramp (UI)
-     - 0.0133
-     - 0.0074
+     - 0.0070
+     - 0.0082
      - 0.0066
      - 0.2 (stretch)
    * - Reset to lock (us)
-     - 7.53
-     - 8.23
-     - 5.92
+     - 8.11
+     - 8.37
+     - 5.91
      - 20
+   * - Bench CPU (s)
+     - 415
+     - 340
+     - 315
+     -
 
 Each step run waits after lock until the coarse code has held and the error
 has stayed within two taps for 32 cycles, so that no step lands on the
-transient of a band-step trial made at lock. At ff and N = 20, 5.0 GHz lies
-at fine 95 of band 8, near the top of the band's overlap, and in five of the
-six step runs the step itself pushed the fine code into the trial region, so
-the trial's coarse step fell inside the response. That raises the peaking
-read there to 2.80 dB, where N = 16 and 24 read 1.60 and 1.37 dB. Holding
-the trial off during the steps is the next change to the bench. The model's
-loop at N = 20 is nearest the sampled loop with alpha 0.130 and Ki/Kp 1/40.9.
-A 10 ms ramp of 2.5 million reference cycles takes about 8 s of CPU.
+transient of a band-step trial made at lock. The model's loop at N = 20 is
+nearest the sampled loop with alpha 0.123 and Ki/Kp 1/38.1 at tt. A 10 ms
+ramp of 2.5 million reference cycles takes about 8 s of CPU.
 
 8. Noise
 ========
@@ -847,8 +913,8 @@ output phase noise is integrated from 10 kHz to 100 MHz. The ASAP7 cards set
 no noise parameters, so the flicker term is BSIM-CMG's default and is not
 calibrated, and the ring's 40 nm devices lie outside the cards' 21 nm fit.
 
-The table gives each source at tt (model bench at tt, schematic noise through
-the model's loop).
+The table gives each source at tt (model bench at tt in the same CI run,
+schematic noise through the model's loop).
 
 .. list-table::
    :header-rows: 1
@@ -856,17 +922,17 @@ the model's loop).
    * - Source
      - Jitter (ps rms)
    * - DCO thermal and flicker noise
-     - 0.92 (thermal alone 0.89)
-   * - Fine-bank quantisation, 4.19 MHz step
-     - 2.12
+     - 0.94 (thermal alone 0.92)
+   * - Fine-bank quantisation, 4.27 MHz step
+     - 2.17
    * - TDC quantisation, 7.1 ps tap
-     - 0.64
+     - 0.62
    * - Reference buffer
-     - 0.25
+     - 0.24
    * - Reference input, -150 dBc/Hz floor
      - 0.10
    * - Total, 10 kHz to 100 MHz
-     - 2.41 (limit 5, stretch 4)
+     - 2.46 (limit 5, stretch 4)
 
 The fine-bank term is the largest, because below the bandwidth the loop's
 high-pass is of first order (Ki = Kp/32 puts the integral zero a decade
@@ -892,9 +958,8 @@ start. At ss and ff the run starts in lock from the settled codes, and the
 reference then steps 60 ps later, at ss after eight settled cycles and at ff
 at once. The model, fitted to the same bench's readings, is run from the
 same codes and step, and the largest per-cycle difference of phase error is
-given in % of the step. The table gives the figures, at tt and ss from the
-loop bench in the two-core CI run of commit 5d44048 and at ff from
-``signoff sim`` on the same code.
+given in % of the step. The table gives the figures from the loop bench in a
+two-core clean-clone CI run of commit 4ad094c (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -905,8 +970,8 @@ loop bench in the two-core CI run of commit 5d44048 and at ff from
      - ff
      - Limit
    * - Settling run, cycles to the criterion
-     - 138
-     - 84
+     - 104
+     - 80
      - 81
      -
    * - Start error (ps)
@@ -915,8 +980,8 @@ loop bench in the two-core CI run of commit 5d44048 and at ff from
      - 120.0
      - at least 100
    * - Cycles held in lock at the end
-     - 119
-     - 67
+     - 84
+     - 63
      - 61
      - at least 8
    * - Frequency over the held cycles (GHz)
@@ -935,20 +1000,25 @@ loop bench in the two-core CI run of commit 5d44048 and at ff from
      - 0, 0
      - 0, 0
    * - Sign checks that fired
-     - 8
-     - 4
+     - 6
+     - 2
      - 4
      -
    * - Model against transistors (% of the step)
-     - 6.0
-     - **43.0, not met**
+     - 7.9
+     - **36.7, not met**
      - 9.4
      - at most 20
    * - Reference spur (dBc)
      -
-     - -64.5
+     - -66.1
      -
      - at most -35
+   * - Bench CPU (s)
+     - 1,452
+     - 910
+     - 685
+     -
 
 The loop bench's runs write BAND_STEP as 127, which holds off the band-step
 trial, because the settling run's event-driven DCO models the preset band
@@ -957,8 +1027,9 @@ the first run without the hold stopped when the trial left the band. The model
 bench and the logic bench run the trial.
 
 At ss the transistor run drifts away from its placed zero before the step,
-by 1.9 ps in the first cycle and 2.5 ps in the eighth, with the fine code held,
-and its error trails the model's by up to 26 ps after the step: the transistor
+from +2.0 ps at the first sample to -20.6 ps at the ninth with the fine code
+held at 54, and its error trails the model's by up to 22 ps after the step
+(same CI run). The transistor
 DCO speeds up through the run, by 0.03% to 0.05% against the model fitted from
 the bench's early readings. At 125 C the open switches leak, and an open
 cell's inner net settles from a floor of 0 V to about -45 mV with a time
@@ -968,15 +1039,8 @@ DCO inner nets still settling in the locked run". Settled readings taken
 leakage-balanced floor, which the bench now finds at each corner from a run
 of one cell of each kind, took part of the creep away (48.0% against 59.9%
 in a set-up with four settled cycles ahead of the step). The rest of the
-creep is not traced, and the row stays open. The benches now start the open
-cells at that floor at every corner. The figures in the table above come
-from runs before that change; with it, the loop bench at ss read 36.7%, a
-spur of -66.1 dBc and 18 checked cycles with no count or sign error, in a
-two-core clean-clone run of commit 8344077 (schematic). In the same run the
-loop bench at tt held 13 cycles in lock at the end of the whole transistor
-run, with 30 cycles checked, no count or sign error and an agreement of 7.9%;
-its settling run settled after 104 cycles and held 84. That run did not reach
-ff before it was stopped.
+creep is not traced, and the row stays open. With twice the wire load the
+same bench reads 9.9% at ss_w2 (section 11).
 
 The spur comes from the DCO's rising edges over the eight settled cycles at
 ss ahead of the step. The window sets a frequency resolution of 31.25 MHz, so
@@ -997,9 +1061,26 @@ is generated by ``make lock`` from the bench's per-cycle table.
 The power bench (``signoff sim signoff/cedrin.toml power --corner tt``,
 schematic) runs the analog top at fixed codes with the reference running. It
 reads 1.036 mW at 6.0027 GHz (coarse 24, fine 69) into the 100 fF load, and
-1.052 mW at 5.9999 GHz with the wire load doubled (tt_w2). The
-figure covers the analog top, code drivers and clock buffers, and not the
-logic, which has no routed netlist yet.
+1.052 mW at 5.9999 GHz with the wire load doubled (tt_w2). That figure covers
+the analog top, the code drivers and the clock buffers, and it is the figure
+that the power row judges. The table adds the logic's power from the routed
+design (section 6.6), which comes from a different tool and activity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (mW)
+     - From
+   * - Analog top at 6.0 GHz, tt
+     - 1.036
+     - power bench, schematic
+   * - Logic at 250 MHz, typical Liberty corner, 0.1 toggles a cycle
+     - 0.985
+     - flow bench, routed netlist with extracted parasitics
+   * - Total
+     - 2.02
+     - against at most 32 mW
 
 11. Margins with doubled wire load
 ==================================
@@ -1007,8 +1088,9 @@ logic, which has no routed netlist yet.
 No analog block of Cedrin is drawn, so twice the estimated wire load on every
 local net (corners tt_w2, ss_w2 and ff_w2) stands in for layout. The table
 gives each row's worst figure at the specification's wire load and at twice
-it. The first column comes from the CI run of ``signoff run``, whose benches
-repeat the ``signoff sim`` runs named in sections 3 to 10. The block rows at
+it. The first column comes from the two-core clean-clone CI run of commit
+4ad094c, whose benches repeat the ``signoff sim`` runs named in sections 3
+to 10. The block rows at
 twice the load run in CI as well. The loop and model rows at twice the load
 come from ``python3 -m cedrin.sweep wire2``, the generator behind
 ``make wire2``, recorded job by job in ``doc/sweeps/wire2_loop.csv`` and
@@ -1069,31 +1151,31 @@ The logic rows have no wire load and are left out.
      - 30 (tt_w2), 18 (ss_w2), 10 (ff_w2); 0, 0 at each
    * - model_agreement (% of the step)
      - at most 20
-     - **43.0 (ss), not met**
+     - **36.7 (ss), not met**
      - 11.4 (tt_w2), 9.9 (ss_w2), 3.1 (ff_w2)
    * - ref_spur (dBc)
      - at most -35
-     - -64.5 (ss)
+     - -66.1 (ss)
      - -51.2 (ss_w2)
    * - bandwidth (MHz)
      - 4 to 16
-     - 7.42 (ff)
+     - 7.29 (ff)
      - 6.78 (tt_w2), 7.86 (ss_w2), 7.99 (ff_w2)
    * - peaking (dB)
      - under 3
-     - 2.80 (ff)
+     - 1.77 (ss)
      - 1.72 (tt_w2), 1.77 (ss_w2), 1.72 (ff_w2)
    * - jitter (ps rms, estimate)
      - at most 5
-     - 2.41 (tt)
+     - 2.46 (tt)
      - 2.35 (tt_w2)
    * - drift_slips, drift_error (UI), 10 ms ramp
      - 0, at most 0.2
-     - 0, 0.0137 (tt)
+     - 0, 0.0085 (ss)
      - 0, 0.0121 (tt_w2), 0.0039 (ss_w2), 0.0072 (ff_w2)
    * - cold_start (us)
      - at most 20
-     - 8.23 (ss)
+     - 8.37 (ss)
      - 7.98 (tt_w2), 8.64 (ss_w2), 7.32 (ff_w2)
    * - tdc_span_mismatch (ps), tdc_dnl_mismatch (LSB)
      - at least 250, at most 1.0
@@ -1178,6 +1260,5 @@ The seeds are recorded in ``doc/sweeps/mismatch100_tdc_mismatch.csv``.
 Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in the project's open-items list, which CI
 prints after each run. At this release these are the model agreement at ss
-(section 9), the flow rows, the TDC sampler's residual undecided samples
-(section 5), the loop at twice the wire load (section 11) and the summed CPU
-of CI.
+(section 9), the flow rows with the planted flow fault that is not caught
+(section 6.6), and the TDC sampler's residual undecided samples (section 5).

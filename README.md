@@ -15,7 +15,7 @@ Cedrin is an integer-N all-digital PLL that clocks the PHY of a wide stacked-mem
 
 ## Results
 
-Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`, section 11) gives every row's margin at both wire loads.
+Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges comes from a two-core clean-clone run of `.ci/run` on commit 4ad094c; the flow rows come from the flow bench outside CI. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`, section 11) gives every row's margin at both wire loads.
 
 | Row | Limit | Worst figure | From | Run |
 |---|---|---|---|---|
@@ -48,29 +48,35 @@ Each row of the specification is listed below with its limit, its worst figure, 
 | lock_cycles_checked | at least 10 | 10 (ff) | schematic, every block on transistors | loop bench, transistor run, tt ss ff |
 | lock_count_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
 | lock_sign_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
-| ref_spur | at most -35 dBc | -64.5 dBc | schematic | loop bench, ss, eight settled cycles of the transistor run |
-| model_agreement, model against transistors after a phase step | at most 20% of the step | **43.0% (ss), not met, open**; 6.0% (tt), 9.4% (ff) | model and schematic | loop bench, tt ss ff |
-| bandwidth | 4 to 16 MHz | 7.42 MHz (ff, N = 24) | model | model bench, tt ss ff |
-| peaking | under 3 dB | 2.80 dB (ff, N = 20, with a band-step trial inside the response) | model | model bench, tt ss ff |
-| jitter, random, 10 kHz to 100 MHz | at most 5 ps rms | 2.41 ps, an estimate from device noise and the DCO's impulse sensitivity | model | model bench, tt |
-| jitter_stretch | at most 4 ps rms | 2.41 ps | model | model bench, tt |
+| ref_spur | at most -35 dBc | -66.1 dBc | schematic | loop bench, ss, eight settled cycles of the transistor run |
+| model_agreement, model against transistors after a phase step | at most 20% of the step | **36.7% (ss), not met, open**; 7.9% (tt), 9.4% (ff) | model and schematic | loop bench, tt ss ff |
+| bandwidth | 4 to 16 MHz | 7.29 MHz (ff, N = 24) | model | model bench, tt ss ff |
+| peaking | under 3 dB | 1.77 dB (ss, N = 24) | model | model bench, tt ss ff |
+| jitter, random, 10 kHz to 100 MHz | at most 5 ps rms | 2.46 ps, an estimate from device noise and the DCO's impulse sensitivity | model | model bench, tt |
+| jitter_stretch | at most 4 ps rms | 2.46 ps | model | model bench, tt |
 | drift_slips, 10 ms ramp | 0 | 0 | model | model bench, tt ss ff |
-| drift_error, 10 ms ramp | at most 0.2 UI | 0.0137 UI (tt) | model | model bench, tt ss ff |
-| drift_fast_slips, drift_fast_error (stretch), 5 ms ramp | 0, at most 0.2 UI | 0, 0.0133 UI (tt) | model | model bench, tt ss ff |
-| cold_start, reset to lock at N = 16, 20, 24 | at most 20 us | 8.23 us (ss) | model | model bench, tt ss ff |
+| drift_error, 10 ms ramp | at most 0.2 UI | 0.0085 UI (ss) | model | model bench, tt ss ff |
+| drift_fast_slips, drift_fast_error (stretch), 5 ms ramp | 0, at most 0.2 UI | 0, 0.0082 UI (ss) | model | model bench, tt ss ff |
+| cold_start, reset to lock at N = 16, 20, 24 | at most 20 us | 8.37 us (ss) | model | model bench, tt ss ff |
 | logic_failures | 0 | 0 | model | logic bench |
 | logic_cases | at least 6 | 12 | model | logic bench |
 | logic_reset, outputs unknown after reset | 0 | 0 | Icarus | logic bench |
+| flow_route, violations after detailed routing | 0 | 0 | routed logic | flow bench, outside CI |
+| flow_setup_slow, worst setup slack at the slow corner | at least 0 ns | **-2.667 ns, not met** | routed logic | flow bench, outside CI |
+| flow_hold_slow | at least 0 ns | 0.042 ns | routed logic | flow bench, outside CI |
+| flow_setup_fast | at least 0 ns | **-0.830 ns, not met** | routed logic | flow bench, outside CI |
+| flow_hold_fast | at least 0 ns | 0.020 ns | routed logic | flow bench, outside CI |
+| flow_derate, early and late | at least 5% | 5% | routed logic | flow bench, outside CI |
 
 The model bench fits the model at its corner from its own block runs (band tables at three temperatures, the fine profile, the TDC, reference buffer and divider on the analog top) and closes it around the RTL. The logic bench runs its cases around the model with a typical fit written for tests (`tests/cases/model_fit_tt.txt`, generated by `model/tt_test_fit.py` from the typical figures of the DCO before its banks were redesigned). The jitter is an estimate of random jitter from simulated sensitivities and device noise: ngspice has no periodic noise analysis, the flicker term uses BSIM-CMG's default parameters, which the ASAP7 cards leave uncalibrated, and the ring's 40 nm devices lie outside the cards' 21 nm fit. The figures by corner and by source are in `doc/datasheet.rst`.
 
 The loop bench runs the specification's two-run form at each corner. Its settling run has the DCO, divider, reference buffer and TDC event-driven (XSPICE `d_osc` and `d_fdiv` and digital delay lines), fitted by the bench's own DCO and TDC runs at that corner, with the logic in co-simulation, and runs until the error's mean and slope over its last 16 cycles lie within half a tap and 0.02 tap a cycle. Its runs write BAND_STEP as 127, which holds off the band-step trial, since the settling run's DCO models the preset band alone; the model bench and the logic bench run the trial. Its transistor runs have every analog block on transistors (1,480 FinFETs): at tt the 31-cycle run from a 130 ps start, and at ss and ff a run started in lock from the settled codes, with a 60 ps reference step. At ss the model agreement misses: the bench reads its settled DCO frequencies 3 ns after the ring starts, while the inner nets of the open bank cells are still settling, so the transistor run started in lock runs about 0.05% fast against its fitted zero, and at 125 C leakage adds a slower creep (note "Loop at ss: DCO inner nets still settling in the locked run"). Its lock transient is in `doc/lock_transient_tt.png`.
 
-The mismatch benches draw a 15 mV sigma threshold offset for every FinFET of the block from ten fixed seeds (`cedrin/mismatch.py`). The divider mismatch bench runs one transient at 6.3 GHz a seed with P stepped from 16 to 24. The TDC mismatch bench takes each code transition from the whole TDC's tap and clock arrivals and from each sampler's set point, found by sweeping all 64 stage copies of the seed at once, so its DNL is good to about a twelfth of a tap. The flow rows and the comparison against the original divider are open, each with its reason in `signoff/pending`. signoff's own table labels the model rows "met on the schematic"; those figures come from the model, as the table above says.
+The mismatch benches draw a 15 mV sigma threshold offset for every FinFET of the block from ten fixed seeds (`cedrin/mismatch.py`). The divider mismatch bench runs one transient at 6.3 GHz a seed with P stepped from 16 to 24. The TDC mismatch bench takes each code transition from the whole TDC's tap and clock arrivals and from each sampler's set point, found by sweeping all 64 stage copies of the seed at once, so its DNL is good to about a twelfth of a tap. The flow rows come from the flow bench (`python3 -m cedrin.flow_bench`, or `make flow`), run once under `signoff sim` outside CI. It is not in CI, because under signoff it runs on one thread and took 52 minutes of CPU. Both setup rows miss in the half cycle after the falling-edge TDC sample, where the logic decodes the whole code, and the fix belongs in the logic (datasheet section 6.6). The comparison against the original divider is in section 3 of the datasheet. signoff's own table labels the model rows "met on the schematic"; those figures come from the model, as the table above says.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which judges every row of the specification from the project's own benches. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which CI prints. It also needs ngspice 45 with the ASAP7 models under `$PDK_ROOT/asap7`, Verilator (through ngspice's `vlnggen`), Icarus Verilog and Python 3 with the packages in `requirements.txt`.
+The project needs the sign-off command `signoff`, which judges every row of the specification from the project's own benches. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which CI prints. It also needs ngspice 45 with the ASAP7 models under `$PDK_ROOT/asap7`, Verilator (through ngspice's `vlnggen`), Icarus Verilog and Python 3 with the packages in `requirements.txt`. The flow bench, outside CI, also needs the OpenROAD flow scripts under `$FLOW_HOME` with Yosys, OpenROAD, OpenSTA and KLayout.
 
 ## Use
 
@@ -79,8 +85,9 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make wire2        # loop and model at the doubled-wire corners, and the mismatch benches there
     make mismatch100  # a hundred seeds of each mismatch bench
     make crossings    # loop, DCO and TDC at slow and cold, and at fast, hot and low supply
+    make flow         # the logic through the stock OpenROAD flow, with the layout PNG
 
-`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` with an empty HOME on all eight cores, made on commit 8e2fc91 before the banks and samplers were redesigned, took 45 minutes and ended SIGNOFF OPEN; its benches' own CPU summed to about 135 minutes and the faults' reruns to about 25 more. The DCO now has 240 FinFETs where it had 166 and the TDC 924 where it had 732, which adds about 15% to every run of the analog top, and the two mismatch benches add about 15 to 22 minutes, so the summed CPU is estimated near 190 minutes, over the 180 that two cores allow in 100 minutes (listed in `signoff/pending` as ci_cpu_budget). CI's own run on commit 5d44048, on two cores, took 118 minutes and ended SIGNOFF FAIL, with the fine-unit fault open (its fit stopped on a top band over 20 GHz, now mended) and a spec item that the kept part of its log does not name. The benches are now ordered longest first, and the code search, the model fit and the loop deck were cut (note "CI time on two cores").
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` on commit 4ad094c, held to two cores (`taskset -c 0,1`) with an empty HOME and nothing else on the machine, took 81 minutes and ended SIGNOFF OPEN, with every failure on the open-items list and the three planted faults caught. Its benches' own CPU (the analysis time for the deck benches) summed to 145 minutes, 126 for the spec rows and 19 for the faults' reruns, under the 180 that two cores allow in 100 minutes. The loop bench took 1,452, 910 and 685 s at tt, ss and ff, the model bench 415, 340 and 315 s, and the TDC mismatch bench 780 s (note "CI time on two cores"). The flow bench is not part of CI (section Results). CI's own run of commit 49ef7c6 took 55 minutes and failed only on the fine-unit fault at ff, which is now caught.
 
 ## Contents
 
@@ -92,7 +99,8 @@ The table lists the folders.
 | benches/ | ngspice decks, one a bench |
 | rtl/, tb/ | the logic, its co-simulation wrapper, its testbench, the logic bench and the reset test |
 | model/ | the real-number model and its runner; model/spice/ holds behavioural and event-driven stand-ins on the blocks' ports |
-| cedrin/ | Python: divider ratio, waveform measurements, loop gain, plots, the loop, power, model, logic and mismatch benches, the model fit, the noise budget, the runs outside CI |
+| cedrin/ | Python: divider ratio, waveform measurements, loop gain, plots, the loop, power, model, logic, mismatch and flow benches, the model fit, the noise budget, the runs outside CI |
+| flow/ | settings, constraints and script of the stock OpenROAD flow for the logic, its timing script and the layout PNG generator |
 | signoff/ | the sign-off configuration, the locked limits, the open items |
 | doc/ | datasheet, design review table, design notes, plots; doc/sweeps/ holds the records of the runs outside CI, written by `cedrin/sweep.py` |
-| tests/ | unit tests; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
+| tests/ | unit tests; tests/cases/ holds inputs written here, tests/faults/ the planted faults, and one patch not caught (`flow_fast_unrepaired.patch`, listed in `signoff/pending`) |

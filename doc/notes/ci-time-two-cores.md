@@ -31,3 +31,21 @@ The 14 ns decks were the tt loop deck of the loop bench, run side by side outsid
 ## 5. Two-core run of this change
 
 A clean-clone `.ci/run` of commit 8344077, held to cores 0 and 1 with an empty HOME, was started with nothing else on the machine. It did not end within the working session. The host ran slower than in the earlier runs: the same DCO reading deck of the loop bench at tt (1,932 time points) took 24.9 s of CPU in the morning and 56.6 s on an idle core during this run. The benches that ended took, in seconds of CPU: DCO 311 (tt), 278 (ss) and 502 (ff); divider 255 (ss); TDC 396 (tt), 299 (ss) and 446 (ff); power 603 (tt); the loop bench at ss 3,724 and at tt 5,749. The run was stopped after the loop bench at tt, about two hours in, with the loop bench at ff, the model, mismatch and logic benches, the doubled-wire corners and the faults still to run. From 45 minutes into the run, a sweep outside CI ran on the other six cores. The run's time is therefore no measure of the budget, which stays open.
+
+## 6. Two-core run of commit 4ad094c
+
+A clean-clone `.ci/run` of commit 4ad094c, held to cores 0 and 1 with an empty HOME and nothing else on the machine, took 81 minutes and ended SIGNOFF OPEN, with the three planted faults caught. The host ran at the morning's speed (the DCO bench at tt took 229 s of analysis time, against 311 s in the run above). The table gives each bench's CPU in seconds: the bench's own figure for the command benches and ngspice's analysis time for the deck benches.
+
+| Bench | tt | ss | ff | tt_w2 | ss_w2 | ff_w2 |
+|---|---|---|---|---|---|---|
+| dco | 229 | 201 | 278 | | 205 | 275 |
+| divider | | 135 | | | 140 | |
+| tdc | 98 | 88 | 98 | | | 129 |
+| power | 189 | | | 184 | | |
+| loop | 1,452 | 910 | 685 | | | |
+| model | 415 | 340 | 315 | | | |
+| tdc_mismatch | | | 780 | | | |
+| divider_mismatch | | 371 | | | | |
+| logic | 29 | | | | | |
+
+The spec rows took 7,546 s and the faults' reruns 1,147 s (divider fault 222 s, fine-unit fault 287, 322 and 289 s at tt, ss and ff, integrator fault 27 s), 145 minutes in all, under the 180 minutes that two cores give in 100. signoff's spec check took 4,027 s of wall time and its fault check 775 s. The flow bench is not in CI: under signoff it runs on one thread and took 52 minutes of CPU (note "Flow bench over its CPU budget"), which would take the sum to about 197 minutes.
