@@ -1094,8 +1094,9 @@ to 10. The block rows at
 twice the load run in CI as well. The loop and model rows at twice the load
 come from ``python3 -m cedrin.sweep wire2``, the generator behind
 ``make wire2``, recorded job by job in ``doc/sweeps/wire2_loop.csv`` and
-``doc/sweeps/wire2_model.csv``; the mismatch
-rows at twice the load come from the mismatch benches run while designing.
+``doc/sweeps/wire2_model.csv``, and the mismatch rows at twice the load in
+``doc/sweeps/wire2_tdc_mismatch.csv`` and
+``doc/sweeps/wire2_divider_mismatch.csv``.
 The logic rows have no wire load and are left out.
 
 .. list-table::
@@ -1180,7 +1181,7 @@ The logic rows have no wire load and are left out.
    * - tdc_span_mismatch (ps), tdc_dnl_mismatch (LSB)
      - at least 250, at most 1.0
      - 345.5, 0.620 (ff)
-     - 449.3, 0.924 (ff_w2)
+     - 448.8, 0.830 (ff_w2)
    * - divider_mismatch, retiming margin
      - 0 wrong
      - 0, 75.99 ps (ss)
@@ -1213,9 +1214,11 @@ about as long (note "Model bench at ss_w2: calibration run ended before the
 line did"). With the run 1.2 ns long it ran to its end. The model bench at
 tt_w2, ss_w2 and ff_w2 ran from ``python3 -m cedrin.sweep wire2 --only
 model`` (``doc/sweeps/wire2_model.csv``). It exits 1 at each of them only
-because the jitter rows are stated at tt and are not printed there. The TDC
-mismatch bench at ff_w2 was run before its sweeps were narrowed, with the
-same circuit.
+because the jitter rows are stated at tt and are not printed there. The
+mismatch benches at ff_w2 and ss_w2 ran from the same generator with the
+ten seeds of CI. At ff_w2 the TDC mismatch bench read a least span of
+448.8 ps and a largest DNL of 0.830 LSB, against 0.924 LSB from a run made
+before its sweeps were narrowed, with the same circuit.
 
 The table gives the runs outside CI at the two crossings, slow and cold (ss
 models, 0.665 V, -40 C) and fast, hot and low (ff models, 0.665 V, 125 C), from
