@@ -1262,6 +1262,35 @@ The seeds are recorded in ``doc/sweeps/mismatch100_tdc_mismatch.csv``.
 
 Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in the project's open-items list, which CI
-prints after each run. At this release these are the model agreement at ss
-(section 9), the flow rows with the planted flow fault that is not caught
-(section 6.6), and the TDC sampler's residual undecided samples (section 5).
+prints after each run. The table gives them at this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Reason
+   * - model_agreement at ss
+     - 36.7% of the step, against at most 20%
+     - The transistor DCO speeds up through the locked run by 0.03% to 0.05%
+       against the model fitted from the bench's early readings. Three
+       attempts are recorded (section 9), and the rest of the creep is not
+       traced.
+   * - flow_setup_slow, flow_setup_fast
+     - -2.667 ns and -0.830 ns, against at least 0
+     - The logic decodes the whole TDC code in the half cycle after the
+       falling edge of clk_fb, which takes 3.94 ns at the slow corner against
+       1.27 ns (section 6.6). The change to the logic is not made yet.
+   * - Flow rows in CI
+     - 52 minutes of CPU on one thread
+     - The flow bench runs outside CI, because two cores cannot add it to CI
+       within 100 minutes. Its route, hold and derate rows are met there.
+   * - Planted flow fault
+     - fast hold +3.6 ps with repair at the slow corner alone
+     - Repair at the slow corner with its 20 ps hold margin also covers the
+       fast corner, so the patch is not caught and has no fault entry.
+   * - TDC sampler
+     - one to five of 128 fine-sweep samples undecided in 38 of 100 seeds
+     - The n keeper leaves a precharge node just above the sense inverter's
+       trip point near a set point (section 5). No word bit was undecided at
+       the logic's read, and a p keeper is not built.
