@@ -78,7 +78,237 @@ FinFETs in it, kit cells included. A code port of the DCO held high switches
 its capacitance in. Each code bit is driven by one kit inverter, so the
 logic's codes rise with frequency.
 
-3. Divider
+3. Electrical characteristics
+=============================
+
+The table lists every row of the specification with its limit and its worst
+figure over the row's corners, at the specification's wire load, at twice it
+and under a 15 mV sigma threshold mismatch. The figures at the estimated
+wire load, and the block and mismatch rows at twice it, come from the
+two-core clean-clone CI run of commit 4ad094c, whose benches are
+``signoff sim signoff/cedrin.toml BENCH --corner C`` at each corner of the
+row. The loop and model figures at twice the wire load, the mismatch
+benches at ff_w2 and ss_w2 and the flow rows come from runs outside CI
+(section 12 and section 7.6). A figure from the schematic is pre-layout
+SPICE, and one from the model is the real-number model closed around the
+logic and fitted at its corner. The jitter is an estimate of random jitter
+from simulated sensitivities and device noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Estimated wire load
+     - Twice the wire load
+     - Mismatch
+     - From
+     - Bench
+   * - dco_low (GHz)
+     - at most 4.0
+     - 3.856 (ff)
+     - 3.853 (ff_w2)
+     -
+     - schematic
+     - dco
+   * - dco_high (GHz)
+     - at least 6.0
+     - 7.570 (ss)
+     - 6.605 (ss_w2)
+     -
+     - schematic
+     - dco
+   * - dco_overlap (%)
+     - at least 30
+     - 48.3 (ff)
+     - 44.0 (ff_w2)
+     -
+     - schematic
+     - dco
+   * - dco_fine_dnl (LSB)
+     - at most 0.5
+     - 0.200 (ss)
+     - 0.160 (ss_w2)
+     -
+     - schematic
+     - dco
+   * - divider_ratios, divider_tested
+     - 0, at least 9
+     - 0, 9 (ss)
+     - 0, 9 (ss_w2)
+     - 0 of 90 (ss), 0 of 90 (ss_w2)
+     - schematic
+     - divider, divider_mismatch
+   * - divider_mismatch_seeds
+     - at least 10
+     -
+     -
+     - 10 (ss)
+     - schematic
+     - divider_mismatch
+   * - tdc_span (ps)
+     - at least 250
+     - 348.9 (ff)
+     - 451.5 (ff_w2)
+     - 345.5 (ff), 448.8 (ff_w2)
+     - schematic
+     - tdc, tdc_mismatch
+   * - tdc_mismatch_seeds
+     - at least 10
+     -
+     -
+     - 10 (ff)
+     - schematic
+     - tdc_mismatch
+   * - tdc_dnl_mismatch (LSB, stretch)
+     - at most 1.0
+     -
+     -
+     - 0.620 (ff), 0.830 (ff_w2)
+     - schematic
+     - tdc_mismatch
+   * - power (mW)
+     - at most 32
+     - 1.036 (tt)
+     - 1.052 (tt_w2)
+     -
+     - schematic, analog top
+     - power
+   * - lock_transistors_tt
+     - at least 8
+     - 13 (tt)
+     - 14 (tt_w2)
+     -
+     - schematic
+     - loop
+   * - lock
+     - at least 8
+     - 61 (ff)
+     - 31 (tt_w2)
+     -
+     - schematic, event-driven blocks
+     - loop
+   * - lock_start_error (ps)
+     - at least 100
+     - 120.0
+     - 120.0
+     -
+     - schematic, event-driven blocks
+     - loop
+   * - lock_frequency (GHz)
+     - 4.99 to 5.01
+     - 4.9998
+     - 4.9997 (ss_w2)
+     -
+     - schematic, event-driven blocks
+     - loop
+   * - lock_cycles_checked
+     - at least 10
+     - 10 (ff)
+     - 10 (ff_w2)
+     -
+     - schematic
+     - loop
+   * - lock_count_errors, lock_sign_errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     -
+     - schematic
+     - loop
+   * - ref_spur (dBc)
+     - at most -35
+     - -66.1 (ss)
+     - -51.2 (ss_w2)
+     -
+     - schematic
+     - loop
+   * - model_agreement (% of the step)
+     - at most 20
+     - **36.7 (ss), not met**
+     - 11.4 (tt_w2)
+     -
+     - model and schematic
+     - loop
+   * - bandwidth (MHz)
+     - 4 to 16
+     - 7.29 (ff)
+     - 6.78 (tt_w2)
+     -
+     - model
+     - model
+   * - peaking (dB)
+     - under 3
+     - 1.77 (ss)
+     - 1.77 (ss_w2)
+     -
+     - model
+     - model
+   * - jitter (ps rms, estimate)
+     - at most 5 (stretch 4)
+     - 2.46 (tt)
+     - 2.35 (tt_w2)
+     -
+     - model, schematic noise
+     - model
+   * - drift_slips, drift_error (UI)
+     - 0, at most 0.2
+     - 0, 0.0085 (ss)
+     - 0, 0.0121 (tt_w2)
+     -
+     - model
+     - model
+   * - drift_fast_slips, drift_fast_error (UI, stretch)
+     - 0, at most 0.2
+     - 0, 0.0082 (ss)
+     - 0, 0.0124 (tt_w2)
+     -
+     - model
+     - model
+   * - cold_start (us)
+     - at most 20
+     - 8.37 (ss)
+     - 8.64 (ss_w2)
+     -
+     - model
+     - model
+   * - logic_failures, logic_cases, logic_reset
+     - 0, at least 6, 0
+     - 0, 12, 0
+     -
+     -
+     - model and RTL, Icarus
+     - logic
+   * - flow_route
+     - 0
+     - 0
+     -
+     -
+     - routed logic, outside CI
+     - flow
+   * - flow_setup_slow, flow_setup_fast (ns)
+     - at least 0
+     - **-2.667, -0.830, not met**
+     -
+     -
+     - routed logic, outside CI
+     - flow
+   * - flow_hold_slow, flow_hold_fast (ns)
+     - at least 0
+     - 0.042, 0.020
+     -
+     -
+     - routed logic, outside CI
+     - flow
+   * - flow_derate (%)
+     - at least 5
+     - 5
+     -
+     -
+     - routed logic, outside CI
+     - flow
+
+4. Divider
 ==========
 
 The divider is the 2/3-cell chain of Li, Chen, Zhang and Zhang ("A
@@ -211,7 +441,7 @@ Each of the three changes is backed by a figure of this design's benches.
   samples the chain's output with 78.55 ps of margin at 6.3 GHz at ss, and
   63.8 ps in the 7.0 GHz run.
 
-4. DCO
+5. DCO
 ======
 
 The ring's frequency is set by 32 coarse bands and 127 fine units, each band
@@ -304,12 +534,12 @@ log at tt.
 
 The ring has no supply rejection. The noise budget's two DCO runs 5 mV apart
 give 11.45 MHz a millivolt at tt, and a 1 mV supply tone at the worst
-frequency (2.5 MHz) adds about 52 ps rms of jitter, ten times the limit
-(section 8).
+frequency (2.5 MHz) adds about 55 ps rms of jitter, eleven times the limit
+(section 9).
 The product must feed the ring from a regulated supply with under about
 20 uV of ripple near 3 MHz. A regulator is work beyond this specification.
 
-5. TDC
+6. TDC
 ======
 
 The TDC's line is started by REFB and sampled by DIV. Its tap follows the
@@ -359,7 +589,7 @@ DIV (START_CAL) and sampled through a select (STOP_CAL) that passes DIV or
 DIV_LATE, one DCO period later, through the same devices. The logic reads the
 code with both inputs from DIV, then with DIV_LATE, and subtracts, so the
 offset drops out. The model bench's calibrated tap lies within 0.6% of the
-tap fitted on the line at every corner (section 7).
+tap fitted on the line at every corner (section 8).
 
 The TDC's margins under mismatch come from the TDC mismatch bench
 (``signoff sim signoff/cedrin.toml tdc_mismatch --corner ff``, schematic).
@@ -433,7 +663,7 @@ pull. No word of the whole-TDC runs held an undecided bit. A p keeper that
 closes the loop both ways is the open fix (note "TDC sampler left bits
 undecided at the logic's read").
 
-6. Logic
+7. Logic
 ========
 
 The logic (``cedrin_ctrl``) runs the loop and its sequencer on clk_fb and
@@ -449,7 +679,7 @@ The loop has exactly one reference cycle of latency. The TDC word is read on
 the falling edge of clk_fb, and the codes are registered on the next rising
 edge.
 
-6.1 Registers
+7.1 Registers
 -------------
 
 The table lists the registers. Addresses 0 to 7 and 12 are written through
@@ -571,7 +801,7 @@ synchroniser holds the register file until then.
      - ro
      - last measured band step in fine codes, Q7.4
 
-6.2 States
+7.2 States
 ----------
 
 In sequencer mode the logic runs the states below in order from reset, from
@@ -641,7 +871,7 @@ loss of lock. The loop state is read in STATUS[7:4].
      - codes frozen
      - by a STATE write
 
-6.3 Gain normalisation
+7.3 Gain normalisation
 ----------------------
 
 The phase gain is alpha = Kp G, with G the TDC codes that one fine code
@@ -654,7 +884,7 @@ phase steps, summed with the sign of the fine step against them, come to
 alpha = 0.125. The TDC period from calibration is read back and bounds the
 measurement (8 to 62 taps). The loop's Ki is then exactly Kp/32.
 
-6.4 Coarse steps
+7.4 Coarse steps
 ----------------
 
 Drift tracking steps the coarse code by one when the fine code leaves 13 to
@@ -677,7 +907,7 @@ is lost and lol set after 4 saturated samples in a row, or, while locked and
 more than 64 cycles after a coarse step, after 32 samples in a row with
 \|e\| of 4 or more. lol stays set until a clear command.
 
-6.5 Logic bench
+7.5 Logic bench
 ---------------
 
 The logic bench (``python3 -m cedrin.logic_bench``) builds the logic with
@@ -737,7 +967,7 @@ The bench printed ``failures = 0``, ``cases = 12`` and ``unknown_outputs =
 fault that gives the PI integrator the wrong sign, applied to a copy of the
 project, the same bench printed 23 failures, because no case locked.
 
-6.6 Place and route
+7.6 Place and route
 -------------------
 
 The logic is placed and routed by the kit's stock OpenROAD flow on the asap7
@@ -802,7 +1032,7 @@ logic is not made yet. The power assumes 0.1 toggles a cycle on every net.
 ``logic_layout.png`` shows the routed metal (M2 to M7), drawn from the flow's
 GDS by ``flow/layout_png.py``.
 
-7. Model
+8. Model
 ========
 
 The model (``model/cedrin_plant.sv``) advances by reference cycles, with no
@@ -897,7 +1127,7 @@ transient of a band-step trial made at lock. The model's loop at N = 20 is
 nearest the sampled loop with alpha 0.123 and Ki/Kp 1/38.1 at tt. A 10 ms
 ramp of 2.5 million reference cycles takes about 8 s of CPU.
 
-8. Noise
+9. Noise
 ========
 
 Random jitter is an estimate from simulated sensitivities and device noise,
@@ -941,8 +1171,8 @@ reads about -89 dBc/Hz at 1 MHz from 5.0 GHz. The figure
 ``phase_noise_tt.png`` shows the phase noise by source. It is drawn by the
 noise budget in the model bench at tt when ``CEDRIN_PLOT_NOISE`` is set.
 
-9. Loop
-=======
+10. Loop
+========
 
 The loop is shown at each corner in the two runs of the specification's
 two-run form, made by the loop bench (``signoff sim signoff/cedrin.toml loop
@@ -1040,7 +1270,7 @@ leakage-balanced floor, which the bench now finds at each corner from a run
 of one cell of each kind, took part of the creep away (48.0% against 59.9%
 in a set-up with four settled cycles ahead of the step). The rest of the
 creep is not traced, and the row stays open. With twice the wire load the
-same bench reads 9.9% at ss_w2 (section 11).
+same bench reads 9.9% at ss_w2 (section 12).
 
 The spur comes from the DCO's rising edges over the eight settled cycles at
 ss ahead of the step. The window sets a frequency resolution of 31.25 MHz, so
@@ -1055,7 +1285,7 @@ crossed zero after about 60 ns and undershot to about -19 ps, which the slow
 integral path (Ki = Kp/32) was still removing when the run ended. The figure
 is generated by ``make lock`` from the bench's per-cycle table.
 
-10. Power
+11. Power
 =========
 
 The power bench (``signoff sim signoff/cedrin.toml power --corner tt``,
@@ -1064,7 +1294,7 @@ reads 1.036 mW at 6.0027 GHz (coarse 24, fine 69) into the 100 fF load, and
 1.052 mW at 5.9999 GHz with the wire load doubled (tt_w2). That figure covers
 the analog top, the code drivers and the clock buffers, and it is the figure
 that the power row judges. The table adds the logic's power from the routed
-design (section 6.6), which comes from a different tool and activity.
+design (section 7.6), which comes from a different tool and activity.
 
 .. list-table::
    :header-rows: 1
@@ -1082,15 +1312,15 @@ design (section 6.6), which comes from a different tool and activity.
      - 2.02
      - against at most 32 mW
 
-11. Margins with doubled wire load
+12. Margins with doubled wire load
 ==================================
 
 No analog block of Cedrin is drawn, so twice the estimated wire load on every
 local net (corners tt_w2, ss_w2 and ff_w2) stands in for layout. The table
 gives each row's worst figure at the specification's wire load and at twice
 it. The first column comes from the two-core clean-clone CI run of commit
-4ad094c, whose benches repeat the ``signoff sim`` runs named in sections 3
-to 10. The block rows at
+4ad094c, whose benches repeat the ``signoff sim`` runs named in sections 4
+to 11. The block rows at
 twice the load run in CI as well. The loop and model rows at twice the load
 come from ``python3 -m cedrin.sweep wire2``, the generator behind
 ``make wire2``, recorded job by job in ``doc/sweeps/wire2_loop.csv`` and
@@ -1246,7 +1476,7 @@ the slow and cold crossing with its time step collapsed, and it now holds its
 steps to 10 ps at every corner (note "TDC testbench stopped at ff_w2 once the
 samplers regenerate"). The hundred-seed sweep of the divider mismatch bench
 (``python3 -m cedrin.sweep mismatch100 --only divider_mismatch``) is in
-section 3. The hundred-seed sweep of the TDC mismatch bench
+section 4. The hundred-seed sweep of the TDC mismatch bench
 (``python3 -m cedrin.sweep mismatch100 --only tdc_mismatch``, ff, schematic,
 slices of five seeds) ran all hundred seeds, the last two slices in a later
 session on the same circuit and bench. The least span was 341.9 ps
@@ -1257,7 +1487,7 @@ five of the 128 fine-sweep samples undecided, at most five in seed 21. Each
 slice of five seeds exits 1 on the ten-seed row, which judges a run in CI.
 The seeds are recorded in ``doc/sweeps/mismatch100_tdc_mismatch.csv``.
 
-12. Open items
+13. Open items
 ==============
 
 Every row of the specification that is not met yet, and every part not built
@@ -1274,13 +1504,13 @@ prints after each run. The table gives them at this release.
      - 36.7% of the step, against at most 20%
      - The transistor DCO speeds up through the locked run by 0.03% to 0.05%
        against the model fitted from the bench's early readings. Three
-       attempts are recorded (section 9), and the rest of the creep is not
+       attempts are recorded (section 10), and the rest of the creep is not
        traced.
    * - flow_setup_slow, flow_setup_fast
      - -2.667 ns and -0.830 ns, against at least 0
      - The logic decodes the whole TDC code in the half cycle after the
        falling edge of clk_fb, which takes 3.94 ns at the slow corner against
-       1.27 ns (section 6.6). The change to the logic is not made yet.
+       1.27 ns (section 7.6). The change to the logic is not made yet.
    * - Flow rows in CI
      - 52 minutes of CPU on one thread
      - The flow bench runs outside CI, because two cores cannot add it to CI
@@ -1292,5 +1522,5 @@ prints after each run. The table gives them at this release.
    * - TDC sampler
      - one to five of 128 fine-sweep samples undecided in 38 of 100 seeds
      - The n keeper leaves a precharge node just above the sense inverter's
-       trip point near a set point (section 5). No word bit was undecided at
+       trip point near a set point (section 6). No word bit was undecided at
        the logic's read, and a p keeper is not built.
