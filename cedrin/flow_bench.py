@@ -5,12 +5,12 @@
 
 import os
 import re
-import resource
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+from cedrin.logic_bench import BenchError, cpu_seconds, run
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -33,10 +33,6 @@ WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$")
 DERATE = re.compile(r"^set_timing_derate\s+(.*?)\s+(\S+)\s*$")
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0+%\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-
-
-class BenchError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -112,22 +108,10 @@ def parse_power(text):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run(command, log_path, cwd, environment=None, limit=None):
-    with open(log_path, "w") as log:
-        try:
-            done = subprocess.run(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                  text=True, env=environment, timeout=limit)
-        except subprocess.TimeoutExpired:
-            log.write(f"timed out after {limit} s\n")
-            return None, ""
-        log.write(done.stdout)
-    return done.returncode, done.stdout
-
-
 def flow_variable(work, name, folder):
     """One variable of the flow as its Makefile resolves it."""
     environment = dict(os.environ, CEDRIN_FLOW_WORK=str(work))
-    code, text = run([str(FLOW_SCRIPT), f"print-{name}"], folder / f"print_{name}.log", ROOT, environment, 120)
+    code, text = run([str(FLOW_SCRIPT), f"print-{name}"], folder / f"print_{name}.log", ROOT, 120, environment)
     values = [line.split(":", 1)[1].split() for line in text.splitlines() if line.startswith(f"{name}:")]
     if code != 0 or len(values) != 1 or not values[0]:
         raise BenchError(f"the flow does not resolve {name}; see {folder / f'print_{name}.log'}")
@@ -144,20 +128,14 @@ def run_sta(corner, libs, results, folder, power):
                        CEDRIN_STA_SDC_OUT=str(folder / f"sta_{corner}.sdc"),
                        CEDRIN_STA_POWER="1" if power else "0")
     log = folder / f"sta_{corner}.log"
-    code, text = run(["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], log, folder, environment,
-                     STA_LIMIT_S)
+    code, text = run(["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], log, folder, STA_LIMIT_S,
+                     environment)
     if code != 0:
         raise BenchError(f"OpenSTA at the {corner} corner ended with status {code}; see {log}")
     sdc = folder / f"sta_{corner}.sdc"
     if not sdc.exists():
         raise BenchError(f"OpenSTA at the {corner} corner wrote no SDC")
     return text, sdc.read_text()
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ----------------------------------------------------------------------------
@@ -183,7 +161,7 @@ def main():
     # The flow's make rebuilds only what it thinks stale, so every run starts empty
     shutil.rmtree(work, ignore_errors=True)
     environment = dict(os.environ, CEDRIN_FLOW_WORK=str(work))
-    code, _ = run([str(FLOW_SCRIPT)], folder / "flow.log", ROOT, environment, FLOW_LIMIT_S)
+    code, _ = run([str(FLOW_SCRIPT)], folder / "flow.log", ROOT, FLOW_LIMIT_S, environment)
     if code != 0:
         raise BenchError(f"the flow ended with status {code}; see {folder / 'flow.log'}")
     print(f"# flow run in {work}, log {folder / 'flow.log'}")

@@ -76,11 +76,11 @@ def parse_reset(text):
 # Builds and runs
 # ----------------------------------------------------------------------------
 
-def run(command, log_path, cwd, limit=None):
+def run(command, log_path, cwd, limit=None, environment=None):
     with open(log_path, "w") as log:
         try:
             done = subprocess.run(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                  text=True, timeout=limit)
+                                  text=True, env=environment, timeout=limit)
         except subprocess.TimeoutExpired:
             log.write(f"timed out after {limit} s\n")
             return None, ""

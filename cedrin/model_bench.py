@@ -284,11 +284,12 @@ def step_runs(setup, binary, ratio, gains, cold, log):
         if not cold:
             arguments += [f"+settle={SETTLE_CYCLES}", "+start_ps=0"]
         figures = run_model(setup, binary, name, arguments, loop_may_fail=True)
-        if failed_loop(figures, name) and cold and figures.get("lock_cycle", -1) < 0:
-            log(f"ratio {ratio}: {failed_loop(figures, name)} before lock, so the cold start counts as no lock")
+        failure = failed_loop(figures, name)
+        if failure and cold and figures.get("lock_cycle", -1) < 0:
+            log(f"ratio {ratio}: {failure} before lock, so the cold start counts as no lock")
             return None
-        if failed_loop(figures, name):
-            raise ResponseError(failed_loop(figures, name))
+        if failure:
+            raise ResponseError(failure)
         if figures.get("lock_cycle", -1) < 0 and cold:
             return None
         if "step_cycle" not in figures:
@@ -411,8 +412,8 @@ def main():
     for name, span in RAMPS_MS:
         figures = run_model(setup, binary, name, ["+case=ramp", "+ratio=20", f"+ramp_ms={span:g}",
                                                    f"+max_cycles={WATCHDOG_CYCLES}"], loop_may_fail=True)
-        if failed_loop(figures, name):
-            log(f"{name}: {failed_loop(figures, name)}; these are not slips, so the ramp's figures are not printed "
+        if failure := failed_loop(figures, name):
+            log(f"{name}: {failure}; these are not slips, so the ramp's figures are not printed "
                 "and its rows fail unmeasured")
             continue
         if figures.get("lock_cycle", -1) < 0 or "slips" not in figures:
@@ -432,9 +433,9 @@ def main():
     for ratio in RATIOS:
         figures = run_model(setup, binary, f"cold_{ratio}", ["+case=cold", f"+ratio={ratio}", f"+max_cycles={WATCHDOG_CYCLES}"],
                             loop_may_fail=True)
-        if failed_loop(figures, f"cold_{ratio}"):
+        if failure := failed_loop(figures, f"cold_{ratio}"):
             times[ratio] = WATCHDOG_CYCLES / FREF_HZ * 1e6
-            log(f"ratio {ratio}: {failed_loop(figures, f'cold_{ratio}')}; the watchdog's {times[ratio]:.0f} us stands "
+            log(f"ratio {ratio}: {failure}; the watchdog's {times[ratio]:.0f} us stands "
                 "in place of a lock time, so the row fails on its value")
         elif "lock_us" in figures:
             times[ratio] = figures["lock_us"]
