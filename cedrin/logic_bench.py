@@ -15,7 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 RTL = [ROOT / "rtl" / name for name in ("cedrin_pkg.sv", "cedrin_reg.sv", "cedrin_sync.sv",
-                                         "cedrin_reset_sync.sv", "cedrin_loop.sv", "cedrin_ctrl.sv")]
+                                         "cedrin_reset_sync.sv", "cedrin_add.sv", "cedrin_ones.sv",
+                                         "cedrin_loop.sv", "cedrin_ctrl.sv")]
 PLANT = ROOT / "model" / "cedrin_plant.sv"
 BENCH = ROOT / "tb" / "logic_bench.sv"
 RESET_TEST = ROOT / "tb" / "reset_test.sv"

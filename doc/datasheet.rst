@@ -677,7 +677,16 @@ tracking from its preset codes with no write.
 
 The loop has exactly one reference cycle of latency. The TDC word is read on
 the falling edge of clk_fb, and the codes are registered on the next rising
-edge.
+edge. The word passes through a latch that is open while clk_fb is high and
+holds it from the falling edge on, so the decoder and the PI update start
+when the TDC's outputs switch (47 to 64 ps after STOP at tt, in the loop
+bench's own TDC run) and have until the next rising edge. clk_fb is DIV
+through one kit buffer (17 ps at tt), so the latch opens before a new word
+arrives. The ones count is a tree of 3:2 counters, and the PI
+update's sums are each one level of full adders and a parallel-prefix add,
+with the gains' multiples prepared from registers and selected by the code.
+The decoded code leaves on the ``tdc_code`` port from a register, one cycle
+after the update that used it.
 
 7.1 Registers
 -------------

@@ -29,6 +29,12 @@ create_clock -name clk_fb  -period $period_ps \
 # held to the shortest high time, also 8 input periods.
 set_max_delay $div_high_min_ps -rise_from [get_clocks clk_fb] -fall_to [get_clocks clk_fb]
 
+# The word is read through a latch that is open while clk_fb is high, so the
+# decoder and the PI update borrow time from the high state: they start when
+# the word arrives, at the input delay below, and end at the next rising
+# edge. The latch still holds from the falling edge, as the register it
+# replaced.
+
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------
@@ -48,6 +54,10 @@ set_false_path -from [get_ports rst_n]
 # Ports
 # ----------------------------------------------------------------------------
 
+# 20% of the period on every port. For tdc_q it is the arrival that the
+# latch's time borrowing rests on: the TDC bench reads the word within one
+# code of its final value 150 ps after STOP (settle_errors = 0, also at the
+# slow-cold and fast-hot-low crossings), against 800 ps here.
 set io_ps       [expr {0.2 * $period_ps}]
 set fb_inputs   [get_ports {tdc_q[*]}]
 set ref_inputs  [get_ports {reg_addr[*] reg_wdata[*] reg_we}]

@@ -13,11 +13,21 @@ export DESIGN_NICKNAME    = cedrin_ctrl
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(addprefix $(DESIGN_DIR)/../rtl/, \
                               cedrin_pkg.sv cedrin_reg.sv cedrin_sync.sv \
-                              cedrin_reset_sync.sv cedrin_loop.sv cedrin_ctrl.sv)
+                              cedrin_reset_sync.sv cedrin_add.sv cedrin_ones.sv \
+                              cedrin_loop.sv cedrin_ctrl.sv)
 export SDC_FILE           = $(DESIGN_DIR)/cedrin_ctrl.sdc
 
 # The analog blocks use the low-threshold cells, so the logic does too
 export ASAP7_USE_VT       = LVT
+
+# No full-adder extraction: the kit's adder cells fixed the decoder's tree
+# and the prefix adders of the PI update into ripple chains that ABC cannot
+# rebalance (1.82 ns against 0.69 ns of negative slack at the slow corner
+# before placement, note "Flow: half-cycle paths from the TDC sample miss
+# the DIV low time"). ABC's area script then keeps the cell count down,
+# 11% less area for 0.13 ns of the 0.74 ns margin before placement.
+export ADDER_MAP_FILE     =
+export ABC_AREA           = 1
 
 # ----------------------------------------------------------------------------
 # Corners

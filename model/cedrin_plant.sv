@@ -613,11 +613,12 @@ module cedrin_plant (
           word = normal_word(t_div);
           ones = count_ones(word ^ ODD_TAPS);
         end
-        tdc_q = word;
         tdc_code = ones;
         update_phase(t_div);
         clk_fb = 1'b1;
+        // the word follows the edge, as the samplers switch after their clock tree
         #1;
+        tdc_q = word;
         schedule_div(t_div);
       end
     end

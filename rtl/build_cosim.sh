@@ -20,7 +20,7 @@ shift
 rtl_dir=$(cd "$(dirname "$0")" && pwd)
 
 sources=(cedrin_pkg.sv cedrin_reg.sv cedrin_sync.sv cedrin_reset_sync.sv
-         cedrin_loop.sv cedrin_ctrl.sv)
+         cedrin_add.sv cedrin_ones.sv cedrin_loop.sv cedrin_ctrl.sv)
 
 # ----------------------------------------------------------------------------
 # Parameters

@@ -86,23 +86,33 @@ module cedrin_loop
   localparam logic [63:0] ODD_TAPS = {32{2'b10}};
 
   // --------------------------------------------------------------------------
-  // Sample register
+  // Sample latch
   // --------------------------------------------------------------------------
-  // The word is taken on the falling edge, while DIV is low, because the TDC
-  // settles during the short high state. The codes then change on the next
-  // rising edge, one reference cycle after the sampling edge.
+  // The word is read on the falling edge, while DIV is low, because the TDC
+  // settles during the short high state. A latch open while DIV is high
+  // holds the same word from that edge on, but lets the decoder and the PI
+  // update start when the TDC's outputs settle instead of at the falling
+  // edge, so the update has from the word's arrival to the next rising edge,
+  // where the codes change, one reference cycle after the sampling edge.
+  // The TDC's samplers switch after their clock tree, later than clk_fb's
+  // one buffer, so a new word never reaches a register on the edge that
+  // opens the latch; every model of the TDC presents its word after that
+  // edge too.
 
   logic [63:0] sample;
   logic        sample_valid;
 
+  always_latch
+    if (reset)
+      sample = '0;
+    else if (clk_fb)
+      sample = tdc_q;
+
   always_ff @(negedge clk_fb or posedge reset)
-    if (reset) begin
-      sample       <= '0;
+    if (reset)
       sample_valid <= 1'b0;
-    end else begin
-      sample       <= tdc_q;
+    else
       sample_valid <= 1'b1;
-    end
 
   // --------------------------------------------------------------------------
   // Decoder
@@ -115,14 +125,14 @@ module cedrin_loop
 
   assign thermometer = sample ^ ODD_TAPS;
 
-  always_comb begin
-    code = '0;
-    for (int k = 0; k < 64; k++)
-      code = code + {6'd0, thermometer[k]};
-  end
+  cedrin_ones #(.WIDTH(64)) ones (.bits(thermometer), .count(code));
 
-  assign error    = $signed({1'b0, code}) - 8'sd32;
-  assign tdc_code = code;
+  assign error = $signed({1'b0, code}) - 8'sd32;
+
+  // The port shows the code registered on the rising edge, as the DCO codes
+  // are, so that nothing outside waits on the decoder.
+  cedrin_reg #(.WIDTH(7), .RESET(7'd32)) tdc_code_reg (
+    .clk(clk_fb), .reset, .enable(1'b1), .d(code), .q(tdc_code));
 
   // --------------------------------------------------------------------------
   // Registers of the sequencer
@@ -301,40 +311,114 @@ module cedrin_loop
   assign trial_down = tracking && !trial_done && lock_detected && good && settled && coarse != 5'd0 &&
                       {1'b0, fine} + {1'b0, step_down_size[10:4]} + 8'(TRIAL_MARGIN) <= 8'(FINE_HIGH);
 
-  assign step_up   = update && (drift_up || rail_up || trial_up);
-  assign step_down = update && !step_up && (drift_down || rail_down || trial_down);
+  // The PI update's integrator base follows a step before sample_valid,
+  // which comes from the falling edge, is known; without it no update is
+  // taken at all.
+  logic step_up_any, step_down_any;
+
+  assign step_up_any   = loop_closed && (drift_up || rail_up || trial_up);
+  assign step_down_any = loop_closed && !step_up_any && (drift_down || rail_down || trial_down);
+  assign step_up       = sample_valid && step_up_any;
+  assign step_down     = sample_valid && step_down_any;
 
   // --------------------------------------------------------------------------
   // PI filter
   // --------------------------------------------------------------------------
+  // I' = clamp(clamp(I + step) + Ki e) and fine = clamp(round(I' + Kp e)),
+  // with e = code - 32. Only the code is late, so each product is split as
+  // X l + 8 X h (l and h the code's low and high bits) with the multiples
+  // prepared from registers, and the bases, -32 X and the rounding half go
+  // into one prepared operand. The clamps are unfolded: past a rail the
+  // control is the rail plus Kp e, otherwise the base plus (Ki + Kp) e.
 
-  logic signed [SUM_WIDTH-1:0] error_wide, kp_wide, ki_wide, step_wide;
-  logic signed [SUM_WIDTH-1:0] base_sum, integrator_sum, control_sum, rounded;
-  logic [I_WIDTH-1:0]          integrator_base, integrator_pi;
-  logic [6:0]                  fine_pi;
+  typedef logic signed [SUM_WIDTH-1:0] wide_t;
 
-  assign error_wide = {{(SUM_WIDTH - 8){error[7]}}, error};
-  assign kp_wide    = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, kp_eff};
-  assign ki_wide    = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, ki_eff};
-  assign step_wide  = step_up   ? -($signed({25'd0, step_up_size})   <<< STEP_SHIFT) :
-                      step_down ?   $signed({25'd0, step_down_size}) <<< STEP_SHIFT  : '0;
+  function automatic logic [I_WIDTH-1:0] clamp_integrator(input wide_t value);
+    return value < 0         ? '0 :
+           value > SUM_I_MAX ? I_MAX :
+                               value[I_WIDTH-1:0];
+  endfunction
 
-  // integrator with anti-windup
-  assign base_sum        = {{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator} + step_wide;
-  assign integrator_base = base_sum < 0         ? '0 :
-                           base_sum > SUM_I_MAX ? I_MAX :
-                                                  base_sum[I_WIDTH-1:0];
-  assign integrator_sum  = {{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator_base} + ki_wide * error_wide;
-  assign integrator_pi   = integrator_sum < 0         ? '0 :
-                           integrator_sum > SUM_I_MAX ? I_MAX :
-                                                        integrator_sum[I_WIDTH-1:0];
+  wide_t kp_wide, ki_wide, kpi_wide, step_wide_up, step_wide_down;
 
-  // proportional path, rounded half up and clamped
-  assign control_sum = {{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator_pi} + kp_wide * error_wide;
-  assign rounded     = (control_sum + HALF) >>> FRAC;
-  assign fine_pi     = rounded < 0   ? 7'd0   :
-                       rounded > 127 ? 7'd127 :
-                                       rounded[6:0];
+  assign kp_wide        = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, kp_eff};
+  assign ki_wide        = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, ki_eff};
+  assign kpi_wide       = kp_wide + ki_wide;
+  assign step_wide_up   = $signed({25'd0, step_up_size})   <<< STEP_SHIFT;
+  assign step_wide_down = $signed({25'd0, step_down_size}) <<< STEP_SHIFT;
+
+  // Multiples of each gain, selected by the code's low and high bits. A code
+  // of 64 has its low bits zero, so the high multiple is then 64 X.
+  wide_t ki_low [8], kp_low [8], kpi_low [8];
+  wide_t ki_high[8], kp_high[8], kpi_high[8];
+
+  always_comb
+    for (int m = 0; m < 8; m++) begin
+      ki_low[m]   = ki_wide * wide_t'(m);
+      kp_low[m]   = kp_wide * wide_t'(m);
+      kpi_low[m]  = kpi_wide * wide_t'(m);
+      ki_high[m]  = ki_low[m] <<< 3;
+      kp_high[m]  = kp_low[m] <<< 3;
+      kpi_high[m] = kpi_low[m] <<< 3;
+    end
+
+  wide_t ki_code_low, kp_code_low, kpi_code_low, ki_code_high, kp_code_high, kpi_code_high;
+
+  assign ki_code_low   = ki_low[code[2:0]];
+  assign kp_code_low   = kp_low[code[2:0]];
+  assign kpi_code_low  = kpi_low[code[2:0]];
+  assign ki_code_high  = code[6] ? ki_wide <<< 6  : ki_high[code[5:3]];
+  assign kp_code_high  = code[6] ? kp_wide <<< 6  : kp_high[code[5:3]];
+  assign kpi_code_high = code[6] ? kpi_wide <<< 6 : kpi_high[code[5:3]];
+
+  // integrator bases, each clamped
+  wide_t base_none, base_up, base_down;
+
+  assign base_none = {{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator};
+  assign base_up   = {{(SUM_WIDTH - I_WIDTH){1'b0}}, clamp_integrator(base_none - step_wide_up)};
+  assign base_down = {{(SUM_WIDTH - I_WIDTH){1'b0}}, clamp_integrator(base_none + step_wide_down)};
+
+  // prepared operands: base - 32 Ki for the integrator, base - 32 (Ki + Kp)
+  // + half for the control, and each rail - 32 Kp + half
+  wide_t integral_none, integral_up, integral_down, control_none, control_up, control_down;
+  wide_t rail_low, rail_high, integral_prepared, control_prepared;
+
+  assign integral_none = base_none - (ki_wide <<< 5);
+  assign integral_up   = base_up   - (ki_wide <<< 5);
+  assign integral_down = base_down - (ki_wide <<< 5);
+  assign control_none  = base_none - (kpi_wide <<< 5) + HALF;
+  assign control_up    = base_up   - (kpi_wide <<< 5) + HALF;
+  assign control_down  = base_down - (kpi_wide <<< 5) + HALF;
+  assign rail_low      = HALF - (kp_wide <<< 5);
+  assign rail_high     = SUM_I_MAX + HALF - (kp_wide <<< 5);
+
+  assign integral_prepared = step_up_any ? integral_up : step_down_any ? integral_down : integral_none;
+  assign control_prepared  = step_up_any ? control_up  : step_down_any ? control_down  : control_none;
+
+  // the late sums
+  wide_t integrator_sum, control_half, control_low, control_high, control_within, rounded;
+  logic [I_WIDTH-1:0] integrator_pi;
+  logic [6:0]         fine_pi;
+
+  cedrin_add #(.WIDTH(SUM_WIDTH), .THREE(1'b1)) integral_add (
+    .a(integral_prepared), .b(ki_code_low), .c(ki_code_high), .sum(integrator_sum));
+  cedrin_add #(.WIDTH(SUM_WIDTH), .THREE(1'b1)) control_add (
+    .a(control_prepared), .b(kpi_code_low), .c(kpi_code_high), .sum(control_within));
+  cedrin_add #(.WIDTH(SUM_WIDTH), .THREE(1'b1)) low_add (
+    .a(rail_low), .b(kp_code_low), .c(kp_code_high), .sum(control_low));
+  cedrin_add #(.WIDTH(SUM_WIDTH), .THREE(1'b1)) high_add (
+    .a(rail_high), .b(kp_code_low), .c(kp_code_high), .sum(control_high));
+
+  assign integrator_pi = clamp_integrator(integrator_sum);
+  assign control_half  = integrator_sum < 0         ? control_low :
+                         integrator_sum > SUM_I_MAX ? control_high :
+                                                      control_within;
+
+  // rounded half up, and clamped
+  assign rounded = control_half >>> FRAC;
+  assign fine_pi = rounded < 0   ? 7'd0   :
+                   rounded > 127 ? 7'd127 :
+                                   rounded[6:0];
 
   assign integrator_readback = integrator[I_WIDTH-1:FRAC-8];
 
@@ -510,14 +594,17 @@ module cedrin_loop
   // Error of a coarse step: 1/G is 8 Kp, since alpha = Kp G = 0.125, so one
   // TDC code of phase in a cycle is 8 Kp fine codes. A phase step of one
   // code is within the quantisation, and the integrator is then kept.
-  logic signed [SUM_WIDTH-1:0] step_error, step_corrected;
+  logic signed [SUM_WIDTH-1:0] step_prepared, step_corrected;
   logic [I_WIDTH-1:0]          integrator_corrected;
   logic [6:0]                  fine_corrected;
   logic                        step_missed;
 
   assign step_missed          = code_step > 8'sd1 || code_step < -8'sd1;
-  assign step_error           = ({{(SUM_WIDTH - 8){code_step[7]}}, code_step} * kp_wide) <<< 3;
-  assign step_corrected       = {{(SUM_WIDTH - I_WIDTH){1'b0}}, fine, {FRAC{1'b0}}} + step_error;
+  // 8 Kp (code - previous), with the code's product from its multiples
+  assign step_prepared        = {{(SUM_WIDTH - I_WIDTH){1'b0}}, fine, {FRAC{1'b0}}} -
+                                ((kp_wide * {{(SUM_WIDTH - 7){1'b0}}, previous_code}) <<< 3);
+  cedrin_add #(.WIDTH(SUM_WIDTH), .THREE(1'b1)) step_add (
+    .a(step_prepared), .b(kp_code_low <<< 3), .c(kp_code_high <<< 3), .sum(step_corrected));
   assign integrator_corrected = step_corrected < 0         ? '0 :
                                 step_corrected > SUM_I_MAX ? I_MAX :
                                                              step_corrected[I_WIDTH-1:0];

@@ -4,7 +4,8 @@
 # Included from the top Makefile. Paths are relative to the project root.
 
 RTL_SOURCES   := rtl/cedrin_pkg.sv rtl/cedrin_reg.sv rtl/cedrin_sync.sv \
-                 rtl/cedrin_reset_sync.sv rtl/cedrin_loop.sv rtl/cedrin_ctrl.sv
+                 rtl/cedrin_reset_sync.sv rtl/cedrin_add.sv rtl/cedrin_ones.sv \
+                 rtl/cedrin_loop.sv rtl/cedrin_ctrl.sv
 RTL_COSIM_DIR := build/cosim
 RTL_COSIM     := $(RTL_COSIM_DIR)/cedrin_cosim.so
 RTL_TB_DIR    := build/tb

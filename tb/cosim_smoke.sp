@@ -16,7 +16,8 @@ Cedrin logic co-simulation smoke test
 * Each source drives through 1 kOhm into 5 fF. clk_fb is high for 1.33 ns
 * like DIV and lags clk_ref by 200 ps. The TDC word steps from code 32 to
 * code 40 just after the third clk_fb rising edge, as if that edge had
-* sampled it, so the fine code must move at the fourth rising edge (16 ns).
+* sampled it, so the fine code and the registered code port must move at
+* the fourth rising edge (16 ns).
 
 Vclk_fb   clk_fb_src  0 pulse(0 {vdd} 4n 20p 20p 1.313n 4n)
 Rclk_fb   clk_fb_src  clk_fb  1k
@@ -106,8 +107,8 @@ tran 2p 18n
 meas tran fine_start   find v(fine_value)   at=1n
 meas tran coarse_start find v(coarse_value) at=1n
 meas tran div_p_start  find v(div_p_value)  at=1n
-meas tran code_before  find v(code_value)   at=13.2n
-meas tran code_after   find v(code_value)   at=13.6n
+meas tran code_before  find v(code_value)   at=15.9n
+meas tran code_after   find v(code_value)   at=16.2n
 meas tran fine_before  find v(fine_value)   at=15.9n
 meas tran fine_after   find v(fine_value)   at=16.2n
 meas tran lock_end     find v(a_lock)       at=17.9n

@@ -312,10 +312,10 @@ module ctrl_tb;
     reg_write(ADDR_STATE, 16'(STATE_HOLD));
     settle;
 
-    // every clean code
+    // every clean code, read from the port after the rising edge registers it
     for (int code = 0; code <= 64; code++) begin
       present(code);
-      @(negedge clk_fb); #10;
+      @(negedge clk_fb); after_edge;
       if (tdc_code != code)
         mismatches++;
     end
@@ -331,7 +331,7 @@ module ctrl_tb;
       if (trial % 4 == 3)
         therm = {$random(seed), $random(seed)};
       present_word(tdc_word(therm));
-      @(negedge clk_fb); #10;
+      @(negedge clk_fb); after_edge;
       if (tdc_code != ones(therm))
         mismatches++;
     end
@@ -339,7 +339,7 @@ module ctrl_tb;
 
     check(tdc_word(thermometer(32)) == 64'hAAAAAAAA_55555555, "code 32 word as the TDC gives it");
     present(32);
-    @(negedge clk_fb); #10;
+    @(negedge clk_fb); after_edge;
     check(tdc_code == 32 && dut.loop.error == 0, "e = 0 at code 32");
   endtask
 
@@ -556,6 +556,8 @@ module ctrl_tb;
     present_cycles(32, 4);
     check(cal_fail && !lock && coarse == 5'd0 && fine == 7'd0,
           "a zero TDC period ends in cal_fail with the lowest band held");
+    // the state field comes from the snapshot, one handshake round trip later
+    settle;
     reg_read(ADDR_STATUS, data);
     check(data[2] && data[7:4] == LOOP_FAIL, "STATUS shows cal_fail and the fail state");
 

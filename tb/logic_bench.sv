@@ -74,7 +74,7 @@ module logic_bench;
 
   always @(posedge clk_fb) begin
     int e;
-    e = int'(tdc_code) - 32;
+    e = int'(dut.loop.code) - 32;  // the code this edge's update reads; the port shows it a cycle later
     if (dut.loop.update && watch_error && (e > worst_error || -e > worst_error))
       worst_error = e < 0 ? -e : e;
     if (last_coarse >= 0 && int'(coarse) != last_coarse && watch_error) begin

@@ -293,27 +293,49 @@ def run_deck(folder, lines):
     return done.stdout
 
 
+def event_tdc_deck(start_delay, stop_delay, step):
+    """The event-driven TDC with START at 1 ns and STOP 150 ps later, its
+    word bridged to analog nodes Q0..Q63 and written to q.dat."""
+    word = " ".join(f"dq{k}" for k in range(64))
+    analog = " ".join(f"Q{k}" for k in range(64))
+    return ["* event TDC", f".include {loop_bench.ROOT / 'model' / 'spice' / 'tdc_event.sp'}",
+            "Vstart START 0 pulse(0 0.7 1n 1p 1p 2n 4n)", "Vstop STOP 0 pulse(0 0.7 1.15n 1p 1p 1n 4n)",
+            "Ain [START STOP] [dstart dstop] bridge_in",
+            ".model bridge_in adc_bridge (in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)",
+            f"Xtdc dstart dstop {word} tdc_event tap={TAP:.4e} start_delay={start_delay:.4e} stop_delay={stop_delay:.4e}",
+            f"Aout [{word}] [{analog}] bridge_out",
+            ".model bridge_out dac_bridge (out_low=0 out_high=0.7 out_undef=0.35 input_load=1e-15 t_rise=1p t_fall=1p)",
+            f".tran {step} 1.5n 0 {step} uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            "wrdata q.dat " + " ".join(f"v(Q{k})" for k in range(64)), ".endc", ".end"]
+
+
 @needs_ngspice
 @pytest.mark.parametrize("offset", [-14e-12, 8e-12])
 def test_event_tdc_codes_follow_the_fitted_offset(tmp_path, offset):
     # STOP 150 ps after START: the code is floor((150 ps - offset) / tap)
     start_delay, stop_delay = loop_corners.tdc_delays(offset)
-    word = " ".join(f"dq{k}" for k in range(64))
-    analog = " ".join(f"Q{k}" for k in range(64))
-    lines = ["* event TDC", f".include {loop_bench.ROOT / 'model' / 'spice' / 'tdc_event.sp'}",
-             "Vstart START 0 pulse(0 0.7 1n 1p 1p 2n 4n)", "Vstop STOP 0 pulse(0 0.7 1.15n 1p 1p 1n 4n)",
-             "Ain [START STOP] [dstart dstop] bridge_in",
-             ".model bridge_in adc_bridge (in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)",
-             f"Xtdc dstart dstop {word} tdc_event tap={TAP:.4e} start_delay={start_delay:.4e} stop_delay={stop_delay:.4e}",
-             f"Aout [{word}] [{analog}] bridge_out",
-             ".model bridge_out dac_bridge (out_low=0 out_high=0.7 out_undef=0.35 input_load=1e-15 t_rise=1p t_fall=1p)",
-             ".tran 10p 1.5n 0 10p uic", ".control", "run", "set wr_singlescale", "set wr_vecnames",
-             "wrdata q.dat " + " ".join(f"v(Q{k})" for k in range(64)), ".endc", ".end"]
-    run_deck(tmp_path, lines)
+    run_deck(tmp_path, event_tdc_deck(start_delay, stop_delay, "10p"))
     time_axis, vectors = measure.read_wrdata(tmp_path / "q.dat")
     vectors = {name.lower(): values for name, values in vectors.items()}
     code = loop_bench.tdc_codes(time_axis, vectors, [1.4e-9], VDD)[0]
     assert code == int(np.floor((150e-12 - offset) / TAP))
+
+
+@needs_ngspice
+def test_event_tdc_word_follows_the_clk_fb_buffer(tmp_path):
+    # The logic's sample latch opens on clk_fb's rising edge, so the word must
+    # change after DIV's clock buffer has passed that edge on
+    run_deck(tmp_path, event_tdc_deck(1e-12, 1e-12, "1p"))
+    time_axis, vectors = measure.read_wrdata(tmp_path / "q.dat")
+    after = time_axis > 1.1e-9
+    changes = []
+    for values in vectors.values():
+        high = values[after] > 0.35
+        moved = np.nonzero(high != high[0])[0]
+        if moved.size:
+            changes.append(time_axis[after][moved[0]])
+    assert changes, "no bit of the word changed after STOP"
+    assert min(changes) - 1.15e-9 > loop_corners.CLOCK_DELAY
 
 
 @needs_ngspice

@@ -14,7 +14,12 @@ Aodd  mid OUT  tdc_tap
 Ase   mid STOP NULL NULL Q0 NULL tdc_flop
 Aso   OUT STOP NULL NULL NULL Q1 tdc_flop
 .model tdc_tap  d_buffer (rise_delay={tap} fall_delay={tap})
-.model tdc_flop d_dff (clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
+* The word follows STOP by the samplers' clock-to-output time, 47 to 64 ps
+* at tt in the loop bench's own TDC run, which is later than clk_fb's one
+* kit buffer (20 ps here). The logic reads the word through a latch that
+* opens on clk_fb's rising edge, so a word out before that edge would reach
+* the codes a cycle early in the co-simulation, which has no gate delays.
+.model tdc_flop d_dff (clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=45e-12 fall_delay=45e-12 ic=0)
 .ends tdc_event_pair
 
 .subckt tdc_event_octet IN OUT STOP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 params: tap=6p

@@ -14,14 +14,14 @@ sample register, which is clocked on the falling edge of clk_fb.
 
 The constraints give the falling-to-rising paths the shortest DIV low time
 that the divider bench measures, 8 input periods at 6.3 GHz (1270 ps), as
-the design review asks in case R4. The logic reads the whole decoded TDC
-code combinationally in that half cycle: the 64-input ones count, the PI
-filter's products and saturation into the fine and integrator registers,
-and also the lock and loss-of-lock counters, the calibration sums and the
-gain measurement.
+the design review asks in case R4. The logic read the whole decoded TDC code
+combinationally in that half cycle: the 64-input ones count, the PI filter's
+products and saturation into the fine and integrator registers, and also
+the lock and loss-of-lock counters, the calibration sums and the gain
+measurement.
 
 The table gives the delay from the falling edge of clk_fb (clock tree
-included) on the routed logic.
+included) on the routed logic of the first run.
 
 | Path | Slow corner (ns) | Fast corner (ns) |
 |---|---|---|
@@ -29,25 +29,68 @@ included) on the routed logic.
 | sample register to the fine code register | 3.94 | 2.11 |
 | budget (DIV low time) | 1.27 | 1.27 |
 
-The ones count alone uses the whole low time at the slow corner, so no
-sizing or buffering in the flow can close these paths. The flow's repair
-stops after its worst 5% of endpoints and leaves them failing.
+The ones count was written as a sum bit by bit, which Yosys mapped to a
+chain of about twenty of the kit's full-adder cells, and each product of the
+update was a 36-bit multiply that waited for it. The `tdc_code` port was
+the decoder's output itself, held to an output delay of 800 ps from the
+rising edge, which left it 470 ps after the falling edge.
 
 ## 3. Fix
 
-The fix belongs in the logic and has not been made. Only the PI update
-needs the one-cycle latency of the loop. The consumers that have no latency
-requirement (lock detector, calibration and gain sums, sequencer decisions)
-can take the code from a rising-edge register, which removes about 570 of
-the failing endpoints. The update itself needs a faster ones count (a
-balanced carry-save tree) and gain products that do not wait for it, such
-as multiples of Kp and Ki prepared from the settings and selected by the
-code. The slow corner's
-3.94 ns must come down to under 1.27 ns with the 5% derate, so the logic
-change must be timed in the flow before it is adopted.
+Three attempts, each timed through the whole flow. The limits and the
+constraints did not change between them.
 
-## 4. Run
+1. The first run, above: -2.667 ns at the slow corner, -0.830 ns at the
+   fast corner.
+2. The decoder became a tree of 3:2 counters (`cedrin_ones`) and the late
+   sums a parallel-prefix adder (`cedrin_add`). The update was taken apart
+   so that only the code arrives late: for each gain the multiples X l and
+   8 X h (l and h the code's low and high bits) are prepared from registers
+   and selected by the code, the -32 X of the error, the rounding half and
+   the three possible integrator bases go into one prepared operand, and
+   the two clamps are unfolded into three sums chosen by the integrator's
+   sign and overflow. The `tdc_code` port is now registered. The flow no
+   longer extracts full adders, since the kit's adder cells fixed the new
+   tree and adders into ripple chains that ABC cannot rebalance (-1.82 ns
+   with them before placement, -0.69 ns without). The logic is equivalent
+   to the first cycle for cycle: a Verilator run of both on 12 million
+   random cycles, with a plant that closes the loop and drifts, compared
+   every output and the next fine code, integrator, state and coarse code
+   each cycle, and found no difference. The routed result: setup -0.691 ns
+   at the slow corner and +0.203 ns at the fast corner, hold +0.043 and
+   +0.022 ns, 0 route violations. The decoder and the update still needed
+   about 1.9 ns before placement against the 1.27 ns half cycle, so no
+   arrangement of the same logic after the falling edge would close.
+3. The sample register became a latch that is open while clk_fb is high
+   and holds from the falling edge, as the register did. The decoder and
+   the update then start when the TDC's word arrives, at the 800 ps input
+   delay of the constraints (the TDC bench reads the word within one code
+   150 ps after STOP), and have until the next rising edge. The latch's
+   path from tdc_q is held to the high time by the same constraint as the
+   register's was. Only the step that picks the integrator base moved: it
+   is taken before the falling-edge flag `sample_valid` is known, and the
+   flag then gates the update as before. ABC's area script keeps the cell
+   count down (11% less area before placement). The routed result, from a
+   flow run outside signoff on three threads: setup +0.285 ns at the slow
+   corner and +0.538 ns at the fast corner, hold +0.041 and +0.018 ns,
+   0 route violations.
 
-`python3 -m cedrin.flow_bench` (via `signoff sim signoff/cedrin.toml flow
---corner tt`), with the path delays above from OpenSTA on the same routed
-netlist, one Liberty corner at a time.
+The latch opens on clk_fb's rising edge. In hardware a new word cannot reach
+a register on that edge, since the decoder alone is hundreds of picoseconds
+long and the TDC's samplers switch 47 to 64 ps after STOP at tt, later than
+clk_fb's one buffer (17 ps). The co-simulations have no gate delays, so a
+word presented before the clock edge would reach the codes a cycle early.
+The model's plant presents the word 1 fs after the edge, and the loop
+bench's event-driven TDC switches 45 ps after STOP, against the 20 ps of its
+clock buffer; the transistor TDC does so by itself. A unit test checks the
+event-driven TDC against the buffer. With the latch and the word after the
+edge, the logic matched the first logic on 16 million random cycles in
+Verilator.
+
+## 4. Runs
+
+`signoff sim signoff/cedrin.toml flow --corner tt` (the flow bench), and the
+flow script (`flow/run.sh`) run outside signoff for each attempt, with
+OpenSTA on the routed netlist and its parasitics one Liberty corner at a
+time. The path delays of section 2 are from OpenSTA on the first routed
+netlist.
