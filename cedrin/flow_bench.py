@@ -24,7 +24,7 @@ CORNERS = (("slow", "WC_NLDM_LIB_FILES", False),
            ("fast", "BC_NLDM_LIB_FILES", False),
            ("typical", "TC_NLDM_LIB_FILES", True))
 TOOLS = ("make", "yosys", "openroad", "sta", "klayout")
-FLOW_LIMIT_S = 3600         # a hung flow is a failure, never a pass
+FLOW_LIMIT_S = 7200         # twice a one-thread run; a hung flow is a failure, never a pass
 STA_LIMIT_S = 600
 
 ROUTE_VIOLATIONS = re.compile(r"^\[INFO DRT-\d+\]\s+Number of violations = (\d+)\.?\s*$")

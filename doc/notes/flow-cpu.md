@@ -5,44 +5,49 @@
 The first run of the logic through the stock flow did not get past
 floorplanning. Its setup repair had run over 1,100 passes in several
 minutes with the worst slack stuck near -2.76 ns at the slow corner. With
-repair bounded (section 3) the whole flow finished, but took 22 minutes on
-eight cores and about 73 minutes of CPU, against a budget of 20 minutes of
-CPU for the bench. Under `signoff sim signoff/cedrin.toml flow --corner tt`
-the bench printed cpu_seconds = 3120 (52 minutes, wall time the same),
-because signoff gives a command bench one core (`OMP_NUM_THREADS=1`, which
-`nproc` follows) and the flow then runs on one thread.
+repair bounded (section 3) the whole flow finished, but under
+`signoff sim signoff/cedrin.toml flow --corner tt` the bench printed
+cpu_seconds = 3120 (52 minutes, wall time the same), against a budget of
+20 minutes of CPU. signoff gives a command bench one core
+(`OMP_NUM_THREADS=1`, which `nproc` follows), so the flow runs on one
+thread.
+
+Once the logic met its timing (note "Flow: half-cycle paths from the TDC
+sample miss the DIV low time") repair stopped costing time, but the bench
+still took 3,409 s (57 minutes) under `signoff sim` on one thread.
 
 ## 2. Cause
 
-The logic is large for the kit (about 11,600 cells after synthesis, 1,182 of
-them flip-flops), and the half-cycle paths from the TDC sample register fail
-by up to 2.7 ns (note "Flow: half-cycle paths from the TDC sample miss the
-DIV low time"). Every repair step of the flow (floorplan, timing-driven
-placement, clock tree and global route) then spends its time on about 600
-endpoints it cannot fix. Detailed routing takes the most CPU, and on eight
-threads it spends more than four times its wall time.
+Detailed routing takes most of it. The table gives the CPU of each stage in
+the one-thread run of the logic that meets its timing (user and system time
+from the flow's own logs). The logic is about 15,500 cells after synthesis,
+1,125 of them flip-flops, each with a tie cell on its unused set pin, and
+64 latches.
 
-The table gives the time of each stage in the eight-core run (user and
-system time from the flow's own logs).
+| Stage | CPU (s) |
+|---|---|
+| synthesis | 37 |
+| floorplan, tap cells and power grid | 61 |
+| global placement, resizing and detailed placement | 136 |
+| clock tree and its repair | 146 |
+| global route and its repair | 334 |
+| detailed route | 2,526 |
+| fill, merge and final report | 122 |
 
-| Stage | Wall (s) | CPU (s) |
-|---|---|---|
-| synthesis | 38 | 39 |
-| floorplan | 57 | 100 |
-| global placement | 222 | 709 |
-| resizing and detailed placement | 58 | 70 |
-| clock tree and its repair | 148 | 353 |
-| global route and its repair | 208 | 734 |
-| detailed route | 510 | 2,304 |
-| fill, merge and final report | 58 | 81 |
+Detailed routing needed four passes. Its first pass leaves about 3,300
+violations and the next three clear them. A run at 30% core utilization and
+0.45 placement density (45% and 0.60 in the settings) left about as many
+violations after the first pass (2,328 against 2,241 halfway through it)
+and took 2,284 s of CPU in detailed routing on two threads, against 2,633 s
+on three at the settings' values, so spreading the cells does not bring the
+bench near its budget.
 
 ## 3. Fix
 
-Repair now stops after the worst 5% of failing endpoints
-(`TNS_END_PERCENT = 5`) and skips its last-gasp pass (`SKIP_LAST_GASP = 1`).
-Neither changes a constraint or a limit, and the worst path is still worked
-on first. Floorplan repair then takes 25 seconds. The rest of the excess is
-not fixed. Part of it goes with the half-cycle paths, which must be fixed in
-the logic, and detailed routing of about 13,000 instances on one thread
-remains the largest part. The bench's `minutes` is 120, a little over twice
-the 52 minutes measured under signoff.
+Repair stops after the worst 5% of failing endpoints
+(`TNS_END_PERCENT = 5`) and skips its last-gasp pass (`SKIP_LAST_GASP = 1`),
+which made the first logic's flow finish. Neither changes a constraint or a
+limit. The rest is not fixed: detailed routing of the logic on one thread
+stays near 42 minutes, so the flow bench is run outside CI, and the flow
+rows stay on the list of open items with the figures of that run. The
+bench stops the flow after 2 hours, about twice the 57 minutes measured.
