@@ -288,14 +288,14 @@ from simulated sensitivities and device noise.
      - flow
    * - flow_setup_slow, flow_setup_fast (ns)
      - at least 0
-     - **-2.667, -0.830, not met**
+     - 0.285, 0.538
      -
      -
      - routed logic, outside CI
      - flow
    * - flow_hold_slow, flow_hold_fast (ns)
      - at least 0
-     - 0.042, 0.020
+     - 0.041, 0.018
      -
      -
      - routed logic, outside CI
@@ -950,7 +950,7 @@ block runs. The table lists the cases and what they found in that run.
    * - drift_step
      - DCO ramped to -4.5%, back, then to +10%, every coarse step within
        \|e\| of 10 codes and without lol
-     - 4 steps, worst \|e\| 3 codes
+     - 4 steps, worst \|e\| 6 codes
    * - trial_mid
      - locked at fine 71 the trial waits, then the DCO is ramped until the
        trial runs from the reset BAND_STEP of 64, 8 codes below the fit
@@ -972,9 +972,13 @@ block runs. The table lists the cases and what they found in that run.
      - 0 unknown outputs
 
 The bench printed ``failures = 0``, ``cases = 12`` and ``unknown_outputs =
-0`` and took 39 s of CPU, most of it in the Verilator build. With the planted
-fault that gives the PI integrator the wrong sign, applied to a copy of the
-project, the same bench printed 23 failures, because no case locked.
+0`` and took 54 s of CPU, most of it in the Verilator build (a run of
+commit 9fb3852 outside signoff). The table's figures are the same as those
+of the logic before the sample latch (commit 3472049, run again for the
+comparison), whose drift case reads a worst \|e\| of 6 codes too, against
+3 in an earlier record of this table. With the planted fault that gives the
+PI integrator the wrong sign, applied to a copy of the project, the same
+bench printed 23 failures, because no case locked.
 
 7.6 Place and route
 -------------------
@@ -988,18 +992,21 @@ clk_ref and clk_fb at 250 MHz, with a 5% derate early and late. DIV is high
 for its short state, so the PI update has clk_fb's low time, from the falling
 edge to the next rising edge. That half cycle is held to the shortest DIV
 low time that the divider bench measures over ratios 16 to 24, 8 input
-periods at 6.3 GHz (1270 ps, against 1333 ps at 6.0 GHz). The register
-port's crossing is an asynchronous clock group, because every setting
+periods at 6.3 GHz (1270 ps, against 1333 ps at 6.0 GHz). The TDC word
+reaches the sample latch by the constraints' 800 ps input delay, and the
+update borrows the rest of the high state through the open latch. The
+register port's crossing is an asynchronous clock group, because every setting
 crosses as a held word behind a request and acknowledge pair of toggles.
 The flow's ``make lvs`` fails as installed and was not run.
 
 The flow bench (``python3 -m cedrin.flow_bench``, or ``make flow``) runs the
 script and times the routed netlist with its extracted parasitics in OpenSTA,
-one Liberty corner at a time. It is not part of CI, because under signoff it
-runs on one thread and took 52 minutes of CPU, which two cores cannot add to
-CI within 100 minutes (note "Flow bench over its CPU budget"). The table
-gives its figures from one run under ``signoff sim`` on the routed design
-(about 11,600 cells after synthesis, 1,182 of them flip-flops).
+one Liberty corner at a time. It is not part of CI, because on one thread, as
+signoff runs a command bench, the flow takes 57 minutes of CPU, 42 of them in
+detailed routing, which two cores cannot add to CI within 100 minutes (note
+"Flow bench over its CPU budget"). The table gives its figures from one run
+of ``make flow`` on one core, commit 09e2457, on the routed design (about
+15,500 cells after synthesis, 1,125 of them flip-flops, and 64 latches).
 
 .. list-table::
    :header-rows: 1
@@ -1011,35 +1018,35 @@ gives its figures from one run under ``signoff sim`` on the routed design
      - 0
      - 0
    * - Worst setup slack, slow corner (ns)
-     - **-2.667, not met**
+     - 0.285
      - at least 0
    * - Worst hold slack, slow corner (ns)
-     - 0.042
+     - 0.041
      - at least 0
    * - Worst setup slack, fast corner (ns)
-     - **-0.830, not met**
+     - 0.538
      - at least 0
    * - Worst hold slack, fast corner (ns)
-     - 0.020
+     - 0.018
      - at least 0
    * - Derate, early and late (%)
      - 5
      - at least 5
    * - Power at 250 MHz, typical Liberty corner (mW)
-     - 0.985
+     - 1.118
      -
 
-Both setup rows miss in the half cycle. The logic reads the whole decoded
-TDC code combinationally after the falling edge: the 64-input ones count
-alone takes 1.36 ns at the slow corner, and the path to the fine-code
-register 3.94 ns, against 1.27 ns (note "Flow: half-cycle paths from the
-TDC sample miss the DIV low time"). Only the PI update needs the one-cycle
-latency, so the lock detector, the calibration sums and the sequencer can
-take the code from a rising-edge register, and the update needs a faster
-ones count and gain products prepared ahead of the code. That change to the
-logic is not made yet. The power assumes 0.1 toggles a cycle on every net.
-``logic_layout.png`` shows the routed metal (M2 to M7), drawn from the flow's
-GDS by ``flow/layout_png.py``.
+The setup rows were met at the third attempt (note "Flow: half-cycle paths
+from the TDC sample miss the DIV low time"). The first logic decoded the
+whole TDC code after the falling edge and missed by 2.667 ns at the slow
+corner and 0.830 ns at the fast one. A faster ones count and PI update
+brought that to -0.691 ns at the slow corner and +0.203 ns at the fast
+one, still short of the 1.27 ns half cycle. The sample latch then let the decoder and the update start when the
+word arrives. Full-adder extraction is off in the flow, because the kit's
+adder cells fixed the decoder's tree and the prefix adders into ripple
+chains, and ABC uses its area script. The power assumes 0.1 toggles a cycle
+on every net. ``logic_layout.png`` shows the routed metal (M2 to M7), drawn
+from the flow's GDS by ``flow/layout_png.py``.
 
 8. Model
 ========
@@ -1315,10 +1322,10 @@ design (section 7.6), which comes from a different tool and activity.
      - 1.036
      - power bench, schematic
    * - Logic at 250 MHz, typical Liberty corner, 0.1 toggles a cycle
-     - 0.985
+     - 1.118
      - flow bench, routed netlist with extracted parasitics
    * - Total
-     - 2.02
+     - 2.15
      - against at most 32 mW
 
 12. Margins with doubled wire load
@@ -1515,19 +1522,17 @@ prints after each run. The table gives them at this release.
        against the model fitted from the bench's early readings. Three
        attempts are recorded (section 10), and the rest of the creep is not
        traced.
-   * - flow_setup_slow, flow_setup_fast
-     - -2.667 ns and -0.830 ns, against at least 0
-     - The logic decodes the whole TDC code in the half cycle after the
-       falling edge of clk_fb, which takes 3.94 ns at the slow corner against
-       1.27 ns (section 7.6). The change to the logic is not made yet.
    * - Flow rows in CI
-     - 52 minutes of CPU on one thread
+     - 57 minutes of CPU on one thread, against 20
      - The flow bench runs outside CI, because two cores cannot add it to CI
-       within 100 minutes. Its route, hold and derate rows are met there.
+       within 100 minutes, and every flow row is met there (section 7.6).
+       Detailed routing takes 42 of the 57 minutes.
    * - Planted flow fault
-     - fast hold +3.6 ps with repair at the slow corner alone
+     - fast hold +5.3 ps with repair at the slow corner alone (18.1 ps with
+       both corners)
      - Repair at the slow corner with its 20 ps hold margin also covers the
-       fast corner, so the patch is not caught and has no fault entry.
+       fast corner, so the patch is not caught and has no fault entry. A
+       smaller margin would weaken the design.
    * - TDC sampler
      - one to five of 128 fine-sweep samples undecided in 38 of 100 seeds
      - The n keeper leaves a precharge node just above the sense inverter's

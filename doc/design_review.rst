@@ -155,9 +155,10 @@ covers it. A run of a later release is marked *not run yet*.
      - DIV is high for its short state, so the update has the long low state.
        The flow constrains clk_fb with the shortest low time.
      - Project row div_short_state_high (divider bench, ss). The flow holds
-       clk_fb's falling-to-rising paths to 8 periods at 6.3 GHz (1270 ps);
-       the flow bench, run outside CI, misses both setup rows in that half
-       cycle (-2.667 ns slow, -0.830 ns fast), so the case stays open.
+       clk_fb's falling-to-rising paths to 8 periods at 6.3 GHz (1270 ps).
+       The logic meets both setup rows outside CI since it reads the TDC
+       word through a latch open during the high state (datasheet section
+       7.6); the case stays open while the flow bench is outside CI.
    * - RV1
      - The loop bench's sign check needed a wanted correction of 1.5 codes
        or a step of 2 and never fired in the first tt run, and a loop of

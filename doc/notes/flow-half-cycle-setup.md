@@ -70,10 +70,11 @@ constraints did not change between them.
    register's was. Only the step that picks the integrator base moved: it
    is taken before the falling-edge flag `sample_valid` is known, and the
    flag then gates the update as before. ABC's area script keeps the cell
-   count down (11% less area before placement). The routed result, from a
-   flow run outside signoff on three threads: setup +0.285 ns at the slow
-   corner and +0.538 ns at the fast corner, hold +0.041 and +0.018 ns,
-   0 route violations.
+   count down (11% less area before placement). The routed result, from the
+   flow bench (`make flow`, one core, commit 09e2457): setup +0.285 ns at
+   the slow corner and +0.538 ns at the fast corner, hold +0.041 and
+   +0.018 ns, 0 route violations. A flow run outside the bench on three
+   threads gave the same figures.
 
 The latch opens on clk_fb's rising edge. In hardware a new word cannot reach
 a register on that edge, since the decoder alone is hundreds of picoseconds
@@ -84,13 +85,13 @@ The model's plant presents the word 1 fs after the edge, and the loop
 bench's event-driven TDC switches 45 ps after STOP, against the 20 ps of its
 clock buffer; the transistor TDC does so by itself. A unit test checks the
 event-driven TDC against the buffer. With the latch and the word after the
-edge, the logic matched the first logic on 16 million random cycles in
+edge, the logic matched the first logic on 20 million random cycles in
 Verilator.
 
 ## 4. Runs
 
-`signoff sim signoff/cedrin.toml flow --corner tt` (the flow bench), and the
-flow script (`flow/run.sh`) run outside signoff for each attempt, with
-OpenSTA on the routed netlist and its parasitics one Liberty corner at a
-time. The path delays of section 2 are from OpenSTA on the first routed
-netlist.
+The flow bench (`python3 -m cedrin.flow_bench`, or `make flow`) for the
+first and third attempts, and the flow script (`flow/run.sh`) outside the
+bench for the second, each with OpenSTA on the routed netlist and its
+parasitics one Liberty corner at a time. The path delays of section 2 are
+from OpenSTA on the first routed netlist.
