@@ -1266,6 +1266,12 @@ two-core clean-clone CI run of commit 4ad094c (schematic).
      - 685
      -
 
+The logic changed after that run (section 7.6), with the same behaviour
+cycle for cycle. A two-core clean-clone CI run of commit db5b94c read the
+same settling, held and checked cycles at every corner, with the model
+against transistors at 7.83%, 36.67% and 9.07% at tt, ss and ff and a spur
+of -66.74 dBc.
+
 The loop bench's runs write BAND_STEP as 127, which holds off the band-step
 trial, because the settling run's event-driven DCO models the preset band
 alone. At ff, 5.0 GHz lies at fine 95 of band 8, inside the trial region, and

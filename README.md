@@ -15,7 +15,7 @@ Cedrin is an integer-N all-digital PLL that clocks the PHY of a wide stacked-mem
 
 ## Results
 
-Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges comes from a two-core clean-clone run of `.ci/run` on commit 4ad094c; the flow rows come from the flow bench outside CI. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`) gives every row with its mismatch and doubled-wire figures in section 3, and the margins at both wire loads in section 12.
+Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges comes from a two-core clean-clone run of `.ci/run` on commit db5b94c; the flow rows come from the flow bench outside CI. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`) gives every row with its mismatch and doubled-wire figures in section 3, and the margins at both wire loads in section 12.
 
 | Row | Limit | Worst figure | From | Run |
 |---|---|---|---|---|
@@ -48,8 +48,8 @@ Each row of the specification is listed below with its limit, its worst figure, 
 | lock_cycles_checked | at least 10 | 10 (ff) | schematic, every block on transistors | loop bench, transistor run, tt ss ff |
 | lock_count_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
 | lock_sign_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
-| ref_spur | at most -35 dBc | -66.1 dBc | schematic | loop bench, ss, eight settled cycles of the transistor run |
-| model_agreement, model against transistors after a phase step | at most 20% of the step | **36.7% (ss), not met, open**; 7.9% (tt), 9.4% (ff) | model and schematic | loop bench, tt ss ff |
+| ref_spur | at most -35 dBc | -66.7 dBc | schematic | loop bench, ss, eight settled cycles of the transistor run |
+| model_agreement, model against transistors after a phase step | at most 20% of the step | **36.7% (ss), not met, open**; 7.8% (tt), 9.1% (ff) | model and schematic | loop bench, tt ss ff |
 | bandwidth | 4 to 16 MHz | 7.29 MHz (ff, N = 24) | model | model bench, tt ss ff |
 | peaking | under 3 dB | 1.77 dB (ss, N = 24) | model | model bench, tt ss ff |
 | jitter, random, 10 kHz to 100 MHz | at most 5 ps rms | 2.46 ps, an estimate from device noise and the DCO's impulse sensitivity | model | model bench, tt |
@@ -87,7 +87,9 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make crossings    # loop, DCO and TDC at slow and cold, and at fast, hot and low supply
     make flow         # the logic through the stock OpenROAD flow, with the layout PNG
 
-`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` on commit 4ad094c, held to two cores (`taskset -c 0,1`) with an empty HOME and nothing else on the machine, took 81 minutes and ended SIGNOFF OPEN, with every failure on the open-items list and the three planted faults caught. Its benches' own CPU (the analysis time for the deck benches) summed to 145 minutes, 126 for the spec rows and 19 for the faults' reruns, under the 180 that two cores allow in 100 minutes. The loop bench took 1,452, 910 and 685 s at tt, ss and ff, the model bench 415, 340 and 315 s, and the TDC mismatch bench 780 s (note "CI time on two cores"). The flow bench is not part of CI (section Results). CI's own run of commit 49ef7c6 took 55 minutes and failed only on the fine-unit fault at ff, which is now caught.
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` on commit db5b94c, held to two cores (`taskset -c 0,1`) with an empty HOME, took 94 minutes and ended SIGNOFF OPEN, with every failure on the open-items list and the three planted faults caught. The other six cores were busy through it (the flow bench on one, a release run on five), and the benches' own CPU (the analysis time for the deck benches) summed to 166 minutes, 143 for the spec rows and 23 for the faults' reruns, against 145 in a run of commit 4ad094c on a quiet machine (81 minutes); the loop, model and TDC mismatch benches took 11% to 37% more CPU beside the other runs (note "CI time on two cores"). On all cores, CI's own run of commit 3472049 passed in 40 minutes (2,390 s as CI reported it); no run on all cores was made for this commit. The flow bench is not part of CI (section Results).
+
+`signoff run signoff/cedrin.toml --release` was run once on a clean clone of commit 09e2457, which holds the same design as db5b94c. Its last line was `SIGNOFF FAIL cedrin (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Under the release bars an open item fails, and seven spec items stand open: model_agreement at ss (36.7% against 20%, three attempts recorded, the transistor DCO's creep not traced) and the six flow rows, which the flow bench meets outside CI but which CI does not measure, because the bench takes 57 minutes of CPU on one thread. The faults check passed 3 of 3.
 
 ## Contents
 

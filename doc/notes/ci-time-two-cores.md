@@ -49,3 +49,32 @@ A clean-clone `.ci/run` of commit 4ad094c, held to cores 0 and 1 with an empty H
 | logic | 29 | | | | | |
 
 The spec rows took 7,546 s and the faults' reruns 1,147 s (divider fault 222 s, fine-unit fault 287, 322 and 289 s at tt, ss and ff, integrator fault 27 s), 145 minutes in all, under the 180 minutes that two cores give in 100. signoff's spec check took 4,027 s of wall time and its fault check 775 s. The flow bench is not in CI: under signoff it runs on one thread and took 52 minutes of CPU (note "Flow bench over its CPU budget"), which would take the sum to about 197 minutes.
+
+## 7. Two-core run of commit db5b94c
+
+A clean-clone `.ci/run` of commit db5b94c, held to cores 0 and 1 with an
+empty HOME, took 94 minutes and ended SIGNOFF OPEN, with the three planted
+faults caught. The other six cores were busy through the whole run: the flow
+bench on one core and a release run of `signoff run` on five. The table
+gives each bench's CPU in seconds, taken as in section 6.
+
+| Bench | tt | ss | ff | tt_w2 | ss_w2 | ff_w2 |
+|---|---|---|---|---|---|---|
+| dco | 224 | 200 | 266 | | 234 | 318 |
+| divider | | 132 | | | 157 | |
+| tdc | 105 | 86 | 106 | | | 158 |
+| power | 193 | | | 227 | | |
+| loop | 1,659 | 1,047 | 814 | | | |
+| model | 498 | 440 | 431 | | | |
+| tdc_mismatch | | | 864 | | | |
+| divider_mismatch | | 365 | | | | |
+| logic | 49 | | | | | |
+
+The spec rows took 8,573 s and the faults' reruns 1,368 s (divider fault
+247 s, fine-unit fault 371, 347 and 351 s at tt, ss and ff, integrator
+fault 53 s), 166 minutes in all, under the 180 minutes that two cores give
+in 100. The DCO and divider benches ran as fast as in section 6, but the
+loop, model and TDC mismatch benches took 11% to 37% more CPU beside the
+runs on the other cores, on the same decks, and the model bench also runs
+the latched logic now. signoff's spec check took 4,623 s of wall time and
+its fault check 948 s.
