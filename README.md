@@ -87,7 +87,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make crossings    # loop, DCO and TDC at slow and cold, and at fast, hot and low supply
     make flow         # the logic through the stock OpenROAD flow, with the layout PNG
 
-`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` on commit db5b94c, held to two cores (`taskset -c 0,1`) with an empty HOME, took 94 minutes and ended SIGNOFF OPEN, with every failure on the open-items list and the three planted faults caught. The other six cores were busy through it (the flow bench on one, a release run on five), and the benches' own CPU (the analysis time for the deck benches) summed to 166 minutes, 143 for the spec rows and 23 for the faults' reruns, against 145 in a run of commit 4ad094c on a quiet machine (81 minutes); the loop, model and TDC mismatch benches took 11% to 37% more CPU beside the other runs (note "CI time on two cores"). On all cores, CI's own run of commit 3472049 passed in 40 minutes (2,390 s as CI reported it); no run on all cores was made for this commit. The flow bench is not part of CI (section Results).
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` on commit db5b94c, held to two cores (`taskset -c 0,1`) with an empty HOME, took 94 minutes and ended SIGNOFF OPEN, with every failure on the open-items list and the three planted faults caught. The other six cores were busy through it (the flow bench on one, a release run on five), and the benches' own CPU (the analysis time for the deck benches) summed to 166 minutes, 143 for the spec rows and 23 for the faults' reruns, against 145 in a run of commit 4ad094c on a quiet machine (81 minutes); the loop, model and TDC mismatch benches took 11% to 37% more CPU beside the other runs (note "CI time on two cores"). On all eight cores, with nothing else on the machine, a clean-clone run of `.ci/run` on commit 7b55b68 (the same design, with later records) took 41 minutes and ended SIGNOFF OPEN with the same figures in every row and the three faults caught. The flow bench is not part of CI (section Results).
 
 `signoff run signoff/cedrin.toml --release` was run once on a clean clone of commit 09e2457, which holds the same design as db5b94c. Its last line was `SIGNOFF FAIL cedrin (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Under the release bars an open item fails, and seven spec items stand open: model_agreement at ss (36.7% against 20%, three attempts recorded, the transistor DCO's creep not traced) and the six flow rows, which the flow bench meets outside CI but which CI does not measure, because the bench takes 57 minutes of CPU on one thread. The faults check passed 3 of 3.
 

@@ -78,3 +78,9 @@ loop, model and TDC mismatch benches took 11% to 37% more CPU beside the
 runs on the other cores, on the same decks, and the model bench also runs
 the latched logic now. signoff's spec check took 4,623 s of wall time and
 its fault check 948 s.
+
+A clean-clone `.ci/run` of commit 7b55b68, which holds the same design with
+later records, on all eight cores with nothing else on the machine, took
+41 minutes and ended SIGNOFF OPEN with the same figure in every row and the
+three planted faults caught. Its spec check took 1,876 s of wall time and
+its fault check 486 s.
