@@ -37,14 +37,14 @@ Xdf0  0 vsup lf0 f0 INVx1_ASAP7_75t_L
 Xdf1  0 vsup lf1 f1 INVx1_ASAP7_75t_L
 Xdf2  0 vsup lf2 f2 INVx1_ASAP7_75t_L
 Xdf3  0 vsup lf3 f3 INVx1_ASAP7_75t_L
-Xdf4  0 vsup lf4 f4 INVx1_ASAP7_75t_L
-Xdf5  0 vsup lf5 f5 INVx1_ASAP7_75t_L
-Xdf6  0 vsup lf6 f6 INVx1_ASAP7_75t_L
+Xdf4  0 vsup lf4 f4 INVx2_ASAP7_75t_L
+Xdf5  0 vsup lf5 f5 INVx4_ASAP7_75t_L
+Xdf6  0 vsup lf6 f6 INVx8_ASAP7_75t_L
 
 * Wire load on the code lines, as in the analog top. Each transient starts
 * with every line at its driven level (set through its capacitor's ic),
-* because a large switch's gate that a kit INVx1 charges from 0 V is still
-* rising when the period is read.
+* because a line that its driver charges from 0 V is still settling when
+* the period is read.
 Cwc0  c0 0 {cwire}
 Cwc1  c1 0 {cwire}
 Cwc2  c2 0 {cwire}
@@ -78,15 +78,11 @@ Cwlate   div_late 0 {cwire}
 
 * Every transient starts from a state of the running ring (uic), with n2
 * high, the other ring nodes low and the code lines at their levels. The
-* inner nets of both banks on n2 start at 0 V behind a closed switch, and
-* behind an open one at n2's level (coarse) or at the unit's share of it
-* (fine), through the initial voltages of their capacitors, which are set
-* with each code. An inner net that starts at 0 V under a high node swings
-* one swing low, and it pumps back up over many nanoseconds, which holds
-* the frequency up to 0.4% high. Inner nets that start as they will settle
-* give the settled period from the second cycle. No operating point is
-* solved, which also saves its gmin stepping on the floating keeper nodes
-* of the divider cell.
+* inner nets of the coarse cells on n2 start at 0 V behind a closed switch
+* and at n2's level behind an open one, where the hold device keeps them,
+* through the initial voltages of their capacitors, which are set with each
+* code. No operating point is solved, which also saves its gmin stepping on
+* the floating keeper nodes of the divider cell.
 .ic v(xdco.n1)=0 v(xdco.n2)={vdd} v(xdco.n3)=0
 
 .options method=trap reltol=1e-3 chgtol=1e-16 klu
@@ -121,10 +117,6 @@ let vh     = $vhalf
 
 * maximum time step (s)
 let tmax    = 2e-12
-
-* Behind an open fine unit the inner net sits at the unit's share of its
-* node, 0.56/(0.56 + 0.8) of the series and inner capacitors in dco.sp.
-let fine_share = 0.41
 
 * state: 0 f_min, 1 f_max, 2 search for the lowest band reaching 4 GHz,
 * 3 band ends, 4 fine sweep of the 5 GHz band, 5 done
@@ -163,26 +155,11 @@ while state < 5
   end
   let code = fine
   let k = 0
-  let size = 1
-  let unit = 0
   while k < 7
     let bit = (code - 2*floor(code/2))*vh
     let line = vh - bit
     alter vlf$&k dc = $&bit
     alter cwf$&k ic = $&line
-    let inner = bit*fine_share
-    let across = vh - inner
-    let j = 0
-    while j < size
-      if unit - 3*floor(unit/3) = 1
-        alter c.xdco.cfu$&unit ic = $&across
-        alter c.xdco.cfg$&unit ic = $&inner
-        alter c.xdco.cwfu$&unit ic = $&inner
-      end
-      let unit = unit + 1
-      let j = j + 1
-    end
-    let size = 2*size
     let code = floor(code/2)
     let k = k + 1
   end

@@ -46,17 +46,17 @@ QUICK_FLOOR   = 0.4        # of the target: the search reads band 16 first (3.75
 NEAR_FLOOR    = 0.7        # of the target, for bands that the search expects near it
 SEARCH_START  = (16, 24)   # bands read first; the search goes on by a secant on the period
 COARSE_SEARCH_READS = 8    # bands the secant may read after the first two
-SETTLE        = 3e-9       # for the open fine switches' inner nets
+SETTLE        = 3e-9       # for the ring to leave its start state
 TDC_FIRST     = 1.5e-9     # first REF edge of the TDC fit, after the line's power-up (0.5 ns read it at ss_w2)
 SETTLED_SPAN  = 9          # periods of a settled reading
 SETTLED_FLOOR = 0.8        # of the target, for codes chosen to reach it
 
-# Start state of the open bank cells
+# Fine code drivers, one INVx1 of drive for every eight varactors on a line
+FINE_DRIVERS  = ("INVx1", "INVx1", "INVx1", "INVx1", "INVx2", "INVx4", "INVx8")
+
+# Start state of the ring and the coarse cells
 RING_NODES    = ("n1", "n2", "n3")
 START_HIGH    = "n2"       # the ring node that starts at VDD
-FLOOR_TRIALS  = (0.0, -0.02, -0.04, -0.06, -0.08, -0.10, -0.12)   # V, swing floors tried
-FLOOR_PERIODS = 10         # ring periods of the floor run, enough to see a net drift
-FLOOR_EDGE    = 35e-12     # edge of the ideal ring node
 
 FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                       r"unable to open|undefined parameter|too (few|many) parameters|no such vector")
@@ -286,124 +286,35 @@ def preamble(setup, title):
     ]
 
 
-CAPACITANCE = re.compile(r"^\{?\s*([0-9.]+(?:e-?\d+)?)\s*f\b", re.I)
-
-
-def farads(word):
-    """A designed capacitor's value in fF, from '{0.56f*cscale}' or '0.8f'."""
-    match = CAPACITANCE.match(word)
-    if not match:
-        raise BenchError(f"cannot read the capacitor value {word!r}")
-    return float(match[1])
-
-
 def bank_cells(netlist_text):
-    """Every bank cell of the dco: inner net, code port, ring node, share,
-    and its kind (series capacitor, designed capacitors to ground, switch).
-    Behind an open switch the inner net swings by the cell's share of the
-    node, its series capacitor over that plus any designed capacitor from
-    the inner net to ground."""
+    """Every coarse cell of the dco: inner net, code port and ring node."""
     body = subcircuits(netlist_text).get("dco")
     if body is None:
         raise BenchError("the netlist holds no dco subcircuit")
-    to_ground = {}
-    for words in body:
-        if words[0][0].lower() == "c" and words[2].lower() == "vss" and "cwire" not in words[3].lower():
-            to_ground.setdefault(words[1].lower(), []).append(words[3])
-    switches = {words[1].lower(): words for words in body
-                if words[0][0].lower() == "n" and words[3].lower() == "vss" and re.fullmatch(r"(?i)[cf]\d", words[2])}
-    cells = []
-    for words in body:
-        if words[0][0].lower() == "c" and words[1].lower() in RING_NODES and words[2].lower() in switches:
-            net = words[2].lower()
-            series, ground, switch = words[3], tuple(to_ground.get(net, ())), switches[net]
-            switch = switch[:switch.index("$")] if "$" in switch else switch   # a size's reason
-            share = farads(series) / (farads(series) + sum(farads(word) for word in ground))
-            cells.append({"net": words[2], "port": switch[2].upper(), "node": words[1].lower(), "share": share,
-                          "kind": (series, ground, tuple(switch[5:]))})
+    switches = {words[1].lower(): words[2].upper() for words in body
+                if words[0][0].lower() == "n" and words[3].lower() == "vss" and re.fullmatch(r"(?i)c\d", words[2])}
+    cells = [{"net": words[2], "port": switches[words[2].lower()], "node": words[1].lower()} for words in body
+             if words[0][0].lower() == "c" and words[1].lower() in RING_NODES and words[2].lower() in switches]
     if not cells:
-        raise BenchError("no bank cell of the dco hangs on a ring node")
+        raise BenchError("no coarse cell of the dco hangs on a ring node")
     return cells
-
-
-def high_node_banks(netlist_text, node="n2"):
-    """(inner net, code port, share) of every bank cell on one ring node."""
-    cells = [(cell["net"], cell["port"], cell["share"]) for cell in bank_cells(netlist_text) if cell["node"] == node]
-    if not cells:
-        raise BenchError(f"no bank cell of the dco hangs on {node}")
-    return cells
-
-
-def floor_deck(setup, kinds, frequency):
-    """Open cells of every kind under an ideal ring node, each started from
-    one of the trial swing floors, for FLOOR_PERIODS periods."""
-    period = 1 / frequency
-    lines = [f"* open bank cells at {frequency / 1e9:.3f} GHz", f".include {setup['header']}",
-             f"Vring RING 0 pulse(0 {{vdd}} 0 {FLOOR_EDGE:.3e} {FLOOR_EDGE:.3e} {period / 2 - FLOOR_EDGE:.6e} {period:.6e})"]
-    for index, (series, ground, switch) in enumerate(kinds):
-        for trial, floor in enumerate(FLOOR_TRIALS):
-            net = f"X{index}_{trial}"
-            lines += [f"Cs{index}_{trial} RING {net} {series}",
-                      *(f"Cg{index}_{trial}_{k} {net} 0 {word}" for k, word in enumerate(ground)),
-                      f"Nsw{index}_{trial} {net} 0 0 0 {' '.join(switch)}", f".ic v({net})={floor:.4f}"]
-    lines += [".options method=trap reltol=1e-5", f".tran 1p {FLOOR_PERIODS * period:.6e} 0 1p uic"]
-    for index in range(len(kinds)):
-        for trial in range(len(FLOOR_TRIALS)):
-            lines.append(f".meas tran end{index}_{trial} min v(X{index}_{trial}) "
-                         f"from={(FLOOR_PERIODS - 1) * period:.6e} to={FLOOR_PERIODS * period:.6e}")
-    return "\n".join(lines + [".end"]) + "\n"
-
-
-def balanced_floor(drifts, trials=FLOOR_TRIALS):
-    """The swing floor at which an open inner net neither gains nor loses
-    charge, between the trials whose drifts change sign; where none does,
-    the trial of least drift (leakage too small to move the net in a run)."""
-    for (low, high), (before, after) in zip(zip(trials, trials[1:]), zip(drifts, drifts[1:])):
-        if before == 0:
-            return low
-        if (before < 0) != (after < 0):
-            return low + (high - low) * before / (before - after)
-    return trials[int(np.argmin(np.abs(drifts)))]
-
-
-def open_floors(setup, cells):
-    """{kind: swing floor} of the open bank cells at the bench's corner, from
-    a short run of one cell of each kind at every trial floor. Leakage moves
-    an open inner net down until its negative peaks draw back what its
-    positive swing leaks; at ss and 125 C the floor settles near -45 mV with
-    a time constant of about 25 ns, so a run started at 0 V creeps."""
-    kinds = sorted({cell["kind"] for cell in cells})
-    frequency = setup.get("ratio", RATIO) * FREF_HZ
-    text = ngspice(setup, "bank_floors", floor_deck(setup, kinds, frequency))
-    floors = {}
-    for index, kind in enumerate(kinds):
-        drifts = [measured(text, f"end{index}_{trial}") - floor for trial, floor in enumerate(FLOOR_TRIALS)]
-        floors[kind] = balanced_floor(drifts)
-    return floors
 
 
 def start(setup, path, codes=None):
     """Initial conditions of the ring and the divider's state, so that every
     run starts alike. The TDC's dynamic nodes float at DC, so runs use uic.
-    With the codes given, every bank cell's inner net starts where it runs:
-    a closed cell at 0 V, an open one at its swing floor, raised by its share
-    of the node on n2, which starts high. An inner net left at 0 V under the
-    high node holds the frequency up to 0.4% high for many nanoseconds, and
-    one at a floor of 0 V creeps where the switches leak."""
+    With the codes given, a closed coarse cell's inner net starts at 0 V and
+    an open one at its ring node, to which its hold device ties it."""
     lines = []
     if "dco" not in setup["stand_ins"]:
         lines.append(f".ic v({path}xdco.n1)=0 v({path}xdco.n2)={{vdd}} v({path}xdco.n3)=0")
         if codes is not None:
             if "banks" not in setup:
                 setup["banks"] = bank_cells(setup["netlist"].read_text())
-            if "floors" not in setup:
-                setup["floors"] = open_floors(setup, setup["banks"])
-            levels = {**{f"C{k}": bit for k, bit in enumerate(bits(codes[0], 5))},
-                      **{f"F{k}": bit for k, bit in enumerate(bits(codes[1], 7))}}
+            levels = {f"C{k}": bit for k, bit in enumerate(bits(codes[0], 5))}
             for cell in setup["banks"]:
                 high = setup["vdd"] if cell["node"] == START_HIGH else 0.0
-                level = (setup["floors"][cell["kind"]] + cell["share"] * high) * levels[cell["port"]]
-                lines.append(f".ic v({path}xdco.{cell['net']})={level:.4f}")
+                lines.append(f".ic v({path}xdco.{cell['net']})={high * levels[cell['port']]:.4f}")
     if "divider" not in setup["stand_ins"]:
         divider = f"{path}xdivider."
         lines.append(".ic " + " ".join(f"v({divider}xcell{k}.toggle_slave)={{vdd}} v({divider}mod{k})=0" for k in range(4)))
@@ -419,6 +330,10 @@ def static_codes(coarse, fine, vdd, ratio):
     return lines + ["VLCAL LCAL 0 0", "VLLATE LLATE 0 0"]
 
 
+def fine_driver(bit):
+    return f"{FINE_DRIVERS[bit]}_ASAP7_75t_L"
+
+
 def top_instance():
     tdc = " ".join(f"Q{k}" for k in range(64))
     return [f"Xtop VDD 0 REF_IN CLK_OUT CLK_REF CLK_FB LC0 LC1 LC2 LC3 LC4 LF0 LF1 LF2 LF3 LF4 LF5 LF6 "
@@ -429,7 +344,7 @@ def dco_deck(setup, coarse, fine, stop):
     """The DCO with its code drivers, divider and output driver, at fixed codes."""
     lines = preamble(setup, f"DCO at coarse {coarse} fine {fine}") + static_codes(coarse, fine, setup["vdd"], setup["ratio"])
     lines += [f"Xdc{k} 0 VDD LC{k} C{k} INVx1_ASAP7_75t_L" for k in range(5)]
-    lines += [f"Xdf{k} 0 VDD LF{k} F{k} INVx1_ASAP7_75t_L" for k in range(7)]
+    lines += [f"Xdf{k} 0 VDD LF{k} F{k} {fine_driver(k)}" for k in range(7)]
     for k in range(4):
         lines += [f"Xdp{k}a 0 VDD LP{k} PN{k} INVx1_ASAP7_75t_L", f"Xdp{k}b 0 VDD PN{k} P{k} INVx1_ASAP7_75t_L"]
     lines += [

@@ -212,6 +212,25 @@ def crossings(time, voltage, level, edge="rise"):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def clean_rises(time, voltage, level, low):
+    """Rising crossings of level, each taken only once the voltage has been
+    under low since the last one taken. A charge kick that lands on a
+    falling edge can lift the node back over level for a moment, and that
+    crossing is no edge of the waveform."""
+    rises = crossings(time, voltage, level, "rise")
+    low = _scalar("low", low)
+    if not low < level:
+        raise ValueError(f"low must lie under level, got {low!r} and {level!r}")
+    under = time[np.asarray(voltage) < low]
+    kept, last = [], -np.inf
+    for rise in rises:
+        first = np.searchsorted(under, last, side="right")
+        if first < under.size and under[first] < rise:
+            kept.append(rise)
+            last = rise
+    return np.asarray(kept, dtype=float)
+
+
 def periods(edges):
     """Intervals between successive edges."""
     return np.diff(_increasing("edges", edges, minimum=2))

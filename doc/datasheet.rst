@@ -445,11 +445,12 @@ Each of the three changes is backed by a figure of this design's benches.
 ======
 
 The ring's frequency is set by 32 coarse bands and 127 fine units, each band
-overlapping the next by 44 to 52% of its span. The table gives the DCO
+overlapping the next by 44 to 73% of its span. The table gives the DCO
 bench's figures at each corner (``signoff sim signoff/cedrin.toml dco --corner
-C``, schematic). The fine step and the band step are those of the band that
-holds 5.0 GHz, and the spread is the largest difference between band steps
-over 4.0 to 6.0 GHz.
+C``, schematic, on the DCO with held bank nets). The fine step and the band
+step are those of the band that holds 5.0 GHz, and the spread is the largest
+difference between band steps over 4.0 to 6.0 GHz. The bench was not run at
+tt_w2 on this DCO.
 
 .. list-table::
    :header-rows: 1
@@ -463,70 +464,68 @@ over 4.0 to 6.0 GHz.
      - Band step (codes)
      - Spread (codes)
    * - tt
-     - 2.234
-     - 11.42
-     - 50.0
-     - 0.121
-     - 4.197
-     - 62.6
-     - 1.89
+     - 2.213
+     - 11.01
+     - 56.5
+     - 0.172
+     - 4.595
+     - 53.2
+     - 4.84
    * - ss
-     - 1.318
-     - 7.570
-     - 52.3
-     - 0.200
-     - 7.149
-     - 59.4
-     - 1.85
+     - 1.334
+     - 7.456
+     - 44.5
+     - 0.242
+     - 6.310
+     - 66.1
+     - 8.31
    * - ff
-     - 3.856
-     - 16.75
-     - 48.3
-     - 0.117
-     - 2.284
-     - 65.2
-     - 0.95
-   * - tt_w2
-     - 2.232
-     - 9.983
-     - 46.1
-     - 0.118
-     - 3.827
-     - 67.8
-     - 1.07
+     - 3.707
+     - 15.80
+     - 71.5
+     - 0.165
+     - 3.977
+     - 35.1
+     - 2.89
    * - ss_w2
-     - 1.317
-     - 6.605
-     - 48.4
-     - 0.160
-     - 6.281
-     - 64.8
-     - 0.82
+     - 1.333
+     - 6.656
+     - 45.5
+     - 0.211
+     - 6.233
+     - 64.2
+     - 6.76
    * - ff_w2
-     - 3.853
-     - 14.74
-     - 44.0
-     - 0.130
-     - 2.105
-     - 70.8
-     - 1.77
+     - 3.703
+     - 14.26
+     - 72.5
+     - 0.142
+     - 4.128
+     - 33.7
+     - 2.53
 
-Both banks are built so that their steps hold when the wire load on every
-local net doubles. Each coarse bit switches 2^k identical cells on every ring
-node (4.75 fF behind a six-fin switch, each cell with its own inner net), so
-the bit weights stay binary whatever the wire on the inner nets, and the
-unequal sensitivities of the three nodes cancel in every bit. Each fine unit
-is 0.56 fF in series into an inner net that carries a designed 0.8 fF, so
-the wire on that net changes the step by about a tenth where it changed the
-old 0.305 fF unit's by a third. The fine units are taken in turn from the
-three nodes, which keeps the band step in fine codes flat from band to band.
-The open cells of both banks set the top of the range, and the ring carries
-no fixed load capacitor. At every corner and wire load the fine range covers
-at least 1.79 band steps and f_max lies at least 10% above 6.0 GHz. The
-design's tries are recorded in the notes "DCO band step drifted across bands
-with the fine bank on n3 alone", "DCO coarse cells shared out over the ring
-nodes gave uneven carries" and "DCO coarse cells on one ring node collapsed
-its swing".
+Each coarse bit switches 2^k identical cells on every ring node (4.75 fF
+behind a six-fin switch, each cell with its own inner net), so the bit
+weights stay binary whatever the wire on the inner nets, and the unequal
+sensitivities of the three nodes cancel in every bit. An open cell's inner
+net is tied to its ring node by a one-fin p-device on the same bit, which
+resets the capacitor's charge every high half cycle, so no net of the bank is
+left to the switch's leakage. Each fine unit is a p-type varactor of four fins
+at 40 nm with its gate on a ring node and its source and drain on the code
+line. It has no inner net, so nothing of the fine bank floats and the wire
+load does not enter its step. Its step follows the gate capacitance of the
+corner, which is why the band step in fine codes runs from 34 codes at ff to
+66 at ss. The fine units are taken in turn from the three nodes, which keeps
+the band step in fine codes flat from band to band. A fixed 11.2 fF on each
+node keeps the bottom of the range under 4.0 GHz at ff. The fine code drivers
+grow with their bit (INVx1 on F0 to F3, INVx2, INVx4 and INVx8 on F4 to F6),
+one INVx1 of drive for every eight varactors, so that a line settles within
+a fraction of a DCO period. At every corner and wire load the fine range
+covers at least 1.9 band steps and f_max lies at least 10% above 6.0 GHz.
+The design's tries are recorded in the notes "DCO bank nets floated behind
+open switches", "DCO band step drifted across bands with the fine bank on n3
+alone", "DCO coarse cells shared out over the ring nodes gave uneven
+carries" and "DCO coarse cells on one ring node collapsed its swing".
 
 The figure ``dco_tuning_tt.png`` shows the bands that reach 4.0 to 6.0 GHz at
 tt. It is generated by ``make tuning`` from the band lines of the DCO bench's

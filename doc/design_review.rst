@@ -100,10 +100,13 @@ covers it. A run of a later release is marked *not run yet*.
      - A fine capacitor fault ten times too large was cancelled by gain
        normalisation, so it could not fail its row.
      - Serious
-     - The planted fault is a fine unit ten times too small.
-     - Fault entry ``tests/faults/fine_unit_small.patch`` on the bandwidth
-       row. Tried at tt on a copy: calibration failed at every ratio,
-       bandwidth read 0 MHz and cold_start the 100 us watchdog.
+     - The planted fault is a fine unit far too small: since the fine bank
+       became a varactor bank, every varactor entered at one fin and 20 nm
+       where four fins at 40 nm are meant.
+     - Fault entry ``tests/faults/fine_varactor_small.patch`` on the
+       bandwidth row. Tried at tt on a copy (``signoff sim
+       signoff/cedrin.toml model --corner tt``): calibration failed, bandwidth
+       read 0 MHz and cold_start the 100 us watchdog.
    * - DR10
      - Ten divider mismatch seeds did not fit the time limit.
      - Serious

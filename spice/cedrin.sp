@@ -66,7 +66,9 @@ Xoutdrv VDD VSS OUTCLK CLK_OUT outdrv
 * ----------------------------------------------------------------------------
 * Oscillator and its code drivers
 * ----------------------------------------------------------------------------
-* One inverter a bit, so a logic code that rises lifts the frequency.
+* One inverter a bit, so a logic code that rises lifts the frequency. The
+* fine drivers grow with their bit, one INVx1 of drive for every eight
+* varactors, so that each line settles within a tenth of a DCO period.
 Xdco VDD VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 OUTDIV OUTCLK dco
 Xdrvc0 VSS VDD LC0 C0 INVx1_ASAP7_75t_L
 Xdrvc1 VSS VDD LC1 C1 INVx1_ASAP7_75t_L
@@ -77,9 +79,9 @@ Xdrvf0 VSS VDD LF0 F0 INVx1_ASAP7_75t_L
 Xdrvf1 VSS VDD LF1 F1 INVx1_ASAP7_75t_L
 Xdrvf2 VSS VDD LF2 F2 INVx1_ASAP7_75t_L
 Xdrvf3 VSS VDD LF3 F3 INVx1_ASAP7_75t_L
-Xdrvf4 VSS VDD LF4 F4 INVx1_ASAP7_75t_L
-Xdrvf5 VSS VDD LF5 F5 INVx1_ASAP7_75t_L
-Xdrvf6 VSS VDD LF6 F6 INVx1_ASAP7_75t_L
+Xdrvf4 VSS VDD LF4 F4 INVx2_ASAP7_75t_L
+Xdrvf5 VSS VDD LF5 F5 INVx4_ASAP7_75t_L
+Xdrvf6 VSS VDD LF6 F6 INVx8_ASAP7_75t_L
 
 * ----------------------------------------------------------------------------
 * Divider and its program word

@@ -434,7 +434,7 @@ def test_code_search_finds_the_nearest_codes(monkeypatch, ratio):
     runs = []
     monkeypatch.setattr(loop_bench, "ngspice", fake_readings(runs))
     target = ratio * 250e6
-    setup = {"vdd": VDD, "ratio": ratio, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": [], "floors": {}}
+    setup = {"vdd": VDD, "ratio": ratio, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": []}
     coarse, fine, kdco, frequency = loop_bench.find_codes(setup, lambda text: None, target)
     assert coarse == min(range(32), key=lambda code: abs(synthetic_dco(code, 64) - target))
     assert fine == min(range(128), key=lambda code: abs(synthetic_dco(coarse, code) - target))
@@ -453,7 +453,7 @@ def period_dco(coarse, fine):
 def test_code_search_reads_few_bands(monkeypatch, target):
     runs = []
     monkeypatch.setattr(loop_bench, "ngspice", fake_readings(runs, period_dco))
-    setup = {"vdd": VDD, "ratio": 20, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": [], "floors": {}}
+    setup = {"vdd": VDD, "ratio": 20, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": []}
     coarse, fine, _, _ = loop_bench.find_codes(setup, lambda text: None, target)
     assert coarse == min(range(32), key=lambda code: abs(period_dco(code, 64) - target))
     bands = [name for name, _ in runs if name.endswith("_f64")]
@@ -472,7 +472,7 @@ def test_code_search_reads_a_slow_guess_again_at_the_floor(monkeypatch):
 
     runs = []
     monkeypatch.setattr(loop_bench, "ngspice", fake_readings(runs, slow))
-    setup = {"vdd": VDD, "ratio": 20, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": [], "floors": {}}
+    setup = {"vdd": VDD, "ratio": 20, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": []}
     with pytest.raises(loop_bench.BenchError, match="outside band 31"):
         loop_bench.find_codes(setup, lambda text: None, 5.0e9)
     # the fake ngspice records only runs that measured; the short one failed
@@ -625,7 +625,7 @@ def test_power_bench_frequency_outside_half_a_percent_fails(frequency):
 
 
 def test_power_deck_counts_periods_inside_its_window():
-    setup = {"vdd": VDD, "header": "h", "cells": "c", "levels": [], "stand_ins": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": [], "floors": {}}
+    setup = {"vdd": VDD, "header": "h", "cells": "c", "levels": [], "stand_ins": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": []}
     deck = power_bench.power_deck(setup, 25, 78)
     assert f"rise={1 + power_bench.PERIODS} td=2.500000e-09" in deck
     # the counted periods end inside the supply window even 10% slow
@@ -646,50 +646,24 @@ def test_process_picks_the_runs(monkeypatch):
 def test_bank_cells_start_where_they_run(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text((loop_bench.ROOT / "spice" / "dco.sp").read_text())
-    banks = loop_bench.high_node_banks(netlist.read_text())
-    coarse = [cell for cell in banks if cell[1].startswith("C")]
-    fine = [cell for cell in banks if cell[1].startswith("F")]
-    assert len(coarse) == 31 and len(fine) == 42
-    assert {share for _, _, share in coarse} == {1.0}
-    assert {round(share, 4) for _, _, share in fine} == {round(0.56 / (0.56 + 0.8), 4)}
     cells = loop_bench.bank_cells(netlist.read_text())
-    assert len(cells) == 3 * 31 + 127 and len({cell["kind"] for cell in cells}) == 2
-    floors = {kind: (-0.04 if kind[0].startswith("{4.75f") else -0.03) for kind in {cell["kind"] for cell in cells}}
-    setup = {"stand_ins": [], "netlist": netlist, "vdd": 0.7, "floors": floors}
+    assert len(cells) == 3 * 31
+    assert {cell["node"] for cell in cells} == {"n1", "n2", "n3"}
+    assert sum(cell["port"] == "C4" for cell in cells) == 3 * 16
+    setup = {"stand_ins": [], "netlist": netlist, "vdd": 0.7}
     lines = loop_bench.start(setup, "xtop.", (1, 2))
     levels = {net: float(value) for net, value in re.findall(r"\.ic v\(xtop\.xdco\.(\w+)\)=(-?[0-9.]+)", "\n".join(lines))}
-    levels.pop("n1")
-    # coarse bit 0 is one cell a node and fine bit 1 two units, one of them on n2
-    assert sorted(net for net, value in levels.items() if value != 0) == ["cb1_0", "cb2_0", "cb3_0", "fu1", "fu2"]
-    assert levels["cb2_0"] == pytest.approx(0.7 - 0.04) and levels["cb1_0"] == pytest.approx(-0.04)
-    assert levels["fu1"] == pytest.approx(0.7 * 0.4118 - 0.03, abs=1e-3) and levels["fu2"] == pytest.approx(-0.03)
-    assert len(levels) == 3 * 31 + 127
+    for node in ("n1", "n2", "n3"):
+        levels.pop(node, None)
+    # coarse bit 0 is one cell a node; the open one on n2 starts with its node high
+    assert sorted(net for net, value in levels.items() if value != 0) == ["cb2_0"]
+    assert levels["cb2_0"] == pytest.approx(0.7)
+    assert len(levels) == 3 * 31
     assert not any("xdco.cb2" in line for line in loop_bench.start(setup, "xtop."))
 
 
-def test_balanced_floor_lies_where_the_drift_changes_sign():
-    trials = (0.0, -0.02, -0.04, -0.06)
-    # drift falls with the floor's height: zero at -0.045
-    drifts = [-(floor + 0.045) * 0.1 for floor in trials]
-    assert loop_bench.balanced_floor(drifts, trials) == pytest.approx(-0.045)
-    assert loop_bench.balanced_floor([0.0, 1e-4, 2e-4, 3e-4], trials) == 0.0
-    # no sign change: the trial of least drift
-    assert loop_bench.balanced_floor([-3e-6, -2e-6, -1e-6, -2e-6], trials) == -0.04
-
-
-def test_floor_deck_runs_every_kind_at_every_trial(tmp_path):
-    kinds = [("{4.75f*cscale}", (), ("nmos_lvt", "nfin=6", "l=20n")),
-             ("{0.56f*cscale}", ("{0.8f*cscale}",), ("nmos_lvt", "nfin=2", "l=20n"))]
-    deck = loop_bench.floor_deck({"header": "h.spice"}, kinds, 5.0e9)
-    trials = len(loop_bench.FLOOR_TRIALS)
-    assert deck.count("\nNsw") == 2 * trials and deck.count("\nCg1_") == trials and "\nCg0_" not in deck
-    assert deck.count(".meas tran end") == 2 * trials
-    assert "pulse(0 {vdd} 0 3.500e-11 3.500e-11 6.500000e-11 2.000000e-10)" in deck
-    assert f".tran 1p {loop_bench.FLOOR_PERIODS * 200e-12:.6e} 0 1p uic" in deck
-
-
-def test_high_node_banks_refuse_a_garbled_dco():
+def test_bank_cells_refuse_a_garbled_dco():
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.high_node_banks(".subckt other A\n.ends\n")
+        loop_bench.bank_cells(".subckt other A\n.ends\n")
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.high_node_banks(".subckt dco VDD VSS\nCx n2 in1 {big*cscale}\nNx in1 C0 VSS VSS nmos_lvt\n.ends\n")
+        loop_bench.bank_cells(".subckt dco VDD VSS\nCx n2 in1 {big*cscale}\nNx in1 F0 VSS VSS nmos_lvt\n.ends\n")

@@ -405,3 +405,17 @@ def test_worst_refusals():
         measure.margin([1.0], 2.0, "abs")
     with pytest.raises(ValueError, match="bound must be finite"):
         measure.margin([1.0], np.inf, "max")
+
+
+def test_clean_rises_skip_a_kick_on_a_falling_edge():
+    time = np.linspace(0, 1e-9, 10001)
+    voltage = 0.35 + 0.35 * np.sin(2 * np.pi * 5e9 * time)
+    # a kick lifts the node back over the level just after a falling crossing
+    kick = (time > 0.102e-9) & (time < 0.106e-9)
+    voltage = np.where(kick, 0.40, voltage)
+    plain = measure.crossings(time, voltage, 0.35, "rise")
+    clean = measure.clean_rises(time, voltage, 0.35, 0.175)
+    assert plain.size == clean.size + 1
+    assert np.allclose(np.diff(clean), 200e-12, rtol=1e-3)
+    with pytest.raises(ValueError):
+        measure.clean_rises(time, voltage, 0.35, 0.4)
