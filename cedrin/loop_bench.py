@@ -50,6 +50,7 @@ SETTLE        = 3e-9       # for the open fine switches' inner nets
 TDC_FIRST     = 1.5e-9     # first REF edge of the TDC fit, after the line's power-up (0.5 ns read it at ss_w2)
 SETTLED_SPAN  = 9          # periods of a settled reading
 SETTLED_FLOOR = 0.8        # of the target, for codes chosen to reach it
+FINE_SPAN     = 4          # codes either side of the preset for the fine gain
 
 # Start state of the open bank cells
 RING_NODES    = ("n1", "n2", "n3")
@@ -514,7 +515,7 @@ def reference(vdd, delay):
     return f"Vref REF_SRC 0 pulse(0 {vdd:g} {delay:.6e} 60p 60p {TREF / 2 - 60e-12:.6e} {TREF:.6e})"
 
 
-def loop_deck(setup, ref_delay, stop, reference_line=None, codes=None):
+def loop_deck(setup, ref_delay, stop, reference_line=None, codes=None, name="loop"):
     vdd = setup["vdd"]
     saved = ["v(REF_IN)", "v(xtop.refb)", "v(xtop.div)", "v(xtop.outdiv)", "v(CLK_FB)", "v(lock)", "v(lol)"]
     saved += [f"v(LF{k})" for k in range(7)] + [f"v(code{k})" for k in range(7)]
@@ -525,7 +526,7 @@ def loop_deck(setup, ref_delay, stop, reference_line=None, codes=None):
     # made the run 2.5 times slower.
     # Only the vectors read back are kept: the whole analog top's held 2 GB.
     lines += [transient(f"{stop:.6e}"), ".save " + " ".join(saved), ".control", "set xtrtol=7", "run", "rusage all",
-              "set wr_singlescale", "set wr_vecnames", "wrdata loop.dat " + " ".join(saved), ".endc", ".end"]
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -539,7 +540,10 @@ def find_codes(setup, log, target):
     at fine 64 falls nearly linearly with the code: after the first two
     bands, a secant on the period names the next band to read, until two
     neighbouring bands hold the target between their middles. Bands read
-    after the first two lie near the target, so their runs are shorter."""
+    after the first two lie near the target, so their runs are shorter.
+    Returns the band, the fine code, the secant gain (Hz a code) from fine
+    64 that found it, and the settled frequency there; fine_gain measures
+    the gain at the code."""
     middles = {}
 
     def read(coarse, floor):
@@ -570,27 +574,42 @@ def find_codes(setup, log, target):
 
     # the band whose middle lies nearest the target
     coarse = min((code for code in (low, low + 1) if code in middles), key=lambda code: abs(middles[code] - target))
-    # both ends drift alike, so the slope needs no settled reading
+    # a secant slope from fine 64 to the end of the band toward the target;
+    # both quick readings drift alike, so the slope needs no settled reading
     floor = NEAR_FLOOR * middles[coarse] / target
-    below = dco_frequency(setup, coarse, 32, target, floor=floor)
-    above = dco_frequency(setup, coarse, 96, target, floor=floor)
-    kdco = (above - below) / 64
-    log(f"DCO coarse {coarse:2d} fine 32 and 96: {below / 1e9:.4f} and {above / 1e9:.4f} GHz, {kdco / 1e6:.3f} MHz a code")
-    if kdco <= 0:
+    end = 96 if middles[coarse] <= target else 32
+    reading = dco_frequency(setup, coarse, end, target, floor=floor)
+    secant = (reading - middles[coarse]) / (end - 64)
+    log(f"DCO coarse {coarse:2d} fine {end}: {reading / 1e9:.4f} GHz, {secant / 1e6:.3f} MHz a code from fine 64")
+    if secant <= 0:
         raise BenchError("the DCO's frequency does not rise with the fine code")
 
     # The integrator moves a code in about 30 cycles, so the preset must be the nearest code.
-    fine = int(round(32 + (target - below) / kdco))
+    fine = int(round(64 + (target - middles[coarse]) / secant))
     for attempt in range(3):
         if not 0 <= fine <= 127:
             raise BenchError(f"the target lies outside band {coarse} (fine code {fine} needed)")
         frequency = dco_frequency(setup, coarse, fine, target, True)
         log(f"DCO coarse {coarse:2d} fine {fine:3d}: {frequency / 1e9:.4f} GHz")
-        step = int(round((target - frequency) / kdco))
+        step = int(round((target - frequency) / secant))
         if step == 0 or attempt == 2:
             break
         fine += step
-    return coarse, fine, kdco, frequency
+    return coarse, fine, secant, frequency
+
+
+def fine_gain(setup, log, coarse, fine, target):
+    """Hz a fine code at the preset, from settled readings FINE_SPAN codes
+    either side of it, since the bank's gain varies along the band."""
+    low, high = max(0, fine - FINE_SPAN), min(127, fine + FINE_SPAN)
+    below = dco_frequency(setup, coarse, low, target, True)
+    above = dco_frequency(setup, coarse, high, target, True)
+    kdco = (above - below) / (high - low)
+    log(f"DCO coarse {coarse:2d} fine {low} and {high}: {below / 1e9:.5f} and {above / 1e9:.5f} GHz, "
+        f"{kdco / 1e6:.3f} MHz a code at fine {fine}")
+    if kdco <= 0:
+        raise BenchError(f"the DCO's frequency does not rise with the fine code about fine {fine}")
+    return kdco
 
 
 def waveforms(path, names=()):
@@ -684,10 +703,10 @@ LOOP_VECTORS = ("v(xtop.refb)", "v(xtop.div)", "v(xtop.outdiv)", "v(clk_fb)", "v
                 *(f"v(lf{k})" for k in range(7)), *(f"v(code{k})" for k in range(7)))
 
 
-def analyse(setup, tap, set_point, gains, log):
-    """Per-cycle delays, counts and corrections from the loop's waveforms."""
+def analyse(setup, tap, set_point, gains, log, name="loop"):
+    """Per-cycle delays, counts and corrections from the waveforms of run name."""
     vdd, ratio = setup["vdd"], setup["ratio"]
-    time_axis, vectors = waveforms(setup["folder"] / "loop.dat", LOOP_VECTORS)
+    time_axis, vectors = waveforms(setup["folder"] / f"{name}.dat", LOOP_VECTORS)
     refb = measure.crossings(time_axis, vectors["v(xtop.refb)"], vdd / 2, "rise")
     div = measure.crossings(time_axis, vectors["v(xtop.div)"], vdd / 2, "rise")
     dco = measure.crossings(time_axis, vectors["v(xtop.outdiv)"], vdd / 2, "rise")
@@ -707,14 +726,18 @@ def analyse(setup, tap, set_point, gains, log):
     # fine[n] is the code in force over periods[n]
     fine = word(time_axis, vectors, "lf", 7, div + 0.5 * TREF, vdd)
 
-    # The logic reads each DIV edge's word on the clk_fb falling edge that
-    # follows it; the first is the word of the start error.
+    # The logic latches each DIV edge's word while clk_fb is high and shows
+    # its code on the port from the next rising edge, so the word of DIV
+    # edge n is read after the clk_fb falling edge of period n + 1. The
+    # first is the word of the start error.
     after = np.searchsorted(falls, div, side="right")
     if np.any(np.diff(after[:cycles + 1]) != 1):
         raise BenchError("clk_fb does not fall once in every DIV period")
-    read = np.where(after < len(falls), falls[np.minimum(after, len(falls) - 1)] + CODE_READ, np.inf)
+    shown = after + 1
+    read = np.where(shown < len(falls), falls[np.minimum(shown, len(falls) - 1)] + CODE_READ, np.inf)
     codes = word(time_axis, vectors, "code", 7, np.minimum(read, time_axis[-1]), vdd)
     codes[read > time_axis[-1]] = -1
+    shown = min(cycles, int(np.sum(codes >= 0)))
     start_error = delays[0] - set_point
     log(f"start error {start_error * 1e12:+.1f} ps; TDC codes read from the start: "
         + " ".join(str(code) for code in codes[:6]))
@@ -728,15 +751,23 @@ def analyse(setup, tap, set_point, gains, log):
     for n in wrong:
         log(f"cycle {n}: the fine code moved {int(fine[n]) - int(fine[n - 1]):+d} and the DCO period "
             f"by {(dco_periods[n] - dco_periods[n - 1]) * 1e15:+.1f} fs")
-    # The integrator must follow the summed TDC error: a DIV edge late on the
-    # set point means a DCO behind the reference, which the loop must speed up.
+    # Each move must follow the PI update of the word that set it, and the
+    # integrator the summed TDC error: a DIV edge late on the set point means
+    # a DCO behind the reference, which the loop must speed up.
     kp, ki = gains
-    integrator_wrong = measure.integrator_sign_error(fine[:cycles], codes[:cycles] - SET_CODE, kp, ki)
+    errors = codes[:shown] - SET_CODE
+    updated, against = measure.pi_sign_errors(fine[:shown], errors, kp, ki)
+    for n in against:
+        log(f"cycle {n}: the fine code moved {int(fine[n]) - int(fine[n - 1]):+d} where the PI update of "
+            f"TDC errors {errors[n - 2]:+d} and {errors[n - 1]:+d} is "
+            f"{ki * errors[n - 1] + kp * (errors[n - 1] - errors[n - 2]):+.3f} codes")
+    integrator_wrong = measure.integrator_sign_error(fine[:shown], errors, kp, ki)
     if integrator_wrong:
-        log(f"the integrator moved against the summed TDC error over cycles 1 to {cycles - 1}")
-    sign_checks = len(moved) + (integrator_wrong is not None)
-    sign_errors = len(wrong) + bool(integrator_wrong)
-    log(f"sign checks: {len(moved)} fine-code moves, integrator check "
+        log(f"the integrator moved against the summed TDC error over cycles 1 to {shown - 1}")
+    sign_checks = len(moved) + len(updated) + (integrator_wrong is not None)
+    sign_errors = len(wrong) + len(against) + bool(integrator_wrong)
+    log(f"sign checks: {len(moved)} fine-code moves on the DCO polarity, {len(updated)} on the PI update "
+        f"over the {shown} cycles whose word the logic showed, integrator check "
         + {None: "not fired", False: "passed", True: "failed"}[integrator_wrong])
 
     held = measure.held_cycles(delays, set_point, LOCK_WINDOW * tap, lock)
@@ -744,7 +775,7 @@ def analyse(setup, tap, set_point, gains, log):
     if held >= 2:
         window = dco[(dco >= div[-held]) & (dco <= div[-1])]
         frequency = measure.mean_frequency(window)
-    table = setup["folder"] / "loop_cycles.csv"
+    table = setup["folder"] / f"{name}_cycles.csv"
     with open(table, "w") as stream:
         stream.write("time_ns,delay_ps,fine_code,lock,code,count\n")
         for n in range(len(div)):

@@ -23,9 +23,13 @@ EVENT_STEP       = "50p"       # step limit of the event-driven run
 EVENT_DELAY      = 1e-12       # least input delay of the event-driven TDC
 CLOCK_DELAY      = 20e-12      # kit clock buffer, REFB to clk_ref and DIV to clk_fb
 REF_EDGE         = 60e-12      # REF source edge
-SPUR_CYCLES      = 8           # settled cycles ahead of the step at ss
-STEP_CYCLES      = 10          # samples compared after the step
+SPUR_FIRST       = 2           # first DIV edge of the spur window in the unstepped run
+SPUR_CYCLES      = 8           # reference periods of the spur window
+STEP_SAMPLE      = 1           # DIV sample of a locked run that carries the step
+STEP_CYCLES      = 10          # samples compared from the step
 REF_STEP         = 60e-12      # later reference, so the error falls by this much
+TWIN_LIMIT       = 0.1e-12     # largest difference of a stepped and unstepped run ahead of the step
+MODEL_SETTLE     = 8           # cycles of the model from the presets to its step
 AGREEMENT_CYCLES = 31          # cycles of the tt comparison
 BAND_RATIO       = 1.03        # a coarse code, for bands that the step runs never visit
 BAND_CEILING     = 6.9e9       # top of filled-in bands, under the model divider's 7.0 GHz
@@ -81,7 +85,10 @@ def agreement_pct(first, second, step):
 def spur_dbc(edges, offset_hz):
     """Sideband of the phase modulation at offset_hz, in dBc, from rising
     edge times that span a whole number of its periods. The linear trend
-    (the mean period) is taken out first. Small-angle modulation is assumed."""
+    (the mean period) is taken out first. Small-angle modulation is assumed.
+    Any other change of the period inside the window is read with the line:
+    a linear creep of g a period gives beta = g P^2 / pi (P periods to one
+    of the offset), and a step of the frequency leaks by where it falls."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 8 or np.any(np.diff(edges) <= 0):
         raise ValueError("the spur needs eight or more rising edges in time order")
@@ -94,8 +101,12 @@ def spur_dbc(edges, offset_hz):
     count = np.arange(edges.size)
     slope, intercept = np.polyfit(count, edges, 1)
     deviation = edges - (intercept + slope * count)
-    # samples at the edges, each standing for one mean period
-    component = 2 * np.mean(deviation * np.exp(-2j * np.pi * offset_hz * (edges - edges[0])))
+    # Trapezoidal weights: the first and last edges lie a whole number of
+    # offset periods apart, and weighting both in full counts that phase
+    # twice, which read a slow creep 7 dB high.
+    weights = np.ones(edges.size)
+    weights[[0, -1]] = 0.5
+    component = 2 * np.sum(weights * deviation * np.exp(-2j * np.pi * offset_hz * (edges - edges[0]))) / weights.sum()
     beta = 2 * np.pi * abs(component) / slope
     if beta == 0:
         return float("-inf")
@@ -235,6 +246,12 @@ def settling_analysis(setup, waves, set_point, tap, coarse, log):
     if np.any(vectors["v(lcal)"] > vdd / 2):
         raise CornerError("the logic selected TDC calibration during the settling run")
 
+    table = setup["folder"] / "settle_cycles.csv"
+    with open(table, "w") as stream:
+        stream.write("time_ns,error_ps,fine_code,lock\n")
+        for n in range(errors.size):
+            stream.write(f"{div[n] * 1e9:.4f},{errors[n] * 1e12:.2f},{fine[n]},{int(lock[n])}\n")
+
     found = settled_at(errors, tap)
     if found is None:
         tail = window_trend(errors[-SETTLE_WINDOW:])
@@ -246,22 +263,29 @@ def settling_analysis(setup, waves, set_point, tap, coarse, log):
         f"({SETTLE_MEAN:g} tap) and |slope| within {SETTLE_SLOPE * tap * 1e12:.3f} ps a cycle ({SETTLE_SLOPE:g} tap); "
         f"limit {SETTLE_LIMIT} cycles")
     log(f"settling run settled after {end} cycles: mean {mean * 1e12:+.2f} ps, slope {slope * 1e12:+.3f} ps a cycle "
-        f"over cycles {end - SETTLE_WINDOW} to {end - 1}; its figures are taken up to there")
+        f"over cycles {end - SETTLE_WINDOW} to {end - 1}")
 
-    held = measure.held_cycles(delays[:end], set_point, bench.LOCK_WINDOW * tap, lock[:end])
+    # every cycle from the settled point to the run's end stays in the window
+    window = bench.LOCK_WINDOW * tap
+    outside = np.flatnonzero(np.abs(errors[end - 1:]) > window)
+    if outside.size:
+        cycle = end - 1 + int(outside[0])
+        raise CornerError(f"the settling run left the lock window after settling: cycle {cycle} of {errors.size} "
+                          f"has an error of {errors[cycle] * 1e12:+.2f} ps, outside +/-{window * 1e12:.2f} ps")
+
+    held = measure.held_cycles(delays, set_point, window, lock)
     frequency = float("nan")
     if held >= 2:
-        frequency = ratio * (held - 1) / (div[end - 1] - div[end - held])
-    table = setup["folder"] / "settle_cycles.csv"
-    with open(table, "w") as stream:
-        stream.write("time_ns,error_ps,fine_code,lock\n")
-        for n in range(end):
-            stream.write(f"{div[n] * 1e9:.4f},{errors[n] * 1e12:.2f},{fine[n]},{int(lock[n])}\n")
+        frequency = ratio * (held - 1) / (div[-1] - div[-held])
+    tail = errors[end - 1:]
     settled_fine = fine[end - SETTLE_WINDOW:end]
-    log(f"settling run: start error {errors[0] * 1e12:+.1f} ps, {held} cycles held in lock at the settled point, "
-        f"fine codes {settled_fine.min()} to {settled_fine.max()} over the window; per-cycle table in {table}")
-    return {"settled": end, "held": held, "start_error": float(errors[0]), "frequency": frequency,
-            "fine": int(round(settled_fine.mean())), "mean": mean, "slope": slope, "errors": errors[:end]}
+    log(f"settling run: start error {errors[0] * 1e12:+.1f} ps, {held} cycles held in lock at the end of its "
+        f"{errors.size} cycles, errors {tail.min() * 1e12:+.2f} to {tail.max() * 1e12:+.2f} ps from the settled "
+        f"point on, fine codes {settled_fine.min()} to {settled_fine.max()} over the settled window; "
+        f"per-cycle table in {table}")
+    return {"settled": end, "held": held, "cycles": int(errors.size), "start_error": float(errors[0]),
+            "frequency": frequency, "fine": int(round(settled_fine.mean())), "mean": mean, "slope": slope,
+            "errors": errors}
 
 
 # ----------------------------------------------------------------------------
@@ -348,18 +372,23 @@ def from_first_update(errors, fine, preset):
     return np.asarray(errors)[moved[0] - 1:]
 
 
-def after_step(errors, first, step, before_count):
-    """Errors from the sample at index first that carries the step, less
-    the mean of up to before_count samples ahead of it."""
-    errors = np.asarray(errors, dtype=float)
-    before = errors[max(0, first - before_count):first]
-    if before.size == 0:
-        raise CornerError("no sample ahead of the step")
-    shifted = errors[first:] - before.mean()
-    if shifted.size == 0 or abs(shifted[0] + step) > 0.5 * abs(step):
-        raise CornerError(f"the sample at the step moved by {shifted[0] * 1e12:+.1f} ps where "
-                          f"{-step * 1e12:+.1f} ps was placed" if shifted.size else "no sample after the step")
-    return shifted
+def step_difference(stepped, unstepped, first, step):
+    """The stepped run less its unstepped twin from the sample at index
+    first that carries the step. Ahead of it the twins must agree, and the
+    sample at the step must have moved by about -step."""
+    stepped, unstepped = np.asarray(stepped, dtype=float), np.asarray(unstepped, dtype=float)
+    count = min(stepped.size, unstepped.size)
+    if not 0 < first < count:
+        raise CornerError(f"the runs hold {stepped.size} and {unstepped.size} samples, where the step is at {first}")
+    difference = stepped[:count] - unstepped[:count]
+    ahead = np.abs(difference[:first])
+    if ahead.max() > TWIN_LIMIT:
+        raise CornerError(f"the stepped and unstepped runs differ by {ahead.max() * 1e12:.2f} ps ahead of the step, "
+                          "so they did not start from the same state")
+    if abs(difference[first] + step) > 0.5 * abs(step):
+        raise CornerError(f"the sample at the step moved by {difference[first] * 1e12:+.1f} ps against its twin "
+                          f"where {-step * 1e12:+.1f} ps was placed")
+    return difference[first:]
 
 
 # ----------------------------------------------------------------------------
@@ -376,14 +405,14 @@ def stepped_reference(vdd, ref_delay, step_edge, step, edges):
     return "Vref REF_SRC 0 pwl(" + " ".join(points) + ")"
 
 
-def locked_deck(setup, ref_delay, step_edge, stop, codes=None):
+def locked_deck(setup, ref_delay, step_edge, stop, codes=None, step=REF_STEP, stem="loop"):
     edges = int(stop / bench.TREF) + 2
     return bench.loop_deck(setup, ref_delay, stop,
-                           stepped_reference(setup["vdd"], ref_delay, step_edge, REF_STEP, edges), codes)
+                           stepped_reference(setup["vdd"], ref_delay, step_edge, step, edges), codes, stem)
 
 
-def dco_edges(setup):
-    time_axis, vectors = bench.waveforms(setup["folder"] / "loop.dat", ("v(xtop.outdiv)", "v(xtop.div)"))
+def dco_edges(setup, stem="loop"):
+    time_axis, vectors = bench.waveforms(setup["folder"] / f"{stem}.dat", ("v(xtop.outdiv)", "v(xtop.div)"))
     dco = measure.crossings(time_axis, vectors["v(xtop.outdiv)"], setup["vdd"] / 2, "rise")
     div = measure.crossings(time_axis, vectors["v(xtop.div)"], setup["vdd"] / 2, "rise")
     return dco, div[div > bench.START_UP]
@@ -399,12 +428,6 @@ def spur_window(dco, div, first, cycles):
     return dco[start:end + 1]
 
 
-def step_sample(corner):
-    """DIV sample that carries the reference step: after the spur window at
-    ss, the second sample elsewhere."""
-    return SPUR_CYCLES + 1 if corner == "ss" else 1
-
-
 class Misplaced(CornerError):
     """A run whose own first DIV edge is not the one REF was placed on."""
 
@@ -413,26 +436,27 @@ class Misplaced(CornerError):
         self.first_div = first_div
 
 
-def transistor_run(setup, name, deck, stop, timing, gains, log, first_div=None):
-    """One run with every block on transistors: its CPU, the bench's
-    per-cycle analysis, and the per-cycle errors and fine codes. A run whose
-    first DIV edge lies half a DCO period or more from first_div stops with
-    Misplaced before its analysis."""
+def transistor_run(setup, name, deck, stop, timing, gains, log, first_div=None, stem="loop"):
+    """One run with every block on transistors, its files named by stem: its
+    CPU, the bench's per-cycle analysis, and the per-cycle errors and fine
+    codes. A run whose first DIV edge lies half a DCO period or more from
+    first_div stops with Misplaced before its analysis."""
     tap, set_point = timing
     cpu, started = setup["cpu"], time.time()
-    text = bench.ngspice(setup, "loop", deck)
+    text = bench.ngspice(setup, stem, deck)
     seconds = bench.cpu_seconds(text)
     log(f"{name} done in {(time.time() - started) / 60:.1f} min, "
         f"{seconds / (stop * 1e9):.1f} s of CPU a nanosecond")
-    print(f"time_points = {bench.time_points(text)}")
-    print(f"cpu_seconds = {seconds:.0f}")
+    prefix = "" if stem == "loop" else f"{stem}_"
+    print(f"{prefix}time_points = {bench.time_points(text)}")
+    print(f"{prefix}cpu_seconds = {seconds:.0f}")
     if first_div is not None:
-        _, div = dco_edges(setup)
+        _, div = dco_edges(setup, stem)
         if div.size and abs(div[0] - first_div) >= 0.5 / (setup["ratio"] * bench.FREF_HZ):
             raise Misplaced(div[0])
-    result = bench.analyse(setup, tap, set_point, gains, log)
+    result = bench.analyse(setup, tap, set_point, gains, log, stem)
     result["cpu"] = setup["cpu"] - cpu
-    table = read_table(setup["folder"] / "loop_cycles.csv", ("delay_ps", "fine_code"))
+    table = read_table(setup["folder"] / f"{stem}_cycles.csv", ("delay_ps", "fine_code"))
     result["errors"], result["fine"] = table["delay_ps"] * 1e-12, table["fine_code"]
     return result
 
@@ -453,12 +477,15 @@ def placed_run(name, first_div, run, log):
 
 def locked_run(setup, codes, tdc, settled_fine, gains, presets, log):
     """Every block on transistors from the settled codes, REF placed for
-    zero error and stepped at step_sample; per-cycle errors and figures."""
+    zero error, run twice: stepped at STEP_SAMPLE, and unstepped. Only the
+    step differs, so the difference of the two is the step response without
+    the run's own drift. The stepped run's figures, with the count and sign
+    errors of both, its errors and those of its twin."""
     coarse = codes[0]
     setup["cosim"] = bench.build_cosim(setup, {**presets, "RESET_FINE": settled_fine})
     tap, offset = tdc
     set_point = offset + bench.SET_CODE * tap
-    first = step_sample(bench.process(setup))
+    first = STEP_SAMPLE
 
     def run(first_div):
         ref_delay = (first_div - set_point - bench.REF_LAG) % bench.TREF
@@ -467,41 +494,54 @@ def locked_run(setup, codes, tdc, settled_fine, gains, presets, log):
         log(f"locked run: every block on transistors from coarse {coarse} fine {settled_fine} (integrator "
             f"{settled_fine}), REF placed for zero error and moved {REF_STEP * 1e12:.0f} ps later from sample "
             f"{first}, {stop * 1e9:.1f} ns")
-        return transistor_run(setup, "locked run", locked_deck(setup, ref_delay, step_edge, stop, (coarse, settled_fine)),
-                              stop, (tap, set_point), gains, log, first_div)
+        stepped = transistor_run(setup, "locked run", locked_deck(setup, ref_delay, step_edge, stop, (coarse, settled_fine)),
+                                 stop, (tap, set_point), gains, log, first_div)
+        log("unstepped locked run: the same deck with a step of 0 ps")
+        unstepped = transistor_run(setup, "unstepped locked run",
+                                   locked_deck(setup, ref_delay, step_edge, stop, (coarse, settled_fine), 0.0, "loop_unstepped"),
+                                   stop, (tap, set_point), gains, log, first_div, "loop_unstepped")
+        return stepped, unstepped
 
-    result = placed_run("locked run", bench.first_div_edge(setup, coarse, settled_fine), run, log)
-    result["step_sample"] = first
+    stepped, unstepped = placed_run("locked run", bench.first_div_edge(setup, coarse, settled_fine), run, log)
+    result = {**stepped, "unstepped": unstepped["errors"], "step_sample": first,
+              "checked": min(stepped["checked"], unstepped["checked"]),
+              "cpu": stepped["cpu"] + unstepped["cpu"], "run_cpu": (stepped["cpu"], unstepped["cpu"])}
+    for name in ("count_errors", "sign_checks", "sign_errors"):
+        result[name] = stepped[name] + unstepped[name]
     if bench.process(setup) == "ss":
-        dco, div = dco_edges(setup)
-        window = spur_window(dco, div, 0, SPUR_CYCLES)
+        dco, div = dco_edges(setup, "loop_unstepped")
+        window = spur_window(dco, div, SPUR_FIRST, SPUR_CYCLES)
         result["spur"] = spur_dbc(window, bench.FREF_HZ)
-        log(f"spur: DCO rising edges from DIV edge 0 to DIV edge {SPUR_CYCLES} ({div[0] * 1e9:.2f} to "
-            f"{div[SPUR_CYCLES] * 1e9:.2f} ns, {window.size} edges), ahead of the step; frequency resolution "
+        last = SPUR_FIRST + SPUR_CYCLES
+        log(f"spur: unstepped locked run, DCO rising edges from DIV edge {SPUR_FIRST} to DIV edge {last} "
+            f"({div[SPUR_FIRST] * 1e9:.2f} to {div[last] * 1e9:.2f} ns, {window.size} edges); frequency resolution "
             f"{1 / (window[-1] - window[0]) / 1e6:.2f} MHz, so the 250 MHz line is bin {SPUR_CYCLES}")
     return result
 
 
 def model_step(setup, binary, codes, fine, registers):
     """The model's response to the same reference step from the same codes,
-    from the sample that carries it."""
+    as the stepped case less an unstepped twin, from the sample that carries
+    the step."""
     kp_register, ki_register = registers
     arguments = [f"+ratio={setup['ratio']}", f"+coarse={codes[0]}", f"+fine={fine}", f"+kp={kp_register}",
                  f"+ki={ki_register}", f"+lock_count={bench.LOCK_COUNT}", f"+band_step={NO_TRIAL_STEP}",
-                 f"+settle={SPUR_CYCLES}",
-                 f"+step_ps={REF_STEP * 1e12:.3f}", f"+after={STEP_CYCLES + 4}"]
-    table = run_model(setup, binary, "step", arguments)
-    text = (setup["folder"] / "model_step.log").read_text()
-    step_cycle = bench.measured(text, "step_cycle")
-    after = np.flatnonzero(table["cycle"] > step_cycle)
+                 f"+settle={MODEL_SETTLE}", f"+after={STEP_CYCLES + 4}"]
+    stepped = run_model(setup, binary, "step", [*arguments, f"+step_ps={REF_STEP * 1e12:.3f}"])
+    unstepped = run_model(setup, binary, "step_unstepped", [*arguments, "+step_ps=0"])
+    cycles = [bench.measured((setup["folder"] / f"model_{name}.log").read_text(), "step_cycle")
+              for name in ("step", "step_unstepped")]
+    if cycles[0] != cycles[1] or not np.array_equal(stepped["cycle"], unstepped["cycle"]):
+        raise CornerError(f"the model's stepped and unstepped cases step at cycles {cycles[0]:.0f} and "
+                          f"{cycles[1]:.0f} or differ in their cycles")
+    after = np.flatnonzero(stepped["cycle"] > cycles[0])
     if after.size == 0:
         raise CornerError("the model's table ends at its step")
-    errors = table["phase_error_s"]
-    before = errors[max(0, after[0] - 8):after[0]]
-    jumped = [n for n in after[:3] if abs(errors[n] - before.mean()) > 0.5 * REF_STEP]
-    if before.size == 0 or not jumped:
+    difference = stepped["phase_error_s"] - unstepped["phase_error_s"]
+    jumped = [n for n in after[:3] if abs(difference[n]) > 0.5 * REF_STEP]
+    if not jumped or jumped[0] == 0:
         raise CornerError("no model sample within three cycles of the step carries it")
-    return after_step(errors, jumped[0], REF_STEP, 8)
+    return step_difference(stepped["phase_error_s"], unstepped["phase_error_s"], jumped[0], REF_STEP)
 
 
 def model_start(setup, binary, codes, tap, start_error, registers):
@@ -538,8 +578,9 @@ def corner_bench(setup, log):
     log(f"ratio {ratio}, {target / 1e9:.2f} GHz, start error {setup['start_error'] * 1e12:+.1f} ps")
     print(f"devices = {bench.prepare(setup, log)}")
 
-    codes = bench.find_codes(setup, log, target)
-    coarse, fine, kdco, frequency = codes
+    coarse, fine, _, frequency = bench.find_codes(setup, log, target)
+    kdco = bench.fine_gain(setup, log, coarse, fine, target)
+    codes = (coarse, fine, kdco, frequency)
     print(f"coarse_preset = {coarse}")
     print(f"fine_preset = {fine}")
     print(f"kdco_mhz = {kdco / 1e6:.4f}")
@@ -565,8 +606,10 @@ def corner_bench(setup, log):
     settle = settling_run(setup, codes, tdc, log)
     print(f"# lock_cycles, start_error_ps and freq_ghz: settling run at {setup['corner']} (event-driven DCO, "
           f"divider, reference and TDC fitted by this bench's runs, logic in co-simulation), "
-          f"settled after {settle['settled']} cycles, {settle['cpu']:.1f} s of CPU")
+          f"settled after {settle['settled']} cycles, held cycles counted back from its last of "
+          f"{settle['cycles']}, {settle['cpu']:.1f} s of CPU")
     print(f"settle_cycles = {settle['settled']}")
+    print(f"settle_run_cycles = {settle['cycles']}")
     print(f"settle_mean_ps = {settle['mean'] * 1e12:.3f}")
     print(f"settle_slope_ps = {settle['slope'] * 1e12:.4f}")
     print(f"settle_cpu_seconds = {settle['cpu']:.1f}")
@@ -589,15 +632,17 @@ def corner_bench(setup, log):
               f"at tt, 31 cycles from the preset codes, held in the lock window at its end and not settled, "
               f"{result['cpu']:.0f} s of CPU")
     else:
-        # the model first, so that a fault in it stops the bench before the long run
+        # the model first, so that a fault in it stops the bench before the long runs
         model = model_step(setup, binary, codes, settle["fine"], registers)
         result = locked_run(setup, codes, tdc, settle["fine"], gains, presets, log)
-        transistor = after_step(result["errors"], result["step_sample"], REF_STEP, 8)
+        transistor = step_difference(result["errors"], result["unstepped"], result["step_sample"], REF_STEP)
         step, name, count = -REF_STEP, "reference step", STEP_CYCLES
-        print(f"# cycles_checked, count_errors and sign_errors: locked run at {setup['corner']}, every block on "
-              f"transistors from the settled codes, {result['cpu']:.0f} s of CPU")
+        print(f"# cycles_checked, count_errors and sign_errors: locked runs at {setup['corner']}, every block on "
+              f"transistors from the settled codes, stepped and unstepped, the cycles of each run checked and "
+              f"the errors of both counted, {result['run_cpu'][0]:.0f} and {result['run_cpu'][1]:.0f} s of CPU")
         if "spur" in result:
-            print(f"# ref_spur_dbc: locked run at ss, {SPUR_CYCLES} settled cycles ahead of the step")
+            print(f"# ref_spur_dbc: unstepped locked run at ss, DIV edges {SPUR_FIRST} to {SPUR_FIRST + SPUR_CYCLES} "
+                  f"({SPUR_CYCLES} reference periods)")
             print(f"ref_spur_dbc = {result['spur']:.2f}")
     bench.report(result, bench.process(setup) == "tt" and not setup.get("stand_ins"))
 
@@ -608,8 +653,13 @@ def corner_bench(setup, log):
     for n in range(count):
         log(f"agreement cycle {n}: transistors {transistor[n] * 1e12:+8.2f} ps, model {model[n] * 1e12:+8.2f} ps")
     figure = agreement_pct(transistor[:count], model[:count], step)
-    print(f"# step_error_pct: largest per-cycle difference over {count} cycles between the transistor run and "
-          f"the model from the same codes, in % of the {name} ({abs(step) * 1e12:.1f} ps)")
+    if bench.process(setup) == "tt":
+        print(f"# step_error_pct: largest per-cycle difference over {count} cycles between the transistor run and "
+              f"the model from the same codes, in % of the {name} ({abs(step) * 1e12:.1f} ps)")
+    else:
+        print(f"# step_error_pct: largest per-cycle difference over {count} cycles from the sample that carries "
+              f"the step between the step responses (stepped less unstepped run) of the transistors and of the "
+              f"model from the same codes, in % of the {name} ({abs(step) * 1e12:.1f} ps)")
     print(f"step_error_pct = {figure:.2f}")
     return 0
 

@@ -314,6 +314,33 @@ def period_sign_errors(codes, periods):
     return moved, wrong
 
 
+def pi_sign_errors(codes, errors, kp, ki):
+    """Cycles in which a PI-set code moves, and those of them whose move
+    does not follow the update that the decoded errors call for.
+
+    codes[n] is set by errors[n - 1] as round(I[n] + kp * errors[n - 1]),
+    with I[n] = I[n - 1] + ki * errors[n - 1]. Rounding keeps the order, so
+    a move from codes[n - 1] to codes[n] must have the sign of
+    ki * errors[n - 1] + kp * (errors[n - 1] - errors[n - 2]); a move where
+    that update is zero counts as wrong. An error above zero (a DIV edge
+    late on the set point) must raise the code through both terms. The
+    moves into codes[0] and codes[1] are left out, since the sample ahead
+    of the first error is not known. Returns two index arrays, (moved, wrong).
+    """
+    codes = _vector("codes", codes, minimum=3)
+    errors = _vector("errors", errors, minimum=3)
+    _same_length("codes", codes, "errors", errors)
+    kp, ki = _scalar("kp", kp), _scalar("ki", ki)
+    if kp < 0 or ki < 0 or kp + ki == 0:
+        raise ValueError(f"need kp >= 0 and ki >= 0, not both zero, got {kp!r} and {ki!r}")
+
+    update = ki * errors[1:-1] + kp * np.diff(errors[:-1])
+    step = np.diff(codes[1:])
+    moved = np.flatnonzero(step != 0)
+    wrong = moved[step[moved] * update[moved] <= 0]
+    return moved + 2, wrong + 2
+
+
 def integrator_sign_error(codes, errors, kp, ki, floor=1.0):
     """Sign of a PI integrator, seen through the codes it sets.
 

@@ -135,8 +135,8 @@ def test_collapsed_run_without_a_tran_line_stops(tmp_path, monkeypatch):
 # An event model of the loop, written as the waveforms that the bench saves.
 # The DCO runs at ratio * 250 MHz plus preset_error codes at the preset code,
 # the divider retimes every ratio-th DCO edge, the TDC floors the REFB to DIV
-# delay into taps, and the logic reads the word on the clk_fb falling edge and
-# applies the PI update on the next rising edge.
+# delay into taps, and the logic latches the word while clk_fb is high and
+# applies the PI update and shows the word's code on the next rising edge.
 
 VDD       = 0.7
 TREF      = 4e-9
@@ -174,7 +174,7 @@ def set_bus(bus, time, value):
 
 
 def synthetic_loop(folder, ratio=20, cycles=31, start=125e-12, preset_error=0.3, dco_sign=1,
-                   integrator_sign=1, counts=None, startup_code=32, first_dco=20e-12, drop=()):
+                   integrator_sign=1, proportional_sign=1, counts=None, startup_code=32, first_dco=20e-12, drop=()):
     target = ratio / TREF
     counts = counts or {}
     fine, integrator, sample, run, lock = PRESET, float(PRESET), None, 0, 0
@@ -203,7 +203,7 @@ def synthetic_loop(folder, ratio=20, cycles=31, start=125e-12, preset_error=0.3,
             if sample is not None:
                 error = sample - 32
                 integrator = min(127.0, max(0.0, integrator + integrator_sign * GAINS[1] * error))
-                code = int(min(127, max(0, np.floor(integrator + GAINS[0] * error + 0.5))))
+                code = int(min(127, max(0, np.floor(integrator + proportional_sign * GAINS[0] * error + 0.5))))
                 run = run + 1 if abs(error) < 4 else 0
                 lock = int(lock or run >= 8)
                 pending.append((time + 2 * BUFFER, code))
@@ -229,13 +229,15 @@ def synthetic_loop(folder, ratio=20, cycles=31, start=125e-12, preset_error=0.3,
     for k in range(len(dco) - 1):
         signals["v(xtop.outdiv)"].set(dco[k], 1)
         signals["v(xtop.outdiv)"].set((dco[k] + dco[k + 1]) / 2, 0)
-    for time, index, word in zip(div, div_index, words):
+    for k, (time, index, word) in enumerate(zip(div, div_index, words)):
         fall = dco[min(index + 8, len(dco) - 1)] + RETIME
         signals["v(xtop.div)"].set(time, 1)
         signals["v(xtop.div)"].set(fall, 0)
         signals["v(CLK_FB)"].set(time + BUFFER, 1)
         signals["v(CLK_FB)"].set(fall + BUFFER, 0)
-        set_bus(code_bus, fall + 2 * BUFFER, word)
+        # the port is registered on the next rising edge, as the codes are
+        if k + 1 < len(div):
+            set_bus(code_bus, div[k + 1] + 2 * BUFFER, word)
     for time, code, lock_level in changes:
         set_bus(lf, time, code)
         signals["v(lock)"].set(time, lock_level)
@@ -296,8 +298,12 @@ def test_analysis_of_a_correct_loop(tmp_path, ratio, start):
     assert result["checked"] == periods
     assert result["count_errors"] == 0
     assert result["sign_errors"] == 0
-    integrator_fired = GAINS[1] * abs(np.sum(truth["words"][1:periods - 1] - 32)) >= 1
-    assert result["sign_checks"] == moves(truth["fine"][:periods]) + integrator_fired
+    # every move against the DCO period, and every move after the first
+    # period whose word the logic showed against the PI update
+    read = [int(row.split(",")[4]) for row in (tmp_path / "loop_cycles.csv").read_text().splitlines()[1:]]
+    shown = min(periods, sum(code >= 0 for code in read))
+    integrator_fired = GAINS[1] * abs(np.sum(truth["words"][1:shown - 1] - 32)) >= 1
+    assert result["sign_checks"] == moves(truth["fine"][:periods]) + moves(truth["fine"][1:shown]) + integrator_fired
     assert moves(truth["fine"][:periods]) >= 5
 
 
@@ -309,9 +315,11 @@ def test_analysis_table_follows_the_cycles(tmp_path):
     assert float(first[0]) == pytest.approx(truth["div"][0] * 1e9, abs=1e-4)
     assert float(first[1]) == pytest.approx(125.0, abs=0.01)
     assert [int(row.split(",")[2]) for row in rows[1:]] == list(truth["fine"])
-    # the run can end before the logic reads the last word
-    assert [int(row.split(",")[4]) for row in rows[1:-1]] == list(truth["words"][:-1])
-    assert int(rows[-1].split(",")[4]) in (-1, truth["words"][-1])
+    # the run can end before the logic shows the last two words
+    read = [int(row.split(",")[4]) for row in rows[1:]]
+    shown = read.index(-1) if -1 in read else len(read)
+    assert shown >= len(read) - 2
+    assert read[:shown] == list(truth["words"][:shown]) and set(read[shown:]) <= {-1}
 
 
 def test_word_read_before_the_first_edge_is_not_the_first_code(tmp_path):
@@ -338,13 +346,27 @@ def test_dco_of_the_wrong_sign_gives_sign_errors(tmp_path):
     assert sum("DCO period" in line for line in lines) == fine_moves
 
 
-def test_integrator_of_the_wrong_sign_gives_a_sign_error(tmp_path):
+def test_integrator_of_the_wrong_sign_gives_sign_errors(tmp_path):
     result, _, lines = analysed(tmp_path, integrator_sign=-1)
-    assert result["sign_errors"] == 1
+    against = sum("where the PI update" in line for line in lines)
+    assert against >= 1
+    assert result["sign_errors"] == 1 + against
     assert any("integrator moved against" in line for line in lines)
     # the same run with the right sign
     right, _, _ = analysed(tmp_path)
     assert right["sign_errors"] == 0
+
+
+def test_proportional_path_of_the_wrong_sign_gives_sign_errors(tmp_path):
+    # The DCO is right and the integrator check does not fire in eight
+    # cycles, so the PI update check alone sees it
+    result, truth, lines = analysed(tmp_path, proportional_sign=-1, cycles=8)
+    assert moves(truth["fine"][:result["checked"]]) >= 3
+    assert not any("DCO period" in line for line in lines)
+    assert any("integrator check not fired" in line for line in lines)
+    against = sum("where the PI update" in line for line in lines)
+    assert against > 0
+    assert result["sign_errors"] == against
 
 
 def test_cycle_of_21_counts_is_a_count_error(tmp_path):
@@ -441,6 +463,32 @@ def test_code_search_finds_the_nearest_codes(monkeypatch, ratio):
     assert kdco == pytest.approx(3.64e6, rel=1e-6)
     assert frequency == pytest.approx(synthetic_dco(coarse, fine), rel=1e-6)
     assert any(name.endswith("_settled") for name, _ in runs)
+
+
+def curved_dco(coarse, fine):
+    # the fine gain falls along the band, from 4.5 MHz a code at fine 0 to 3.5 at 127
+    return synthetic_dco(coarse, 64) + 4.0e6 * (fine - 64) - 3.94e3 * (fine - 64) ** 2
+
+
+def test_fine_gain_is_read_at_the_preset(monkeypatch):
+    runs = []
+    monkeypatch.setattr(loop_bench, "ngspice", fake_readings(runs, curved_dco))
+    setup = {"vdd": VDD, "ratio": 20, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": [], "floors": {}}
+    coarse, fine, secant, _ = loop_bench.find_codes(setup, lambda text: None, 5.0e9)
+    runs.clear()
+    kdco = loop_bench.fine_gain(setup, lambda text: None, coarse, fine, 5.0e9)
+    # a central difference of a quadratic is its slope at the middle
+    assert kdco == pytest.approx(4.0e6 - 2 * 3.94e3 * (fine - 64), rel=1e-6)
+    assert abs(kdco - secant) > 0.01 * kdco
+    assert [name for name, _ in runs] == [f"dco_c{coarse}_f{fine - 4}_settled", f"dco_c{coarse}_f{fine + 4}_settled"]
+
+
+def test_fine_gain_keeps_inside_the_bank(monkeypatch):
+    runs = []
+    monkeypatch.setattr(loop_bench, "ngspice", fake_readings(runs))
+    setup = {"vdd": VDD, "ratio": 20, "stand_ins": [], "header": "h", "cells": "c", "levels": [], "netlist": loop_bench.ROOT / "spice" / "dco.sp", "banks": [], "floors": {}}
+    assert loop_bench.fine_gain(setup, lambda text: None, 22, 125, 5.0e9) == pytest.approx(3.64e6, rel=1e-6)
+    assert [name for name, _ in runs] == ["dco_c22_f121_settled", "dco_c22_f127_settled"]
 
 
 def period_dco(coarse, fine):

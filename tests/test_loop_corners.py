@@ -114,6 +114,51 @@ def test_spur_refuses_a_bad_window(edges):
         loop_corners.spur_dbc(edges, 250e6)
 
 
+def whole_window_edges(periods, span=8 / 250e6):
+    """Edges of a carrier whose periods hold the given shape, scaled so that
+    the window is exactly span long."""
+    periods = np.asarray(periods, dtype=float)
+    return 4.25e-9 + np.r_[0.0, np.cumsum(periods * span / periods.sum())]
+
+
+@pytest.mark.parametrize("creep", [1e-6, 5e-6, 2e-5])
+def test_spur_of_a_linear_creep_of_the_period(creep):
+    # Periods T (1 + g k) give a time error of g t^2 / 2T. Over a window of
+    # whole offset periods, less its line, that leaves 4 q / w^2 at the
+    # offset w for q t^2, so beta = g P^2 / pi, P carrier periods to one of the offset.
+    edges = whole_window_edges(1 + creep * np.arange(160))
+    expected = 20 * np.log10(creep * 20 ** 2 / np.pi / 2)
+    assert loop_corners.spur_dbc(edges, 250e6) == pytest.approx(expected, abs=0.2)
+
+
+def step_sideband_dbc(step, at, span, offset, period):
+    """Sideband of a time error -step * (t - at) after time at, less its
+    least-squares line, over a window of whole offset periods."""
+    w, rest = 2 * np.pi * offset, span - at
+    # integral of u exp(-j w u) over 0 to rest
+    ramp = (np.exp(-1j * w * rest) * (1 + 1j * w * rest) - 1) / w ** 2
+    line = -step * 12 / span ** 3 * (rest ** 3 / 3 + (at - span / 2) * rest ** 2 / 2)
+    component = 2 / span * (-step * np.exp(-1j * w * at) * ramp - line * 1j * span / w)
+    return 20 * np.log10(np.pi * abs(component) / period)
+
+
+@pytest.mark.parametrize("fraction", [0.25, 0.7])
+@pytest.mark.parametrize("step", [1.4e-3, 2e-4])
+def test_spur_of_one_fine_code_move_in_the_window(fraction, step):
+    # one fine-code move of 7 MHz at 5 GHz is 1.4e-3 of the frequency
+    moved = int(fraction * 160)
+    edges = whole_window_edges(np.where(np.arange(160) < moved, 1.0, 1.0 - step))
+    span = edges[-1] - edges[0]
+    expected = step_sideband_dbc(step, edges[moved] - edges[0], span, 250e6, span / 160)
+    assert loop_corners.spur_dbc(edges, 250e6) == pytest.approx(expected, abs=0.5)
+
+
+def test_spur_of_a_move_in_the_middle_of_the_window_is_far_down():
+    # the error's ramp is then symmetric about the window's middle, so its line takes it all
+    edges = whole_window_edges(np.where(np.arange(160) < 80, 1.0, 1.0 - 1.4e-3))
+    assert loop_corners.spur_dbc(edges, 250e6) < -85
+
+
 def test_spur_window_spans_the_div_edges():
     dco = 4.0e-9 + np.arange(400) * 200e-12
     div = dco[::20][1:]
@@ -153,13 +198,24 @@ def test_sequences_align_on_the_first_update():
         loop_corners.from_first_update(errors, [71] * 4, 71)
 
 
-def test_step_response_is_taken_from_the_stepped_sample():
-    errors = np.array([1.0, -1.0, 1.0, -59.0, -50.0, -40.0]) * 1e-12
-    shifted = loop_corners.after_step(errors, 3, 60e-12, 8)
-    assert shifted * 1e12 == pytest.approx([-59.333, -50.333, -40.333], abs=1e-3)
+def test_step_response_is_the_stepped_run_less_its_twin():
+    # both runs drift by 1.3 ps a cycle; only the step is left
+    drift = -1.3e-12 * np.arange(8)
+    response = np.array([0.0, 0.0, 0.0, -59.0, -50.0, -40.0, -31.0, -23.0]) * 1e-12
+    difference = loop_corners.step_difference(drift + response, drift, 3, 60e-12)
+    assert difference * 1e12 == pytest.approx([-59.0, -50.0, -40.0, -31.0, -23.0], abs=1e-9)
     # a step of the other sign in the waveform is refused
     with pytest.raises(loop_corners.CornerError, match="moved by"):
-        loop_corners.after_step(-errors, 3, 60e-12, 8)
+        loop_corners.step_difference(drift - response, drift, 3, 60e-12)
+
+
+def test_twins_that_differ_ahead_of_the_step_are_refused():
+    twin = np.zeros(6)
+    stepped = np.array([0.0, 0.5, 0.0, -60.0, -50.0, -40.0]) * 1e-12
+    with pytest.raises(loop_corners.CornerError, match="did not start from the same state"):
+        loop_corners.step_difference(stepped, twin, 3, 60e-12)
+    with pytest.raises(loop_corners.CornerError, match="where the step is at 6"):
+        loop_corners.step_difference(stepped, twin, 6, 60e-12)
 
 
 def test_missing_and_garbled_tables_fail(tmp_path):
@@ -256,13 +312,35 @@ def test_settling_analysis_of_a_settled_run(tmp_path):
     errors = np.r_[np.full(30, 110e-12), np.full(40, 1e-12)]
     setup = {"vdd": VDD, "ratio": 20, "folder": tmp_path}
     result = loop_corners.settling_analysis(setup, settling_waves(errors), 210e-12, TAP, 22, print)
-    assert result["settled"] == 46
+    assert result["settled"] == 46 and result["cycles"] == 70
     assert result["start_error"] == pytest.approx(110e-12, abs=1e-13)
-    # lock from cycle 20, within 4 taps from cycle 30
-    assert result["held"] == 46 - 30
+    # lock from cycle 20, within 4 taps from cycle 30, counted back from the last cycle
+    assert result["held"] == 70 - 30
     assert result["frequency"] == pytest.approx(20 * loop_bench.FREF_HZ, rel=1e-6)
     assert result["fine"] == 71
-    assert (tmp_path / "settle_cycles.csv").read_text().count("\n") == 47
+    assert (tmp_path / "settle_cycles.csv").read_text().count("\n") == 71
+
+
+def test_settling_analysis_refuses_a_loss_of_lock_after_settling(tmp_path):
+    # settled after 46 cycles, then one cycle 5 taps late near the end
+    errors = np.r_[np.full(30, 110e-12), np.full(40, 1e-12)]
+    errors[64] = 5 * TAP
+    setup = {"vdd": VDD, "ratio": 20, "folder": tmp_path}
+    with pytest.raises(loop_corners.CornerError, match="left the lock window after settling: cycle 64 of 70"):
+        loop_corners.settling_analysis(setup, settling_waves(errors), 210e-12, TAP, 22, print)
+    # the table still holds every cycle
+    assert (tmp_path / "settle_cycles.csv").read_text().count("\n") == 71
+
+
+def test_settled_run_that_loses_its_lock_flag_holds_only_its_last_cycles(tmp_path):
+    errors = np.r_[np.full(30, 110e-12), np.full(40, 1e-12)]
+    time_axis, vectors = settling_waves(errors)
+    refb = 1.5e-9 + np.arange(70) * loop_bench.TREF
+    # lock falls over cycle 60 alone
+    vectors["v(lock)"][(time_axis > refb[60]) & (time_axis < refb[61])] = 0.0
+    setup = {"vdd": VDD, "ratio": 20, "folder": tmp_path}
+    result = loop_corners.settling_analysis(setup, (time_axis, vectors), 210e-12, TAP, 22, print)
+    assert result["held"] == 70 - 61
 
 
 def test_settling_analysis_refuses_a_run_that_never_settles(tmp_path):
@@ -387,9 +465,58 @@ def test_locked_deck_carries_the_stepped_reference():
     assert reference_rises(lines[0])[9] == pytest.approx(1.3e-9 + 9 * loop_bench.TREF + loop_corners.REF_STEP)
 
 
-def test_spur_window_comes_before_the_step_at_ss():
-    assert loop_corners.step_sample("ss") == loop_corners.SPUR_CYCLES + 1
-    assert loop_corners.step_sample("ff") == 1
+def test_spur_window_lies_inside_the_unstepped_run():
+    # the locked runs end 0.6 of a period after DIV edge STEP_SAMPLE + STEP_CYCLES - 1
+    last = loop_corners.STEP_SAMPLE + loop_corners.STEP_CYCLES - 1
+    assert loop_corners.SPUR_FIRST >= 2
+    assert loop_corners.SPUR_FIRST + loop_corners.SPUR_CYCLES <= last
+
+
+def test_unstepped_deck_differs_only_in_its_step_and_file_names():
+    setup = {"vdd": VDD, "header": "h", "cells": "c", "levels": [], "stand_ins": [], "cosim": "logic.so"}
+    stepped = loop_corners.locked_deck(setup, 1.3e-9, 1, 46e-9).splitlines()
+    unstepped = loop_corners.locked_deck(setup, 1.3e-9, 1, 46e-9, step=0.0, stem="loop_unstepped").splitlines()
+    differing = [(a, b) for a, b in zip(stepped, unstepped) if a != b]
+    assert len(stepped) == len(unstepped) and len(differing) == 2
+    (ref, ref_twin), (data, data_twin) = differing
+    assert ref.startswith("Vref ") and reference_rises(ref_twin) == pytest.approx(
+        1.3e-9 + np.arange(len(reference_rises(ref_twin))) * loop_bench.TREF, abs=1e-15)
+    assert data.startswith("wrdata loop.dat ") and data_twin.startswith("wrdata loop_unstepped.dat ")
+
+
+def fake_model(monkeypatch, tmp_path, drift=-1.3e-12, step_cycle=30, unstepped_cycle=30):
+    """Model cases whose tables drift by drift a cycle; the stepped case's
+    error falls by 60 ps on the first sample after its step and decays."""
+    cycles = np.arange(20, 50)
+    calls = []
+
+    def run_model(setup, binary, name, arguments):
+        calls.append((name, arguments))
+        stepped = "+step_ps=60.000" in arguments
+        at = step_cycle if stepped else unstepped_cycle
+        response = np.where(cycles > at, -60e-12 * 0.8 ** np.maximum(cycles - at - 1, 0), 0.0) if stepped else 0.0
+        (tmp_path / f"model_{name}.log").write_text(f"step_cycle = {at}\n")
+        return {"cycle": cycles.astype(float), "phase_error_s": drift * cycles + response,
+                "fine": np.full(cycles.size, 71.0), "lock": np.ones(cycles.size)}
+
+    monkeypatch.setattr(loop_corners, "run_model", run_model)
+    return {"ratio": 20, "folder": tmp_path}, calls
+
+
+def test_model_step_is_the_stepped_case_less_its_twin(monkeypatch, tmp_path):
+    setup, calls = fake_model(monkeypatch, tmp_path)
+    response = loop_corners.model_step(setup, tmp_path / "cedrin_model", (22, 71), 71, (53, 53))
+    assert response[:3] * 1e12 == pytest.approx([-60.0, -48.0, -38.4])
+    # the twins share every argument but the step
+    (_, stepped), (_, unstepped) = calls
+    assert [word for word in stepped if "step_ps" not in word] == [word for word in unstepped if "step_ps" not in word]
+    assert "+step_ps=0" in unstepped
+
+
+def test_model_twins_that_step_at_different_cycles_are_refused(monkeypatch, tmp_path):
+    setup, _ = fake_model(monkeypatch, tmp_path, unstepped_cycle=31)
+    with pytest.raises(loop_corners.CornerError, match="step at cycles 30 and 31"):
+        loop_corners.model_step(setup, tmp_path / "cedrin_model", (22, 71), 71, (53, 53))
 
 
 # ----------------------------------------------------------------------------
@@ -404,13 +531,15 @@ def fake_flow(monkeypatch, tmp_path, corner):
     start = np.array([125.0, 125.0, 110.0, 95.0] + [80.0 - 3 * n for n in range(40)]) * 1e-12
     whole = {"held": 11, "start_error": 125e-12, "checked": 30, "count_errors": 0, "sign_checks": 7,
              "sign_errors": 0, "first_code": 50, "cpu": 1900.0, "errors": start, "fine": np.r_[71, [77] * 43]}
-    locked = {**whole, "errors": steps, "step_sample": 1}
+    locked = {**whole, "errors": steps, "unstepped": np.zeros_like(steps), "step_sample": 1,
+              "run_cpu": (950.0, 950.0)}
     if corner == "ss":
         locked["spur"] = -60.0
-    settle = {"settled": 84, "held": 64, "start_error": 120.2e-12, "frequency": 4.9998e9, "fine": 71,
+    settle = {"settled": 84, "held": 156, "cycles": 240, "start_error": 120.2e-12, "frequency": 4.9998e9, "fine": 71,
               "mean": -2.8e-12, "slope": 0.1e-12, "cpu": 1.1}
     monkeypatch.setattr(loop_bench, "prepare", lambda setup, log: 1214)
-    monkeypatch.setattr(loop_bench, "find_codes", lambda setup, log, target: (22, 71, 3.578e6, 5.0e9))
+    monkeypatch.setattr(loop_bench, "find_codes", lambda setup, log, target: (22, 71, 3.7e6, 5.0e9))
+    monkeypatch.setattr(loop_bench, "fine_gain", lambda setup, log, coarse, fine, target: 3.578e6)
     monkeypatch.setattr(loop_bench, "tdc_fit", lambda setup, log: (TAP, -14.2e-12))
     monkeypatch.setattr(loop_bench, "build_cosim", lambda setup, presets: tmp_path / "logic.so")
     monkeypatch.setattr(loop_corners, "settling_run", lambda setup, codes, tdc, log: settle)
@@ -432,7 +561,8 @@ def test_corner_flow_prints_every_row_once_with_its_run(monkeypatch, tmp_path, c
     figures = dict(line.split(" = ") for line in lines if " = " in line and not line.startswith("#"))
     names = [line.split(" = ")[0] for line in lines if " = " in line and not line.startswith("#")]
     assert len(names) == len(set(names))
-    assert figures["lock_cycles"] == "64" and figures["start_error_ps"] == "120.20"
+    assert figures["lock_cycles"] == "156" and figures["start_error_ps"] == "120.20"
+    assert figures["kdco_mhz"] == "3.5780" and figures["settle_run_cycles"] == "240"
     assert figures["freq_ghz"] == "4.99980" and figures["cycles_checked"] == "30"
     assert ("transistor_lock_cycles" in figures) == (corner == "tt")
     assert ("ref_spur_dbc" in figures) == (corner == "ss")

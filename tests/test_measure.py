@@ -368,6 +368,74 @@ def test_integrator_sign_refusals(codes, errors, kp, ki, message):
         measure.integrator_sign_error(codes, errors, kp, ki)
 
 
+def _pi_loop(kp, ki, integrator_sign=1, proportional_sign=1, start=12.4, cycles=16, gain=0.8, lock=64.3):
+    """Codes and decoded errors (in taps) of a PI loop around a DCO of the
+    right sign. codes[n] holds over period n and is set by errors[n - 1]; a
+    code above lock shortens the period, so the next DIV edge comes earlier."""
+    phase, integrator, codes, errors = start, 64.0, [64], []
+    for n in range(cycles):
+        error = int(np.floor(phase))
+        errors.append(error)
+        integrator += integrator_sign * ki * error
+        codes.append(int(np.floor(integrator + proportional_sign * kp * error + 0.5)))
+        phase -= gain * (codes[n] - lock)
+    return np.array(codes[:cycles]), np.array(errors)
+
+
+@pytest.mark.parametrize("start", [12.4, -12.4])
+def test_pi_sign_errors_of_a_right_pi(start):
+    codes, errors = _pi_loop(0.3, 0.3 / 32, start=start)
+    moved, wrong = measure.pi_sign_errors(codes, errors, 0.3, 0.3 / 32)
+    assert moved.size >= 4
+    assert wrong.size == 0
+
+
+def test_pi_sign_errors_of_an_integrator_of_the_wrong_sign():
+    # an integrator as strong as the proportional path, turned round
+    codes, errors = _pi_loop(0.1, 0.1, integrator_sign=-1, cycles=10)
+    moved, wrong = measure.pi_sign_errors(codes, errors, 0.1, 0.1)
+    assert wrong.size > 0 and set(wrong) <= set(moved)
+
+
+@pytest.mark.parametrize("start", [12.4, -12.4])
+def test_pi_sign_errors_of_a_proportional_path_of_the_wrong_sign(start):
+    kp, ki = 0.3, 0.3 / 32
+    codes, errors = _pi_loop(kp, ki, proportional_sign=-1, start=start, cycles=8)
+    # the DCO is right, so its own check passes every move
+    periods = 200e-12 - 0.1e-12 * (codes - 64)
+    moved, wrong = measure.period_sign_errors(codes, periods)
+    assert moved.size >= 2 and wrong.size == 0
+    moved, wrong = measure.pi_sign_errors(codes, errors, kp, ki)
+    assert wrong.size > 0
+
+
+def test_pi_sign_errors_follow_the_word_that_set_the_move():
+    # errors[1] = +3 and errors[2] = +1 set codes[3]: the update is
+    # 0.01 * 1 + 0.3 * (1 - 3) = -0.59, so a fall is right and a rise wrong
+    # though both errors are late; the move into codes[1] is not checked
+    errors = [3, 3, 1, 0]
+    for step, expected in ((-1, []), (1, [3])):
+        moved, wrong = measure.pi_sign_errors([60, 70, 70, 70 + step], errors, 0.3, 0.01)
+        assert list(moved) == [3] and list(wrong) == expected
+
+
+def test_pi_move_without_an_update_counts_as_wrong():
+    moved, wrong = measure.pi_sign_errors([64, 64, 64, 65], [0, 0, 0, 0], 0.3, 0.01)
+    assert list(moved) == [3] and list(wrong) == [3]
+
+
+@pytest.mark.parametrize("codes, errors, kp, ki, message", [
+    ([64, 65, 66, 67], [1, 1, 1], 0.3, 0.01, "differ in length"),
+    ([64, 65], [1, 1], 0.3, 0.01, "at least 3"),
+    ([64, 65, 66], [1, 1, 1], 0.0, 0.0, "not both zero"),
+    ([64, 65, 66], [1, 1, 1], -0.3, 0.01, "kp >= 0"),
+    ([64, 65, 66], [1, np.nan, 1], 0.3, 0.01, "NaN"),
+])
+def test_pi_sign_refusals(codes, errors, kp, ki, message):
+    with pytest.raises(ValueError, match=message):
+        measure.pi_sign_errors(codes, errors, kp, ki)
+
+
 # ----------------------------------------------------------------------------
 # Worst values
 # ----------------------------------------------------------------------------
