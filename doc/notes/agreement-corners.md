@@ -6,6 +6,8 @@ The model runner (`model/`) runs the same ratio, codes and gain registers as the
 
 At tt the step is the start error of the whole transistor run (130.1 ps), and both runs are compared over 31 cycles from the sample whose word makes the first fine-code change. The model's phase error is measured from the middle of TDC code 32 and the bench's from its start, so the model's errors are moved by half a tap and its start error is asked half a tap lower. At ss and ff the step is the 60 ps reference step of the locked run, and both runs are compared over ten samples from the one that carries the step, each less the mean of the samples ahead of it.
 
+The ss and ff method of this note, and its figures, are those of commit 6975d10 and earlier. The bench now compares each side's stepped run less an unstepped twin (note "Loop: model agreement from stepped and unstepped twins").
+
 ## 2. Figures
 
 The table lists `step_error_pct` from `signoff sim signoff/cedrin.toml loop --corner C`, transistors (schematic) against the model. The limit is 20%.

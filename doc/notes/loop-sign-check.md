@@ -13,4 +13,6 @@ A loop with the integrator of the wrong sign drives its own error up, so this ch
 
 A run of the DCO with its divider at coarse 22, in which the fine code was stepped by one code, up or down, at the start of 12 of 15 reference periods, gave a DIV period change of 2.5 to 3.1 ps a code, always of the right sign, and changes of at most 0.2 ps in periods with no step. One code is therefore well clear of the simulation's own scatter.
 
+A third check, of every fine-code move against the PI update of its TDC words, was added after commit 6975d10 (note "Loop: sign check blind to the proportional path").
+
 **Run.** `signoff sim signoff/cedrin.toml loop --corner tt`, every block on transistors (1,214 FinFETs), schematic, 2,087 s of CPU for the bench. DCO and divider deck of the loop bench at tt, coarse 22, fine code 70 to 74 stepped from a source, 64 ns (336 s of CPU), outside CI. The synthetic waveforms are those of the analysis tests in `tests/test_loop_bench.py` (a right loop, a DCO of the wrong sign, an integrator of the wrong sign and a 21-count cycle), run through the earlier analysis and the present one.

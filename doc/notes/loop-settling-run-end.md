@@ -1,0 +1,17 @@
+# Loop: settling run judged up to its first settled window
+
+## 1. Symptom
+
+The settling run simulates 240 reference cycles, but its lock rows were taken up to the end of the first window that met the settling criterion. At ss that window ended at cycle 80, so 161 of the run's 241 DIV edges were never examined, and a loss of lock among them would have passed.
+
+## 2. Cause
+
+The analysis stopped at the settled point because the criterion was first written to end the run there. The run itself was made a fixed length later, so the cycles after the settled point were simulated and thrown away.
+
+## 3. Fix
+
+The settling run still stops at 240 reference cycles, counted from its first DIV edge, and every cycle is analysed. The settled point is found as before. From it to the run's last cycle every error must lie within the lock window (4 taps either side of the set point), or the bench stops with the cycle and its error. `lock_cycles` counts the held cycles back from the run's last cycle, and `freq_ghz` is taken over them. The per-cycle table `settle_cycles.csv` holds every cycle, and is written before the checks so that a failing run leaves it. The bench prints `settle_run_cycles`, the cycles analysed.
+
+## 4. Run
+
+`signoff sim signoff/cedrin.toml loop --corner ss`, schematic. Its settling run of commit 6975d10, analysed again by the corrected bench, settles after 80 cycles as before and holds 224 cycles at the end of its 241, where 63 were counted at the settled point. From the settled point on its error stays between -4.24 and +14.62 ps against a window of +/-37.6 ps, in a limit cycle of the fine code between 53 and 54. The unit tests in `tests/test_loop_corners.py` cover an exit from the window after settling and a lock flag that falls late.
