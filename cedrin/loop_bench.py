@@ -574,8 +574,8 @@ def find_codes(setup, log, target):
 
     # the band whose middle lies nearest the target
     coarse = min((code for code in (low, low + 1) if code in middles), key=lambda code: abs(middles[code] - target))
-    # a secant slope from fine 64 to the end of the band toward the target;
-    # both quick readings drift alike, so the slope needs no settled reading
+    # Secant from fine 64 to the end of the band toward the target. Both
+    # quick readings drift alike, so the slope needs no settled reading.
     floor = NEAR_FLOOR * middles[coarse] / target
     end = 96 if middles[coarse] <= target else 32
     reading = dco_frequency(setup, coarse, end, target, floor=floor)
@@ -733,8 +733,8 @@ def analyse(setup, tap, set_point, gains, log, name="loop"):
     after = np.searchsorted(falls, div, side="right")
     if np.any(np.diff(after[:cycles + 1]) != 1):
         raise BenchError("clk_fb does not fall once in every DIV period")
-    shown = after + 1
-    read = np.where(shown < len(falls), falls[np.minimum(shown, len(falls) - 1)] + CODE_READ, np.inf)
+    next_fall = after + 1
+    read = np.where(next_fall < len(falls), falls[np.minimum(next_fall, len(falls) - 1)] + CODE_READ, np.inf)
     codes = word(time_axis, vectors, "code", 7, np.minimum(read, time_axis[-1]), vdd)
     codes[read > time_axis[-1]] = -1
     shown = min(cycles, int(np.sum(codes >= 0)))

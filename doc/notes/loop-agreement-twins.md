@@ -13,7 +13,7 @@ The pairs are made as follows.
 
 The stepped transistor run is analysed before its twin runs, so that its waveforms are read before they could be overwritten, and each run writes its own data file and per-cycle table. The bench stops if the twins differ by more than 0.1 ps ahead of the step (two ngspice runs of the same deck up to the step edge agree exactly), if the two model cases step at different cycles, or if the sample at the step moved by less than half the step against its twin. Both transistor runs are checked for their DCO counts and signs, so `count_errors` and `sign_errors` count both, and `cycles_checked` is the cycles of one run.
 
-The model's fine gain is measured at the preset, from settled readings four codes either side of it, and not as the secant over fine codes 32 to 96. The step comes at DIV sample 1 at ss as at ff, since the twin takes the drift out and the eight cycles ahead of the step at ss were there for the spur, which now comes from the unstepped twin (note "Loop: reference spur from an unsettled window"). Each run of a pair is then 10.6 reference periods long where the stepped run at ss was 18.6. The tt case is unchanged: it compares the whole 31-cycle run from its start error with the model from the same start, sample against sample with no mean taken out, so it does not carry the fault that the twins remove.
+The model's fine gain is measured at the preset, from settled readings four codes either side of it, and not as the secant over fine codes 32 to 96. The step comes at DIV sample 1 at ss as at ff, since the twin takes the drift out and the eight cycles ahead of the step at ss were there for the spur, which now comes from the unstepped twin (note "Loop: reference spur from an unsettled window"). Each run of a pair is then 10.6 reference periods long where the stepped run at ss was 18.6. The tt case is unchanged. It compares the whole 31-cycle run from its start error with the model from the same start, sample against sample with no mean taken out, so it does not carry the fault that the twins remove.
 
 ## 2. Figures
 
@@ -34,7 +34,7 @@ The table lists the ten compared samples of `signoff sim signoff/cedrin.toml loo
 
 `step_error_pct` at ss is 28.09% against the 20% limit, where the same bench with the old method read 36.67% (commit 6975d10). The row stays open at ss. FF_RESULT
 
-The residual is one fine code in the first answer to the step. The transistor run is placed at zero error and meets the step at TDC code 32, so the stepped word is 26 against its twin's 32, and the stepped fine code is 53 against 54. The model has run ten cycles from the presets before its step and dithers between codes 30 and 31 (-8 to -12 ps on the bench's scale), so its stepped word is 24 against 31, and its stepped fine code is 52 against 54. One fine code is 6.94 MHz at ss, 5.55 ps a reference cycle, which is the difference between the two slopes over samples 2 to 6. The twins take out the drift but not the place in the TDC code at which each side meets the step. Placing the model's error at the step where the transistor run has it needs the model runner to step earlier than ten cycles after its presets, and was not done.
+The residual is one fine code in the first answer to the step. The transistor run is placed at zero error and meets the step at TDC code 32, so the stepped word is 26 against its twin's 32, and the stepped fine code is 53 against 54. The model has run 22 cycles from its presets before its step, drifting at first by 2.3 ps a cycle, near the transistor run's 2.5, and then dithers between codes 30 and 31 (-6 to -12 ps on the bench's scale), so its stepped word is 24 against 31, and its stepped fine code is 52 against 54. One fine code is 6.94 MHz at ss, 5.55 ps a reference cycle, which is the difference between the two slopes over samples 2 to 6. The twins take out the drift but not the place in the TDC code at which each side meets the step. Placing the model's error at the step where the transistor run has it needs the model runner to step within a cycle or two of its presets, which it does not offer (it averages eight cycles after its settling before every step), and was not done.
 
 ## 3. CPU
 
