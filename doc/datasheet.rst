@@ -1201,11 +1201,18 @@ half a tap and its slope within 0.02 tap a cycle. The lock rows come from it.
 The count and sign rows come from runs with every analog block on
 transistors (1,480 FinFETs). At tt that is the 31-cycle run from a 130 ps
 start. At ss and ff the run starts in lock from the settled codes, and the
-reference then steps 60 ps later, at ss after eight settled cycles and at ff
-at once. The model, fitted to the same bench's readings, is run from the
-same codes and step, and the largest per-cycle difference of phase error is
-given in % of the step. The table gives the figures from the loop bench in a
-two-core clean-clone CI run of commit 4ad094c (schematic).
+reference then steps 60 ps later at the second sample. The same deck is run
+again without the step. The model, fitted to the same bench's readings with
+its fine gain measured four codes either side of the preset, is run from the
+same codes with and without the step. Each side's step response is its
+stepped run less its unstepped twin, and the largest per-cycle difference of
+the two responses over ten samples is given in % of the step (note "Loop:
+model agreement from stepped and unstepped twins"). The settling run is
+analysed to its last cycle, the 240th after its first, and its held cycles
+are counted back from there. The table gives the figures from the loop bench
+in a two-core clean-clone CI run of commit 4ad094c (schematic). That run used
+the earlier method, in which each run was judged against the mean of its
+samples ahead of the step and the lock rows were taken at the settled point.
 
 .. list-table::
    :header-rows: 1
@@ -1272,6 +1279,16 @@ same settling, held and checked cycles at every corner, with the model
 against transistors at 7.83%, 36.67% and 9.07% at tt, ss and ff and a spur
 of -66.74 dBc.
 
+With the stepped and unstepped twins, the loop bench outside CI
+(``signoff sim signoff/cedrin.toml loop --corner ss`` and ``--corner ff``,
+schematic) reads the model against transistors at 28.09% at ss, still not
+met, and 10.07% at ff. Its settling runs hold 224 and 220 cycles at the end
+of their 241, and the spur at ss reads -65.88 dBc. At ss the drift is gone
+from the figure, and what is left is one fine code in the first answer to
+the step, because the model meets the step about a tap lower in the TDC code
+than the transistor run, which is placed at zero error (note "Loop: model
+agreement from stepped and unstepped twins").
+
 The loop bench's runs write BAND_STEP as 127, which holds off the band-step
 trial, because the settling run's event-driven DCO models the preset band
 alone. At ff, 5.0 GHz lies at fine 95 of band 8, inside the trial region, and
@@ -1294,9 +1311,11 @@ in a set-up with four settled cycles ahead of the step). The rest of the
 creep is not traced, and the row stays open. With twice the wire load the
 same bench reads 9.9% at ss_w2 (section 12).
 
-The spur comes from the DCO's rising edges over the eight settled cycles at
-ss ahead of the step. The window sets a frequency resolution of 31.25 MHz, so
-the 250 MHz line is its eighth bin.
+The spur comes from the DCO's rising edges of the unstepped run at ss from
+DIV edge 2 to DIV edge 10, eight reference periods after its first two
+cycles. The window sets a frequency resolution of 31.25 MHz, so the 250 MHz
+line is its eighth bin. The estimate weights the window's end edges by one
+half (note "Loop: reference spur from an unsettled window").
 
 The whole transistor run at tt also keeps the row held in lock on
 transistors: 13 cycles at the end, inside the lock window of four taps. That

@@ -14,4 +14,4 @@ The locked transistor run and the model case each run a twin without the step, f
 
 ## 4. Run
 
-`signoff sim signoff/cedrin.toml loop --corner ss`, schematic, on commit 6975d10 for the symptom (bench CPU 841 s, locked run 687 s) and on this change for the fix.
+`signoff sim signoff/cedrin.toml loop --corner ss`, schematic, on commit 6975d10 for the symptom (bench CPU 841 s, locked run 687 s), and on this change for the fix, which reads 28.09% at ss with the twins. The drift is gone from that figure, and the row stays open for the residual described in the twins note.

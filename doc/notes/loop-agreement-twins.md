@@ -32,7 +32,7 @@ The table lists the ten compared samples of `signoff sim signoff/cedrin.toml loo
 | 8 | -10.20 | -9.98 | 0.4 |
 | 9 | -4.53 | -4.42 | 0.2 |
 
-`step_error_pct` at ss is 28.09% against the 20% limit, where the same bench with the old method read 36.67% (commit 6975d10). The row stays open at ss. FF_RESULT
+`step_error_pct` at ss is 28.09% against the 20% limit, where the same bench with the old method read 36.67% (commit 6975d10). The row stays open at ss. At ff the same bench (`--corner ff`) reads 10.07%, the largest difference being 6.04 ps at sample 8 (transistors -24.68 ps, model -18.64 ps), against 9.07% with the old method in the two-core CI run of commit db5b94c. The unstepped twin at ff moved by 0.8 ps over its ten cycles, so there was little drift to take out.
 
 The residual is one fine code in the first answer to the step. The transistor run is placed at zero error and meets the step at TDC code 32, so the stepped word is 26 against its twin's 32, and the stepped fine code is 53 against 54. The model has run 22 cycles from its presets before its step, drifting at first by 2.3 ps a cycle, near the transistor run's 2.5, and then dithers between codes 30 and 31 (-6 to -12 ps on the bench's scale), so its stepped word is 24 against 31, and its stepped fine code is 52 against 54. One fine code is 6.94 MHz at ss, 5.55 ps a reference cycle, which is the difference between the two slopes over samples 2 to 6. The twins take out the drift but not the place in the TDC code at which each side meets the step. Placing the model's error at the step where the transistor run has it needs the model runner to step within a cycle or two of its presets, which it does not offer (it averages eight cycles after its settling before every step), and was not done.
 
@@ -48,4 +48,6 @@ The table gives the CPU of the runs of the bench at ss, in seconds, from the run
 | model cases | under 1 | under 1 |
 | bench | 841 | 1,000 |
 
-At ff the twin adds a run of the same length as the locked run, which already stepped at sample 1. FF_CPU
+At ff the twin adds a run of the same length as the locked run, which already stepped at sample 1. The stepped and unstepped runs took 502 and 499 s, the readings for the fine gain 30 s in place of two quick readings near 7 s each, and the bench 1,203 s. The whole bench at ff before the change is estimated at 680 s on this machine, the bench less its twin and the extra readings.
+
+Scaled by the ratio of these runs to the same benches in the two-core CI run of commit db5b94c (166 minutes of bench CPU), the change adds about 3 minutes at ss, 10 at ff and under one at tt, for a sum near 180 minutes against the 190-minute budget.
