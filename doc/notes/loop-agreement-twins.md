@@ -2,14 +2,14 @@
 
 ## 1. Method
 
-At ss and ff the model agreement row (`step_error_pct`) judges the loop's response to a 60 ps reference step, with every analog block on transistors and in the model runner, from the same codes. Each side is run twice from the same state, once with the step and once without it, and its step response is the stepped run less its unstepped twin, cycle by cycle. Whatever both runs of a pair share, such as the transistor DCO's creep, a preset a fraction of a code off, or the start from initial conditions, drops out. The figure is the largest difference between the two step responses over ten samples from the one that carries the step, in % of the step.
+At ss and ff the model agreement row (`step_error_pct`) compares the response to a 60 ps reference step of the loop with every analog block on transistors with that of the model runner, both from the same codes. Each side is run twice from the same state, once with the step and once without it, and its step response is the stepped run less its unstepped twin, cycle by cycle. Whatever both runs of a pair share, such as the transistor DCO's creep, a preset a fraction of a code off, or the start from initial conditions, drops out. The figure is the largest difference between the two step responses over ten samples from the one that carries the step, in % of the step.
 
 The pairs are made as follows.
 
 | Pair | Stepped run | Unstepped twin | Files |
 |---|---|---|---|
 | transistors | locked run from the settled codes, REF placed for zero error, REF edges from the one before DIV sample 1 moved 60 ps later | the same deck with a step of 0 ps in the same PWL source | `loop.*`, `loop_unstepped.*` |
-| model | model runner from the same codes and gain registers, 8 cycles from the presets, then the step | the same arguments with `+step_ps=0` | `model_step.*`, `model_step_unstepped.*` |
+| model | model runner from the same codes and gain registers, stepped 22 cycles after its presets (8 of settling, then the 8 it averages) | the same arguments with `+step_ps=0` | `model_step.*`, `model_step_unstepped.*` |
 
 The stepped transistor run is analysed before its twin runs, so that its waveforms are read before they could be overwritten, and each run writes its own data file and per-cycle table. The bench stops if the twins differ by more than 0.1 ps ahead of the step (two ngspice runs of the same deck up to the step edge agree exactly), if the two model cases step at different cycles, or if the sample at the step moved by less than half the step against its twin. Both transistor runs are checked for their DCO counts and signs, so `count_errors` and `sign_errors` count both, and `cycles_checked` is the cycles of one run.
 
@@ -48,6 +48,6 @@ The table gives the CPU of the runs of the bench at ss, in seconds, from the run
 | model cases | under 1 | under 1 |
 | bench | 841 | 1,000 |
 
-At ff the twin adds a run of the same length as the locked run, which already stepped at sample 1. The stepped and unstepped runs took 502 and 499 s, the readings for the fine gain 30 s in place of two quick readings near 7 s each, and the bench 1,203 s. The whole bench at ff before the change is estimated at 680 s on this machine, the bench less its twin and the extra readings.
+At ff the twin adds a run of the same length as the locked run, which already stepped at sample 1. The stepped and unstepped runs took 502 and 499 s, the fine gain's two settled readings 30 s where one quick reading of 7 s was dropped, and the bench 1,203 s. The whole bench at ff before the change is estimated at 680 s on this machine, the bench less its twin and the extra readings.
 
 Scaled by the ratio of these runs to the same benches in the two-core CI run of commit db5b94c (166 minutes of bench CPU), the change adds about 3 minutes at ss, 10 at ff and under one at tt, for a sum near 180 minutes against the 190-minute budget.
