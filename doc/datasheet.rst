@@ -1282,8 +1282,9 @@ of -66.74 dBc.
 With the stepped and unstepped twins, the loop bench outside CI
 (``signoff sim signoff/cedrin.toml loop --corner ss`` and ``--corner ff``,
 schematic) reads the model against transistors at 28.09% at ss, still not
-met, and 10.07% at ff. Its settling runs hold 224 and 220 cycles at the end
-of their 241, and the spur at ss reads -65.88 dBc. At ss the drift is gone
+met, and 10.07% at ff, and at tt, whose case is unchanged, 7.68%. Its
+settling runs hold 221, 224 and 220 cycles at the end of their 241 at tt, ss
+and ff, and the spur at ss reads -65.88 dBc. At ss the drift is gone
 from the figure, and what is left is one fine code in the first answer to
 the step, because the model meets the step about a tap lower in the TDC code
 than the transistor run, which is placed at zero error (note "Loop: model

@@ -50,4 +50,6 @@ The table gives the CPU of the runs of the bench at ss, in seconds, from the run
 
 At ff the twin adds a run of the same length as the locked run, which already stepped at sample 1. The stepped and unstepped runs took 502 and 499 s, the fine gain's two settled readings 30 s where one quick reading of 7 s was dropped, and the bench 1,203 s. The whole bench at ff before the change is estimated at 680 s on this machine, the bench less its twin and the extra readings.
 
+At tt the bench took 1,412 s, of which 1,235 s were the unchanged whole transistor run, and read 7.68% (`--corner tt`, schematic).
+
 Scaled by the ratio of these runs to the same benches in the two-core CI run of commit db5b94c (166 minutes of bench CPU), the change adds about 3 minutes at ss, 10 at ff and under one at tt, for a sum near 180 minutes against the 190-minute budget.

@@ -23,4 +23,4 @@ The table lists what each check gives on the synthetic loops of `tests/test_loop
 
 ## 4. Run
 
-The unit tests above, and `signoff sim signoff/cedrin.toml loop --corner ss`, schematic, whose stepped and unstepped locked runs pass every check (figures in the note "Loop: model agreement from stepped and unstepped twins").
+The unit tests above, and `signoff sim signoff/cedrin.toml loop --corner C`, schematic, at tt, ss and ff. Every check passes. The PI update check fired on 5 moves of the whole transistor run at tt (11 checks in all), on 3 moves of the stepped locked run at ss (6 checks over both runs) and on 2 at ff (4 checks).

@@ -14,4 +14,4 @@ The settling run still stops at 240 reference cycles, counted from its first DIV
 
 ## 4. Run
 
-`signoff sim signoff/cedrin.toml loop --corner ss`, schematic. Its settling run of commit 6975d10, analysed again by the corrected bench, settles after 80 cycles as before and holds 224 cycles at the end of its 241, where 63 were counted at the settled point. From the settled point on its error stays between -4.24 and +14.62 ps against a window of +/-37.6 ps, in a limit cycle of the fine code between 53 and 54. With the change, the same bench settles after 83 cycles at ss and 84 at ff, holds 224 and 220 cycles at the end of 241, and keeps its error within -4.48 to +15.11 ps and -1.22 to +8.20 ps from the settled point on (`--corner ss` and `--corner ff`, schematic). The unit tests in `tests/test_loop_corners.py` cover an exit from the window after settling and a lock flag that falls late.
+`signoff sim signoff/cedrin.toml loop --corner ss`, schematic. Its settling run of commit 6975d10, analysed again by the corrected bench, settles after 80 cycles as before and holds 224 cycles at the end of its 241, where 63 were counted at the settled point. From the settled point on its error stays between -4.24 and +14.62 ps against a window of +/-37.6 ps, in a limit cycle of the fine code between 53 and 54. With the change, the same bench settles after 138, 83 and 84 cycles at tt, ss and ff, holds 221, 224 and 220 cycles at the end of 241, and keeps its error within +0.79 to +7.99 ps, -4.48 to +15.11 ps and -1.22 to +8.20 ps from the settled point on (`--corner tt`, `--corner ss` and `--corner ff`, schematic). At tt the run settles later than the 104 cycles of the CI run of commit 4ad094c. Its gain registers (69) now come from the fine gain at the preset (4.191 MHz a code at fine 66 of band 21), and the DCO has changed since that run, so the two figures were not compared further. The unit tests in `tests/test_loop_corners.py` cover an exit from the window after settling and a lock flag that falls late.
