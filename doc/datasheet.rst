@@ -49,9 +49,9 @@ their device counts.
    * - dco
      - VDD VSS C0..C4 F0..F6 OUT_DIV OUT_CLK
      - three starved inverters at twice the minimum length; 31 identical
-       coarse cells on every node; 127 identical fine units taken in turn
-       from the three nodes
-     - 240
+       coarse cells on every node, each held to its node while open; 127
+       identical varactors taken in turn from the three nodes
+     - 333
    * - div23
      - VDD VSS CK MODIN P MODOUT OUT
      - 2/3 cell of four static latches, the AND merged into the master
@@ -73,10 +73,11 @@ their device counts.
 
 The analog top (``spice/cedrin.sp``) adds the kit code drivers, the clock
 buffers of clk_ref and clk_fb, and the calibration STOP select with the
-loads that keep DIV_LATE matched to DIV. The loop bench counts 1,480
+loads that keep DIV_LATE matched to DIV. The loop bench counts 1,595
 FinFETs in it, kit cells included. A code port of the DCO held high switches
 its capacitance in. Each code bit is driven by one kit inverter, so the
-logic's codes rise with frequency.
+logic's codes rise with frequency. The fine drivers grow with their bit
+(INVx2, INVx4 and INVx8 on F4, F5 and F6).
 
 3. Electrical characteristics
 =============================
@@ -1198,7 +1199,7 @@ co-simulation. It starts from the preset codes about 120 ps from the set
 point and runs until, over its last 16 cycles, the mean error lies within
 half a tap and its slope within 0.02 tap a cycle. The lock rows come from it.
 The count and sign rows come from runs with every analog block on
-transistors (1,480 FinFETs). At tt that is the 31-cycle run from a 130 ps
+transistors (1,595 FinFETs). At tt that is the 31-cycle run from a 130 ps
 start. At ss and ff the run starts in lock from the settled codes, and the
 reference then steps 60 ps later at the second sample. The same deck is run
 again without the step. The model, fitted to the same bench's readings with
@@ -1295,21 +1296,15 @@ alone. At ff, 5.0 GHz lies at fine 95 of band 8, inside the trial region, and
 the first run without the hold stopped when the trial left the band. The model
 bench and the logic bench run the trial.
 
-At ss the transistor run drifts away from its placed zero before the step,
-from +2.0 ps at the first sample to -20.6 ps at the ninth with the fine code
-held at 54, and its error trails the model's by up to 22 ps after the step
-(same CI run). The transistor
-DCO speeds up through the run, by 0.03% to 0.05% against the model fitted from
-the bench's early readings. At 125 C the open switches leak, and an open
-cell's inner net settles from a floor of 0 V to about -45 mV with a time
-constant of about 25 ns. Three attempts are recorded in the note "Loop at ss:
-DCO inner nets still settling in the locked run". Settled readings taken
-12 ns into the run gave 36.7%, the best figure. Open cells started at their
-leakage-balanced floor, which the bench now finds at each corner from a run
-of one cell of each kind, took part of the creep away (48.0% against 59.9%
-in a set-up with four settled cycles ahead of the step). The rest of the
-creep is not traced, and the row stays open. With twice the wire load the
-same bench reads 9.9% at ss_w2 (section 12).
+Up to commit 6975d10 the model agreement missed at ss (36.7%), because the
+transistor DCO crept through the run: the inner nets of its open bank cells
+floated and settled by leakage with a time constant of about 25 ns at 125 C
+(note "Loop at ss: DCO inner nets still settling in the locked run"). Every
+net of both banks is now held by the circuit (section 5 and note "DCO bank
+nets floated behind open switches"), and the bench's start-state trials for
+the open cells are gone. The DCO alone at ss and 125 C, coarse 28 and fine
+54, then holds its frequency to 0.00001% over eighteen 8 ns windows after the
+first.
 
 The spur comes from the DCO's rising edges of the unstepped run at ss from
 DIV edge 2 to DIV edge 10, eight reference periods after its first two

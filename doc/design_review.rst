@@ -14,7 +14,9 @@ no part in it and who worked concrete cases by hand. Findings DR1 to DR12 come
 from the first review and were fixed in the plan. Cases R1 to R4 come from a
 second review of the plan and were checked against the design as built.
 Findings RV1 to RV15 come from a review of the first loop, made by reading
-its netlists, benches, logic and scripts and by short held-out runs. The
+its netlists, benches, logic and scripts and by short held-out runs.
+Findings RV16 to RV28 come from a review of Releases 2 and 3 made the same
+way, and the table holds those that the design now covers. The
 table gives each finding with its severity, the fix and the test or run that
 covers it. A run of a later release is marked *not run yet*.
 
@@ -282,3 +284,45 @@ covers it. A run of a later release is marked *not run yet*.
        0.8 fF on their inner nets, taken in turn from the three nodes.
      - Rows dco_overlap_wire2 and dco_high_wire2 at ss_w2 and ff_w2 (DCO
        bench: overlap 48.4% and 44.0%, f_max 6.605 GHz at ss_w2).
+   * - RV16
+     - The DCO's switched-off bank nets float. At ss and 125 C an open coarse
+       cell's inner net settles by leakage with a time constant near 25 ns,
+       and the ring at coarse 28 fine 54 rises by 0.09% over 72 ns.
+     - Serious
+     - An open coarse cell's inner net is tied to its ring node by a one-fin
+       p-device on the same bit. The fine units became p-type varactors on
+       the code lines, which have no inner net, with a fixed 11.2 fF a node
+       and fine drivers sized with their bit.
+     - DCO run of 152 ns at ss, 125 C, coarse 28 fine 54 (note "DCO bank
+       nets floated behind open switches": 5.008592 to 5.008593 GHz in every
+       8 ns window after the first); DCO rows at tt, ss, ff, ss_w2 and ff_w2
+       (DCO bench).
+   * - RV17
+     - The agreement figure counts each run's drift, since every run is
+       judged against the mean of its samples before the step.
+     - Serious
+     - The locked transistor run and the model case each run again without
+       the step from the same state, and the stepped-minus-unstepped
+       responses are compared. The model's fine gain is measured at the
+       preset, four codes either side.
+     - Row model_agreement at ss and ff (loop bench, AGREEMENT_FIGURES);
+       twin tests in ``tests/test_loop_corners.py``.
+   * - RV18
+     - The settling run is judged only up to its first settled window, and
+       a proportional path of the wrong sign gives no sign error.
+     - Serious
+     - Held cycles are counted back from the run's last cycle, and any exit
+       from the lock window after the settled point stops the bench. A fine
+       move that does not follow the PI update of the decoded words counts
+       as a sign error.
+     - Rows lock and lock_sign_errors at tt, ss and ff (loop bench,
+       LOCK_FIGURES); tests of a wrong-sign proportional path and integrator
+       in ``tests/test_measure.py``.
+   * - RV26
+     - The spur window is not settled, and one fine move in it reads -53.5
+       to -61.6 dBc.
+     - Minor
+     - The spur is taken from the unstepped locked run after its first two
+       cycles, and the estimator gives the window's end edges half weight.
+     - Row ref_spur at ss (loop bench, SPUR_FIGURE); closed-form tests of a
+       frequency step and a linear creep in ``tests/test_loop_corners.py``.
