@@ -301,21 +301,32 @@ def bank_cells(netlist_text):
     return cells
 
 
-def start(setup, path, codes=None):
+def start(setup, path, codes=None, ratio=None):
     """Initial conditions of the ring and the divider's state, so that every
     run starts alike. The TDC's dynamic nodes float at DC, so runs use uic.
-    With the codes given, a closed coarse cell's inner net starts at 0 V and
-    an open one at its ring node, to which its hold device ties it."""
+    With the codes given, the code lines (and the ratio lines, with the
+    ratio given) start at their driven levels, a closed coarse cell's inner net at 0 V and an open one at its
+    ring node, to which its hold device ties it. A line left to charge from
+    0 V runs the ring fast for its first cycles, and the logic's bridges and
+    static sources raise it differently, so the two decks that place REF
+    counted different DCO edges first."""
     lines = []
     if "dco" not in setup["stand_ins"]:
         lines.append(f".ic v({path}xdco.n1)=0 v({path}xdco.n2)={{vdd}} v({path}xdco.n3)=0")
         if codes is not None:
             if "banks" not in setup:
                 setup["banks"] = bank_cells(setup["netlist"].read_text())
+            vdd = setup["vdd"]
             levels = {f"C{k}": bit for k, bit in enumerate(bits(codes[0], 5))}
+            levels |= {f"F{k}": bit for k, bit in enumerate(bits(codes[1], 7))}
+            lines.append(".ic " + " ".join(f"v({path}{line})={vdd * (1 - bit):g}" for line, bit in levels.items()))
             for cell in setup["banks"]:
-                high = setup["vdd"] if cell["node"] == START_HIGH else 0.0
+                high = vdd if cell["node"] == START_HIGH else 0.0
                 lines.append(f".ic v({path}xdco.{cell['net']})={high * levels[cell['port']]:.4f}")
+            if ratio is not None and "divider" not in setup["stand_ins"]:
+                ratio_bits = bits(ratio - 16, 4)
+                lines.append(".ic " + " ".join(f"v({path}PN{k})={vdd * (1 - bit):g} v({path}P{k})={vdd * bit:g}"
+                                               for k, bit in enumerate(ratio_bits)))
     if "divider" not in setup["stand_ins"]:
         divider = f"{path}xdivider."
         lines.append(".ic " + " ".join(f"v({divider}xcell{k}.toggle_slave)={{vdd}} v({divider}mod{k})=0" for k in range(4)))
@@ -354,7 +365,7 @@ def dco_deck(setup, coarse, fine, stop):
         "Xclkfb 0 VDD DIV CLK_FB BUFx2_ASAP7_75t_L",
         "Xoutdrv VDD 0 OUTCLK CLK_OUT outdrv",
         "Cload CLK_OUT 0 100f",
-        *start(setup, "", (coarse, fine)),
+        *start(setup, "", (coarse, fine), setup["ratio"]),
         transient(f"{stop:.6e}"),
     ]
     return lines
@@ -436,7 +447,7 @@ def loop_deck(setup, ref_delay, stop, reference_line=None, codes=None, name="loo
     saved += [f"v(LF{k})" for k in range(7)] + [f"v(code{k})" for k in range(7)]
     lines = preamble(setup, "whole loop")
     lines += [reference_line or reference(vdd, ref_delay), "Rref REF_SRC REF_IN 100",
-              *top_instance(), *cosim_lines(setup), *start(setup, "xtop.", codes)]
+              *top_instance(), *cosim_lines(setup), *start(setup, "xtop.", codes, setup["ratio"] if codes else None)]
     # XSPICE devices cut trtol from 7 to 1 unless xtrtol says otherwise, which
     # made the run 2.5 times slower.
     # Only the vectors read back are kept: the whole analog top's held 2 GB.
