@@ -715,3 +715,16 @@ def test_bank_cells_refuse_a_garbled_dco():
         loop_bench.bank_cells(".subckt other A\n.ends\n")
     with pytest.raises(loop_bench.BenchError):
         loop_bench.bank_cells(".subckt dco VDD VSS\nCx n2 in1 {big*cscale}\nNx in1 F0 VSS VSS nmos_lvt\n.ends\n")
+
+
+def test_start_sets_code_and_ratio_lines_at_their_driven_levels(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((loop_bench.ROOT / "spice" / "dco.sp").read_text())
+    setup = {"stand_ins": [], "netlist": netlist, "vdd": 0.7}
+    text = "\n".join(loop_bench.start(setup, "xtop.", (1, 2), 20))
+    # a code bit that is set drives its line low through the inverting driver
+    assert "v(xtop.C0)=0 " in text and "v(xtop.C1)=0.7 " in text
+    assert "v(xtop.F0)=0.7 " in text and "v(xtop.F1)=0 " in text
+    # ratio 20 sets P2 alone
+    assert "v(xtop.P2)=0.7" in text and "v(xtop.PN2)=0 " in text and "v(xtop.P0)=0 " in text
+    assert "xtop.P0" not in "\n".join(loop_bench.start(setup, "xtop.", (1, 2)))
