@@ -86,11 +86,13 @@ The table lists every row of the specification with its limit and its worst
 figure over the row's corners, at the specification's wire load, at twice it
 and under a 15 mV sigma threshold mismatch. The figures at the estimated
 wire load, and the block and mismatch rows at twice it, come from the
-two-core clean-clone CI run of commit 4ad094c, whose benches are
+all-core clean-clone CI run of commit f63802f, whose benches are
 ``signoff sim signoff/cedrin.toml BENCH --corner C`` at each corner of the
 row. The loop and model figures at twice the wire load, the mismatch
 benches at ff_w2 and ss_w2 and the flow rows come from runs outside CI
-(section 12 and section 7.6). A figure from the schematic is pre-layout
+(section 12 and section 7.6). The loop and model runs at twice the load
+were made on the DCO before its bank nets were held and are marked
+"earlier DCO". A figure from the schematic is pre-layout
 SPICE, and one from the model is the real-number model closed around the
 logic and fitted at its corner. The jitter is an estimate of random jitter
 from simulated sensitivities and device noise.
@@ -107,29 +109,29 @@ from simulated sensitivities and device noise.
      - Bench
    * - dco_low (GHz)
      - at most 4.0
-     - 3.856 (ff)
-     - 3.853 (ff_w2)
+     - 3.706 (ff)
+     - 3.703 (ff_w2)
      -
      - schematic
      - dco
    * - dco_high (GHz)
      - at least 6.0
-     - 7.570 (ss)
-     - 6.605 (ss_w2)
+     - 7.456 (ss)
+     - 6.655 (ss_w2)
      -
      - schematic
      - dco
    * - dco_overlap (%)
      - at least 30
-     - 48.3 (ff)
-     - 44.0 (ff_w2)
+     - 44.5 (ss)
+     - 45.5 (ss_w2)
      -
      - schematic
      - dco
    * - dco_fine_dnl (LSB)
      - at most 0.5
-     - 0.200 (ss)
-     - 0.160 (ss_w2)
+     - 0.242 (ss)
+     - 0.211 (ss_w2)
      -
      - schematic
      - dco
@@ -170,106 +172,106 @@ from simulated sensitivities and device noise.
      - tdc_mismatch
    * - power (mW)
      - at most 32
-     - 1.036 (tt)
-     - 1.052 (tt_w2)
+     - 1.031 (tt)
+     - 1.049 (tt_w2)
      -
      - schematic, analog top
      - power
    * - lock_transistors_tt
      - at least 8
-     - 13 (tt)
-     - 14 (tt_w2)
+     - 12 (tt)
+     - 14 (tt_w2), earlier DCO
      -
      - schematic
      - loop
    * - lock
      - at least 8
-     - 61 (ff)
-     - 31 (tt_w2)
+     - 219 of 241 (ff)
+     - 31 (tt_w2), earlier DCO
      -
      - schematic, event-driven blocks
      - loop
    * - lock_start_error (ps)
      - at least 100
      - 120.0
-     - 120.0
+     - 120.0, earlier DCO
      -
      - schematic, event-driven blocks
      - loop
    * - lock_frequency (GHz)
      - 4.99 to 5.01
-     - 4.9998
-     - 4.9997 (ss_w2)
+     - 4.99993 (ss)
+     - 4.9997 (ss_w2), earlier DCO
      -
      - schematic, event-driven blocks
      - loop
    * - lock_cycles_checked
      - at least 10
-     - 10 (ff)
-     - 10 (ff_w2)
+     - 10 (ss, ff, each run)
+     - 10 (ff_w2), earlier DCO
      -
      - schematic
      - loop
    * - lock_count_errors, lock_sign_errors
      - 0, 0
      - 0, 0
-     - 0, 0
+     - 0, 0, earlier DCO
      -
      - schematic
      - loop
    * - ref_spur (dBc)
      - at most -35
-     - -66.1 (ss)
-     - -51.2 (ss_w2)
+     - -63.6 (ss)
+     - -51.2 (ss_w2), earlier DCO
      -
      - schematic
      - loop
    * - model_agreement (% of the step)
      - at most 20
-     - **36.7 (ss), not met**
-     - 11.4 (tt_w2)
+     - 16.8 (ff)
+     - 11.4 (tt_w2), earlier DCO
      -
      - model and schematic
      - loop
    * - bandwidth (MHz)
      - 4 to 16
-     - 7.29 (ff)
-     - 6.78 (tt_w2)
+     - 4.43 (tt, N = 24)
+     - 6.78 (tt_w2), earlier DCO
      -
      - model
      - model
    * - peaking (dB)
      - under 3
-     - 1.77 (ss)
-     - 1.77 (ss_w2)
+     - 2.07 (ff)
+     - 1.77 (ss_w2), earlier DCO
      -
      - model
      - model
    * - jitter (ps rms, estimate)
      - at most 5 (stretch 4)
-     - 2.46 (tt)
-     - 2.35 (tt_w2)
+     - 2.59 (tt)
+     - 2.35 (tt_w2), earlier DCO
      -
      - model, schematic noise
      - model
    * - drift_slips, drift_error (UI)
      - 0, at most 0.2
-     - 0, 0.0085 (ss)
-     - 0, 0.0121 (tt_w2)
+     - 0, 0.0430 (ff)
+     - 0, 0.0121 (tt_w2), earlier DCO
      -
      - model
      - model
    * - drift_fast_slips, drift_fast_error (UI, stretch)
      - 0, at most 0.2
-     - 0, 0.0082 (ss)
-     - 0, 0.0124 (tt_w2)
+     - 0, 0.0424 (ff)
+     - 0, 0.0124 (tt_w2), earlier DCO
      -
      - model
      - model
    * - cold_start (us)
      - at most 20
-     - 8.37 (ss)
-     - 8.64 (ss_w2)
+     - 9.19 (ss)
+     - 8.64 (ss_w2), earlier DCO
      -
      - model
      - model
@@ -1159,8 +1161,8 @@ output phase noise is integrated from 10 kHz to 100 MHz. The ASAP7 cards set
 no noise parameters, so the flicker term is BSIM-CMG's default and is not
 calibrated, and the ring's 40 nm devices lie outside the cards' 21 nm fit.
 
-The table gives each source at tt (model bench at tt in the same CI run,
-schematic noise through the model's loop).
+The table gives each source at tt (model bench at tt in the all-core CI run
+of commit f63802f, schematic noise through the model's loop).
 
 .. list-table::
    :header-rows: 1
@@ -1168,9 +1170,9 @@ schematic noise through the model's loop).
    * - Source
      - Jitter (ps rms)
    * - DCO thermal and flicker noise
-     - 0.94 (thermal alone 0.92)
-   * - Fine-bank quantisation, 4.27 MHz step
-     - 2.17
+     - 0.91 (thermal alone 0.88)
+   * - Fine-bank quantisation, 4.59 MHz step
+     - 2.33
    * - TDC quantisation, 7.1 ps tap
      - 0.62
    * - Reference buffer
@@ -1178,7 +1180,7 @@ schematic noise through the model's loop).
    * - Reference input, -150 dBc/Hz floor
      - 0.10
    * - Total, 10 kHz to 100 MHz
-     - 2.46 (limit 5, stretch 4)
+     - 2.59 (limit 5, stretch 4)
 
 The fine-bank term is the largest, because below the bandwidth the loop's
 high-pass is of first order (Ki = Kp/32 puts the integral zero a decade
@@ -1210,9 +1212,8 @@ the two responses over ten samples is given in % of the step (note "Loop:
 model agreement from stepped and unstepped twins"). The settling run is
 analysed to its last cycle, the 240th after its first, and its held cycles
 are counted back from there. The table gives the figures from the loop bench
-in a two-core clean-clone CI run of commit 4ad094c (schematic). That run used
-the earlier method, in which each run was judged against the mean of its
-samples ahead of the step and the lock rows were taken at the settled point.
+in the all-core clean-clone CI run of commit f63802f (schematic), on the DCO
+with held bank nets.
 
 .. list-table::
    :header-rows: 1
@@ -1223,29 +1224,29 @@ samples ahead of the step and the lock rows were taken at the settled point.
      - ff
      - Limit
    * - Settling run, cycles to the criterion
-     - 104
-     - 80
-     - 81
+     - 48
+     - 31
+     - 62
      -
    * - Start error (ps)
      - 120.0
      - 120.0
      - 120.0
      - at least 100
-   * - Cycles held in lock at the end
-     - 84
-     - 63
-     - 61
+   * - Cycles held in lock at the end, of 241
+     - 221
+     - 223
+     - 219
      - at least 8
    * - Frequency over the held cycles (GHz)
-     - 4.9998
-     - 4.9998
-     - 4.9998
+     - 4.99997
+     - 4.99993
+     - 4.99997
      - 4.99 to 5.01
-   * - Transistor run, cycles checked
+   * - Transistor runs, cycles checked
      - 30
-     - 18
-     - 10
+     - 10 a run
+     - 10 a run
      - at least 10
    * - Count errors, sign errors
      - 0, 0
@@ -1253,42 +1254,32 @@ samples ahead of the step and the lock rows were taken at the settled point.
      - 0, 0
      - 0, 0
    * - Sign checks that fired
+     - 13
      - 6
-     - 2
-     - 4
+     - 8
      -
    * - Model against transistors (% of the step)
-     - 7.9
-     - **36.7, not met**
-     - 9.4
+     - 9.64
+     - 16.10
+     - 16.84
      - at most 20
    * - Reference spur (dBc)
      -
-     - -66.1
+     - -63.62
      -
      - at most -35
    * - Bench CPU (s)
+     - 1,754
+     - 1,294
      - 1,452
-     - 910
-     - 685
      -
 
-The logic changed after that run (section 7.6), with the same behaviour
-cycle for cycle. A two-core clean-clone CI run of commit db5b94c read the
-same settling, held and checked cycles at every corner, with the model
-against transistors at 7.83%, 36.67% and 9.07% at tt, ss and ff and a spur
-of -66.74 dBc.
-
-With the stepped and unstepped twins, the loop bench outside CI
-(``signoff sim signoff/cedrin.toml loop --corner ss`` and ``--corner ff``,
-schematic) reads the model against transistors at 28.09% at ss, still not
-met, and 10.07% at ff, and at tt, whose case is unchanged, 7.68%. Its
-settling runs hold 221, 224 and 220 cycles at the end of their 241 at tt, ss
-and ff, and the spur at ss reads -65.88 dBc. At ss the drift is gone
-from the figure, and what is left is one fine code in the first answer to
-the step, because the model meets the step about a tap lower in the TDC code
-than the transistor run, which is placed at zero error (note "Loop: model
-agreement from stepped and unstepped twins").
+At ss the figure is set by samples 3 to 5 after the step and at ff by
+samples 4 to 6, where the transistor run and the model answer the step one
+or two fine codes apart for a few cycles. Before the bank nets were held, the same bench with the twins read
+28.09% at ss and 10.07% at ff, and the old method 36.67% at ss (notes "Loop:
+model agreement from stepped and unstepped twins" and "DCO bank nets floated
+behind open switches").
 
 The loop bench's runs write BAND_STEP as 127, which holds off the band-step
 trial, because the settling run's event-driven DCO models the preset band
@@ -1313,11 +1304,12 @@ line is its eighth bin. The estimate weights the window's end edges by one
 half (note "Loop: reference spur from an unsettled window").
 
 The whole transistor run at tt also keeps the row held in lock on
-transistors: 13 cycles at the end, inside the lock window of four taps. That
+transistors: 12 cycles at the end, inside the lock window of four taps. That
 run has not settled. The figure ``lock_transient_tt.png`` shows it, one point
-for each reference cycle. The first sample came 130 ps late, the
+for each reference cycle (``signoff sim signoff/cedrin.toml loop --corner tt``
+on commit 59eb499, schematic). The first sample came 130 ps late, the
 proportional path raised the fine code by 5 at the first update, the error
-crossed zero after about 60 ns and undershot to about -19 ps, which the slow
+crossed zero after about 72 ns and undershot to about -15 ps, which the slow
 integral path (Ki = Kp/32) was still removing when the run ended. The figure
 is generated by ``make lock`` from the bench's per-cycle table.
 
@@ -1326,8 +1318,9 @@ is generated by ``make lock`` from the bench's per-cycle table.
 
 The power bench (``signoff sim signoff/cedrin.toml power --corner tt``,
 schematic) runs the analog top at fixed codes with the reference running. It
-reads 1.036 mW at 6.0027 GHz (coarse 24, fine 69) into the 100 fF load, and
-1.052 mW at 5.9999 GHz with the wire load doubled (tt_w2). That figure covers
+reads 1.031 mW at 5.9975 GHz (coarse 25, fine 37) into the 100 fF load, and
+1.049 mW at 5.9984 GHz with the wire load doubled (tt_w2), in the all-core
+CI run of commit f63802f. That figure covers
 the analog top, the code drivers and the clock buffers, and it is the figure
 that the power row judges. The table adds the logic's power from the routed
 design (section 7.6), which comes from a different tool and activity.
@@ -1339,7 +1332,7 @@ design (section 7.6), which comes from a different tool and activity.
      - Power (mW)
      - From
    * - Analog top at 6.0 GHz, tt
-     - 1.036
+     - 1.031
      - power bench, schematic
    * - Logic at 250 MHz, typical Liberty corner, 0.1 toggles a cycle
      - 1.118
@@ -1354,16 +1347,20 @@ design (section 7.6), which comes from a different tool and activity.
 No analog block of Cedrin is drawn, so twice the estimated wire load on every
 local net (corners tt_w2, ss_w2 and ff_w2) stands in for layout. The table
 gives each row's worst figure at the specification's wire load and at twice
-it. The first column comes from the two-core clean-clone CI run of commit
-4ad094c, whose benches repeat the ``signoff sim`` runs named in sections 4
-to 11. The block rows at
+it, on the design of commit 4ad094c, before the DCO's bank nets were held.
+The first column comes from the two-core clean-clone CI run of that commit,
+whose benches repeat the ``signoff sim`` runs named in sections 4 to 11.
+Section 3 gives the present design's figures, with its DCO rows at twice the
+load from the all-core CI run of commit f63802f. The block rows at
 twice the load run in CI as well. The loop and model rows at twice the load
 come from ``python3 -m cedrin.sweep wire2``, the generator behind
 ``make wire2``, recorded job by job in ``doc/sweeps/wire2_loop.csv`` and
 ``doc/sweeps/wire2_model.csv``, and the mismatch rows at twice the load in
 ``doc/sweeps/wire2_tdc_mismatch.csv`` and
 ``doc/sweeps/wire2_divider_mismatch.csv``.
-The logic rows have no wire load and are left out.
+Those loop and model runs at twice the load were made on the DCO before its
+bank nets were held (commit 6975d10) and were not run again on the present
+DCO. The logic rows have no wire load and are left out.
 
 .. list-table::
    :header-rows: 1

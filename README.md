@@ -15,18 +15,18 @@ Cedrin is an integer-N all-digital PLL that clocks the PHY of a wide stacked-mem
 
 ## Results
 
-Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges comes from a two-core clean-clone run of `.ci/run` on commit db5b94c; the flow rows come from the flow bench outside CI. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`) gives every row with its mismatch and doubled-wire figures in section 3, and the margins at both wire loads in section 12.
+Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges comes from an all-core clean-clone run of `.ci/run` on commit f63802f; the flow rows come from the flow bench outside CI. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`) gives every row with its mismatch and doubled-wire figures in section 3, and the margins at both wire loads in section 12.
 
 | Row | Limit | Worst figure | From | Run |
 |---|---|---|---|---|
-| dco_low, lowest DCO frequency | at most 4.0 GHz | 3.856 GHz (ff) | schematic | dco bench, tt ss ff |
-| dco_high, highest DCO frequency | at least 6.0 GHz | 7.570 GHz (ss) | schematic | dco bench, tt ss ff |
-| dco_overlap, band overlap over 4 to 6 GHz | at least 30% | 48.3% (ff) | schematic | dco bench, tt ss ff |
-| dco_fine_dnl, fine-bank DNL | at most 0.5 LSB | 0.200 LSB (ss) | schematic | dco bench, tt ss ff |
-| dco_low_wire2 | at most 4.0 GHz | 3.853 GHz (ff_w2) | schematic | dco bench, ss_w2 ff_w2 |
-| dco_high_wire2 | at least 6.0 GHz | 6.605 GHz (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
-| dco_overlap_wire2 | at least 30% | 44.0% (ff_w2) | schematic | dco bench, ss_w2 ff_w2 |
-| dco_fine_dnl_wire2 | at most 0.5 LSB | 0.160 LSB (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
+| dco_low, lowest DCO frequency | at most 4.0 GHz | 3.706 GHz (ff) | schematic | dco bench, tt ss ff |
+| dco_high, highest DCO frequency | at least 6.0 GHz | 7.456 GHz (ss) | schematic | dco bench, tt ss ff |
+| dco_overlap, band overlap over 4 to 6 GHz | at least 30% | 44.5% (ss) | schematic | dco bench, tt ss ff |
+| dco_fine_dnl, fine-bank DNL | at most 0.5 LSB | 0.242 LSB (ss) | schematic | dco bench, tt ss ff |
+| dco_low_wire2 | at most 4.0 GHz | 3.703 GHz (ff_w2) | schematic | dco bench, ss_w2 ff_w2 |
+| dco_high_wire2 | at least 6.0 GHz | 6.655 GHz (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
+| dco_overlap_wire2 | at least 30% | 45.5% (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
+| dco_fine_dnl_wire2 | at most 0.5 LSB | 0.211 LSB (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
 | divider_ratios, miscounts at 6.3 GHz | 0 | 0 | schematic | divider bench, ss |
 | divider_tested, ratios run | at least 9 | 9 | schematic | divider bench, ss |
 | divider_ratios_wire2, divider_tested_wire2 | 0, at least 9 | 0, 9 | schematic | divider bench, ss_w2 |
@@ -39,25 +39,25 @@ Each row of the specification is listed below with its limit, its worst figure, 
 | tdc_span_mismatch, least span over ten seeds of 15 mV sigma | at least 250 ps | 345.5 ps | schematic | tdc_mismatch bench, ff |
 | tdc_mismatch_seeds | at least 10 | 10 | schematic | tdc_mismatch bench, ff |
 | tdc_dnl_mismatch (stretch) | at most 1.0 LSB | 0.620 LSB | schematic, from measured code transitions | tdc_mismatch bench, ff |
-| power at 6.0 GHz (analog top, logic not included) | at most 32 mW | 1.036 mW at 6.0027 GHz | schematic | power bench, tt |
-| power_wire2 | at most 32 mW | 1.052 mW at 5.9999 GHz | schematic | power bench, tt_w2 |
-| lock_transistors_tt, cycles held at the end, every block on transistors | at least 8 | 13 (held in the lock window, not settled) | schematic | loop bench, tt, 31-cycle transistor run |
-| lock, cycles held at the end of the settling run | at least 8 | 61 (ff) | schematic, event-driven DCO, divider and TDC fitted at the corner | loop bench, settling run, tt ss ff |
+| power at 6.0 GHz (analog top, logic not included) | at most 32 mW | 1.031 mW at 5.9975 GHz | schematic | power bench, tt |
+| power_wire2 | at most 32 mW | 1.049 mW at 5.9984 GHz | schematic | power bench, tt_w2 |
+| lock_transistors_tt, cycles held at the end, every block on transistors | at least 8 | 12 (held in the lock window, not settled) | schematic | loop bench, tt, 31-cycle transistor run |
+| lock, cycles held at the end of the settling run | at least 8 | 219 of 241 (ff) | schematic, event-driven DCO, divider and TDC fitted at the corner | loop bench, settling run, tt ss ff |
 | lock_start_error | at least 100 ps | 120.0 ps | as lock | loop bench, settling run, tt ss ff |
-| lock_frequency, over the held cycles | 4.99 to 5.01 GHz | 4.9998 GHz | as lock | loop bench, settling run, tt ss ff |
-| lock_cycles_checked | at least 10 | 10 (ff) | schematic, every block on transistors | loop bench, transistor run, tt ss ff |
+| lock_frequency, over the held cycles | 4.99 to 5.01 GHz | 4.99993 GHz (ss) | as lock | loop bench, settling run, tt ss ff |
+| lock_cycles_checked | at least 10 | 10 (ss, ff; each run of the pair) | schematic, every block on transistors | loop bench, transistor run, tt ss ff |
 | lock_count_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
-| lock_sign_errors | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
-| ref_spur | at most -35 dBc | -66.7 dBc | schematic | loop bench, ss, eight settled cycles of the transistor run |
-| model_agreement, model against transistors after a phase step | at most 20% of the step | **36.7% (ss), not met, open**; 7.8% (tt), 9.1% (ff) | model and schematic | loop bench, tt ss ff |
-| bandwidth | 4 to 16 MHz | 7.29 MHz (ff, N = 24) | model | model bench, tt ss ff |
-| peaking | under 3 dB | 1.77 dB (ss, N = 24) | model | model bench, tt ss ff |
-| jitter, random, 10 kHz to 100 MHz | at most 5 ps rms | 2.46 ps, an estimate from device noise and the DCO's impulse sensitivity | model | model bench, tt |
-| jitter_stretch | at most 4 ps rms | 2.46 ps | model | model bench, tt |
+| lock_sign_errors, DCO polarity, PI update and integrator | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
+| ref_spur | at most -35 dBc | -63.6 dBc | schematic | loop bench, ss, eight cycles of the unstepped locked run after its first two |
+| model_agreement, model against transistors after a phase step | at most 20% of the step | 16.8% (ff); 16.1% (ss), 9.6% (tt) | model and schematic, stepped less unstepped runs at ss and ff | loop bench, tt ss ff |
+| bandwidth | 4 to 16 MHz | 4.43 MHz (tt, N = 24), 7.10 MHz elsewhere | model | model bench, tt ss ff |
+| peaking | under 3 dB | 2.07 dB (ff, N = 20) | model | model bench, tt ss ff |
+| jitter, random, 10 kHz to 100 MHz | at most 5 ps rms | 2.59 ps, an estimate from device noise and the DCO's impulse sensitivity | model | model bench, tt |
+| jitter_stretch | at most 4 ps rms | 2.59 ps | model | model bench, tt |
 | drift_slips, 10 ms ramp | 0 | 0 | model | model bench, tt ss ff |
-| drift_error, 10 ms ramp | at most 0.2 UI | 0.0085 UI (ss) | model | model bench, tt ss ff |
-| drift_fast_slips, drift_fast_error (stretch), 5 ms ramp | 0, at most 0.2 UI | 0, 0.0082 UI (ss) | model | model bench, tt ss ff |
-| cold_start, reset to lock at N = 16, 20, 24 | at most 20 us | 8.37 us (ss) | model | model bench, tt ss ff |
+| drift_error, 10 ms ramp | at most 0.2 UI | 0.0430 UI (ff) | model | model bench, tt ss ff |
+| drift_fast_slips, drift_fast_error (stretch), 5 ms ramp | 0, at most 0.2 UI | 0, 0.0424 UI (ff) | model | model bench, tt ss ff |
+| cold_start, reset to lock at N = 16, 20, 24 | at most 20 us | 9.19 us (ss) | model | model bench, tt ss ff |
 | logic_failures | 0 | 0 | model | logic bench |
 | logic_cases | at least 6 | 12 | model | logic bench |
 | logic_reset, outputs unknown after reset | 0 | 0 | Icarus | logic bench |
@@ -70,7 +70,7 @@ Each row of the specification is listed below with its limit, its worst figure, 
 
 The model bench fits the model at its corner from its own block runs (band tables at three temperatures, the fine profile, the TDC, reference buffer and divider on the analog top) and closes it around the RTL. The logic bench runs its cases around the model with a typical fit written for tests (`tests/cases/model_fit_tt.txt`, generated by `model/tt_test_fit.py` from the typical figures of the DCO before its banks were redesigned). The jitter is an estimate of random jitter from simulated sensitivities and device noise: ngspice has no periodic noise analysis, the flicker term uses BSIM-CMG's default parameters, which the ASAP7 cards leave uncalibrated, and the ring's 40 nm devices lie outside the cards' 21 nm fit. The figures by corner and by source are in `doc/datasheet.rst`.
 
-The loop bench runs the specification's two-run form at each corner. Its settling run has the DCO, divider, reference buffer and TDC event-driven (XSPICE `d_osc` and `d_fdiv` and digital delay lines), fitted by the bench's own DCO and TDC runs at that corner, with the logic in co-simulation, and runs until the error's mean and slope over its last 16 cycles lie within half a tap and 0.02 tap a cycle. Its runs write BAND_STEP as 127, which holds off the band-step trial, since the settling run's DCO models the preset band alone; the model bench and the logic bench run the trial. Its transistor runs have every analog block on transistors (1,595 FinFETs): at tt the 31-cycle run from a 130 ps start, and at ss and ff a run started in lock from the settled codes, with a 60 ps reference step. At ss the model agreement misses (36.7%): the transistor DCO speeds up through the run by 0.03% to 0.05% against the model fitted from the bench's early readings. Starting the open bank cells at their leakage-balanced floor took part of that creep away, and the rest is not traced (note "Loop at ss: DCO inner nets still settling in the locked run"). At twice the wire load the loop bench meets every lock row and the agreement at tt_w2, ss_w2 and ff_w2, outside CI (datasheet section 12). Its lock transient is in `doc/lock_transient_tt.png`.
+The loop bench runs the specification's two-run form at each corner. Its settling run has the DCO, divider, reference buffer and TDC event-driven (XSPICE `d_osc` and `d_fdiv` and digital delay lines), fitted by the bench's own DCO and TDC runs at that corner, with the logic in co-simulation. It runs 240 cycles, is settled when the error's mean and slope over 16 cycles lie within half a tap and 0.02 tap a cycle, fails on any exit from the lock window after that point, and counts its held cycles back from its last cycle. Its runs write BAND_STEP as 127, which holds off the band-step trial, since the settling run's DCO models the preset band alone; the model bench and the logic bench run the trial. Its transistor runs have every analog block on transistors (1,595 FinFETs): at tt the 31-cycle run from a 130 ps start, and at ss and ff a run started in lock from the settled codes with a 60 ps reference step at the second sample, and the same run without the step. The model agreement compares the stepped-less-unstepped response of the transistors with that of the model run the same way, and a sign error is counted when a fine-code move does not follow the PI update of the decoded TDC words (note "Loop: model agreement from stepped and unstepped twins"). Up to commit 6975d10 the agreement missed at ss (36.7%), because the inner nets of the DCO's open bank cells floated and crept by leakage. Every bank net is now held by the circuit (note "DCO bank nets floated behind open switches"). The loop bench was not run at the doubled-wire corners on this DCO. Its lock transient is in `doc/lock_transient_tt.png`.
 
 The mismatch benches draw a 15 mV sigma threshold offset for every FinFET of the block from ten fixed seeds (`cedrin/mismatch.py`). The divider mismatch bench runs one transient at 6.3 GHz a seed with P stepped from 16 to 24. The TDC mismatch bench takes each code transition from the whole TDC's tap and clock arrivals and from each sampler's set point, found by sweeping all 64 stage copies of the seed at once, so its DNL is good to about a twelfth of a tap. The flow rows come from one run of the flow bench (`make flow`, or `python3 -m cedrin.flow_bench`) on one core, on commit 09e2457, outside CI. It is not in CI, because on one thread, as signoff runs it, the flow takes 57 minutes of CPU, 42 of them in detailed routing (note "Flow bench over its CPU budget"). Every flow row is met there: the setup rows since the third attempt, in which the logic reads the TDC word through a latch open during DIV's high state (datasheet section 7.6). The comparison against the original divider is in section 4 of the datasheet. signoff's own table labels the model rows "met on the schematic"; those figures come from the model, as the table above says.
 
@@ -87,9 +87,9 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make crossings    # loop, DCO and TDC at slow and cold, and at fast, hot and low supply
     make flow         # the logic through the stock OpenROAD flow, with the layout PNG
 
-`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` on commit db5b94c, held to two cores (`taskset -c 0,1`) with an empty HOME, took 94 minutes and ended SIGNOFF OPEN, with every failure on the open-items list and the three planted faults caught. The other six cores were busy through it (the flow bench on one, a release run on five), and the benches' own CPU (the analysis time for the deck benches) summed to 166 minutes, 143 for the spec rows and 23 for the faults' reruns, against 145 in a run of commit 4ad094c on a quiet machine (81 minutes); the loop, model and TDC mismatch benches took 11% to 37% more CPU beside the other runs (note "CI time on two cores"). On all eight cores, with nothing else on the machine, a clean-clone run of `.ci/run` on commit 7b55b68 (the same design, with later records) took 41 minutes and ended SIGNOFF OPEN with the same figures in every row and the three faults caught. The flow bench is not part of CI (section Results).
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` on commit f63802f, on all eight cores with an empty HOME and nothing else on the machine, took 43 minutes and ended SIGNOFF OPEN, with every failure on the open-items list (the six flow rows) and the three planted faults caught. The benches' own CPU (the analysis time for the deck benches) summed to 199 minutes, 178 for the spec rows and 21 for the faults' reruns, which is over the 190 minutes that two cores can give within the CI limit. The held DCO banks added 93 FinFETs to the DCO (240 to 333), the loop bench runs each locked transistor run twice, and eight benches at once slow each other: the DCO bench at tt took 475 s in this run against 307 s for the same 158,349 iterations beside four other runs (note "CI time on two cores", section 8). No two-core run was made of this design. The earlier design's two-core run (commit db5b94c) took 94 minutes for 166 minutes of bench CPU. The flow bench is not part of CI (section Results).
 
-`signoff run signoff/cedrin.toml --release` was run once on a clean clone of commit 09e2457, which holds the same design as db5b94c. Its last line was `SIGNOFF FAIL cedrin (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Under the release bars an open item fails, and seven spec items stand open: model_agreement at ss (36.7% against 20%, three attempts recorded, the transistor DCO's creep not traced) and the six flow rows, which the flow bench meets outside CI but which CI does not measure, because the bench takes 57 minutes of CPU on one thread. The faults check passed 3 of 3.
+`signoff run signoff/cedrin.toml --release` was run once on a clean clone of commit 09e2457, which holds the same design as db5b94c. Its last line was `SIGNOFF FAIL cedrin (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Under the release bars an open item fails, and seven spec items stood open then: model_agreement at ss (36.7% against 20%, since met on the held DCO banks) and the six flow rows, which the flow bench meets outside CI but which CI does not measure, because the bench takes 57 minutes of CPU on one thread. The faults check passed 3 of 3. The release run was not repeated on the present design.
 
 ## Contents
 

@@ -84,3 +84,34 @@ later records, on all eight cores with nothing else on the machine, took
 41 minutes and ended SIGNOFF OPEN with the same figure in every row and the
 three planted faults caught. Its spec check took 1,876 s of wall time and
 its fault check 486 s.
+
+## 8. All-core run of commit f63802f
+
+A clean-clone `.ci/run` of commit f63802f (DCO with held bank nets, loop
+bench with stepped and unstepped runs) on all eight cores, with an empty
+HOME and nothing else on the machine, took 43 minutes and ended SIGNOFF
+OPEN with the three planted faults caught. The table gives each bench's CPU
+in seconds, taken as in section 6.
+
+| Bench | tt | ss | ff | tt_w2 | ss_w2 | ff_w2 |
+|---|---|---|---|---|---|---|
+| dco | 475 | 391 | 572 | | 297 | 423 |
+| divider | | 170 | | | 134 | |
+| tdc | 137 | 115 | 146 | | | 126 |
+| power | 236 | | | 195 | | |
+| loop | 1,754 | 1,294 | 1,452 | | | |
+| model | 709 | 493 | 424 | | | |
+| tdc_mismatch | | | 764 | | | |
+| divider_mismatch | | 392 | | | | |
+
+The logic bench prints no CPU line of its own and is left out (49 s in
+section 7). The spec rows took about 10,700 s and the faults' reruns 1,225 s
+(divider fault 147 s, fine-varactor fault 374, 406 and 298 s at tt, ss and
+ff), 199 minutes in all, over the 190 minutes that two cores can give. Three
+causes add up. The DCO has 333 FinFETs where it had 240, since every coarse
+cell has its hold device. The loop bench runs each locked transistor run a
+second time without the step. And eight benches at once slow each other: the
+DCO bench at tt took 475 s here for 158,349 Newton iterations, and 307 s for
+the same iterations in a run beside four others. No two-core run was made of
+this design, so its time is not known; at 199 minutes of CPU it would lie
+near 100 minutes.
