@@ -1187,7 +1187,8 @@ high-pass is of first order (Ki = Kp/32 puts the integral zero a decade
 lower) and the term's 1/f^2 density passes nearly flat. The free-running DCO
 reads about -89 dBc/Hz at 1 MHz from 5.0 GHz. The figure
 ``phase_noise_tt.png`` shows the phase noise by source. It is drawn by the
-noise budget in the model bench at tt when ``CEDRIN_PLOT_NOISE`` is set.
+noise budget in the model bench at tt when ``CEDRIN_PLOT_NOISE`` is set, and
+was last drawn on commit aaeddc8 (the held DCO banks).
 
 10. Loop
 ========
