@@ -305,11 +305,11 @@ def start(setup, path, codes=None, ratio=None):
     """Initial conditions of the ring and the divider's state, so that every
     run starts alike. The TDC's dynamic nodes float at DC, so runs use uic.
     With the codes given, the code lines (and the ratio lines, with the
-    ratio given) start at their driven levels, a closed coarse cell's inner net at 0 V and an open one at its
-    ring node, to which its hold device ties it. A line left to charge from
-    0 V runs the ring fast for its first cycles, and the logic's bridges and
-    static sources raise it differently, so the two decks that place REF
-    counted different DCO edges first."""
+    ratio given) start at their driven levels, a closed coarse cell's inner
+    net at 0 V and an open one at its ring node, to which its hold device
+    ties it. A line left to charge from 0 V runs the ring fast for its first
+    cycles, and the logic's bridges and static sources raise it differently,
+    so the two decks that place REF counted different DCO edges first."""
     lines = []
     if "dco" not in setup["stand_ins"]:
         lines.append(f".ic v({path}xdco.n1)=0 v({path}xdco.n2)={{vdd}} v({path}xdco.n3)=0")
@@ -342,8 +342,10 @@ def static_codes(coarse, fine, vdd, ratio):
     return lines + ["VLCAL LCAL 0 0", "VLLATE LLATE 0 0"]
 
 
-def fine_driver(bit):
-    return f"{FINE_DRIVERS[bit]}_ASAP7_75t_L"
+def code_driver_instances():
+    """The kit inverters from the logic's code bits to the DCO's code lines."""
+    return ([f"Xdc{k} 0 VDD LC{k} C{k} INVx1_ASAP7_75t_L" for k in range(5)]
+            + [f"Xdf{k} 0 VDD LF{k} F{k} {cell}_ASAP7_75t_L" for k, cell in enumerate(FINE_DRIVERS)])
 
 
 def top_instance():
@@ -355,8 +357,7 @@ def top_instance():
 def dco_deck(setup, coarse, fine, stop):
     """The DCO with its code drivers, divider and output driver, at fixed codes."""
     lines = preamble(setup, f"DCO at coarse {coarse} fine {fine}") + static_codes(coarse, fine, setup["vdd"], setup["ratio"])
-    lines += [f"Xdc{k} 0 VDD LC{k} C{k} INVx1_ASAP7_75t_L" for k in range(5)]
-    lines += [f"Xdf{k} 0 VDD LF{k} F{k} {fine_driver(k)}" for k in range(7)]
+    lines += code_driver_instances()
     for k in range(4):
         lines += [f"Xdp{k}a 0 VDD LP{k} PN{k} INVx1_ASAP7_75t_L", f"Xdp{k}b 0 VDD PN{k} P{k} INVx1_ASAP7_75t_L"]
     lines += [

@@ -298,8 +298,7 @@ def preamble(setup, title, header=None):
 
 def code_drivers():
     lines = [f"VLC{k} LC{k} 0 0" for k in range(5)] + [f"VLF{k} LF{k} 0 0" for k in range(7)]
-    lines += [f"Xdc{k} 0 VDD LC{k} C{k} INVx1_ASAP7_75t_L" for k in range(5)]
-    lines += [f"Xdf{k} 0 VDD LF{k} F{k} {bench.fine_driver(k)}" for k in range(7)]
+    lines += bench.code_driver_instances()
     return lines + [f"Cw_C{k} C{k} 0 {{cwire}}" for k in range(5)] + [f"Cw_F{k} F{k} 0 {{cwire}}" for k in range(7)]
 
 

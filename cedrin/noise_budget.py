@@ -382,8 +382,7 @@ def _codes(coarse, fine, vdd):
     lines = []
     for name, code, width in (("LC", coarse, 5), ("LF", fine, 7)):
         lines += [f"V{name}{k} {name}{k} 0 {vdd * bit:g}" for k, bit in enumerate(loop_bench.bits(code, width))]
-    lines += [f"Xdc{k} 0 VDD LC{k} C{k} INVx1_ASAP7_75t_L" for k in range(5)]
-    lines += [f"Xdf{k} 0 VDD LF{k} F{k} {loop_bench.fine_driver(k)}" for k in range(7)]
+    lines += loop_bench.code_driver_instances()
     lines.append("Xdco VDD 0 C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 OUTDIV OUTCLK RN1 RN2 RN3 dco_probed")
     return lines + [f"Cw{net} {net} 0 {{cwire}}" for net in [f"C{k}" for k in range(5)] + [f"F{k}" for k in range(7)]]
 

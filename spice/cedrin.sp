@@ -68,7 +68,7 @@ Xoutdrv VDD VSS OUTCLK CLK_OUT outdrv
 * ----------------------------------------------------------------------------
 * One inverter a bit, so a logic code that rises lifts the frequency. The
 * fine drivers grow with their bit, one INVx1 of drive for every eight
-* varactors, so that each line settles within a tenth of a DCO period.
+* varactors, since an INVx1 took two DCO periods to restore F6.
 Xdco VDD VSS C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 OUTDIV OUTCLK dco
 Xdrvc0 VSS VDD LC0 C0 INVx1_ASAP7_75t_L
 Xdrvc1 VSS VDD LC1 C1 INVx1_ASAP7_75t_L
