@@ -16,24 +16,36 @@ current_design cedrin_ctrl
 # time over ratios 16 to 24 is 8 periods, 1270 ps there (1333 ps at 6.0 GHz).
 # Both half cycles are held to the 6.3 GHz figure.
 
-set period_ps       4000
-set div_low_ps      1270
-set div_high_min_ps 1270
+set period_ps        4000
+set div_low_ps       1270
+set div_high_min_ps  1270
+set borrow_margin_ps 100
 
 create_clock -name clk_ref -period $period_ps [get_ports clk_ref]
 create_clock -name clk_fb  -period $period_ps \
   -waveform [list 0 [expr {$period_ps - $div_low_ps}]] [get_ports clk_fb]
 
-# The waveform leaves the high state longer than it can be. The TDC word is
-# launched on the rising edge and read on the falling one, so those paths are
-# held to the shortest high time, also 8 input periods.
-set_max_delay $div_high_min_ps -rise_from [get_clocks clk_fb] -fall_to [get_clocks clk_fb]
+# The waveform leaves the high state longer than it can be, 2730 ps against
+# the shortest high time of 8 input periods. Paths from the rising edge to
+# the falling-edge register are held to that high time.
+set_max_delay $div_high_min_ps -rise_from [get_clocks clk_fb] \
+  -to [all_registers -edge_triggered -fall_clock clk_fb]
 
-# The word is read through a latch that is open while clk_fb is high, so the
-# decoder and the PI update borrow time from the high state: they start when
-# the word arrives, at the input delay below, and end at the next rising
-# edge. The latch still holds from the falling edge, as the register it
-# replaced.
+# The TDC word is read through a latch that is open while clk_fb is high, so
+# the decoder and the PI update start when the word arrives and end at the
+# next rising edge. The latch is timed by its clock alone, because OpenSTA
+# adds the waveform's whole high time as borrow on top of a maximum delay to
+# a latch. Its borrow is capped at the shortest high time less 100 ps, kept
+# for the rise and fall mismatch of DIV between the divider and clk_fb,
+# which no constraint here models.
+set_max_time_borrow [expr {$div_high_min_ps - $borrow_margin_ps}] \
+  [all_registers -level_sensitive]
+
+# Reset holds the latch open through a gate on clk_fb, which is checked
+# against the waveform's falling edge. Its setup is widened by the excess of
+# that high time, so the release of reset meets the real falling edge.
+set_clock_gating_check -setup [expr {$period_ps - $div_low_ps - $div_high_min_ps}] \
+  [get_clocks clk_fb]
 
 # ----------------------------------------------------------------------------
 # Crossings
