@@ -106,7 +106,36 @@ corner (`lock_run`, from the latch) and +777.5 ps at the fast corner, the
 gating check meets with +847.2 and +1021.2 ps, and typical power reads
 1.133 mW.
 
-## 5. Runs
+## 5. Planted fault
+
+The planted fault `div_low_time_in_ns.patch` writes the DIV low time as
+8 periods at 6.3 GHz in ns (`[expr {8 / 6.3}]`, 1.27) in a file that is in
+ps. The falling edge of clk_fb then lands 1.27 ps ahead of the next rising
+edge. The borrow cap rests on `div_high_min_ps`, so it stays at 1170 ps.
+The table gives the flow rows of the patched design, first rerun through
+the whole flow and timed as the bench times it, then the patched
+constraints on the routed netlist of section 4.
+
+| Row | Patched flow | Routed netlist of section 4 |
+|---|---|---|
+| route violations | 0 | 0 |
+| setup slack, slow | -0.629 ns | -0.912 ns |
+| hold slack, slow | -0.175 ns | -0.179 ns |
+| setup slack, fast | -0.322 ns | -0.491 ns |
+| hold slack, fast | -0.108 ns | -0.108 ns |
+| derate | 5% | 5% |
+
+Setup fails on the paths from the falling-edge register `sample_valid` to
+the rising-edge registers, and hold fails at the latch, which now closes
+just before the next word arrives. The flow's repair works on the failing
+paths, which read -0.629 ns after it against -0.912 ns on the clean
+netlist, but it cannot close a path in 1.27 ps. The patched flow took
+32 min 32 s of wall time and 4,741 s of CPU on three threads, against
+22 min and 3,287 s without the patch, most of the difference in repair
+after the clock tree and global routing. The fault is listed against the
+slow setup row, for the release run only, since it reruns the whole flow.
+
+## 6. Runs
 
 Each case reran OpenSTA on `build/flow/results/asap7/cedrin_ctrl/base/6_final.v`
 and `6_final.spef`, with `CEDRIN_STA_SDC` naming a copy of the constraints
@@ -120,3 +149,5 @@ and with `sta -no_init -no_splash -exit flow/sta_corner.tcl` for the rows.
 The borrow figures are from `report_checks -path_delay max -to
 [all_registers -level_sensitive]` and `-from` the same cells, with the
 netlist, parasitics and constraints read as in `flow/sta_corner.tcl`.
+The planted fault was applied with `patch -p1` to a copy of the project,
+whose flow script ran as in section 4.
