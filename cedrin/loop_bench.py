@@ -35,6 +35,7 @@ KI_SHIFT      = 5          # Ki = Kp / 32
 KP_UNIT       = 2 ** -8    # fine codes per TDC code, one KP step
 KI_UNIT       = 2 ** -13   # fine codes per TDC code, one KI step
 LOCK_COUNT    = 8
+STATE_TRACK   = 6          # STATE value of tracking, the logic's reset state for runs from presets
 RUN_CYCLES    = 31
 START_UP      = TREF / 4   # the divider's initial state gives one DIV edge inside it
 CODE_READ     = TREF / 20  # after a clk_fb falling edge, for the logic's code output

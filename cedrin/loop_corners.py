@@ -598,8 +598,11 @@ def corner_bench(setup, log):
     # BAND_STEP at its top holds off the band-step trial, which would leave the
     # preset band that the settling run's DCO models. The model bench and the
     # logic bench run the trial.
-    presets = {"RESET_RATIO": ratio, "RESET_COARSE": coarse, "RESET_FINE": fine, "RESET_KP": kp_register,
-               "RESET_KI": ki_register, "RESET_LOCK_COUNT": bench.LOCK_COUNT, "RESET_BAND_STEP": NO_TRIAL_STEP}
+    # The product resets into the start-up sequence, so these runs ask for
+    # tracking from the preset codes by their own reset state.
+    presets = {"RESET_STATE": bench.STATE_TRACK, "RESET_RATIO": ratio, "RESET_COARSE": coarse, "RESET_FINE": fine,
+               "RESET_KP": kp_register, "RESET_KI": ki_register, "RESET_LOCK_COUNT": bench.LOCK_COUNT,
+               "RESET_BAND_STEP": NO_TRIAL_STEP}
     setup["cosim"] = bench.build_cosim(setup, presets)
 
     # settling run: the lock rows

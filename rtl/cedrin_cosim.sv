@@ -32,9 +32,12 @@
 // [4:0]      coarse[4:0]
 //
 // rst_n may be held high from time zero. Verilator starts every flop at
-// zero, which the registers read as their reset values, so the loop tracks
-// from its presets at the first clk_fb edge. d_cosim drives its outputs low
-// at the operating point and sends the presets after its first time step.
+// zero, which the registers read as their reset values, so the logic starts
+// in its reset state at the first clk_fb edge. The defaults are the
+// product's, which run the start-up sequence; a run that starts in tracking
+// passes RESET_STATE = 6 with its ratio, gains and codes. d_cosim drives its
+// outputs low at the operating point and sends the reset codes after its
+// first time step.
 
 module cedrin_cosim
   import cedrin_pkg::*;
@@ -44,9 +47,9 @@ module cedrin_cosim
   parameter int RESET_KP         = 64,
   parameter int RESET_KI         = 64,
   parameter int RESET_LOCK_COUNT = 64,
-  parameter int RESET_COARSE     = 16,
-  parameter int RESET_FINE       = 64,
-  parameter int RESET_STATE      = int'(STATE_TRACK),
+  parameter int RESET_COARSE     = 0,
+  parameter int RESET_FINE       = 114,
+  parameter int RESET_STATE      = int'(STATE_START),
   parameter int RESET_BAND_STEP  = 64
 ) (
   input  logic [23:0] in_vec_high,

@@ -11,9 +11,9 @@ module cedrin_ctrl
   parameter logic [9:0]  RESET_KP         = 10'd64,
   parameter logic [15:0] RESET_KI         = 16'd64,
   parameter logic [15:0] RESET_LOCK_COUNT = 16'd64,
-  parameter logic [4:0]  RESET_COARSE     = 5'd16,
-  parameter logic [6:0]  RESET_FINE       = 7'd64,
-  parameter logic [2:0]  RESET_STATE      = STATE_TRACK,
+  parameter logic [4:0]  RESET_COARSE     = 5'd0,
+  parameter logic [6:0]  RESET_FINE       = 7'd114,
+  parameter logic [2:0]  RESET_STATE      = STATE_START,
   parameter logic [6:0]  RESET_BAND_STEP  = 7'd64
 ) (
   input  logic        clk_fb,
@@ -36,6 +36,10 @@ module cedrin_ctrl
   output logic        cal_fail,
   output logic [6:0]  tdc_code
 );
+
+  // Reset enters the start-up sequence at the codes the band search starts
+  // from. A bench that starts in tracking sets RESET_STATE and the codes on
+  // its own instance.
 
   if (RESET_RATIO < 5'd16) begin : gen_ratio_check
     $error("RESET_RATIO must lie in 16..31");

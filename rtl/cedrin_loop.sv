@@ -10,10 +10,10 @@ module cedrin_loop
   parameter logic [4:0]  RESET_RATIO     = 5'd20,
   parameter logic [9:0]  RESET_KP        = 10'd64,
   parameter logic [15:0] RESET_KI        = 16'd64,
-  parameter logic [4:0]  RESET_COARSE    = 5'd16,
-  parameter logic [6:0]  RESET_FINE      = 7'd64,
-  parameter logic [2:0]  RESET_STATE     = STATE_TRACK,
-  parameter logic [6:0]  RESET_BAND_STEP = 7'd72
+  parameter logic [4:0]  RESET_COARSE    = 5'd0,
+  parameter logic [6:0]  RESET_FINE      = 7'd114,
+  parameter logic [2:0]  RESET_STATE     = STATE_START,
+  parameter logic [6:0]  RESET_BAND_STEP = 7'd64
 ) (
   input  logic        clk_fb,
   input  logic        reset,

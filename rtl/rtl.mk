@@ -8,6 +8,8 @@ RTL_SOURCES   := rtl/cedrin_pkg.sv rtl/cedrin_reg.sv rtl/cedrin_sync.sv \
                  rtl/cedrin_loop.sv rtl/cedrin_ctrl.sv
 RTL_COSIM_DIR := build/cosim
 RTL_COSIM     := $(RTL_COSIM_DIR)/cedrin_cosim.so
+RTL_SMOKE_DIR := build/cosim_smoke
+RTL_SMOKE     := $(RTL_SMOKE_DIR)/cedrin_cosim.so
 RTL_TB_DIR    := build/tb
 RTL_TB        := $(RTL_TB_DIR)/ctrl_tb.vvp
 
@@ -22,10 +24,15 @@ cosim: $(RTL_COSIM)
 $(RTL_COSIM): $(RTL_SOURCES) rtl/cedrin_cosim.sv rtl/build_cosim.sh
 	rtl/build_cosim.sh $(RTL_COSIM_DIR)
 
-cosim-smoke: $(RTL_COSIM)
-	ngspice -b tb/cosim_smoke.sp > $(RTL_COSIM_DIR)/smoke.log 2>&1
-	grep -E '^[a-z_]+ = ' $(RTL_COSIM_DIR)/smoke.log
-	grep -q '^smoke_failures = 0$$' $(RTL_COSIM_DIR)/smoke.log
+# The smoke test tracks from coarse 16 and fine 64, so it has its own build
+# with those reset values; the product's reset runs the start-up sequence.
+cosim-smoke: $(RTL_SMOKE)
+	ngspice -b tb/cosim_smoke.sp > $(RTL_SMOKE_DIR)/smoke.log 2>&1
+	grep -E '^[a-z_]+ = ' $(RTL_SMOKE_DIR)/smoke.log
+	grep -q '^smoke_failures = 0$$' $(RTL_SMOKE_DIR)/smoke.log
+
+$(RTL_SMOKE): $(RTL_SOURCES) rtl/cedrin_cosim.sv rtl/build_cosim.sh
+	rtl/build_cosim.sh $(RTL_SMOKE_DIR) RESET_STATE=6 RESET_COARSE=16 RESET_FINE=64
 
 # ----------------------------------------------------------------------------
 # Testbench and lint

@@ -2,10 +2,9 @@ Cedrin logic co-simulation smoke test
 * ============================================================================
 * cosim_smoke.sp  d_cosim bit order and loop latency check
 * ============================================================================
-* Run from the project root after the cosim build (make cosim):
-*   ngspice -b tb/cosim_smoke.sp
-* The library has its default reset values: N = 20, kp = 64, ki = 64,
-* coarse 16, fine 64, tracking. rst_n is held high from the start, so the
+* Run from the project root with make cosim-smoke, which builds the library
+* with a reset state of tracking at coarse 16 and fine 64 and the default
+* N = 20, kp = 64 and ki = 64. rst_n is held high from the start, so the
 * logic must show its presets before the first clock edge.
 
 .param vdd=0.7
@@ -56,7 +55,7 @@ Ain [clk_fb clk_ref step step_n one zero]
 * rst_n, clk_ref, clk_fb, then tdc_q[63:40], tdc_q[39:32], tdc_q[31:0].
 * Outputs from out_vec[27] down to out_vec[0].
 
-.model cedrin d_cosim(simulation="build/cosim/cedrin_cosim.so" delay=1p)
+.model cedrin d_cosim(simulation="build/cosim_smoke/cedrin_cosim.so" delay=1p)
 
 Acedrin [
 + d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero

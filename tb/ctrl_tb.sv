@@ -13,7 +13,9 @@ module ctrl_tb;
   localparam int          TDC_SETTLE  = 50;     // TDC word valid after DIV rises
   localparam logic [63:0] ODD_TAPS    = {32{2'b10}};
 
-  // Reset values of the main instance, away from the defaults
+  // Reset values of the main instance, away from the defaults, tracking
+  // from its presets
+  localparam logic [2:0]  DUT_STATE      = STATE_TRACK;
   localparam logic [4:0]  DUT_RATIO      = 5'd24;
   localparam logic [9:0]  DUT_KP         = 10'd100;
   localparam logic [15:0] DUT_KI         = 16'd100;
@@ -60,6 +62,7 @@ module ctrl_tb;
   logic        default_tdc_cal, default_tdc_late, default_lock, default_lol, default_cal_fail;
 
   cedrin_ctrl #(
+    .RESET_STATE      (DUT_STATE),
     .RESET_RATIO      (DUT_RATIO),
     .RESET_KP         (DUT_KP),
     .RESET_KI         (DUT_KI),
@@ -276,8 +279,9 @@ module ctrl_tb;
 
     check(coarse == DUT_COARSE && fine == DUT_FINE && div_p == DUT_RATIO - 16,
           "codes and divider word take the parameter reset values");
-    check(default_coarse == 5'd16 && default_fine == 7'd64 && default_div_p == 4'd4,
-          "default reset values 16, 64 and N = 20");
+    check(default_coarse == 5'd0 && default_fine == 7'd114 && default_div_p == 4'd4,
+          "default reset codes of the band search, coarse 0 and fine 114, at N = 20");
+    check(dut_default.loop.state == LOOP_SEARCH, "default reset runs the band search");
     check(!tdc_cal && !tdc_late && !cal_fail && !lock && !lol, "status outputs clear after reset");
 
     reg_read(ADDR_RATIO, data);         check(data == DUT_RATIO, "RATIO reset value");
@@ -300,8 +304,12 @@ module ctrl_tb;
     check(default_rdata == 16'd64, "default KI 64 (Kp/32)");
     reg_read(ADDR_LOCK_COUNT, data);
     check(default_rdata == 16'd64, "default LOCK_COUNT 64");
-    reg_read(ADDR_STATUS, data);
-    check(default_rdata[6:4] == STATE_TRACK, "default state is tracking");
+    reg_read(ADDR_STATE, data);
+    check(default_rdata == 16'(STATE_START), "default STATE is the start-up sequence");
+    reg_read(ADDR_PRESET_COARSE, data);
+    check(default_rdata == 16'd0, "default PRESET_COARSE 0");
+    reg_read(ADDR_PRESET_FINE, data);
+    check(default_rdata == 16'd114, "default PRESET_FINE 114");
   endtask
 
   task automatic test_decoder;

@@ -25,13 +25,8 @@ module logic_bench;
   logic [3:0]  div_p;
   logic        tdc_cal, tdc_late, lock, lol, cal_fail;
 
-  // Reset codes at the start of the band search
-  cedrin_ctrl #(
-    .RESET_STATE      (STATE_START),
-    .RESET_COARSE     (5'd0),
-    .RESET_FINE       (7'd114),
-    .RESET_LOCK_COUNT (16'd64)
-  ) dut (
+  // The product's own reset values
+  cedrin_ctrl dut (
     .clk_fb, .clk_ref, .rst_n, .tdc_q,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .coarse, .fine, .div_p, .tdc_cal, .tdc_late, .lock, .lol, .cal_fail, .tdc_code
@@ -87,6 +82,18 @@ module logic_bench;
       lol_seen = 1'b1;
     loop_updates++;
   end
+
+  // Sequencer states in the order first entered, and register writes
+  logic [3:0] states_entered [$];
+  int         writes_seen = 0;
+
+  always @(posedge clk_fb)
+    if (rst_n && (states_entered.size() == 0 || states_entered[$] != dut.loop.state))
+      states_entered.push_back(dut.loop.state);
+
+  always @(posedge clk_ref)
+    if (reg_we)
+      writes_seen++;
 
   // R2: the coarse code must reach the lowest band before div_p changes
   logic [3:0] div_p_before;
@@ -246,6 +253,32 @@ module logic_bench;
           $sformatf("phase error %0.1f ps within 4 taps", plant.phase_error_s * 1.0e12));
     reg_read(ADDR_STATUS, data);
     check(data[0] && !data[2] && data[7:4] == LOOP_TRACK, "STATUS reads lock and tracking");
+  endtask
+
+  // Reset released and nothing written: the product's reset must run the
+  // whole start-up sequence and lock at its reset ratio
+  task automatic reset_start;
+    logic [3:0] wanted [7];
+    int         next = 0;
+    bit         in_order;
+    string      text;
+
+    wanted = '{LOOP_RESTART, LOOP_SEARCH, LOOP_FREQUENCY, LOOP_TDC_OFFSET, LOOP_TDC_PERIOD, LOOP_ACQUIRE,
+               LOOP_GAIN};
+    states_entered.delete();
+    cold_start(20);
+    foreach (states_entered[k])
+      if (next < 7 && states_entered[k] == wanted[next])
+        next++;
+    in_order = next == 7 && states_entered[0] == LOOP_RESTART;
+    text = "";
+    foreach (states_entered[k])
+      if (k < 12)
+        text = {text, $sformatf(" %0d", states_entered[k])};
+    $display("reset_states =%s", text);
+    check(in_order, "search, frequency step, TDC calibration, acquisition and gain measurement from reset");
+    check(writes_seen == 0, $sformatf("no register written (%0d writes)", writes_seen));
+    check(dut.loop.calibrated && dut.loop.state == LOOP_TRACK, "tracking with the calibrated gain");
   endtask
 
   // DCO offset in eight steps across one band step (about 5.2% at 5 GHz),
@@ -450,7 +483,8 @@ module logic_bench;
     if (!$value$plusargs("case=%s", case_name))
       $fatal(1, "no case: give +case=NAME");
 
-    if      (case_name == "cold_16")         cold_start(16);
+    if      (case_name == "reset_start")     reset_start;
+    else if (case_name == "cold_16")         cold_start(16);
     else if (case_name == "cold_20")         cold_start(20);
     else if (case_name == "cold_24")         cold_start(24);
     else if (case_name == "offset_sweep")    offset_sweep;

@@ -26,20 +26,32 @@ module reset_test;
   // Instances
   // --------------------------------------------------------------------------
 
+  // The product's own reset values (start-up sequence), then tracking and
+  // hold from presets, as the benches that start in a loop state build it
   for (genvar i = 0; i < INSTANCES; i++) begin : gen_dut
-    localparam logic [2:0] MODE = i == 0 ? STATE_TRACK : i == 1 ? STATE_START : STATE_HOLD;
-
     logic [15:0] reg_rdata;
     logic [4:0]  coarse;
     logic [6:0]  fine, tdc_code;
     logic [3:0]  div_p;
     logic        tdc_cal, tdc_late, lock, lol, cal_fail;
 
-    cedrin_ctrl #(.RESET_STATE(MODE)) dut (
-      .clk_fb, .clk_ref, .rst_n, .tdc_q,
-      .reg_addr, .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata,
-      .coarse, .fine, .div_p, .tdc_cal, .tdc_late, .lock, .lol, .cal_fail, .tdc_code
-    );
+    if (i == 0) begin : g_product
+      cedrin_ctrl dut (
+        .clk_fb, .clk_ref, .rst_n, .tdc_q,
+        .reg_addr, .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata,
+        .coarse, .fine, .div_p, .tdc_cal, .tdc_late, .lock, .lol, .cal_fail, .tdc_code
+      );
+    end else begin : g_preset
+      cedrin_ctrl #(
+        .RESET_STATE  (i == 1 ? STATE_TRACK : STATE_HOLD),
+        .RESET_COARSE (5'd16),
+        .RESET_FINE   (7'd64)
+      ) dut (
+        .clk_fb, .clk_ref, .rst_n, .tdc_q,
+        .reg_addr, .reg_wdata(16'd0), .reg_we(1'b0), .reg_rdata,
+        .coarse, .fine, .div_p, .tdc_cal, .tdc_late, .lock, .lol, .cal_fail, .tdc_code
+      );
+    end
 
     assign outputs[i] = {reg_rdata, coarse, fine, div_p, tdc_cal, tdc_late, lock, lol, cal_fail, tdc_code};
   end

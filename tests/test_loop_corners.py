@@ -599,3 +599,12 @@ def test_a_run_placed_twice_wrong_stops_the_bench():
 
     with pytest.raises(loop_corners.CornerError, match="not where REF was placed"):
         loop_corners.placed_run("locked run", 4.4540e-9, run, lambda text: None)
+
+
+def test_corner_flow_builds_the_logic_in_tracking_from_its_presets(monkeypatch, tmp_path):
+    setup = fake_flow(monkeypatch, tmp_path, "tt")
+    built = []
+    monkeypatch.setattr(loop_bench, "build_cosim", lambda setup, presets: built.append(presets) or tmp_path / "logic.so")
+    assert loop_corners.corner_bench(setup, lambda text: None) == 0
+    assert built and built[0]["RESET_STATE"] == 6
+    assert (built[0]["RESET_COARSE"], built[0]["RESET_FINE"], built[0]["RESET_RATIO"]) == (22, 71, 20)
