@@ -23,7 +23,7 @@ RESET_TEST = ROOT / "tb" / "reset_test.sv"
 FIT = ROOT / "tests" / "cases" / "model_fit_tt.txt"
 
 CASES = ("reset_start", "cold_16", "cold_20", "cold_24", "offset_sweep", "cal_fail_low", "cal_fail_high", "ratio_write",
-         "drift_step", "trial_mid", "trial_error", "crossing", "frequency_step")
+         "drift_step", "drift_sparse", "broken_run", "trial_mid", "trial_error", "crossing", "frequency_step")
 TOOLS = ("verilator", "iverilog", "vvp")
 CASE_LIMIT_S = 600          # a hung simulation is a failure, never a pass
 
@@ -144,7 +144,7 @@ def main():
         code, text = run([str(binary), f"+fit={FIT}", f"+case={name}"], folder / f"case_{name}.log",
                          folder, CASE_LIMIT_S)
         for line in text.splitlines():
-            if line.startswith(("reset_states", "cold_lock_us", "relock_us", "lol_cycles", "drift_", "trial_", "crossing_", "ratio =", "sweep")):
+            if line.startswith(("reset_states", "cold_lock_us", "relock_us", "lol_cycles", "drift_", "broken_", "trial_", "crossing_", "ratio =", "sweep")):
                 print(f"# {name}: {line}")
         try:
             if code != 0:

@@ -81,6 +81,7 @@ module cedrin_loop
   localparam int          GAIN_CYCLES   = 64;
   localparam logic [11:0] ACQUIRE_LIMIT = 12'd2048;
   localparam logic [6:0]  SETTLE_CYCLES = 7'd64;
+  localparam int          STEP_GOOD_RUN = 8;       // good samples in a row before a coarse step in lock
 
   // Odd taps of the line are inverted at the sampling elements
   localparam logic [63:0] ODD_TAPS = {32{2'b10}};
@@ -286,6 +287,7 @@ module cedrin_loop
 
   logic        tracking, acquiring, stepping, loop_closed, update;
   logic        lock_detected, good, settled;
+  logic [15:0] lock_run;
   logic [10:0] step_up_size, step_down_size;
   logic        drift_up, drift_down, rail_up, rail_down, trial_up, trial_down;
   logic        step_up, step_down;
@@ -300,15 +302,20 @@ module cedrin_loop
   assign step_up_size   = step_table[coarse];
   assign step_down_size = step_table[coarse - 5'd1];
 
-  assign drift_up   = lock_detected && good && settled && fine > FINE_HIGH && coarse != 5'd31;
-  assign drift_down = lock_detected && good && settled && fine < FINE_LOW  && coarse != 5'd0;
+  // Coarse steps in lock wait for a run of good samples, since a lone good
+  // sample among wide ones says nothing about the frequency.
+  logic good_run;
+
+  assign good_run   = good && lock_run >= 16'(STEP_GOOD_RUN - 1);
+  assign drift_up   = lock_detected && good_run && settled && fine > FINE_HIGH && coarse != 5'd31;
+  assign drift_down = lock_detected && good_run && settled && fine < FINE_LOW  && coarse != 5'd0;
   assign rail_up    = acquiring && settled && integrator == I_MAX && coarse != 5'd31;
   assign rail_down  = acquiring && settled && integrator == '0    && coarse != 5'd0;
   // The trial waits until the step lands TRIAL_MARGIN codes inside the centre
   // window, so that drift tracking does not step straight back.
-  assign trial_up   = tracking && !trial_done && lock_detected && good && settled && coarse != 5'd31 &&
+  assign trial_up   = tracking && !trial_done && lock_detected && good_run && settled && coarse != 5'd31 &&
                       {1'b0, fine} >= {1'b0, step_up_size[10:4]} + 8'(FINE_LOW) + 8'(TRIAL_MARGIN);
-  assign trial_down = tracking && !trial_done && lock_detected && good && settled && coarse != 5'd0 &&
+  assign trial_down = tracking && !trial_done && lock_detected && good_run && settled && coarse != 5'd0 &&
                       {1'b0, fine} + {1'b0, step_down_size[10:4]} + 8'(TRIAL_MARGIN) <= 8'(FINE_HIGH);
 
   // The PI update's integrator base follows a step before sample_valid,
@@ -478,15 +485,17 @@ module cedrin_loop
   // --------------------------------------------------------------------------
   // Lock needs lock_count consecutive samples with |e| < 4 (a count of 0 acts
   // as 1). In tracking, lock is lost, and lol set until reset or a clear
-  // command, after four saturated samples in a row, or while locked after
-  // LOSS_RUN samples in a row with |e| of 4 or more. The second rule catches
-  // a frequency error that keeps the code inside the span.
+  // command, after four saturated samples in a row, or while locked when a
+  // count of wide samples reaches LOSS_COUNT. The count rises on a sample
+  // with |e| of 4 or more and falls on a good one, so a frequency error that
+  // keeps the code inside the span is caught even when a good sample breaks
+  // the run now and then (31 wide samples of every 32 reach the count after
+  // 33). Coarse steps leave the count running.
 
-  localparam int LOSS_RUN = 32;
+  localparam int LOSS_COUNT = 32;
 
-  logic [15:0] lock_run;
   logic [2:0]  saturated_run;
-  logic [5:0]  wide_run;
+  logic [5:0]  wide_count;
   logic        saturated, lock_reached, lost;
 
   assign good         = (error > -8'sd4) && (error < 8'sd4);
@@ -494,7 +503,7 @@ module cedrin_loop
   assign lock_reached = good && ({1'b0, lock_run} + 17'd1 >= {1'b0, lock_count});
   assign lost         = tracking && update &&
                         ((saturated && saturated_run >= 3'd3) ||
-                         (lock_detected && settled && !good && wide_run >= 6'(LOSS_RUN - 1)));
+                         (lock_detected && !good && wide_count >= 6'(LOSS_COUNT - 1)));
 
   // Tracking and its coarse steps form one span for the detector
   function automatic logic [1:0] lock_span(input logic [3:0] loop_state);
@@ -510,14 +519,14 @@ module cedrin_loop
     if (reset) begin
       lock_run      <= '0;
       saturated_run <= '0;
-      wide_run      <= '0;
+      wide_count    <= '0;
       lock_detected <= 1'b0;
       lol           <= 1'b0;
     end else begin
       if (lock_restart) begin
         lock_run      <= '0;
         saturated_run <= '0;
-        wide_run      <= '0;
+        wide_count    <= '0;
         lock_detected <= 1'b0;
       end else if (update) begin
         if (!good)
@@ -530,10 +539,12 @@ module cedrin_loop
         else if (saturated_run != 3'd4)
           saturated_run <= saturated_run + 3'd1;
 
-        if (good || lost)
-          wide_run <= '0;
-        else if (wide_run != 6'(LOSS_RUN))
-          wide_run <= wide_run + 6'd1;
+        if (!lock_detected || lost)
+          wide_count <= '0;
+        else if (!good)
+          wide_count <= wide_count + 6'd1;
+        else if (wide_count != 6'd0)
+          wide_count <= wide_count - 6'd1;
 
         if (lost)
           lock_detected <= 1'b0;

@@ -521,6 +521,19 @@ module ctrl_tb;
     check(!lock && lol, "lock and lol outputs after a wide run");
     reg_write(ADDR_CONTROL, 16'd1 << CONTROL_CLEAR_LOL);
     present_cycles(32, 8);
+
+    // wide samples broken by one good sample in 32: the count of wide
+    // samples falls by one on the good sample and reaches 32 on the 34th
+    check(dut.loop.lock && !dut.loop.lol, "locked again before the broken run");
+    present_cycles(37, 31);
+    present(32);
+    present(37);
+    check(dut.loop.lock && !dut.loop.lol, "31 wide, 1 good and 1 wide sample keep lock");
+    present(37);
+    after_edge;
+    check(!dut.loop.lock && dut.loop.lol, "the next wide sample drops lock and sets lol");
+    reg_write(ADDR_CONTROL, 16'd1 << CONTROL_CLEAR_LOL);
+    present_cycles(32, 8);
   endtask
 
   // Sequencer entry: with clk_fb at the reference rate and the TDC model

@@ -16,7 +16,8 @@ module logic_bench;
   // --------------------------------------------------------------------------
 
   logic        clk_ref, clk_fb, rst_n = 1'b0;
-  logic [63:0] tdc_q;
+  logic [63:0] tdc_q, tdc_plant, tdc_forced = '0;
+  bit          tdc_override = 1'b0;
   logic [3:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0, reg_rdata;
   logic        reg_we = 1'b0;
@@ -33,8 +34,15 @@ module logic_bench;
   );
 
   cedrin_plant plant (
-    .coarse, .fine, .div_p, .tdc_cal, .tdc_late, .clk_ref, .clk_fb, .tdc_q
+    .coarse, .fine, .div_p, .tdc_cal, .tdc_late, .clk_ref, .clk_fb, .tdc_q(tdc_plant)
   );
+
+  // A case can replace the TDC word; it changes just after the plant's own
+  assign tdc_q = tdc_override ? tdc_forced : tdc_plant;
+
+  function automatic logic [63:0] tdc_word(input int code);
+    return (code <= 0 ? 64'd0 : {64{1'b1}} >> (64 - code)) ^ {32{2'b10}};
+  endfunction
 
   // --------------------------------------------------------------------------
   // Bookkeeping
@@ -363,6 +371,76 @@ module logic_bench;
     check(worst_error <= 10, $sformatf("|e| at most 10 codes through the drift steps (%0d)", worst_error));
   endtask
 
+  // RV23: from lock, e = +20 on 31 of every 32 samples and e = 0 on the
+  // 32nd, for 2,000 samples. Lock must drop, with lol, before any coarse step.
+  task automatic broken_run;
+    int lol_sample = -1, steps = 0, coarse_seen;
+
+    cold_start(20);
+    coarse_seen = int'(coarse);
+    for (int n = 0; n < 2000; n++) begin
+      @(posedge clk_fb);
+      #2;
+      tdc_forced   = tdc_word(n % 32 == 31 ? 32 : 52);
+      tdc_override = 1'b1;
+      // the loop's own lol, since the restart moves the codes on the same edge
+      if (lol_sample < 0 && dut.loop.lol)
+        lol_sample = n;
+      if (lol_sample < 0 && int'(coarse) != coarse_seen) begin
+        steps++;
+        $display("broken run: coarse %0d to %0d at sample %0d", coarse_seen, coarse, n);
+      end
+      coarse_seen = int'(coarse);
+    end
+    @(posedge clk_fb);
+    #2 tdc_override = 1'b0;
+    $display("broken_lol_sample = %0d", lol_sample);
+    $display("broken_coarse_steps = %0d", steps);
+    check(lol_sample >= 0 && lol_sample <= 40,
+          $sformatf("lol within 40 samples of the broken run (sample %0d)", lol_sample));
+    check(!lock && lol, "lock low and lol set after the broken run");
+    check(steps == 0, $sformatf("no coarse step before lol (%0d)", steps));
+  endtask
+
+  // The drift of drift_step with one sample in 32 at e = +20: the lone wide
+  // samples must not lose lock, and the drift steps still go ahead
+  task automatic drift_sparse;
+    int steps_before, unlocked = 0, n = 0;
+
+    cold_start(20);
+    wait_ref(2000);
+    lol_seen     = 1'b0;
+    watch_error  = 1'b1;
+    steps_before = coarse_steps;
+    fork
+      begin
+        ramp_factor(0.955, 6000);
+        ramp_factor(1.0, 6000);
+        ramp_factor(1.10, 12000);
+      end
+      forever begin
+        @(posedge clk_fb);
+        #2;
+        tdc_forced   = tdc_word(52);
+        tdc_override = n % 32 == 31;
+        n++;
+      end
+      forever begin
+        @(posedge clk_ref);
+        if (!lock)
+          unlocked++;
+      end
+    join_any
+    disable fork;
+    tdc_override = 1'b0;
+    wait_ref(500);
+    watch_error = 1'b0;
+    $display("drift_sparse_coarse_steps = %0d", coarse_steps - steps_before);
+    check(coarse_steps - steps_before >= 2, $sformatf("drift steps taken (%0d)", coarse_steps - steps_before));
+    check(unlocked == 0 && !lol_seen && lock,
+          $sformatf("lock held through the drift with sparse wide samples (%0d cycles unlocked)", unlocked));
+  endtask
+
   // R1: locked mid-range the trial waits; the DCO is then moved until the
   // fine code reaches an overlap region. With a nominal band step far from
   // the true one (DR8) the trial must still hold lock and measure the step.
@@ -492,6 +570,8 @@ module logic_bench;
     else if (case_name == "cal_fail_high")   cannot_calibrate(24, 0.5, "a target above the highest band");
     else if (case_name == "ratio_write")     ratio_write;
     else if (case_name == "drift_step")      drift_step;
+    else if (case_name == "drift_sparse")    drift_sparse;
+    else if (case_name == "broken_run")      broken_run;
     else if (case_name == "trial_mid")       trial_from_mid(64);
     else if (case_name == "trial_error")     trial_from_mid(52);
     else if (case_name == "crossing")        crossing;
