@@ -490,7 +490,10 @@ module cedrin_loop
   // with |e| of 4 or more and falls on a good one, so a frequency error that
   // keeps the code inside the span is caught even when a good sample breaks
   // the run now and then (31 wide samples of every 32 reach the count after
-  // 33). Coarse steps leave the count running.
+  // 33). The count holds for SETTLE_CYCLES after a coarse step, since the
+  // phase error that a step leaves decays over about 30 samples. A coarse
+  // step in lock needs a run of good samples, so wide samples broken by lone
+  // good ones cannot hold the count off.
 
   localparam int LOSS_COUNT = 32;
 
@@ -503,7 +506,7 @@ module cedrin_loop
   assign lock_reached = good && ({1'b0, lock_run} + 17'd1 >= {1'b0, lock_count});
   assign lost         = tracking && update &&
                         ((saturated && saturated_run >= 3'd3) ||
-                         (lock_detected && !good && wide_count >= 6'(LOSS_COUNT - 1)));
+                         (lock_detected && settled && !good && wide_count >= 6'(LOSS_COUNT - 1)));
 
   // Tracking and its coarse steps form one span for the detector
   function automatic logic [1:0] lock_span(input logic [3:0] loop_state);
@@ -541,6 +544,8 @@ module cedrin_loop
 
         if (!lock_detected || lost)
           wide_count <= '0;
+        else if (!settled)
+          wide_count <= wide_count;
         else if (!good)
           wide_count <= wide_count + 6'd1;
         else if (wide_count != 6'd0)

@@ -20,9 +20,9 @@ A count of wide samples replaces the run. It rises by one on a sample with
 |e| of 4 or more and falls by one on a good sample, from zero while locked,
 and lock is lost with lol when it reaches 32. The rule for four saturated
 samples is unchanged. A coarse step in lock (drift or trial) now needs eight
-good samples in a row. The count keeps running through the 64 cycles after
-a coarse step, where the run was held, because the band-step error of a step
-is taken out within two cycles.
+good samples in a row. The count holds for the 64 cycles after a coarse
+step, as the run did (note "Logic: loss-of-lock count through a coarse
+step").
 
 ## 4. Run
 
