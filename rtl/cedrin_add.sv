@@ -6,33 +6,42 @@
 
 // Kogge-Stone prefix, the shallowest carry tree, since the PI update's sums
 // start late in the cycle. Yosys's own adder is a Brent-Kung tree, about
-// twice as deep. THREE = 1 first takes a third operand in through one level
-// of full adders.
+// twice as deep. OPERANDS of 3 or 4 first take c, then d, in through a level
+// of full adders each.
 
 module cedrin_add #(
-  parameter int WIDTH = 36,
-  parameter bit THREE = 1'b0
+  parameter int WIDTH    = 36,
+  parameter int OPERANDS = 2
 ) (
   input  logic [WIDTH-1:0] a,
   input  logic [WIDTH-1:0] b,
   input  logic [WIDTH-1:0] c,
+  input  logic [WIDTH-1:0] d,
   output logic [WIDTH-1:0] sum
 );
 
   // --------------------------------------------------------------------------
-  // Carry-save level
+  // Carry-save levels
   // --------------------------------------------------------------------------
 
   logic [WIDTH-1:0] x, y;
 
-  if (THREE) begin : g_three
-    assign x = a ^ b ^ c;
-    assign y = ((a & b) | (a & c) | (b & c)) << 1;
+  if (OPERANDS == 4) begin : g_four
+    logic [WIDTH-1:0] u, v;
+    assign u = a ^ b ^ c;
+    assign v = ((a & b) | (a & c) | (b & c)) << 1;
+    assign x = u ^ v ^ d;
+    assign y = ((u & v) | (u & d) | (v & d)) << 1;
+  end else if (OPERANDS == 3) begin : g_three
+    logic unused_d;
+    assign x        = a ^ b ^ c;
+    assign y        = ((a & b) | (a & c) | (b & c)) << 1;
+    assign unused_d = ^d;
   end else begin : g_two
-    logic unused_c;
-    assign x        = a;
-    assign y        = b;
-    assign unused_c = ^c;
+    logic unused_cd;
+    assign x         = a;
+    assign y         = b;
+    assign unused_cd = ^{c, d};
   end
 
   // --------------------------------------------------------------------------

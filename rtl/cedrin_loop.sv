@@ -52,18 +52,45 @@ module cedrin_loop
   // Number formats and sequencer constants
   // --------------------------------------------------------------------------
 
-  localparam int FRAC       = 21;              // fraction bits of the integrator
-  localparam int I_WIDTH    = 7 + FRAC;        // Q7.21, fine codes
-  localparam int GAIN_WIDTH = 16 + 9;          // gains in 2^-21 fine codes
-  localparam int SUM_WIDTH  = 36;              // signed datapath
+  // Preset gains in 2^-13 fine codes, rounded: KP counts 2^-8 and KI 2^-13,
+  // and the ratio's scale is Q1.8
+  function automatic logic [16:0] kp_preset(input logic [9:0] kp_value, input logic [8:0] scale_value);
+    logic [18:0] product;
+    product   = 19'(kp_value) * 19'(scale_value) + 19'd4;
+    kp_preset = 17'(product >> 3);
+  endfunction
+
+  function automatic logic [16:0] ki_preset(input logic [15:0] ki_value, input logic [8:0] scale_value);
+    logic [24:0] product;
+    product   = 25'(ki_value) * 25'(scale_value) + 25'd128;
+    ki_preset = 17'(product >> 8);
+  endfunction
+
+  // Boundary b to b + 1 toggles the trailing ones of b and the bit above, so
+  // in a binary bank its step depends on their number alone
+  function automatic logic [2:0] boundary_kind(input logic [3:0] boundary);
+    casez (boundary)
+      4'b???0: boundary_kind = 3'd0;
+      4'b??01: boundary_kind = 3'd1;
+      4'b?011: boundary_kind = 3'd2;
+      4'b0111: boundary_kind = 3'd3;
+      default: boundary_kind = 3'd4;
+    endcase
+  endfunction
+
+  localparam int FRAC       = 13;              // fraction bits of the integrator
+  localparam int I_WIDTH    = 7 + FRAC;        // Q7.13, fine codes
+  localparam int GAIN_WIDTH = 17;              // gains in 2^-13 fine codes a TDC code
+  localparam int SUM_WIDTH  = 24;              // signed datapath
   localparam int STEP_SHIFT = FRAC - 4;        // band steps are Q7.4
+  localparam int KINDS      = 5;               // kinds of coarse boundary
 
   localparam logic [I_WIDTH-1:0]          I_MAX        = {7'd127, {FRAC{1'b0}}};
   localparam logic [I_WIDTH-1:0]          I_RESET      = {RESET_FINE, {FRAC{1'b0}}};
   localparam logic signed [SUM_WIDTH-1:0] SUM_I_MAX    = {{(SUM_WIDTH - I_WIDTH){1'b0}}, I_MAX};
   localparam logic signed [SUM_WIDTH-1:0] HALF         = SUM_WIDTH'(1) << (FRAC - 1);
-  localparam logic [GAIN_WIDTH-1:0]       KP_EFF_RESET = (GAIN_WIDTH'(RESET_KP) * GAIN_WIDTH'(gain_scale(RESET_RATIO))) << 5;
-  localparam logic [GAIN_WIDTH-1:0]       KI_EFF_RESET = GAIN_WIDTH'(RESET_KI) * GAIN_WIDTH'(gain_scale(RESET_RATIO));
+  localparam logic [GAIN_WIDTH-1:0]       KP_EFF_RESET = kp_preset(RESET_KP, gain_scale(RESET_RATIO));
+  localparam logic [GAIN_WIDTH-1:0]       KI_EFF_RESET = ki_preset(RESET_KI, gain_scale(RESET_RATIO));
   localparam logic [10:0]                 STEP_RESET   = {RESET_BAND_STEP, 4'd0};
   localparam logic [3:0]                  STATE_RESET  = RESET_STATE == STATE_START ? LOOP_RESTART :
                                                          RESET_STATE == STATE_TRACK ? LOOP_TRACK : LOOP_HOLD;
@@ -144,9 +171,9 @@ module cedrin_loop
   logic [6:0]         fine_next;
   logic [I_WIDTH-1:0] integrator, integrator_next;
   logic [2:0]         mode_applied;
-  logic [10:0]        step_table      [32];
-  logic [10:0]        step_table_next [32];
-  logic [31:0]        step_measured, step_measured_next;
+  logic [10:0]        step_table      [KINDS];
+  logic [10:0]        step_table_next [KINDS];
+  logic [KINDS-1:0]   step_measured, step_measured_next;
 
   cedrin_reg #(.WIDTH(4), .RESET(STATE_RESET)) state_reg (
     .clk(clk_fb), .reset, .enable(1'b1), .d(state_next), .q(state));
@@ -166,7 +193,7 @@ module cedrin_loop
   cedrin_reg #(.WIDTH(3), .RESET(RESET_STATE)) mode_reg (
     .clk(clk_fb), .reset, .enable(1'b1), .d(mode), .q(mode_applied));
 
-  for (genvar b = 0; b < 32; b++) begin : gen_step_table
+  for (genvar b = 0; b < KINDS; b++) begin : gen_step_table
     cedrin_reg #(.WIDTH(11), .RESET(STEP_RESET)) step_reg (
       .clk(clk_fb), .reset, .enable(1'b1), .d(step_table_next[b]), .q(step_table[b]));
   end
@@ -191,90 +218,127 @@ module cedrin_loop
   logic [13:0]        quotient, quotient_next;
   logic [6:0]         settle, settle_next;
   logic               refine_armed, refine_armed_next, refine_up, refine_up_next;
-  logic [4:0]         refine_boundary, refine_boundary_next;
+  logic [2:0]         refine_kind, refine_kind_next;
   logic [I_WIDTH-1:0] refine_before, refine_before_next;
   logic               trial_done, trial_done_next;
   logic [10:0]        band_step_last_next;
 
   always_ff @(posedge clk_fb or posedge reset)
     if (reset) begin
-      counter         <= '0;
-      phase           <= '0;
-      window_run      <= 1'b0;
-      window_start    <= '0;
-      window_count    <= '0;
-      window_length   <= '0;
-      cal_sum         <= '0;
-      offset_sum      <= '0;
-      gain_sum        <= '0;
-      gain_base       <= '0;
-      previous_code   <= '0;
-      tdc_cal         <= 1'b0;
-      tdc_late        <= 1'b0;
-      tdc_period      <= '0;
-      kp_calibrated   <= '0;
-      calibrated      <= 1'b0;
-      divide_run      <= 1'b0;
-      divide_bit      <= '0;
-      divide_rest     <= '0;
-      quotient        <= '0;
-      settle          <= '0;
-      refine_armed    <= 1'b0;
-      refine_up       <= 1'b0;
-      refine_boundary <= '0;
-      refine_before   <= '0;
-      trial_done      <= 1'b0;
-      band_step_last  <= '0;
-      step_measured   <= '0;
+      counter        <= '0;
+      phase          <= '0;
+      window_run     <= 1'b0;
+      tdc_cal        <= 1'b0;
+      tdc_late       <= 1'b0;
+      tdc_period     <= '0;
+      kp_calibrated  <= '0;
+      calibrated     <= 1'b0;
+      divide_run     <= 1'b0;
+      settle         <= '0;
+      refine_armed   <= 1'b0;
+      trial_done     <= 1'b0;
+      band_step_last <= '0;
+      step_measured  <= '0;
     end else begin
-      counter         <= counter_next;
-      phase           <= phase_next;
-      window_run      <= window_run_next;
-      window_start    <= window_start_next;
-      window_count    <= window_count_next;
-      window_length   <= window_length_next;
-      cal_sum         <= cal_sum_next;
-      offset_sum      <= offset_sum_next;
-      gain_sum        <= gain_sum_next;
-      gain_base       <= gain_base_next;
-      if (sample_valid)
-        previous_code <= code;
-      tdc_cal         <= tdc_cal_next;
-      tdc_late        <= tdc_late_next;
-      tdc_period      <= tdc_period_next;
-      kp_calibrated   <= kp_calibrated_next;
-      calibrated      <= calibrated_next;
-      divide_run      <= divide_run_next;
-      divide_bit      <= divide_bit_next;
-      divide_rest     <= divide_rest_next;
-      quotient        <= quotient_next;
-      settle          <= settle_next;
-      refine_armed    <= refine_armed_next;
-      refine_up       <= refine_up_next;
-      refine_boundary <= refine_boundary_next;
-      refine_before   <= refine_before_next;
-      trial_done      <= trial_done_next;
-      band_step_last  <= band_step_last_next;
-      step_measured   <= step_measured_next;
+      counter        <= counter_next;
+      phase          <= phase_next;
+      window_run     <= window_run_next;
+      tdc_cal        <= tdc_cal_next;
+      tdc_late       <= tdc_late_next;
+      tdc_period     <= tdc_period_next;
+      kp_calibrated  <= kp_calibrated_next;
+      calibrated     <= calibrated_next;
+      divide_run     <= divide_run_next;
+      settle         <= settle_next;
+      refine_armed   <= refine_armed_next;
+      trial_done     <= trial_done_next;
+      band_step_last <= band_step_last_next;
+      step_measured  <= step_measured_next;
     end
+
+  // Data registers, each written by the sequencer before it is read, so
+  // they take no reset
+  always_ff @(posedge clk_fb) begin
+    window_start  <= window_start_next;
+    window_count  <= window_count_next;
+    window_length <= window_length_next;
+    cal_sum       <= cal_sum_next;
+    offset_sum    <= offset_sum_next;
+    gain_sum      <= gain_sum_next;
+    gain_base     <= gain_base_next;
+    divide_bit    <= divide_bit_next;
+    divide_rest   <= divide_rest_next;
+    quotient      <= quotient_next;
+    refine_up     <= refine_up_next;
+    refine_kind   <= refine_kind_next;
+    refine_before <= refine_before_next;
+    if (sample_valid)
+      previous_code <= code;
+  end
 
   // --------------------------------------------------------------------------
   // Gains
   // --------------------------------------------------------------------------
   // Preset gains are set for N = 20 and scaled by 20 / N. A calibrated Kp is
   // measured at the ratio in use, and its Ki is exactly Kp/32.
+  //
+  // The preset products are formed one bit of the scale a cycle. A round
+  // takes its operands in its first cycle and starts again whenever the
+  // ratio or a preset gain changes, so the loop has the new gains
+  // GAIN_ROUND cycles after the last change.
 
-  logic [GAIN_WIDTH-1:0] scale, kp_wanted, ki_wanted, kp_eff, ki_eff;
+  localparam logic [3:0] GAIN_ROUND = 4'd10;
 
-  assign scale     = {16'd0, gain_scale(ratio_applied)};
-  assign kp_wanted = calibrated ? {2'd0, kp_calibrated, 13'd0} : ({15'd0, kp} * scale) << 5;
-  assign ki_wanted = calibrated ? {7'd0, kp_calibrated, 8'd0}  : {9'd0, ki} * scale;
+  logic [3:0]            gain_cycle;
+  logic                  gain_changed;
+  logic [4:0]            ratio_taken;
+  logic [9:0]            kp_taken;
+  logic [15:0]           ki_taken;
+  logic [8:0]            scale_left;
+  logic [18:0]           kp_shifted, kp_product;
+  logic [24:0]           ki_shifted, ki_product;
+  logic [GAIN_WIDTH-1:0] kp_wanted, ki_wanted, kp_eff, ki_eff;
+
+  // the operands taken are unknown only before the first cycle of the first round
+  assign gain_changed = gain_cycle != 4'd0 && (ratio_taken != ratio_applied || kp_taken != kp || ki_taken != ki);
+
+  always_ff @(posedge clk_fb or posedge reset)
+    if (reset)
+      gain_cycle <= '0;
+    else if (gain_changed)
+      gain_cycle <= '0;
+    else if (gain_cycle != GAIN_ROUND)
+      gain_cycle <= gain_cycle + 4'd1;
+
+  // products rounded to 2^-13 fine codes, from 2^-16 and 2^-21
+  always_ff @(posedge clk_fb)
+    if (gain_cycle == 4'd0) begin
+      ratio_taken <= ratio_applied;
+      kp_taken    <= kp;
+      ki_taken    <= ki;
+      scale_left  <= gain_scale(ratio_applied);
+      kp_shifted  <= 19'(kp);
+      ki_shifted  <= 25'(ki);
+      kp_product  <= 19'd4;
+      ki_product  <= 25'd128;
+    end else if (gain_cycle != GAIN_ROUND) begin
+      scale_left <= scale_left >> 1;
+      kp_shifted <= kp_shifted << 1;
+      ki_shifted <= ki_shifted << 1;
+      if (scale_left[0]) begin
+        kp_product <= kp_product + kp_shifted;
+        ki_product <= ki_product + ki_shifted;
+      end
+    end
+
+  assign kp_wanted = calibrated ? {2'd0, kp_calibrated, 5'd0} : GAIN_WIDTH'(kp_product >> 3);
+  assign ki_wanted = calibrated ? {7'd0, kp_calibrated}       : GAIN_WIDTH'(ki_product >> 8);
 
   cedrin_reg #(.WIDTH(GAIN_WIDTH), .RESET(KP_EFF_RESET)) kp_eff_reg (
-    .clk(clk_fb), .reset, .enable(1'b1), .d(kp_wanted), .q(kp_eff));
+    .clk(clk_fb), .reset, .enable(calibrated || (gain_cycle == GAIN_ROUND && !gain_changed)), .d(kp_wanted), .q(kp_eff));
 
   cedrin_reg #(.WIDTH(GAIN_WIDTH), .RESET(KI_EFF_RESET)) ki_eff_reg (
-    .clk(clk_fb), .reset, .enable(1'b1), .d(ki_wanted), .q(ki_eff));
+    .clk(clk_fb), .reset, .enable(calibrated || (gain_cycle == GAIN_ROUND && !gain_changed)), .d(ki_wanted), .q(ki_eff));
 
   // --------------------------------------------------------------------------
   // Coarse steps of drift tracking, acquisition and the band-step trial
@@ -299,14 +363,19 @@ module cedrin_loop
   assign update      = loop_closed && sample_valid;
   assign settled     = settle == 7'd0;
 
-  assign step_up_size   = step_table[coarse];
-  assign step_down_size = step_table[coarse - 5'd1];
+  logic [2:0] kind_up, kind_down;
+
+  assign kind_up        = boundary_kind(coarse[3:0]);
+  assign kind_down      = boundary_kind(coarse[3:0] - 4'd1);
+  assign step_up_size   = step_table[kind_up];
+  assign step_down_size = step_table[kind_down];
 
   // Coarse steps in lock wait for a run of good samples, since a lone good
-  // sample among wide ones says nothing about the frequency.
+  // sample among wide ones says nothing about the frequency. The run is of
+  // the samples before this one, so the step is known before the code.
   logic good_run;
 
-  assign good_run   = good && lock_run >= 16'(STEP_GOOD_RUN - 1);
+  assign good_run   = lock_run >= 16'(STEP_GOOD_RUN);
   assign drift_up   = lock_detected && good_run && settled && fine > FINE_HIGH && coarse != 5'd31;
   assign drift_down = lock_detected && good_run && settled && fine < FINE_LOW  && coarse != 5'd0;
   assign rail_up    = acquiring && settled && integrator == I_MAX && coarse != 5'd31;
@@ -334,7 +403,7 @@ module cedrin_loop
   // I' = clamp(clamp(I + step) + Ki e) and fine = clamp(round(I' + Kp e)),
   // with e = code - 32. Only the code is late, so each product is split as
   // X l + 8 X h (l and h the code's low and high bits) with the multiples
-  // prepared from registers, and the bases, -32 X and the rounding half go
+  // prepared from registers, and the base, -32 X and the rounding half go
   // into one prepared operand. The clamps are unfolded: past a rail the
   // control is the rail plus Kp e, otherwise the base plus (Ki + Kp) e.
 
@@ -346,86 +415,99 @@ module cedrin_loop
                                value[I_WIDTH-1:0];
   endfunction
 
-  wide_t kp_wide, ki_wide, kpi_wide, step_wide_up, step_wide_down;
+  function automatic logic [6:0] clamp_fine(input logic signed [SUM_WIDTH-FRAC:0] value);
+    return value < 0   ? 7'd0   :
+           value > 127 ? 7'd127 :
+                         value[6:0];
+  endfunction
 
-  assign kp_wide        = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, kp_eff};
-  assign ki_wide        = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, ki_eff};
-  assign kpi_wide       = kp_wide + ki_wide;
-  assign step_wide_up   = $signed({25'd0, step_up_size})   <<< STEP_SHIFT;
-  assign step_wide_down = $signed({25'd0, step_down_size}) <<< STEP_SHIFT;
+  wide_t kp_wide, ki_wide, kpi_wide, step_wide, base;
 
-  // Multiples of each gain, selected by the code's low and high bits. A code
-  // of 64 has its low bits zero, so the high multiple is then 64 X.
-  wide_t ki_low [8], kp_low [8], kpi_low [8];
-  wide_t ki_high[8], kp_high[8], kpi_high[8];
+  assign kp_wide  = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, kp_eff};
+  assign ki_wide  = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, ki_eff};
+  assign kpi_wide = kp_wide + ki_wide;
+
+  // one base, since the coarse step is decided ahead of the code
+  assign step_wide = step_up_any   ? -($signed({13'd0, step_up_size}) <<< STEP_SHIFT) :
+                     step_down_any ?   $signed({13'd0, step_down_size}) <<< STEP_SHIFT  : '0;
+  assign base      = {{(SUM_WIDTH - I_WIDTH){1'b0}},
+                      clamp_integrator({{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator} + step_wide)};
+
+  // Each product is taken in base-4 digits of the code: bits 1:0, 3:2 and
+  // 6:4, the last at most 4 since the code is at most 64. A digit selects a
+  // multiple 0 to 4 of the gain, and 3 X is the one that needs a sum.
+  function automatic wide_t multiple(input wide_t x, input wide_t x3, input logic [2:0] digit);
+    case (digit)
+      3'd0:    return '0;
+      3'd1:    return x;
+      3'd2:    return x <<< 1;
+      3'd3:    return x3;
+      default: return x <<< 2;
+    endcase
+  endfunction
+
+  wide_t ki_three, kp_three, kpi_three;
+  wide_t ki_digit [3], kp_digit [3], kpi_digit [3];
+
+  assign ki_three  = ki_wide + (ki_wide <<< 1);
+  assign kp_three  = kp_wide + (kp_wide <<< 1);
+  assign kpi_three = kpi_wide + (kpi_wide <<< 1);
+
+  logic [2:0] digit [3];
+
+  assign digit[0] = {1'b0, code[1:0]};
+  assign digit[1] = {1'b0, code[3:2]};
+  assign digit[2] = code[6:4];
 
   always_comb
-    for (int m = 0; m < 8; m++) begin
-      ki_low[m]   = ki_wide * wide_t'(m);
-      kp_low[m]   = kp_wide * wide_t'(m);
-      kpi_low[m]  = kpi_wide * wide_t'(m);
-      ki_high[m]  = ki_low[m] <<< 3;
-      kp_high[m]  = kp_low[m] <<< 3;
-      kpi_high[m] = kpi_low[m] <<< 3;
+    for (int k = 0; k < 3; k++) begin
+      ki_digit[k]  = multiple(ki_wide, ki_three, digit[k]) <<< (2 * k);
+      kp_digit[k]  = multiple(kp_wide, kp_three, digit[k]) <<< (2 * k);
+      kpi_digit[k] = multiple(kpi_wide, kpi_three, digit[k]) <<< (2 * k);
     end
 
-  wide_t ki_code_low, kp_code_low, kpi_code_low, ki_code_high, kp_code_high, kpi_code_high;
-
-  assign ki_code_low   = ki_low[code[2:0]];
-  assign kp_code_low   = kp_low[code[2:0]];
-  assign kpi_code_low  = kpi_low[code[2:0]];
-  assign ki_code_high  = code[6] ? ki_wide <<< 6  : ki_high[code[5:3]];
-  assign kp_code_high  = code[6] ? kp_wide <<< 6  : kp_high[code[5:3]];
-  assign kpi_code_high = code[6] ? kpi_wide <<< 6 : kpi_high[code[5:3]];
-
-  // integrator bases, each clamped
-  wide_t base_none, base_up, base_down;
-
-  assign base_none = {{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator};
-  assign base_up   = {{(SUM_WIDTH - I_WIDTH){1'b0}}, clamp_integrator(base_none - step_wide_up)};
-  assign base_down = {{(SUM_WIDTH - I_WIDTH){1'b0}}, clamp_integrator(base_none + step_wide_down)};
-
   // prepared operands: base - 32 Ki for the integrator, base - 32 (Ki + Kp)
-  // + half for the control, and each rail - 32 Kp + half
-  wide_t integral_none, integral_up, integral_down, control_none, control_up, control_down;
-  wide_t rail_low, rail_high, integral_prepared, control_prepared;
+  // + half for the control, and half - 32 Kp for the proportional term. In
+  // the cycle that corrects a coarse step the proportional sum is taken
+  // instead as fine / 8 + Kp (code - previous code), and the previous
+  // sample's Kp code is its proportional sum less the same prepared operand.
+  wide_t integral_prepared, control_prepared, proportional_prepared, proportional_operand;
+  wide_t proportional_previous;
+  logic  correcting;
 
-  assign integral_none = base_none - (ki_wide <<< 5);
-  assign integral_up   = base_up   - (ki_wide <<< 5);
-  assign integral_down = base_down - (ki_wide <<< 5);
-  assign control_none  = base_none - (kpi_wide <<< 5) + HALF;
-  assign control_up    = base_up   - (kpi_wide <<< 5) + HALF;
-  assign control_down  = base_down - (kpi_wide <<< 5) + HALF;
-  assign rail_low      = HALF - (kp_wide <<< 5);
-  assign rail_high     = SUM_I_MAX + HALF - (kp_wide <<< 5);
-
-  assign integral_prepared = step_up_any ? integral_up : step_down_any ? integral_down : integral_none;
-  assign control_prepared  = step_up_any ? control_up  : step_down_any ? control_down  : control_none;
+  assign integral_prepared     = base - (ki_wide <<< 5);
+  assign control_prepared      = base - (kpi_wide <<< 5) + HALF;
+  assign proportional_prepared = HALF - (kp_wide <<< 5);
+  assign correcting            = stepping && counter != 12'd0;
+  assign proportional_operand  = correcting ? wide_t'({fine, {(FRAC - 3){1'b0}}}) - proportional_previous +
+                                              proportional_prepared
+                                            : proportional_prepared;
 
   // the late sums
-  wide_t integrator_sum, control_half, control_low, control_high, control_within, rounded;
-  logic [I_WIDTH-1:0] integrator_pi;
-  logic [6:0]         fine_pi;
+  wide_t integrator_sum, control_within, proportional;
+  logic signed [SUM_WIDTH-FRAC:0] proportional_rail;
+  logic [I_WIDTH-1:0]             integrator_pi;
+  logic [6:0]                     fine_pi;
 
-  cedrin_add #(.WIDTH(SUM_WIDTH), .THREE(1'b1)) integral_add (
-    .a(integral_prepared), .b(ki_code_low), .c(ki_code_high), .sum(integrator_sum));
-  cedrin_add #(.WIDTH(SUM_WIDTH), .THREE(1'b1)) control_add (
-    .a(control_prepared), .b(kpi_code_low), .c(kpi_code_high), .sum(control_within));
-  cedrin_add #(.WIDTH(SUM_WIDTH), .THREE(1'b1)) low_add (
-    .a(rail_low), .b(kp_code_low), .c(kp_code_high), .sum(control_low));
-  cedrin_add #(.WIDTH(SUM_WIDTH), .THREE(1'b1)) high_add (
-    .a(rail_high), .b(kp_code_low), .c(kp_code_high), .sum(control_high));
+  cedrin_add #(.WIDTH(SUM_WIDTH), .OPERANDS(4)) integral_add (
+    .a(integral_prepared), .b(ki_digit[0]), .c(ki_digit[1]), .d(ki_digit[2]), .sum(integrator_sum));
+  cedrin_add #(.WIDTH(SUM_WIDTH), .OPERANDS(4)) control_add (
+    .a(control_prepared), .b(kpi_digit[0]), .c(kpi_digit[1]), .d(kpi_digit[2]), .sum(control_within));
+  cedrin_add #(.WIDTH(SUM_WIDTH), .OPERANDS(4)) proportional_add (
+    .a(proportional_operand), .b(kp_digit[0]), .c(kp_digit[1]), .d(kp_digit[2]), .sum(proportional));
+
+  always_ff @(posedge clk_fb)
+    if (sample_valid && !correcting)
+      proportional_previous <= proportional;
 
   assign integrator_pi = clamp_integrator(integrator_sum);
-  assign control_half  = integrator_sum < 0         ? control_low :
-                         integrator_sum > SUM_I_MAX ? control_high :
-                                                      control_within;
 
-  // rounded half up, and clamped
-  assign rounded = control_half >>> FRAC;
-  assign fine_pi = rounded < 0   ? 7'd0   :
-                   rounded > 127 ? 7'd127 :
-                                   rounded[6:0];
+  // Past the top rail the control is 127 plus the rounded proportional term,
+  // which the rail leaves below the fraction bits.
+  assign proportional_rail = (SUM_WIDTH - FRAC + 1)'(proportional >>> FRAC);
+  assign fine_pi = integrator_sum < 0         ? clamp_fine(proportional_rail) :
+                   integrator_sum > SUM_I_MAX ? clamp_fine(proportional_rail + 12'sd127) :
+                                                clamp_fine((SUM_WIDTH - FRAC + 1)'(control_within >>> FRAC));
 
   assign integrator_readback = integrator[I_WIDTH-1:FRAC-8];
 
@@ -610,20 +692,16 @@ module cedrin_loop
   // Error of a coarse step: 1/G is 8 Kp, since alpha = Kp G = 0.125, so one
   // TDC code of phase in a cycle is 8 Kp fine codes. A phase step of one
   // code is within the quantisation, and the integrator is then kept.
-  logic signed [SUM_WIDTH-1:0] step_prepared, step_corrected;
-  logic [I_WIDTH-1:0]          integrator_corrected;
-  logic [6:0]                  fine_corrected;
-  logic                        step_missed;
+  localparam logic signed [SUM_WIDTH-1:0] STEP_MAX = SUM_I_MAX >>> 3;
+
+  logic [I_WIDTH-1:0] integrator_corrected;
+  logic [6:0]         fine_corrected;
+  logic               step_missed;
 
   assign step_missed          = code_step > 8'sd1 || code_step < -8'sd1;
-  // 8 Kp (code - previous), with the code's product from its multiples
-  assign step_prepared        = {{(SUM_WIDTH - I_WIDTH){1'b0}}, fine, {FRAC{1'b0}}} -
-                                ((kp_wide * {{(SUM_WIDTH - 7){1'b0}}, previous_code}) <<< 3);
-  cedrin_add #(.WIDTH(SUM_WIDTH), .THREE(1'b1)) step_add (
-    .a(step_prepared), .b(kp_code_low <<< 3), .c(kp_code_high <<< 3), .sum(step_corrected));
-  assign integrator_corrected = step_corrected < 0         ? '0 :
-                                step_corrected > SUM_I_MAX ? I_MAX :
-                                                             step_corrected[I_WIDTH-1:0];
+  assign integrator_corrected = proportional < 0        ? '0 :
+                                proportional > STEP_MAX ? I_MAX :
+                                                          {proportional[I_WIDTH-4:0], 3'd0};
   assign fine_corrected       = integrator_corrected[I_WIDTH-1:FRAC] +
                                 7'(integrator_corrected[FRAC-1] && integrator_corrected[I_WIDTH-1:FRAC] != 7'd127);
 
@@ -655,13 +733,13 @@ module cedrin_loop
     settle_next          = settle;
     refine_armed_next    = refine_armed;
     refine_up_next       = refine_up;
-    refine_boundary_next = refine_boundary;
+    refine_kind_next     = refine_kind;
     refine_before_next   = refine_before;
     trial_done_next      = trial_done;
     band_step_last_next  = band_step_last;
     step_measured_next   = step_measured;
     // every boundary follows BAND_STEP until a step is measured
-    for (int b = 0; b < 32; b++)
+    for (int b = 0; b < KINDS; b++)
       step_table_next[b] = (trial_done || step_measured[b]) ? step_table[b] : {band_step, 4'd0};
 
     // ------------------------------------------------------------------------
@@ -682,15 +760,15 @@ module cedrin_loop
         settle_next          = SETTLE_CYCLES;
         refine_armed_next    = lock_detected;
         refine_up_next       = step_up;
-        refine_boundary_next = step_up ? coarse : coarse - 5'd1;
+        refine_kind_next     = step_up ? kind_up : kind_down;
         refine_before_next   = integrator;
       end
       if (refine_now && refine_valid) begin
         band_step_last_next = refine_value;
-        for (int b = 0; b < 32; b++)
-          if (b == int'(refine_boundary) || (!trial_done && !step_measured[b]))
+        for (int b = 0; b < KINDS; b++)
+          if (b == int'(refine_kind) || (!trial_done && !step_measured[b]))
             step_table_next[b] = refine_value;
-        step_measured_next[refine_boundary] = 1'b1;
+        step_measured_next[refine_kind] = 1'b1;
         trial_done_next = 1'b1;
       end
       if (refine_now)
@@ -896,7 +974,7 @@ module cedrin_loop
       step_measured_next = '0;
       settle_next        = '0;
       refine_armed_next  = 1'b0;
-      for (int b = 0; b < 32; b++)
+      for (int b = 0; b < KINDS; b++)
         step_table_next[b] = {band_step, 4'd0};
     end else if (mode != mode_applied) begin
       state_next = mode == STATE_TRACK ? LOOP_TRACK : LOOP_HOLD;

@@ -75,6 +75,6 @@ module cedrin_ones #(
   end
 
   cedrin_add #(.WIDTH(COUNT)) final_add (
-    .a(level[LEVELS][0]), .b(level[LEVELS][1]), .c('0), .sum(count));
+    .a(level[LEVELS][0]), .b(level[LEVELS][1]), .c('0), .d('0), .sum(count));
 
 endmodule
