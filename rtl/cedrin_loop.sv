@@ -401,11 +401,9 @@ module cedrin_loop
   // PI filter
   // --------------------------------------------------------------------------
   // I' = clamp(clamp(I + step) + Ki e) and fine = clamp(round(I' + Kp e)),
-  // with e = code - 32. Only the code is late, so each product is split as
-  // X l + 8 X h (l and h the code's low and high bits) with the multiples
-  // prepared from registers, and the base, -32 X and the rounding half go
-  // into one prepared operand. The clamps are unfolded: past a rail the
-  // control is the rail plus Kp e, otherwise the base plus (Ki + Kp) e.
+  // with e = code - 32. Only the code is late, so each product is a sum of
+  // the code's digits times multiples of the gain, and the base, -32 X and
+  // the rounding half go into one prepared operand.
 
   typedef logic signed [SUM_WIDTH-1:0] wide_t;
 
@@ -421,11 +419,10 @@ module cedrin_loop
                          value[6:0];
   endfunction
 
-  wide_t kp_wide, ki_wide, kpi_wide, step_wide, base;
+  wide_t kp_wide, ki_wide, step_wide, base;
 
   assign kp_wide  = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, kp_eff};
   assign ki_wide  = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, ki_eff};
-  assign kpi_wide = kp_wide + ki_wide;
 
   // one base, since the coarse step is decided ahead of the code
   assign step_wide = step_up_any   ? -($signed({13'd0, step_up_size}) <<< STEP_SHIFT) :
@@ -446,12 +443,11 @@ module cedrin_loop
     endcase
   endfunction
 
-  wide_t ki_three, kp_three, kpi_three;
-  wide_t ki_digit [3], kp_digit [3], kpi_digit [3];
+  wide_t ki_three, kp_three;
+  wide_t ki_digit [3], kp_digit [3];
 
   assign ki_three  = ki_wide + (ki_wide <<< 1);
   assign kp_three  = kp_wide + (kp_wide <<< 1);
-  assign kpi_three = kpi_wide + (kpi_wide <<< 1);
 
   logic [2:0] digit [3];
 
@@ -463,7 +459,6 @@ module cedrin_loop
     for (int k = 0; k < 3; k++) begin
       ki_digit[k]  = multiple(ki_wide, ki_three, digit[k]) <<< (2 * k);
       kp_digit[k]  = multiple(kp_wide, kp_three, digit[k]) <<< (2 * k);
-      kpi_digit[k] = multiple(kpi_wide, kpi_three, digit[k]) <<< (2 * k);
     end
 
   // prepared operands: base - 32 Ki for the integrator, base - 32 (Ki + Kp)
@@ -471,12 +466,11 @@ module cedrin_loop
   // the cycle that corrects a coarse step the proportional sum is taken
   // instead as fine / 8 + Kp (code - previous code), and the previous
   // sample's Kp code is its proportional sum less the same prepared operand.
-  wide_t integral_prepared, control_prepared, proportional_prepared, proportional_operand;
+  wide_t integral_prepared, proportional_prepared, proportional_operand;
   wide_t proportional_previous;
   logic  correcting;
 
   assign integral_prepared     = base - (ki_wide <<< 5);
-  assign control_prepared      = base - (kpi_wide <<< 5) + HALF;
   assign proportional_prepared = HALF - (kp_wide <<< 5);
   assign correcting            = stepping && counter != 12'd0;
   assign proportional_operand  = correcting ? wide_t'({fine, {(FRAC - 3){1'b0}}}) - proportional_previous +
@@ -484,15 +478,12 @@ module cedrin_loop
                                             : proportional_prepared;
 
   // the late sums
-  wide_t integrator_sum, control_within, proportional;
-  logic signed [SUM_WIDTH-FRAC:0] proportional_rail;
-  logic [I_WIDTH-1:0]             integrator_pi;
-  logic [6:0]                     fine_pi;
+  wide_t              integrator_sum, proportional, control;
+  logic [I_WIDTH-1:0] integrator_pi;
+  logic [6:0]         fine_pi;
 
   cedrin_add #(.WIDTH(SUM_WIDTH), .OPERANDS(4)) integral_add (
     .a(integral_prepared), .b(ki_digit[0]), .c(ki_digit[1]), .d(ki_digit[2]), .sum(integrator_sum));
-  cedrin_add #(.WIDTH(SUM_WIDTH), .OPERANDS(4)) control_add (
-    .a(control_prepared), .b(kpi_digit[0]), .c(kpi_digit[1]), .d(kpi_digit[2]), .sum(control_within));
   cedrin_add #(.WIDTH(SUM_WIDTH), .OPERANDS(4)) proportional_add (
     .a(proportional_operand), .b(kp_digit[0]), .c(kp_digit[1]), .d(kp_digit[2]), .sum(proportional));
 
@@ -502,12 +493,11 @@ module cedrin_loop
 
   assign integrator_pi = clamp_integrator(integrator_sum);
 
-  // Past the top rail the control is 127 plus the rounded proportional term,
-  // which the rail leaves below the fraction bits.
-  assign proportional_rail = (SUM_WIDTH - FRAC + 1)'(proportional >>> FRAC);
-  assign fine_pi = integrator_sum < 0         ? clamp_fine(proportional_rail) :
-                   integrator_sum > SUM_I_MAX ? clamp_fine(proportional_rail + 12'sd127) :
-                                                clamp_fine((SUM_WIDTH - FRAC + 1)'(control_within >>> FRAC));
+  cedrin_add #(.WIDTH(SUM_WIDTH)) control_add (
+    .a({{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator_pi}), .b(proportional), .c('0), .d('0), .sum(control));
+
+  // rounded half up, and clamped
+  assign fine_pi = clamp_fine((SUM_WIDTH - FRAC + 1)'(control >>> FRAC));
 
   assign integrator_readback = integrator[I_WIDTH-1:FRAC-8];
 
@@ -662,7 +652,7 @@ module cedrin_loop
   logic [9:0]         kp_from_quotient;
   logic               rest_fits;
   logic [1:0]         gain_quarter_now;
-  logic signed [15:0] codes_per_count;
+  logic signed [15:0] codes_counted;
 
   assign start_mode   = mode_applied == STATE_START;
   assign restart_now  = (mode != mode_applied && mode == STATE_START) ||
@@ -672,8 +662,8 @@ module cedrin_loop
 
   // fine code moved by the count error, at a nominal 16 codes a count over 64
   // cycles and 4 over 256
-  assign codes_per_count = phase == 2'd0 ? 16'sd16 : 16'sd4;
-  assign fine_moved      = $signed({9'd0, fine}) - count_error * codes_per_count;
+  assign codes_counted = phase == 2'd0 ? count_error <<< 4 : count_error <<< 2;
+  assign fine_moved      = $signed({9'd0, fine}) - codes_counted;
   assign fine_counted = fine_moved < 0 ? 7'd0 : fine_moved > 127 ? 7'd127 : fine_moved[6:0];
 
   // TDC period, offset subtracted, Q6.4 taps
