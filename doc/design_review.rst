@@ -318,6 +318,25 @@ covers it. A run of a later release is marked *not run yet*.
      - Rows lock and lock_sign_errors at tt, ss and ff (loop bench,
        LOCK_FIGURES); tests of a wrong-sign proportional path and integrator
        in ``tests/test_measure.py``.
+   * - RV20
+     - The product does not start itself: STATE reset to tracking at coarse
+       16 and fine 64, so releasing rst_n never ran the band search.
+     - Serious
+     - The logic resets into the start-up sequence at coarse 0 and fine 114.
+       Runs that start in tracking set RESET_STATE in their own build.
+     - Logic bench case reset_start (nothing written, lock at N = 20 and
+       its frequency checked); ``make tb`` reset values; reset test with the
+       product's reset values.
+   * - RV23
+     - Lock is held when one sample in 32 is good: e = +20 on 31 of every 32
+       samples kept lock, and drift tracking stepped coarse 16 to 21.
+     - Minor
+     - Lock is lost when an up/down count of samples with \|e\| of 4 or
+       more reaches 32. A coarse step in lock needs eight good samples in a
+       row.
+     - Logic bench cases broken_run (lol at the 34th sample, no coarse step)
+       and drift_sparse (drift steps with one wide sample in 32, lock held);
+       ``make tb`` counter checks; drift rows at tt (model bench).
    * - RV26
      - The spur window is not settled, and one fine move in it reads -53.5
        to -61.6 dBc.
