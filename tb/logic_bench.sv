@@ -16,7 +16,8 @@ module logic_bench;
   // --------------------------------------------------------------------------
 
   logic        clk_ref, clk_fb, rst_n = 1'b0;
-  logic [63:0] tdc_q;
+  logic [63:0] tdc_q, tdc_plant, tdc_forced = '0;
+  bit          tdc_override = 1'b0;
   logic [3:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0, reg_rdata;
   logic        reg_we = 1'b0;
@@ -25,21 +26,23 @@ module logic_bench;
   logic [3:0]  div_p;
   logic        tdc_cal, tdc_late, lock, lol, cal_fail;
 
-  // Reset codes at the start of the band search
-  cedrin_ctrl #(
-    .RESET_STATE      (STATE_START),
-    .RESET_COARSE     (5'd0),
-    .RESET_FINE       (7'd114),
-    .RESET_LOCK_COUNT (16'd64)
-  ) dut (
+  // The product's own reset values
+  cedrin_ctrl dut (
     .clk_fb, .clk_ref, .rst_n, .tdc_q,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .coarse, .fine, .div_p, .tdc_cal, .tdc_late, .lock, .lol, .cal_fail, .tdc_code
   );
 
   cedrin_plant plant (
-    .coarse, .fine, .div_p, .tdc_cal, .tdc_late, .clk_ref, .clk_fb, .tdc_q
+    .coarse, .fine, .div_p, .tdc_cal, .tdc_late, .clk_ref, .clk_fb, .tdc_q(tdc_plant)
   );
+
+  // A case can replace the TDC word; it changes just after the plant's own
+  assign tdc_q = tdc_override ? tdc_forced : tdc_plant;
+
+  function automatic logic [63:0] tdc_word(input int code);
+    return (code <= 0 ? 64'd0 : {64{1'b1}} >> (64 - code)) ^ {32{2'b10}};
+  endfunction
 
   // --------------------------------------------------------------------------
   // Bookkeeping
@@ -87,6 +90,18 @@ module logic_bench;
       lol_seen = 1'b1;
     loop_updates++;
   end
+
+  // Sequencer states in the order first entered, and register writes
+  logic [3:0] states_entered [$];
+  int         writes_seen = 0;
+
+  always @(posedge clk_fb)
+    if (rst_n && (states_entered.size() == 0 || states_entered[$] != dut.loop.state))
+      states_entered.push_back(dut.loop.state);
+
+  always @(posedge clk_ref)
+    if (reg_we)
+      writes_seen++;
 
   // R2: the coarse code must reach the lowest band before div_p changes
   logic [3:0] div_p_before;
@@ -248,6 +263,32 @@ module logic_bench;
     check(data[0] && !data[2] && data[7:4] == LOOP_TRACK, "STATUS reads lock and tracking");
   endtask
 
+  // Reset released and nothing written: the product's reset must run the
+  // whole start-up sequence and lock at its reset ratio
+  task automatic reset_start;
+    logic [3:0] wanted [7];
+    int         next = 0;
+    bit         in_order;
+    string      text;
+
+    wanted = '{LOOP_RESTART, LOOP_SEARCH, LOOP_FREQUENCY, LOOP_TDC_OFFSET, LOOP_TDC_PERIOD, LOOP_ACQUIRE,
+               LOOP_GAIN};
+    states_entered.delete();
+    cold_start(20);
+    foreach (states_entered[k])
+      if (next < 7 && states_entered[k] == wanted[next])
+        next++;
+    in_order = next == 7 && states_entered[0] == LOOP_RESTART;
+    text = "";
+    foreach (states_entered[k])
+      if (k < 12)
+        text = {text, $sformatf(" %0d", states_entered[k])};
+    $display("reset_states =%s", text);
+    check(in_order, "search, frequency step, TDC calibration, acquisition and gain measurement from reset");
+    check(writes_seen == 0, $sformatf("no register written (%0d writes)", writes_seen));
+    check(dut.loop.calibrated && dut.loop.state == LOOP_TRACK, "tracking with the calibrated gain");
+  endtask
+
   // DCO offset in eight steps across one band step (about 5.2% at 5 GHz),
   // a cold start at N = 20 for each
   task automatic offset_sweep;
@@ -328,6 +369,76 @@ module logic_bench;
     check(coarse_steps - steps_before >= 2, $sformatf("drift steps taken (%0d)", coarse_steps - steps_before));
     check(!lol_seen && lock, "no loss of lock through the drift steps");
     check(worst_error <= 10, $sformatf("|e| at most 10 codes through the drift steps (%0d)", worst_error));
+  endtask
+
+  // RV23: from lock, e = +20 on 31 of every 32 samples and e = 0 on the
+  // 32nd, for 2,000 samples. Lock must drop, with lol, before any coarse step.
+  task automatic broken_run;
+    int lol_sample = -1, steps = 0, coarse_seen;
+
+    cold_start(20);
+    coarse_seen = int'(coarse);
+    for (int n = 0; n < 2000; n++) begin
+      @(posedge clk_fb);
+      #2;
+      tdc_forced   = tdc_word(n % 32 == 31 ? 32 : 52);
+      tdc_override = 1'b1;
+      // the loop's own lol, since the restart moves the codes on the same edge
+      if (lol_sample < 0 && dut.loop.lol)
+        lol_sample = n;
+      if (lol_sample < 0 && int'(coarse) != coarse_seen) begin
+        steps++;
+        $display("broken run: coarse %0d to %0d at sample %0d", coarse_seen, coarse, n);
+      end
+      coarse_seen = int'(coarse);
+    end
+    @(posedge clk_fb);
+    #2 tdc_override = 1'b0;
+    $display("broken_lol_sample = %0d", lol_sample);
+    $display("broken_coarse_steps = %0d", steps);
+    check(lol_sample >= 0 && lol_sample <= 40,
+          $sformatf("lol within 40 samples of the broken run (sample %0d)", lol_sample));
+    check(!lock && lol, "lock low and lol set after the broken run");
+    check(steps == 0, $sformatf("no coarse step before lol (%0d)", steps));
+  endtask
+
+  // The drift of drift_step with one sample in 32 at e = +20: the lone wide
+  // samples must not lose lock, and the drift steps still go ahead
+  task automatic drift_sparse;
+    int steps_before, unlocked = 0, n = 0;
+
+    cold_start(20);
+    wait_ref(2000);
+    lol_seen     = 1'b0;
+    watch_error  = 1'b1;
+    steps_before = coarse_steps;
+    fork
+      begin
+        ramp_factor(0.955, 6000);
+        ramp_factor(1.0, 6000);
+        ramp_factor(1.10, 12000);
+      end
+      forever begin
+        @(posedge clk_fb);
+        #2;
+        tdc_forced   = tdc_word(52);
+        tdc_override = n % 32 == 31;
+        n++;
+      end
+      forever begin
+        @(posedge clk_ref);
+        if (!lock)
+          unlocked++;
+      end
+    join_any
+    disable fork;
+    tdc_override = 1'b0;
+    wait_ref(500);
+    watch_error = 1'b0;
+    $display("drift_sparse_coarse_steps = %0d", coarse_steps - steps_before);
+    check(coarse_steps - steps_before >= 2, $sformatf("drift steps taken (%0d)", coarse_steps - steps_before));
+    check(unlocked == 0 && !lol_seen && lock,
+          $sformatf("lock held through the drift with sparse wide samples (%0d cycles unlocked)", unlocked));
   endtask
 
   // R1: locked mid-range the trial waits; the DCO is then moved until the
@@ -450,7 +561,8 @@ module logic_bench;
     if (!$value$plusargs("case=%s", case_name))
       $fatal(1, "no case: give +case=NAME");
 
-    if      (case_name == "cold_16")         cold_start(16);
+    if      (case_name == "reset_start")     reset_start;
+    else if (case_name == "cold_16")         cold_start(16);
     else if (case_name == "cold_20")         cold_start(20);
     else if (case_name == "cold_24")         cold_start(24);
     else if (case_name == "offset_sweep")    offset_sweep;
@@ -458,6 +570,8 @@ module logic_bench;
     else if (case_name == "cal_fail_high")   cannot_calibrate(24, 0.5, "a target above the highest band");
     else if (case_name == "ratio_write")     ratio_write;
     else if (case_name == "drift_step")      drift_step;
+    else if (case_name == "drift_sparse")    drift_sparse;
+    else if (case_name == "broken_run")      broken_run;
     else if (case_name == "trial_mid")       trial_from_mid(64);
     else if (case_name == "trial_error")     trial_from_mid(52);
     else if (case_name == "crossing")        crossing;
