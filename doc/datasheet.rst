@@ -90,7 +90,7 @@ all-core clean-clone CI run of commit f63802f, whose benches are
 ``signoff sim signoff/cedrin.toml BENCH --corner C`` at each corner of the
 row. The loop and model figures at twice the wire load, the mismatch
 benches at ff_w2 and ss_w2 and the flow rows come from runs outside CI
-(section 12 and section 7.6). The loop and model runs at twice the load
+(section 12 and section 7.8). The loop and model runs at twice the load
 were made on the DCO before its bank nets were held and are marked
 "earlier DCO". A figure from the schematic is pre-layout
 SPICE, and one from the model is the real-number model closed around the
@@ -674,8 +674,10 @@ request toggle then carries a copy of every setting to clk_fb, which answers
 with an acknowledge toggle. A write made during a transfer starts another
 transfer, so the last value written always reaches the loop, and STATUS bit 3
 reads 1 until it has. Every register has a reset value set by a parameter
-(``RESET_RATIO``, ``RESET_KP`` and so on), so a transistor run starts in
-tracking from its preset codes with no write.
+(``RESET_RATIO``, ``RESET_KP`` and so on). The product resets into the
+start-up sequence, so releasing rst_n alone brings the loop to lock at the
+reset ratio (section 7.4). A transistor run that starts in tracking from
+preset codes sets ``RESET_STATE`` and the codes on its own build.
 
 The loop has exactly one reference cycle of latency. The TDC word is read on
 the falling edge of clk_fb, and the codes are registered on the next rising
@@ -684,13 +686,118 @@ holds it from the falling edge on, so the decoder and the PI update start
 when the TDC's outputs switch (47 to 64 ps after STOP at tt, in the loop
 bench's own TDC run) and have until the next rising edge. clk_fb is DIV
 through one kit buffer (17 ps at tt), so the latch opens before a new word
-arrives. The ones count is a tree of 3:2 counters, and the PI
-update's sums are each one level of full adders and a parallel-prefix add,
-with the gains' multiples prepared from registers and selected by the code.
+arrives. The ones count is a tree of 3:2 counters. The integrator is Q7.13
+in fine codes, so the calibrated Kp (2^-8) and Ki = Kp/32 (2^-13) are exact.
+Each PI product is taken in base-4 digits of the code, each digit selecting
+0 to 4 times the gain, and the integral and proportional sums are each a
+four-operand add after the code. The fine code is the clamped integrator
+plus the proportional sum.
 The decoded code leaves on the ``tdc_code`` port from a register, one cycle
 after the update that used it.
 
-7.1 Registers
+7.1 Ports
+---------
+
+The table lists the ports of ``cedrin_ctrl``. A port in the clk_fb domain
+changes or is sampled on the rising edge of clk_fb, except tdc_q, which is
+taken through a latch open while clk_fb is high. lock, lol and cal_fail are
+resynchronised to clk_ref before they leave.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Clock domain
+     - Use
+   * - clk_ref
+     - in
+     - 1
+     - clock
+     - buffered reference, 250 MHz
+   * - clk_fb
+     - in
+     - 1
+     - clock
+     - DIV through one kit buffer, 250 MHz in lock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous
+     - reset, active low, released through a synchroniser in each domain
+   * - tdc_q
+     - in
+     - 64
+     - clk_fb
+     - TDC samples, odd taps inverted
+   * - reg_addr
+     - in
+     - 4
+     - clk_ref
+     - register address
+   * - reg_wdata
+     - in
+     - 16
+     - clk_ref
+     - write data
+   * - reg_we
+     - in
+     - 1
+     - clk_ref
+     - write strobe, one cycle a write
+   * - reg_rdata
+     - out
+     - 16
+     - clk_ref
+     - read data of the addressed register, combinational from the address
+   * - coarse
+     - out
+     - 5
+     - clk_fb
+     - DCO coarse code, to the code drivers
+   * - fine
+     - out
+     - 7
+     - clk_fb
+     - DCO fine code, to the code drivers
+   * - div_p
+     - out
+     - 4
+     - clk_fb
+     - divider setting, N - 16
+   * - tdc_cal
+     - out
+     - 1
+     - clk_fb
+     - TDC calibration select
+   * - tdc_late
+     - out
+     - 1
+     - clk_fb
+     - STOP from DIV_LATE during the period calibration
+   * - tdc_code
+     - out
+     - 7
+     - clk_fb
+     - decoded TDC code, one cycle after the update that used it
+   * - lock
+     - out
+     - 1
+     - clk_ref
+     - locked in tracking
+   * - lol
+     - out
+     - 1
+     - clk_ref
+     - loss of lock, held until a clear command
+   * - cal_fail
+     - out
+     - 1
+     - clk_ref
+     - the sequencer failed and holds the lowest band
+
+7.2 Registers
 -------------
 
 The table lists the registers. Addresses 0 to 7 and 12 are written through
@@ -737,19 +844,19 @@ synchroniser holds the register file until then.
    * - 4
      - PRESET_COARSE
      - [4:0]
-     - 16
+     - 0
      - rw
      - coarse code at reset and on reload
    * - 5
      - PRESET_FINE
      - [6:0]
-     - 64
+     - 114
      - rw
      - fine code at reset and on reload
    * - 6
      - STATE
      - [2:0]
-     - 6
+     - 1
      - rw
      - mode: 0 hold, 1 sequencer, 6 tracking from the preset codes
    * - 7
@@ -812,7 +919,7 @@ synchroniser holds the register file until then.
      - ro
      - last measured band step in fine codes, Q7.4
 
-7.2 States
+7.3 States
 ----------
 
 In sequencer mode the logic runs the states below in order from reset, from
@@ -882,7 +989,37 @@ loss of lock. The loop state is read in STATUS[7:4].
      - codes frozen
      - by a STATE write
 
-7.3 Gain normalisation
+7.4 Start-up
+------------
+
+The loop starts itself from reset. The steps below bring it from power-up
+to lock, with the times of the model runs named after them.
+
+1. Apply VDD to the analog top and to the logic and run REF_IN at 250 MHz.
+   The DCO runs from its first moment, since the logic's reset codes
+   (coarse 0 and fine 114) lie inside its range at every corner.
+2. Release rst_n. Each clock domain leaves reset two of its own cycles
+   later, and the register file takes writes two clk_ref cycles after the
+   release.
+3. To run at a ratio other than the reset ratio (20), write RATIO. The
+   write restarts the sequence from the lowest band. Writing nothing is also
+   a valid start.
+4. The sequencer runs band search, frequency step, TDC offset and period
+   calibration, acquisition and gain measurement, then tracks (section 7.3).
+   lock rises in tracking after LOCK_COUNT good samples.
+5. cal_fail high means that no band reached the target or that the TDC
+   period or the loop gain lay out of bounds. The bank is then held at its
+   lowest band, and a restart command or a ratio write starts again.
+
+The logic bench's case ``reset_start`` releases reset and writes nothing:
+the states follow in order and lock is reached at N = 20 in 7.09 us (model,
+typical-corner test fit, logic of commit 5ac9ae5). The model bench's cold
+start, written through STATE at N = 16, 20 and 24, gives the cold_start
+row's figure, whose worst over the ratios was 7.11 us at tt in a run of the
+model bench on the logic of commit 5ac9ae5 (``signoff sim`` outside CI).
+Section 3 gives the worst over the corners.
+
+7.5 Gain normalisation
 ----------------------
 
 The phase gain is alpha = Kp G, with G the TDC codes that one fine code
@@ -895,7 +1032,7 @@ phase steps, summed with the sign of the fine step against them, come to
 alpha = 0.125. The TDC period from calibration is read back and bounds the
 measurement (8 to 62 taps). The loop's Ki is then exactly Kp/32.
 
-7.4 Coarse steps
+7.6 Coarse steps
 ----------------
 
 Drift tracking steps the coarse code by one when the fine code leaves 13 to
@@ -905,20 +1042,26 @@ cycles. The phase change over the first of them, D codes, is the error of the
 stored step, and when \|D\| is 2 or more the integrator is set to the fine
 code plus 8 Kp D, since 1/G is 8 Kp at alpha = 0.125. A step error of 20
 codes then costs about two cycles of phase error instead of a slow integral
-recovery, which with the 32-sample rule would drop lock. A band step is
-stored for each of the 31 boundaries. Every one follows BAND_STEP until a
-step is measured. The band-step trial waits in tracking until the fine code
+recovery, which would drop lock. The coarse bank is binary and its cells
+identical, so a boundary's band step depends only on the bits the step
+toggles. One band step is stored for each of the five kinds of boundary
+(one to five bits toggled), and every kind follows BAND_STEP until a step of
+that kind is measured. The band-step trial waits in tracking until the fine code
 lies far enough into an overlap region that the step lands 16 codes inside
 13 to 114, then steps towards the band that shares it. 64 cycles after any coarse step taken in lock, the change of the
-integrator is stored as that boundary's band step, and the first one
-measured also replaces every boundary not yet measured.
+integrator is stored as that kind's band step, and the first one measured
+also replaces every kind not yet measured.
 
 Lock is declared after LOCK_COUNT samples with \|e\| < 4. In tracking, lock
-is lost and lol set after 4 saturated samples in a row, or, while locked and
-more than 64 cycles after a coarse step, after 32 samples in a row with
-\|e\| of 4 or more. lol stays set until a clear command.
+is lost and lol set after 4 saturated samples in a row, or while locked when
+a count of wide samples reaches 32. The count rises on a sample with \|e\|
+of 4 or more and falls on a good one, and it holds for 64 cycles after a
+coarse step. A loop whose error is wide on 31 of every 32 samples therefore
+loses lock after 33 samples. A coarse step in lock, by drift tracking or the
+band-step trial, waits for 8 good samples in a row, so lone good samples
+among wide ones never step the bank. lol stays set until a clear command.
 
-7.5 Logic bench
+7.7 Logic bench
 ---------------
 
 The logic bench (``python3 -m cedrin.logic_bench``) builds the logic with
@@ -934,6 +1077,11 @@ block runs. The table lists the cases and what they found in that run.
    * - Case
      - Checks
      - Result
+   * - reset_start
+     - reset released with no register written, the start-up states in
+       order, lock within 20 us at the reset ratio
+     - every state in order, lock 7.09 us after reset at 5.00000 GHz, alpha
+       0.126
    * - cold_16, cold_20, cold_24
      - lock within 20 us, alpha 0.10 to 0.15, DCO at N x 250 MHz, lock held
        500 cycles
@@ -962,6 +1110,14 @@ block runs. The table lists the cases and what they found in that run.
      - the same with BAND_STEP written as 52, 20 codes below the fit (DR8),
        lock held and the step measured within 2 codes
      - measured 73.06 codes, lock held, worst \|e\| 15 codes
+   * - broken_run
+     - locked at N = 20, then the TDC word forced to an error of +20 codes
+       on 31 of every 32 samples for 2,000 samples
+     - lol at sample 34, no coarse step before it
+   * - drift_sparse
+     - the drift ramps of drift_step with one sample in 32 forced to an
+       error of +20 codes
+     - 4 drift steps, lock held throughout
    * - crossing
      - back-to-back and held writes with clk_fb at 4.37 ns and 3.54 ns
      - none lost in 32 trials
@@ -982,7 +1138,7 @@ comparison), whose drift case reads a worst \|e\| of 6 codes too, against
 PI integrator the wrong sign, applied to a copy of the project, the same
 bench printed 23 failures, because no case locked.
 
-7.6 Place and route
+7.8 Place and route
 -------------------
 
 The logic is placed and routed by the kit's stock OpenROAD flow on the asap7
@@ -994,21 +1150,28 @@ clk_ref and clk_fb at 250 MHz, with a 5% derate early and late. DIV is high
 for its short state, so the PI update has clk_fb's low time, from the falling
 edge to the next rising edge. That half cycle is held to the shortest DIV
 low time that the divider bench measures over ratios 16 to 24, 8 input
-periods at 6.3 GHz (1270 ps, against 1333 ps at 6.0 GHz). The TDC word
-reaches the sample latch by the constraints' 800 ps input delay, and the
-update borrows the rest of the high state through the open latch. The
-register port's crossing is an asynchronous clock group, because every setting
-crosses as a held word behind a request and acknowledge pair of toggles.
-The flow's ``make lvs`` fails as installed and was not run.
+periods at 6.3 GHz (1270 ps, against 1333 ps at 6.0 GHz). The paths from the
+rising edge to the falling-edge register are held to the shortest high time,
+also 1270 ps. The TDC word reaches the sample latch by the constraints'
+800 ps input delay, and the decoder and update borrow the rest of the high
+state through the open latch. The borrow is capped at the shortest high time
+less 100 ps (1170 ps), kept for the mismatch of DIV's edges between the
+divider and clk_fb, because the clock's waveform has a high time of 2730 ps
+that the real DIV never has. A word arriving 150 ps after the latch closes
+then fails setup by 137 ps at the slow corner, where the waveform alone let
+it pass (note "Flow: the TDC latch could borrow past the DIV high time",
+on the routed logic of commit efcdffe). The register port's crossing is an asynchronous clock group, because
+every setting crosses as a held word behind a request and acknowledge pair
+of toggles. The flow's ``make lvs`` fails as installed and was not run.
 
 The flow bench (``python3 -m cedrin.flow_bench``, or ``make flow``) runs the
 script and times the routed netlist with its extracted parasitics in OpenSTA,
-one Liberty corner at a time. It is not part of CI, because on one thread, as
-signoff runs a command bench, the flow takes 57 minutes of CPU, 42 of them in
-detailed routing, which two cores cannot add to CI within 100 minutes (note
-"Flow bench over its CPU budget"). The table gives its figures from one run
-of ``make flow`` on one core, commit 09e2457, on the routed design (about
-15,500 cells after synthesis, 1,125 of them flip-flops, and 64 latches).
+one Liberty corner at a time. The table gives its figures from one run on
+one core outside signoff, on the logic of commit 5ac9ae5 with the
+constraints of commit 13ab448 (8,727 cells after synthesis). The run took
+1,666 s of CPU. The worst setup slack reads 0.000 ns at both corners because
+OpenSTA reports the borrowing latch's own path at zero slack and passes the
+borrowed time on to the paths after it.
 
 .. list-table::
    :header-rows: 1
@@ -1020,13 +1183,13 @@ of ``make flow`` on one core, commit 09e2457, on the routed design (about
      - 0
      - 0
    * - Worst setup slack, slow corner (ns)
-     - 0.285
+     - 0.000
      - at least 0
    * - Worst hold slack, slow corner (ns)
      - 0.041
      - at least 0
    * - Worst setup slack, fast corner (ns)
-     - 0.538
+     - 0.000
      - at least 0
    * - Worst hold slack, fast corner (ns)
      - 0.018
@@ -1035,20 +1198,19 @@ of ``make flow`` on one core, commit 09e2457, on the routed design (about
      - 5
      - at least 5
    * - Power at 250 MHz, typical Liberty corner (mW)
-     - 1.118
+     - 0.864
      -
 
-The setup rows were met at the third attempt (note "Flow: half-cycle paths
-from the TDC sample miss the DIV low time"). The first logic decoded the
-whole TDC code after the falling edge and missed by 2.667 ns at the slow
-corner and 0.830 ns at the fast one. A faster ones count and PI update
-brought that to -0.691 ns at the slow corner and +0.203 ns at the fast
-one, still short of the 1.27 ns half cycle. The sample latch then let the decoder and the update start when the
-word arrives. Full-adder extraction is off in the flow, because the kit's
-adder cells fixed the decoder's tree and the prefix adders into ripple
+The logic synthesised to 15,497 cells before the band-step table was reduced
+to five kinds of boundary, the integrator to 13 fraction bits and the gain
+multiples to registers, and the flow bench then took 57 minutes of CPU
+(note "Logic: cell count at synthesis"). The setup rows were first met at
+the third attempt (note "Flow: half-cycle paths from the TDC sample miss
+the DIV low time"). Full-adder extraction is off in the flow, because the
+kit's adder cells fixed the decoder's tree and the prefix adders into ripple
 chains, and ABC uses its area script. The power assumes 0.1 toggles a cycle
 on every net. ``logic_layout.png`` shows the routed metal (M2 to M7), drawn
-from the flow's GDS by ``flow/layout_png.py``.
+from the flow's GDS of the same run by ``flow/layout_png.py``.
 
 8. Model
 ========
@@ -1324,7 +1486,7 @@ reads 1.031 mW at 5.9975 GHz (coarse 25, fine 37) into the 100 fF load, and
 CI run of commit f63802f. That figure covers
 the analog top, the code drivers and the clock buffers, and it is the figure
 that the power row judges. The table adds the logic's power from the routed
-design (section 7.6), which comes from a different tool and activity.
+design (section 7.8), which comes from a different tool and activity.
 
 .. list-table::
    :header-rows: 1
@@ -1336,10 +1498,10 @@ design (section 7.6), which comes from a different tool and activity.
      - 1.031
      - power bench, schematic
    * - Logic at 250 MHz, typical Liberty corner, 0.1 toggles a cycle
-     - 1.118
+     - 0.864
      - flow bench, routed netlist with extracted parasitics
    * - Total
-     - 2.15
+     - 1.90
      - against at most 32 mW
 
 12. Margins with doubled wire load
@@ -1543,7 +1705,7 @@ prints after each run. The table gives them at this release.
    * - Flow rows in CI
      - 57 minutes of CPU on one thread, against 20
      - The flow bench runs outside CI, because two cores cannot add it to CI
-       within 100 minutes, and every flow row is met there (section 7.6).
+       within 100 minutes, and every flow row is met there (section 7.8).
        Detailed routing takes 42 of the 57 minutes.
    * - Planted flow fault
      - fast hold +5.3 ps with repair at the slow corner alone (18.1 ps with

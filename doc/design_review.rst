@@ -327,6 +327,27 @@ covers it. A run of a later release is marked *not run yet*.
      - Logic bench case reset_start (nothing written, lock at N = 20 and
        its frequency checked); ``make tb`` reset values; reset test with the
        product's reset values.
+   * - RV21
+     - The logic is about twice its needed size, 15,497 cells after the
+       flow's synthesis, so the flow bench took 57 minutes of CPU and could
+       not enter CI.
+     - Serious
+     - Five-entry band-step table by boundary kind, Q7.13 integrator, gain
+       products in base-4 digits of the code, preset gains formed serially
+       into registers, one integrator base, no reset on data registers:
+       8,727 cells (7,000 planned, open in the open-items list).
+     - Flow bench in CI (rows flow_route to flow_derate); 1,666 s of CPU on
+       one thread outside signoff; logic bench cases unchanged.
+   * - RV22
+     - The half-cycle constraint does not time the TDC latch: OpenSTA let
+       it borrow up to 2,723 ps, so a word arriving at 2,000 ps passed.
+     - Serious
+     - Latch borrow capped at the shortest DIV high time less 100 ps
+       (1170 ps), with the rise-to-fall maximum delay kept to the
+       falling-edge register.
+     - Note "Flow: the TDC latch could borrow past the DIV high time" (a word
+       at 1,420 ps fails by 137 ps at the slow corner, the 800 ps word
+       passes); rows flow_setup_slow and flow_setup_fast (flow bench).
    * - RV23
      - Lock is held when one sample in 32 is good: e = +20 on 31 of every 32
        samples kept lock, and drift tracking stepped coarse 16 to 21.
@@ -345,3 +366,12 @@ covers it. A run of a later release is marked *not run yet*.
        cycles, and the estimator gives the window's end edges half weight.
      - Row ref_spur at ss (loop bench, SPUR_FIGURE); closed-form tests of a
        frequency step and a linear creep in ``tests/test_loop_corners.py``.
+   * - RV28
+     - The flow fault is not caught: repair at the slow corner alone leaves
+       +5.3 ps of hold at the fast one.
+     - Minor
+     - A release-only planted fault writes the DIV low time in ns where the
+       constraints are in ps (``div_low_time_in_ns.patch``). The uncaught
+       patch stays listed as a miss.
+     - Row flow_setup_slow under ``signoff run --release`` (-0.629 ns after
+       a patched flow run on three threads, outside signoff).

@@ -76,7 +76,7 @@ The mismatch benches draw a 15 mV sigma threshold offset for every FinFET of the
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which judges every row of the specification from the project's own benches. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which CI prints. It also needs ngspice 45 with the ASAP7 models under `$PDK_ROOT/asap7`, Verilator (through ngspice's `vlnggen`), Icarus Verilog and Python 3 with the packages in `requirements.txt`. The flow bench, outside CI, also needs the OpenROAD flow scripts under `$FLOW_HOME` with Yosys, OpenROAD, OpenSTA and KLayout.
+The project needs the sign-off command `signoff`, which judges every row of the specification from the project's own benches. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which CI prints. It also needs ngspice 45 with the ASAP7 models under `$PDK_ROOT/asap7`, Verilator (through ngspice's `vlnggen`), Icarus Verilog and Python 3 with the packages in `requirements.txt`. The flow bench also needs the OpenROAD flow scripts under `$FLOW_HOME` with Yosys, OpenROAD, OpenSTA and KLayout.
 
 ## Use
 
