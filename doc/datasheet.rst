@@ -85,12 +85,11 @@ logic's codes rise with frequency. The fine drivers grow with their bit
 The table lists every row of the specification with its limit and its worst
 figure over the row's corners, at the specification's wire load, at twice it
 and under a 15 mV sigma threshold mismatch. The figures at the estimated
-wire load, and the block and mismatch rows at twice it, come from the
-all-core clean-clone CI run of commit f63802f, whose benches are
+wire load, the block and mismatch rows at twice it and the flow rows come
+from the two-core clean-clone CI run of commit 3c135d0, whose benches are
 ``signoff sim signoff/cedrin.toml BENCH --corner C`` at each corner of the
-row. The loop and model figures at twice the wire load, the mismatch
-benches at ff_w2 and ss_w2 and the flow rows come from runs outside CI
-(section 12 and section 7.8). The loop and model runs at twice the load
+row. The loop and model figures at twice the wire load and the mismatch
+benches at ff_w2 and ss_w2 come from runs outside CI (section 12). The loop and model runs at twice the load
 were made on the DCO before its bank nets were held and are marked
 "earlier DCO". A figure from the schematic is pre-layout
 SPICE, and one from the model is the real-number model closed around the
@@ -235,49 +234,49 @@ from simulated sensitivities and device noise.
      - loop
    * - bandwidth (MHz)
      - 4 to 16
-     - 4.43 (tt, N = 24)
+     - 7.41 (ss)
      - 6.78 (tt_w2), earlier DCO
      -
      - model
      - model
    * - peaking (dB)
      - under 3
-     - 2.07 (ff)
+     - 1.93 (ff)
      - 1.77 (ss_w2), earlier DCO
      -
      - model
      - model
    * - jitter (ps rms, estimate)
      - at most 5 (stretch 4)
-     - 2.59 (tt)
+     - 2.54 (tt)
      - 2.35 (tt_w2), earlier DCO
      -
      - model, schematic noise
      - model
    * - drift_slips, drift_error (UI)
      - 0, at most 0.2
-     - 0, 0.0430 (ff)
+     - 0, 0.0432 (ff)
      - 0, 0.0121 (tt_w2), earlier DCO
      -
      - model
      - model
    * - drift_fast_slips, drift_fast_error (UI, stretch)
      - 0, at most 0.2
-     - 0, 0.0424 (ff)
+     - 0, 0.0430 (ff)
      - 0, 0.0124 (tt_w2), earlier DCO
      -
      - model
      - model
    * - cold_start (us)
      - at most 20
-     - 9.19 (ss)
+     - 9.32 (ss)
      - 8.64 (ss_w2), earlier DCO
      -
      - model
      - model
    * - logic_failures, logic_cases, logic_reset
      - 0, at least 6, 0
-     - 0, 12, 0
+     - 0, 15, 0
      -
      -
      - model and RTL, Icarus
@@ -287,28 +286,28 @@ from simulated sensitivities and device noise.
      - 0
      -
      -
-     - routed logic, outside CI
+     - routed logic
      - flow
    * - flow_setup_slow, flow_setup_fast (ns)
      - at least 0
-     - 0.285, 0.538
+     - 0.000, 0.000 (the borrowing latch's path)
      -
      -
-     - routed logic, outside CI
+     - routed logic
      - flow
    * - flow_hold_slow, flow_hold_fast (ns)
      - at least 0
      - 0.041, 0.018
      -
      -
-     - routed logic, outside CI
+     - routed logic
      - flow
    * - flow_derate (%)
      - at least 5
      - 5
      -
      -
-     - routed logic, outside CI
+     - routed logic
      - flow
 
 4. Divider
@@ -1015,9 +1014,8 @@ The logic bench's case ``reset_start`` releases reset and writes nothing:
 the states follow in order and lock is reached at N = 20 in 7.09 us (model,
 typical-corner test fit, logic of commit 5ac9ae5). The model bench's cold
 start, written through STATE at N = 16, 20 and 24, gives the cold_start
-row's figure, whose worst over the ratios was 7.11 us at tt in a run of the
-model bench on the logic of commit 5ac9ae5 (``signoff sim`` outside CI).
-Section 3 gives the worst over the corners.
+row's figure. Its worst over the ratios is 7.11 us at tt, 9.32 us at ss and
+6.93 us at ff in the two-core CI run of commit 3c135d0.
 
 7.5 Gain normalisation
 ----------------------
@@ -1129,14 +1127,13 @@ block runs. The table lists the cases and what they found in that run.
        modes) after reset
      - 0 unknown outputs
 
-The bench printed ``failures = 0``, ``cases = 12`` and ``unknown_outputs =
-0`` and took 54 s of CPU, most of it in the Verilator build (a run of
-commit 9fb3852 outside signoff). The table's figures are the same as those
-of the logic before the sample latch (commit 3472049, run again for the
-comparison), whose drift case reads a worst \|e\| of 6 codes too, against
-3 in an earlier record of this table. With the planted fault that gives the
-PI integrator the wrong sign, applied to a copy of the project, the same
-bench printed 23 failures, because no case locked.
+The bench printed ``failures = 0``, ``cases = 15`` and ``unknown_outputs =
+0`` and took 48 s of CPU, most of it in the Verilator build, in the two-core
+CI run of commit 3c135d0. The figures of the twelve earlier cases are the
+same as before the logic was reduced (note "Logic: cell count at
+synthesis"). With the planted fault that gives the PI integrator the wrong
+sign, applied to a copy of the project, the same run's fault check read
+32 failures on the reduced logic (logic bench on a patched copy, outside signoff).
 
 7.8 Place and route
 -------------------
@@ -1696,23 +1693,19 @@ prints after each run. The table gives them at this release.
    * - Item
      - Figure
      - Reason
-   * - model_agreement at ss
-     - 36.7% of the step, against at most 20%
-     - The transistor DCO speeds up through the locked run by 0.03% to 0.05%
-       against the model fitted from the bench's early readings. Three
-       attempts are recorded (section 10), and the rest of the creep is not
-       traced.
-   * - Flow rows in CI
-     - 57 minutes of CPU on one thread, against 20
-     - The flow bench runs outside CI, because two cores cannot add it to CI
-       within 100 minutes, and every flow row is met there (section 7.8).
-       Detailed routing takes 42 of the 57 minutes.
+   * - Logic size
+     - 8,727 cells after synthesis, against 7,000 planned; 1,666 s of flow
+       CPU on one thread, against 25 minutes
+     - Storage is most of what remains, about 350 flip-flops of it in the
+       register crossing and read-back snapshot (note "Logic: cell count
+       at synthesis").
    * - Planted flow fault
      - fast hold +5.3 ps with repair at the slow corner alone (18.1 ps with
        both corners)
      - Repair at the slow corner with its 20 ps hold margin also covers the
        fast corner, so the patch is not caught and has no fault entry. A
-       smaller margin would weaken the design.
+       smaller margin would weaken the design. The release-only fault of the
+       DIV low time written in ns stands for the flow instead.
    * - TDC sampler
      - one to five of 128 fine-sweep samples undecided in 38 of 100 seeds
      - The n keeper leaves a precharge node just above the sense inverter's

@@ -106,7 +106,8 @@ covers it. A run of a later release is marked *not run yet*.
        became a varactor bank, every varactor entered at one fin and 20 nm
        where four fins at 40 nm are meant.
      - Fault entry ``tests/faults/fine_varactor_small.patch`` on the
-       bandwidth row. Tried at tt on a copy (``signoff sim
+       bandwidth row, run by ``signoff run --release`` only, because it
+       reruns the model bench at three corners. Tried at tt on a copy (``signoff sim
        signoff/cedrin.toml model --corner tt``): calibration failed, bandwidth
        read 0 MHz and cold_start the 100 us watchdog.
    * - DR10

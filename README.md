@@ -15,7 +15,7 @@ Cedrin is an integer-N all-digital PLL that clocks the PHY of a wide stacked-mem
 
 ## Results
 
-Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges comes from an all-core clean-clone run of `.ci/run` on commit f63802f; the flow rows come from the flow bench outside CI. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`) gives every row with its mismatch and doubled-wire figures in section 3, and the margins at both wire loads in section 12.
+Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges, the flow rows included, comes from a two-core clean-clone run of `.ci/run` on commit 3c135d0. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`) gives every row with its mismatch and doubled-wire figures in section 3, and the margins at both wire loads in section 12.
 
 | Row | Limit | Worst figure | From | Run |
 |---|---|---|---|---|
@@ -50,23 +50,23 @@ Each row of the specification is listed below with its limit, its worst figure, 
 | lock_sign_errors, DCO polarity, PI update and integrator | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
 | ref_spur | at most -35 dBc | -63.6 dBc | schematic | loop bench, ss, eight cycles of the unstepped locked run after its first two |
 | model_agreement, model against transistors after a phase step | at most 20% of the step | 16.8% (ff); 16.1% (ss), 9.6% (tt) | model and schematic, stepped less unstepped runs at ss and ff | loop bench, tt ss ff |
-| bandwidth | 4 to 16 MHz | 4.43 MHz (tt, N = 24), 7.10 MHz elsewhere | model | model bench, tt ss ff |
-| peaking | under 3 dB | 2.07 dB (ff, N = 20) | model | model bench, tt ss ff |
-| jitter, random, 10 kHz to 100 MHz | at most 5 ps rms | 2.59 ps, an estimate from device noise and the DCO's impulse sensitivity | model | model bench, tt |
-| jitter_stretch | at most 4 ps rms | 2.59 ps | model | model bench, tt |
+| bandwidth | 4 to 16 MHz | 7.41 MHz (ss) | model | model bench, tt ss ff |
+| peaking | under 3 dB | 1.93 dB (ff) | model | model bench, tt ss ff |
+| jitter, random, 10 kHz to 100 MHz | at most 5 ps rms | 2.54 ps, an estimate from device noise and the DCO's impulse sensitivity | model | model bench, tt |
+| jitter_stretch | at most 4 ps rms | 2.54 ps | model | model bench, tt |
 | drift_slips, 10 ms ramp | 0 | 0 | model | model bench, tt ss ff |
-| drift_error, 10 ms ramp | at most 0.2 UI | 0.0430 UI (ff) | model | model bench, tt ss ff |
-| drift_fast_slips, drift_fast_error (stretch), 5 ms ramp | 0, at most 0.2 UI | 0, 0.0424 UI (ff) | model | model bench, tt ss ff |
-| cold_start, reset to lock at N = 16, 20, 24 | at most 20 us | 9.19 us (ss) | model | model bench, tt ss ff |
+| drift_error, 10 ms ramp | at most 0.2 UI | 0.0432 UI (ff) | model | model bench, tt ss ff |
+| drift_fast_slips, drift_fast_error (stretch), 5 ms ramp | 0, at most 0.2 UI | 0, 0.0430 UI (ff) | model | model bench, tt ss ff |
+| cold_start, reset to lock at N = 16, 20, 24 | at most 20 us | 9.32 us (ss) | model | model bench, tt ss ff |
 | logic_failures | 0 | 0 | model | logic bench |
-| logic_cases | at least 6 | 12 | model | logic bench |
+| logic_cases | at least 6 | 15 | model | logic bench |
 | logic_reset, outputs unknown after reset | 0 | 0 | Icarus | logic bench |
-| flow_route, violations after detailed routing | 0 | 0 | routed logic | flow bench, outside CI |
-| flow_setup_slow, worst setup slack at the slow corner | at least 0 ns | 0.285 ns | routed logic | flow bench, outside CI |
-| flow_hold_slow | at least 0 ns | 0.041 ns | routed logic | flow bench, outside CI |
-| flow_setup_fast | at least 0 ns | 0.538 ns | routed logic | flow bench, outside CI |
-| flow_hold_fast | at least 0 ns | 0.018 ns | routed logic | flow bench, outside CI |
-| flow_derate, early and late | at least 5% | 5% | routed logic | flow bench, outside CI |
+| flow_route, violations after detailed routing | 0 | 0 | routed logic | flow bench |
+| flow_setup_slow, worst setup slack at the slow corner | at least 0 ns | 0.000 ns, the latch's borrowed path | routed logic | flow bench |
+| flow_hold_slow | at least 0 ns | 0.041 ns | routed logic | flow bench |
+| flow_setup_fast | at least 0 ns | 0.000 ns, the latch's borrowed path | routed logic | flow bench |
+| flow_hold_fast | at least 0 ns | 0.018 ns | routed logic | flow bench |
+| flow_derate, early and late | at least 5% | 5% | routed logic | flow bench |
 
 The model bench fits the model at its corner from its own block runs (band tables at three temperatures, the fine profile, the TDC, reference buffer and divider on the analog top) and closes it around the RTL. The logic bench runs its cases around the model with a typical fit written for tests (`tests/cases/model_fit_tt.txt`, generated by `model/tt_test_fit.py` from the typical figures of the DCO before its banks were redesigned). The jitter is an estimate of random jitter from simulated sensitivities and device noise: ngspice has no periodic noise analysis, the flicker term uses BSIM-CMG's default parameters, which the ASAP7 cards leave uncalibrated, and the ring's 40 nm devices lie outside the cards' 21 nm fit. The figures by corner and by source are in `doc/datasheet.rst`.
 
@@ -87,7 +87,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make crossings    # loop, DCO and TDC at slow and cold, and at fast, hot and low supply
     make flow         # the logic through the stock OpenROAD flow, with the layout PNG
 
-`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` on commit f63802f, on all eight cores with an empty HOME and nothing else on the machine, took 43 minutes and ended SIGNOFF OPEN, with every failure on the open-items list (the six flow rows) and the three planted faults caught. The benches' own CPU (the analysis time for the deck benches) summed to 199 minutes, 178 for the spec rows and 21 for the faults' reruns, which is over the 190 minutes that two cores can give within the CI limit. The held DCO banks added 93 FinFETs to the DCO (240 to 333), the loop bench runs each locked transistor run twice, and eight benches at once slow each other: the DCO bench at tt took 475 s in this run against 307 s for the same 158,349 iterations beside four other runs (note "CI time on two cores", section 8). No two-core run was made of this design. The earlier design's two-core run (commit db5b94c) took 94 minutes for 166 minutes of bench CPU. The flow bench is not part of CI (section Results).
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` on commit 3c135d0, held to two cores (`taskset -c 0,1`) with an empty HOME and nothing else on the machine, took 107 minutes and ended SIGNOFF FAIL, because the patch of the planted integrator fault no longer applied to the reduced logic (the patch was rebased after the run, and the logic bench on a patched copy then printed 32 failures). The benches' own CPU (the analysis time for the deck benches) summed to 180 minutes, 177 for the spec rows, the flow bench's 29 among them, and 2 for the faults' reruns, under the 190 minutes that two cores can give. The run still took longer than 105 minutes, because signoff started the one-thread flow bench 76 minutes in and it ran alone at the end (note "CI time on two cores", section 9). The fine-varactor fault and the flow fault run with `--release` only, because each reruns a bench of more than a few minutes.
 
 `signoff run signoff/cedrin.toml --release` was run once on a clean clone of commit 09e2457, which holds the same design as db5b94c. Its last line was `SIGNOFF FAIL cedrin (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Under the release bars an open item fails, and seven spec items stood open then: model_agreement at ss (36.7% against 20%, since met on the held DCO banks) and the six flow rows, which the flow bench meets outside CI but which CI does not measure, because the bench takes 57 minutes of CPU on one thread. The faults check passed 3 of 3. The release run was not repeated on the present design.
 

@@ -104,8 +104,8 @@ in seconds, taken as in section 6.
 | tdc_mismatch | | | 764 | | | |
 | divider_mismatch | | 392 | | | | |
 
-The logic bench prints no CPU line of its own and is left out (49 s in
-section 7). The spec rows took about 10,700 s and the faults' reruns 1,225 s
+The logic bench's own CPU line (cpu_seconds) was left out of this table
+(49 s in section 7). The spec rows took about 10,700 s and the faults' reruns 1,225 s
 (divider fault 147 s, fine-varactor fault 374, 406 and 298 s at tt, ss and
 ff), 199 minutes in all, over the 190 minutes that two cores can give. Three
 causes add up. The DCO has 333 FinFETs where it had 240, since every coarse
@@ -115,3 +115,33 @@ DCO bench at tt took 475 s here for 158,349 Newton iterations, and 307 s for
 the same iterations in a run beside four others. No two-core run was made of
 this design, so its time is not known; at 199 minutes of CPU it would lie
 near 100 minutes.
+
+## 9. Two-core run of commit 3c135d0
+
+A clean-clone `.ci/run` of commit 3c135d0 (smaller logic, flow bench in CI,
+fine-varactor fault at release only), held to cores 0 and 1 with an empty
+HOME and nothing else on the machine, took 107 minutes and ended SIGNOFF FAIL, because the patch of the planted integrator fault no longer applied to the reduced logic (the patch was rebased after the run, and the logic bench on a patched copy then printed 32 failures). The table gives each
+bench's CPU in seconds, taken as in section 6.
+
+| Bench | tt | ss | ff | tt_w2 | ss_w2 | ff_w2 |
+|---|---|---|---|---|---|---|
+| dco | 323 | 271 | 367 | | 243 | 391 |
+| divider | | 127 | | | 135 | |
+| tdc | 90 | 74 | 89 | | | 124 |
+| power | 159 | | | 184 | | |
+| loop | 1,470 | 1,068 | 1,328 | | | |
+| model | 551 | 372 | 360 | | | |
+| tdc_mismatch | | | 746 | | | |
+| divider_mismatch | | 367 | | | | |
+| logic | 48 | | | | | |
+| flow | 1,751 | | | | | |
+
+The spec rows took 10,638 s and the faults' reruns about 140 s, 180 minutes in
+all, under the 190 minutes that two cores can give. The same benches took
+a quarter to a third less CPU than in the all-core run of section 8 (DCO
+bench at tt 323 s against 475 s, loop bench at tt 1,470 s against 1,754 s),
+because two benches at once slow each other far less than eight. The wall
+time is longer than the CPU suggests because signoff started the flow bench
+among the last, at about 65 minutes into its spec check, and its
+one-thread run then went on alone for the last about 25 minutes while the other
+core stood idle.

@@ -51,3 +51,16 @@ limit. The rest is not fixed: detailed routing of the logic on one thread
 stays near 42 minutes, so the flow bench is run outside CI, and the flow
 rows stay on the list of open items with the figures of that run. The
 bench stops the flow after 2 hours, about twice the 57 minutes measured.
+
+## 4. Smaller logic
+
+The logic was then reduced from 15,497 to 8,727 cells after synthesis (note
+"Logic: cell count at synthesis"). The flow bench, run on one core outside
+signoff (`taskset -c 4 python3 -m cedrin.flow_bench`), took 1,939 s of CPU on
+the logic of commit 3bf6266 (9,586 cells) and 1,666 s on the logic of commit
+5ac9ae5, both with the latch borrow constraints of commit 13ab448. Every flow
+row was met in both. Detailed routing of the 9,586-cell logic took 1,236 s,
+with 2,051 violations after its first pass, so it is still the larger part.
+The bench now runs in CI. It is still above the 25 minutes planned for it,
+and the logic above the 7,000 cells planned, which stays on the list of open
+items.
