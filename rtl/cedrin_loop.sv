@@ -331,14 +331,17 @@ module cedrin_loop
       end
     end
 
+  logic gain_load;
+
   assign kp_wanted = calibrated ? {2'd0, kp_calibrated, 5'd0} : GAIN_WIDTH'(kp_product >> 3);
   assign ki_wanted = calibrated ? {7'd0, kp_calibrated}       : GAIN_WIDTH'(ki_product >> 8);
+  assign gain_load = calibrated || (gain_cycle == GAIN_ROUND && !gain_changed);
 
   cedrin_reg #(.WIDTH(GAIN_WIDTH), .RESET(KP_EFF_RESET)) kp_eff_reg (
-    .clk(clk_fb), .reset, .enable(calibrated || (gain_cycle == GAIN_ROUND && !gain_changed)), .d(kp_wanted), .q(kp_eff));
+    .clk(clk_fb), .reset, .enable(gain_load), .d(kp_wanted), .q(kp_eff));
 
   cedrin_reg #(.WIDTH(GAIN_WIDTH), .RESET(KI_EFF_RESET)) ki_eff_reg (
-    .clk(clk_fb), .reset, .enable(calibrated || (gain_cycle == GAIN_ROUND && !gain_changed)), .d(ki_wanted), .q(ki_eff));
+    .clk(clk_fb), .reset, .enable(gain_load), .d(ki_wanted), .q(ki_eff));
 
   // --------------------------------------------------------------------------
   // Coarse steps of drift tracking, acquisition and the band-step trial
@@ -663,8 +666,8 @@ module cedrin_loop
   // fine code moved by the count error, at a nominal 16 codes a count over 64
   // cycles and 4 over 256
   assign codes_counted = phase == 2'd0 ? count_error <<< 4 : count_error <<< 2;
-  assign fine_moved      = $signed({9'd0, fine}) - codes_counted;
-  assign fine_counted = fine_moved < 0 ? 7'd0 : fine_moved > 127 ? 7'd127 : fine_moved[6:0];
+  assign fine_moved    = $signed({9'd0, fine}) - codes_counted;
+  assign fine_counted  = fine_moved < 0 ? 7'd0 : fine_moved > 127 ? 7'd127 : fine_moved[6:0];
 
   // TDC period, offset subtracted, Q6.4 taps
   assign period_measured = $signed({1'b0, cal_sum + {4'd0, code}}) - $signed({1'b0, offset_sum});
