@@ -33,7 +33,7 @@ around the logic, fitted to block runs at the same corner.
 =========
 
 Each analog block is one hand-written subcircuit. The table lists them with
-their device counts.
+their device counts, read from the netlists of commit c59515d.
 
 .. list-table::
    :header-rows: 1
@@ -79,19 +79,123 @@ its capacitance in. Each code bit is driven by one kit inverter, so the
 logic's codes rise with frequency. The fine drivers grow with their bit
 (INVx2, INVx4 and INVx8 on F4, F5 and F6).
 
+2.1 Analog top ports
+--------------------
+
+The table lists the pins of the analog top, subcircuit ``cedrin`` of
+``spice/cedrin.sp`` as read at commit c59515d. Every signal pin swings from
+VSS to VDD. The loads are those that the benches place. The loop and power
+benches put 100 fF on CLK_OUT and drive REF_IN with a 0 to 0.70 V pulse of
+60 ps edges through 100 ohm, and the noise budget drives it with a sine of
+the same swing through the same 100 ohm. The capacitance of a code, ratio or
+calibration pin is the Liberty input capacitance of the kit inverter behind
+it (asap7sc7p5t INVBUF LVT library, typical corner). The pins LC0 to LLATE
+and Q0 to Q63 connect to the logic's ports of section 7.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 18 32 30
+
+   * - Pin
+     - Direction
+     - Level
+     - Load presented or driven
+     - Clock domain and timing
+   * - VDD
+     - supply
+     - 0.70 V
+     - 1.031 mW at 6.0 GHz at tt, about 1.5 mA (section 11)
+     - the ring needs the regulated supply of section 5.1
+   * - VSS
+     - ground
+     - 0 V
+     -
+     -
+   * - REF_IN
+     - in
+     - clock, 250 MHz
+     - gate of the reference buffer's first inverter, 4 n and 5 p fins,
+       about 1.0 fF (the kit INVx1's 0.64 fF for 6 fins, scaled). The
+       benches drive it from 100 ohm with 60 ps edges.
+     - sets the phase that the loop follows, with a noise floor assumed at
+       -150 dBc/Hz (section 9)
+   * - CLK_OUT
+     - out
+     - clock, N x 250 MHz in lock
+     - drives 100 fF through the output driver (128 n and 160 p fins in its
+       last stage)
+     - the DCO clock, inverted by the driver
+   * - CLK_REF
+     - out
+     - clock, 250 MHz
+     - kit BUFx2 output into 0.15 fF of wire in the benches and into the
+       logic's clk_ref tree in the product
+     - REF_IN through the reference buffer and one kit buffer
+   * - CLK_FB
+     - out
+     - clock, 250 MHz in lock
+     - kit BUFx2 output into 0.15 fF of wire in the benches and into the
+       logic's clk_fb tree in the product
+     - DIV through one kit buffer (17 ps at tt), high for 8 DCO periods and
+       low for N - 8
+   * - LC0 to LC4
+     - in
+     - 0.70 V CMOS, static
+     - kit INVx1, 0.64 fF each
+     - coarse code from the logic, changed on the rising edge of clk_fb. A
+       bit held high raises the frequency.
+   * - LF0 to LF3
+     - in
+     - 0.70 V CMOS, static
+     - kit INVx1, 0.64 fF each
+     - fine code from the logic, changed on the rising edge of clk_fb
+   * - LF4, LF5, LF6
+     - in
+     - 0.70 V CMOS, static
+     - kit INVx2, INVx4 and INVx8, 1.24, 2.43 and 4.79 fF
+     - as LF0 to LF3
+   * - LP0 to LP3
+     - in
+     - 0.70 V CMOS, static
+     - kit INVx1, 0.64 fF each, with a second INVx1 behind it
+     - P = N - 16 from the logic's div_p, changed only in the sequencer's
+       restart state
+   * - LCAL
+     - in
+     - 0.70 V CMOS, static
+     - kit INVx1, 0.64 fF
+     - from tdc_cal, high while the TDC is calibrated, when the line is fed
+       from DIV
+   * - LLATE
+     - in
+     - 0.70 V CMOS, static
+     - kit INVx1, 0.64 fF
+     - from tdc_late, high to take the calibration STOP from DIV_LATE
+   * - Q0 to Q63
+     - out
+     - 0.70 V CMOS, dynamic
+     - one logic input each. The TDC bench loads each with a kit INVx1 and
+       0.15 fF of wire.
+     - TDC samples, odd taps inverted. They are driven while DIV is high and
+       held as charge while it is low, so the load must be a gate alone. The
+       logic takes them on the falling edge of clk_fb, and its constraints
+       allow 800 ps from the rising edge of DIV (section 7.8).
+
 3. Electrical characteristics
 =============================
 
 The table lists every row of the specification with its limit and its worst
 figure over the row's corners, at the specification's wire load, at twice it
 and under a 15 mV sigma threshold mismatch. The figures at the estimated
-wire load, the block and mismatch rows at twice it and the flow rows come
-from the two-core clean-clone CI run of commit 3c135d0, whose benches are
-``signoff sim signoff/cedrin.toml BENCH --corner C`` at each corner of the
-row. The loop and model figures at twice the wire load and the mismatch
-benches at ff_w2 and ss_w2 come from runs outside CI (section 12). The loop and model runs at twice the load
-were made on the DCO before its bank nets were held and are marked
-"earlier DCO". A figure from the schematic is pre-layout
+wire load, the block rows at twice it and the flow rows come from the
+two-core clean-clone CI run of commit 3c135d0, whose benches are ``signoff
+sim signoff/cedrin.toml BENCH --corner C`` at each corner of the row. Two
+groups of figures come from ``python3 -m cedrin.sweep wire2`` outside CI
+(section 12). The loop and model figures at twice the wire load were
+recorded at commits 4ad094c (loop) and 1fc3d29 to dba1866 (model), on the
+DCO before its bank nets were held, and are marked "earlier DCO". The
+mismatch figures at ss_w2 and ff_w2 were recorded at commit df1143d, on the
+TDC and divider as they are now. A figure from the schematic is pre-layout
 SPICE, and one from the model is the real-number model closed around the
 logic and fitted at its corner. The jitter is an estimate of random jitter
 from simulated sensitivities and device noise.
@@ -342,7 +446,11 @@ schematic). Each seed draws a threshold offset of 15 mV sigma for every one
 of the divider's 212 FinFETs and runs one transient at 6.3 GHz through the
 bench's real source impedance and loads, with P stepped from 16 to 24 and
 one DIV period measured at each ratio. The table gives the ten fixed seeds of
-the bench and the hundred of ``make mismatch100``.
+the bench and the hundred of ``make mismatch100``, all on the divider as it
+has been since commit 268976f. The ss row comes from the two-core
+clean-clone CI run of commit 3c135d0, the ss_w2 row from ``python3 -m
+cedrin.sweep wire2`` as recorded at commit df1143d, and the hundred seeds
+from ``python3 -m cedrin.sweep mismatch100`` as recorded at commit 5d44048.
 
 .. list-table::
    :header-rows: 1
@@ -368,9 +476,10 @@ the bench and the hundred of ``make mismatch100``.
      - 0
      - 75.2 (seed 89)
 
-Without mismatch the retiming margin is 78.55 ps at ss, so the spread of
-threshold moves it by about 3 ps. The hundred-seed run is recorded seed by
-seed in ``doc/sweeps/mismatch100_divider_mismatch.csv``.
+Without mismatch the retiming margin is 78.55 ps at ss (divider bench in the
+same CI run), so the spread of threshold moves it by about 3 ps. The
+hundred-seed run is recorded seed by seed in
+``doc/sweeps/mismatch100_divider_mismatch.csv``.
 
 Comparison with the original divider
 ------------------------------------
@@ -382,7 +491,8 @@ paper's stored text drops decimal points in places (0.35 um prints as 035),
 so the two currents carry that doubt. This divider's figures come from the
 divider bench on the schematic: ``signoff sim signoff/cedrin.toml divider
 --corner tt`` and ``--corner ss --at run_7g=1``, which adds ratios 25 to 31
-at 7.0 GHz to the run.
+at 7.0 GHz to the run. Both were run outside CI at commit dba1866, whose
+divider and divider bench are unchanged since.
 
 .. list-table::
    :header-rows: 1
@@ -447,12 +557,15 @@ Each of the three changes is backed by a figure of this design's benches.
 ======
 
 The ring's frequency is set by 32 coarse bands and 127 fine units, each band
-overlapping the next by 44 to 73% of its span. The table gives the DCO
-bench's figures at each corner (``signoff sim signoff/cedrin.toml dco --corner
-C``, schematic, on the DCO with held bank nets). The fine step and the band
-step are those of the band that holds 5.0 GHz, and the spread is the largest
-difference between band steps over 4.0 to 6.0 GHz. The bench was not run at
-tt_w2 on this DCO.
+overlapping the next by 44 to 73% of its span. The table gives the DCO bench's
+figures at each corner (``signoff sim signoff/cedrin.toml dco --corner C``,
+schematic) from the runs made with commit ecbf9e7, whose DCO and bench are
+unchanged since. The two-core clean-clone CI run of commit 3c135d0 printed the
+same figures, except three that it read one unit lower in the last digit
+(3.706 GHz at ff, 6.655 GHz at ss_w2 and 53.1 codes at tt). The fine step and
+the band step are those of the band that holds 5.0 GHz, and the spread is the
+largest difference between band steps over 4.0 to 6.0 GHz. The bench was not
+run at tt_w2 on this DCO.
 
 .. list-table::
    :header-rows: 1
@@ -533,12 +646,75 @@ The figure ``dco_tuning_tt.png`` shows the bands that reach 4.0 to 6.0 GHz at
 tt. It is generated by ``make tuning`` from the band lines of the DCO bench's
 log at tt.
 
-The ring has no supply rejection. The noise budget's two DCO runs 5 mV apart
-give 11.45 MHz a millivolt at tt, and a 1 mV supply tone at the worst
-frequency (2.5 MHz) adds about 55 ps rms of jitter, eleven times the limit
-(section 9).
-The product must feed the ring from a regulated supply with under about
-20 uV of ripple near 3 MHz. A regulator is work beyond this specification.
+5.1 Ring supply
+---------------
+
+The ring has no supply rejection, so the product must feed it from a
+regulated supply. A regulator is work beyond this specification. The noise
+budget's two DCO runs 5 mV apart at the 5.0 GHz codes (coarse 21, fine 88)
+give Kv = 11.17 MHz a millivolt at tt, and a 1 mV supply tone at the worst
+frequency, 2.33 MHz, adds 50.35 ps rms of jitter, ten times the limit. Both
+figures come from the model bench at tt in the two-core clean-clone CI run
+of commit 3c135d0, with the schematic DCO shaped by the model's loop.
+
+A tone of amplitude A at fm moves the DCO edges by Kv A / (2 pi fm f0) in open
+loop, and the loop passes \|1 - H(fm)\| of that, so the tone adds Kv A \|1 -
+H(fm)\| / (2 sqrt(2) pi fm f0) of rms jitter. A white supply noise density S
+adds the square root of the integral of S (Kv \|1 - H(f)\| / (2 pi f f0))^2
+over the band. The table applies these with f0 = 5.0 GHz, Kv as above, and the
+sampled loop that the model's response at N = 20 fits in the same run (alpha
+0.1286, Ki/Kp 1/48.1, one cycle of latency), which is the loop the noise
+budget uses. The supply's share of the jitter is set at 0.5 ps rms, which
+raises the random estimate of 2.54 ps (section 3) by 0.05 ps in quadrature.
+Each limit spends the whole share alone, so a supply with both tones and noise
+must split it. The figures are arithmetic on those inputs with the noise
+budget's own loop transfer (``cedrin.noise_budget.loop_transfer``), not a
+further simulation. Tones above 100 MHz lie outside the specification's jitter
+band and were not worked out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Disturbance on the ring's supply
+     - \|1 - H\|
+     - Jitter of 1 mV (ps rms)
+     - Largest for 0.5 ps rms
+   * - Tone at 1 MHz
+     - 0.165
+     - 41.4
+     - 12 uV
+   * - Tone at 2.33 MHz, the worst
+     - 0.467
+     - 50.4
+     - 9.9 uV
+   * - Tone at 7.8 MHz, the loop bandwidth at tt
+     - 1.04
+     - 33.5
+     - 15 uV
+   * - Tone at 20 MHz
+     - 1.20
+     - 15.1
+     - 33 uV
+   * - Tone at 50 MHz
+     - 1.12
+     - 5.6
+     - 89 uV
+   * - Tone at 100 MHz
+     - 0.96
+     - 2.4
+     - 210 uV
+   * - White noise from 10 kHz to 100 MHz
+     -
+     -
+     - 2.3 nV/rtHz
+   * - White noise from 7.8 MHz to 100 MHz, none below
+     -
+     -
+     - 3.6 nV/rtHz
+
+The largest ripple in the table is in peak amplitude. Near the bandwidth and
+above it the loop no longer cuts supply noise (\|1 - H\| of 1.0 to 1.2), so
+the ripple must be held by the regulator and its decoupling alone there.
 
 6. TDC
 ======
@@ -551,9 +727,12 @@ middle of the line, so each sampler sees its own clock arrival. Each sampler
 is a TSPC flip-flop with a sense inverter and an n keeper on its precharge
 node, twelve FinFETs, so a node left low by a decision at the set point is
 pulled to ground before the logic reads it. The table gives the TDC bench's
-figures (``signoff sim signoff/cedrin.toml tdc --corner C``, schematic). The
-skew is that of the clock at tap 0 and at tap 63 behind the clock at the
-middle.
+figures (``signoff sim signoff/cedrin.toml tdc --corner C``, schematic) from
+earlier runs of the present TDC at the bench's former 20 ps step limit (note
+"TDC sampler left bits undecided at the logic's read"). The two-core
+clean-clone CI run of commit 3c135d0, at the present 10 ps limit, printed
+every tap, span, offset and skew within 0.1 ps of them. The skew is that of
+the clock at tap 0 and at tap 63 behind the clock at the middle.
 
 .. list-table::
    :header-rows: 1
@@ -606,7 +785,8 @@ transition is the tap's arrival less its sampler's clock arrival plus the
 sampler's set point, so the DNL is taken from the sorted transitions and is
 good to about a twelfth of a tap. A sample of the fine sweep is undecided
 when its output lies between 20% and 80% of the supply at the read. The
-table gives the ten fixed seeds at ff.
+table gives the ten fixed seeds at ff from the two-core clean-clone CI run of
+commit 3c135d0.
 
 .. list-table::
    :header-rows: 1
@@ -697,7 +877,8 @@ after the update that used it.
 7.1 Ports
 ---------
 
-The table lists the ports of ``cedrin_ctrl``. A port in the clk_fb domain
+The table lists the ports of ``cedrin_ctrl`` as read from the RTL of commit
+c59515d. A port in the clk_fb domain
 changes or is sampled on the rising edge of clk_fb, except tdc_q, which is
 taken through a latch open while clk_fb is high. lock, lol and cal_fail are
 resynchronised to clk_ref before they leave.
@@ -799,7 +980,8 @@ resynchronised to clk_ref before they leave.
 7.2 Registers
 -------------
 
-The table lists the registers. Addresses 0 to 7 and 12 are written through
+The table lists the registers of the RTL of commit c59515d. Addresses 0 to 7
+and 12 are written through
 the crossing. CODES, TDC_CODE, INTEGRATOR, the loop state and the last three
 registers are read from a snapshot that clk_fb refreshes every few cycles.
 A write must wait two clk_ref cycles after rst_n rises, because the reset
@@ -896,8 +1078,8 @@ synchroniser holds the register file until then.
      - 64
      - rw
      - nominal band step in fine codes, used at every coarse boundary until
-       one is measured (the DCO bench reads 59 to 71 over the corners and
-       wire loads)
+       one is measured (the DCO bench reads 34 to 66 over the corners and
+       wire loads, section 5)
    * - 13
      - TDC_PERIOD
      - [9:0]
@@ -923,7 +1105,8 @@ synchroniser holds the register file until then.
 
 In sequencer mode the logic runs the states below in order from reset, from
 a STATE write of 1, from a restart command, from a ratio write and from a
-loss of lock. The loop state is read in STATUS[7:4].
+loss of lock, as the RTL of commit c59515d runs them. The loop state is read
+in STATUS[7:4].
 
 .. list-table::
    :header-rows: 1
@@ -1012,7 +1195,8 @@ to lock, with the times of the model runs named after them.
 
 The logic bench's case ``reset_start`` releases reset and writes nothing:
 the states follow in order and lock is reached at N = 20 in 7.09 us (model,
-typical-corner test fit, logic of commit 5ac9ae5). The model bench's cold
+typical-corner test fit, logic bench in the two-core CI run of commit
+3c135d0). The model bench's cold
 start, written through STATE at N = 16, 20 and 24, gives the cold_start
 row's figure. Its worst over the ratios is 7.11 us at tt, 9.32 us at ss and
 6.93 us at ff in the two-core CI run of commit 3c135d0.
@@ -1064,10 +1248,11 @@ among wide ones never step the bank. lol stays set until a clear command.
 
 The logic bench (``python3 -m cedrin.logic_bench``) builds the logic with
 the real-number plant around it in Verilator and runs each case in its own
-simulation, then runs the reset test in Icarus (``iverilog -g2012``). Every
-figure below comes from the model with the typical-corner fit written for
-tests, which is derived from the recorded typical figures and not from CI's
-block runs. The table lists the cases and what they found in that run.
+simulation, then runs the reset test in Icarus (``iverilog -g2012``). The
+table lists the cases and what they found in the logic bench of the two-core
+clean-clone CI run of commit 3c135d0. Every figure in it comes from the
+model with the typical-corner fit written for tests, which is derived from
+the recorded typical figures and not from CI's block runs.
 
 .. list-table::
    :header-rows: 1
@@ -1127,13 +1312,13 @@ block runs. The table lists the cases and what they found in that run.
        modes) after reset
      - 0 unknown outputs
 
-The bench printed ``failures = 0``, ``cases = 15`` and ``unknown_outputs =
-0`` and took 48 s of CPU, most of it in the Verilator build, in the two-core
-CI run of commit 3c135d0. The figures of the twelve earlier cases are the
-same as before the logic was reduced (note "Logic: cell count at
-synthesis"). With the planted fault that gives the PI integrator the wrong
-sign, applied to a copy of the project, the same run's fault check read
-32 failures on the reduced logic (logic bench on a patched copy, outside signoff).
+The bench printed ``failures = 0``, ``cases = 15`` and ``unknown_outputs = 0``
+and took 48 s of CPU in that run, most of it in the Verilator build. The
+figures of the twelve earlier cases are the same as before the logic was
+reduced (note "Logic: cell count at synthesis"). With the planted fault that
+gives the PI integrator the wrong sign, applied to a copy of the project, the
+same run's fault check read 32 failures on the reduced logic (logic bench on a
+patched copy, outside signoff).
 
 7.8 Place and route
 -------------------
@@ -1371,9 +1556,10 @@ stepped run less its unstepped twin, and the largest per-cycle difference of
 the two responses over ten samples is given in % of the step (note "Loop:
 model agreement from stepped and unstepped twins"). The settling run is
 analysed to its last cycle, the 240th after its first, and its held cycles
-are counted back from there. The table gives the figures from the loop bench
-in the all-core clean-clone CI run of commit f63802f (schematic), on the DCO
-with held bank nets.
+are counted back from there. The table gives the loop bench's figures from
+the two-core clean-clone CI run of commit 3c135d0 (schematic, DCO with held
+bank nets), except the bench CPU row, which comes from the all-core CI run of
+commit f63802f. That run printed the same figures in every other row.
 
 .. list-table::
    :header-rows: 1
@@ -1479,11 +1665,11 @@ is generated by ``make lock`` from the bench's per-cycle table.
 The power bench (``signoff sim signoff/cedrin.toml power --corner tt``,
 schematic) runs the analog top at fixed codes with the reference running. It
 reads 1.031 mW at 5.9975 GHz (coarse 25, fine 37) into the 100 fF load, and
-1.049 mW at 5.9984 GHz with the wire load doubled (tt_w2), in the all-core
-CI run of commit f63802f. That figure covers
-the analog top, the code drivers and the clock buffers, and it is the figure
-that the power row judges. The table adds the logic's power from the routed
-design (section 7.8), which comes from a different tool and activity.
+1.049 mW at 5.9984 GHz with the wire load doubled (tt_w2). That figure
+covers the analog top, the code drivers and the clock buffers, and it is the
+figure that the power row judges. The table adds the logic's power from the
+routed design (section 7.8), which comes from a different tool and activity.
+Both parts come from the two-core clean-clone CI run of commit 3c135d0.
 
 .. list-table::
    :header-rows: 1
@@ -1505,22 +1691,24 @@ design (section 7.8), which comes from a different tool and activity.
 ==================================
 
 No analog block of Cedrin is drawn, so twice the estimated wire load on every
-local net (corners tt_w2, ss_w2 and ff_w2) stands in for layout. The table
-gives each row's worst figure at the specification's wire load and at twice
-it, on the design of commit 4ad094c, before the DCO's bank nets were held.
-The first column comes from the two-core clean-clone CI run of that commit,
-whose benches repeat the ``signoff sim`` runs named in sections 4 to 11.
-Section 3 gives the present design's figures, with its DCO rows at twice the
-load from the all-core CI run of commit f63802f. The block rows at
-twice the load run in CI as well. The loop and model rows at twice the load
-come from ``python3 -m cedrin.sweep wire2``, the generator behind
-``make wire2``, recorded job by job in ``doc/sweeps/wire2_loop.csv`` and
-``doc/sweeps/wire2_model.csv``, and the mismatch rows at twice the load in
-``doc/sweeps/wire2_tdc_mismatch.csv`` and
-``doc/sweeps/wire2_divider_mismatch.csv``.
-Those loop and model runs at twice the load were made on the DCO before its
-bank nets were held (commit 6975d10) and were not run again on the present
-DCO. The logic rows have no wire load and are left out.
+local net (corners tt_w2, ss_w2 and ff_w2) stands in for layout. Section 3
+gives the present design's figures at both wire loads. The table below is
+that of the earlier design, with the DCO before its bank nets were held, and
+is kept because its loop and model rows at twice the load have not been run
+on the present DCO. Its first column and its block rows at twice the load
+come from the two-core clean-clone CI run of commit 4ad094c, whose benches
+repeat the ``signoff sim`` runs named in sections 4 to 11. Its loop and
+model rows at twice the load come from ``python3 -m cedrin.sweep wire2``,
+the generator behind ``make wire2``, recorded job by job in
+``doc/sweeps/wire2_loop.csv`` (commit 4ad094c) and
+``doc/sweeps/wire2_model.csv`` (commits 1fc3d29 and dba1866). Its last two
+rows, the mismatch benches, hold for the present design, since the TDC and
+divider have not changed since commit 5d44048. Their first column is the CI
+run of commit 4ad094c, which the CI run of commit 3c135d0 repeats to the
+last digit, and their second the same generator as recorded at commit
+df1143d (``doc/sweeps/wire2_tdc_mismatch.csv`` and
+``doc/sweeps/wire2_divider_mismatch.csv``). The logic rows have no wire load
+and are left out.
 
 .. list-table::
    :header-rows: 1
@@ -1610,10 +1798,12 @@ DCO. The logic rows have no wire load and are left out.
      - 0, 75.99 ps (ss)
      - 0, 51.35 ps (ss_w2)
 
-Every block row keeps its margin at twice the wire load. The DCO's range top
-falls by 13% and its overlap by 4 points, the TDC's tap lengthens by 29% at
-ff, which widens its span, and the divider's retiming margin falls by 29% at
-ss.
+Every block row keeps its margin at twice the wire load. On the earlier DCO
+the range top fell by 13% and the overlap by 4 points. On the present DCO
+the range top falls by 11%, from 7.456 to 6.655 GHz at ss, and the overlap
+rises by one point (section 3). The TDC's tap lengthens by 29% at ff, which
+widens its span, and the divider's retiming margin falls by 29% at ss, from
+78.55 to 55.67 ps in the CI run of commit 3c135d0.
 
 The loop holds every lock row at tt_w2, ss_w2 and ff_w2, and meets the model
 agreement at each of them. It needed two mends first. At ss_w2 the TDC
@@ -1646,7 +1836,10 @@ before its sweeps were narrowed, with the same circuit.
 The table gives the runs outside CI at the two crossings, slow and cold (ss
 models, 0.665 V, -40 C) and fast, hot and low (ff models, 0.665 V, 125 C), from
 ``python3 -m cedrin.sweep crossings``, the generator behind ``make crossings``
-(records in ``doc/sweeps/crossings_*.csv``).
+(records in ``doc/sweeps/crossings_*.csv``). The DCO row was recorded at
+commit 5d44048 and the TDC and loop rows at commit 1fc3d29. The DCO and loop
+rows are therefore of the DCO before its bank nets were held and were not
+run again, while the TDC row holds for the present TDC.
 
 .. list-table::
    :header-rows: 1
@@ -1685,7 +1878,11 @@ The seeds are recorded in ``doc/sweeps/mismatch100_tdc_mismatch.csv``.
 
 Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in the project's open-items list, which CI
-prints after each run. The table gives them at this release.
+prints after each run. The table gives them at this release. The logic size
+comes from the flow bench run outside signoff on the logic of commit 5ac9ae5
+(section 7.8), the flow fault's hold slack from flow runs outside signoff on
+the logic of commit 9fb3852, and the sampler's figure from the hundred-seed
+sweep of section 12, on the present TDC.
 
 .. list-table::
    :header-rows: 1

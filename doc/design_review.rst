@@ -365,8 +365,25 @@ covers it. A run of a later release is marked *not run yet*.
      - Minor
      - The spur is taken from the unstepped locked run after its first two
        cycles, and the estimator gives the window's end edges half weight.
-     - Row ref_spur at ss (loop bench, SPUR_FIGURE); closed-form tests of a
-       frequency step and a linear creep in ``tests/test_loop_corners.py``.
+     - Row ref_spur at ss (loop bench, unstepped locked run, DIV edges 2
+       to 10: -63.62 dBc in the two-core CI run of commit 3c135d0);
+       closed-form tests of a frequency step and a linear creep in
+       ``tests/test_loop_corners.py``.
+   * - RV27
+     - Documents cite superseded runs and stale notes: the datasheet cited
+       commit 4ad094c for loop rows that moved at 9fb3852, several notes gave
+       figures of earlier designs unmarked, and the datasheet had no port
+       table for the analog top or the logic and no start-up procedure.
+     - Minor
+     - Every table of the datasheet names its run (commit, bench, corner,
+       schematic or model) in the sentence before it and marks a figure of
+       an older run as such. Every note on an earlier circuit, deck or logic
+       names that commit under its title with what changed since. The
+       datasheet gains the analog top's ports and the ring's supply.
+     - Datasheet sections 2.1 (analog top ports), 5.1 (ring supply), 7.1
+       (logic ports) and 7.4 (start-up), and the run named before each table
+       of sections 2 to 7.7 and 10 to 13; the line under the title of each
+       marked design note.
    * - RV28
      - The flow fault is not caught: repair at the slow corner alone leaves
        +5.3 ps of hold at the fast one.

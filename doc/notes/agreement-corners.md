@@ -1,5 +1,7 @@
 # Model and transistors on a phase step
 
+Describes commit 6975d10; the bench compares stepped and unstepped twins since 502c1fc, and the DCO's bank nets are held since ecbf9e7.
+
 ## 1. Method
 
 The model runner (`model/`) runs the same ratio, codes and gain registers as the transistor run, with a fit file that the loop bench writes from its own readings at the corner. Only the preset band (its settled reading and fine step, linear in the fine code) and the TDC's tap and offset are measured. The other bands, the temperature tables, the calibration offset and the buffer and divider delays are filled in, and the file's comment lines say so. The figure is the largest per-cycle difference of phase error between the two runs, in % of the step.

@@ -1,5 +1,7 @@
 # Crossings of the analog top: loop, DCO and TDC at slow-cold and fast-hot-low
 
+Describes commit 1fc3d29; the DCO's bank nets are held since ecbf9e7, and the crossings have not been run on that DCO.
+
 ## 1. Symptom
 
 The loop bench's transistor run, started in lock with a 60 ps reference step, was run once outside CI at the two crossings, together with the DCO and TDC benches, whose banks and samplers changed in this release. Every block worked and the loop held lock at both. The model agreement missed at slow and cold (30.9% of the step against 20%), as it does at ss (43.0%), and the TDC bench stopped at slow and cold at its former 20 ps step limit.

@@ -1,5 +1,7 @@
 # DCO bank nets floated behind open switches
 
+Describes commit ecbf9e7; the DCO is unchanged since, but the loop bench's start levels changed at 7b98046 and its agreement at ss reads 16.10% in the two-core CI run of 3c135d0.
+
 ## 1. Symptom
 
 Behind every open coarse switch and every open fine switch the inner net had no path to a rail but the switch's own leakage. At ss and 125 C an open coarse cell under an ideal 5 GHz node settled from a swing floor of 0 V to -44.6 mV with a time constant near 25 ns, and the ring alone at coarse 28 and fine 54 rose from 4.99976 to 5.00426 GHz over 72 ns, still rising (note "Loop at ss: DCO inner nets still settling in the locked run"). The loop bench only moved its start states to the leakage-balanced floor, and the model agreement read 36.7% at ss.
@@ -53,7 +55,7 @@ The DCO bench's figures before (commit 6975d10, from the datasheet) and after th
 | ff_w2, before | 3.853 | 14.74 | 44.0 | 0.130 | 2.105 | 70.8 | 1.77 |
 | ff_w2, after | 3.703 | 14.26 | 72.5 | 0.142 | 4.128 | 33.7 | 2.53 |
 
-Every DCO row stays met. The varactor's step follows the gate capacitance of the corner, so the band step in fine codes now runs from 34 codes at ff to 66 at ss, where the switched capacitors held 59 to 71. The fine range still covers at least 1.9 band steps at every corner. The band step also varies more from band to band (up to 8.3 codes at ss), because the varactor's capacitance depends on the swing and edge rate of the band. The logic stores a band step for each boundary as it measures one and corrects a stored step that is off (datasheet, section 7.4 "Coarse steps"), so neither change needs a change in the logic. The reset value of BAND_STEP (64 codes) now lies up to 30 codes from the band step at ff until the first step is measured.
+Every DCO row stays met. The varactor's step follows the gate capacitance of the corner, so the band step in fine codes now runs from 34 codes at ff to 66 at ss, where the switched capacitors held 59 to 71. The fine range still covers at least 1.9 band steps at every corner. The band step also varies more from band to band (up to 8.3 codes at ss), because the varactor's capacitance depends on the swing and edge rate of the band. The logic stores a band step for each boundary as it measures one and corrects a stored step that is off (datasheet, section 7.6 "Coarse steps"), so neither change needs a change in the logic. The reset value of BAND_STEP (64 codes) now lies up to 30 codes from the band step at ff until the first step is measured.
 
 The review's case was run again on the final DCO: the ring alone at ss and 125 C, coarse 28 and fine 54, 152 ns from the state that the DCO bench starts from, with a 1 ps step limit. The frequency of each 8 ns window, from a straight-line fit to its rising edges at n1, was 5.008400 GHz in the first window and 5.008592 to 5.008593 GHz in the other eighteen, a spread of 0.00001% against the 0.005% asked for. The first window lies 0.0038% low while the ring and the code lines leave their start state. The same ring before the change rose by 0.09% from 4.99976 to 5.00426 GHz over 72 ns.
 

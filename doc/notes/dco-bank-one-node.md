@@ -1,5 +1,7 @@
 # DCO coarse cells on one ring node collapsed its swing
 
+Describes commit 5d44048; open coarse cells are held to their node and the fine bank is varactors since ecbf9e7.
+
 ## 1. Symptom
 
 The first wire-robust coarse bank put its 31 unit cells (13.5 fF each, one band step) on n3 alone, beside the fine bank, to keep the device count low. At tt the range shrank to 5.09 to 10.67 GHz (f_min must be at most 4.0 GHz at ff, so it is near 2.2 GHz at tt), and the band steps near 7 GHz were about 2% of the frequency where the bank spread over three nodes gives about 5%.

@@ -1,5 +1,7 @@
 # DCO bench CPU at five corners
 
+Describes commit 18eca26; the banks were rebuilt at 5d44048 and ecbf9e7, and the bench's later CPU is in the note "CI time on two cores".
+
 ## 1. Symptom
 
 The DCO bench took 441 s of CPU at tt (7.4 minutes, and 10 to 15 minutes a corner under the load of other runs), and it now runs at five corners (tt, ss, ff, ss_w2 and ff_w2). Its next-stage loads and settled readings, which it also needed, cost more time on top.

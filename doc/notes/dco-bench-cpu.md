@@ -1,5 +1,7 @@
 # DCO bench too slow with alterparam and reset
 
+Describes commit 268976f; the bench starts from uic without an operating point since 18eca26, and the banks were rebuilt since.
+
 ## 1. Symptom
 
 A first bench that set the code sources with alterparam and reset spent about 9 s in every reset, on top of the transient. With about 160 code settings the bench would have taken over 35 minutes at one corner. After the switch to alter, a bench that waited 0.4 ns and averaged over 1 ns still took 16 minutes at tt, and 21 minutes at ff once chgtol=1e-16 was needed.

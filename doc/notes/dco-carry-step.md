@@ -1,5 +1,7 @@
 # DCO coarse carries widened by inner-net wire load
 
+Describes commit 268976f; binary bit capacitors gave way to identical unit cells at 5d44048.
+
 ## 1. Symptom
 
 In the DCO bench at tt, the coarse band steps grew with the number of bits that toggle at a carry. In 1/f, a step that clears bit 0 alone was 0.01064 ns, and the step from port code 8 to 7 (four bits toggle) was 0.01177 ns, 10.6% or about 5 fine codes larger. The carry from bit 4 to bits 0 to 3 would have been about 8 codes larger, close to the 10-code limit on band-step uniformity.

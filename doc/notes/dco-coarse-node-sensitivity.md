@@ -1,5 +1,7 @@
 # DCO coarse cells shared out over the ring nodes gave uneven carries
 
+Describes commit 5d44048; the fine units became varactors and the open coarse cells gained hold devices at ecbf9e7.
+
 ## 1. Symptom
 
 A coarse bank of 31 cells of 13.5 fF, each its own net and switch, shared out over n1, n2 and n3 so that every bit held one cell more or less than a third on each node, gave uneven band steps at the carries. At tt the step from band 22 to 23 was 66 fine codes and from 23 to 24 was 101 to 105. At ff_w2 they were 85 and 125 to 129. A variant with all cells on n1 and n3 (bit 0 on n1, every other bit split evenly) gave band ends out of order.

@@ -1,5 +1,7 @@
 # DCO band step drifted across bands with the fine bank on n3 alone
 
+Describes commit 5d44048; the series-capacitor fine unit became a varactor, with a fixed 11.2 fF a node, at ecbf9e7.
+
 ## 1. Symptom
 
 With the coarse bank as 93 unit cells and the fine bank of wire-robust units (0.47 fF in series with an inner net carrying 0.38 fF) on n3 alone, the band step in fine codes grew with the band. At ss_w2 it went from 74.5 codes at band 15 to 96 at band 30, where ss holds 5.0 GHz, against the 79 that a fine range of 1.6 band steps allows. f_max fell to 9.04 GHz at tt and 5.22 GHz at ss_w2, because the robust units' open load (about 0.27 fF each) came on top of the fixed capacitors.

@@ -1,5 +1,7 @@
 # DCO fine unit sized by hand came out far from the needed step
 
+Describes commit 268976f; the fine unit is a four-fin varactor since ecbf9e7.
+
 ## 1. Symptom
 
 The first fine unit (0.38 fF, from the series formula with an assumed 0.2 fF of inner-net load) gave a fine range of only 0.75 of a band step, so adjacent bands did not overlap at all. A 0.55 fF unit then gave a fine range of 2.3 band steps and a 4.9 MHz step at 5 GHz.

@@ -1,5 +1,7 @@
 # DCO period scatter when measured on the buffered output
 
+Describes commit 268976f; the reading window moved at 18eca26, and the banks were rebuilt at 5d44048 and ecbf9e7.
+
 ## 1. Symptom
 
 With a 2 ps maximum step, successive periods measured at OUT_DIV scattered by about 0.08 ps around a 339 ps period. A fine step near 5 GHz changes the period by about 0.15 ps, so a short window would have put about 0.3 LSB of noise on every DNL point.

@@ -1,5 +1,7 @@
 # DCO band ends read before the ring had settled
 
+Describes commit 18eca26; open bank cells are held to their node since ecbf9e7, so no inner net is left to settle.
+
 ## 1. Symptom
 
 The DCO bench read each period between the second and third rising edges of ring node n1 after the operating point. At the band ends the period was still growing there. At tt, coarse 31 and fine 127, the second period was 99.725 ps, the tenth 99.994 ps and the fiftieth 100.127 ps, still rising by about 1 fs a cycle. The bench therefore read f_max and the band ends up to 0.4% high.

@@ -1,5 +1,7 @@
 # Divider bench over its time limit
 
+Describes commit 268976f; the 2 fF stand-ins on DIV and DIV_LATE became the real next stages at 18eca26.
+
 ## 1. Symptom
 
 The first `signoff sim signoff/cedrin.toml divider --corner ss` stopped at the bench's 15-minute limit with no figures. Its log showed that the 6.3 GHz run (ratios 16 to 24) had finished and the 7.0 GHz run (ratios 25 to 31) had only started.

@@ -1,5 +1,7 @@
 # Divider bench operating point at slow and cold
 
+Describes commit 268976f; the bench drives the real next stages since 18eca26 (17.53 uW at ss).
+
 ## 1. Symptom
 
 Run outside signoff at the slow-cold crossing (SS models, 0.665 V, -40 C), the divider bench stopped at its first transient with "Transient op failed, timestep too small". Dynamic gmin stepping, true gmin stepping and source stepping had all failed first, so no figure was printed.

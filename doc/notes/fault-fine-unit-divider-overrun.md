@@ -1,5 +1,7 @@
 # Fine-unit fault stops the model bench at ff
 
+Describes commit dba1866; the fine-unit fault gave way to the fine-varactor fault at ecbf9e7, and the logic resets at coarse 0 and fine 114 since e60a0ca.
+
 ## 1. Symptom
 
 CI's run of commit 49ef7c6 failed the fault check: with tests/faults/fine_unit_small.patch applied, the model bench at ff exited 1 in its first model case (step_16_calibrated_0), so the bandwidth row had no value at ff and the fault counted as not caught. At tt the same patch had given bandwidth_mhz = 0 (note "Fine-unit fault stops the model bench's fit").

@@ -1,5 +1,7 @@
 # Fine-unit fault stops the model bench's fit
 
+Describes commit 8344077; the fine-unit fault gave way to the fine-varactor fault at ecbf9e7.
+
 ## 1. Symptom
 
 The planted fault tests/faults/fine_unit_small.patch, regenerated for the redesigned fine unit (every series capacitor 0.056 fF in place of 0.56 fF), was applied to a scratch copy and the model bench run at tt. The bench found no band holding 5.0 GHz (coarse 17 spans 5.0252 to 5.0338 GHz) and then stopped in its fit with "band 31 at -40.0 C runs from 2.01063e+10 to 2.02043e+10 Hz". It printed no bandwidth, so the bandwidth row reads "not measured", and a stop is no catch for the fault check.

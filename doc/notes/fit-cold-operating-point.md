@@ -1,5 +1,7 @@
 # Model fit: DCO operating point at -40 C
 
+Describes commit 7af96b6; the DCO's banks were rebuilt at 5d44048 and ecbf9e7.
+
 ## 1. Symptom
 
 In the first fit at tt, every run of the DCO session at -40 C stopped at its operating point. Dynamic gmin stepping, true gmin stepping and source stepping all failed, with a singular matrix reported at `xcell0.tm_pu2`, and the transient operating point then failed with "timestep too small". The sessions at 25 C and 125 C solved.

@@ -1,5 +1,7 @@
 # Model fit: CPU of the DCO tables
 
+Describes commit 7af96b6; the fit runs the tops of every second band under band 24 since 8344077, on banks rebuilt since.
+
 ## 1. Symptom
 
 The first fit at tt ran every band at fine codes 0 and 127, the temperature ends on every fourth band and the fine profile on every fourth code, at 2 ps steps. It took 706 s of ngspice CPU against the fit's share of about 8 minutes: 131 DCO readings of 3.6 to 4.1 s each, the divider run of 29 s that places the calibration run, and the calibration run of the analog top (10.7 ns, 169 s).

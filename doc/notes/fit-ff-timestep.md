@@ -1,5 +1,7 @@
 # Model fit: time step collapse at ff
 
+Describes commit 7af96b6; the DCO's banks were rebuilt at 5d44048 and ecbf9e7.
+
 ## 1. Symptom
 
 At ff the model bench stopped in the run of the DCO and divider that places the calibration run: "Timestep too small" at 0.19 ns, with the trouble at node `xdc0.n_m0_d`, an inner node of a kit code driver. The DCO sessions at that corner had run clean.

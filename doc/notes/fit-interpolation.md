@@ -1,5 +1,7 @@
 # Model fit: interpolated tables against full tables at tt
 
+Describes commit 7af96b6; the fit's band schedule changed at 8344077 (note "CI time on two cores", section 3), on banks rebuilt since.
+
 ## 1. Design
 
 To stay near 8 minutes of CPU a corner, the fit runs part of each DCO table and interpolates the rest linearly. At the corner's temperature every band is run at fine 127 and bands 0, 4, 8, ..., 28 and 31 at fine 0, and the other bands take the ratio of their ends from their neighbours. At the temperature ends bands 0, 8, 16, 24 and 31 are run at both fine ends, and the other bands take the ratio to the corner's table. The fine profile is run on every eighth code and on code 127.

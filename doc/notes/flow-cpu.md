@@ -1,5 +1,7 @@
 # Flow bench over its CPU budget
 
+Describes commit 09e2457 up to section 3; the logic shrank to 8,727 cells at 5ac9ae5 (section 4).
+
 ## 1. Symptom
 
 The first run of the logic through the stock flow did not get past

@@ -1,5 +1,7 @@
 # Flow: half-cycle paths from the TDC sample miss the DIV low time
 
+Describes commit 09e2457; the latch borrow is capped since 128a148, and the logic was reduced at 3bf6266 and 5ac9ae5.
+
 ## 1. Symptom
 
 The first run of the logic through the stock OpenROAD flow routed cleanly

@@ -1,5 +1,7 @@
 # Flow: the TDC latch could borrow past the DIV high time
 
+Describes commit 128a148 on the logic of efcdffe; the logic was reduced at 3bf6266 and 5ac9ae5.
+
 ## 1. Symptom
 
 The logic reads the TDC word through a latch that is open while clk_fb is

@@ -48,8 +48,8 @@ placement).
 Before placement the worst endpoint in both is the reset recovery of the
 sample-valid flop (-2,233 ps before, -381 ps after). Before, 176 endpoints
 failed setup at this stage, and after, only that one. The routed flow bench
-(`python3 -m cedrin.flow_bench`) was not run on the smaller logic, so its
-slack at the slow and fast corners is not known yet.
+(`python3 -m cedrin.flow_bench`) was run on the smaller logic later, and
+its figures are in the note "Flow bench over its CPU budget", section 4.
 
 Replacing the Kogge-Stone carry tree of the late sums with a plain `+` gave
 9,650 cells against 9,546, so the prefix adder stays.

@@ -1,5 +1,7 @@
 # Logic: a coarse step with a few codes of band-step error dropped lock
 
+Describes commit 66448ca; the run-length rule gave way to an up/down count at ec9c6ab, and the band-step table holds five boundary kinds since 3bf6266.
+
 ## 1. Symptom
 
 With BAND_STEP written 5 codes away from the fit's 72 before the band-step

@@ -1,5 +1,7 @@
 # Logic: gain normalisation over a spread of fine step and tap
 
+Describes commit 66448ca; the logic was reduced at 3bf6266 and 5ac9ae5, and the model bench now fits every corner from its block runs.
+
 ## 1. Symptom
 
 The logic bench has one fit, the typical test fit, so it shows alpha near

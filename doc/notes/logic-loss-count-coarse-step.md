@@ -1,5 +1,7 @@
 # Logic: loss-of-lock count through a coarse step
 
+Describes commit edbe8ca; the logic was reduced at 3bf6266 and 5ac9ae5, and the two-core CI run of 3c135d0 gave the same ramp figures at tt.
+
 ## 1. Symptom
 
 With the first form of the wide-sample count, the model bench at tt gave 469

@@ -1,5 +1,7 @@
 # Logic: lone good samples held lock through a large error
 
+Describes commit edbe8ca; the logic was reduced at 3bf6266 and 5ac9ae5, and broken_run still sets lol at its 34th sample.
+
 ## 1. Symptom
 
 From lock at N = 20, a TDC error of +20 codes on 31 of every 32 samples for

@@ -1,5 +1,7 @@
 # Logic: the prefix adder written as loops slowed Icarus sixtyfold
 
+Describes commit 9fb3852; the datapath narrowed to 24 bits and the sums were regrouped at 3bf6266 and 5ac9ae5.
+
 ## 1. Symptom
 
 With the PI update's late sums moved to the parallel-prefix adder, the reset

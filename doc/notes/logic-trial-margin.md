@@ -1,5 +1,7 @@
 # Logic: band-step trial stepped straight back
 
+Describes commit 66448ca; the band-step table holds five boundary kinds since 3bf6266, and trial_mid now stores 71.56 codes.
+
 ## 1. Symptom
 
 In `trial_mid` of the logic bench, the trial fired as the fine code passed

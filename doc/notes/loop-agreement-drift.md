@@ -1,5 +1,7 @@
 # Loop: model agreement counted the runs' own drift
 
+Describes commit 502c1fc on the DCO of 6975d10; the bank nets are held since ecbf9e7, and the agreement at ss reads 16.10% in the two-core CI run of 3c135d0.
+
 ## 1. Symptom
 
 At ss `step_error_pct` read 36.67% against the 20% limit. Ahead of the reference step the transistor error fell from +1.95 ps to -20.65 ps over nine cycles with the fine code held at 54, and after the step the transistor error sat 14.9 ps from the model's already at the first compared sample (-73.74 ps against -58.89 ps), before the loop had answered the step at all.

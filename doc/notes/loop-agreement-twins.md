@@ -1,5 +1,7 @@
 # Loop: model agreement from stepped and unstepped twins
 
+Describes commit 502c1fc on the DCO of 6975d10; the bank nets are held since ecbf9e7, and the two-core CI run of 3c135d0 reads 9.64%, 16.10% and 16.84% at tt, ss and ff.
+
 ## 1. Method
 
 At ss and ff the model agreement row (`step_error_pct`) compares the response to a 60 ps reference step of the loop with every analog block on transistors with that of the model runner, both from the same codes. Each side is run twice from the same state, once with the step and once without it, and its step response is the stepped run less its unstepped twin, cycle by cycle. Whatever both runs of a pair share, such as the transistor DCO's creep, a preset a fraction of a code off, or the start from initial conditions, drops out. The figure is the largest difference between the two step responses over ten samples from the one that carries the step, in % of the step.

@@ -1,5 +1,7 @@
 # Loop: behavioural stand-ins too slow to close the first loop
 
+Describes commit 268976f; the settling run uses event-driven stand-ins since 8e2fc91.
+
 **Symptom.** The first loop, with every analog block behavioural (model/spice), needed 14 Newton iterations a time step and had run 18 ns of the timed slice after more than 20 minutes when it was stopped. An event-driven oscillator (XSPICE d_osc) in place of the B-source ring hung in two of its first runs.
 
 **Cause.** The B-source ring's edge, tanh(12 sin), was steep enough to defeat Newton's first guess at every edge. Why the all-behavioural slice stayed slow after that was not traced, and neither was the d_osc hang.

@@ -1,5 +1,7 @@
 # Loop: transistor runs started in lock at ss and ff
 
+Describes commit 8e2fc91; the step comes at sample 1 at ss too, with an unstepped twin, since 502c1fc, and the analog top holds 1,595 FinFETs since ecbf9e7.
+
 ## 1. Design
 
 At ss and ff the count and sign rows come from a run with every analog block on transistors (1,214 FinFETs) and the logic in co-simulation, started in lock. The logic's library is built with the settling run's settled fine code as its preset code and integrator, and the reference is placed for zero phase error at the first DIV edge after the start-up. The reference then moves 60 ps later: at ss after eight cycles, which give the spur, and at ff at the second sample. Ten samples from the one that carries the step are compared with the model (see the note on model agreement), and every whole DIV period of the run is checked for its count and for the sign of each fine-code move, as in the whole transistor run at tt.

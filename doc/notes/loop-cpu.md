@@ -1,5 +1,7 @@
 # Loop: CPU of the transistor analog top
 
+Describes commit 268976f; the analog top holds 1,595 FinFETs since ecbf9e7, and the bench's later CPU is in the note "CI time on two cores".
+
 **Symptom.** The first estimate of the whole loop at tt was more than 100 minutes of CPU, about 50 us a FinFET a time step at 2 ps steps, against the 18 us of the plan's measurement. After the first fixes the whole run still took about 90 minutes, and CI's run of `signoff run`, on two cores, did not finish within its 120 minutes.
 
 **Cause.** Three causes were found in turn. With the default sparse solver the TDC needed about 10 Newton iterations a time step while its line rippled. XSPICE devices cut the transient tolerance trtol from 7 to 1 unless the control variable xtrtol is set. Last, the tight charge tolerance (chgtol=1e-17) that had cured a time step collapse made the step control take about 590 accepted and 220 rejected steps a nanosecond, where the step limit alone asks for 250 to 330. The BSIM-CMG evaluation takes about three quarters of the CPU (perf, 0.6 ns of the loop deck), so the CPU follows the number of Newton iterations times the 1,176 FinFETs of the analog top.

@@ -1,5 +1,7 @@
 # Loop: sign check blind to the proportional path
 
+Describes commit 502c1fc on the DCO of 6975d10; on the held banks the two-core CI run of 3c135d0 counts 13, 6 and 8 sign checks at tt, ss and ff.
+
 ## 1. Symptom
 
 The sign rows of the loop bench passed a loop whose proportional path had the wrong sign. On the synthetic waveforms of the analysis tests, such a loop with a correct DCO and integrator, run for eight cycles from a 125 ps start, moved its fine code three times and gave no sign error.

@@ -1,5 +1,7 @@
 # Loop: settling run judged up to its first settled window
 
+Describes commit 502c1fc on the DCO of 6975d10; on the held banks the two-core CI run of 3c135d0 settles after 48, 31 and 62 cycles and holds 221, 223 and 219.
+
 ## 1. Symptom
 
 The settling run simulates 240 reference cycles, but its lock rows were taken up to the end of the first window that met the settling criterion. At ss that window ended at cycle 80, so 161 of the run's 241 DIV edges were never examined, and a loss of lock among them would have passed.

@@ -1,5 +1,7 @@
 # Loop: settling run of the two-run form
 
+Describes commit 8e2fc91; held cycles are counted back from the run's end and the fine gain is taken at the preset since 502c1fc.
+
 ## 1. Design
 
 The settling run carries the lock rows (`lock_cycles`, `start_error_ps`, `freq_ghz`) at every corner. It closes the logic of `rtl/`, in co-simulation through d_cosim, around event-driven stand-ins of the analog blocks, so that no 5 GHz node holds the solver's step. Each stand-in takes its values from the loop bench's own runs at the corner, made in the same bench session. The table lists the blocks.

@@ -1,5 +1,7 @@
 # Loop: sign check that never fired
 
+Describes commit e8ddb55; the analog top holds 1,595 FinFETs since ecbf9e7, and the PI update check joined at 502c1fc.
+
 **Symptom.** The recorded lock run at tt printed `sign_errors = 0`, but no cycle of it reached the check's thresholds (a wanted correction of 1.5 codes, or a step of 2 codes). With Kp near 77/256 the phase moves by under 2.5 taps a cycle, so every fine step after the first is one code. Through the same analysis, synthetic waveforms of a loop with an integrator of the wrong sign gave 0 sign errors, and those of a DCO of the wrong sign gave 1 in 12 cycles, in which the fine code moved the wrong way 7 times.
 
 **Cause.** The thresholds were set well above the steps that a settling loop makes, and the bench did not count how many checks had fired.

@@ -1,5 +1,7 @@
 # Loop and power benches: checks that passed silently
 
+Describes commit e8ddb55; on the held DCO banks the power bench finds coarse 25 fine 37 and reads 1.031 mW (two-core CI run of 3c135d0).
+
 **Symptom.** Three outputs of the loop and power benches could not fail. `time_points` printed -1 when ngspice's log held no count of time points. The first TDC code printed was the word of the third DIV edge, read after the logic's first update, so it did not belong to the start error (47 where the start error's word is 50, on the synthetic waveforms of the analysis tests). The power bench printed its figure when its code search missed 6.0 GHz.
 
 **Cause.** Each was written for the run that it was first tried on. The first code came from a fixed count of DIV edges, set when the start-up was not yet understood. The logic reads a word on every clk_fb falling edge from the start. The first of them follows the divider's start-up edge, which is not a counted cycle, so that word carries no start error.

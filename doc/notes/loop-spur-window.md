@@ -1,5 +1,7 @@
 # Loop: reference spur from an unsettled window
 
+Describes commit 502c1fc on the DCO of 6975d10; the method is unchanged, and the two-core CI run of 3c135d0 reads -63.62 dBc on the held banks.
+
 ## 1. Symptom
 
 At ss `ref_spur_dbc` came from DIV edges 0 to 8 of the locked run, the first eight cycles after the start from initial conditions, with the error moving by 22 ps across them. A single fine-code move of 7 MHz in such a window alone read -51.3 to -59.3 dBc, by where it fell, so the figure could not tell a spur from the run's own settling. The estimator also read a slow, steady creep of the period 7.2 dB high. Both figures are from the synthetic edges of the spur tests in `tests/test_loop_corners.py`.

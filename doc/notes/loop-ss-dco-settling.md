@@ -1,5 +1,7 @@
 # Loop at ss: DCO inner nets still settling in the locked run
 
+Describes commit 8344077; the bank nets are held by the circuit since ecbf9e7, which met the row (note "DCO bank nets floated behind open switches").
+
 ## 1. Symptom
 
 With the wire-robust DCO banks, the loop bench at ss gave a model agreement of 42.98% of the reference step against the specification's 20%, where the banks before gave 13.9%. Before the step the transistor run drifted away from its placed zero: the REF-to-DIV delay fell by 1.9 ps in the first cycle and by 2.5 ps in the eighth, with the fine code held at 54, so the DCO ran about 0.05% fast and faster still as the run went on. After the step the transistor error trailed the model's by 7 to 22 ps over the ten compared cycles. At tt (5.94%) and ff (9.35%) the agreement held.

@@ -1,5 +1,7 @@
 # Loop bench at twice the wire load: REF placed one DCO period off
 
+Describes commit 65eb45e; code and ratio lines start at their driven levels since 7b98046, and the DCO was rebuilt at ecbf9e7.
+
 ## 1. Symptom
 
 The loop bench at ss_w2 and at tt_w2 ran its settling run and its transistor run to the end, and then stopped. At ss_w2 the locked run, which should start on the set point, read a start error of -197.5 ps (TDC codes 17, 14, 16, 18 from the start), held no cycle in lock, and the spur window was refused ("the edges span 8.029 periods of the offset, not a whole number"). At tt_w2 the whole transistor run, which should start 125 ps late, read -70.8 ps, and the bench stopped with "the fine code never moved from its preset after the first sample". Both runs were off by about one DCO period (200 ps at 5 GHz).

@@ -1,5 +1,7 @@
 # Model bench: first runs at tt, ss and ff
 
+Describes commit 7af96b6; the DCO, the logic and the fit's band schedule have changed since.
+
 ## 1. Design
 
 The model bench fits the real-number model from its own block runs at the corner, builds the model into its run folder and runs it. Every loop figure below comes from the model; the TDC taps come from the schematic analog top. Each run was `signoff sim signoff/cedrin.toml model --corner C` on a scratch copy of the tree with the model bench entry (`command = "python3 -m cedrin.model_bench"`, every block and the kit inverter and buffer in `cell`, `minutes = 30`).

@@ -1,5 +1,7 @@
 # Model bench: bandwidth from one phase step
 
+Describes commit 7af96b6; the six averaged steps are unchanged, and the DCO was rebuilt since.
+
 ## 1. Symptom
 
 The first model bench took bandwidth and peaking from one reference phase step of 0.6 of half the TDC span (137 ps at tt). At tt it read 8.69, 6.50 and 6.43 MHz and 1.30, 2.06 and 2.43 dB at ratios 16, 20 and 24. Single steps of 0.3 to 0.6 of half the span, of either sign, ranged from 5.0 to 8.7 MHz and from 1.2 to 9.0 dB on the same fit.

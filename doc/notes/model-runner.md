@@ -1,5 +1,7 @@
 # Model: runner build and run time
 
+Describes commit 8d899a1; the logic it closes was reduced at 3bf6266 and 5ac9ae5 and resets into the start-up sequence since e60a0ca.
+
 ## 1. Design
 
 The runner `cedrin_model` is the logic of `rtl/` closed around the plant of

@@ -1,5 +1,7 @@
 # Noise: jitter terms above the architecture's budget
 
+Describes commit 943ee77; the DCO was rebuilt since, and the two-core CI run of 3c135d0 estimates 2.54 ps.
+
 **Symptom.** The random jitter estimate at tt is 2.14 ps rms from 10 kHz to 100 MHz, against 1.4 ps in the jitter budget of the Cedrin architecture (section 3). It meets the specification's limit of 5 ps and its stretch row of 4 ps. Two terms exceed their share, and the free-running DCO reads -89.0 dBc/Hz at 1 MHz from 5.0 GHz against the architecture's DCO budget of -92 dBc/Hz. The table lists each term with its share in that budget.
 
 | Source | Budget (ps rms) | Estimate (ps rms) |

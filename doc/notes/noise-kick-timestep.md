@@ -1,5 +1,7 @@
 # Noise: time step of the kick run
 
+Describes commit 943ee77; the DCO's banks were rebuilt at 5d44048 and ecbf9e7.
+
 **Symptom.** At the 3 ps step limit of the loop decks, the mean of the ring's impulse sensitivity, which sets the flicker up-conversion, read 7% away from a run at 1 ps.
 
 **Cause.** The ISF's mean is about 5% of its rms, the small difference of a positive half cycle and a negative one, so a small error in each step shows strongly in it. The table lists the same 40 kicks on n1 at three step limits (26.5 ns each).

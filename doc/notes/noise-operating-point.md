@@ -1,5 +1,7 @@
 # Noise: slow operating points of the held ring
 
+Describes commit 943ee77; the DCO's banks were rebuilt at 5d44048 and ecbf9e7.
+
 **Symptom.** Each `.noise` point of the ring, with the ring nodes held at voltages of its cycle, took about 2 s of CPU (about 700 Newton iterations and a dynamic gmin stepping), so the planned 72 points would have taken about a third of the budget's CPU.
 
 **Cause.** The tap buffers' loads, the divider's first cell with its two retime flops and the output driver, sit at their own high-gain points when a held ring node is near mid-swing, and the latches have more than one solution. Three points took 5.9 s (2,176 iterations) with every load and 1.7 s (864) with the code drivers alone. A `.nodeset` of every inner net, `rshunt=1e12`, `noopiter` and `gminsteps=1` left between 1,762 and 2,176 iterations.

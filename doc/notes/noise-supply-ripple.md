@@ -1,5 +1,7 @@
 # Noise: supply ripple inside the loop bandwidth
 
+Describes commit 943ee77; the DCO was rebuilt since, and the two-core CI run of 3c135d0 reads 11.17 MHz a mV and 50.35 ps at 2.33 MHz.
+
 **Symptom.** A supply tone of 1 mV amplitude adds 53.4 ps rms of jitter at the worst frequency, 2.8 MHz, over ten times the specification's jitter limit. The figure of about 5 ps in the Release 1 review (RV7) is the case of a 50 MHz tone, outside the loop bandwidth (5.7 ps here).
 
 **Cause.** Two DCO runs 5 mV apart at coarse 22 and fine 71 give 11.37 MHz a mV. In open loop a tone at fm moves the edges by Kv A / (2 pi fm f0), which grows as the tone falls, while the loop's |1 - H| falls only in proportion to fm below its 7.8 MHz bandwidth. The worst tone therefore lies a little below the bandwidth. The table lists the jitter of a 1 mV tone at several frequencies.

@@ -1,5 +1,7 @@
 # Power: a deck that searched its own codes ran out of time
 
+Describes commit 23b1b35; on the held DCO banks the bench finds coarse 25 fine 37 and reads 1.031 mW (two-core CI run of 3c135d0).
+
 **Symptom.** The power deck, which searched the band and fine code for 6.0 GHz in its own control script before measuring, had not finished after the bench's 15 minutes at tt.
 
 **Cause.** A deck holds one circuit, so every search run simulated the whole analog top, TDC included, for 2.6 ns. Five band runs and two fine runs took about 12 minutes under load before the power run began.

@@ -1,5 +1,7 @@
 # TDC testbench over its CPU budget
 
+Describes commit 268976f; the TDC holds 924 FinFETs with its STOP wire since 5d44048, and the bench steps at 10 ps at most.
+
 ## 1. Symptom
 
 The testbench takes two to three minutes of CPU at each corner through

@@ -1,5 +1,7 @@
 # TDC calibration read the START-to-STOP offset as part of the period
 
+Describes commit 18eca26; the TDC gained its STOP wire and regenerating samplers at 5d44048, which moved the offset to -26.1 ps at tt.
+
 ## 1. Symptom
 
 Calibration fed the line from DIV and sampled it with DIV_LATE, one DCO period later, and took the code as the period in taps. The code also held the TDC's START-to-STOP offset of about -16.7 ps at tt (-22.5 ps at ff, hot and low supply), so the measured period was 8 to 10% long, and the loop gain normalised from it was off by as much.

@@ -1,5 +1,7 @@
 # TDC sampler aperture: codes in pairs
 
+Describes commit 268976f; the samplers gained a sense inverter and keeper at 5d44048, and the two-fin p stack stays.
+
 ## 1. Symptom
 
 With every sampler device at one fin, the popcount code stepped by two every
