@@ -306,7 +306,8 @@ covers it. A run of a later release is marked *not run yet*.
        the step from the same state, and the stepped-minus-unstepped
        responses are compared. The model's fine gain is measured at the
        preset, four codes either side.
-     - Row model_agreement at ss and ff (loop bench, AGREEMENT_FIGURES);
+     - Row model_agreement at tt, ss and ff (loop bench,
+       ``loop_corners.step_difference`` and the model's unstepped twin);
        twin tests in ``tests/test_loop_corners.py``.
    * - RV18
      - The settling run is judged only up to its first settled window, and
@@ -317,8 +318,9 @@ covers it. A run of a later release is marked *not run yet*.
        move that does not follow the PI update of the decoded words counts
        as a sign error.
      - Rows lock and lock_sign_errors at tt, ss and ff (loop bench,
-       LOCK_FIGURES); tests of a wrong-sign proportional path and integrator
-       in ``tests/test_measure.py``.
+       ``measure.held_cycles`` and ``measure.pi_sign_errors``); tests of a
+       wrong-sign proportional path and integrator in
+       ``tests/test_measure.py``.
    * - RV20
      - The product does not start itself: STATE reset to tracking at coarse
        16 and fine 64, so releasing rst_n never ran the band search.
