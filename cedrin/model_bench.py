@@ -16,7 +16,8 @@ from cedrin import loopgain, model_fit, noise_budget
 # Bench settings
 # ----------------------------------------------------------------------------
 
-RATIOS          = (16, 20, 24)
+RATIOS          = tuple(range(16, 25))
+COLD_RATIOS     = (16, 20, 24)
 FREF_HZ         = 250e6
 BANDWIDTH_MHZ   = (4.0, 16.0)
 PEAKING_DB      = 3.0
@@ -135,6 +136,19 @@ def fitted_loop(response, latency=1):
     if not best.success or best.fun >= 1e9:
         raise ModelError("no sampled loop fits the model's step response")
     return float(best.x[0]), float(best.x[1]), float(np.sqrt(best.fun / response.size))
+
+
+def fitted_figures(response, latency=1):
+    """The sampled loop nearest a normalised step response, with its
+    bandwidth (MHz) and peaking (dB) from the loop's transfer function."""
+    alpha, ki_over_kp, misfit = fitted_loop(response, latency)
+    try:
+        bandwidth = loopgain.bandwidth(alpha, ki_over_kp, latency, FREF_HZ)
+        peaking = loopgain.peaking(alpha, ki_over_kp, latency, FREF_HZ)
+    except ValueError as fault:
+        raise ModelError(f"the fitted loop has no bandwidth or peaking: {fault}") from None
+    return {"alpha": alpha, "ki_over_kp": ki_over_kp, "misfit": misfit,
+            "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking}
 
 
 def worst(figures, low=None, high=None):
@@ -324,6 +338,23 @@ def step_case(setup, binary, ratio, gains, log):
         f"with {gains_used} gains, averaged over {len(STEP_SHARES)} steps and {GATE_CYCLES} cycles")
     if bandwidth == 0:
         log(f"ratio {ratio}: the model's loop did not settle after the steps, so it has no bandwidth and reads 0 MHz")
+        return 0.0, peaking
+    print(f"bandwidth_n{ratio}_mhz = {bandwidth / 1e6:.3f}")
+    print(f"peaking_n{ratio}_db = {peaking:.3f}")
+
+    # the sampled loop fitted to the same response, beside the transform
+    try:
+        fitted = fitted_figures(response)
+    except ModelError as fault:
+        log(f"ratio {ratio}: {fault}, so the fitted loop's figures are not printed")
+        return bandwidth / 1e6, peaking
+    log(f"ratio {ratio}: nearest sampled loop alpha {fitted['alpha']:.4f}, Ki/Kp 1/{1 / fitted['ki_over_kp']:.1f} "
+        f"(rms misfit {fitted['misfit']:.3f} of the step), bandwidth {fitted['bandwidth_mhz']:.2f} MHz, "
+        f"peaking {fitted['peaking_db']:.2f} dB")
+    print(f"fitted_alpha_n{ratio} = {fitted['alpha']:.4f}")
+    print(f"fitted_ki_over_kp_n{ratio} = {fitted['ki_over_kp']:.5f}")
+    print(f"fitted_bandwidth_n{ratio}_mhz = {fitted['bandwidth_mhz']:.3f}")
+    print(f"fitted_peaking_n{ratio}_db = {fitted['peaking_db']:.3f}")
     return bandwidth / 1e6, peaking
 
 
@@ -377,6 +408,7 @@ def main():
     model_fit.write_fit(fit, setup["fit_path"], notes)
     for note in notes[1:]:
         log(note)
+    print(f"divider_max_ghz = {fit.divider_max_hz / 1e9:.3f}")
     log(f"fit written to {setup['fit_path']}; {model_fit.CPU_SECONDS['ngspice']:.0f} s of ngspice CPU")
     error = 100 * (tdc["cal_tap_s"] / fit.tdc_tap_s - 1)
     log(f"TDC tap (schematic, analog top) {fit.tdc_tap_s * 1e12:.3f} ps fitted on the line, {tdc['cal_tap_s'] * 1e12:.3f} ps calibrated "
@@ -399,7 +431,7 @@ def main():
     for ratio in RATIOS:
         bandwidths[ratio], peakings[ratio] = step_case(setup, binary, ratio, (kp, ki), log)
     ratio, value = worst(bandwidths, *BANDWIDTH_MHZ)
-    log(f"bandwidth from the model's phase-step response, worst of ratios {', '.join(map(str, RATIOS))} at ratio {ratio}")
+    log(f"bandwidth from the model's phase-step response, worst of ratios {RATIOS[0]} to {RATIOS[-1]} at ratio {ratio}")
     print(f"bandwidth_mhz = {value:.3f}")
     if None in peakings.values():
         log("peaking is not printed, since a ratio gave no step response")
@@ -423,14 +455,18 @@ def main():
         peak = "ramp_peak_error_ui" if "ramp_peak_error_ui" in figures else "peak_error_ui"
         if peak not in figures:
             raise ModelError(f"model case {name} printed no peak phase error")
+        if "lock_losses" not in figures:
+            raise ModelError(f"model case {name} printed no lock_losses")
         log(f"{name}: -40 to 125 C in {span:g} ms at ratio 20 in the model, {figures.get('coarse_steps', 0):g} coarse steps, "
-            f"peak error {figures.get('peak_error_ui', float('nan')):.5f} UI since lock; {peak} is printed")
+            f"{figures['lock_losses']:g} lock losses, peak error {figures.get('peak_error_ui', float('nan')):.5f} UI since lock "
+            f"({figures[peak] * bench.TREF / setup['fit'].tdc_tap_s:.1f} taps of the corner's tap over the ramp); {peak} is printed")
         print(f"{name}_slips = {figures['slips']:g}")
         print(f"{name}_peak_error_ui = {figures[peak]:.5f}")
+        print(f"{name}_lock_losses = {figures['lock_losses']:g}")
 
     # cold start
     times = {}
-    for ratio in RATIOS:
+    for ratio in COLD_RATIOS:
         figures = run_model(setup, binary, f"cold_{ratio}", ["+case=cold", f"+ratio={ratio}", f"+max_cycles={WATCHDOG_CYCLES}"],
                             loop_may_fail=True)
         if failure := failed_loop(figures, f"cold_{ratio}"):

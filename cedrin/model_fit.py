@@ -8,7 +8,7 @@ import re
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +31,7 @@ REF_LEAD     = 150e-12    # REFB ahead of DIV in the normal-mode sample, mid-spa
 REF_LAG      = bench.REF_LAG
 TAPS         = 64
 LINE_TIME    = 1.2e-9     # after the last START: 64 taps of up to 18 ps (12.5 ps at ss_w2)
+END_SAMPLES  = 2          # calibration samples at the temperature ends
 MAX_STEP     = "2p"       # 3 ps collapsed at -40 C, chgtol or not
 
 # Band frequencies outside these bounds are misreads, not a ring. The top
@@ -60,8 +61,16 @@ LOW_END_BANDS = tuple(range(0, COARSE_CODES, 4)) + (COARSE_CODES - 1,)
 END_BANDS     = tuple(range(0, COARSE_CODES, 8)) + (COARSE_CODES - 1,)
 FINE_SAMPLES  = tuple(range(0, FINE_CODES, 8)) + (FINE_CODES - 1,)
 
-RECORDS = ("corner", "temp_c", "vdd", "dco_temps", "band", "fine", "tdc_tap_s", "tdc_offset_s",
-           "tdc_cal_offset_s", "refbuf_delay_s", "div_delay_s")
+# The divider bench's two highest ratios in two periods each, a tenth of
+# its CPU, give the plant's divider limit at the corner.
+DIVIDER_DECK    = "benches/divider.sp"
+DIVIDER_PERIODS = 2
+DIVIDER_RATIOS  = (23, 24)
+DIVIDER_LOW_HZ  = 1.0e9
+DIVIDER_HIGH_HZ = 20.0e9
+
+TIMING  = ("tdc_tap_s", "tdc_offset_s", "tdc_cal_offset_s", "refbuf_delay_s", "div_delay_s")
+RECORDS = ("corner", "temp_c", "vdd", "dco_temps", "band", "fine", *TIMING, "timing", "divider_max_hz")
 
 
 class FitError(bench.BenchError):
@@ -85,10 +94,18 @@ class Fit:
     tdc_cal_offset_s: float
     refbuf_delay_s: float
     div_delay_s: float
+    timing: dict = field(default_factory=dict)     # timing[end temperature] = values in TIMING order
+    divider_max_hz: float = None
 
     def frequency(self, coarse, fine, temp_index=1):
         low, high = self.bands[temp_index][coarse]
         return low + self.fine[fine] * (high - low)
+
+    def timing_at(self, temp_c):
+        """TDC and delays at the corner's temperature or at a fitted end."""
+        if temp_c == self.temp_c:
+            return {name: getattr(self, name) for name in TIMING}
+        return dict(zip(TIMING, self.timing[temp_c]))
 
 
 def _finite(name, value):
@@ -123,14 +140,25 @@ def check_fit(fit):
         raise FitError("the fine profile must run from exactly 0 at code 0 to 1 at code 127")
     if any(later <= earlier for earlier, later in zip(fractions, fractions[1:])):
         raise FitError("the fine profile does not rise with every code")
-    if not 0.5e-12 < _finite("tdc_tap_s", fit.tdc_tap_s) < 50e-12:
-        raise FitError(f"TDC tap {fit.tdc_tap_s} s is outside 0.5 to 50 ps")
-    for name in ("tdc_offset_s", "tdc_cal_offset_s"):
-        if abs(_finite(name, getattr(fit, name))) > 1e-9:
-            raise FitError(f"{name} {getattr(fit, name)} s is over 1 ns")
-    for name in ("refbuf_delay_s", "div_delay_s"):
-        if not 0 < _finite(name, getattr(fit, name)) < 1e-9:
-            raise FitError(f"{name} {getattr(fit, name)} s is outside 0 to 1 ns")
+    ends = sorted({temp for temp in (low, high) if temp != middle})
+    if fit.timing and sorted(fit.timing) != ends:
+        raise FitError(f"timing is given at {sorted(fit.timing)} C, where it is needed at every end, "
+                       f"{', '.join(f'{temp:g}' for temp in ends)} C, or at none")
+    for temp in [middle, *fit.timing]:
+        values = fit.timing_at(temp)
+        if len(values) != len(TIMING):
+            raise FitError(f"timing at {temp:g} C has {len(values)} values, not {len(TIMING)}")
+        where = f" at {temp:g} C"
+        if not 0.5e-12 < _finite("tdc_tap_s", values["tdc_tap_s"]) < 50e-12:
+            raise FitError(f"TDC tap {values['tdc_tap_s']} s{where} is outside 0.5 to 50 ps")
+        for name in ("tdc_offset_s", "tdc_cal_offset_s"):
+            if abs(_finite(name, values[name])) > 1e-9:
+                raise FitError(f"{name} {values[name]} s{where} is over 1 ns")
+        for name in ("refbuf_delay_s", "div_delay_s"):
+            if not 0 < _finite(name, values[name]) < 1e-9:
+                raise FitError(f"{name} {values[name]} s{where} is outside 0 to 1 ns")
+    if fit.divider_max_hz is not None and not DIVIDER_LOW_HZ <= _finite("divider_max_hz", fit.divider_max_hz) <= DIVIDER_HIGH_HZ:
+        raise FitError(f"divider limit {fit.divider_max_hz} Hz is outside 1 to 20 GHz")
 
 
 def write_fit(fit, path, notes=()):
@@ -149,8 +177,12 @@ def write_fit(fit, path, notes=()):
             written.add(temp)
             lines += [f"band {temp:g} {coarse} {low:.9e} {high:.9e}" for coarse, (low, high) in enumerate(table)]
     lines += [f"fine {code} {fraction:.9f}" for code, fraction in enumerate(fit.fine)]
-    for name in ("tdc_tap_s", "tdc_offset_s", "tdc_cal_offset_s", "refbuf_delay_s", "div_delay_s"):
+    for name in TIMING:
         lines.append(f"{name} {getattr(fit, name):.6e}")
+    for temp in sorted(fit.timing):
+        lines.append(f"timing {temp:g} " + " ".join(f"{value:.6e}" for value in fit.timing[temp]))
+    if fit.divider_max_hz is not None:
+        lines.append(f"divider_max_hz {fit.divider_max_hz:.6e}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -160,7 +192,7 @@ def read_fit(path):
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise FitError(f"cannot read fit file {path}: {error}") from None
-    values, band_lines, fine = {}, [], {}
+    values, band_lines, fine, timing = {}, [], {}, {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split("#", 1)[0].split()
         if not words:
@@ -169,7 +201,7 @@ def read_fit(path):
         where = f"{path}, line {number}"
         if key not in RECORDS:
             raise FitError(f"{where}: unknown record {key!r}")
-        counts = {"corner": 1, "dco_temps": 3, "band": 4, "fine": 2}
+        counts = {"corner": 1, "dco_temps": 3, "band": 4, "fine": 2, "timing": 1 + len(TIMING)}
         if len(fields) != counts.get(key, 1):
             raise FitError(f"{where}: {key} takes {counts.get(key, 1)} fields, got {len(fields)}")
         try:
@@ -183,11 +215,15 @@ def read_fit(path):
             if code != numbers[0] or code in fine or not 0 <= code < FINE_CODES:
                 raise FitError(f"{where}: fine code {fields[0]} is out of range or repeated")
             fine[code] = numbers[1]
+        elif key == "timing":
+            if numbers[0] in timing:
+                raise FitError(f"{where}: timing at {numbers[0]:g} C is repeated")
+            timing[numbers[0]] = tuple(numbers[1:])
         else:
             if key in values:
                 raise FitError(f"{where}: {key} is repeated")
             values[key] = numbers[0] if len(numbers) == 1 else tuple(numbers)
-    missing = [key for key in RECORDS if key not in ("band", "fine") and key not in values]
+    missing = [key for key in RECORDS if key not in ("band", "fine", "timing", "divider_max_hz") and key not in values]
     if missing:
         raise FitError(f"{path}: no {', '.join(missing)} record")
     if len(fine) != FINE_CODES:
@@ -210,7 +246,8 @@ def read_fit(path):
 
     fit = Fit(values["corner"], values["temp_c"], values["vdd"], values["dco_temps"], bands,
               [fine[code] for code in range(FINE_CODES)], values["tdc_tap_s"], values["tdc_offset_s"],
-              values["tdc_cal_offset_s"], values["refbuf_delay_s"], values["div_delay_s"])
+              values["tdc_cal_offset_s"], values["refbuf_delay_s"], values["div_delay_s"], timing,
+              values.get("divider_max_hz"))
     check_fit(fit)
     return fit
 
@@ -428,11 +465,12 @@ def divider_edges(setup, coarse, fine, ratio, stop):
     return edges[edges > 0.5e-9]
 
 
-def calibration_deck(setup, coarse, fine, first_div, period):
+def calibration_deck(setup, coarse, fine, first_div, period, header=None, data="calibration.dat", samples=3):
     """The analog top at fixed codes through three DIV edges: REFB to DIV in
     normal mode, then calibration with STOP_CAL from DIV and from DIV_LATE.
     Each select moves while both of its inputs are low, so no mode change
-    starts the line or clocks the samplers."""
+    starts the line or clocks the samplers. With two samples the run ends
+    before DIV_LATE is selected."""
     vdd = setup["vdd"]
     ports = top_ports()
     if "LLATE" not in ports:
@@ -440,9 +478,13 @@ def calibration_deck(setup, coarse, fine, first_div, period):
     ref_edge = first_div - REF_LEAD - REF_LAG
     cal_on = first_div + 0.75 * period
     late_on = first_div + 1.75 * period
-    stop = first_div + 2 * period + LINE_TIME
+    if samples not in (2, 3):
+        raise FitError(f"the calibration deck takes 2 or 3 samples, not {samples}")
+    stop = first_div + (samples - 1) * period + LINE_TIME
+    if samples == 2:
+        late_on = stop + period
     net = {"VSS": "0"}
-    lines = preamble(setup, "TDC calibration in the analog top")
+    lines = preamble(setup, "TDC calibration in the analog top", header)
     lines += [f"V{name}{k} {name}{k} 0 {vdd * bit:g}"
               for name, value, width in (("LC", coarse, 5), ("LF", fine, 7), ("LP", CAL_RATIO - 16, 4))
               for k, bit in enumerate(bench.bits(value, width))]
@@ -460,7 +502,7 @@ def calibration_deck(setup, coarse, fine, first_div, period):
     saved = ["v(REF_IN)", "v(xtop.refb)", "v(xtop.div)", "v(xtop.divlate)", "v(xtop.outdiv)", "v(xtop.xtdc.clk)"]
     saved += [f"v(xtop.xtdc.tap{k})" for k in range(TAPS)] + [f"v(Q{k})" for k in range(TAPS)]
     lines += [".save " + " ".join(saved), ".control", "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
-              "wrdata calibration.dat " + " ".join(saved), ".endc", ".end"]
+              f"wrdata {data} " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n", (ref_edge, cal_on, late_on)
 
 
@@ -495,12 +537,13 @@ def sampler_shift(samples, log):
     return float(np.mean([sample["code"] + 0.5 - sample["fraction"] for sample in samples]))
 
 
-def analyse_calibration(setup, times, log):
-    """Tap, offsets and block delays from the calibration run."""
+def analyse_calibration(setup, times, log, data="calibration.dat", where="", count=3):
+    """Tap, offsets and block delays from the calibration run; with two
+    samples, without the DIV_LATE figures."""
     vdd = setup["vdd"]
     needed = ["v(ref_in)", "v(xtop.refb)", "v(xtop.div)", "v(xtop.divlate)", "v(xtop.outdiv)", "v(xtop.xtdc.clk)"]
     needed += [f"v(xtop.xtdc.tap{k})" for k in range(TAPS)] + [f"v(q{k})" for k in range(TAPS)]
-    time_axis, vectors = bench.waveforms(setup["folder"] / "calibration.dat", needed)
+    time_axis, vectors = bench.waveforms(setup["folder"] / data, needed)
     ref_edge, cal_on, late_on = times
 
     def rising(name):
@@ -511,9 +554,9 @@ def analyse_calibration(setup, times, log):
     div = div[div > 0.5e-9]
     if ref_in.size != 1 or refb.size != 1:
         raise FitError(f"the calibration run holds {ref_in.size} REF_IN and {refb.size} REFB rising edges, not one")
-    if div.size != 3:
-        raise FitError(f"the calibration run holds {div.size} DIV edges after the start-up, not 3")
-    if not div[0] < cal_on < div[1] < late_on < div[2]:
+    if div.size != count:
+        raise FitError(f"the calibration run holds {div.size} DIV edges after the start-up, not {count}")
+    if not div[0] < cal_on < div[1] or (count == 3 and not div[1] < late_on < div[2]):
         raise FitError("a select moved outside its window between DIV edges")
 
     # one DIV edge a sample: normal mode, then STOP_CAL from DIV and from DIV_LATE
@@ -528,18 +571,14 @@ def analyse_calibration(setup, times, log):
         samples.append({"tap": tap, "fraction": fraction, "code": code, "delay": stop_edge - start, "spread": spread})
     names = ("normal mode, REFB to DIV", "calibration, STOP_CAL from DIV", "calibration, STOP_CAL from DIV_LATE")
     for name, sample in zip(names, samples):
-        log(f"TDC {name}: {sample['delay'] * 1e12:.1f} ps, code {sample['code']}, fractional code "
+        log(f"TDC{where} {name}: {sample['delay'] * 1e12:.1f} ps, code {sample['code']}, fractional code "
             f"{sample['fraction']:.2f}, tap {sample['tap'] * 1e12:.3f} ps (taps within {sample['spread'] * 1e12:.1f} ps of the line)")
     if not all(1 <= sample["code"] <= TAPS - 1 for sample in samples):
         raise FitError("a calibration sample lies outside the TDC's span")
 
     shift = sampler_shift(samples, log)
     tap = float(np.mean([sample["tap"] for sample in samples]))
-    normal, offset_run, late_run = samples
-
-    # period of the DCO across the DIV_LATE sample
-    window = dco[(dco > div[2] - 2e-9) & (dco < div[2] + 0.3e-9)]
-    dco_period = float(np.mean(np.diff(window)))
+    normal, offset_run = samples[:2]
     last_dco = np.array([dco[dco < edge][-1] for edge in div])
     result = {
         "tdc_tap_s": tap,
@@ -547,12 +586,16 @@ def analyse_calibration(setup, times, log):
         "tdc_cal_offset_s": -(offset_run["fraction"] + shift) * tap,
         "refbuf_delay_s": float(refb[0] - ref_in[0]),
         "div_delay_s": float(np.mean(div - last_dco)),
-        "dco_period_s": dco_period,
-        "cal_tap_s": dco_period / (late_run["fraction"] - offset_run["fraction"]),
-        "cal_codes": (offset_run["code"], late_run["code"]),
-        "late_delay_s": late_run["delay"] - dco_period,
     }
-    return result
+    if count == 2:
+        return result
+
+    # period of the DCO across the DIV_LATE sample
+    late_run = samples[2]
+    window = dco[(dco > div[2] - 2e-9) & (dco < div[2] + 0.3e-9)]
+    dco_period = float(np.mean(np.diff(window)))
+    return dict(result, dco_period_s=dco_period, cal_tap_s=dco_period / (late_run["fraction"] - offset_run["fraction"]),
+                cal_codes=(offset_run["code"], late_run["code"]), late_delay_s=late_run["delay"] - dco_period)
 
 
 def calibrate(setup, coarse, fine, band, log):
@@ -564,7 +607,76 @@ def calibrate(setup, coarse, fine, band, log):
         raise FitError("DIV did not rise after the start-up transient")
     deck, times = calibration_deck(setup, coarse, fine, float(edges[0]), CAL_RATIO / estimate)
     run_ngspice(setup, "calibration", deck)
-    return analyse_calibration(setup, times, log)
+    return dict(analyse_calibration(setup, times, log), first_div_s=float(edges[0]))
+
+
+def calibrate_at(setup, coarse, fine, temp_c, first_div, frequency, log):
+    """The calibration deck at a temperature end, to the end of its second
+    sample: the DIV_LATE sample only checks the tap, and a third of the
+    run's CPU goes to it. The first DIV edge is the corner's, scaled by the
+    DCO period at the end, so no divider run places it. A misplaced edge
+    moves the normal-mode sample within a span of over 150 ps either way,
+    and the analysis stops on a sample outside it."""
+    name = f"calibration_{temp_c:g}c"
+    deck, times = calibration_deck(setup, coarse, fine, first_div, CAL_RATIO / frequency,
+                                   header_at(setup, temp_c), f"{name}.dat", END_SAMPLES)
+    text = run_ngspice(setup, name, deck)
+    temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if temps != {temp_c}:
+        raise FitError(f"ngspice run {name} ran at {sorted(temps)} C where {temp_c:g} C was asked for")
+    return analyse_calibration(setup, times, log, f"{name}.dat", f" at {temp_c:g} C", END_SAMPLES)
+
+
+# ----------------------------------------------------------------------------
+# Divider limit
+# ----------------------------------------------------------------------------
+
+def divider_deck(setup):
+    """The divider bench's deck at the corner, cut to DIVIDER_RATIOS and
+    DIVIDER_PERIODS, and its input frequency."""
+    text = (bench.ROOT / DIVIDER_DECK).read_text()
+    found = re.search(r"(?m)^\.param fin=(\S+) ", text)
+    if not found:
+        raise FitError(f"{DIVIDER_DECK} sets no input frequency on a .param fin= line")
+    edits = (
+        (r"(?m)^\.include \.\./spice/divider\.sp$", f".include {bench.ROOT / 'spice' / 'divider.sp'}"),
+        (r"(?m)^\.param periods=\S+ ", f".param periods={DIVIDER_PERIODS} "),
+        (r"(?m)^compose pbase_list values \S+ ", f"compose pbase_list values {DIVIDER_RATIOS[0] - 16} "),
+        (r"(?m)^compose steps_list values \S+ ", f"compose steps_list values {len(DIVIDER_RATIOS)} "),
+    )
+    for pattern, replacement in edits:
+        text, count = re.subn(pattern, lambda _: replacement, text)
+        if count != 1:
+            raise FitError(f"{DIVIDER_DECK} has {count} lines for the edit {replacement!r}, not one")
+    # The corner's parameters follow the deck's own, as in a bench run
+    header = setup["header"].read_text()
+    corner = [line for line in header.splitlines() if line.lower().startswith(".param")]
+    body = text.splitlines()[1:]
+    end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
+    lines = [f"* Divider limit at {setup['corner']}", f".include {setup['header']}", f".include {setup['cells']}",
+             *body[:end], *corner, ".end"]
+    return "\n".join(lines) + "\n", float(found[1])
+
+
+def divider_limit(setup, log):
+    """The divider bench's input frequency, where the divider counts every
+    ratio run at the corner; the plant takes it as its divider limit."""
+    deck, frequency = divider_deck(setup)
+    text = run_ngspice(setup, "divider_limit", deck)
+    figures = {}
+    for name in ("wrong_ratios", "ratios_tested", "late_errors"):
+        found = re.search(rf"(?m)^{name} = (\S+)\s*$", text)
+        if not found:
+            raise FitError(f"the divider run printed no {name}")
+        figures[name] = float(found[1])
+    if figures["ratios_tested"] != len(DIVIDER_RATIOS):
+        raise FitError(f"the divider run tested {figures['ratios_tested']:g} ratios, not {len(DIVIDER_RATIOS)}")
+    if figures["wrong_ratios"] or figures["late_errors"]:
+        raise FitError(f"the divider miscounts at {frequency / 1e9:g} GHz at this corner ({figures['wrong_ratios']:g} "
+                       f"wrong ratios, {figures['late_errors']:g} late errors), so the plant has no divider limit")
+    log(f"divider counts ratios {', '.join(map(str, DIVIDER_RATIOS))} at {frequency / 1e9:g} GHz, "
+        f"{DIVIDER_PERIODS} periods each; the plant's divider limit is {frequency / 1e9:g} GHz")
+    return frequency
 
 
 # ----------------------------------------------------------------------------
@@ -639,30 +751,49 @@ def fit_corner(setup, log, low_bands=LOW_END_BANDS, end_bands=END_BANDS, fine_sa
         log(f"5.0 GHz band at {corner_temp:g} C: coarse {coarse}, {low / 1e9:.4f} to {high / 1e9:.4f} GHz"
             + ("" if low <= TARGET_HZ <= high else "; no band holds 5.0 GHz, so this is the nearest"))
 
-        # fine profile, and the analog top in calibration
+        # fine profile, the analog top in calibration and the divider limit
         inner = [(coarse, fine) for fine in fine_samples if fine not in (0, FINE_CODES - 1)]
         middle = FINE_CODES // 2
         tdc_run = pool.submit(calibrate, setup, coarse, middle, table[coarse], log)
         inner += [(coarse, fine) for fine in (0, FINE_CODES - 1) if (coarse, fine) not in readings]
         fine_run = pool.submit(dco_session, setup, by_frequency(inner), "dco_fine", corner_temp)
+        divider_run = pool.submit(divider_limit, setup, log)
         tdc = tdc_run.result()
         fine_readings = {**readings, **fine_run.result()}
         ends_measured = {temp: run.result() for temp, run in end_runs.items()}
 
-    # The fine profile's band gets its measured bottom, so that the profile
-    # and the band's ends agree.
-    table[coarse] = (fine_readings[(coarse, 0)], fine_readings[(coarse, FINE_CODES - 1)])
-    profile = fine_profile({fine: fine_readings[(coarse, fine)] for fine in fine_samples}, fine_samples)
-    tables = {corner_temp: table}
-    for temp, measured in ends_measured.items():
-        tables[temp] = end_table(table, measured, end_bands)
+        # The fine profile's band gets its measured bottom, so that the profile
+        # and the band's ends agree.
+        table[coarse] = (fine_readings[(coarse, 0)], fine_readings[(coarse, FINE_CODES - 1)])
+        profile = fine_profile({fine: fine_readings[(coarse, fine)] for fine in fine_samples}, fine_samples)
+        tables = {corner_temp: table}
+        for temp, measured in ends_measured.items():
+            tables[temp] = end_table(table, measured, end_bands)
+
+        # the calibration deck at each end, at the corner's codes
+        corner_hz = table[coarse][0] + profile[middle] * (table[coarse][1] - table[coarse][0])
+        end_hz = {temp: tables[temp][coarse][0] + profile[middle] * (tables[temp][coarse][1] - tables[temp][coarse][0])
+                  for temp in ends}
+        end_tdc_runs = {temp: pool.submit(calibrate_at, setup, coarse, middle, temp,
+                                          tdc["first_div_s"] * corner_hz / end_hz[temp], end_hz[temp], log)
+                        for temp in ends}
+        end_tdc = {temp: run.result() for temp, run in end_tdc_runs.items()}
+        divider_max_hz = divider_run.result()
+
     dco_temps = (LOW_TEMP, corner_temp, HIGH_TEMP)
     for temp in sorted(tables):
         low, high = tables[temp][coarse]
         log(f"DCO coarse {coarse} at {temp:g} C: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+    for temp in sorted([corner_temp, *ends]):
+        values = end_tdc.get(temp, tdc)
+        log(f"TDC and delays at {temp:g} C: tap {values['tdc_tap_s'] * 1e12:.3f} ps, offset {values['tdc_offset_s'] * 1e12:.1f} ps, "
+            f"calibration offset {values['tdc_cal_offset_s'] * 1e12:.1f} ps, reference buffer {values['refbuf_delay_s'] * 1e12:.1f} ps, "
+            f"divider {values['div_delay_s'] * 1e12:.1f} ps")
 
+    timing = {temp: tuple(values[name] for name in TIMING) for temp, values in end_tdc.items()}
     fit = Fit(setup["corner"], corner_temp, setup["vdd"], dco_temps, [tables[temp] for temp in dco_temps], profile,
-              tdc["tdc_tap_s"], tdc["tdc_offset_s"], tdc["tdc_cal_offset_s"], tdc["refbuf_delay_s"], tdc["div_delay_s"])
+              tdc["tdc_tap_s"], tdc["tdc_offset_s"], tdc["tdc_cal_offset_s"], tdc["refbuf_delay_s"], tdc["div_delay_s"],
+              timing, divider_max_hz)
     check_fit(fit)
     notes = [
         f"Cedrin model fit at corner {setup['corner']}, written by cedrin.model_fit from the corner's own block runs.",
@@ -673,6 +804,10 @@ def fit_corner(setup, log, low_bands=LOW_END_BANDS, end_bands=END_BANDS, fine_sa
         "At the temperature ends bands " + " ".join(str(band) for band in end_bands)
         + " were run, the rest scaled by the ratio to the corner's table interpolated between them.",
         "Fine profile: codes " + " ".join(str(code) for code in fine_samples) + f" run in band {coarse}, the rest interpolated.",
-        f"TDC and delays: analog top at coarse {coarse} fine {middle}, ratio {CAL_RATIO}, one sample in normal mode and two in calibration.",
+        f"TDC and delays: analog top at coarse {coarse} fine {middle}, ratio {CAL_RATIO}, one sample in normal mode and two in calibration"
+        f" at {corner_temp:g} C; for the timing lines the same deck at " + " and ".join(f"{temp:g}" for temp in ends)
+        + " C to the end of its STOP_CAL sample from DIV, placed by the corner's first DIV edge.",
+        f"Divider limit: the divider bench's deck at {divider_max_hz / 1e9:g} GHz, ratios "
+        + " and ".join(map(str, DIVIDER_RATIOS)) + f", {DIVIDER_PERIODS} periods each, counted right.",
     ]
     return fit, notes, dict(tdc, coarse=coarse)

@@ -234,6 +234,7 @@ module cedrin_model;
   task automatic finish(input real cpu_start);
     $display("cycles = %0d", plant.cycle);
     $display("assertion_failures = %0d", plant.failures);
+    $display("tdc_tap_now_ps = %.4f", plant.tdc_tap_s * 1.0e12);
     $display("cpu_s = %.3f", cedrin_cpu_seconds() - cpu_start);
     if (file != 0)
       $fclose(file);

@@ -15,12 +15,13 @@
 // check_slips       bit   0                    slip and peak-error checks on
 // align_request     bit   0                    place the next REF edge, then clears
 // align_error_s     real  0                    phase error that the placed edge gives (s)
-// divider_max_hz    real  7.0e9                highest DCO frequency the divider counts
+// divider_max_hz    real  the fit's, or 7.0e9   highest DCO frequency the divider counts
 //
 // The fit file comes from +fit=FILE. Results readable through the hierarchy:
 // cycle, div_time_s, phase_error_s, tdc_code, dco_hz, coarse_now, fine_now,
-// slips, peak_error_s, failures, set_point_s. phase_error_s is DIV less
-// REFB less set_point_s, the middle of TDC code 32.
+// slips, peak_error_s, failures, set_point_s, and the TDC tap, offsets and
+// delays at the present temperature. phase_error_s is DIV less REFB less
+// set_point_s, the middle of TDC code 32.
 
 module cedrin_plant (
   input  logic [4:0]  coarse,
@@ -73,6 +74,11 @@ module cedrin_plant (
   real   fine_fraction [128];
   real   tdc_tap_s, tdc_offset_s, tdc_cal_offset_s, refbuf_delay_s, div_delay_s;
   real   set_point_s;
+
+  // TDC and delays by dco_temps slot; the scalars above follow the temperature
+  localparam int TIMING_VALUES = 5;
+
+  real timing [3][TIMING_VALUES];
 
   // --------------------------------------------------------------------------
   // Results
@@ -166,6 +172,12 @@ module cedrin_plant (
   real band_b [BAND_RECORDS];
   int  band_records;
 
+  localparam int TIMING_RECORDS = 2;
+
+  real timing_t [TIMING_RECORDS];
+  real timing_v [TIMING_RECORDS][TIMING_VALUES];
+  int  timing_records;
+
   task automatic read_fit(input string file_name);
     int    file, code, line_number, index;
     string line, key;
@@ -174,14 +186,16 @@ module cedrin_plant (
     bit    seen_fine [128];
     bit    seen_band [3][32];
     bit    seen_corner, seen_temp, seen_vdd, seen_temps;
-    bit    seen_tap, seen_offset, seen_cal_offset, seen_refbuf, seen_div;
+    bit    seen_tap, seen_offset, seen_cal_offset, seen_refbuf, seen_div, seen_divider;
+    bit    slot_filled;
 
     file = $fopen(file_name, "r");
     if (file == 0)
       $fatal(1, "fit file %s cannot be opened", file_name);
 
     seen_corner = 0; seen_temp = 0; seen_vdd = 0; seen_temps = 0;
-    seen_tap = 0; seen_offset = 0; seen_cal_offset = 0; seen_refbuf = 0; seen_div = 0;
+    seen_tap = 0; seen_offset = 0; seen_cal_offset = 0; seen_refbuf = 0; seen_div = 0; seen_divider = 0;
+    timing_records = 0;
     for (int k = 0; k < 128; k++) seen_fine[k] = 0;
     for (int i = 0; i < 3; i++) for (int j = 0; j < 32; j++) seen_band[i][j] = 0;
     line_number = 0;
@@ -204,7 +218,8 @@ module cedrin_plant (
         corner_name = tokens[1];
         seen_corner = 1;
       end else if (key == "temp_c" || key == "vdd" || key == "tdc_tap_s" || key == "tdc_offset_s" ||
-                   key == "tdc_cal_offset_s" || key == "refbuf_delay_s" || key == "div_delay_s") begin
+                   key == "tdc_cal_offset_s" || key == "refbuf_delay_s" || key == "div_delay_s" ||
+                   key == "divider_max_hz") begin
         parse_failed = 1'b0;
         if (tokens.size() == 2)
           value = real_token(tokens[1]);
@@ -223,6 +238,8 @@ module cedrin_plant (
           good = !seen_cal_offset; seen_cal_offset = 1; tdc_cal_offset_s = value;
         end else if (key == "refbuf_delay_s") begin
           good = !seen_refbuf;     seen_refbuf = 1;     refbuf_delay_s   = value;
+        end else if (key == "divider_max_hz") begin
+          good = !seen_divider;    seen_divider = 1;    divider_max_hz   = value;
         end else begin
           good = !seen_div;        seen_div = 1;        div_delay_s      = value;
         end
@@ -251,6 +268,16 @@ module cedrin_plant (
         band_a[band_records] = f0;
         band_b[band_records] = f127;
         band_records++;
+      end else if (key == "timing") begin
+        parse_failed = 1'b0;
+        if (tokens.size() == TIMING_VALUES + 2 && timing_records < TIMING_RECORDS) begin
+          timing_t[timing_records] = real_token(tokens[1]);
+          for (int i = 0; i < TIMING_VALUES; i++)
+            timing_v[timing_records][i] = real_token(tokens[i + 2]);
+        end
+        if (tokens.size() != TIMING_VALUES + 2 || parse_failed || timing_records == TIMING_RECORDS)
+          $fatal(1, "%s:%0d: bad timing record", file_name, line_number);
+        timing_records++;
       end else if (key == "fine") begin
         parse_failed = 1'b0;
         if (tokens.size() == 3) begin
@@ -307,19 +334,51 @@ module cedrin_plant (
         if (!seen_band[i][j])
           $fatal(1, "%s: band record at %g C, coarse %0d is missing", file_name, dco_temps[i], j);
 
+    // Timing by temperature. The corner's slot takes the scalar records and
+    // each other end its timing record; a file with none holds the corner's
+    // values at every temperature.
+    for (int n = 0; n < timing_records; n++) begin
+      index = -1;
+      for (int i = 0; i < 3; i++)
+        if (timing_t[n] == dco_temps[i] && timing_t[n] != corner_temp_c)
+          index = i;
+      for (int m = 0; m < n; m++)
+        if (timing_t[m] == timing_t[n])
+          index = -1;
+      if (index < 0)
+        $fatal(1, "%s: timing record at %g C is repeated or matches no end of dco_temps", file_name, timing_t[n]);
+    end
+    for (int i = 0; i < 3; i++) begin
+      slot_filled = dco_temps[i] == corner_temp_c || timing_records == 0;
+      for (int k = 0; k < TIMING_VALUES; k++)
+        timing[i][k] = k == 0 ? tdc_tap_s : k == 1 ? tdc_offset_s : k == 2 ? tdc_cal_offset_s :
+                       k == 3 ? refbuf_delay_s : div_delay_s;
+      for (int n = 0; n < timing_records; n++)
+        if (timing_t[n] == dco_temps[i] && dco_temps[i] != corner_temp_c) begin
+          for (int k = 0; k < TIMING_VALUES; k++)
+            timing[i][k] = timing_v[n][k];
+          slot_filled = 1;
+        end
+      if (!slot_filled)
+        $fatal(1, "%s: timing record at %g C is missing", file_name, dco_temps[i]);
+    end
+
     // Values
     if (fine_fraction[0] != 0.0 || fine_fraction[127] != 1.0)
       $fatal(1, "%s: the fine profile must run from 0 at code 0 to 1 at code 127", file_name);
     for (int k = 1; k < 128; k++)
       if (fine_fraction[k] < fine_fraction[k - 1])
         $fatal(1, "%s: the fine profile falls at code %0d", file_name, k);
-    if (!(tdc_tap_s > 0.0 && tdc_tap_s < 50.0e-12))
-      $fatal(1, "%s: tdc_tap_s %g is out of range", file_name, tdc_tap_s);
-    if (tdc_offset_s < -200.0e-12 || tdc_offset_s > 200.0e-12 ||
-        tdc_cal_offset_s < -200.0e-12 || tdc_cal_offset_s > 200.0e-12)
-      $fatal(1, "%s: a TDC offset is out of range", file_name);
-    if (refbuf_delay_s < 0.0 || refbuf_delay_s > 1.0e-9 || div_delay_s < 0.0 || div_delay_s > 1.0e-9)
-      $fatal(1, "%s: a delay is out of range", file_name);
+    for (int i = 0; i < 3; i++) begin
+      if (!(timing[i][0] > 0.0 && timing[i][0] < 50.0e-12))
+        $fatal(1, "%s: tdc_tap_s %g at %g C is out of range", file_name, timing[i][0], dco_temps[i]);
+      if (timing[i][1] < -200.0e-12 || timing[i][1] > 200.0e-12 || timing[i][2] < -200.0e-12 || timing[i][2] > 200.0e-12)
+        $fatal(1, "%s: a TDC offset at %g C is out of range", file_name, dco_temps[i]);
+      if (timing[i][3] < 0.0 || timing[i][3] > 1.0e-9 || timing[i][4] < 0.0 || timing[i][4] > 1.0e-9)
+        $fatal(1, "%s: a delay at %g C is out of range", file_name, dco_temps[i]);
+    end
+    if (!(divider_max_hz > 1.0e9 && divider_max_hz < 20.0e9))
+      $fatal(1, "%s: divider_max_hz %g is out of range", file_name, divider_max_hz);
     if (!(vdd_v > 0.0))
       $fatal(1, "%s: vdd %g is out of range", file_name, vdd_v);
   endtask
@@ -335,15 +394,34 @@ module cedrin_plant (
            fine_fraction[fine_code] * (band_f127[slot][coarse_code] - band_f0[slot][coarse_code]);
   endfunction
 
-  function automatic real dco_frequency(input int coarse_code, input int fine_code, input real temp_c);
+  function automatic real interpolate(input real at_low, input real at_corner, input real at_high, input real temp_c);
     int  low;
     real weight;
     low = (temp_c <= dco_temps[1] && dco_temps[1] > dco_temps[0]) ? 0 : 1;
     if (low == 1 && dco_temps[2] == dco_temps[1])
       low = 0;
     weight = (temp_c - dco_temps[low]) / (dco_temps[low + 1] - dco_temps[low]);
-    return (1.0 - weight) * band_frequency(low, coarse_code, fine_code) +
-           weight * band_frequency(low + 1, coarse_code, fine_code);
+    return low == 0 ? (1.0 - weight) * at_low + weight * at_corner : (1.0 - weight) * at_corner + weight * at_high;
+  endfunction
+
+  function automatic real dco_frequency(input int coarse_code, input int fine_code, input real temp_c);
+    return interpolate(band_frequency(0, coarse_code, fine_code), band_frequency(1, coarse_code, fine_code),
+                       band_frequency(2, coarse_code, fine_code), temp_c);
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // TDC and delays
+  // --------------------------------------------------------------------------
+  // Interpolated as the DCO is. The set point moves with the offset and tap,
+  // so phase_error_s stays the error that the loop sees.
+
+  function automatic void set_timing(input real temp_c);
+    tdc_tap_s        = interpolate(timing[0][0], timing[1][0], timing[2][0], temp_c);
+    tdc_offset_s     = interpolate(timing[0][1], timing[1][1], timing[2][1], temp_c);
+    tdc_cal_offset_s = interpolate(timing[0][2], timing[1][2], timing[2][2], temp_c);
+    refbuf_delay_s   = interpolate(timing[0][3], timing[1][3], timing[2][3], temp_c);
+    div_delay_s      = interpolate(timing[0][4], timing[1][4], timing[2][4], temp_c);
+    set_point_s      = tdc_offset_s + (real'(SET_CODE) + 0.5) * tdc_tap_s;
   endfunction
 
   // --------------------------------------------------------------------------
@@ -513,6 +591,7 @@ module cedrin_plant (
     temp_c = temperature_c;
     if (temp_c < dco_temps[0] - 1.0e-9 || temp_c > dco_temps[2] + 1.0e-9)
       fail($sformatf("temperature %0.2f C lies outside the fit", temp_c));
+    set_timing(temp_c);
     dco_hz = dco_factor * dco_frequency(int'(coarse_now), int'(fine_now), temp_c);
     if (!(dco_hz > 0.0))
       $fatal(1, "DCO frequency %g Hz at coarse %0d fine %0d", dco_hz, coarse_now, fine_now);
@@ -567,9 +646,9 @@ module cedrin_plant (
     if (!$value$plusargs("fit=%s", file_name))
       $fatal(1, "no fit file: give +fit=FILE");
     read_fit(file_name);
-    set_point_s = tdc_offset_s + (real'(SET_CODE) + 0.5) * tdc_tap_s;
     if (temperature_c == NO_VALUE)
       temperature_c = corner_temp_c;
+    set_timing(temperature_c);
     for (int i = 0; i < HISTORY; i++) begin
       history_rise[i] = NO_VALUE;
       history_fall[i] = NO_VALUE;

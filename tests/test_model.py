@@ -167,6 +167,67 @@ def test_fast_ramp_steps_the_coarse_bank_without_a_slip(model):
 
 
 # ----------------------------------------------------------------------------
+# Timing with temperature and the divider limit
+# ----------------------------------------------------------------------------
+
+# tap, offset, calibration offset, reference buffer and divider delays
+TIMING_LINES = ["timing -40 7.60e-12 -18.0e-12 -19.0e-12 15.0e-12 17.0e-12",
+                "timing 125 6.40e-12 -15.0e-12 -16.0e-12 17.5e-12 19.5e-12"]
+
+
+def with_lines(tmp_path, lines, name="timed.txt"):
+    path = tmp_path / name
+    path.write_text(FIT.read_text() + "\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("temp_c, tap_ps", [(-40, 7.60), (25, TAP_PS), (125, 6.40), (-7.5, 0.5 * (7.60 + TAP_PS)),
+                                            (75, 0.5 * (TAP_PS + 6.40))])
+def test_tap_follows_the_temperature_between_the_fitted_points(model, tmp_path, temp_c, tap_ps):
+    result, figures = run(model, "+case=cold", "+ratio=20", f"+temp_c={temp_c}", fit=with_lines(tmp_path, TIMING_LINES))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["tdc_tap_now_ps"] == pytest.approx(tap_ps, abs=1e-4)
+    assert 0 < figures["lock_us"] < 20
+
+
+def test_a_file_without_timing_holds_the_corner_tap(model):
+    result, figures = run(model, "+case=cold", "+ratio=20", "+temp_c=-40")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["tdc_tap_now_ps"] == pytest.approx(TAP_PS, abs=1e-4)
+
+
+def test_the_ramp_ends_on_the_hot_tap(model, tmp_path):
+    result, figures = run(model, "+case=ramp", "+ramp_ms=0.2", fit=with_lines(tmp_path, TIMING_LINES))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["tdc_tap_now_ps"] == pytest.approx(6.40, abs=1e-4)
+    assert figures["slips"] == 0 and figures["lock_losses"] == 0
+
+
+def test_divider_limit_comes_from_the_fit(model, tmp_path):
+    # the band search passes 5.2 GHz at ratio 20 in this fit
+    result, figures = run(model, "+case=cold", "+ratio=20", fit=with_lines(tmp_path, ["divider_max_hz 4.5e9"]))
+    assert result.returncode != 0
+    assert "above the divider's 4.50 GHz" in result.stdout
+    assert figures["assertion_failures"] > 0
+
+
+@pytest.mark.parametrize("lines, message", [
+    (TIMING_LINES[:1], "timing record at 125 C is missing"),
+    (TIMING_LINES + TIMING_LINES[:1], "bad timing record"),
+    (["timing 25 7.60e-12 -18.0e-12 -19.0e-12 15.0e-12 17.0e-12", TIMING_LINES[1]], "matches no end"),
+    ([TIMING_LINES[0] + " 1", TIMING_LINES[1]], "bad timing record"),
+    ([TIMING_LINES[0].replace("7.60e-12", "70e-12"), TIMING_LINES[1]], "tdc_tap_s 7e-11 at -40 C is out of range"),
+    (["divider_max_hz 6.3e9", "divider_max_hz 6.3e9"], "repeated divider_max_hz"),
+    (["divider_max_hz 63"], "divider_max_hz 63 is out of range"),
+])
+def test_bad_timing_or_limit_fails(model, tmp_path, lines, message):
+    result, figures = run(model, "+case=cold", fit=with_lines(tmp_path, lines))
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+    assert "cycles" not in figures
+
+
+# ----------------------------------------------------------------------------
 # Bad inputs
 # ----------------------------------------------------------------------------
 

@@ -58,6 +58,39 @@ def test_a_bad_response_is_refused(errors, message):
 
 
 # ----------------------------------------------------------------------------
+# Sampled loop fitted to a response
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("alpha, ki_over_kp", [(0.125, 1 / 32), (0.16, 1 / 48), (0.1, 1 / 20)])
+def test_fitted_figures_give_back_the_loop_that_made_the_response(alpha, ki_over_kp):
+    response = model_bench.sampled_loop_errors(alpha, ki_over_kp, 1, model_bench.GATE_CYCLES)
+    fitted = model_bench.fitted_figures(response)
+    assert fitted["alpha"] == pytest.approx(alpha, rel=1e-3)
+    assert fitted["ki_over_kp"] == pytest.approx(ki_over_kp, rel=1e-2)
+    assert fitted["misfit"] < 1e-3
+    assert fitted["bandwidth_mhz"] == pytest.approx(loopgain.bandwidth(alpha, ki_over_kp, 1) / 1e6, rel=1e-2)
+    assert fitted["peaking_db"] == pytest.approx(loopgain.peaking(alpha, ki_over_kp, 1), abs=0.02)
+
+
+def test_fitted_figures_sit_beside_the_transform_of_the_same_response():
+    response = model_bench.sampled_loop_errors(0.125, 1 / 32, 1, model_bench.GATE_CYCLES)
+    bandwidth, peaking = model_bench.bandwidth_peaking(response, 1.0)
+    fitted = model_bench.fitted_figures(response)
+    assert fitted["bandwidth_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.03)
+    assert fitted["peaking_db"] == pytest.approx(peaking, abs=0.1)
+
+
+def test_a_response_that_no_loop_fits_is_refused():
+    with pytest.raises(ModelError, match="no sampled loop fits"):
+        model_bench.fitted_figures(np.full(model_bench.GATE_CYCLES, np.nan))
+
+
+def test_every_ratio_is_judged_and_cold_lock_keeps_its_three():
+    assert model_bench.RATIOS == tuple(range(16, 25))
+    assert model_bench.COLD_RATIOS == (16, 20, 24)
+
+
+# ----------------------------------------------------------------------------
 # Worst of the ratios
 # ----------------------------------------------------------------------------
 

@@ -114,6 +114,120 @@ def test_writer_refuses_a_profile_that_misses_its_ends(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Timing at the temperature ends and the divider limit
+# ----------------------------------------------------------------------------
+
+END_TIMING = {-40.0: (7.31e-12, -17.9e-12, -19.0e-12, 15.2e-12, 16.9e-12),
+              125.0: (6.55e-12, -15.1e-12, -16.8e-12, 17.4e-12, 19.6e-12)}
+
+
+def timed_fit():
+    fit = sample_fit()
+    fit.timing, fit.divider_max_hz = dict(END_TIMING), 6.3e9
+    return fit
+
+
+def test_round_trip_keeps_the_timing_and_the_divider_limit(tmp_path):
+    path = tmp_path / "tt.fit"
+    model_fit.write_fit(timed_fit(), path)
+    text = path.read_text()
+    assert "\ntiming -40 7.310000e-12 " in text and "\ndivider_max_hz 6.300000e+09\n" in text
+    back = model_fit.read_fit(path)
+    assert back.divider_max_hz == pytest.approx(6.3e9)
+    assert back.timing_at(-40.0)["tdc_tap_s"] == pytest.approx(7.31e-12)
+    assert back.timing_at(125.0)["div_delay_s"] == pytest.approx(19.6e-12)
+    assert back.timing_at(25.0)["tdc_offset_s"] == pytest.approx(-16.7e-12)
+
+
+def test_a_file_without_timing_or_limit_still_reads(tmp_path):
+    model_fit.write_fit(sample_fit(), tmp_path / "tt.fit")
+    back = model_fit.read_fit(tmp_path / "tt.fit")
+    assert back.timing == {} and back.divider_max_hz is None
+
+
+def test_a_corner_at_an_end_takes_timing_at_the_other_end_only(tmp_path):
+    fit = timed_fit()
+    fit.temp_c, fit.dco_temps = 125.0, (-40.0, 125.0, 125.0)
+    fit.timing = {-40.0: END_TIMING[-40.0]}
+    model_fit.write_fit(fit, tmp_path / "ss.fit")
+    assert model_fit.read_fit(tmp_path / "ss.fit").timing_at(-40.0)["tdc_tap_s"] == pytest.approx(7.31e-12)
+    fit.timing = dict(END_TIMING)
+    with pytest.raises(FitError, match="needed at every end, -40 C, or at none"):
+        model_fit.write_fit(fit, tmp_path / "bad.fit")
+
+
+def timed_edit(tmp_path, change):
+    path = tmp_path / "tt.fit"
+    model_fit.write_fit(timed_fit(), path)
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if not line.startswith("timing 125 ")], "needed at every end"),
+    (lambda lines: lines + [next(line for line in lines if line.startswith("timing -40 "))], "timing at -40 C is repeated"),
+    (lambda lines: [line.replace("timing 125 ", "timing 25 ") for line in lines], "needed at every end"),
+    (lambda lines: [line + " 1e-12" if line.startswith("timing -40 ") else line for line in lines], "takes 6 fields"),
+    (lambda lines: [line.replace("timing -40 7.310000e-12", "timing -40 7.3x") for line in lines], "not a number"),
+    (lambda lines: [line.replace("timing -40 7.310000e-12", "timing -40 60e-12") for line in lines], "at -40 C is outside"),
+    (lambda lines: [line.replace("divider_max_hz 6.3", "divider_max_hz 0.3") for line in lines], "divider limit"),
+])
+def test_reader_refuses_bad_timing_or_limit(tmp_path, change, message):
+    with pytest.raises(FitError, match=message):
+        model_fit.read_fit(timed_edit(tmp_path, change))
+
+
+def divider_setup(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include kit.pm\n.temp 25\n.param vdd=0.7\n.param cscale=1.0\n")
+    return {"header": header, "cells": tmp_path / "loop_cells.spice", "corner": "tt", "folder": tmp_path}
+
+
+def test_divider_deck_runs_the_two_highest_ratios_at_the_corner(tmp_path):
+    deck, frequency = model_fit.divider_deck(divider_setup(tmp_path))
+    lines = deck.splitlines()
+    assert frequency == 6.3e9
+    assert lines[0].startswith("* ") and lines[-1] == ".end"
+    assert lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert ".param periods=2 settle=1" in lines
+    assert "compose pbase_list values 7 9" in lines and "compose steps_list values 2 7" in lines
+    assert f".include {model_fit.bench.ROOT / 'spice' / 'divider.sp'}" in lines
+    # the corner's parameters come after the deck's own
+    assert lines[-3:-1] == [".param vdd=0.7", ".param cscale=1.0"]
+    assert lines.index(".param vdd=0.7") > lines.index(".param cwire=0.15f cscale=1 vdd=0.7")
+
+
+def test_divider_deck_stops_on_a_line_it_cannot_edit(tmp_path, monkeypatch):
+    deck = tmp_path / "divider.sp"
+    deck.write_text((model_fit.bench.ROOT / model_fit.DIVIDER_DECK).read_text().replace("compose steps_list", "compose step_list"))
+    monkeypatch.setattr(model_fit, "DIVIDER_DECK", str(deck))
+    with pytest.raises(FitError, match="0 lines for the edit 'compose steps_list"):
+        model_fit.divider_deck(divider_setup(tmp_path))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (None, None, None),
+    ("wrong_ratios = 0", "wrong_ratios = 1", "miscounts at 6.3 GHz"),
+    ("late_errors = 0", "late_errors = 2", "2 late errors"),
+    ("ratios_tested = 2", "ratios_tested = 1", "tested 1 ratios, not 2"),
+    ("wrong_ratios = 0\n", "", "printed no wrong_ratios"),
+])
+def test_divider_limit_reads_the_run(tmp_path, monkeypatch, old, new, message):
+    text = (CASES / "divider_limit_tt.log").read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    monkeypatch.setattr(model_fit, "run_ngspice", lambda setup, name, deck: text)
+    logged = []
+    if message is None:
+        assert model_fit.divider_limit(divider_setup(tmp_path), logged.append) == 6.3e9
+        assert "divider limit is 6.3 GHz" in logged[0]
+    else:
+        with pytest.raises(FitError, match=message):
+            model_fit.divider_limit(divider_setup(tmp_path), logged.append)
+
+
+# ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
 
