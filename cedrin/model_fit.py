@@ -561,7 +561,7 @@ def analyse_calibration(setup, times, log, data="calibration.dat", where="", cou
 
     # one DIV edge a sample: normal mode, then STOP_CAL from DIV and from DIV_LATE
     samples = []
-    for index, (edge, start) in enumerate(zip(div, (refb[0], div[1], div[2]))):
+    for index, (edge, start) in enumerate(zip(div, (refb[0], *div[1:]))):
         stop_edge = edge if index < 2 else late[late > edge][0]
         sampled = clock[clock > stop_edge - 20e-12]
         if sampled.size == 0:
