@@ -1227,23 +1227,33 @@ divider's delay. The TDC gives
 
     code = min(64, max(0, floor((t_DIV - t_REFB - t_off) / t_tap)))
 
-with the tap and offset fitted at the corner, and in calibration the same with
-the calibration offset and a delay of 0 or one DCO period. The reference
-buffer's delay shifts REFB. Assertions stop a run on a cycle slip (a phase
-error beyond half a reference period), a code out of range, an unknown value
-from the logic or a DCO faster than the divider's 7.0 GHz.
+with the tap and offset fitted at the same three temperatures and interpolated
+in T as the band ends are, and in calibration the same with the calibration
+offset and a delay of 0 or one DCO period. The reference buffer's delay
+shifts REFB, and it and the divider's delay follow T in the same way. The set
+point, the middle of code 32, moves with the tap and offset, so the phase
+error along a drift ramp is the error that the loop sees. Assertions stop a
+run on a cycle slip (a phase error beyond half a reference period), a code
+out of range, an unknown value from the logic or a DCO faster than the
+divider limit. The limit is the divider bench's input frequency, 6.3 GHz,
+where a run of that bench's deck at the corner counts its two highest
+ratios, 23 and 24, right. A fit file without that record keeps 7.0 GHz.
 
 The model bench (``python3 -m cedrin.model_bench``) fits the model from its
 own block runs at the corner. At the corner's temperature it runs the top of
 every second band under band 24 and of every band from 24 up, and every
 fourth band at fine 0; bands 0, 8, 16, 24 and 31 at -40 and 125 C; every
-eighth fine code of the 5.0 GHz band; and one run of the analog top for the
-TDC, the reference buffer and the divider. A check against full tables at tt
+eighth fine code of the 5.0 GHz band; one run of the analog top for the
+TDC, the reference buffer and the divider, and the same run at each
+temperature end that differs from the corner's, ended after its second
+sample; and the divider bench's deck for the limit. A check against full tables at tt
 found at most 0.9 fine codes of error at 25 C and 2.2 at 125 C above 6 GHz,
 and the tops taken between the bands run lie within 0.54 codes of the full
 tables of the tt, ss and ff fits (note "CI time on two cores"). Bandwidth and peaking come from the model's response to
 six reference phase steps with the gains that the logic calibrated itself, at
-ratios 16, 20 and 24.
+every ratio from 16 to 24. Beside each, the bench prints the bandwidth and
+peaking of the sampled PI loop fitted to the same response by least squares.
+Cold lock is timed at ratios 16, 20 and 24.
 
 The table gives the model bench's figures, each the worst of its ratios
 (``signoff sim signoff/cedrin.toml model --corner C``, model), from the
@@ -1303,6 +1313,80 @@ has stayed within two taps for 32 cycles, so that no step lands on the
 transient of a band-step trial made at lock. The model's loop at N = 20 is
 nearest the sampled loop with alpha 0.123 and Ki/Kp 1/38.1 at tt. A 10 ms
 ramp of 2.5 million reference cycles takes about 8 s of CPU.
+
+The table above predates the nine ratios and the temperature fit. The next
+table gives the model bench at commit 55859e2 (``signoff sim
+signoff/cedrin.toml model --corner C``, model fitted on the schematic blocks,
+one corner a run). Bandwidth and peaking are the worst of ratios 16 to 24,
+with the ratio in parentheses, and the fitted columns give the range over
+the ratios of the sampled loop fitted to each response.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Bandwidth (MHz)
+     - 7.10 (18)
+     - 0 (24)
+     - 6.83 (21)
+     - 4 to 16
+   * - Peaking (dB)
+     - 1.73 (20)
+     - not printed
+     - 1.93 (20)
+     - under 3
+   * - Fitted bandwidth (MHz)
+     - 7.56 to 8.59
+     - 7.33 to 7.95
+     - 7.65 to 8.34
+     -
+   * - Fitted peaking (dB)
+     - 0.99 to 1.42
+     - 1.27 to 1.44
+     - 0.93 to 1.38
+     -
+   * - Peak error, 10 ms ramp (UI)
+     - 0.0171
+     - 0.0423
+     - 0.0429
+     - 0.2
+   * - Peak error, 5 ms ramp (UI)
+     - 0.0171
+     - 0.0420
+     - 0.0436
+     - 0.2 (stretch)
+   * - Slips and lock losses, both ramps
+     - 0
+     - 0
+     - 0
+     - 0 slips
+   * - Reset to lock (us)
+     - 7.11
+     - 100
+     - 6.93
+     - 20
+   * - Divider limit (GHz)
+     - 6.3
+     - 6.3
+     - 6.3
+     -
+   * - Bench CPU (s)
+     - 821
+     - 500
+     - 466
+     -
+
+At ss the band search at ratio 24 sets the DCO to 6.583 GHz, above the
+6.3 GHz at which the divider bench shows ratios 16 to 24 counted, so the
+plant stops the loop there. The cold start then reads the watchdog's 100 us,
+the step runs give no response, and the bandwidth and cold-start rows miss at
+ss (note "Model bench: nine ratios, timing at the temperature ends, divider
+limit"). The fitted ss range covers ratios 16 to 23. At tt the fitted TDC tap
+runs from 6.61 ps at -40 C to 7.72 ps at 125 C, against 7.14 ps at 25 C.
 
 9. Noise
 ========

@@ -2,6 +2,7 @@
 # test_model_fit.py  Fit file, tables and TDC line fit
 # ============================================================================
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -331,6 +332,39 @@ def line_vectors(start, tap, vdd=0.7, edge=4e-12):
         ramp = np.clip((time_axis - crossing) / edge + 0.5, 0, 1) * vdd
         vectors[f"v(xtop.xtdc.tap{k})"] = vdd - ramp if k % 2 == 0 else ramp
     return time_axis, vectors
+
+
+def deck_setup(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_fit, "top_ports", lambda: ["VDD", "VSS", "REF_IN", "LCAL", "LLATE"])
+    monkeypatch.setattr(model_fit.bench, "start", lambda setup, path, codes: [])
+    return {"header": tmp_path / "header.spice", "cells": tmp_path / "cells.spice", "levels": [], "vdd": 0.7}
+
+
+def transient_stop(deck):
+    return float(re.search(r"(?m)^\.tran \S+ (\S+) ", deck)[1])
+
+
+def late_rise(deck):
+    return float(re.search(r"(?m)^VLLATE LLATE 0 pwl\(0 0 (\S+) ", deck)[1])
+
+
+@pytest.mark.parametrize("count", [3, 2])
+def test_calibration_deck_ends_after_its_last_sample(tmp_path, monkeypatch, count):
+    setup = deck_setup(tmp_path, monkeypatch)
+    deck, (ref_edge, cal_on, late_on) = model_fit.calibration_deck(setup, 21, 64, 3.5e-9, 3.2e-9, tmp_path / "header_-40c.spice",
+                                                                   "calibration_-40c.dat", count)
+    assert transient_stop(deck) == pytest.approx(3.5e-9 + (count - 1) * 3.2e-9 + model_fit.LINE_TIME)
+    assert f".include {tmp_path / 'header_-40c.spice'}" in deck.splitlines()
+    assert "wrdata calibration_-40c.dat " in deck
+    assert cal_on == pytest.approx(3.5e-9 + 0.75 * 3.2e-9)
+    # with two samples DIV_LATE is never selected inside the run
+    assert (late_rise(deck) > transient_stop(deck)) == (count == 2)
+    assert late_on == pytest.approx(late_rise(deck))
+
+
+def test_calibration_deck_takes_two_or_three_samples(tmp_path, monkeypatch):
+    with pytest.raises(FitError, match="2 or 3 samples, not 4"):
+        model_fit.calibration_deck(deck_setup(tmp_path, monkeypatch), 21, 64, 3.5e-9, 3.2e-9, samples=4)
 
 
 def test_line_sample_gives_tap_and_fractional_code():
