@@ -63,11 +63,14 @@ FINE_SAMPLES  = tuple(range(0, FINE_CODES, 8)) + (FINE_CODES - 1,)
 
 # The divider bench's two highest ratios in two periods each, a tenth of
 # its CPU, give the plant's divider limit at the corner.
-DIVIDER_DECK    = "benches/divider.sp"
-DIVIDER_PERIODS = 2
-DIVIDER_RATIOS  = (23, 24)
-DIVIDER_LOW_HZ  = 1.0e9
-DIVIDER_HIGH_HZ = 20.0e9
+DIVIDER_DECK      = "benches/divider.sp"
+DIVIDER_PERIODS   = 2
+DIVIDER_RATIOS    = (23, 24)
+# The bench's 7.0 GHz run first, which clears the band search's highest
+# reading (6.58 GHz at ss, ratio 24), then its 6.3 GHz run
+DIVIDER_TRIALS_HZ = (7.0e9, 6.3e9)
+DIVIDER_LOW_HZ    = 1.0e9
+DIVIDER_HIGH_HZ   = 20.0e9
 
 TIMING  = ("tdc_tap_s", "tdc_offset_s", "tdc_cal_offset_s", "refbuf_delay_s", "div_delay_s")
 RECORDS = ("corner", "temp_c", "vdd", "dco_temps", "band", "fine", *TIMING, "timing", "divider_max_hz")
@@ -631,15 +634,13 @@ def calibrate_at(setup, coarse, fine, temp_c, first_div, frequency, log):
 # Divider limit
 # ----------------------------------------------------------------------------
 
-def divider_deck(setup):
+def divider_deck(setup, frequency):
     """The divider bench's deck at the corner, cut to DIVIDER_RATIOS and
-    DIVIDER_PERIODS, and its input frequency."""
+    DIVIDER_PERIODS, with its input at frequency."""
     text = (bench.ROOT / DIVIDER_DECK).read_text()
-    found = re.search(r"(?m)^\.param fin=(\S+) ", text)
-    if not found:
-        raise FitError(f"{DIVIDER_DECK} sets no input frequency on a .param fin= line")
     edits = (
         (r"(?m)^\.include \.\./spice/divider\.sp$", f".include {bench.ROOT / 'spice' / 'divider.sp'}"),
+        (r"(?m)^\.param fin=\S+ ", f".param fin={frequency:.6g} "),
         (r"(?m)^\.param periods=\S+ ", f".param periods={DIVIDER_PERIODS} "),
         (r"(?m)^compose pbase_list values \S+ ", f"compose pbase_list values {DIVIDER_RATIOS[0] - 16} "),
         (r"(?m)^compose steps_list values \S+ ", f"compose steps_list values {len(DIVIDER_RATIOS)} "),
@@ -653,30 +654,40 @@ def divider_deck(setup):
     corner = [line for line in header.splitlines() if line.lower().startswith(".param")]
     body = text.splitlines()[1:]
     end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
-    lines = [f"* Divider limit at {setup['corner']}", f".include {setup['header']}", f".include {setup['cells']}",
-             *body[:end], *corner, ".end"]
-    return "\n".join(lines) + "\n", float(found[1])
+    lines = [f"* Divider limit at {setup['corner']}, {frequency / 1e9:g} GHz", f".include {setup['header']}",
+             f".include {setup['cells']}", *body[:end], *corner, ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def divider_limit(setup, log):
-    """The divider bench's input frequency, where the divider counts every
-    ratio run at the corner; the plant takes it as its divider limit."""
-    deck, frequency = divider_deck(setup)
-    text = run_ngspice(setup, "divider_limit", deck)
+def divider_counts(setup, frequency, log):
+    """Whether the divider counts every ratio of the run right at frequency."""
+    text = run_ngspice(setup, f"divider_{frequency / 1e9:g}ghz", divider_deck(setup, frequency))
     figures = {}
     for name in ("wrong_ratios", "ratios_tested", "late_errors"):
         found = re.search(rf"(?m)^{name} = (\S+)\s*$", text)
         if not found:
-            raise FitError(f"the divider run printed no {name}")
+            raise FitError(f"the divider run at {frequency / 1e9:g} GHz printed no {name}")
         figures[name] = float(found[1])
     if figures["ratios_tested"] != len(DIVIDER_RATIOS):
-        raise FitError(f"the divider run tested {figures['ratios_tested']:g} ratios, not {len(DIVIDER_RATIOS)}")
+        raise FitError(f"the divider run at {frequency / 1e9:g} GHz tested {figures['ratios_tested']:g} ratios, "
+                       f"not {len(DIVIDER_RATIOS)}")
     if figures["wrong_ratios"] or figures["late_errors"]:
-        raise FitError(f"the divider miscounts at {frequency / 1e9:g} GHz at this corner ({figures['wrong_ratios']:g} "
-                       f"wrong ratios, {figures['late_errors']:g} late errors), so the plant has no divider limit")
-    log(f"divider counts ratios {', '.join(map(str, DIVIDER_RATIOS))} at {frequency / 1e9:g} GHz, "
-        f"{DIVIDER_PERIODS} periods each; the plant's divider limit is {frequency / 1e9:g} GHz")
-    return frequency
+        log(f"divider miscounts at {frequency / 1e9:g} GHz ({figures['wrong_ratios']:g} wrong ratios, "
+            f"{figures['late_errors']:g} late errors)")
+        return False
+    return True
+
+
+def divider_limit(setup, log):
+    """The first of DIVIDER_TRIALS_HZ at which the divider counts every
+    ratio of the run at the corner; the plant takes it as its divider limit."""
+    for frequency in DIVIDER_TRIALS_HZ:
+        if divider_counts(setup, frequency, log):
+            log(f"divider counts ratios {', '.join(map(str, DIVIDER_RATIOS))} at {frequency / 1e9:g} GHz, "
+                f"{DIVIDER_PERIODS} periods each; the plant's divider limit is {frequency / 1e9:g} GHz")
+            return frequency
+    trials = ", ".join(f"{frequency / 1e9:g}" for frequency in DIVIDER_TRIALS_HZ)
+    raise FitError(f"the divider miscounts at every trial frequency ({trials} GHz), so the plant has no divider limit")
 
 
 # ----------------------------------------------------------------------------

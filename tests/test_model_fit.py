@@ -185,9 +185,9 @@ def divider_setup(tmp_path):
 
 
 def test_divider_deck_runs_the_two_highest_ratios_at_the_corner(tmp_path):
-    deck, frequency = model_fit.divider_deck(divider_setup(tmp_path))
+    deck = model_fit.divider_deck(divider_setup(tmp_path), 7.0e9)
     lines = deck.splitlines()
-    assert frequency == 6.3e9
+    assert ".param fin=7e+09 pbase=0 run_7g=0" in lines
     assert lines[0].startswith("* ") and lines[-1] == ".end"
     assert lines[1] == f".include {tmp_path / 'header.spice'}"
     assert ".param periods=2 settle=1" in lines
@@ -203,29 +203,47 @@ def test_divider_deck_stops_on_a_line_it_cannot_edit(tmp_path, monkeypatch):
     deck.write_text((model_fit.bench.ROOT / model_fit.DIVIDER_DECK).read_text().replace("compose steps_list", "compose step_list"))
     monkeypatch.setattr(model_fit, "DIVIDER_DECK", str(deck))
     with pytest.raises(FitError, match="0 lines for the edit 'compose steps_list"):
-        model_fit.divider_deck(divider_setup(tmp_path))
+        model_fit.divider_deck(divider_setup(tmp_path), 7.0e9)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (None, None, None),
-    ("wrong_ratios = 0", "wrong_ratios = 1", "miscounts at 6.3 GHz"),
-    ("late_errors = 0", "late_errors = 2", "2 late errors"),
-    ("ratios_tested = 2", "ratios_tested = 1", "tested 1 ratios, not 2"),
-    ("wrong_ratios = 0\n", "", "printed no wrong_ratios"),
+    ("late_errors = 0", "late_errors = 0", None),
+    ("ratios_tested = 2", "ratios_tested = 1", "at 7 GHz tested 1 ratios, not 2"),
+    ("wrong_ratios = 0\n", "", "at 7 GHz printed no wrong_ratios"),
 ])
 def test_divider_limit_reads_the_run(tmp_path, monkeypatch, old, new, message):
     text = (CASES / "divider_limit_tt.log").read_text()
-    if old is not None:
-        assert old in text
-        text = text.replace(old, new)
-    monkeypatch.setattr(model_fit, "run_ngspice", lambda setup, name, deck: text)
+    assert old in text
+    text = text.replace(old, new)
+    decks = []
+    monkeypatch.setattr(model_fit, "run_ngspice", lambda setup, name, deck: decks.append(deck) or text)
     logged = []
     if message is None:
-        assert model_fit.divider_limit(divider_setup(tmp_path), logged.append) == 6.3e9
-        assert "divider limit is 6.3 GHz" in logged[0]
+        assert model_fit.divider_limit(divider_setup(tmp_path), logged.append) == 7.0e9
+        assert len(decks) == 1 and "divider limit is 7 GHz" in logged[0]
     else:
         with pytest.raises(FitError, match=message):
             model_fit.divider_limit(divider_setup(tmp_path), logged.append)
+
+
+@pytest.mark.parametrize("old, new, logged_first", [
+    ("wrong_ratios = 0", "wrong_ratios = 1", "miscounts at 7 GHz (1 wrong ratios, 0 late errors)"),
+    ("late_errors = 0", "late_errors = 2", "miscounts at 7 GHz (0 wrong ratios, 2 late errors)"),
+])
+def test_divider_limit_falls_to_the_next_trial(tmp_path, monkeypatch, old, new, logged_first):
+    good = (CASES / "divider_limit_tt.log").read_text()
+    runs = iter([good.replace(old, new), good])
+    monkeypatch.setattr(model_fit, "run_ngspice", lambda setup, name, deck: next(runs))
+    logged = []
+    assert model_fit.divider_limit(divider_setup(tmp_path), logged.append) == 6.3e9
+    assert logged_first in logged[0] and "divider limit is 6.3 GHz" in logged[1]
+
+
+def test_divider_that_miscounts_at_every_trial_gives_no_limit(tmp_path, monkeypatch):
+    text = (CASES / "divider_limit_tt.log").read_text().replace("wrong_ratios = 0", "wrong_ratios = 1")
+    monkeypatch.setattr(model_fit, "run_ngspice", lambda setup, name, deck: text)
+    with pytest.raises(FitError, match="miscounts at every trial frequency \\(7, 6.3 GHz\\)"):
+        model_fit.divider_limit(divider_setup(tmp_path), [].append)
 
 
 # ----------------------------------------------------------------------------
