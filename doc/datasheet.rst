@@ -1235,9 +1235,11 @@ point, the middle of code 32, moves with the tap and offset, so the phase
 error along a drift ramp is the error that the loop sees. Assertions stop a
 run on a cycle slip (a phase error beyond half a reference period), a code
 out of range, an unknown value from the logic or a DCO faster than the
-divider limit. The limit is the divider bench's input frequency, 6.3 GHz,
-where a run of that bench's deck at the corner counts its two highest
-ratios, 23 and 24, right. A fit file without that record keeps 7.0 GHz.
+divider limit. The limit is 7.0 GHz, the input of the divider bench's
+higher run, where a run of that bench's deck at the corner counts ratios 23
+and 24 right (the band search reads up to 6.58 GHz at ss, ratio 24). Where
+the divider miscounts at 7.0 GHz the fit tries 6.3 GHz, and it stops if both
+fail. A fit file without that record keeps 7.0 GHz.
 
 The model bench (``python3 -m cedrin.model_bench``) fits the model from its
 own block runs at the corner. At the corner's temperature it runs the top of
@@ -1315,11 +1317,12 @@ nearest the sampled loop with alpha 0.123 and Ki/Kp 1/38.1 at tt. A 10 ms
 ramp of 2.5 million reference cycles takes about 8 s of CPU.
 
 The table above predates the nine ratios and the temperature fit. The next
-table gives the model bench at commit 55859e2 (``signoff sim
-signoff/cedrin.toml model --corner C``, model fitted on the schematic blocks,
-one corner a run). Bandwidth and peaking are the worst of ratios 16 to 24,
-with the ratio in parentheses, and the fitted columns give the range over
-the ratios of the sampled loop fitted to each response.
+table gives the model bench (``signoff sim signoff/cedrin.toml model --corner
+C``, model fitted on the schematic blocks) at tt from commit 55859e2, whose
+divider limit was 6.3 GHz, and at ss and ff from commit 0147498, with the
+limit at 7.0 GHz. Bandwidth and peaking are the worst of ratios 16 to 24,
+with the ratio in parentheses, and the fitted rows give the range over the
+ratios of the sampled loop fitted to each response.
 
 .. list-table::
    :header-rows: 1
@@ -1331,17 +1334,17 @@ the ratios of the sampled loop fitted to each response.
      - Limit
    * - Bandwidth (MHz)
      - 7.10 (18)
-     - 0 (24)
+     - 6.92 (21)
      - 6.83 (21)
      - 4 to 16
    * - Peaking (dB)
      - 1.73 (20)
-     - not printed
+     - 1.76 (16)
      - 1.93 (20)
      - under 3
    * - Fitted bandwidth (MHz)
      - 7.56 to 8.59
-     - 7.33 to 7.95
+     - 7.33 to 8.04
      - 7.65 to 8.34
      -
    * - Fitted peaking (dB)
@@ -1366,27 +1369,27 @@ the ratios of the sampled loop fitted to each response.
      - 0 slips
    * - Reset to lock (us)
      - 7.11
-     - 100
+     - 9.32
      - 6.93
      - 20
    * - Divider limit (GHz)
      - 6.3
-     - 6.3
-     - 6.3
+     - 7.0
+     - 7.0
      -
    * - Bench CPU (s)
      - 821
-     - 500
-     - 466
+     - 632
+     - 646
      -
 
-At ss the band search at ratio 24 sets the DCO to 6.583 GHz, above the
-6.3 GHz at which the divider bench shows ratios 16 to 24 counted, so the
-plant stops the loop there. The cold start then reads the watchdog's 100 us,
-the step runs give no response, and the bandwidth and cold-start rows miss at
-ss (note "Model bench: nine ratios, timing at the temperature ends, divider
-limit"). The fitted ss range covers ratios 16 to 23. At tt the fitted TDC tap
-runs from 6.61 ps at -40 C to 7.72 ps at 125 C, against 7.14 ps at 25 C.
+The ss and ff runs were made side by side with six other jobs on the
+machine, which raises their CPU. With the limit at 6.3 GHz the band search at
+ratio 24 at ss read 6.583 GHz, above the limit, and the plant stopped the
+loop, so the fit now runs the divider at 7.0 GHz first (note "Model bench:
+nine ratios, timing at the temperature ends, divider limit"). At tt the
+fitted TDC tap runs from 6.61 ps at -40 C to 7.72 ps at 125 C, against
+7.14 ps at 25 C.
 
 9. Noise
 ========

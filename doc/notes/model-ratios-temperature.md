@@ -10,13 +10,13 @@ The bench runs the six phase steps at every ratio from 16 to 24, and the worst o
 
 The fit runs the calibration deck of the analog top at each temperature end that differs from the corner's, with the corner's header moved to that temperature. Its first DIV edge is the corner's, scaled by the DCO period at the end, so no divider run at the end is needed. The run ends after the STOP_CAL sample from DIV, because the DIV_LATE sample only checks the tap. The fit file carries the results as `timing` records, and the plant interpolates the tap, offsets and delays with temperature exactly as it does the band ends. The set point moves with them, so the ramp's phase error is the error that the loop sees. A fit file with no `timing` record holds the corner's values at every temperature.
 
-The divider limit comes from the divider bench's own deck, run in the fit at the corner at its 6.3 GHz input for ratios 23 and 24, two periods each. The fit stops if the divider miscounts there. The plant takes the limit from the fit's `divider_max_hz` record. A fit file without it, such as the test fit and the loop bench's, keeps 7.0 GHz.
+The divider limit comes from the divider bench's own deck, run in the fit at the corner for ratios 23 and 24, two periods each, first at 7.0 GHz (the bench's own higher run, which it makes for ratios 25 to 31 with `run_7g=1`) and, only if the divider miscounts there, at its 6.3 GHz input. The fit stops if it miscounts at both. The plant takes the limit from the fit's `divider_max_hz` record. A fit file without it, such as the test fit and the loop bench's, keeps 7.0 GHz.
 
 Lock losses through each ramp are printed as `ramp_lock_losses` and `ramp5_lock_losses`.
 
 ## 3. Figures
 
-Runs of `signoff sim signoff/cedrin.toml model --corner C` on the schematic, commit 55859e2, one corner at a time with at most two side by side. All figures come from the model fitted at the corner.
+Runs of `signoff sim signoff/cedrin.toml model --corner C` on the schematic, commit 55859e2 with the divider limit at 6.3 GHz, one corner at a time with at most two side by side; the ss column's ratio 24 and the figures of section 4 come from commit 0147498, with the limit at 7.0 GHz, run at ss and ff side by side. All figures come from the model fitted at the corner.
 
 The table gives the bandwidth (MHz) and peaking (dB) from the transform of the model's response and from the sampled loop fitted to it, at each ratio and corner.
 
@@ -30,7 +30,7 @@ The table gives the bandwidth (MHz) and peaking (dB) from the transform of the m
 | 21 | 8.08, 1.47   | 7.60, 1.16  | 6.92, 1.19   | 7.79, 1.27  | 6.83, 1.17   | 7.99, 1.27  |
 | 22 | 7.70, 1.36   | 7.84, 1.28  | 7.40, 1.29   | 7.95, 1.36  | 9.64, 1.51   | 7.78, 1.08  |
 | 23 | 8.72, 1.44   | 7.81, 1.13  | 7.85, 1.46   | 7.77, 1.39  | 8.70, 1.38   | 8.03, 0.93  |
-| 24 | 7.80, 1.33   | 8.59, 1.29  | no response  | no response | 8.62, 1.58   | 8.34, 1.33  |
+| 24 | 7.80, 1.33   | 8.59, 1.29  | 7.54, 1.53   | 7.97, 1.40  | 8.62, 1.58   | 8.34, 1.33  |
 
 The worst of the nine is 7.10 MHz (N = 18) and 1.73 dB (N = 20) at tt, and 6.83 MHz (N = 21) and 1.93 dB (N = 20) at ff. At ff, N = 24 does not lock from the cold start of the step runs and takes the preset gains, as before this change. The transform and the fitted loop differ by up to 1.9 MHz and 0.7 dB at one ratio. The fits leave an rms misfit of 0.008 to 0.031 of the step, the largest at N = 20 at tt, so the fitted figures describe the nearest two-parameter loop and not the response itself.
 
@@ -46,10 +46,10 @@ At ss the tap is 8.185 ps at -40 C and 9.570 ps at 125 C, and at ff 5.546 ps at 
 
 Through the 10 ms ramp at tt the peak error is 0.01708 UI (68 ps, 9.6 taps of the 25 C tap) with no slip and no lock loss, and the 5 ms ramp gives the same. At ss the figures are 0.04232 and 0.04197 UI and at ff 0.04288 and 0.04358 UI, again with no slip and no lock loss. The CI run of commit 3c135d0, with the timing held at the corner's values, read 0.01680, 0.04208 and 0.04323 UI for the 10 ms ramp at tt, ss and ff. Cold lock takes 7.11 us at tt and 6.93 us at ff, both at ratio 24.
 
-## 4. Miss at ss, ratio 24
+## 4. Ratio 24 at ss
 
-With the divider limit at 6.3 GHz, the band search at ratio 24 at ss sets the DCO to 6.583 GHz, and the plant's assertion stops the loop. The cold start reads the watchdog's 100 us and the step runs give no response, so `bandwidth_mhz` reads 0 MHz, `peaking_db` is not printed and `cold_lock_us` is 100 us at ss. With the typed 7.0 GHz the same case locked in 9.32 us. The cause is that the band search passes above the highest input at which the divider has been shown to count ratios 16 to 24. No limit was eased. A fix needs either the divider bench to cover ratios 16 to 24 up to the band search's highest excursion, or a band search that stays below 6.3 GHz at ratio 24.
+With the divider limit at 6.3 GHz, the band search at ratio 24 at ss set the DCO to 6.583 GHz, and the plant's assertion stopped the loop. The cold start read the watchdog's 100 us, the step runs gave no response, `bandwidth_mhz` read 0 MHz and `peaking_db` was not printed. The band search passes above 6.3 GHz, so the limit must come from a divider run at a higher input. The fit now runs the divider deck at 7.0 GHz first. At commit 0147498 the divider counted ratios 23 and 24 right at 7.0 GHz at ss and at ff, and the model bench met every row at both. At ss the worst bandwidth is 6.92 MHz (N = 21), the worst peaking 1.76 dB (N = 16), ratio 24 reads 7.54 MHz and 1.53 dB, and cold lock takes 9.32 us at ratio 24. At ff the figures are those of section 3 (6.83 MHz, 1.93 dB, 6.93 us). The ramps read 0.04232 and 0.04197 UI at ss and 0.04288 and 0.04358 UI at ff, with no slip and no lock loss.
 
 ## 5. CPU
 
-Each calibration run at an end costs 80 to 105 s of ngspice CPU, against 125 to 138 s for the three-sample run at the corner, and the divider run costs 18 to 21 s. The added CPU is 222 s at tt, where both ends are run, 100 s at ss and 127 s at ff, where one end is run. Nine ratios add up to 8 s of model runs. The bench printed 821, 500 and 466 s at tt, ss and ff. The addition is above the target of about 100 s a corner at tt and ff, because one calibration run alone takes nearly that.
+Each calibration run at an end costs 80 to 105 s of ngspice CPU, against 125 to 138 s for the three-sample run at the corner, and the divider run costs 18 to 21 s at 6.3 GHz. The added CPU is 222 s at tt, where both ends are run, 100 s at ss and 127 s at ff, where one end is run. Nine ratios add up to 8 s of model runs. The bench printed 821, 500 and 466 s at tt, ss and ff. The addition is above the target of about 100 s a corner at tt and ff, because one calibration run alone takes nearly that. At commit 0147498, with the divider run at 7.0 GHz, the bench printed 632 s at ss and 646 s at ff, run side by side on a machine with six other jobs.
