@@ -328,31 +328,40 @@ def step_case(setup, binary, ratio, gains, log):
 
 
 def noise_figures(setup, kdco, log):
-    """Jitter estimate, supply sensitivity and ripple jitter through the
-    loop that the model's response at ratio 20 fits."""
+    """Jitter estimate at N = 16, 20 and 24, each through the loop that the
+    model's response at its ratio fits, and the supply figures at N = 20."""
     names = ("jitter_ps", "supply_mhz_per_mv", "ripple_jitter_ps")
-    if 20 not in setup.get("responses", {}):
-        log(f"the model's loop gave no step response at ratio 20, so it has no jitter to estimate and "
-            f"{', '.join(names)} are not printed")
+    ratios = (16, 20, 24)
+    missing = [ratio for ratio in ratios if ratio not in setup.get("responses", {})]
+    if missing:
+        log(f"the model's loop gave no step response at ratio {', '.join(map(str, missing))}, so it has no jitter to "
+            f"estimate and {', '.join(names)} are not printed")
         return
 
     fit = setup["fit"]
-    coarse, fine = presets(fit, 20)
-    alpha, ki_over_kp, misfit = fitted_loop(setup["responses"][20])
-    log(f"the model's loop at ratio 20 is nearest the sampled loop with alpha {alpha:.4f} and Ki/Kp 1/{1 / ki_over_kp:.1f} "
-        f"(rms misfit {misfit:.3f} of the step); the noise budget takes these")
-    loop = {"alpha": alpha, "ki_over_kp": ki_over_kp, "latency_cycles": 1, "tdc_tap_s": fit.tdc_tap_s,
-            "fine_step_hz": kdco, "f0_hz": 20 * FREF_HZ, "ratio": 20, "fref_hz": FREF_HZ, "coarse": coarse, "fine": fine}
+    loops = []
+    for ratio in ratios:
+        coarse, fine = presets(fit, ratio)
+        alpha, ki_over_kp, misfit = fitted_loop(setup["responses"][ratio])
+        log(f"the model's loop at ratio {ratio} is nearest the sampled loop with alpha {alpha:.4f} and Ki/Kp "
+            f"1/{1 / ki_over_kp:.1f} (rms misfit {misfit:.3f} of the step); the noise budget takes these")
+        loops.append({"alpha": alpha, "ki_over_kp": ki_over_kp, "latency_cycles": 1, "tdc_tap_s": fit.tdc_tap_s,
+                      "fine_step_hz": kdco, "f0_hz": ratio * FREF_HZ, "ratio": ratio, "fref_hz": FREF_HZ,
+                      "coarse": coarse, "fine": fine})
     # CI must not write into doc/, so the plot is drawn only when asked for
     plot = bench.ROOT / "doc" / "phase_noise_tt.png" if os.environ.get("CEDRIN_PLOT_NOISE") else None
-    terms = noise_budget.budget(setup, loop, log, plot)
+    terms = noise_budget.budget(setup, loops, log, plot)
     model_fit.CPU_SECONDS["ngspice"] += terms.get("cpu_seconds", 0.0)
     log("jitter_ps is an estimate of random jitter from simulated sensitivities and device noise, shaped by the "
-        "model's loop; supply_mhz_per_mv and ripple_jitter_ps come from the schematic DCO")
+        f"model's loop, the worst of N = {', '.join(map(str, ratios))} with the DCO's thermal term floored; "
+        "supply_mhz_per_mv and ripple_jitter_ps come from the schematic DCO at N = 20")
     for name in names:
         if name not in terms:
             raise ModelError(f"the noise budget gave no {name}")
         print(f"{name} = {terms[name]:.4f}")
+    for ratio, row in terms["ratios"].items():
+        for name in ("jitter_ps", "jitter_unfloored_ps", "power_mw", "fom_1mhz_db", "fom_10mhz_db"):
+            print(f"noise_{ratio}_{name} = {row[name]:.4f}")
 
 
 def main():

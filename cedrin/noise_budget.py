@@ -61,6 +61,23 @@ REFBUF_SWEEP    = "dec 5 1k 50g"
 CELLS           = ("dco", "div23", "retime", "outdrv", "refbuf", "invx1_asap7_75t_l", "bufx2_asap7_75t_l")
 LOOP_KEYS       = ("alpha", "ki_over_kp", "latency_cycles", "tdc_tap_s", "fine_step_hz", "f0_hz", "ratio", "fref_hz")
 PNG_METADATA    = {"Software": "cedrin.noise_budget", "Comment": "Generated file"}
+SUPPLY_RATIO    = 20              # supply sensitivity and plot at the 5.0 GHz codes
+
+# ----------------------------------------------------------------------------
+# Thermal floor of the ring
+# ----------------------------------------------------------------------------
+# BSIM-CMG's default channel noise puts the simulated ring at about the
+# thermal bound of any ring, so its thermal term is floored at the bound less
+# RING_EXCESS_DB. Built rings sit 2 to 6 dB above the bound; 4 dB is taken
+# because the ring's edges are far from the ideal switching that the bound
+# assumes, and the coarse switches and varactors add channel noise to the
+# nodes without drawing power.
+
+BOLTZMANN       = 1.380649e-23
+ZERO_CELSIUS    = 273.15
+RING_BOUND_KT   = 7.33            # L(df) >= 7.33 kT / P (f0 / df)^2
+RING_EXCESS_DB  = 4.0
+FOM_OFFSETS_HZ  = (1e6, 10e6)
 
 BenchError = loop_bench.BenchError
 
@@ -231,6 +248,58 @@ def ripple_jitter(kv_hz_per_v, f0_hz, figures, amplitude_v=RIPPLE_V, tones=None)
 
 
 # ----------------------------------------------------------------------------
+# Figure of merit and thermal floor
+# ----------------------------------------------------------------------------
+
+def ring_bound_fom(temp_c):
+    """Figure of merit (dB) of a ring at the thermal bound, 10 log(1 mW / 7.33 kT)."""
+    kelvin = _number("temperature in kelvin", _number("temp_c", temp_c, positive=False) + ZERO_CELSIUS)
+    return 10 * math.log10(1e-3 / (RING_BOUND_KT * BOLTZMANN * kelvin))
+
+
+def figure_of_merit(l_dbc, f0_hz, offset_hz, power_w):
+    """FoM = -L(df) + 20 log(f0 / df) - 10 log(P / 1 mW), in dB."""
+    level = _number("l_dbc", l_dbc, positive=False)
+    ratio = _number("f0_hz", f0_hz) / _number("offset_hz", offset_hz)
+    return -level + 20 * math.log10(ratio) - 10 * math.log10(_number("power_w", power_w) / 1e-3)
+
+
+def thermal_floor_psd(freq, power_w, temp_c, excess_db=RING_EXCESS_DB):
+    """Timing density of a ring whose figure of merit is the bound less excess_db.
+
+    L(df) = 10^(-FoM/10) (f0 / df)^2 / (P / 1 mW) is the same timing density
+    at any carrier.
+    """
+    freq = _array("freq", freq, positive=True)
+    fom = ring_bound_fom(temp_c) - _number("excess_db", excess_db, positive=False)
+    return 2 * 10 ** (-fom / 10) / (_number("power_w", power_w) / 1e-3) / (2 * np.pi * freq) ** 2
+
+
+def floored(dco_free, dco_thermal, floor):
+    """The DCO's density with its thermal part raised to the floor wherever it lies below."""
+    free = _array("dco_free", dco_free)
+    thermal = _array("dco_thermal", dco_thermal)
+    floor = _array("floor", floor)
+    if not free.shape == thermal.shape == floor.shape:
+        raise ValueError("dco_free, dco_thermal and floor differ in shape")
+    return free - thermal + np.maximum(thermal, floor)
+
+
+def mean_between(time_axis, values, start, end):
+    """Time average of a waveform from start to end, by trapezoids."""
+    time_axis = _array("time_axis", time_axis, minimum=2)
+    values = _array("values", values, minimum=2)
+    if values.shape != time_axis.shape or np.any(np.diff(time_axis) <= 0):
+        raise ValueError("time_axis must rise strictly and match values")
+    if not time_axis[0] <= start < end <= time_axis[-1]:
+        raise ValueError(f"the window {start:.4g} to {end:.4g} s lies outside the waveform")
+    inside = (time_axis > start) & (time_axis < end)
+    times = np.concatenate([[start], time_axis[inside], [end]])
+    points = np.concatenate([[np.interp(start, time_axis, values)], values[inside], [np.interp(end, time_axis, values)]])
+    return float(np.trapezoid(points, times) / (end - start))
+
+
+# ----------------------------------------------------------------------------
 # Impulse sensitivity and device noise of the ring
 # ----------------------------------------------------------------------------
 
@@ -378,18 +447,19 @@ def _includes(paths, title):
     return [f"* {title}", f".include {paths['header']}", f".include {paths['netlist']}", f".include {paths['probed']}"]
 
 
-def _codes(coarse, fine, vdd):
+def _codes(coarse, fine, vdd, supply="VDD"):
     lines = []
     for name, code, width in (("LC", coarse, 5), ("LF", fine, 7)):
         lines += [f"V{name}{k} {name}{k} 0 {vdd * bit:g}" for k, bit in enumerate(loop_bench.bits(code, width))]
     lines += loop_bench.code_driver_instances()
-    lines.append("Xdco VDD 0 C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 OUTDIV OUTCLK RN1 RN2 RN3 dco_probed")
+    lines.append(f"Xdco {supply} 0 C0 C1 C2 C3 C4 F0 F1 F2 F3 F4 F5 F6 OUTDIV OUTCLK RN1 RN2 RN3 dco_probed")
     return lines + [f"Cw{net} {net} 0 {{cwire}}" for net in [f"C{k}" for k in range(5)] + [f"F{k}" for k in range(7)]]
 
 
 def ring_lines(coarse, fine, vdd, supply):
-    """The DCO at fixed codes behind its code drivers, loaded as in the top."""
-    lines = [f"Vdd VDD 0 {supply:.9g}", *_codes(coarse, fine, vdd)]
+    """The DCO at fixed codes behind its code drivers, loaded as in the top,
+    on a supply source of its own (Vdco)."""
+    lines = [f"Vdd VDD 0 {supply:.9g}", f"Vdco VDCO 0 {supply:.9g}", *_codes(coarse, fine, vdd, "VDCO")]
     lines += [
         # the divider's clocked load: its first cell and both retime flops
         "Xcell0 VDD 0 OUTDIV 0 0 MOD0 OUT0 div23 size=2",
@@ -433,13 +503,22 @@ def kick_deck(paths, coarse, fine, vdd, schedule, stop):
     return "\n".join(lines) + "\n"
 
 
-def supply_deck(paths, coarse, fine, vdd):
-    """Two free-running transients, SUPPLY_STEP_V below and above vdd."""
-    lines = _includes(paths, f"DCO supply sensitivity at coarse {coarse} fine {fine}") + ring_lines(coarse, fine, vdd, vdd)
+def supply_runs(vdd, sensitivity):
+    """(name, supply) of the free-running transients: vdd, and SUPPLY_STEP_V
+    below and above it where the supply sensitivity is wanted."""
+    runs = [("nominal", vdd)]
+    if sensitivity:
+        runs += [("low", vdd - SUPPLY_STEP_V), ("high", vdd + SUPPLY_STEP_V)]
+    return runs
+
+
+def supply_deck(paths, coarse, fine, vdd, sensitivity=True):
+    """Free-running transients of the DCO at the supplies of supply_runs."""
+    lines = _includes(paths, f"DCO power and supply sensitivity at coarse {coarse} fine {fine}") + ring_lines(coarse, fine, vdd, vdd)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for name, supply in (("low", vdd - SUPPLY_STEP_V), ("high", vdd + SUPPLY_STEP_V)):
-        lines += [f"alter Vdd dc = {supply:.9g}", f"tran {KICK_STEP} {SUPPLY_STOP:.6e} 0 {KICK_STEP} uic",
-                  f"wrdata supply_{name}.dat v(RN1)"]
+    for name, supply in supply_runs(vdd, sensitivity):
+        lines += [f"alter Vdd dc = {supply:.9g}", f"alter Vdco dc = {supply:.9g}",
+                  f"tran {KICK_STEP} {SUPPLY_STOP:.6e} 0 {KICK_STEP} uic", f"wrdata supply_{name}.dat v(RN1) i(Vdco)"]
     return "\n".join(lines + ["rusage all", ".endc", ".end"]) + "\n"
 
 
@@ -524,7 +603,7 @@ def _waveforms(path):
 
 def _run_setup(setup, figures):
     """The bench's setup, with a folder of the budget's own."""
-    missing = [key for key in ("header", "netlist", "folder", "corner", "vdd") if key not in setup]
+    missing = [key for key in ("header", "netlist", "folder", "corner", "vdd", "temp") if key not in setup]
     if missing:
         raise BenchError(f"setup lacks {', '.join(missing)}")
     for key in ("header", "netlist"):
@@ -533,23 +612,43 @@ def _run_setup(setup, figures):
     folder = Path(setup["folder"]) / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     return {"header": Path(setup["header"]), "netlist": Path(setup["netlist"]), "folder": folder,
-            "corner": setup["corner"], "vdd": _number("vdd", setup["vdd"]), "stand_ins": [],
+            "corner": setup["corner"], "vdd": _number("vdd", setup["vdd"]),
+            "temp": _number("temp", setup["temp"], positive=False), "stand_ins": [],
             "cells": Path(setup["netlist"]), "levels": [ROOT / "spice" / "divider.sp"], "ratio": figures["ratio"]}
 
 
-def supply_sensitivity(run, paths, coarse, fine):
-    """DCO frequency slope against its supply, in Hz a volt, and the mean frequency."""
+def _current(vectors, source):
+    for name in (f"i({source})", f"{source}#branch"):
+        if name in vectors:
+            return vectors[name]
+    raise BenchError(f"the supply run wrote no current of {source}")
+
+
+def free_running(run, paths, coarse, fine, sensitivity):
+    """Frequency and power of the free-running DCO at vdd, and its slope
+    against its supply in Hz a volt where sensitivity is asked for.
+
+    The power is the mean current of the DCO's own source over whole ring
+    cycles in the window, times vdd: ring, banks and tap buffers, without
+    the code drivers and the loads behind the taps.
+    """
     vdd = run["vdd"]
-    loop_bench.ngspice(run, "supply", supply_deck(paths, coarse, fine, vdd), retry=False)
-    frequencies = []
-    for name, supply in (("low", vdd - SUPPLY_STEP_V), ("high", vdd + SUPPLY_STEP_V)):
+    loop_bench.ngspice(run, "supply", supply_deck(paths, coarse, fine, vdd, sensitivity), retry=False)
+    frequencies = {}
+    for name, supply in supply_runs(vdd, sensitivity):
         time_axis, vectors = _waveforms(run["folder"] / f"supply_{name}.dat")
         rises = measure.crossings(time_axis, vectors["v(rn1)"], supply / 2, "rise")
         window = rises[(rises >= SUPPLY_WINDOW[0]) & (rises <= SUPPLY_WINDOW[1])]
         if window.size < 4:
             raise BenchError(f"the supply run at {supply:.4f} V gave {window.size} ring edges in its window")
-        frequencies.append(measure.mean_frequency(window))
-    return (frequencies[1] - frequencies[0]) / (2 * SUPPLY_STEP_V), float(np.mean(frequencies))
+        frequencies[name] = measure.mean_frequency(window)
+        if name == "nominal":
+            # the source's current is negative while it delivers power
+            power = -vdd * mean_between(time_axis, _current(vectors, "vdco"), window[0], window[-1])
+    if not power > 0:
+        raise BenchError(f"the DCO draws {power * 1e3:.4g} mW from its supply")
+    kv = (frequencies["high"] - frequencies["low"]) / (2 * SUPPLY_STEP_V) if sensitivity else None
+    return frequencies["nominal"], power, kv
 
 
 def impulse_sensitivity(run, paths, coarse, fine, period, log):
@@ -646,21 +745,118 @@ def shaped(freq, figures, dco_free, buffer):
     }
 
 
-def budget(setup, loop, log, plot=None):
-    """Random jitter estimate at the 5.0 GHz codes, and the DCO's supply sensitivity.
+def _checked_loops(loops):
+    loops = [loops] if isinstance(loops, dict) else list(loops)
+    if not loops:
+        raise ValueError("no loop to run the budget at")
+    checked = [loop_figures(loop) for loop in loops]
+    ratios = [figures["ratio"] for figures in checked]
+    if len(set(ratios)) != len(ratios):
+        raise ValueError(f"two loops share a ratio ({', '.join(map(str, ratios))})")
+    if len({figures["fref_hz"] for figures in checked}) != 1:
+        raise ValueError("the loops differ in reference frequency")
+    return checked
+
+
+def _at(freq, psd, offset, f0_hz):
+    return float(np.interp(np.log(offset), np.log(freq), phase_noise_dbc(psd, f0_hz)))
+
+
+def ratio_budget(run, paths, devices, figures, buffer, log, sensitivity=False, plot=None):
+    """The budget at one loop's codes; buffer is the reference buffer's
+    per-edge density as (frequencies, density)."""
+    ratio = figures["ratio"]
+    here = dict(run, folder=run["folder"] / f"ratio_{ratio}", ratio=ratio)
+    here["folder"].mkdir(parents=True, exist_ok=True)
+    if "coarse" in figures:
+        coarse, fine = figures["coarse"], figures["fine"]
+    else:
+        coarse, fine, _, _ = loop_bench.find_codes(here, log, ratio * figures["fref_hz"])
+
+    # DCO: power, supply, impulse sensitivity, device noise
+    frequency, power, kv = free_running(here, paths, coarse, fine, sensitivity)
+    log(f"N = {ratio}: DCO {frequency / 1e9:.4f} GHz at coarse {coarse} fine {fine}, "
+        f"{power * 1e3:.3f} mW from its own supply at {run['vdd']:g} V")
+    if kv is not None:
+        log(f"N = {ratio}: {kv / 1e9:.2f} MHz a mV from supplies {SUPPLY_STEP_V * 2e3:g} mV apart")
+    isf, cycle, _ = impulse_sensitivity(here, paths, coarse, fine, 1 / frequency, log)
+    noise = device_noise(here, paths, coarse, fine, devices, cycle)
+
+    # free-running DCO, the three nodes' devices independent
+    freq = offsets()
+    dco_free = np.zeros_like(freq)
+    dco_thermal = np.zeros_like(freq)
+    for node in RING_NODES:
+        phases, noise_freq, psd = noise[node]
+        total, white = node_timing_psd(freq, isf[node], phases, noise_freq, psd, frequency)
+        dco_free += total
+        dco_thermal += white
+        _, sensitivity_by_phase = on_grid(*isf[node])
+        log(f"N = {ratio}: ISF of {node}: rms {np.sqrt(np.mean(sensitivity_by_phase ** 2)):.1f} s/C, "
+            f"mean {sensitivity_by_phase.mean():+.1f} s/C")
+
+    # thermal term floored
+    floor = thermal_floor_psd(freq, power, run["temp"])
+    dco_floored = floored(dco_free, dco_thermal, floor)
+    row = {"coarse": coarse, "fine": fine, "dco_hz": frequency, "power_mw": power * 1e3}
+    for offset in FOM_OFFSETS_HZ:
+        label = f"{offset / 1e6:g}mhz"
+        for suffix, psd in (("", dco_free), ("_floored", dco_floored)):
+            row[f"dco_{label}{suffix}_dbc"] = _at(freq, psd, offset, frequency)
+            row[f"fom_{label}{suffix}_db"] = figure_of_merit(row[f"dco_{label}{suffix}_dbc"], frequency, offset, power)
+    bound = ring_bound_fom(run["temp"])
+    log(f"N = {ratio}: free-running DCO {row['dco_1mhz_dbc']:.1f} and {row['dco_10mhz_dbc']:.1f} dBc/Hz at 1 and "
+        f"10 MHz, FoM {row['fom_1mhz_db']:.1f} and {row['fom_10mhz_db']:.1f} dB, against the ring's thermal bound "
+        f"of {bound:.1f} dB at {run['temp']:g} C")
+    log(f"N = {ratio}: thermal term floored at FoM {bound - RING_EXCESS_DB:.1f} dB (bound less {RING_EXCESS_DB:g} dB): "
+        f"{row['dco_1mhz_floored_dbc']:.1f} and {row['dco_10mhz_floored_dbc']:.1f} dBc/Hz, FoM "
+        f"{row['fom_1mhz_floored_db']:.1f} and {row['fom_10mhz_floored_db']:.1f} dB")
+
+    # through the loop, over the band
+    spectra = shaped(freq, figures, dco_floored, buffer)
+    bare = shaped(freq, figures, dco_free, buffer)
+    total = sum(spectra.values())
+    row.update({f"{name}_ps": jitter_rms(freq, psd) * 1e12 for name, psd in spectra.items()})
+    row["dco_unfloored_ps"] = jitter_rms(freq, bare["dco"]) * 1e12
+    row["dco_thermal_ps"] = jitter_rms(freq, shaped(freq, figures, dco_thermal, buffer)["dco"]) * 1e12
+    row["jitter_ps"] = jitter_rms(freq, total) * 1e12
+    row["jitter_unfloored_ps"] = jitter_rms(freq, sum(bare.values())) * 1e12
+    for name, title in SOURCES:
+        log(f"N = {ratio}: {title}: {row[name + '_ps']:.3f} ps rms")
+    log(f"N = {ratio}: DCO term {row['dco_ps']:.3f} ps rms with the floor, {row['dco_unfloored_ps']:.3f} ps without, "
+        f"of which {row['dco_thermal_ps']:.3f} ps is the simulated thermal part; the rest is flicker up-converted "
+        "through the ISF's mean (BSIM-CMG default flicker, uncalibrated; l=40n extrapolated from 21 nm cards)")
+    log(f"N = {ratio}: jitter {row['jitter_ps']:.3f} ps rms with the floor, {row['jitter_unfloored_ps']:.3f} ps without")
+
+    if kv is not None:
+        ripple, tone = ripple_jitter(kv, frequency, figures)
+        row.update({"supply_mhz_per_mv": kv / 1e9, "ripple_jitter_ps": ripple * 1e12, "ripple_tone_hz": tone})
+        log(f"N = {ratio}: {RIPPLE_V * 1e3:g} mV supply tone: {ripple * 1e12:.2f} ps rms at the worst tone, "
+            f"{tone / 1e6:.2f} MHz")
+    if plot is not None:
+        draw(freq, spectra, total, frequency, run["corner"], plot, free=dco_floored,
+             bound=thermal_floor_psd(freq, power, run["temp"], excess_db=0.0))
+        log(f"phase noise plot at N = {ratio} in {plot}")
+    return row
+
+
+def budget(setup, loops, log, plot=None):
+    """Random jitter estimate at each loop's codes, and the DCO's supply sensitivity.
 
     setup is the loop bench's environment (header, netlist, folder, corner,
-    vdd); loop holds alpha, ki_over_kp, latency_cycles, tdc_tap_s,
-    fine_step_hz, f0_hz, ratio and fref_hz, and may hold the coarse and fine
-    codes, which are otherwise found with the loop bench's DCO search.
-    Returns jitter_ps, each source's jitter as NAME_ps, supply_mhz_per_mv,
-    ripple_jitter_ps and ripple_tone_hz, the codes and the CPU seconds.
+    vdd, temp); loops is one loop or a list of them, each holding alpha,
+    ki_over_kp, latency_cycles, tdc_tap_s, fine_step_hz, f0_hz, ratio and
+    fref_hz, and maybe the coarse and fine codes, which are otherwise found
+    with the loop bench's DCO search. The supply runs and the plot are made
+    at ratio 20 where a loop has it, else at the first loop. Returns the
+    figures of the ratio with the most jitter, each ratio's under "ratios",
+    the supply figures and the CPU seconds.
     """
-    figures = loop_figures(loop)
-    run = _run_setup(setup, figures)
+    checked = _checked_loops(loops)
+    run = _run_setup(setup, checked[0])
     started = _cpu()
 
-    # netlist and codes
+    # netlist
     netlist = run["netlist"].read_text()
     absent = [cell for cell in CELLS if cell not in loop_bench.subcircuits(netlist)]
     if absent:
@@ -668,58 +864,29 @@ def budget(setup, loop, log, plot=None):
     probed, devices = probed_dco(netlist)
     paths = {"header": run["header"], "netlist": run["netlist"], "probed": run["folder"] / "dco_probed.spice"}
     paths["probed"].write_text(probed)
-    if "coarse" in figures:
-        coarse, fine = figures["coarse"], figures["fine"]
-    else:
-        coarse, fine, _, _ = loop_bench.find_codes(run, log, figures["ratio"] * figures["fref_hz"])
-    log(f"noise budget at {run['corner']}, coarse {coarse} fine {fine}; every figure is an estimate "
-        "from simulated sensitivities and device noise")
+    log(f"noise budget at {run['corner']}, N = {', '.join(str(figures['ratio']) for figures in checked)}; every "
+        "figure is an estimate from simulated sensitivities and device noise")
 
-    # DCO: supply, impulse sensitivity, device noise
-    kv, frequency = supply_sensitivity(run, paths, coarse, fine)
-    log(f"DCO {frequency / 1e9:.4f} GHz, {kv / 1e9:.2f} MHz a mV from supplies {SUPPLY_STEP_V * 2e3:g} mV apart")
-    isf, cycle, _ = impulse_sensitivity(run, paths, coarse, fine, 1 / frequency, log)
-    noise = device_noise(run, paths, coarse, fine, devices, cycle)
-
-    # free-running DCO, the three nodes' devices independent
-    freq = offsets()
-    dco_free = np.zeros_like(freq)
-    dco_white = np.zeros_like(freq)
-    for node in RING_NODES:
-        phases, noise_freq, psd = noise[node]
-        total, white = node_timing_psd(freq, isf[node], phases, noise_freq, psd, frequency)
-        dco_free += total
-        dco_white += white
-        _, sensitivity = on_grid(*isf[node])
-        log(f"ISF of {node}: rms {np.sqrt(np.mean(sensitivity ** 2)):.1f} s/C, mean {sensitivity.mean():+.1f} s/C")
-
-    # reference side
-    buffer_freq, buffer_psd, slope, trip = refbuf_noise(run, paths, figures["fref_hz"])
-    log(f"reference buffer: sine 0 to {run['vdd']:g} V at {figures['fref_hz'] / 1e6:g} MHz through "
+    # The reference buffer sees only the reference, so one run serves every ratio.
+    fref = checked[0]["fref_hz"]
+    buffer_freq, buffer_psd, slope, trip = refbuf_noise(run, paths, fref)
+    log(f"reference buffer: sine 0 to {run['vdd']:g} V at {fref / 1e6:g} MHz through "
         f"{REF_SOURCE_OHM} ohm, switching at {trip:.3f} V, first stage falls at {slope * 1e-9:.2f} V/ns")
 
-    # through the loop, over the band
-    spectra = shaped(freq, figures, dco_free, (buffer_freq, buffer_psd))
-    total = sum(spectra.values())
-    result = {f"{name}_ps": jitter_rms(freq, psd) * 1e12 for name, psd in spectra.items()}
-    result["dco_thermal_ps"] = jitter_rms(freq, shaped(freq, figures, dco_white, (buffer_freq, buffer_psd))["dco"]) * 1e12
-    result["jitter_ps"] = jitter_rms(freq, total) * 1e12
-    result["dco_1mhz_dbc"] = float(np.interp(np.log(1e6), np.log(freq), phase_noise_dbc(dco_free, frequency)))
-    log(f"free-running DCO: {result['dco_1mhz_dbc']:.1f} dBc/Hz at 1 MHz")
-    for name, title in SOURCES:
-        log(f"{title}: {result[name + '_ps']:.3f} ps rms")
-    log(f"DCO thermal part alone: {result['dco_thermal_ps']:.3f} ps rms; the rest is flicker up-converted "
-        "through the ISF's mean (BSIM-CMG default flicker, uncalibrated; l=40n extrapolated from 21 nm cards)")
+    ratios = [figures["ratio"] for figures in checked]
+    supply_ratio = SUPPLY_RATIO if SUPPLY_RATIO in ratios else ratios[0]
+    rows = {}
+    for figures in checked:
+        here = figures["ratio"] == supply_ratio
+        rows[figures["ratio"]] = ratio_budget(run, paths, devices, figures, (buffer_freq, buffer_psd), log,
+                                              sensitivity=here, plot=plot if here else None)
 
-    # supply ripple
-    ripple, tone = ripple_jitter(kv, frequency, figures)
-    result.update({"supply_mhz_per_mv": kv / 1e9, "ripple_jitter_ps": ripple * 1e12, "ripple_tone_hz": tone,
-                   "coarse": coarse, "fine": fine, "dco_hz": frequency})
-    log(f"{RIPPLE_V * 1e3:g} mV supply tone: {ripple * 1e12:.2f} ps rms at the worst tone, {tone / 1e6:.2f} MHz")
-
-    if plot is not None:
-        draw(freq, spectra, total, frequency, run["corner"], plot)
-        log(f"phase noise plot in {plot}")
+    worst = max(rows, key=lambda ratio: rows[ratio]["jitter_ps"])
+    result = {key: value for key, value in rows[worst].items() if key not in ("supply_mhz_per_mv", "ripple_jitter_ps", "ripple_tone_hz")}
+    result.update({key: rows[supply_ratio][key] for key in ("supply_mhz_per_mv", "ripple_jitter_ps", "ripple_tone_hz")})
+    result.update({"ratio": worst, "ratios": rows, "supply_ratio": supply_ratio})
+    log(f"jitter with the floor, worst of N = {', '.join(map(str, ratios))}: {result['jitter_ps']:.3f} ps rms at N = {worst} "
+        f"({result['jitter_unfloored_ps']:.3f} ps there without the floor)")
     result["cpu_seconds"] = _cpu() - started
     log(f"noise budget CPU: {result['cpu_seconds']:.0f} s")
     return result
@@ -729,19 +896,27 @@ def budget(setup, loop, log, plot=None):
 # Plot
 # ----------------------------------------------------------------------------
 
-def draw(freq, spectra, total, f0_hz, corner, png):
-    """Generated PNG: phase noise of each source through the loop, and the total."""
+def draw(freq, spectra, total, f0_hz, corner, png, free=None, bound=None):
+    """Generated PNG: phase noise of each source through the loop, and the
+    total; free and bound add the free-running DCO and the ring's thermal
+    bound as timing densities."""
     figure, axes = plt.subplots(figsize=(6.0, 4.0))
     for name, title in SOURCES:
         axes.semilogx(freq, phase_noise_dbc(np.maximum(spectra[name], 1e-60), f0_hz), linewidth=1, label=title)
     axes.semilogx(freq, phase_noise_dbc(total, f0_hz), color="black", linewidth=2, label="total")
+    if free is not None:
+        axes.semilogx(freq, phase_noise_dbc(free, f0_hz), color="grey", linestyle="--", linewidth=1,
+                      label="DCO free-running, floored")
+    if bound is not None:
+        axes.semilogx(freq, phase_noise_dbc(bound, f0_hz), color="grey", linestyle=":", linewidth=1,
+                      label="ring thermal bound")
     axes.set_xlim(freq[0], freq[-1])
-    axes.set_ylim(-170, -60)
+    axes.set_ylim(-170, -40)
     axes.set_xlabel("Offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Phase noise at {f0_hz / 1e9:.2f} GHz, {corner}, estimate")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="upper center", ncol=3, fontsize="small")
+    axes.legend(loc="lower left", ncol=2, fontsize="x-small")
     figure.tight_layout()
     figure.savefig(png, dpi=100, metadata=PNG_METADATA)
     plt.close(figure)

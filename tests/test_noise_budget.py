@@ -56,6 +56,77 @@ def test_fine_bank_matches_quantisation_formula():
 
 
 # ----------------------------------------------------------------------------
+# Figure of merit and thermal floor
+# ----------------------------------------------------------------------------
+
+def test_bound_at_300_kelvin():
+    # 10 log(1 mW / (7.33 x 1.380649e-23 x 300 J)) = 165.18 dB
+    assert nb.ring_bound_fom(300 - 273.15) == pytest.approx(165.18, abs=0.005)
+    # 25 C sits 0.027 dB higher, 125 C 1.256 dB lower than 25 C
+    assert nb.ring_bound_fom(25.0) == pytest.approx(165.204, abs=0.005)
+    assert nb.ring_bound_fom(125.0) == pytest.approx(163.948, abs=0.005)
+
+
+@pytest.mark.parametrize("level, offset, fom", [(-88.8, 1e6, 165.04), (-109.7, 10e6, 165.94)])
+def test_figure_of_merit_known_answers(level, offset, fom):
+    # the ring at 5.0 GHz and 0.594 mW of the noise budget before the floor
+    assert nb.figure_of_merit(level, 5.0e9, offset, 0.594e-3) == pytest.approx(fom, abs=0.005)
+
+
+def test_floor_density_known_answer():
+    # FoM 165.204 - 4 dB at 1 mW: L(1 MHz) from 5 GHz is -161.204 + 73.979 = -87.225 dBc/Hz,
+    # and the same timing density reads 1.584 dB higher from 6 GHz
+    floor = nb.thermal_floor_psd([1e6, 1e7], 1e-3, 25.0)
+    assert nb.phase_noise_dbc(floor, 5.0e9) == pytest.approx([-87.225, -107.225], abs=0.005)
+    assert nb.phase_noise_dbc(floor, 6.0e9)[0] == pytest.approx(-87.225 + 1.584, abs=0.005)
+    # twice the power halves the floor
+    assert nb.thermal_floor_psd([1e6], 2e-3, 25.0)[0] == pytest.approx(floor[0] / 2, rel=1e-12, abs=0)
+    # with no excess it is the bound itself
+    bound = nb.thermal_floor_psd([1e6], 1e-3, 25.0, excess_db=0.0)
+    assert nb.figure_of_merit(nb.phase_noise_dbc(bound, 5e9)[0], 5e9, 1e6, 1e-3) == pytest.approx(165.204, abs=0.005)
+
+
+def test_floor_raises_only_the_thermal_part():
+    free = np.array([5.0, 5.0, 5.0])
+    thermal = np.array([4.0, 2.0, 1.0])
+    floor = np.array([3.0, 3.0, 3.0])
+    # flicker (free less thermal) is kept, thermal raised where below the floor
+    assert nb.floored(free, thermal, floor) == pytest.approx([5.0, 6.0, 7.0], abs=0)
+    with pytest.raises(ValueError, match="shape"):
+        nb.floored(free, thermal[:2], floor)
+
+
+def test_floored_figure_of_merit_is_the_floor():
+    # a ring quieter than the floor reads the floor's FoM once floored
+    freq = nb.offsets()
+    power = 0.594e-3
+    quiet = nb.thermal_floor_psd(freq, power, 25.0, excess_db=-1.0)
+    result = nb.floored(quiet, quiet, nb.thermal_floor_psd(freq, power, 25.0))
+    level = float(np.interp(np.log(1e6), np.log(freq), nb.phase_noise_dbc(result, 5e9)))
+    assert nb.figure_of_merit(level, 5e9, 1e6, power) == pytest.approx(165.204 - 4.0, abs=0.005)
+
+
+def test_mean_over_whole_cycles():
+    # 1 + sin over three whole cycles averages to 1, on an uneven grid
+    period = 200e-12
+    times = np.sort(np.concatenate([np.linspace(0, 1e-9, 401), [3.31e-10, 7.13e-10]]))
+    values = 1 + np.sin(2 * np.pi * times / period)
+    assert nb.mean_between(times, values, 1e-10, 7e-10) == pytest.approx(1.0, abs=1e-4)
+    with pytest.raises(ValueError, match="outside"):
+        nb.mean_between(times, values, 1e-10, 2e-9)
+
+
+def test_supply_deck_powers_the_dco_on_its_own_source():
+    paths = {"header": "h.spice", "netlist": "n.spice", "probed": "p.spice"}
+    deck = nb.supply_deck(paths, 21, 88, 0.7)
+    assert re.search(r"(?m)^Xdco VDCO 0 ", deck)
+    assert re.search(r"(?m)^Vdco VDCO 0 0\.7$", deck)
+    assert [name for name, _ in nb.supply_runs(0.7, True)] == ["nominal", "low", "high"]
+    assert deck.count("wrdata supply_") == 3
+    assert nb.supply_deck(paths, 21, 88, 0.7, sensitivity=False).count("wrdata supply_") == 1
+
+
+# ----------------------------------------------------------------------------
 # Shaping by the loop
 # ----------------------------------------------------------------------------
 
@@ -290,15 +361,21 @@ def test_garbled_loop_figure_fails(key, value):
 
 def test_budget_stops_before_running_on_a_bad_setup(tmp_path):
     setup = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "folder": tmp_path,
-             "corner": "tt", "vdd": 0.7}
+             "corner": "tt", "vdd": 0.7, "temp": 25.0}
     with pytest.raises(nb.BenchError, match="header file"):
         nb.budget(setup, LOOP, print)
     setup["header"].write_text("* header\n")
     setup["netlist"].write_text(RING)
     with pytest.raises(nb.BenchError, match="lacks div23"):
         nb.budget(setup, dict(LOOP, coarse=22, fine=71), print)
+    with pytest.raises(ValueError, match="share a ratio"):
+        nb.budget(setup, [LOOP, LOOP], print)
     del setup["vdd"]
     with pytest.raises(nb.BenchError, match="vdd"):
+        nb.budget(setup, LOOP, print)
+    setup["vdd"] = 0.7
+    del setup["temp"]
+    with pytest.raises(nb.BenchError, match="temp"):
         nb.budget(setup, LOOP, print)
 
 
