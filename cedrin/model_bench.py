@@ -329,7 +329,9 @@ def step_case(setup, binary, ratio, gains, log):
 
 def noise_figures(setup, kdco, log):
     """Jitter estimate at N = 16, 20 and 24, each through the loop that the
-    model's response at its ratio fits, and the supply figures at N = 20."""
+    model's response at its ratio fits, and the supply figures at N = 20.
+    kdco is the step of the N = 20 band alone, so each ratio takes the mean
+    step of its own band from the fit."""
     names = ("jitter_ps", "supply_mhz_per_mv", "ripple_jitter_ps")
     ratios = (16, 20, 24)
     missing = [ratio for ratio in ratios if ratio not in setup.get("responses", {})]
@@ -342,11 +344,14 @@ def noise_figures(setup, kdco, log):
     loops = []
     for ratio in ratios:
         coarse, fine = presets(fit, ratio)
+        low, high = fit.bands[1][coarse]
+        step = (high - low) / (model_fit.FINE_CODES - 1)
         alpha, ki_over_kp, misfit = fitted_loop(setup["responses"][ratio])
         log(f"the model's loop at ratio {ratio} is nearest the sampled loop with alpha {alpha:.4f} and Ki/Kp "
-            f"1/{1 / ki_over_kp:.1f} (rms misfit {misfit:.3f} of the step); the noise budget takes these")
+            f"1/{1 / ki_over_kp:.1f} (rms misfit {misfit:.3f} of the step); the noise budget takes these and "
+            f"band {coarse}'s {step / 1e6:.3f} MHz fine step")
         loops.append({"alpha": alpha, "ki_over_kp": ki_over_kp, "latency_cycles": 1, "tdc_tap_s": fit.tdc_tap_s,
-                      "fine_step_hz": kdco, "f0_hz": ratio * FREF_HZ, "ratio": ratio, "fref_hz": FREF_HZ,
+                      "fine_step_hz": step, "f0_hz": ratio * FREF_HZ, "ratio": ratio, "fref_hz": FREF_HZ,
                       "coarse": coarse, "fine": fine})
     # CI must not write into doc/, so the plot is drawn only when asked for
     plot = bench.ROOT / "doc" / "phase_noise_tt.png" if os.environ.get("CEDRIN_PLOT_NOISE") else None

@@ -762,9 +762,13 @@ def _at(freq, psd, offset, f0_hz):
     return float(np.interp(np.log(offset), np.log(freq), phase_noise_dbc(psd, f0_hz)))
 
 
-def ratio_budget(run, paths, devices, figures, buffer, log, sensitivity=False, plot=None):
-    """The budget at one loop's codes; buffer is the reference buffer's
-    per-edge density as (frequencies, density)."""
+def ratio_budget(run, paths, devices, figures, buffer, log, sensitivity=False, plot=None, noise=None):
+    """The budget at one loop's codes, and the device noise it used.
+
+    buffer is the reference buffer's per-edge density as (frequencies,
+    density), and noise, where given, the device noise of another ratio's
+    runs, read at the same phases of the cycle.
+    """
     ratio = figures["ratio"]
     here = dict(run, folder=run["folder"] / f"ratio_{ratio}", ratio=ratio)
     here["folder"].mkdir(parents=True, exist_ok=True)
@@ -780,7 +784,8 @@ def ratio_budget(run, paths, devices, figures, buffer, log, sensitivity=False, p
     if kv is not None:
         log(f"N = {ratio}: {kv / 1e9:.2f} MHz a mV from supplies {SUPPLY_STEP_V * 2e3:g} mV apart")
     isf, cycle, _ = impulse_sensitivity(here, paths, coarse, fine, 1 / frequency, log)
-    noise = device_noise(here, paths, coarse, fine, devices, cycle)
+    if noise is None:
+        noise = device_noise(here, paths, coarse, fine, devices, cycle)
 
     # free-running DCO, the three nodes' devices independent
     freq = offsets()
@@ -837,7 +842,7 @@ def ratio_budget(run, paths, devices, figures, buffer, log, sensitivity=False, p
         draw(freq, spectra, total, frequency, run["corner"], plot, free=dco_floored,
              bound=thermal_floor_psd(freq, power, run["temp"], excess_db=0.0))
         log(f"phase noise plot at N = {ratio} in {plot}")
-    return row
+    return row, noise
 
 
 def budget(setup, loops, log, plot=None):
@@ -873,17 +878,24 @@ def budget(setup, loops, log, plot=None):
     log(f"reference buffer: sine 0 to {run['vdd']:g} V at {fref / 1e6:g} MHz through "
         f"{REF_SOURCE_OHM} ohm, switching at {trip:.3f} V, first stage falls at {slope * 1e-9:.2f} V/ns")
 
+    # The ring's device noise against phase hardly moves with the codes (note
+    # "Noise: ring below its thermal bound"), so the other ratios reuse the
+    # supply ratio's .noise runs with their own ISF, power and frequency.
     ratios = [figures["ratio"] for figures in checked]
     supply_ratio = SUPPLY_RATIO if SUPPLY_RATIO in ratios else ratios[0]
-    rows = {}
-    for figures in checked:
+    rows, noise = {}, None
+    for figures in sorted(checked, key=lambda figures: figures["ratio"] != supply_ratio):
         here = figures["ratio"] == supply_ratio
-        rows[figures["ratio"]] = ratio_budget(run, paths, devices, figures, (buffer_freq, buffer_psd), log,
-                                              sensitivity=here, plot=plot if here else None)
+        if not here:
+            log(f"N = {figures['ratio']}: device noise of the N = {supply_ratio} runs, at the same phases of the cycle")
+        rows[figures["ratio"]], noise = ratio_budget(run, paths, devices, figures, (buffer_freq, buffer_psd), log,
+                                                     sensitivity=here, plot=plot if here else None, noise=noise)
+    rows = {ratio: rows[ratio] for ratio in ratios}
 
     worst = max(rows, key=lambda ratio: rows[ratio]["jitter_ps"])
-    result = {key: value for key, value in rows[worst].items() if key not in ("supply_mhz_per_mv", "ripple_jitter_ps", "ripple_tone_hz")}
-    result.update({key: rows[supply_ratio][key] for key in ("supply_mhz_per_mv", "ripple_jitter_ps", "ripple_tone_hz")})
+    supply_keys = ("supply_mhz_per_mv", "ripple_jitter_ps", "ripple_tone_hz")
+    result = {key: value for key, value in rows[worst].items() if key not in supply_keys}
+    result.update({key: rows[supply_ratio][key] for key in supply_keys})
     result.update({"ratio": worst, "ratios": rows, "supply_ratio": supply_ratio})
     log(f"jitter with the floor, worst of N = {', '.join(map(str, ratios))}: {result['jitter_ps']:.3f} ps rms at N = {worst} "
         f"({result['jitter_unfloored_ps']:.3f} ps there without the floor)")
