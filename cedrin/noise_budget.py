@@ -67,11 +67,11 @@ SUPPLY_RATIO    = 20              # supply sensitivity and plot at the 5.0 GHz c
 # Thermal floor of the ring
 # ----------------------------------------------------------------------------
 # BSIM-CMG's default channel noise puts the simulated ring at about the
-# thermal bound of any ring, so its thermal term is floored at the bound less
-# RING_EXCESS_DB. Built rings sit 2 to 6 dB above the bound; 4 dB is taken
-# because the ring's edges are far from the ideal switching that the bound
-# assumes, and the coarse switches and varactors add channel noise to the
-# nodes without drawing power.
+# thermal bound of any ring, so its thermal term is floored RING_EXCESS_DB
+# above the bound. Built rings sit 2 to 6 dB above it. The middle of that
+# range is taken because the ring's edges are far from the ideal switching
+# that the bound assumes, and the coarse switches and varactors add channel
+# noise to the nodes without drawing power.
 
 BOLTZMANN       = 1.380649e-23
 ZERO_CELSIUS    = 273.15

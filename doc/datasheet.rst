@@ -1314,40 +1314,109 @@ of 1 fC in one transient, and its device noise from ``.noise`` with the three
 ring nodes held at 16 points of the cycle. The quantisation of the fine bank
 and the TDC is taken as white, one step a reference cycle. The reference
 buffer is driven by a 250 MHz sine through 100 ohm, and the reference input
-is assumed to have a white floor of -150 dBc/Hz at 250 MHz. Each source is
-shaped by the sampled loop that the model's response at N = 20 fits, and the
-output phase noise is integrated from 10 kHz to 100 MHz. The ASAP7 cards set
-no noise parameters, so the flicker term is BSIM-CMG's default and is not
-calibrated, and the ring's 40 nm devices lie outside the cards' 21 nm fit.
+is assumed to have a white floor of -150 dBc/Hz at 250 MHz. The output phase
+noise is integrated from 10 kHz to 100 MHz. The ASAP7 cards set no noise
+parameters, so the flicker term is BSIM-CMG's default and is not calibrated,
+and the ring's 40 nm devices lie outside the cards' 21 nm fit.
 
-The table gives each source at tt (model bench at tt in the all-core CI run
-of commit f63802f, schematic noise through the model's loop).
+The budget is run at N = 16, 20 and 24, each at its preset codes, with the
+mean fine step of its band and the sampled loop that the model's step
+response at that ratio fits. The jitter row takes the worst ratio. One
+reference buffer run serves every ratio, and the ``.noise`` runs made at
+N = 20 are read at the same phases of the cycle at N = 16 and 24, which
+moves their jitter by under 0.003 ps (note "Noise: ring below its thermal
+bound").
+
+The DCO's power is the mean current of its own supply over whole ring cycles
+of a free-running run at 0.7 V, times the supply. It covers the ring, its
+banks and its tap buffers. With BSIM-CMG's default channel noise the
+simulated ring reaches a figure of merit, FoM = -L(df) + 20 log(f0/df) -
+10 log(P / 1 mW), at or above the thermal bound of a ring oscillator,
+10 log(1 mW / 7.33 kT), which is 165.2 dB at 25 C. The thermal (1/f^2) part
+of the DCO's noise is therefore floored at a figure of merit 4 dB below the
+bound, with kT at the corner's temperature, and the flicker part is kept as
+simulated. Built rings sit 2 to 6 dB above the bound, and the ring's slow
+edges and the channel noise of its bank switches and varactors, which draw
+no power, place it in the middle of that range.
+
+The table gives the budget at each ratio (``signoff sim signoff/cedrin.toml
+model --corner tt`` on commit 865cfc6, schematic noise through the model's
+loop).
 
 .. list-table::
    :header-rows: 1
 
-   * - Source
-     - Jitter (ps rms)
-   * - DCO thermal and flicker noise
-     - 0.91 (thermal alone 0.88)
-   * - Fine-bank quantisation, 4.59 MHz step
-     - 2.33
-   * - TDC quantisation, 7.1 ps tap
+   * - Figure
+     - N = 16
+     - N = 20
+     - N = 24
+   * - DCO frequency (GHz)
+     - 4.0038
+     - 4.9999
+     - 5.9970
+   * - DCO power (mW)
+     - 0.604
+     - 0.608
+     - 0.610
+   * - Fine step of the band (MHz)
+     - 3.105
+     - 4.590
+     - 6.504
+   * - Free-running DCO at 1 and 10 MHz, simulated (dBc/Hz)
+     - -91.2, -112.1
+     - -89.1, -110.0
+     - -87.4, -108.4
+   * - FoM at 1 and 10 MHz, simulated (dB)
+     - 165.4, 166.4
+     - 165.2, 166.1
+     - 165.1, 166.1
+   * - Free-running DCO at 1 and 10 MHz, floored (dBc/Hz)
+     - -86.6, -106.9
+     - -84.7, -105.0
+     - -83.1, -103.5
+   * - FoM at 1 and 10 MHz, floored (dB)
+     - 160.9, 161.2
+     - 160.9, 161.2
+     - 160.8, 161.2
+   * - DCO thermal and flicker noise, floored (ps rms)
+     - 1.57
+     - 1.55
+     - 1.51
+   * - Fine-bank quantisation (ps rms)
+     - 1.96
+     - 2.28
+     - 2.64
+   * - TDC quantisation, 7.1 ps tap (ps rms)
+     - 0.64
      - 0.62
-   * - Reference buffer
+     - 0.67
+   * - Reference buffer (ps rms)
+     - 0.25
      - 0.24
-   * - Reference input, -150 dBc/Hz floor
+     - 0.26
+   * - Reference input, -150 dBc/Hz floor (ps rms)
      - 0.10
-   * - Total, 10 kHz to 100 MHz
-     - 2.59 (limit 5, stretch 4)
+     - 0.10
+     - 0.10
+   * - Total, 10 kHz to 100 MHz (ps rms, limit 5, stretch 4)
+     - 2.60
+     - 2.84
+     - 3.13
+   * - Total without the floor (ps rms)
+     - 2.25
+     - 2.54
+     - 2.87
 
-The fine-bank term is the largest, because below the bandwidth the loop's
-high-pass is of first order (Ki = Kp/32 puts the integral zero a decade
-lower) and the term's 1/f^2 density passes nearly flat. The free-running DCO
-reads about -89 dBc/Hz at 1 MHz from 5.0 GHz. The figure
-``phase_noise_tt.png`` shows the phase noise by source. It is drawn by the
-noise budget in the model bench at tt when ``CEDRIN_PLOT_NOISE`` is set, and
-was last drawn on commit aaeddc8 (the held DCO banks).
+The printed jitter is 3.13 ps at N = 24. The fine-bank term is the largest,
+because below the bandwidth the loop's high-pass is of first order (a
+Ki/Kp of 1/33 to 1/48 puts the integral zero a decade or more lower) and
+the term's 1/f^2 density passes nearly flat. It grows with the ratio, since the fine step
+grows faster than the carrier. The floor adds 0.26 to 0.35 ps, and the
+floored figure of merit reads under 161.2 dB at 1 MHz where flicker adds to
+the floor. The figure ``phase_noise_tt.png`` shows the phase noise by source
+at N = 20, with the floored free-running DCO and the ring's thermal bound.
+It is drawn by the noise budget in the model bench at tt when
+``CEDRIN_PLOT_NOISE`` is set, and was last drawn on commit 865cfc6.
 
 10. Loop
 ========

@@ -1,5 +1,7 @@
 # Noise: jitter terms above the architecture's budget
 
+This note describes the noise budget of commit 943ee77, on the DCO before its bank nets were held, at N = 20 alone and without the thermal floor of the ring. Its figures are superseded by those in the note "Noise: ring below its thermal bound".
+
 **Symptom.** The random jitter estimate at tt is 2.14 ps rms from 10 kHz to 100 MHz, against 1.4 ps in the jitter budget of the Cedrin architecture (section 3). It meets the specification's limit of 5 ps and its stretch row of 4 ps. Two terms exceed their share, and the free-running DCO reads -89.0 dBc/Hz at 1 MHz from 5.0 GHz against the architecture's DCO budget of -92 dBc/Hz. The table lists each term with its share in that budget.
 
 | Source | Budget (ps rms) | Estimate (ps rms) |
