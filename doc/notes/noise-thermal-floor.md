@@ -52,8 +52,8 @@ The floored FoM reads under 161.2 dB at 1 MHz because the flicker part is added 
 
 ## 5. CPU
 
-The noise budget took 394 s of CPU against 170 s at N = 20 alone on commit c59515d, so it adds 224 s. The kick runs took 106, 77 and 85 s at N = 16, 20 and 24, the free-running runs 8, 33 (three supplies) and 9 s, the `.noise` runs 71 s and the reference buffer 4 s. The bench printed bench_cpu_seconds = 811, of which the fit took 397 s on a machine loaded by other runs.
+The noise budget took 394 s of CPU against 170 s at N = 20 alone on commit c59515d, so it adds 224 s. The kick runs took 106, 77 and 85 s at N = 16, 20 and 24, the free-running runs 8, 33 (three supplies) and 9 s, the `.noise` runs 71 s and the reference buffer 4 s. The bench printed bench_cpu_seconds = 811, of which the fit took 397 s on a machine loaded by other runs. The CPU moves with the load, and the fit, whose work is the same in every run, shows how much. It took 346 s in the run of commit c59515d on a quiet machine, 397 s in this run and 469 s in a later run of commit 7ed79d5 under more load, in which the budget took 553 s and printed the same figures. Scaled by the fit, the budget adds about 170 to 240 s.
 
 ## 6. Run
 
-`signoff sim signoff/cedrin.toml model --corner tt` with `CEDRIN_PLOT_NOISE` set, on commit 865cfc6, which drew `doc/phase_noise_tt.png` at N = 20. The comparison of section 3 comes from the same command on commit d6e4c73, and the figure at N = 20 alone from the same command on commit c59515d. All are schematic runs.
+`signoff sim signoff/cedrin.toml model --corner tt` with `CEDRIN_PLOT_NOISE` set, on commit 865cfc6, which drew `doc/phase_noise_tt.png` at N = 20. The comparison of section 3 comes from the same command on commit d6e4c73, and the figure at N = 20 alone from the same command on commit c59515d. The same command on commit 7ed79d5, which changes only a comment and the documents, printed the same figures. All are schematic runs.
