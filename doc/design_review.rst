@@ -321,6 +321,20 @@ covers it. A run of a later release is marked *not run yet*.
        ``measure.held_cycles`` and ``measure.pi_sign_errors``); tests of a
        wrong-sign proportional path and integrator in
        ``tests/test_measure.py``.
+   * - RV19
+     - The noise budget's free-running ring is quieter than the thermal
+       bound: -88.8 dBc/Hz at 1 MHz at 0.594 mW is a figure of merit of
+       165.0 dB against 165.2 dB, since BSIM-CMG's default channel noise is
+       low, and the budget was run at N = 20 alone.
+     - Serious
+     - The budget prints the DCO's power on its own supply and its figure
+       of merit at 1 and 10 MHz, floors the ring's thermal term 4 dB above
+       the bound at the corner's temperature, prints the figures with and
+       without the floor, and runs at N = 16, 20 and 24, each at its own
+       band's fine step. The jitter row takes the floored worst.
+     - Row jitter at tt (model bench, noise budget, worst of three ratios);
+       floor and figure-of-merit tests in ``tests/test_noise_budget.py``;
+       note "Noise: ring below its thermal bound".
    * - RV20
      - The product does not start itself: STATE reset to tracking at coarse
        16 and fine 64, so releasing rst_n never ran the band search.
@@ -361,6 +375,28 @@ covers it. A run of a later release is marked *not run yet*.
      - Logic bench cases broken_run (lol at the 34th sample, no coarse step)
        and drift_sparse (drift steps with one wide sample in 32, lock held);
        ``make tb`` counter checks; drift rows at tt (model bench).
+   * - RV24
+     - The model is fitted at the temperature ends for the DCO alone: the
+       TDC tap, offsets and delays keep their 25 C values through the drift
+       ramps, and the plant's 7.0 GHz divider limit is typed in.
+     - Minor
+     - The fit runs the analog top's calibration deck at each temperature
+       end and the plant interpolates tap, offsets, delays and set point
+       with temperature. The divider limit comes from the divider bench's
+       deck at the corner, at 7.0 GHz, or 6.3 GHz if it miscounts there.
+       Lock losses along each ramp are printed.
+     - Rows drift_error and drift_fast_error at tt, ss and ff (model bench,
+       ramp_lock_losses and divider_max_ghz printed beside them); fit-file
+       and divider-run tests in ``tests/test_model_fit.py``.
+   * - RV25
+     - Bandwidth and peaking are judged at ratios 16, 20 and 24 alone,
+       while N = 17 reads 9.06 MHz and 1.97 dB.
+     - Minor
+     - The model bench runs the phase steps at every ratio from 16 to 24
+       and prints beside each the bandwidth and peaking of the sampled loop
+       fitted to the same response.
+     - Rows bandwidth and peaking at tt, ss and ff (model bench, worst of
+       nine ratios); fitted-loop tests in ``tests/test_model_bench.py``.
    * - RV26
      - The spur window is not settled, and one fine move in it reads -53.5
        to -61.6 dBc.
