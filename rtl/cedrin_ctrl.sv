@@ -120,16 +120,17 @@ module cedrin_ctrl
   // with the acknowledge toggle, and the hold register changes only after the
   // answer is back. Writes that arrive during a transfer leave it pending, so
   // the last value written always reaches the loop. Commands are held as
-  // pending bits and cross as toggles within the same copy.
+  // pending bits and cross as toggles within the same copy. A write of RATIO,
+  // KP or KI crosses the same way and starts a new round of the preset gains.
 
-  localparam int SETTINGS_WIDTH = 5 + 10 + 16 + 16 + 5 + 7 + 3 + 7 + 3;
+  localparam int SETTINGS_WIDTH = 5 + 10 + 16 + 16 + 5 + 7 + 3 + 7 + 4;
   localparam logic [SETTINGS_WIDTH-1:0] SETTINGS_RESET = {
     RESET_RATIO, RESET_KP, RESET_KI, RESET_LOCK_COUNT,
-    RESET_COARSE, RESET_FINE, RESET_STATE, RESET_BAND_STEP, 3'b000};
+    RESET_COARSE, RESET_FINE, RESET_STATE, RESET_BAND_STEP, 4'b0000};
 
   logic                      write_any, write_control, transfer_idle, transfer_start;
   logic                      settings_pending, settings_busy;
-  logic [2:0]                command_written, command_pending, command_toggle;
+  logic [3:0]                command_written, command_pending, command_toggle;
   logic                      settings_request, settings_acknowledge;
   logic                      acknowledge_ref_side, request_fb_side;
   logic [SETTINGS_WIDTH-1:0] settings_ref, settings_hold, settings_fb;
@@ -137,12 +138,14 @@ module cedrin_ctrl
   logic [9:0]                kp_fb;
   logic [15:0]               ki_fb, lock_count_fb;
   logic [6:0]                preset_fine_fb, band_step_fb;
-  logic [2:0]                state_fb, command_fb, command_done;
+  logic [2:0]                state_fb;
+  logic [3:0]                command_fb, command_done;
 
   assign write_control   = reg_we && reg_addr == ADDR_CONTROL;
   assign write_any       = (reg_we && reg_addr <= ADDR_CONTROL) || write_band_step;
-  assign command_written = write_control ? {reg_wdata[CONTROL_RESTART], reg_wdata[CONTROL_CLEAR_LOL],
-                                            reg_wdata[CONTROL_RELOAD]} : 3'b000;
+  assign command_written = {write_ratio || write_kp || write_ki,
+                            write_control ? {reg_wdata[CONTROL_RESTART], reg_wdata[CONTROL_CLEAR_LOL],
+                                             reg_wdata[CONTROL_RELOAD]} : 3'b000};
   assign transfer_idle   = settings_request == acknowledge_ref_side;
   assign transfer_start  = transfer_idle && settings_pending;
   assign settings_busy   = settings_pending || !transfer_idle;
@@ -154,8 +157,8 @@ module cedrin_ctrl
   always_ff @(posedge clk_ref or posedge reset_ref)
     if (reset_ref) begin
       settings_pending <= 1'b0;
-      command_pending  <= 3'b000;
-      command_toggle   <= 3'b000;
+      command_pending  <= '0;
+      command_toggle   <= '0;
       settings_request <= 1'b0;
     end else begin
       settings_pending <= write_any || (settings_pending && !transfer_idle);
@@ -163,7 +166,7 @@ module cedrin_ctrl
         settings_request <= !settings_request;
         command_toggle   <= command_toggle ^ command_pending;
       end
-      command_pending <= (transfer_start ? 3'b000 : command_pending) | command_written;
+      command_pending <= (transfer_start ? 4'b0000 : command_pending) | command_written;
     end
 
   cedrin_reg #(.WIDTH(SETTINGS_WIDTH), .RESET(SETTINGS_RESET)) settings_hold_reg (
@@ -176,7 +179,7 @@ module cedrin_ctrl
   always_ff @(posedge clk_fb or posedge reset_fb)
     if (reset_fb) begin
       settings_acknowledge <= 1'b0;
-      command_done         <= 3'b000;
+      command_done         <= '0;
     end else begin
       settings_acknowledge <= request_fb_side;
       command_done         <= command_fb;
@@ -250,6 +253,7 @@ module cedrin_ctrl
     .reload              (command_fb[0] != command_done[0]),
     .clear_lol           (command_fb[1] != command_done[1]),
     .restart             (command_fb[2] != command_done[2]),
+    .gains_new           (command_fb[3] != command_done[3]),
     .coarse,
     .fine,
     .div_p,

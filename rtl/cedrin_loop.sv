@@ -31,6 +31,7 @@ module cedrin_loop
   input  logic        reload,
   input  logic        clear_lol,
   input  logic        restart,
+  input  logic        gains_new,
 
   output logic [4:0]  coarse,
   output logic [6:0]  fine,
@@ -283,24 +284,25 @@ module cedrin_loop
   // measured at the ratio in use, and its Ki is exactly Kp/32.
   //
   // The preset products are formed one bit of the scale a cycle. A round
-  // takes its operands in its first cycle and starts again whenever the
-  // ratio or a preset gain changes, so the loop has the new gains
+  // takes the scale in its first cycle and starts again whenever the ratio
+  // changes or RATIO, KP or KI is written, so the loop has the new gains
   // GAIN_ROUND cycles after the last change.
 
   localparam logic [3:0] GAIN_ROUND = 4'd10;
 
-  logic [3:0]            gain_cycle;
-  logic                  gain_changed;
-  logic [4:0]            ratio_taken;
-  logic [9:0]            kp_taken;
-  logic [15:0]           ki_taken;
-  logic [8:0]            scale_left;
-  logic [18:0]           kp_shifted, kp_product;
-  logic [24:0]           ki_shifted, ki_product;
-  logic [GAIN_WIDTH-1:0] kp_wanted, ki_wanted, kp_eff, ki_eff;
+  logic [3:0]  gain_cycle;
+  logic        gain_changed;
+  logic [4:0]  ratio_taken;
+  logic [8:0]  scale_left;
+  logic [10:0] kp_sum;
+  logic [16:0] ki_sum;
+  logic [9:0]  kp_high;
+  logic [5:0]  kp_low;
+  logic [15:0] ki_high;
+  logic        ki_low;
 
-  // the operands taken are unknown only before the first cycle of the first round
-  assign gain_changed = gain_cycle != 4'd0 && (ratio_taken != ratio_applied || kp_taken != kp || ki_taken != ki);
+  // the ratio taken is unknown only before the first cycle of the first round
+  assign gain_changed = gain_cycle != 4'd0 && (ratio_taken != ratio_applied || gains_new);
 
   always_ff @(posedge clk_fb or posedge reset)
     if (reset)
@@ -310,31 +312,30 @@ module cedrin_loop
     else if (gain_cycle != GAIN_ROUND)
       gain_cycle <= gain_cycle + 4'd1;
 
-  // products rounded to 2^-13 fine codes, from 2^-16 and 2^-21
+  // Shift and add, low scale bit first. Each cycle shifts one product bit
+  // out, and only the bits kept by the rounding shift are stored (3 and up
+  // for Kp, 8 and up for Ki). The rounding half enters as a carry in the
+  // cycle of its bit.
+  assign kp_sum = {1'b0, kp_high} + (scale_left[0] ? {1'b0, kp} : 11'd0) + 11'(gain_cycle == 4'd3);
+  assign ki_sum = {1'b0, ki_high} + (scale_left[0] ? {1'b0, ki} : 17'd0) + 17'(gain_cycle == 4'd8);
+
   always_ff @(posedge clk_fb)
     if (gain_cycle == 4'd0) begin
       ratio_taken <= ratio_applied;
-      kp_taken    <= kp;
-      ki_taken    <= ki;
       scale_left  <= gain_scale(ratio_applied);
-      kp_shifted  <= 19'(kp);
-      ki_shifted  <= 25'(ki);
-      kp_product  <= 19'd4;
-      ki_product  <= 25'd128;
+      kp_high     <= '0;
+      ki_high     <= '0;
     end else if (gain_cycle != GAIN_ROUND) begin
-      scale_left <= scale_left >> 1;
-      kp_shifted <= kp_shifted << 1;
-      ki_shifted <= ki_shifted << 1;
-      if (scale_left[0]) begin
-        kp_product <= kp_product + kp_shifted;
-        ki_product <= ki_product + ki_shifted;
-      end
+      scale_left        <= scale_left >> 1;
+      {kp_high, kp_low} <= {kp_sum, kp_low[5:1]};
+      {ki_high, ki_low} <= ki_sum;
     end
 
-  logic gain_load;
+  logic                  gain_load;
+  logic [GAIN_WIDTH-1:0] kp_wanted, ki_wanted, kp_eff, ki_eff;
 
-  assign kp_wanted = calibrated ? {2'd0, kp_calibrated, 5'd0} : GAIN_WIDTH'(kp_product >> 3);
-  assign ki_wanted = calibrated ? {7'd0, kp_calibrated}       : GAIN_WIDTH'(ki_product >> 8);
+  assign kp_wanted = calibrated ? {2'd0, kp_calibrated, 5'd0} : {1'b0, kp_high, kp_low};
+  assign ki_wanted = calibrated ? {7'd0, kp_calibrated}       : {ki_high, ki_low};
   assign gain_load = calibrated || (gain_cycle == GAIN_ROUND && !gain_changed);
 
   cedrin_reg #(.WIDTH(GAIN_WIDTH), .RESET(KP_EFF_RESET)) kp_eff_reg (
