@@ -423,16 +423,24 @@ module cedrin_loop
                          value[6:0];
   endfunction
 
-  wide_t kp_wide, ki_wide, step_wide, base;
+  wide_t kp_wide, ki_wide, base;
 
   assign kp_wide  = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, kp_eff};
   assign ki_wide  = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, ki_eff};
 
-  // one base, since the coarse step is decided ahead of the code
-  assign step_wide = step_up_any   ? -($signed({13'd0, step_up_size}) <<< STEP_SHIFT) :
-                     step_down_any ?   $signed({13'd0, step_down_size}) <<< STEP_SHIFT  : '0;
-  assign base      = {{(SUM_WIDTH - I_WIDTH){1'b0}},
-                      clamp_integrator({{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator} + step_wide)};
+  // One base, since the coarse step is decided ahead of the code. A band
+  // step has no bits below 2^-4 codes, so only the integrator's bits from
+  // there up enter the sum.
+  logic [10:0]        step_size;
+  logic signed [12:0] step_moved;
+
+  assign step_size  = step_up_any ? step_up_size : step_down_size;
+  assign step_moved = $signed({2'd0, integrator[I_WIDTH-1:STEP_SHIFT]}) +
+                      (step_up_any   ? -$signed({2'd0, step_size}) :
+                       step_down_any ?  $signed({2'd0, step_size}) : 13'sd0);
+  assign base       = {{(SUM_WIDTH - I_WIDTH){1'b0}},
+                       clamp_integrator({{(SUM_WIDTH - 13 - STEP_SHIFT){step_moved[12]}}, step_moved,
+                                         integrator[STEP_SHIFT-1:0]})};
 
   // Each product is taken in base-4 digits of the code: bits 1:0, 3:2 and
   // 6:4, the last at most 4 since the code is at most 64. A digit selects a
@@ -524,14 +532,18 @@ module cedrin_loop
   // the step is the band step at that boundary. The first one measured also
   // replaces the nominal value at every boundary not yet measured.
 
-  logic signed [I_WIDTH:0] refine_difference;
-  logic signed [I_WIDTH:0] refine_rounded;
+  logic signed [I_WIDTH:0] refine_difference, refine_signed;
+  logic signed [12:0]      refine_rounded;
+  logic                    refine_carry;
   logic [10:0]             refine_value;
   logic                    refine_now, refine_valid;
 
-  assign refine_difference = refine_up ? $signed({1'b0, refine_before}) - $signed({1'b0, integrator}) :
-                                         $signed({1'b0, integrator}) - $signed({1'b0, refine_before});
-  assign refine_rounded    = (refine_difference + (I_WIDTH + 1)'(1 << (STEP_SHIFT - 1))) >>> STEP_SHIFT;
+  // The step down rounds -d as ~d + 1 + half, so its carry out of the
+  // dropped bits comes one count earlier
+  assign refine_difference = $signed({1'b0, refine_before}) - $signed({1'b0, integrator});
+  assign refine_signed     = refine_up ? refine_difference : ~refine_difference;
+  assign refine_carry      = refine_signed[STEP_SHIFT-1] || (!refine_up && &refine_signed[STEP_SHIFT-2:0]);
+  assign refine_rounded    = 13'(refine_signed >>> STEP_SHIFT) + 13'(refine_carry);
   assign refine_valid      = refine_rounded >= 16 && refine_rounded <= 2032;
   assign refine_value      = refine_rounded[10:0];
   assign refine_now        = update && settle == 7'd1 && refine_armed && lock_detected;
@@ -652,6 +664,7 @@ module cedrin_loop
   logic signed [11:0] period_measured;
   logic [9:0]         period_taps;
   logic [11:0]        rest_shifted, quotient_bit;
+  logic [12:0]        rest_less;
   logic [13:0]        quotient_with_bit;
   logic [9:0]         kp_from_quotient;
   logic               rest_fits;
@@ -676,9 +689,10 @@ module cedrin_loop
 
   // one bit of 8192 / gain_sum
   assign rest_shifted      = {divide_rest[10:0], divide_bit == 4'd13};
-  assign rest_fits         = rest_shifted >= gain_sum;
-  assign quotient_bit      = rest_fits ? rest_shifted - gain_sum : rest_shifted;
-  assign quotient_with_bit = quotient | (rest_fits ? 14'd1 << divide_bit : 14'd0);
+  assign rest_less         = {1'b0, rest_shifted} - {1'b0, gain_sum};
+  assign rest_fits         = !rest_less[12];
+  assign quotient_bit      = rest_fits ? rest_less[11:0] : rest_shifted;
+  assign quotient_with_bit = {quotient[12:0], rest_fits};
   assign kp_from_quotient  = quotient_with_bit > 14'd1023 ? 10'd1023 : quotient_with_bit[9:0];
 
   assign gain_quarter_now = counter[3:2];
@@ -919,7 +933,6 @@ module cedrin_loop
             divide_run_next  = 1'b1;
             divide_bit_next  = 4'd13;
             divide_rest_next = '0;
-            quotient_next    = '0;
           end
         end
       end
