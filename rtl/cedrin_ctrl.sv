@@ -169,9 +169,10 @@ module cedrin_ctrl
       command_pending <= (transfer_start ? 4'b0000 : command_pending) | command_written;
     end
 
-  cedrin_reg #(.WIDTH(SETTINGS_WIDTH), .RESET(SETTINGS_RESET)) settings_hold_reg (
-    .clk(clk_ref), .reset(reset_ref), .enable(transfer_start),
-    .d(settings_ref), .q(settings_hold));
+  // no reset, since clk_fb reads the hold register only after a transfer
+  always_ff @(posedge clk_ref)
+    if (transfer_start)
+      settings_hold <= settings_ref;
 
   cedrin_sync settings_request_sync (
     .clk(clk_fb), .reset(reset_fb), .d(settings_request), .q(request_fb_side));
@@ -235,8 +236,7 @@ module cedrin_ctrl
     .RESET_KI        (RESET_KI),
     .RESET_COARSE    (RESET_COARSE),
     .RESET_FINE      (RESET_FINE),
-    .RESET_STATE     (RESET_STATE),
-    .RESET_BAND_STEP (RESET_BAND_STEP)
+    .RESET_STATE     (RESET_STATE)
   ) loop (
     .clk_fb,
     .reset               (reset_fb),
@@ -283,6 +283,9 @@ module cedrin_ctrl
   // A request and acknowledge pair of toggles runs freely between the
   // domains. clk_fb copies its values when a request arrives, and clk_ref
   // takes the copy once the acknowledge is back, so a word is never torn.
+  // The request leaves reset raised, so clk_ref keeps its reset values until
+  // the first copy made after reset has come back, and the clk_fb copy
+  // needs no reset.
 
   localparam logic [3:0] LOOP_STATE_RESET = RESET_STATE == STATE_START ? LOOP_RESTART :
                                             RESET_STATE == STATE_TRACK ? LOOP_TRACK : LOOP_HOLD;
@@ -301,17 +304,16 @@ module cedrin_ctrl
     else
       acknowledge <= request_fb;
 
-  cedrin_reg #(.WIDTH(SNAPSHOT_WIDTH), .RESET(SNAPSHOT_RESET)) snapshot_fb_reg (
-    .clk(clk_fb), .reset(reset_fb), .enable(request_fb != acknowledge),
-    .d({coarse, fine, tdc_code, integrator_readback, loop_state, tdc_period, kp_calibrated,
-        band_step_last}),
-    .q(snapshot_fb));
+  always_ff @(posedge clk_fb)
+    if (request_fb != acknowledge)
+      snapshot_fb <= {coarse, fine, tdc_code, integrator_readback, loop_state, tdc_period,
+                      kp_calibrated, band_step_last};
 
   cedrin_sync acknowledge_sync (.clk(clk_ref), .reset(reset_ref), .d(acknowledge), .q(acknowledge_ref));
 
   always_ff @(posedge clk_ref or posedge reset_ref)
     if (reset_ref)
-      request <= 1'b0;
+      request <= 1'b1;
     else if (acknowledge_ref == request)
       request <= !request;
 

@@ -12,8 +12,7 @@ module cedrin_loop
   parameter logic [15:0] RESET_KI        = 16'd64,
   parameter logic [4:0]  RESET_COARSE    = 5'd0,
   parameter logic [6:0]  RESET_FINE      = 7'd114,
-  parameter logic [2:0]  RESET_STATE     = STATE_START,
-  parameter logic [6:0]  RESET_BAND_STEP = 7'd64
+  parameter logic [2:0]  RESET_STATE     = STATE_START
 ) (
   input  logic        clk_fb,
   input  logic        reset,
@@ -92,7 +91,6 @@ module cedrin_loop
   localparam logic signed [SUM_WIDTH-1:0] HALF         = SUM_WIDTH'(1) << (FRAC - 1);
   localparam logic [GAIN_WIDTH-1:0]       KP_EFF_RESET = kp_preset(RESET_KP, gain_scale(RESET_RATIO));
   localparam logic [GAIN_WIDTH-1:0]       KI_EFF_RESET = ki_preset(RESET_KI, gain_scale(RESET_RATIO));
-  localparam logic [10:0]                 STEP_RESET   = {RESET_BAND_STEP, 4'd0};
   localparam logic [3:0]                  STATE_RESET  = RESET_STATE == STATE_START ? LOOP_RESTART :
                                                          RESET_STATE == STATE_TRACK ? LOOP_TRACK : LOOP_HOLD;
 
@@ -172,9 +170,9 @@ module cedrin_loop
   logic [6:0]         fine_next;
   logic [I_WIDTH-1:0] integrator, integrator_next;
   logic [2:0]         mode_applied;
-  logic [10:0]        step_table      [KINDS];
-  logic [10:0]        step_table_next [KINDS];
-  logic [KINDS-1:0]   step_measured, step_measured_next;
+  logic [10:0]        step_table [KINDS];
+  logic [6:0]         band_step_seen;
+  logic               step_write;
 
   cedrin_reg #(.WIDTH(4), .RESET(STATE_RESET)) state_reg (
     .clk(clk_fb), .reset, .enable(1'b1), .d(state_next), .q(state));
@@ -194,9 +192,14 @@ module cedrin_loop
   cedrin_reg #(.WIDTH(3), .RESET(RESET_STATE)) mode_reg (
     .clk(clk_fb), .reset, .enable(1'b1), .d(mode), .q(mode_applied));
 
-  for (genvar b = 0; b < KINDS; b++) begin : gen_step_table
-    cedrin_reg #(.WIDTH(11), .RESET(STEP_RESET)) step_reg (
-      .clk(clk_fb), .reset, .enable(1'b1), .d(step_table_next[b]), .q(step_table[b]));
+  // The table is read only once the trial is done. Until then every
+  // boundary takes BAND_STEP as it stood a cycle before, and the first step
+  // measured is written to every entry.
+  always_ff @(posedge clk_fb) begin
+    band_step_seen <= band_step;
+    for (int b = 0; b < KINDS; b++)
+      if (step_write && (b == int'(refine_kind) || !trial_done))
+        step_table[b] <= refine_value;
   end
 
   assign div_p = ratio_applied[3:0];
@@ -239,7 +242,6 @@ module cedrin_loop
       refine_armed   <= 1'b0;
       trial_done     <= 1'b0;
       band_step_last <= '0;
-      step_measured  <= '0;
     end else begin
       counter        <= counter_next;
       phase          <= phase_next;
@@ -254,7 +256,6 @@ module cedrin_loop
       refine_armed   <= refine_armed_next;
       trial_done     <= trial_done_next;
       band_step_last <= band_step_last_next;
-      step_measured  <= step_measured_next;
     end
 
   // Data registers, each written by the sequencer before it is read, so
@@ -371,8 +372,8 @@ module cedrin_loop
 
   assign kind_up        = boundary_kind(coarse[3:0]);
   assign kind_down      = boundary_kind(coarse[3:0] - 4'd1);
-  assign step_up_size   = step_table[kind_up];
-  assign step_down_size = step_table[kind_down];
+  assign step_up_size   = trial_done ? step_table[kind_up]   : {band_step_seen, 4'd0};
+  assign step_down_size = trial_done ? step_table[kind_down] : {band_step_seen, 4'd0};
 
   // Coarse steps in lock wait for a run of good samples, since a lone good
   // sample among wide ones says nothing about the frequency. The run is of
@@ -547,6 +548,7 @@ module cedrin_loop
   assign refine_valid      = refine_rounded >= 16 && refine_rounded <= 2032;
   assign refine_value      = refine_rounded[10:0];
   assign refine_now        = update && settle == 7'd1 && refine_armed && lock_detected;
+  assign step_write        = refine_now && refine_valid;
 
   // --------------------------------------------------------------------------
   // Gain measurement
@@ -587,11 +589,13 @@ module cedrin_loop
 
   logic [2:0]  saturated_run;
   logic [5:0]  wide_count;
+  logic [16:0] lock_counted;
   logic        saturated, lock_reached, lost;
 
   assign good         = (error > -8'sd4) && (error < 8'sd4);
   assign saturated    = (code == 7'd0) || (code == 7'd64);
-  assign lock_reached = good && ({1'b0, lock_run} + 17'd1 >= {1'b0, lock_count});
+  assign lock_counted = {1'b0, lock_run} + 17'd1;
+  assign lock_reached = good && lock_counted >= {1'b0, lock_count};
   assign lost         = tracking && update &&
                         ((saturated && saturated_run >= 3'd3) ||
                          (lock_detected && settled && !good && wide_count >= 6'(LOSS_COUNT - 1)));
@@ -623,7 +627,7 @@ module cedrin_loop
         if (!good)
           lock_run <= '0;
         else if (lock_run != 16'hffff)
-          lock_run <= lock_run + 16'd1;
+          lock_run <= lock_counted[15:0];
 
         if (!saturated)
           saturated_run <= '0;
@@ -745,10 +749,6 @@ module cedrin_loop
     refine_before_next   = refine_before;
     trial_done_next      = trial_done;
     band_step_last_next  = band_step_last;
-    step_measured_next   = step_measured;
-    // every boundary follows BAND_STEP until a step is measured
-    for (int b = 0; b < KINDS; b++)
-      step_table_next[b] = (trial_done || step_measured[b]) ? step_table[b] : {band_step, 4'd0};
 
     // ------------------------------------------------------------------------
     // Closed loop: PI update, coarse steps and refinement
@@ -773,11 +773,7 @@ module cedrin_loop
       end
       if (refine_now && refine_valid) begin
         band_step_last_next = refine_value;
-        for (int b = 0; b < KINDS; b++)
-          if (b == int'(refine_kind) || (!trial_done && !step_measured[b]))
-            step_table_next[b] = refine_value;
-        step_measured_next[refine_kind] = 1'b1;
-        trial_done_next = 1'b1;
+        trial_done_next     = 1'b1;
       end
       if (refine_now)
         refine_armed_next = 1'b0;
@@ -978,11 +974,8 @@ module cedrin_loop
       calibrated_next    = 1'b0;
       divide_run_next    = 1'b0;
       trial_done_next    = 1'b0;
-      step_measured_next = '0;
       settle_next        = '0;
       refine_armed_next  = 1'b0;
-      for (int b = 0; b < KINDS; b++)
-        step_table_next[b] = {band_step, 4'd0};
     end else if (mode != mode_applied) begin
       state_next = mode == STATE_TRACK ? LOOP_TRACK : LOOP_HOLD;
       ratio_applied_next = ratio;
