@@ -192,16 +192,6 @@ module cedrin_loop
   cedrin_reg #(.WIDTH(3), .RESET(RESET_STATE)) mode_reg (
     .clk(clk_fb), .reset, .enable(1'b1), .d(mode), .q(mode_applied));
 
-  // The table is read only once the trial is done. Until then every
-  // boundary takes BAND_STEP as it stood a cycle before, and the first step
-  // measured is written to every entry.
-  always_ff @(posedge clk_fb) begin
-    band_step_seen <= band_step;
-    for (int b = 0; b < KINDS; b++)
-      if (step_write && (b == int'(refine_kind) || !trial_done))
-        step_table[b] <= refine_value;
-  end
-
   assign div_p = ratio_applied[3:0];
 
   // Working registers, all zero at reset
@@ -407,8 +397,8 @@ module cedrin_loop
   // --------------------------------------------------------------------------
   // I' = clamp(clamp(I + step) + Ki e) and fine = clamp(round(I' + Kp e)),
   // with e = code - 32. Only the code is late, so each product is a sum of
-  // the code's digits times multiples of the gain, and the base, -32 X and
-  // the rounding half go into one prepared operand.
+  // the code's digits times multiples of the gain, added in one carry-save
+  // sum to the integrator base or the rounding half.
 
   typedef logic signed [SUM_WIDTH-1:0] wide_t;
 
@@ -444,51 +434,50 @@ module cedrin_loop
                                          integrator[STEP_SHIFT-1:0]})};
 
   // Each product is taken in base-4 digits of the code: bits 1:0, 3:2 and
-  // 6:4, the last at most 4 since the code is at most 64. A digit selects a
-  // multiple 0 to 4 of the gain, and 3 X is the one that needs a sum.
-  function automatic wide_t multiple(input wide_t x, input wide_t x3, input logic [2:0] digit);
+  // 6:4. The low digits select a multiple 0 to 3 of the gain, and 3 X is
+  // the one that needs a sum. The top digit, at most 4 since the code is at
+  // most 64, is taken less 2, which brings in the -32 X of e. Its multiple
+  // is then -2 X to 2 X, a negative one inverted, and the 1 that completes
+  // the negation goes in bit 0 of the middle digit's term, always 0 there.
+  function automatic wide_t multiple(input wide_t x, input wide_t x3, input logic [1:0] digit);
     case (digit)
-      3'd0:    return '0;
-      3'd1:    return x;
-      3'd2:    return x <<< 1;
-      3'd3:    return x3;
-      default: return x <<< 2;
+      2'd0:    return '0;
+      2'd1:    return x;
+      2'd2:    return x <<< 1;
+      default: return x3;
     endcase
   endfunction
 
-  wide_t ki_three, kp_three;
+  wide_t ki_three, kp_three, ki_top, kp_top;
   wide_t ki_digit [3], kp_digit [3];
+  logic  top_one, top_two, top_negative;
 
-  assign ki_three  = ki_wide + (ki_wide <<< 1);
-  assign kp_three  = kp_wide + (kp_wide <<< 1);
+  assign ki_three     = ki_wide + (ki_wide <<< 1);
+  assign kp_three     = kp_wide + (kp_wide <<< 1);
+  assign top_one      = code[4];
+  assign top_two      = !code[5] && !code[4];
+  assign top_negative = !code[6] && !code[5];
 
-  logic [2:0] digit [3];
+  assign ki_digit[0] = multiple(ki_wide, ki_three, code[1:0]);
+  assign kp_digit[0] = multiple(kp_wide, kp_three, code[1:0]);
+  assign ki_digit[1] = (multiple(ki_wide, ki_three, code[3:2]) <<< 2) | wide_t'(top_negative);
+  assign kp_digit[1] = (multiple(kp_wide, kp_three, code[3:2]) <<< 2) | wide_t'(top_negative);
+  assign ki_top      = top_one ? ki_wide : top_two ? ki_wide <<< 1 : '0;
+  assign kp_top      = top_one ? kp_wide : top_two ? kp_wide <<< 1 : '0;
+  assign ki_digit[2] = top_negative ? ~(ki_top <<< 4) : ki_top <<< 4;
+  assign kp_digit[2] = top_negative ? ~(kp_top <<< 4) : kp_top <<< 4;
 
-  assign digit[0] = {1'b0, code[1:0]};
-  assign digit[1] = {1'b0, code[3:2]};
-  assign digit[2] = code[6:4];
-
-  always_comb
-    for (int k = 0; k < 3; k++) begin
-      ki_digit[k]  = multiple(ki_wide, ki_three, digit[k]) <<< (2 * k);
-      kp_digit[k]  = multiple(kp_wide, kp_three, digit[k]) <<< (2 * k);
-    end
-
-  // prepared operands: base - 32 Ki for the integrator, base - 32 (Ki + Kp)
-  // + half for the control, and half - 32 Kp for the proportional term. In
-  // the cycle that corrects a coarse step the proportional sum is taken
-  // instead as fine / 8 + Kp (code - previous code), and the previous
-  // sample's Kp code is its proportional sum less the same prepared operand.
-  wide_t integral_prepared, proportional_prepared, proportional_operand;
-  wide_t proportional_previous;
+  // The integrator's sum starts from the base, and the proportional sum
+  // from the rounding half. In the cycle that corrects a coarse step the
+  // proportional sum is taken instead as fine / 8 + Kp (code - previous
+  // code), and the previous sample's Kp term is its proportional sum less
+  // the half.
+  wide_t proportional_operand, proportional_previous;
   logic  correcting;
 
-  assign integral_prepared     = base - (ki_wide <<< 5);
-  assign proportional_prepared = HALF - (kp_wide <<< 5);
-  assign correcting            = stepping && counter != 12'd0;
-  assign proportional_operand  = correcting ? wide_t'({fine, {(FRAC - 3){1'b0}}}) - proportional_previous +
-                                              proportional_prepared
-                                            : proportional_prepared;
+  assign correcting           = stepping && counter != 12'd0;
+  assign proportional_operand = correcting ? wide_t'({fine, {(FRAC - 3){1'b0}}}) - proportional_previous + HALF
+                                           : HALF;
 
   // the late sums
   wide_t              integrator_sum, proportional, control;
@@ -496,7 +485,7 @@ module cedrin_loop
   logic [6:0]         fine_pi;
 
   cedrin_add #(.WIDTH(SUM_WIDTH), .OPERANDS(4)) integral_add (
-    .a(integral_prepared), .b(ki_digit[0]), .c(ki_digit[1]), .d(ki_digit[2]), .sum(integrator_sum));
+    .a(base), .b(ki_digit[0]), .c(ki_digit[1]), .d(ki_digit[2]), .sum(integrator_sum));
   cedrin_add #(.WIDTH(SUM_WIDTH), .OPERANDS(4)) proportional_add (
     .a(proportional_operand), .b(kp_digit[0]), .c(kp_digit[1]), .d(kp_digit[2]), .sum(proportional));
 
@@ -549,6 +538,16 @@ module cedrin_loop
   assign refine_value      = refine_rounded[10:0];
   assign refine_now        = update && settle == 7'd1 && refine_armed && lock_detected;
   assign step_write        = refine_now && refine_valid;
+
+  // The table is read only once the trial is done. Until then every
+  // boundary takes BAND_STEP as it stood a cycle before, and the first step
+  // measured is written to every entry.
+  always_ff @(posedge clk_fb) begin
+    band_step_seen <= band_step;
+    for (int b = 0; b < KINDS; b++)
+      if (step_write && (b == int'(refine_kind) || !trial_done))
+        step_table[b] <= refine_value;
+  end
 
   // --------------------------------------------------------------------------
   // Gain measurement

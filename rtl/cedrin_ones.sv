@@ -44,7 +44,9 @@ module cedrin_ones #(
   // Levels
   // --------------------------------------------------------------------------
   // Every operand is COUNT bits wide. No operand can exceed the sum of all,
-  // which is at most WIDTH, so a carry shifted up never loses a bit.
+  // which is at most WIDTH, so a carry shifted up never loses a bit. A level
+  // lists its sums ahead of its carries, so the next level's counters take
+  // operands of one weight.
 
   // split_var lets Verilator order the levels instead of the whole array
   wire [COUNT-1:0] level [LEVELS+1][WIDTH] /* verilator split_var */;
@@ -61,8 +63,8 @@ module cedrin_ones #(
       wire [COUNT-1:0] a = level[l][3*g];
       wire [COUNT-1:0] b = level[l][3*g+1];
       wire [COUNT-1:0] c = level[l][3*g+2];
-      assign level[l+1][2*g]   = a ^ b ^ c;
-      assign level[l+1][2*g+1] = ((a & b) | (a & c) | (b & c)) << 1;
+      assign level[l+1][g]   = a ^ b ^ c;
+      assign level[l+1][G+g] = ((a & b) | (a & c) | (b & c)) << 1;
     end
 
     for (genvar r = 0; r < N % 3; r++) begin : g_pass
