@@ -209,7 +209,7 @@ module cedrin_loop
   logic               divide_run, divide_run_next;
   logic [3:0]         divide_bit, divide_bit_next;
   logic [11:0]        divide_rest, divide_rest_next;
-  logic [13:0]        quotient, quotient_next;
+  logic [9:0]         quotient, quotient_next;
   logic [6:0]         settle, settle_next;
   logic               refine_armed, refine_armed_next, refine_up, refine_up_next;
   logic [2:0]         refine_kind, refine_kind_next;
@@ -284,7 +284,7 @@ module cedrin_loop
   logic [3:0]  gain_cycle;
   logic        gain_changed;
   logic [4:0]  ratio_taken;
-  logic [8:0]  scale_left;
+  logic [8:0]  scale;
   logic [10:0] kp_sum;
   logic [16:0] ki_sum;
   logic [9:0]  kp_high;
@@ -307,17 +307,16 @@ module cedrin_loop
   // out, and only the bits kept by the rounding shift are stored (3 and up
   // for Kp, 8 and up for Ki). The rounding half enters as a carry in the
   // cycle of its bit.
-  assign kp_sum = {1'b0, kp_high} + (scale_left[0] ? {1'b0, kp} : 11'd0) + 11'(gain_cycle == 4'd3);
-  assign ki_sum = {1'b0, ki_high} + (scale_left[0] ? {1'b0, ki} : 17'd0) + 17'(gain_cycle == 4'd8);
+  assign scale  = gain_scale(ratio_taken);
+  assign kp_sum = {1'b0, kp_high} + (scale[gain_cycle - 4'd1] ? {1'b0, kp} : 11'd0) + 11'(gain_cycle == 4'd3);
+  assign ki_sum = {1'b0, ki_high} + (scale[gain_cycle - 4'd1] ? {1'b0, ki} : 17'd0) + 17'(gain_cycle == 4'd8);
 
   always_ff @(posedge clk_fb)
     if (gain_cycle == 4'd0) begin
       ratio_taken <= ratio_applied;
-      scale_left  <= gain_scale(ratio_applied);
       kp_high     <= '0;
       ki_high     <= '0;
     end else if (gain_cycle != GAIN_ROUND) begin
-      scale_left        <= scale_left >> 1;
       {kp_high, kp_low} <= {kp_sum, kp_low[5:1]};
       {ki_high, ki_low} <= ki_sum;
     end
@@ -668,7 +667,7 @@ module cedrin_loop
   logic [9:0]         period_taps;
   logic [11:0]        rest_shifted, quotient_bit;
   logic [12:0]        rest_less;
-  logic [13:0]        quotient_with_bit;
+  logic [9:0]         quotient_with_bit;
   logic [9:0]         kp_from_quotient;
   logic               rest_fits;
   logic [1:0]         gain_quarter_now;
@@ -690,13 +689,15 @@ module cedrin_loop
   assign period_measured = $signed({1'b0, cal_sum + {4'd0, code}}) - $signed({1'b0, offset_sum});
   assign period_taps     = period_measured[9:0];
 
-  // one bit of 8192 / gain_sum
+  // One bit of 8192 / gain_sum. The division starts only with gain_sum at
+  // 9 or more, so the quotient is at most 910 and its four top bits, shifted
+  // out, are always 0.
   assign rest_shifted      = {divide_rest[10:0], divide_bit == 4'd13};
   assign rest_less         = {1'b0, rest_shifted} - {1'b0, gain_sum};
   assign rest_fits         = !rest_less[12];
   assign quotient_bit      = rest_fits ? rest_less[11:0] : rest_shifted;
-  assign quotient_with_bit = {quotient[12:0], rest_fits};
-  assign kp_from_quotient  = quotient_with_bit > 14'd1023 ? 10'd1023 : quotient_with_bit[9:0];
+  assign quotient_with_bit = {quotient[8:0], rest_fits};
+  assign kp_from_quotient  = quotient_with_bit;
 
   assign gain_quarter_now = counter[3:2];
 
