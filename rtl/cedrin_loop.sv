@@ -308,8 +308,8 @@ module cedrin_loop
   // for Kp, 8 and up for Ki). The rounding half enters as a carry in the
   // cycle of its bit.
   assign scale  = gain_scale(ratio_taken);
-  assign kp_sum = {1'b0, kp_high} + (scale[gain_cycle - 4'd1] ? {1'b0, kp} : 11'd0) + 11'(gain_cycle == 4'd3);
-  assign ki_sum = {1'b0, ki_high} + (scale[gain_cycle - 4'd1] ? {1'b0, ki} : 17'd0) + 17'(gain_cycle == 4'd8);
+  assign kp_sum = 11'(ripple_sum(24'(kp_high), scale[gain_cycle - 4'd1] ? 24'(kp) : 24'd0, gain_cycle == 4'd3));
+  assign ki_sum = 17'(ripple_sum(24'(ki_high), scale[gain_cycle - 4'd1] ? 24'(ki) : 24'd0, gain_cycle == 4'd8));
 
   always_ff @(posedge clk_fb)
     if (gain_cycle == 4'd0) begin
@@ -425,9 +425,10 @@ module cedrin_loop
   logic signed [12:0] step_moved;
 
   assign step_size  = step_up_any ? step_up_size : step_down_size;
-  assign step_moved = $signed({2'd0, integrator[I_WIDTH-1:STEP_SHIFT]}) +
-                      (step_up_any   ? -$signed({2'd0, step_size}) :
-                       step_down_any ?  $signed({2'd0, step_size}) : 13'sd0);
+  assign step_moved = 13'(ripple_sum(24'(integrator[I_WIDTH-1:STEP_SHIFT]),
+                                   step_up_any   ? ~24'(step_size) :
+                                   step_down_any ?  24'(step_size) : 24'd0,
+                                   step_up_any));
   assign base       = {{(SUM_WIDTH - I_WIDTH){1'b0}},
                        clamp_integrator({{(SUM_WIDTH - 13 - STEP_SHIFT){step_moved[12]}}, step_moved,
                                          integrator[STEP_SHIFT-1:0]})};
@@ -451,8 +452,8 @@ module cedrin_loop
   wide_t ki_digit [3], kp_digit [3];
   logic  top_one, top_two, top_negative;
 
-  assign ki_three     = ki_wide + (ki_wide <<< 1);
-  assign kp_three     = kp_wide + (kp_wide <<< 1);
+  assign ki_three     = ripple_sum(ki_wide, ki_wide <<< 1, 1'b0);
+  assign kp_three     = ripple_sum(kp_wide, kp_wide <<< 1, 1'b0);
   assign top_one      = code[4];
   assign top_two      = !code[5] && !code[4];
   assign top_negative = !code[6] && !code[5];
@@ -475,7 +476,7 @@ module cedrin_loop
   logic  correcting;
 
   assign correcting           = stepping && counter != 12'd0;
-  assign proportional_operand = correcting ? wide_t'({fine, {(FRAC - 3){1'b0}}}) - proportional_previous + HALF
+  assign proportional_operand = correcting ? ripple_sum({6'd0, {1'b0, fine} + 8'd4, 10'd0}, ~proportional_previous, 1'b1)
                                            : HALF;
 
   // the late sums
@@ -529,10 +530,11 @@ module cedrin_loop
 
   // The step down rounds -d as ~d + 1 + half, so its carry out of the
   // dropped bits comes one count earlier
-  assign refine_difference = $signed({1'b0, refine_before}) - $signed({1'b0, integrator});
+  assign refine_difference = (I_WIDTH + 1)'(ripple_sum(24'(refine_before), ~24'(integrator), 1'b1));
   assign refine_signed     = refine_up ? refine_difference : ~refine_difference;
   assign refine_carry      = refine_signed[STEP_SHIFT-1] || (!refine_up && &refine_signed[STEP_SHIFT-2:0]);
-  assign refine_rounded    = 13'(refine_signed >>> STEP_SHIFT) + 13'(refine_carry);
+  assign refine_rounded    = 13'(ripple_sum({{12{refine_signed[I_WIDTH]}}, refine_signed[I_WIDTH:STEP_SHIFT]},
+                                        24'd0, refine_carry));
   assign refine_valid      = refine_rounded >= 16 && refine_rounded <= 2032;
   assign refine_value      = refine_rounded[10:0];
   assign refine_now        = update && settle == 7'd1 && refine_armed && lock_detected;
@@ -592,7 +594,7 @@ module cedrin_loop
 
   assign good         = (error > -8'sd4) && (error < 8'sd4);
   assign saturated    = (code == 7'd0) || (code == 7'd64);
-  assign lock_counted = {1'b0, lock_run} + 17'd1;
+  assign lock_counted = 17'(ripple_sum(24'(lock_run), 24'd0, 1'b1));
   assign lock_reached = good && lock_counted >= {1'b0, lock_count};
   assign lost         = tracking && update &&
                         ((saturated && saturated_run >= 3'd3) ||
@@ -693,7 +695,7 @@ module cedrin_loop
   // 9 or more, so the quotient is at most 910 and its four top bits, shifted
   // out, are always 0.
   assign rest_shifted      = {divide_rest[10:0], divide_bit == 4'd13};
-  assign rest_less         = {1'b0, rest_shifted} - {1'b0, gain_sum};
+  assign rest_less         = 13'(ripple_sum(24'(rest_shifted), ~{12'd0, gain_sum}, 1'b1));
   assign rest_fits         = !rest_less[12];
   assign quotient_bit      = rest_fits ? rest_less[11:0] : rest_shifted;
   assign quotient_with_bit = {quotient[8:0], rest_fits};

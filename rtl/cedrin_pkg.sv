@@ -84,4 +84,20 @@ package cedrin_pkg;
     endcase
   endfunction
 
+  // --------------------------------------------------------------------------
+  // Ripple-carry sum
+  // --------------------------------------------------------------------------
+  // For sums that have most of a cycle to settle. Yosys maps + to a
+  // lookahead carry tree of about twice the cells. Callers size the
+  // operands and the result; the unused top bits fall away in synthesis.
+
+  function automatic logic [23:0] ripple_sum(input logic [23:0] a, input logic [23:0] b, input logic carry);
+    logic c;
+    c = carry;
+    for (int i = 0; i < 24; i++) begin
+      ripple_sum[i] = a[i] ^ b[i] ^ c;
+      c             = (a[i] & b[i]) | (a[i] & c) | (b[i] & c);
+    end
+  endfunction
+
 endpackage
