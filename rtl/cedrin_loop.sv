@@ -346,7 +346,6 @@ module cedrin_loop
   logic        tracking, acquiring, stepping, loop_closed, update;
   logic        lock_detected, good, settled;
   logic [15:0] lock_run;
-  logic [10:0] step_up_size, step_down_size;
   logic        drift_up, drift_down, rail_up, rail_down, trial_up, trial_down;
   logic        step_up, step_down;
 
@@ -359,10 +358,8 @@ module cedrin_loop
 
   logic [2:0] kind_up, kind_down;
 
-  assign kind_up        = boundary_kind(coarse[3:0]);
-  assign kind_down      = boundary_kind(coarse[3:0] - 4'd1);
-  assign step_up_size   = trial_done ? step_table[kind_up]   : {band_step_seen, 4'd0};
-  assign step_down_size = trial_done ? step_table[kind_down] : {band_step_seen, 4'd0};
+  assign kind_up   = boundary_kind(coarse[3:0]);
+  assign kind_down = boundary_kind(coarse[3:0] - 4'd1);
 
   // Coarse steps in lock wait for a run of good samples, since a lone good
   // sample among wide ones says nothing about the frequency. The run is of
@@ -375,11 +372,12 @@ module cedrin_loop
   assign rail_up    = acquiring && settled && integrator == I_MAX && coarse != 5'd31;
   assign rail_down  = acquiring && settled && integrator == '0    && coarse != 5'd0;
   // The trial waits until the step lands TRIAL_MARGIN codes inside the centre
-  // window, so that drift tracking does not step straight back.
+  // window, so that drift tracking does not step straight back. Before the
+  // trial every boundary takes BAND_STEP.
   assign trial_up   = tracking && !trial_done && lock_detected && good_run && settled && coarse != 5'd31 &&
-                      {1'b0, fine} >= {1'b0, step_up_size[10:4]} + 8'(FINE_LOW) + 8'(TRIAL_MARGIN);
+                      {1'b0, fine} >= {1'b0, band_step_seen} + 8'(FINE_LOW) + 8'(TRIAL_MARGIN);
   assign trial_down = tracking && !trial_done && lock_detected && good_run && settled && coarse != 5'd0 &&
-                      {1'b0, fine} + {1'b0, step_down_size[10:4]} + 8'(TRIAL_MARGIN) <= 8'(FINE_HIGH);
+                      {1'b0, fine} + {1'b0, band_step_seen} + 8'(TRIAL_MARGIN) <= 8'(FINE_HIGH);
 
   // The PI update's integrator base follows a step before sample_valid,
   // which comes from the falling edge, is known; without it no update is
@@ -424,7 +422,7 @@ module cedrin_loop
   logic [10:0]        step_size;
   logic signed [12:0] step_moved;
 
-  assign step_size  = step_up_any ? step_up_size : step_down_size;
+  assign step_size  = !trial_done ? {band_step_seen, 4'd0} : step_table[step_up_any ? kind_up : kind_down];
   assign step_moved = 13'(ripple_sum(24'(integrator[I_WIDTH-1:STEP_SHIFT]),
                                    step_up_any   ? ~24'(step_size) :
                                    step_down_any ?  24'(step_size) : 24'd0,
