@@ -335,24 +335,25 @@ module cedrin_ctrl
   assign {coarse_ref, fine_ref, tdc_code_ref, integrator_ref, state_now, tdc_period_ref,
           kp_calibrated_ref, band_step_last_ref} = snapshot_ref;
 
-  always_comb
-    case (reg_addr)
-      ADDR_RATIO:          reg_rdata = {11'd0, ratio_ref};
-      ADDR_KP:             reg_rdata = {6'd0, kp_ref};
-      ADDR_KI:             reg_rdata = ki_ref;
-      ADDR_LOCK_COUNT:     reg_rdata = lock_count_ref;
-      ADDR_PRESET_COARSE:  reg_rdata = {11'd0, preset_coarse_ref};
-      ADDR_PRESET_FINE:    reg_rdata = {9'd0, preset_fine_ref};
-      ADDR_STATE:          reg_rdata = {13'd0, state_ref};
-      ADDR_STATUS:         reg_rdata = {8'd0, state_now, settings_busy, cal_fail, lol, lock};
-      ADDR_CODES:          reg_rdata = {1'b0, fine_ref, 3'd0, coarse_ref};
-      ADDR_TDC_CODE:       reg_rdata = {9'd0, tdc_code_ref};
-      ADDR_INTEGRATOR:     reg_rdata = {1'b0, integrator_ref};
-      ADDR_BAND_STEP:      reg_rdata = {9'd0, band_step_ref};
-      ADDR_TDC_PERIOD:     reg_rdata = {6'd0, tdc_period_ref};
-      ADDR_KP_CALIBRATED:  reg_rdata = {6'd0, kp_calibrated_ref};
-      ADDR_BAND_STEP_LAST: reg_rdata = {5'd0, band_step_last_ref};
-      default:             reg_rdata = 16'd0;
-    endcase
+  // AND-OR of one-hot selects, which maps to fewer cells than a case
+  function automatic logic [15:0] field(input logic selected, input logic [15:0] value);
+    return value & {16{selected}};
+  endfunction
+
+  assign reg_rdata = field(reg_addr == ADDR_RATIO,          {11'd0, ratio_ref}) |
+                     field(reg_addr == ADDR_KP,             {6'd0, kp_ref}) |
+                     field(reg_addr == ADDR_KI,             ki_ref) |
+                     field(reg_addr == ADDR_LOCK_COUNT,     lock_count_ref) |
+                     field(reg_addr == ADDR_PRESET_COARSE,  {11'd0, preset_coarse_ref}) |
+                     field(reg_addr == ADDR_PRESET_FINE,    {9'd0, preset_fine_ref}) |
+                     field(reg_addr == ADDR_STATE,          {13'd0, state_ref}) |
+                     field(reg_addr == ADDR_STATUS,         {8'd0, state_now, settings_busy, cal_fail, lol, lock}) |
+                     field(reg_addr == ADDR_CODES,          {1'b0, fine_ref, 3'd0, coarse_ref}) |
+                     field(reg_addr == ADDR_TDC_CODE,       {9'd0, tdc_code_ref}) |
+                     field(reg_addr == ADDR_INTEGRATOR,     {1'b0, integrator_ref}) |
+                     field(reg_addr == ADDR_BAND_STEP,      {9'd0, band_step_ref}) |
+                     field(reg_addr == ADDR_TDC_PERIOD,     {6'd0, tdc_period_ref}) |
+                     field(reg_addr == ADDR_KP_CALIBRATED,  {6'd0, kp_calibrated_ref}) |
+                     field(reg_addr == ADDR_BAND_STEP_LAST, {5'd0, band_step_last_ref});
 
 endmodule

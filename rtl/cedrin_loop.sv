@@ -399,10 +399,13 @@ module cedrin_loop
 
   typedef logic signed [SUM_WIDTH-1:0] wide_t;
 
+  // The selections of the PI update are AND-OR terms with one-hot selects,
+  // which ABC maps to fewer cells than the same choice as a case or ?: chain.
   function automatic logic [I_WIDTH-1:0] clamp_integrator(input wide_t value);
-    return value < 0         ? '0 :
-           value > SUM_I_MAX ? I_MAX :
-                               value[I_WIDTH-1:0];
+    logic low, high;
+    low  = value < 0;
+    high = !low && value > SUM_I_MAX;
+    return (value[I_WIDTH-1:0] & {I_WIDTH{!low && !high}}) | (I_MAX & {I_WIDTH{high}});
   endfunction
 
   function automatic logic [6:0] clamp_fine(input logic signed [SUM_WIDTH-FRAC:0] value);
@@ -422,7 +425,14 @@ module cedrin_loop
   logic [10:0]        step_size;
   logic signed [12:0] step_moved;
 
-  assign step_size  = !trial_done ? {band_step_seen, 4'd0} : step_table[step_up_any ? kind_up : kind_down];
+  logic [2:0] step_kind;
+
+  assign step_kind = step_up_any ? kind_up : kind_down;
+  always_comb begin
+    step_size = {band_step_seen, 4'd0} & {11{!trial_done}};
+    for (int b = 0; b < KINDS; b++)
+      step_size = step_size | (step_table[b] & {11{trial_done && step_kind == 3'(b)}});
+  end
   assign step_moved = 13'(ripple_sum(24'(integrator[I_WIDTH-1:STEP_SHIFT]),
                                    step_up_any   ? ~24'(step_size) :
                                    step_down_any ?  24'(step_size) : 24'd0,
@@ -438,12 +448,8 @@ module cedrin_loop
   // is then -2 X to 2 X, a negative one inverted, and the 1 that completes
   // the negation goes in bit 0 of the middle digit's term, always 0 there.
   function automatic wide_t multiple(input wide_t x, input wide_t x3, input logic [1:0] digit);
-    case (digit)
-      2'd0:    return '0;
-      2'd1:    return x;
-      2'd2:    return x <<< 1;
-      default: return x3;
-    endcase
+    return (x & {SUM_WIDTH{digit == 2'd1}}) | ((x <<< 1) & {SUM_WIDTH{digit == 2'd2}}) |
+           (x3 & {SUM_WIDTH{digit == 2'd3}});
   endfunction
 
   wide_t ki_three, kp_three, ki_top, kp_top;
@@ -460,8 +466,8 @@ module cedrin_loop
   assign kp_digit[0] = multiple(kp_wide, kp_three, code[1:0]);
   assign ki_digit[1] = (multiple(ki_wide, ki_three, code[3:2]) <<< 2) | wide_t'(top_negative);
   assign kp_digit[1] = (multiple(kp_wide, kp_three, code[3:2]) <<< 2) | wide_t'(top_negative);
-  assign ki_top      = top_one ? ki_wide : top_two ? ki_wide <<< 1 : '0;
-  assign kp_top      = top_one ? kp_wide : top_two ? kp_wide <<< 1 : '0;
+  assign ki_top      = (ki_wide & {SUM_WIDTH{top_one}}) | ((ki_wide <<< 1) & {SUM_WIDTH{top_two}});
+  assign kp_top      = (kp_wide & {SUM_WIDTH{top_one}}) | ((kp_wide <<< 1) & {SUM_WIDTH{top_two}});
   assign ki_digit[2] = top_negative ? ~(ki_top <<< 4) : ki_top <<< 4;
   assign kp_digit[2] = top_negative ? ~(kp_top <<< 4) : kp_top <<< 4;
 
