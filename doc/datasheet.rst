@@ -1164,11 +1164,13 @@ of toggles. The flow's ``make lvs`` fails as installed and was not run.
 The flow bench (``python3 -m cedrin.flow_bench``, or ``make flow``) runs the
 script and times the routed netlist with its extracted parasitics in OpenSTA,
 one Liberty corner at a time. The table gives its figures from one run on
-one core outside signoff, on the logic of commit 5ac9ae5 with the
-constraints of commit 13ab448 (8,727 cells after synthesis). The run took
-1,666 s of CPU. The worst setup slack reads 0.000 ns at both corners because
-OpenSTA reports the borrowing latch's own path at zero slack and passes the
-borrowed time on to the paths after it.
+one core outside signoff, on the logic of commit 428c474 with the
+constraints of commit 13ab448 (6,987 cells after synthesis). The run took
+1,995 s of CPU, over the 25 minutes planned by the review of Releases 2 and 3
+(RV21), because detailed routing needed five passes (1,523 s). The worst
+setup slack reads 0.000 ns at both corners because OpenSTA reports the
+borrowing latch's own path at zero slack and passes the borrowed time on to
+the paths after it.
 
 .. list-table::
    :header-rows: 1
@@ -1183,7 +1185,7 @@ borrowed time on to the paths after it.
      - 0.000
      - at least 0
    * - Worst hold slack, slow corner (ns)
-     - 0.041
+     - 0.040
      - at least 0
    * - Worst setup slack, fast corner (ns)
      - 0.000
@@ -1195,13 +1197,14 @@ borrowed time on to the paths after it.
      - 5
      - at least 5
    * - Power at 250 MHz, typical Liberty corner (mW)
-     - 0.864
+     - 0.786
      -
 
 The logic synthesised to 15,497 cells before the band-step table was reduced
 to five kinds of boundary, the integrator to 13 fraction bits and the gain
-multiples to registers, and the flow bench then took 57 minutes of CPU
-(note "Logic: cell count at synthesis"). The setup rows were first met at
+multiples to registers, and the flow bench then took 57 minutes of CPU. At
+8,727 cells (commit 5ac9ae5) it took 1,666 s (note "Logic: cell count at
+synthesis"). The setup rows were first met at
 the third attempt (note "Flow: half-cycle paths from the TDC sample miss
 the DIV low time"). Full-adder extraction is off in the flow, because the
 kit's adder cells fixed the decoder's tree and the prefix adders into ripple

@@ -133,3 +133,35 @@ should be counted again before it is committed. The storage is 459 flops
 with reset, 395 without and 64 latches. The register crossing and the
 read-back snapshot keep their two copies each, because the register port
 is read without a strobe and written at any time.
+
+## 3. Routed run
+
+The flow bench (`OMP_NUM_THREADS=1 taskset -c 7 python3 -m
+cedrin.flow_bench`, outside signoff, one thread) ran once on the logic of
+428c474. Its six flow rows are met: no violations after detailed routing,
+worst setup slack 0.000 ns at the slow and the fast corner (the borrowing
+latch's own path), worst hold slack 0.040 ns slow and 0.018 ns fast, and a
+5% derate. Power at the typical corner is 0.786 mW against 0.864 mW at
+5ac9ae5.
+
+The run took 1,995 s of CPU, more than the 1,666 s at 8,727 cells and over
+the 25 minutes of RV21. The table gives the CPU of each stage, user and
+system time from the flow's logs.
+
+| Stage | CPU (s) |
+|---|---|
+| synthesis | 24 |
+| floorplan, tap cells and power grid | 25 |
+| placement | 68 |
+| clock tree | 44 |
+| global route | 224 |
+| detailed route | 1,523 |
+| fill, merge and final report | 54 |
+
+Detailed routing took five passes, with 1,475, 143, 131, 1 and 0
+violations after each. Fewer cells did not bring the routing time down. A
+likely reason is that the core area shrinks with the cell count at the
+fixed 45% utilization, so the routing density stays about the same, but
+this was not checked. The earlier run's CPU by stage was not recorded, so
+its passes cannot be compared.
+
