@@ -120,16 +120,17 @@ module cedrin_ctrl
   // with the acknowledge toggle, and the hold register changes only after the
   // answer is back. Writes that arrive during a transfer leave it pending, so
   // the last value written always reaches the loop. Commands are held as
-  // pending bits and cross as toggles within the same copy.
+  // pending bits and cross as toggles within the same copy. A write of RATIO,
+  // KP or KI crosses the same way and starts a new round of the preset gains.
 
-  localparam int SETTINGS_WIDTH = 5 + 10 + 16 + 16 + 5 + 7 + 3 + 7 + 3;
+  localparam int SETTINGS_WIDTH = 5 + 10 + 16 + 16 + 5 + 7 + 3 + 7 + 4;
   localparam logic [SETTINGS_WIDTH-1:0] SETTINGS_RESET = {
     RESET_RATIO, RESET_KP, RESET_KI, RESET_LOCK_COUNT,
-    RESET_COARSE, RESET_FINE, RESET_STATE, RESET_BAND_STEP, 3'b000};
+    RESET_COARSE, RESET_FINE, RESET_STATE, RESET_BAND_STEP, 4'b0000};
 
   logic                      write_any, write_control, transfer_idle, transfer_start;
   logic                      settings_pending, settings_busy;
-  logic [2:0]                command_written, command_pending, command_toggle;
+  logic [3:0]                command_written, command_pending, command_toggle;
   logic                      settings_request, settings_acknowledge;
   logic                      acknowledge_ref_side, request_fb_side;
   logic [SETTINGS_WIDTH-1:0] settings_ref, settings_hold, settings_fb;
@@ -137,12 +138,14 @@ module cedrin_ctrl
   logic [9:0]                kp_fb;
   logic [15:0]               ki_fb, lock_count_fb;
   logic [6:0]                preset_fine_fb, band_step_fb;
-  logic [2:0]                state_fb, command_fb, command_done;
+  logic [2:0]                state_fb;
+  logic [3:0]                command_fb, command_done;
 
   assign write_control   = reg_we && reg_addr == ADDR_CONTROL;
   assign write_any       = (reg_we && reg_addr <= ADDR_CONTROL) || write_band_step;
-  assign command_written = write_control ? {reg_wdata[CONTROL_RESTART], reg_wdata[CONTROL_CLEAR_LOL],
-                                            reg_wdata[CONTROL_RELOAD]} : 3'b000;
+  assign command_written = {write_ratio || write_kp || write_ki,
+                            write_control ? {reg_wdata[CONTROL_RESTART], reg_wdata[CONTROL_CLEAR_LOL],
+                                             reg_wdata[CONTROL_RELOAD]} : 3'b000};
   assign transfer_idle   = settings_request == acknowledge_ref_side;
   assign transfer_start  = transfer_idle && settings_pending;
   assign settings_busy   = settings_pending || !transfer_idle;
@@ -154,8 +157,8 @@ module cedrin_ctrl
   always_ff @(posedge clk_ref or posedge reset_ref)
     if (reset_ref) begin
       settings_pending <= 1'b0;
-      command_pending  <= 3'b000;
-      command_toggle   <= 3'b000;
+      command_pending  <= '0;
+      command_toggle   <= '0;
       settings_request <= 1'b0;
     end else begin
       settings_pending <= write_any || (settings_pending && !transfer_idle);
@@ -163,12 +166,13 @@ module cedrin_ctrl
         settings_request <= !settings_request;
         command_toggle   <= command_toggle ^ command_pending;
       end
-      command_pending <= (transfer_start ? 3'b000 : command_pending) | command_written;
+      command_pending <= (transfer_start ? 4'b0000 : command_pending) | command_written;
     end
 
-  cedrin_reg #(.WIDTH(SETTINGS_WIDTH), .RESET(SETTINGS_RESET)) settings_hold_reg (
-    .clk(clk_ref), .reset(reset_ref), .enable(transfer_start),
-    .d(settings_ref), .q(settings_hold));
+  // no reset, since clk_fb reads the hold register only after a transfer
+  always_ff @(posedge clk_ref)
+    if (transfer_start)
+      settings_hold <= settings_ref;
 
   cedrin_sync settings_request_sync (
     .clk(clk_fb), .reset(reset_fb), .d(settings_request), .q(request_fb_side));
@@ -176,7 +180,7 @@ module cedrin_ctrl
   always_ff @(posedge clk_fb or posedge reset_fb)
     if (reset_fb) begin
       settings_acknowledge <= 1'b0;
-      command_done         <= 3'b000;
+      command_done         <= '0;
     end else begin
       settings_acknowledge <= request_fb_side;
       command_done         <= command_fb;
@@ -232,8 +236,7 @@ module cedrin_ctrl
     .RESET_KI        (RESET_KI),
     .RESET_COARSE    (RESET_COARSE),
     .RESET_FINE      (RESET_FINE),
-    .RESET_STATE     (RESET_STATE),
-    .RESET_BAND_STEP (RESET_BAND_STEP)
+    .RESET_STATE     (RESET_STATE)
   ) loop (
     .clk_fb,
     .reset               (reset_fb),
@@ -250,6 +253,7 @@ module cedrin_ctrl
     .reload              (command_fb[0] != command_done[0]),
     .clear_lol           (command_fb[1] != command_done[1]),
     .restart             (command_fb[2] != command_done[2]),
+    .gains_new           (command_fb[3] != command_done[3]),
     .coarse,
     .fine,
     .div_p,
@@ -279,6 +283,9 @@ module cedrin_ctrl
   // A request and acknowledge pair of toggles runs freely between the
   // domains. clk_fb copies its values when a request arrives, and clk_ref
   // takes the copy once the acknowledge is back, so a word is never torn.
+  // The request leaves reset raised, so clk_ref keeps its reset values until
+  // the first copy made after reset has come back, and the clk_fb copy
+  // needs no reset.
 
   localparam logic [3:0] LOOP_STATE_RESET = RESET_STATE == STATE_START ? LOOP_RESTART :
                                             RESET_STATE == STATE_TRACK ? LOOP_TRACK : LOOP_HOLD;
@@ -297,17 +304,16 @@ module cedrin_ctrl
     else
       acknowledge <= request_fb;
 
-  cedrin_reg #(.WIDTH(SNAPSHOT_WIDTH), .RESET(SNAPSHOT_RESET)) snapshot_fb_reg (
-    .clk(clk_fb), .reset(reset_fb), .enable(request_fb != acknowledge),
-    .d({coarse, fine, tdc_code, integrator_readback, loop_state, tdc_period, kp_calibrated,
-        band_step_last}),
-    .q(snapshot_fb));
+  always_ff @(posedge clk_fb)
+    if (request_fb != acknowledge)
+      snapshot_fb <= {coarse, fine, tdc_code, integrator_readback, loop_state, tdc_period,
+                      kp_calibrated, band_step_last};
 
   cedrin_sync acknowledge_sync (.clk(clk_ref), .reset(reset_ref), .d(acknowledge), .q(acknowledge_ref));
 
   always_ff @(posedge clk_ref or posedge reset_ref)
     if (reset_ref)
-      request <= 1'b0;
+      request <= 1'b1;
     else if (acknowledge_ref == request)
       request <= !request;
 
@@ -329,24 +335,25 @@ module cedrin_ctrl
   assign {coarse_ref, fine_ref, tdc_code_ref, integrator_ref, state_now, tdc_period_ref,
           kp_calibrated_ref, band_step_last_ref} = snapshot_ref;
 
-  always_comb
-    case (reg_addr)
-      ADDR_RATIO:          reg_rdata = {11'd0, ratio_ref};
-      ADDR_KP:             reg_rdata = {6'd0, kp_ref};
-      ADDR_KI:             reg_rdata = ki_ref;
-      ADDR_LOCK_COUNT:     reg_rdata = lock_count_ref;
-      ADDR_PRESET_COARSE:  reg_rdata = {11'd0, preset_coarse_ref};
-      ADDR_PRESET_FINE:    reg_rdata = {9'd0, preset_fine_ref};
-      ADDR_STATE:          reg_rdata = {13'd0, state_ref};
-      ADDR_STATUS:         reg_rdata = {8'd0, state_now, settings_busy, cal_fail, lol, lock};
-      ADDR_CODES:          reg_rdata = {1'b0, fine_ref, 3'd0, coarse_ref};
-      ADDR_TDC_CODE:       reg_rdata = {9'd0, tdc_code_ref};
-      ADDR_INTEGRATOR:     reg_rdata = {1'b0, integrator_ref};
-      ADDR_BAND_STEP:      reg_rdata = {9'd0, band_step_ref};
-      ADDR_TDC_PERIOD:     reg_rdata = {6'd0, tdc_period_ref};
-      ADDR_KP_CALIBRATED:  reg_rdata = {6'd0, kp_calibrated_ref};
-      ADDR_BAND_STEP_LAST: reg_rdata = {5'd0, band_step_last_ref};
-      default:             reg_rdata = 16'd0;
-    endcase
+  // AND-OR of one-hot selects, which maps to fewer cells than a case
+  function automatic logic [15:0] field(input logic selected, input logic [15:0] value);
+    return value & {16{selected}};
+  endfunction
+
+  assign reg_rdata = field(reg_addr == ADDR_RATIO,          {11'd0, ratio_ref}) |
+                     field(reg_addr == ADDR_KP,             {6'd0, kp_ref}) |
+                     field(reg_addr == ADDR_KI,             ki_ref) |
+                     field(reg_addr == ADDR_LOCK_COUNT,     lock_count_ref) |
+                     field(reg_addr == ADDR_PRESET_COARSE,  {11'd0, preset_coarse_ref}) |
+                     field(reg_addr == ADDR_PRESET_FINE,    {9'd0, preset_fine_ref}) |
+                     field(reg_addr == ADDR_STATE,          {13'd0, state_ref}) |
+                     field(reg_addr == ADDR_STATUS,         {8'd0, state_now, settings_busy, cal_fail, lol, lock}) |
+                     field(reg_addr == ADDR_CODES,          {1'b0, fine_ref, 3'd0, coarse_ref}) |
+                     field(reg_addr == ADDR_TDC_CODE,       {9'd0, tdc_code_ref}) |
+                     field(reg_addr == ADDR_INTEGRATOR,     {1'b0, integrator_ref}) |
+                     field(reg_addr == ADDR_BAND_STEP,      {9'd0, band_step_ref}) |
+                     field(reg_addr == ADDR_TDC_PERIOD,     {6'd0, tdc_period_ref}) |
+                     field(reg_addr == ADDR_KP_CALIBRATED,  {6'd0, kp_calibrated_ref}) |
+                     field(reg_addr == ADDR_BAND_STEP_LAST, {5'd0, band_step_last_ref});
 
 endmodule

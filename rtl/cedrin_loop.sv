@@ -12,8 +12,7 @@ module cedrin_loop
   parameter logic [15:0] RESET_KI        = 16'd64,
   parameter logic [4:0]  RESET_COARSE    = 5'd0,
   parameter logic [6:0]  RESET_FINE      = 7'd114,
-  parameter logic [2:0]  RESET_STATE     = STATE_START,
-  parameter logic [6:0]  RESET_BAND_STEP = 7'd64
+  parameter logic [2:0]  RESET_STATE     = STATE_START
 ) (
   input  logic        clk_fb,
   input  logic        reset,
@@ -31,6 +30,7 @@ module cedrin_loop
   input  logic        reload,
   input  logic        clear_lol,
   input  logic        restart,
+  input  logic        gains_new,
 
   output logic [4:0]  coarse,
   output logic [6:0]  fine,
@@ -91,7 +91,6 @@ module cedrin_loop
   localparam logic signed [SUM_WIDTH-1:0] HALF         = SUM_WIDTH'(1) << (FRAC - 1);
   localparam logic [GAIN_WIDTH-1:0]       KP_EFF_RESET = kp_preset(RESET_KP, gain_scale(RESET_RATIO));
   localparam logic [GAIN_WIDTH-1:0]       KI_EFF_RESET = ki_preset(RESET_KI, gain_scale(RESET_RATIO));
-  localparam logic [10:0]                 STEP_RESET   = {RESET_BAND_STEP, 4'd0};
   localparam logic [3:0]                  STATE_RESET  = RESET_STATE == STATE_START ? LOOP_RESTART :
                                                          RESET_STATE == STATE_TRACK ? LOOP_TRACK : LOOP_HOLD;
 
@@ -171,9 +170,9 @@ module cedrin_loop
   logic [6:0]         fine_next;
   logic [I_WIDTH-1:0] integrator, integrator_next;
   logic [2:0]         mode_applied;
-  logic [10:0]        step_table      [KINDS];
-  logic [10:0]        step_table_next [KINDS];
-  logic [KINDS-1:0]   step_measured, step_measured_next;
+  logic [10:0]        step_table [KINDS];
+  logic [6:0]         band_step_seen;
+  logic               step_write;
 
   cedrin_reg #(.WIDTH(4), .RESET(STATE_RESET)) state_reg (
     .clk(clk_fb), .reset, .enable(1'b1), .d(state_next), .q(state));
@@ -193,11 +192,6 @@ module cedrin_loop
   cedrin_reg #(.WIDTH(3), .RESET(RESET_STATE)) mode_reg (
     .clk(clk_fb), .reset, .enable(1'b1), .d(mode), .q(mode_applied));
 
-  for (genvar b = 0; b < KINDS; b++) begin : gen_step_table
-    cedrin_reg #(.WIDTH(11), .RESET(STEP_RESET)) step_reg (
-      .clk(clk_fb), .reset, .enable(1'b1), .d(step_table_next[b]), .q(step_table[b]));
-  end
-
   assign div_p = ratio_applied[3:0];
 
   // Working registers, all zero at reset
@@ -215,7 +209,7 @@ module cedrin_loop
   logic               divide_run, divide_run_next;
   logic [3:0]         divide_bit, divide_bit_next;
   logic [11:0]        divide_rest, divide_rest_next;
-  logic [13:0]        quotient, quotient_next;
+  logic [9:0]         quotient, quotient_next;
   logic [6:0]         settle, settle_next;
   logic               refine_armed, refine_armed_next, refine_up, refine_up_next;
   logic [2:0]         refine_kind, refine_kind_next;
@@ -238,7 +232,6 @@ module cedrin_loop
       refine_armed   <= 1'b0;
       trial_done     <= 1'b0;
       band_step_last <= '0;
-      step_measured  <= '0;
     end else begin
       counter        <= counter_next;
       phase          <= phase_next;
@@ -253,7 +246,6 @@ module cedrin_loop
       refine_armed   <= refine_armed_next;
       trial_done     <= trial_done_next;
       band_step_last <= band_step_last_next;
-      step_measured  <= step_measured_next;
     end
 
   // Data registers, each written by the sequencer before it is read, so
@@ -283,24 +275,25 @@ module cedrin_loop
   // measured at the ratio in use, and its Ki is exactly Kp/32.
   //
   // The preset products are formed one bit of the scale a cycle. A round
-  // takes its operands in its first cycle and starts again whenever the
-  // ratio or a preset gain changes, so the loop has the new gains
+  // takes the scale in its first cycle and starts again whenever the ratio
+  // changes or RATIO, KP or KI is written, so the loop has the new gains
   // GAIN_ROUND cycles after the last change.
 
   localparam logic [3:0] GAIN_ROUND = 4'd10;
 
-  logic [3:0]            gain_cycle;
-  logic                  gain_changed;
-  logic [4:0]            ratio_taken;
-  logic [9:0]            kp_taken;
-  logic [15:0]           ki_taken;
-  logic [8:0]            scale_left;
-  logic [18:0]           kp_shifted, kp_product;
-  logic [24:0]           ki_shifted, ki_product;
-  logic [GAIN_WIDTH-1:0] kp_wanted, ki_wanted, kp_eff, ki_eff;
+  logic [3:0]  gain_cycle;
+  logic        gain_changed;
+  logic [4:0]  ratio_taken;
+  logic [8:0]  scale;
+  logic [10:0] kp_sum;
+  logic [16:0] ki_sum;
+  logic [9:0]  kp_high;
+  logic [5:0]  kp_low;
+  logic [15:0] ki_high;
+  logic        ki_low;
 
-  // the operands taken are unknown only before the first cycle of the first round
-  assign gain_changed = gain_cycle != 4'd0 && (ratio_taken != ratio_applied || kp_taken != kp || ki_taken != ki);
+  // the ratio taken is unknown only before the first cycle of the first round
+  assign gain_changed = gain_cycle != 4'd0 && (ratio_taken != ratio_applied || gains_new);
 
   always_ff @(posedge clk_fb or posedge reset)
     if (reset)
@@ -310,31 +303,29 @@ module cedrin_loop
     else if (gain_cycle != GAIN_ROUND)
       gain_cycle <= gain_cycle + 4'd1;
 
-  // products rounded to 2^-13 fine codes, from 2^-16 and 2^-21
+  // Shift and add, low scale bit first. Each cycle shifts one product bit
+  // out, and only the bits kept by the rounding shift are stored (3 and up
+  // for Kp, 8 and up for Ki). The rounding half enters as a carry in the
+  // cycle of its bit.
+  assign scale  = gain_scale(ratio_taken);
+  assign kp_sum = 11'(ripple_sum(24'(kp_high), scale[gain_cycle - 4'd1] ? 24'(kp) : 24'd0, gain_cycle == 4'd3));
+  assign ki_sum = 17'(ripple_sum(24'(ki_high), scale[gain_cycle - 4'd1] ? 24'(ki) : 24'd0, gain_cycle == 4'd8));
+
   always_ff @(posedge clk_fb)
     if (gain_cycle == 4'd0) begin
       ratio_taken <= ratio_applied;
-      kp_taken    <= kp;
-      ki_taken    <= ki;
-      scale_left  <= gain_scale(ratio_applied);
-      kp_shifted  <= 19'(kp);
-      ki_shifted  <= 25'(ki);
-      kp_product  <= 19'd4;
-      ki_product  <= 25'd128;
+      kp_high     <= '0;
+      ki_high     <= '0;
     end else if (gain_cycle != GAIN_ROUND) begin
-      scale_left <= scale_left >> 1;
-      kp_shifted <= kp_shifted << 1;
-      ki_shifted <= ki_shifted << 1;
-      if (scale_left[0]) begin
-        kp_product <= kp_product + kp_shifted;
-        ki_product <= ki_product + ki_shifted;
-      end
+      {kp_high, kp_low} <= {kp_sum, kp_low[5:1]};
+      {ki_high, ki_low} <= ki_sum;
     end
 
-  logic gain_load;
+  logic                  gain_load;
+  logic [GAIN_WIDTH-1:0] kp_wanted, ki_wanted, kp_eff, ki_eff;
 
-  assign kp_wanted = calibrated ? {2'd0, kp_calibrated, 5'd0} : GAIN_WIDTH'(kp_product >> 3);
-  assign ki_wanted = calibrated ? {7'd0, kp_calibrated}       : GAIN_WIDTH'(ki_product >> 8);
+  assign kp_wanted = calibrated ? {2'd0, kp_calibrated, 5'd0} : {1'b0, kp_high, kp_low};
+  assign ki_wanted = calibrated ? {7'd0, kp_calibrated}       : {ki_high, ki_low};
   assign gain_load = calibrated || (gain_cycle == GAIN_ROUND && !gain_changed);
 
   cedrin_reg #(.WIDTH(GAIN_WIDTH), .RESET(KP_EFF_RESET)) kp_eff_reg (
@@ -355,7 +346,6 @@ module cedrin_loop
   logic        tracking, acquiring, stepping, loop_closed, update;
   logic        lock_detected, good, settled;
   logic [15:0] lock_run;
-  logic [10:0] step_up_size, step_down_size;
   logic        drift_up, drift_down, rail_up, rail_down, trial_up, trial_down;
   logic        step_up, step_down;
 
@@ -368,10 +358,8 @@ module cedrin_loop
 
   logic [2:0] kind_up, kind_down;
 
-  assign kind_up        = boundary_kind(coarse[3:0]);
-  assign kind_down      = boundary_kind(coarse[3:0] - 4'd1);
-  assign step_up_size   = step_table[kind_up];
-  assign step_down_size = step_table[kind_down];
+  assign kind_up   = boundary_kind(coarse[3:0]);
+  assign kind_down = boundary_kind(coarse[3:0] - 4'd1);
 
   // Coarse steps in lock wait for a run of good samples, since a lone good
   // sample among wide ones says nothing about the frequency. The run is of
@@ -384,11 +372,12 @@ module cedrin_loop
   assign rail_up    = acquiring && settled && integrator == I_MAX && coarse != 5'd31;
   assign rail_down  = acquiring && settled && integrator == '0    && coarse != 5'd0;
   // The trial waits until the step lands TRIAL_MARGIN codes inside the centre
-  // window, so that drift tracking does not step straight back.
+  // window, so that drift tracking does not step straight back. Before the
+  // trial every boundary takes BAND_STEP.
   assign trial_up   = tracking && !trial_done && lock_detected && good_run && settled && coarse != 5'd31 &&
-                      {1'b0, fine} >= {1'b0, step_up_size[10:4]} + 8'(FINE_LOW) + 8'(TRIAL_MARGIN);
+                      {1'b0, fine} >= {1'b0, band_step_seen} + 8'(FINE_LOW) + 8'(TRIAL_MARGIN);
   assign trial_down = tracking && !trial_done && lock_detected && good_run && settled && coarse != 5'd0 &&
-                      {1'b0, fine} + {1'b0, step_down_size[10:4]} + 8'(TRIAL_MARGIN) <= 8'(FINE_HIGH);
+                      {1'b0, fine} + {1'b0, band_step_seen} + 8'(TRIAL_MARGIN) <= 8'(FINE_HIGH);
 
   // The PI update's integrator base follows a step before sample_valid,
   // which comes from the falling edge, is known; without it no update is
@@ -405,15 +394,18 @@ module cedrin_loop
   // --------------------------------------------------------------------------
   // I' = clamp(clamp(I + step) + Ki e) and fine = clamp(round(I' + Kp e)),
   // with e = code - 32. Only the code is late, so each product is a sum of
-  // the code's digits times multiples of the gain, and the base, -32 X and
-  // the rounding half go into one prepared operand.
+  // the code's digits times multiples of the gain, added in one carry-save
+  // sum to the integrator base or the rounding half.
 
   typedef logic signed [SUM_WIDTH-1:0] wide_t;
 
+  // The selections of the PI update are AND-OR terms with one-hot selects,
+  // which ABC maps to fewer cells than the same choice as a case or ?: chain.
   function automatic logic [I_WIDTH-1:0] clamp_integrator(input wide_t value);
-    return value < 0         ? '0 :
-           value > SUM_I_MAX ? I_MAX :
-                               value[I_WIDTH-1:0];
+    logic low, high;
+    low  = value < 0;
+    high = !low && value > SUM_I_MAX;
+    return (value[I_WIDTH-1:0] & {I_WIDTH{!low && !high}}) | (I_MAX & {I_WIDTH{high}});
   endfunction
 
   function automatic logic [6:0] clamp_fine(input logic signed [SUM_WIDTH-FRAC:0] value);
@@ -422,63 +414,74 @@ module cedrin_loop
                          value[6:0];
   endfunction
 
-  wide_t kp_wide, ki_wide, step_wide, base;
+  wide_t kp_wide, ki_wide, base;
 
   assign kp_wide  = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, kp_eff};
   assign ki_wide  = {{(SUM_WIDTH - GAIN_WIDTH){1'b0}}, ki_eff};
 
-  // one base, since the coarse step is decided ahead of the code
-  assign step_wide = step_up_any   ? -($signed({13'd0, step_up_size}) <<< STEP_SHIFT) :
-                     step_down_any ?   $signed({13'd0, step_down_size}) <<< STEP_SHIFT  : '0;
-  assign base      = {{(SUM_WIDTH - I_WIDTH){1'b0}},
-                      clamp_integrator({{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator} + step_wide)};
+  // One base, since the coarse step is decided ahead of the code. A band
+  // step has no bits below 2^-4 codes, so only the integrator's bits from
+  // there up enter the sum.
+  logic [10:0]        step_size;
+  logic signed [12:0] step_moved;
+
+  logic [2:0] step_kind;
+
+  assign step_kind = step_up_any ? kind_up : kind_down;
+  always_comb begin
+    step_size = {band_step_seen, 4'd0} & {11{!trial_done}};
+    for (int b = 0; b < KINDS; b++)
+      step_size = step_size | (step_table[b] & {11{trial_done && step_kind == 3'(b)}});
+  end
+  assign step_moved = 13'(ripple_sum(24'(integrator[I_WIDTH-1:STEP_SHIFT]),
+                                   step_up_any   ? ~24'(step_size) :
+                                   step_down_any ?  24'(step_size) : 24'd0,
+                                   step_up_any));
+  assign base       = {{(SUM_WIDTH - I_WIDTH){1'b0}},
+                       clamp_integrator({{(SUM_WIDTH - 13 - STEP_SHIFT){step_moved[12]}}, step_moved,
+                                         integrator[STEP_SHIFT-1:0]})};
 
   // Each product is taken in base-4 digits of the code: bits 1:0, 3:2 and
-  // 6:4, the last at most 4 since the code is at most 64. A digit selects a
-  // multiple 0 to 4 of the gain, and 3 X is the one that needs a sum.
-  function automatic wide_t multiple(input wide_t x, input wide_t x3, input logic [2:0] digit);
-    case (digit)
-      3'd0:    return '0;
-      3'd1:    return x;
-      3'd2:    return x <<< 1;
-      3'd3:    return x3;
-      default: return x <<< 2;
-    endcase
+  // 6:4. The low digits select a multiple 0 to 3 of the gain, and 3 X is
+  // the one that needs a sum. The top digit, at most 4 since the code is at
+  // most 64, is taken less 2, which brings in the -32 X of e. Its multiple
+  // is then -2 X to 2 X, a negative one inverted, and the 1 that completes
+  // the negation goes in bit 0 of the middle digit's term, always 0 there.
+  function automatic wide_t multiple(input wide_t x, input wide_t x3, input logic [1:0] digit);
+    return (x & {SUM_WIDTH{digit == 2'd1}}) | ((x <<< 1) & {SUM_WIDTH{digit == 2'd2}}) |
+           (x3 & {SUM_WIDTH{digit == 2'd3}});
   endfunction
 
-  wide_t ki_three, kp_three;
+  wide_t ki_three, kp_three, ki_top, kp_top;
   wide_t ki_digit [3], kp_digit [3];
+  logic  top_one, top_two, top_negative;
 
-  assign ki_three  = ki_wide + (ki_wide <<< 1);
-  assign kp_three  = kp_wide + (kp_wide <<< 1);
+  assign ki_three     = ripple_sum(ki_wide, ki_wide <<< 1, 1'b0);
+  assign kp_three     = ripple_sum(kp_wide, kp_wide <<< 1, 1'b0);
+  assign top_one      = code[4];
+  assign top_two      = !code[5] && !code[4];
+  assign top_negative = !code[6] && !code[5];
 
-  logic [2:0] digit [3];
+  assign ki_digit[0] = multiple(ki_wide, ki_three, code[1:0]);
+  assign kp_digit[0] = multiple(kp_wide, kp_three, code[1:0]);
+  assign ki_digit[1] = (multiple(ki_wide, ki_three, code[3:2]) <<< 2) | wide_t'(top_negative);
+  assign kp_digit[1] = (multiple(kp_wide, kp_three, code[3:2]) <<< 2) | wide_t'(top_negative);
+  assign ki_top      = (ki_wide & {SUM_WIDTH{top_one}}) | ((ki_wide <<< 1) & {SUM_WIDTH{top_two}});
+  assign kp_top      = (kp_wide & {SUM_WIDTH{top_one}}) | ((kp_wide <<< 1) & {SUM_WIDTH{top_two}});
+  assign ki_digit[2] = top_negative ? ~(ki_top <<< 4) : ki_top <<< 4;
+  assign kp_digit[2] = top_negative ? ~(kp_top <<< 4) : kp_top <<< 4;
 
-  assign digit[0] = {1'b0, code[1:0]};
-  assign digit[1] = {1'b0, code[3:2]};
-  assign digit[2] = code[6:4];
-
-  always_comb
-    for (int k = 0; k < 3; k++) begin
-      ki_digit[k]  = multiple(ki_wide, ki_three, digit[k]) <<< (2 * k);
-      kp_digit[k]  = multiple(kp_wide, kp_three, digit[k]) <<< (2 * k);
-    end
-
-  // prepared operands: base - 32 Ki for the integrator, base - 32 (Ki + Kp)
-  // + half for the control, and half - 32 Kp for the proportional term. In
-  // the cycle that corrects a coarse step the proportional sum is taken
-  // instead as fine / 8 + Kp (code - previous code), and the previous
-  // sample's Kp code is its proportional sum less the same prepared operand.
-  wide_t integral_prepared, proportional_prepared, proportional_operand;
-  wide_t proportional_previous;
+  // The integrator's sum starts from the base, and the proportional sum
+  // from the rounding half. In the cycle that corrects a coarse step the
+  // proportional sum is taken instead as fine / 8 + Kp (code - previous
+  // code), and the previous sample's Kp term is its proportional sum less
+  // the half.
+  wide_t proportional_operand, proportional_previous;
   logic  correcting;
 
-  assign integral_prepared     = base - (ki_wide <<< 5);
-  assign proportional_prepared = HALF - (kp_wide <<< 5);
-  assign correcting            = stepping && counter != 12'd0;
-  assign proportional_operand  = correcting ? wide_t'({fine, {(FRAC - 3){1'b0}}}) - proportional_previous +
-                                              proportional_prepared
-                                            : proportional_prepared;
+  assign correcting           = stepping && counter != 12'd0;
+  assign proportional_operand = correcting ? ripple_sum({6'd0, {1'b0, fine} + 8'd4, 10'd0}, ~proportional_previous, 1'b1)
+                                           : HALF;
 
   // the late sums
   wide_t              integrator_sum, proportional, control;
@@ -486,7 +489,7 @@ module cedrin_loop
   logic [6:0]         fine_pi;
 
   cedrin_add #(.WIDTH(SUM_WIDTH), .OPERANDS(4)) integral_add (
-    .a(integral_prepared), .b(ki_digit[0]), .c(ki_digit[1]), .d(ki_digit[2]), .sum(integrator_sum));
+    .a(base), .b(ki_digit[0]), .c(ki_digit[1]), .d(ki_digit[2]), .sum(integrator_sum));
   cedrin_add #(.WIDTH(SUM_WIDTH), .OPERANDS(4)) proportional_add (
     .a(proportional_operand), .b(kp_digit[0]), .c(kp_digit[1]), .d(kp_digit[2]), .sum(proportional));
 
@@ -523,17 +526,33 @@ module cedrin_loop
   // the step is the band step at that boundary. The first one measured also
   // replaces the nominal value at every boundary not yet measured.
 
-  logic signed [I_WIDTH:0] refine_difference;
-  logic signed [I_WIDTH:0] refine_rounded;
+  logic signed [I_WIDTH:0] refine_difference, refine_signed;
+  logic signed [12:0]      refine_rounded;
+  logic                    refine_carry;
   logic [10:0]             refine_value;
   logic                    refine_now, refine_valid;
 
-  assign refine_difference = refine_up ? $signed({1'b0, refine_before}) - $signed({1'b0, integrator}) :
-                                         $signed({1'b0, integrator}) - $signed({1'b0, refine_before});
-  assign refine_rounded    = (refine_difference + (I_WIDTH + 1)'(1 << (STEP_SHIFT - 1))) >>> STEP_SHIFT;
+  // The step down rounds -d as ~d + 1 + half, so its carry out of the
+  // dropped bits comes one count earlier
+  assign refine_difference = (I_WIDTH + 1)'(ripple_sum(24'(refine_before), ~24'(integrator), 1'b1));
+  assign refine_signed     = refine_up ? refine_difference : ~refine_difference;
+  assign refine_carry      = refine_signed[STEP_SHIFT-1] || (!refine_up && &refine_signed[STEP_SHIFT-2:0]);
+  assign refine_rounded    = 13'(ripple_sum({{12{refine_signed[I_WIDTH]}}, refine_signed[I_WIDTH:STEP_SHIFT]},
+                                        24'd0, refine_carry));
   assign refine_valid      = refine_rounded >= 16 && refine_rounded <= 2032;
   assign refine_value      = refine_rounded[10:0];
   assign refine_now        = update && settle == 7'd1 && refine_armed && lock_detected;
+  assign step_write        = refine_now && refine_valid;
+
+  // The table is read only once the trial is done. Until then every
+  // boundary takes BAND_STEP as it stood a cycle before, and the first step
+  // measured is written to every entry.
+  always_ff @(posedge clk_fb) begin
+    band_step_seen <= band_step;
+    for (int b = 0; b < KINDS; b++)
+      if (step_write && (b == int'(refine_kind) || !trial_done))
+        step_table[b] <= refine_value;
+  end
 
   // --------------------------------------------------------------------------
   // Gain measurement
@@ -574,11 +593,13 @@ module cedrin_loop
 
   logic [2:0]  saturated_run;
   logic [5:0]  wide_count;
+  logic [16:0] lock_counted;
   logic        saturated, lock_reached, lost;
 
   assign good         = (error > -8'sd4) && (error < 8'sd4);
   assign saturated    = (code == 7'd0) || (code == 7'd64);
-  assign lock_reached = good && ({1'b0, lock_run} + 17'd1 >= {1'b0, lock_count});
+  assign lock_counted = 17'(ripple_sum(24'(lock_run), 24'd0, 1'b1));
+  assign lock_reached = good && lock_counted >= {1'b0, lock_count};
   assign lost         = tracking && update &&
                         ((saturated && saturated_run >= 3'd3) ||
                          (lock_detected && settled && !good && wide_count >= 6'(LOSS_COUNT - 1)));
@@ -610,7 +631,7 @@ module cedrin_loop
         if (!good)
           lock_run <= '0;
         else if (lock_run != 16'hffff)
-          lock_run <= lock_run + 16'd1;
+          lock_run <= lock_counted[15:0];
 
         if (!saturated)
           saturated_run <= '0;
@@ -651,7 +672,8 @@ module cedrin_loop
   logic signed [11:0] period_measured;
   logic [9:0]         period_taps;
   logic [11:0]        rest_shifted, quotient_bit;
-  logic [13:0]        quotient_with_bit;
+  logic [12:0]        rest_less;
+  logic [9:0]         quotient_with_bit;
   logic [9:0]         kp_from_quotient;
   logic               rest_fits;
   logic [1:0]         gain_quarter_now;
@@ -673,12 +695,15 @@ module cedrin_loop
   assign period_measured = $signed({1'b0, cal_sum + {4'd0, code}}) - $signed({1'b0, offset_sum});
   assign period_taps     = period_measured[9:0];
 
-  // one bit of 8192 / gain_sum
+  // One bit of 8192 / gain_sum. The division starts only with gain_sum at
+  // 9 or more, so the quotient is at most 910 and its four top bits, shifted
+  // out, are always 0.
   assign rest_shifted      = {divide_rest[10:0], divide_bit == 4'd13};
-  assign rest_fits         = rest_shifted >= gain_sum;
-  assign quotient_bit      = rest_fits ? rest_shifted - gain_sum : rest_shifted;
-  assign quotient_with_bit = quotient | (rest_fits ? 14'd1 << divide_bit : 14'd0);
-  assign kp_from_quotient  = quotient_with_bit > 14'd1023 ? 10'd1023 : quotient_with_bit[9:0];
+  assign rest_less         = 13'(ripple_sum(24'(rest_shifted), ~{12'd0, gain_sum}, 1'b1));
+  assign rest_fits         = !rest_less[12];
+  assign quotient_bit      = rest_fits ? rest_less[11:0] : rest_shifted;
+  assign quotient_with_bit = {quotient[8:0], rest_fits};
+  assign kp_from_quotient  = quotient_with_bit;
 
   assign gain_quarter_now = counter[3:2];
 
@@ -730,10 +755,6 @@ module cedrin_loop
     refine_before_next   = refine_before;
     trial_done_next      = trial_done;
     band_step_last_next  = band_step_last;
-    step_measured_next   = step_measured;
-    // every boundary follows BAND_STEP until a step is measured
-    for (int b = 0; b < KINDS; b++)
-      step_table_next[b] = (trial_done || step_measured[b]) ? step_table[b] : {band_step, 4'd0};
 
     // ------------------------------------------------------------------------
     // Closed loop: PI update, coarse steps and refinement
@@ -758,11 +779,7 @@ module cedrin_loop
       end
       if (refine_now && refine_valid) begin
         band_step_last_next = refine_value;
-        for (int b = 0; b < KINDS; b++)
-          if (b == int'(refine_kind) || (!trial_done && !step_measured[b]))
-            step_table_next[b] = refine_value;
-        step_measured_next[refine_kind] = 1'b1;
-        trial_done_next = 1'b1;
+        trial_done_next     = 1'b1;
       end
       if (refine_now)
         refine_armed_next = 1'b0;
@@ -918,7 +935,6 @@ module cedrin_loop
             divide_run_next  = 1'b1;
             divide_bit_next  = 4'd13;
             divide_rest_next = '0;
-            quotient_next    = '0;
           end
         end
       end
@@ -964,11 +980,8 @@ module cedrin_loop
       calibrated_next    = 1'b0;
       divide_run_next    = 1'b0;
       trial_done_next    = 1'b0;
-      step_measured_next = '0;
       settle_next        = '0;
       refine_armed_next  = 1'b0;
-      for (int b = 0; b < KINDS; b++)
-        step_table_next[b] = {band_step, 4'd0};
     end else if (mode != mode_applied) begin
       state_next = mode == STATE_TRACK ? LOOP_TRACK : LOOP_HOLD;
       ratio_applied_next = ratio;
