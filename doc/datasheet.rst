@@ -188,12 +188,14 @@ The table lists every row of the specification with its limit and its worst
 figure over the row's corners, at the specification's wire load, at twice it
 and under a 15 mV sigma threshold mismatch. The figures at the estimated
 wire load, the block rows at twice it and the flow rows come from the
-two-core clean-clone CI run of commit 3c135d0, whose benches are ``signoff
+two-core clean-clone CI run of commit d94b744, whose benches are ``signoff
 sim signoff/cedrin.toml BENCH --corner C`` at each corner of the row. Two
 groups of figures come from ``python3 -m cedrin.sweep wire2`` outside CI
 (section 12). The loop and model figures at twice the wire load were
 recorded at commits 4ad094c (loop) and 1fc3d29 to dba1866 (model), on the
-DCO before its bank nets were held, and are marked "earlier DCO". The
+DCO before its bank nets were held, with the model judged at ratios 16, 20
+and 24 and the jitter at N = 20 without the thermal floor, and are marked
+"earlier DCO". The
 mismatch figures at ss_w2 and ff_w2 were recorded at commit df1143d, on the
 TDC and divider as they are now. A figure from the schematic is pre-layout
 SPICE, and one from the model is the real-number model closed around the
@@ -336,37 +338,37 @@ from simulated sensitivities and device noise.
      -
      - model and schematic
      - loop
-   * - bandwidth (MHz)
+   * - bandwidth (MHz), ratios 16 to 24
      - 4 to 16
-     - 7.41 (ss)
+     - 6.83 (ff, N = 21)
      - 6.78 (tt_w2), earlier DCO
      -
      - model
      - model
-   * - peaking (dB)
+   * - peaking (dB), ratios 16 to 24
      - under 3
-     - 1.93 (ff)
+     - 1.93 (ff, N = 20)
      - 1.77 (ss_w2), earlier DCO
      -
      - model
      - model
-   * - jitter (ps rms, estimate)
+   * - jitter (ps rms, estimate), N = 16, 20, 24
      - at most 5 (stretch 4)
-     - 2.54 (tt)
+     - 3.13 (tt, N = 24, thermal floor)
      - 2.35 (tt_w2), earlier DCO
      -
      - model, schematic noise
      - model
    * - drift_slips, drift_error (UI)
      - 0, at most 0.2
-     - 0, 0.0432 (ff)
+     - 0, 0.0429 (ff)
      - 0, 0.0121 (tt_w2), earlier DCO
      -
      - model
      - model
    * - drift_fast_slips, drift_fast_error (UI, stretch)
      - 0, at most 0.2
-     - 0, 0.0430 (ff)
+     - 0, 0.0436 (ff)
      - 0, 0.0124 (tt_w2), earlier DCO
      -
      - model
@@ -448,7 +450,7 @@ bench's real source impedance and loads, with P stepped from 16 to 24 and
 one DIV period measured at each ratio. The table gives the ten fixed seeds of
 the bench and the hundred of ``make mismatch100``, all on the divider as it
 has been since commit 268976f. The ss row comes from the two-core
-clean-clone CI run of commit 3c135d0, the ss_w2 row from ``python3 -m
+clean-clone CI run of commit d94b744, the ss_w2 row from ``python3 -m
 cedrin.sweep wire2`` as recorded at commit df1143d, and the hundred seeds
 from ``python3 -m cedrin.sweep mismatch100`` as recorded at commit 5d44048.
 
@@ -560,8 +562,8 @@ The ring's frequency is set by 32 coarse bands and 127 fine units, each band
 overlapping the next by 44 to 73% of its span. The table gives the DCO bench's
 figures at each corner (``signoff sim signoff/cedrin.toml dco --corner C``,
 schematic) from the runs made with commit ecbf9e7, whose DCO and bench are
-unchanged since. The two-core clean-clone CI run of commit 3c135d0 printed the
-same figures, except three that it read one unit lower in the last digit
+unchanged since. The two-core clean-clone CI runs of commits 3c135d0 and
+d94b744 printed the same figures, except three that it read one unit lower in the last digit
 (3.706 GHz at ff, 6.655 GHz at ss_w2 and 53.1 codes at tt). The fine step and
 the band step are those of the band that holds 5.0 GHz, and the spread is the
 largest difference between band steps over 4.0 to 6.0 GHz. The bench was not
@@ -655,7 +657,8 @@ budget's two DCO runs 5 mV apart at the 5.0 GHz codes (coarse 21, fine 88)
 give Kv = 11.17 MHz a millivolt at tt, and a 1 mV supply tone at the worst
 frequency, 2.33 MHz, adds 50.35 ps rms of jitter, ten times the limit. Both
 figures come from the model bench at tt in the two-core clean-clone CI run
-of commit 3c135d0, with the schematic DCO shaped by the model's loop.
+of commit d94b744, with the schematic DCO at N = 20 shaped by the model's
+loop.
 
 A tone of amplitude A at fm moves the DCO edges by Kv A / (2 pi fm f0) in open
 loop, and the loop passes \|1 - H(fm)\| of that, so the tone adds Kv A \|1 -
@@ -1196,10 +1199,10 @@ to lock, with the times of the model runs named after them.
 The logic bench's case ``reset_start`` releases reset and writes nothing:
 the states follow in order and lock is reached at N = 20 in 7.09 us (model,
 typical-corner test fit, logic bench in the two-core CI run of commit
-3c135d0). The model bench's cold
+d94b744). The model bench's cold
 start, written through STATE at N = 16, 20 and 24, gives the cold_start
 row's figure. Its worst over the ratios is 7.11 us at tt, 9.32 us at ss and
-6.93 us at ff in the two-core CI run of commit 3c135d0.
+6.93 us at ff in the two-core CI run of commit d94b744.
 
 7.5 Gain normalisation
 ----------------------
@@ -1250,7 +1253,7 @@ The logic bench (``python3 -m cedrin.logic_bench``) builds the logic with
 the real-number plant around it in Verilator and runs each case in its own
 simulation, then runs the reset test in Icarus (``iverilog -g2012``). The
 table lists the cases and what they found in the logic bench of the two-core
-clean-clone CI run of commit 3c135d0. Every figure in it comes from the
+clean-clone CI run of commit d94b744. Every figure in it comes from the
 model with the typical-corner fit written for tests, which is derived from
 the recorded typical figures and not from CI's block runs.
 
@@ -1313,9 +1316,11 @@ the recorded typical figures and not from CI's block runs.
      - 0 unknown outputs
 
 The bench printed ``failures = 0``, ``cases = 15`` and ``unknown_outputs = 0``
-and took 48 s of CPU in that run, most of it in the Verilator build. The
-figures of the twelve earlier cases are the same as before the logic was
-reduced (note "Logic: cell count at synthesis"). With the planted fault that
+and took 39 s of CPU in that run, most of it in the Verilator build. The
+figures of every case are the same as in the CI run of commit 3c135d0, on
+the logic of 8,727 cells, and those of the twelve earlier cases the same as
+before the logic was first reduced (note "Logic: cell count at
+synthesis"). With the planted fault that
 gives the PI integrator the wrong sign, applied to a copy of the project, the
 same run's fault check read 32 failures on the reduced logic (logic bench on a
 patched copy, outside signoff).
@@ -1348,11 +1353,13 @@ of toggles. The flow's ``make lvs`` fails as installed and was not run.
 
 The flow bench (``python3 -m cedrin.flow_bench``, or ``make flow``) runs the
 script and times the routed netlist with its extracted parasitics in OpenSTA,
-one Liberty corner at a time. The table gives its figures from one run on
-one core outside signoff, on the logic of commit 428c474 with the
-constraints of commit 13ab448 (6,987 cells after synthesis). The run took
-1,995 s of CPU, over the 25 minutes planned by the review of Releases 2 and 3
-(RV21), because detailed routing needed five passes (1,523 s). The worst
+one Liberty corner at a time. The table gives its figures from the two-core
+clean-clone CI run of commit d94b744, on the logic of 6,987 cells after
+synthesis (commit 428c474) with the constraints of commit 13ab448. signoff
+runs it on one thread, and it took 1,657 s of CPU, over the 25 minutes
+planned by the review of Releases 2 and 3 (RV21), because detailed routing
+needs five passes. A run on one core outside signoff, on a machine loaded by
+other runs, took 1,995 s and printed the same figures. The worst
 setup slack reads 0.000 ns at both corners because OpenSTA reports the
 borrowing latch's own path at zero slack and passes the borrowed time on to
 the paths after it.
@@ -1395,7 +1402,8 @@ the DIV low time"). Full-adder extraction is off in the flow, because the
 kit's adder cells fixed the decoder's tree and the prefix adders into ripple
 chains, and ABC uses its area script. The power assumes 0.1 toggles a cycle
 on every net. ``logic_layout.png`` shows the routed metal (M2 to M7), drawn
-from the flow's GDS of the same run by ``flow/layout_png.py``.
+by ``flow/layout_png.py`` from the flow's GDS of the run outside signoff on
+commit 428c474.
 
 8. Model
 ========
@@ -1445,72 +1453,17 @@ every ratio from 16 to 24. Beside each, the bench prints the bandwidth and
 peaking of the sampled PI loop fitted to the same response by least squares.
 Cold lock is timed at ratios 16, 20 and 24.
 
-The table gives the model bench's figures, each the worst of its ratios
-(``signoff sim signoff/cedrin.toml model --corner C``, model), from the
-two-core clean-clone CI run of commit 4ad094c.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Bandwidth (MHz)
-     - 7.47
-     - 7.40
-     - 7.29
-     - 4 to 16
-   * - Peaking (dB)
-     - 1.74
-     - 1.77
-     - 1.74
-     - under 3
-   * - Slips, 10 ms ramp
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Peak error, 10 ms ramp (UI)
-     - 0.0073
-     - 0.0085
-     - 0.0065
-     - 0.2
-   * - Slips, 5 ms ramp
-     - 0
-     - 0
-     - 0
-     - 0 (stretch)
-   * - Peak error, 5 ms ramp (UI)
-     - 0.0070
-     - 0.0082
-     - 0.0066
-     - 0.2 (stretch)
-   * - Reset to lock (us)
-     - 8.11
-     - 8.37
-     - 5.91
-     - 20
-   * - Bench CPU (s)
-     - 415
-     - 340
-     - 315
-     -
-
 Each step run waits after lock until the coarse code has held and the error
 has stayed within two taps for 32 cycles, so that no step lands on the
 transient of a band-step trial made at lock. The model's loop at N = 20 is
-nearest the sampled loop with alpha 0.123 and Ki/Kp 1/38.1 at tt. A 10 ms
+nearest the sampled loop with alpha 0.1286 and Ki/Kp 1/48.1 at tt. A 10 ms
 ramp of 2.5 million reference cycles takes about 8 s of CPU.
 
-The table above predates the nine ratios and the temperature fit. The next
-table gives the model bench (``signoff sim signoff/cedrin.toml model --corner
-C``, model fitted on the schematic blocks) at tt from commit 55859e2, whose
-divider limit was 6.3 GHz, and at ss and ff from commit 0147498, with the
-limit at 7.0 GHz. Bandwidth and peaking are the worst of ratios 16 to 24,
-with the ratio in parentheses, and the fitted rows give the range over the
-ratios of the sampled loop fitted to each response.
+The table gives the model bench (``signoff sim signoff/cedrin.toml model --corner
+C``, model fitted on the schematic blocks) in the two-core CI run of commit
+d94b744. Bandwidth and peaking are the worst of ratios 16 to 24, with the
+ratio in parentheses, and the fitted rows give the range over the ratios of
+the sampled loop fitted to each response.
 
 .. list-table::
    :header-rows: 1
@@ -1561,18 +1514,18 @@ ratios of the sampled loop fitted to each response.
      - 6.93
      - 20
    * - Divider limit (GHz)
-     - 6.3
+     - 7.0
      - 7.0
      - 7.0
      -
    * - Bench CPU (s)
-     - 821
-     - 632
-     - 646
+     - 907
+     - 479
+     - 446
      -
 
-The ss and ff runs were made side by side with six other jobs on the
-machine, which raises their CPU. With the limit at 6.3 GHz the band search at
+The bench CPU at tt includes the noise budget at three ratios (section 9).
+With the limit at 6.3 GHz the band search at
 ratio 24 at ss read 6.583 GHz, above the limit, and the plant stopped the
 loop, so the fit now runs the divider at 7.0 GHz first (note "Model bench:
 nine ratios, timing at the temperature ends, divider limit"). At tt the
@@ -1616,7 +1569,8 @@ no power, place it in the middle of that range.
 
 The table gives the budget at each ratio (``signoff sim signoff/cedrin.toml
 model --corner tt`` on commit 865cfc6, schematic noise through the model's
-loop).
+loop). The two-core CI run of commit d94b744 printed the same jitter, power
+and figures of merit to the last digit given here.
 
 .. list-table::
    :header-rows: 1
@@ -1716,9 +1670,8 @@ the two responses over ten samples is given in % of the step (note "Loop:
 model agreement from stepped and unstepped twins"). The settling run is
 analysed to its last cycle, the 240th after its first, and its held cycles
 are counted back from there. The table gives the loop bench's figures from
-the two-core clean-clone CI run of commit 3c135d0 (schematic, DCO with held
-bank nets), except the bench CPU row, which comes from the all-core CI run of
-commit f63802f. That run printed the same figures in every other row.
+the two-core clean-clone CI run of commit d94b744 (schematic, DCO with held
+bank nets), which printed the same figures as that of commit 3c135d0.
 
 .. list-table::
    :header-rows: 1
@@ -1774,9 +1727,9 @@ commit f63802f. That run printed the same figures in every other row.
      -
      - at most -35
    * - Bench CPU (s)
-     - 1,754
-     - 1,294
-     - 1,452
+     - 1,442
+     - 1,076
+     - 1,247
      -
 
 At ss the figure is set by samples 3 to 5 after the step and at ff by
@@ -1828,7 +1781,7 @@ reads 1.031 mW at 5.9975 GHz (coarse 25, fine 37) into the 100 fF load, and
 covers the analog top, the code drivers and the clock buffers, and it is the
 figure that the power row judges. The table adds the logic's power from the
 routed design (section 7.8), which comes from a different tool and activity.
-Both parts come from the two-core clean-clone CI run of commit 3c135d0.
+Both parts come from the two-core clean-clone CI run of commit d94b744.
 
 .. list-table::
    :header-rows: 1
@@ -1840,10 +1793,10 @@ Both parts come from the two-core clean-clone CI run of commit 3c135d0.
      - 1.031
      - power bench, schematic
    * - Logic at 250 MHz, typical Liberty corner, 0.1 toggles a cycle
-     - 0.864
+     - 0.786
      - flow bench, routed netlist with extracted parasitics
    * - Total
-     - 1.90
+     - 1.82
      - against at most 32 mW
 
 12. Margins with doubled wire load
@@ -2038,8 +1991,8 @@ The seeds are recorded in ``doc/sweeps/mismatch100_tdc_mismatch.csv``.
 Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in the project's open-items list, which CI
 prints after each run. The table gives them at this release. The logic size
-comes from the flow bench run outside signoff on the logic of commit 5ac9ae5
-(section 7.8), the flow fault's hold slack from flow runs outside signoff on
+comes from the flow's synthesis and the flow bench in the two-core CI run of
+commit d94b744 (section 7.8), the CI time from that run, the flow fault's hold slack from flow runs outside signoff on
 the logic of commit 9fb3852, and the sampler's figure from the hundred-seed
 sweep of section 12, on the present TDC.
 
@@ -2049,12 +2002,17 @@ sweep of section 12, on the present TDC.
    * - Item
      - Figure
      - Reason
-   * - Logic size
-     - 8,727 cells after synthesis, against 7,000 planned; 1,666 s of flow
-       CPU on one thread, against 25 minutes
-     - Storage is most of what remains, about 350 flip-flops of it in the
-       register crossing and read-back snapshot (note "Logic: cell count
-       at synthesis").
+   * - Flow CPU
+     - 1,657 s of flow bench CPU on one thread, against 25 minutes, on
+       6,987 cells after synthesis (7,000 planned)
+     - Detailed routing takes most of it and did not shorten when the logic
+       went from 8,727 to 6,987 cells (note "Logic: cell count at
+       synthesis", section 3).
+   * - CI time on two cores
+     - 108 minutes, against 105; 184 minutes of bench CPU, under 190
+     - signoff starts the one-thread flow bench after every other spec
+       bench, 78 minutes into the run, and it runs alone for the last
+       28 minutes (note "CI time on two cores", section 10).
    * - Planted flow fault
      - fast hold +5.3 ps with repair at the slow corner alone (18.1 ps with
        both corners)

@@ -145,3 +145,42 @@ time is longer than the CPU suggests because signoff started the flow bench
 among the last, at about 65 minutes into its spec check, and its
 one-thread run then went on alone for the last about 25 minutes while the other
 core stood idle.
+
+## 10. Two-core run of commit d94b744
+
+A clean-clone `.ci/run` of commit d94b744 (logic of 6,987 cells, model bench
+at nine ratios with calibration runs at the temperature ends and the noise
+budget at three ratios), held to cores 0 and 1 with an empty HOME and
+nothing else on the machine, took 108 minutes and ended `SIGNOFF PASS`, with
+47 of 47 spec items and both CI faults caught. The table gives each bench's
+CPU in seconds, taken as in section 6.
+
+| Bench | tt | ss | ff | tt_w2 | ss_w2 | ff_w2 |
+|---|---|---|---|---|---|---|
+| dco | 308 | 261 | 371 | | 238 | 355 |
+| divider | | 136 | | | 122 | |
+| tdc | 87 | 77 | 89 | | | 106 |
+| power | 159 | | | 177 | | |
+| loop | 1,442 | 1,076 | 1,247 | | | |
+| model | 907 | 479 | 446 | | | |
+| tdc_mismatch | | | 741 | | | |
+| divider_mismatch | | 342 | | | | |
+| logic | 39 | | | | | |
+| flow | 1,657 | | | | | |
+
+The spec rows took 10,862 s and the faults' reruns 198 s (divider fault
+150 s, integrator fault 48 s), 184 minutes in all, under 190. signoff's spec
+check took 6,244 s of wall time and its fault check 156 s. The model bench
+took 549 s more than in section 9, 356 s of it at tt, where the noise budget
+now runs at three ratios and the fit calibrates the TDC at both temperature
+ends. The flow bench took 1,657 s against 1,751 s on 8,727 cells.
+
+signoff starts the benches corner by corner (tt, ss and ff, then the
+doubled-wire corners, then the mismatch benches, the logic bench and the
+flow bench), so the flow bench started 78 minutes into the run and went on
+alone for its last 28 minutes while the second core stood idle. The wall
+time is about the setup (2 minutes), half the CPU of every bench but the flow
+(76 minutes), the flow bench (28 minutes) and the fault check (3 minutes).
+Meeting 105 minutes needs about 3 minutes less of that sum, and the flow
+bench, which stands alone at the end, is where a minute of CPU saved is a
+minute of wall time.

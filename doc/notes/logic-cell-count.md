@@ -167,3 +167,9 @@ fixed 45% utilization, so the routing density stays about the same, but
 this was not checked. The earlier run's CPU by stage was not recorded, so
 its passes cannot be compared.
 
+
+In the two-core CI run of commit d94b744, with nothing else on the machine,
+the flow bench took 1,657 s on the same logic and printed the same rows.
+Its first pass of detailed routing took 411 s of CPU against 434 s on the
+8,727-cell logic in the CI run of commit 3c135d0, with 1,475 violations
+after it against 1,684.
