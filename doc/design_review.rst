@@ -351,10 +351,13 @@ covers it. A run of a later release is marked *not run yet*.
      - Serious
      - Five-entry band-step table by boundary kind, Q7.13 integrator, gain
        products in base-4 digits of the code, preset gains formed serially
-       into registers, one integrator base, no reset on data registers:
-       8,727 cells (7,000 planned, open in the open-items list).
-     - Flow bench in CI (rows flow_route to flow_derate); 1,666 s of CPU on
-       one thread outside signoff; logic bench cases unchanged.
+       into registers, one integrator base, no reset on data registers,
+       shift-and-add gain rounds, written-out carry trees and one-hot
+       selections: 6,987 cells after the flow's synthesis (7,000 planned).
+     - Flow bench in CI (rows flow_route to flow_derate; 1,657 s of CPU on
+       one thread in the two-core CI run of commit d94b744, over the
+       25 minutes planned, open in the open-items list); logic bench cases
+       unchanged.
    * - RV22
      - The half-cycle constraint does not time the TDC latch: OpenSTA let
        it borrow up to 2,723 ps, so a word arriving at 2,000 ps passed.
@@ -429,5 +432,6 @@ covers it. A run of a later release is marked *not run yet*.
      - A release-only planted fault writes the DIV low time in ns where the
        constraints are in ps (``div_low_time_in_ns.patch``). The uncaught
        patch stays listed as a miss.
-     - Row flow_setup_slow under ``signoff run --release`` (-0.629 ns after
-       a patched flow run on three threads, outside signoff).
+     - Row flow_setup_slow under ``signoff run --release``, *not run yet*
+       on the present design (-0.629 ns after a patched flow run on three
+       threads, outside signoff, on the logic of commit efcdffe).
