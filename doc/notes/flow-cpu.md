@@ -66,3 +66,28 @@ with 2,051 violations after its first pass, so it is still the larger part.
 The bench now runs in CI. It is still above the 25 minutes planned for it,
 and the logic above the 7,000 cells planned, which stays on the list of open
 items.
+
+## 5. Settings tried on the logic of 6,987 cells
+
+Six copies of commit d94b744 ran the flow bench at once outside signoff, one
+thread each (`OMP_NUM_THREADS=1 taskset -c N python3 -m cedrin.flow_bench`),
+each with one change to `flow/config.mk`. Every run met the six flow rows.
+The table gives the violations after each pass of detailed routing and the
+bench's CPU.
+
+| Settings | Violations after each pass | Hold slack slow, fast (ns) | Power (mW) | CPU (s) |
+|---|---|---|---|---|
+| as committed | 1,475, 143, 131, 1, 0 | 0.040, 0.018 | 0.786 | 1,674 |
+| cell padding of 1 site, global and detailed placement | 1,357, 143, 101, 0 | 0.042, 0.020 | 0.770 | 1,333 |
+| cell padding of 2 sites | 1,398, 180, 68, 0 | 0.045, 0.021 | 0.793 | 1,286 |
+| 60% utilization, 0.75 placement density | 1,545, 178, 102, 1, 0 | 0.041, 0.020 | 0.690 | 1,691 |
+| 35% utilization, 0.50 placement density | 1,341, 156, 116, 1, 0 | 0.039, 0.019 | 0.787 | 1,589 |
+| `ROUTING_LAYER_ADJUSTMENT = 0.7` | 1,475, 143, 131, 1, 0 | 0.040, 0.018 | 0.786 | 1,665 |
+
+The run as committed took 1,674 s against 1,657 s in the two-core CI run of
+the same commit, so six runs at once cost about 1% more. Padding each cell
+by one or two sites cut the router's pin access from 131 s to 16 s of CPU
+and saved one pass, and two sites brought the bench to 1,286 s, under the
+25 minutes planned. The layer adjustment changed nothing, to the last
+violation. The padding is not yet in `flow/config.mk`, because no CI run has
+been made with it.
