@@ -983,10 +983,12 @@ resynchronised to clk_ref before they leave.
 7.2 Registers
 -------------
 
-The table lists the registers of the RTL of commit c59515d. Addresses 0 to 7
-and 12 are written through
-the crossing. CODES, TDC_CODE, INTEGRATOR, the loop state and the last three
-registers are read from a snapshot that clk_fb refreshes every few cycles.
+The table lists the registers of the RTL of commit c59515d. The read
+fields of commit d94b744 are the same, read through one-hot selections in
+place of a case. Addresses 0 to 7 and 12 are written through the crossing.
+CODES, TDC_CODE, INTEGRATOR, the loop state and the last three registers are
+read from a snapshot that clk_fb refreshes every few cycles. After reset they
+read their reset values until the first snapshot has crossed.
 A write must wait two clk_ref cycles after rst_n rises, because the reset
 synchroniser holds the register file until then.
 
