@@ -266,12 +266,17 @@ def presets(fit, ratio):
     return coarse, fine
 
 
+def fine_step(fit, coarse):
+    """Mean fine step of a band at the corner, in Hz a code."""
+    low, high = fit.bands[1][coarse]
+    return (high - low) / (model_fit.FINE_CODES - 1)
+
+
 def preset_gains(fit):
     """KP and KI registers for alpha = 0.125 at N = 20 from the fitted fine
     step and tap. KI counts Ki in 2^-13 fine codes, so KI = KP gives Ki = Kp/32."""
-    coarse, fine = presets(fit, 20)
-    low, high = fit.bands[1][coarse]
-    kdco = (high - low) / (model_fit.FINE_CODES - 1)
+    coarse, _ = presets(fit, 20)
+    kdco = fine_step(fit, coarse)
     kp = loopgain.kp_for_alpha(ALPHA, kdco, 20 * FREF_HZ, fit.tdc_tap_s, FREF_HZ)
     register = min(KP_LIMIT, max(1, int(round(kp * KP_SCALE))))
     return register, register, kdco
@@ -358,11 +363,10 @@ def step_case(setup, binary, ratio, gains, log):
     return bandwidth / 1e6, peaking
 
 
-def noise_figures(setup, kdco, log):
+def noise_figures(setup, log):
     """Jitter estimate at N = 16, 20 and 24, each through the loop that the
-    model's response at its ratio fits, and the supply figures at N = 20.
-    kdco is the step of the N = 20 band alone, so each ratio takes the mean
-    step of its own band from the fit."""
+    model's response at its ratio fits and with the mean fine step of its
+    own band, and the supply figures at N = 20."""
     names = ("jitter_ps", "supply_mhz_per_mv", "ripple_jitter_ps")
     ratios = (16, 20, 24)
     missing = [ratio for ratio in ratios if ratio not in setup.get("responses", {})]
@@ -375,8 +379,7 @@ def noise_figures(setup, kdco, log):
     loops = []
     for ratio in ratios:
         coarse, fine = presets(fit, ratio)
-        low, high = fit.bands[1][coarse]
-        step = (high - low) / (model_fit.FINE_CODES - 1)
+        step = fine_step(fit, coarse)
         alpha, ki_over_kp, misfit = fitted_loop(setup["responses"][ratio])
         log(f"the model's loop at ratio {ratio} is nearest the sampled loop with alpha {alpha:.4f} and Ki/Kp "
             f"1/{1 / ki_over_kp:.1f} (rms misfit {misfit:.3f} of the step); the noise budget takes these and "
@@ -499,7 +502,7 @@ def main():
     print(f"cold_lock_us = {value:.3f}")
 
     if bench.process(setup) == "tt":
-        noise_figures(setup, kdco, log)
+        noise_figures(setup, log)
 
     seconds = model_fit.CPU_SECONDS
     log(f"CPU: ngspice {seconds['ngspice']:.0f} s, model runs {seconds['model']:.0f} s, model build {seconds['build']:.0f} s; "

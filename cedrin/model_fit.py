@@ -782,9 +782,12 @@ def fit_corner(setup, log, low_bands=LOW_END_BANDS, end_bands=END_BANDS, fine_sa
             tables[temp] = end_table(table, measured, end_bands)
 
         # the calibration deck at each end, at the corner's codes
-        corner_hz = table[coarse][0] + profile[middle] * (table[coarse][1] - table[coarse][0])
-        end_hz = {temp: tables[temp][coarse][0] + profile[middle] * (tables[temp][coarse][1] - tables[temp][coarse][0])
-                  for temp in ends}
+        def middle_hz(temp):
+            low, high = tables[temp][coarse]
+            return low + profile[middle] * (high - low)
+
+        corner_hz = middle_hz(corner_temp)
+        end_hz = {temp: middle_hz(temp) for temp in ends}
         end_tdc_runs = {temp: pool.submit(calibrate_at, setup, coarse, middle, temp,
                                           tdc["first_div_s"] * corner_hz / end_hz[temp], end_hz[temp], log)
                         for temp in ends}
