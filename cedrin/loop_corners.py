@@ -595,14 +595,10 @@ def corner_bench(setup, log):
     registers = (kp_register, ki_register)
     log(f"Kp {kp:.4f}: KP register {kp_register}, KI register {ki_register}, "
         f"Kp {gains[0]:.4f} and Ki {gains[1]:.5f} after the ratio's scale")
-    # BAND_STEP at its top holds off the band-step trial, which would leave the
-    # preset band that the settling run's DCO models. The model bench and the
-    # logic bench run the trial.
     # The product resets into the start-up sequence, so these runs ask for
     # tracking from the preset codes by their own reset state.
     presets = {"RESET_STATE": bench.STATE_TRACK, "RESET_RATIO": ratio, "RESET_COARSE": coarse, "RESET_FINE": fine,
-               "RESET_KP": kp_register, "RESET_KI": ki_register, "RESET_LOCK_COUNT": bench.LOCK_COUNT,
-               "RESET_BAND_STEP": NO_TRIAL_STEP}
+               "RESET_KP": kp_register, "RESET_KI": ki_register, "RESET_LOCK_COUNT": bench.LOCK_COUNT}
     setup["cosim"] = bench.build_cosim(setup, presets)
 
     # settling run: the lock rows

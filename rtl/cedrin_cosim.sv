@@ -49,8 +49,7 @@ module cedrin_cosim
   parameter int RESET_LOCK_COUNT = 64,
   parameter int RESET_COARSE     = 0,
   parameter int RESET_FINE       = 114,
-  parameter int RESET_STATE      = int'(STATE_START),
-  parameter int RESET_BAND_STEP  = 64
+  parameter int RESET_STATE      = int'(STATE_START)
 ) (
   input  logic [23:0] in_vec_high,
   input  logic [31:0] in_vec_middle,
@@ -60,9 +59,8 @@ module cedrin_cosim
 
   if (RESET_RATIO < 16 || RESET_RATIO > 31 || RESET_KP < 0 || RESET_KP > 1023 ||
       RESET_KI < 0 || RESET_KI > 65535 || RESET_LOCK_COUNT < 0 ||
-      RESET_LOCK_COUNT > 65535 || RESET_COARSE < 0 || RESET_COARSE > 31 ||
-      RESET_FINE < 0 || RESET_FINE > 127 || RESET_STATE < 0 || RESET_STATE > 7 ||
-      RESET_BAND_STEP < 0 || RESET_BAND_STEP > 127)
+      RESET_LOCK_COUNT > 1023 || RESET_COARSE < 0 || RESET_COARSE > 31 ||
+      RESET_FINE < 0 || RESET_FINE > 127 || RESET_STATE < 0 || RESET_STATE > 7)
   begin : gen_range_check
     $error("a reset value is out of its register's range");
   end
@@ -75,11 +73,10 @@ module cedrin_cosim
     .RESET_RATIO      (5'(RESET_RATIO)),
     .RESET_KP         (10'(RESET_KP)),
     .RESET_KI         (16'(RESET_KI)),
-    .RESET_LOCK_COUNT (16'(RESET_LOCK_COUNT)),
+    .RESET_LOCK_COUNT (10'(RESET_LOCK_COUNT)),
     .RESET_COARSE     (5'(RESET_COARSE)),
     .RESET_FINE       (7'(RESET_FINE)),
-    .RESET_STATE      (3'(RESET_STATE)),
-    .RESET_BAND_STEP  (7'(RESET_BAND_STEP))
+    .RESET_STATE      (3'(RESET_STATE))
   ) ctrl (
     .clk_fb    (in_vec[64]),
     .clk_ref   (in_vec[65]),

@@ -10,11 +10,10 @@ module cedrin_ctrl
   parameter logic [4:0]  RESET_RATIO      = 5'd20,
   parameter logic [9:0]  RESET_KP         = 10'd64,
   parameter logic [15:0] RESET_KI         = 16'd64,
-  parameter logic [15:0] RESET_LOCK_COUNT = 16'd64,
+  parameter logic [9:0]  RESET_LOCK_COUNT = 10'd64,
   parameter logic [4:0]  RESET_COARSE     = 5'd0,
   parameter logic [6:0]  RESET_FINE       = 7'd114,
-  parameter logic [2:0]  RESET_STATE      = STATE_START,
-  parameter logic [6:0]  RESET_BAND_STEP  = 7'd64
+  parameter logic [2:0]  RESET_STATE      = STATE_START
 ) (
   input  logic        clk_fb,
   input  logic        clk_ref,
@@ -62,7 +61,8 @@ module cedrin_ctrl
 
   logic [4:0]  ratio_ref, preset_coarse_ref;
   logic [9:0]  kp_ref;
-  logic [15:0] ki_ref, lock_count_ref;
+  logic [15:0] ki_ref;
+  logic [9:0]  lock_count_ref, lock_count_written;
   logic [6:0]  preset_fine_ref, band_step_ref;
   logic [2:0]  state_ref;
   logic [4:0]  ratio_written;
@@ -80,6 +80,10 @@ module cedrin_ctrl
   assign write_band_step     = reg_we && reg_addr == ADDR_BAND_STEP;
   assign ratio_written       = reg_wdata[4] ? reg_wdata[4:0] : 5'd16;
 
+  // LOCK_COUNT saturates at 1023, half the acquisition watchdog's 2,048
+  // samples, so acquisition always has time to reach lock
+  assign lock_count_written  = |reg_wdata[15:10] ? 10'd1023 : reg_wdata[9:0];
+
   cedrin_reg #(.WIDTH(5), .RESET(RESET_RATIO)) ratio_reg (
     .clk(clk_ref), .reset(reset_ref), .enable(write_ratio),
     .d(ratio_written), .q(ratio_ref));
@@ -92,9 +96,9 @@ module cedrin_ctrl
     .clk(clk_ref), .reset(reset_ref), .enable(write_ki),
     .d(reg_wdata), .q(ki_ref));
 
-  cedrin_reg #(.WIDTH(16), .RESET(RESET_LOCK_COUNT)) lock_count_reg (
+  cedrin_reg #(.WIDTH(10), .RESET(RESET_LOCK_COUNT)) lock_count_reg (
     .clk(clk_ref), .reset(reset_ref), .enable(write_lock_count),
-    .d(reg_wdata), .q(lock_count_ref));
+    .d(lock_count_written), .q(lock_count_ref));
 
   cedrin_reg #(.WIDTH(5), .RESET(RESET_COARSE)) preset_coarse_reg (
     .clk(clk_ref), .reset(reset_ref), .enable(write_preset_coarse),
@@ -108,7 +112,7 @@ module cedrin_ctrl
     .clk(clk_ref), .reset(reset_ref), .enable(write_state),
     .d(reg_wdata[2:0]), .q(state_ref));
 
-  cedrin_reg #(.WIDTH(7), .RESET(RESET_BAND_STEP)) band_step_reg (
+  cedrin_reg #(.WIDTH(7)) band_step_reg (
     .clk(clk_ref), .reset(reset_ref), .enable(write_band_step),
     .d(reg_wdata[6:0]), .q(band_step_ref));
 
@@ -123,27 +127,28 @@ module cedrin_ctrl
   // pending bits and cross as toggles within the same copy. A write of RATIO,
   // KP or KI crosses the same way and starts a new round of the preset gains.
 
-  localparam int SETTINGS_WIDTH = 5 + 10 + 16 + 16 + 5 + 7 + 3 + 7 + 4;
+  localparam int SETTINGS_WIDTH = 5 + 10 + 16 + 10 + 5 + 7 + 3 + 7 + 5;
   localparam logic [SETTINGS_WIDTH-1:0] SETTINGS_RESET = {
     RESET_RATIO, RESET_KP, RESET_KI, RESET_LOCK_COUNT,
-    RESET_COARSE, RESET_FINE, RESET_STATE, RESET_BAND_STEP, 4'b0000};
+    RESET_COARSE, RESET_FINE, RESET_STATE, 7'd0, 5'b00000};
 
   logic                      write_any, write_control, transfer_idle, transfer_start;
   logic                      settings_pending, settings_busy;
-  logic [3:0]                command_written, command_pending, command_toggle;
+  logic [4:0]                command_written, command_pending, command_toggle;
   logic                      settings_request, settings_acknowledge;
   logic                      acknowledge_ref_side, request_fb_side;
   logic [SETTINGS_WIDTH-1:0] settings_ref, settings_hold, settings_fb;
   logic [4:0]                ratio_fb, preset_coarse_fb;
   logic [9:0]                kp_fb;
-  logic [15:0]               ki_fb, lock_count_fb;
+  logic [15:0]               ki_fb;
+  logic [9:0]                lock_count_fb;
   logic [6:0]                preset_fine_fb, band_step_fb;
   logic [2:0]                state_fb;
-  logic [3:0]                command_fb, command_done;
+  logic [4:0]                command_fb, command_done;
 
   assign write_control   = reg_we && reg_addr == ADDR_CONTROL;
   assign write_any       = (reg_we && reg_addr <= ADDR_CONTROL) || write_band_step;
-  assign command_written = {write_ratio || write_kp || write_ki,
+  assign command_written = {write_band_step, write_ratio || write_kp || write_ki,
                             write_control ? {reg_wdata[CONTROL_RESTART], reg_wdata[CONTROL_CLEAR_LOL],
                                              reg_wdata[CONTROL_RELOAD]} : 3'b000};
   assign transfer_idle   = settings_request == acknowledge_ref_side;
@@ -166,7 +171,7 @@ module cedrin_ctrl
         settings_request <= !settings_request;
         command_toggle   <= command_toggle ^ command_pending;
       end
-      command_pending <= (transfer_start ? 4'b0000 : command_pending) | command_written;
+      command_pending <= (transfer_start ? 5'b00000 : command_pending) | command_written;
     end
 
   // no reset, since clk_fb reads the hold register only after a transfer
@@ -227,7 +232,7 @@ module cedrin_ctrl
   logic [14:0] integrator_readback;
   logic [3:0]  loop_state;
   logic [9:0]  tdc_period, kp_calibrated;
-  logic [10:0] band_step_last;
+  logic [10:0] band_step_last, band_step_base;
   logic        lock_fb, lol_fb, cal_fail_fb;
 
   cedrin_loop #(
@@ -254,6 +259,7 @@ module cedrin_ctrl
     .clear_lol           (command_fb[1] != command_done[1]),
     .restart             (command_fb[2] != command_done[2]),
     .gains_new           (command_fb[3] != command_done[3]),
+    .band_step_new       (command_fb[4] != command_done[4]),
     .coarse,
     .fine,
     .div_p,
@@ -265,6 +271,7 @@ module cedrin_ctrl
     .tdc_period,
     .kp_calibrated,
     .band_step_last,
+    .band_step_base,
     .lock                (lock_fb),
     .lol                 (lol_fb),
     .cal_fail            (cal_fail_fb)
@@ -274,8 +281,59 @@ module cedrin_ctrl
   // Status into clk_ref
   // --------------------------------------------------------------------------
 
+  logic lock_ref, lol_ref;
+
   cedrin_sync #(.WIDTH(3)) status_sync (
-    .clk(clk_ref), .reset(reset_ref), .d({lock_fb, lol_fb, cal_fail_fb}), .q({lock, lol, cal_fail}));
+    .clk(clk_ref), .reset(reset_ref), .d({lock_fb, lol_fb, cal_fail_fb}), .q({lock_ref, lol_ref, cal_fail}));
+
+  // clk_fb stops with the ring, and its status flops then hold. clk_ref
+  // watches a bit that clk_fb toggles: after STALL_CYCLES reference cycles
+  // with no change, lock clears and lol sets. Lock stays clear until the
+  // loop's own lock has been seen low once the clock is back, and lol until
+  // a clear command, which is taken here since clk_fb may not answer.
+  localparam logic [3:0] STALL_CYCLES = 4'd8;
+
+  logic       fb_toggle, fb_toggle_ref, fb_toggle_seen;
+  logic [3:0] stall_count;
+  logic       stalled, stall_hold, stall_lol, clear_lol_ref;
+
+  always_ff @(posedge clk_fb or posedge reset_fb)
+    if (reset_fb)
+      fb_toggle <= 1'b0;
+    else
+      fb_toggle <= !fb_toggle;
+
+  cedrin_sync fb_toggle_sync (.clk(clk_ref), .reset(reset_ref), .d(fb_toggle), .q(fb_toggle_ref));
+
+  assign stalled       = stall_count == STALL_CYCLES;
+  assign clear_lol_ref = write_control && reg_wdata[CONTROL_CLEAR_LOL];
+
+  always_ff @(posedge clk_ref or posedge reset_ref)
+    if (reset_ref) begin
+      fb_toggle_seen <= 1'b0;
+      stall_count    <= '0;
+      stall_hold     <= 1'b0;
+      stall_lol      <= 1'b0;
+    end else begin
+      fb_toggle_seen <= fb_toggle_ref;
+      if (fb_toggle_ref != fb_toggle_seen)
+        stall_count <= '0;
+      else if (!stalled)
+        stall_count <= stall_count + 4'd1;
+
+      if (stalled)
+        stall_hold <= 1'b1;
+      else if (!lock_ref)
+        stall_hold <= 1'b0;
+
+      if (stalled)
+        stall_lol <= 1'b1;
+      else if (clear_lol_ref)
+        stall_lol <= 1'b0;
+    end
+
+  assign lock = lock_ref && !stall_hold && !stalled;
+  assign lol  = lol_ref || stall_lol;
 
   // --------------------------------------------------------------------------
   // Read-back snapshot
@@ -289,9 +347,9 @@ module cedrin_ctrl
 
   localparam logic [3:0] LOOP_STATE_RESET = RESET_STATE == STATE_START ? LOOP_RESTART :
                                             RESET_STATE == STATE_TRACK ? LOOP_TRACK : LOOP_HOLD;
-  localparam int SNAPSHOT_WIDTH = 5 + 7 + 7 + 15 + 4 + 10 + 10 + 11;
+  localparam int SNAPSHOT_WIDTH = 5 + 7 + 7 + 15 + 4 + 10 + 10 + 11 + 11;
   localparam logic [SNAPSHOT_WIDTH-1:0] SNAPSHOT_RESET = {
-    RESET_COARSE, RESET_FINE, 7'd32, RESET_FINE, 8'd0, LOOP_STATE_RESET, 10'd0, 10'd0, 11'd0};
+    RESET_COARSE, RESET_FINE, 7'd32, RESET_FINE, 8'd0, LOOP_STATE_RESET, 10'd0, 10'd0, 11'd0, 11'd0};
 
   logic [SNAPSHOT_WIDTH-1:0] snapshot_fb, snapshot_ref;
   logic                      request, request_fb, acknowledge, acknowledge_ref;
@@ -307,7 +365,7 @@ module cedrin_ctrl
   always_ff @(posedge clk_fb)
     if (request_fb != acknowledge)
       snapshot_fb <= {coarse, fine, tdc_code, integrator_readback, loop_state, tdc_period,
-                      kp_calibrated, band_step_last};
+                      kp_calibrated, band_step_last, band_step_base};
 
   cedrin_sync acknowledge_sync (.clk(clk_ref), .reset(reset_ref), .d(acknowledge), .q(acknowledge_ref));
 
@@ -330,10 +388,10 @@ module cedrin_ctrl
   logic [14:0] integrator_ref;
   logic [3:0]  state_now;
   logic [9:0]  tdc_period_ref, kp_calibrated_ref;
-  logic [10:0] band_step_last_ref;
+  logic [10:0] band_step_last_ref, band_step_base_ref;
 
   assign {coarse_ref, fine_ref, tdc_code_ref, integrator_ref, state_now, tdc_period_ref,
-          kp_calibrated_ref, band_step_last_ref} = snapshot_ref;
+          kp_calibrated_ref, band_step_last_ref, band_step_base_ref} = snapshot_ref;
 
   // AND-OR of one-hot selects, which maps to fewer cells than a case
   function automatic logic [15:0] field(input logic selected, input logic [15:0] value);
@@ -343,7 +401,7 @@ module cedrin_ctrl
   assign reg_rdata = field(reg_addr == ADDR_RATIO,          {11'd0, ratio_ref}) |
                      field(reg_addr == ADDR_KP,             {6'd0, kp_ref}) |
                      field(reg_addr == ADDR_KI,             ki_ref) |
-                     field(reg_addr == ADDR_LOCK_COUNT,     lock_count_ref) |
+                     field(reg_addr == ADDR_LOCK_COUNT,     {6'd0, lock_count_ref}) |
                      field(reg_addr == ADDR_PRESET_COARSE,  {11'd0, preset_coarse_ref}) |
                      field(reg_addr == ADDR_PRESET_FINE,    {9'd0, preset_fine_ref}) |
                      field(reg_addr == ADDR_STATE,          {13'd0, state_ref}) |
@@ -351,7 +409,7 @@ module cedrin_ctrl
                      field(reg_addr == ADDR_CODES,          {1'b0, fine_ref, 3'd0, coarse_ref}) |
                      field(reg_addr == ADDR_TDC_CODE,       {9'd0, tdc_code_ref}) |
                      field(reg_addr == ADDR_INTEGRATOR,     {1'b0, integrator_ref}) |
-                     field(reg_addr == ADDR_BAND_STEP,      {9'd0, band_step_ref}) |
+                     field(reg_addr == ADDR_BAND_STEP,      {5'd0, band_step_base_ref}) |
                      field(reg_addr == ADDR_TDC_PERIOD,     {6'd0, tdc_period_ref}) |
                      field(reg_addr == ADDR_KP_CALIBRATED,  {6'd0, kp_calibrated_ref}) |
                      field(reg_addr == ADDR_BAND_STEP_LAST, {5'd0, band_step_last_ref});

@@ -22,11 +22,12 @@ module cedrin_loop
   input  logic [4:0]  ratio,
   input  logic [9:0]  kp,
   input  logic [15:0] ki,
-  input  logic [15:0] lock_count,
+  input  logic [9:0]  lock_count,
   input  logic [4:0]  preset_coarse,
   input  logic [6:0]  preset_fine,
   input  logic [2:0]  mode,
   input  logic [6:0]  band_step,
+  input  logic        band_step_new,
   input  logic        reload,
   input  logic        clear_lol,
   input  logic        restart,
@@ -43,6 +44,7 @@ module cedrin_loop
   output logic [9:0]  tdc_period,
   output logic [9:0]  kp_calibrated,
   output logic [10:0] band_step_last,
+  output logic [10:0] band_step_base,
   output logic        lock,
   output logic        lol,
   output logic        cal_fail
@@ -101,6 +103,7 @@ module cedrin_loop
   localparam logic [9:0]  WINDOW_SHORT  = 10'd32;  // clk_ref cycles
   localparam logic [9:0]  WINDOW_MEDIUM = 10'd64;
   localparam logic [9:0]  WINDOW_LONG   = 10'd256;
+  localparam logic [9:0]  WINDOW_BAND   = 10'd1023; // the band pair's counts, the longest the count allows
   localparam int          CAL_SKIP      = 2;       // samples after a TDC mode change
   localparam int          CAL_SAMPLES   = 16;
   localparam int          GAIN_STEP     = 4;       // fine codes
@@ -108,6 +111,13 @@ module cedrin_loop
   localparam logic [11:0] ACQUIRE_LIMIT = 12'd2048;
   localparam logic [6:0]  SETTLE_CYCLES = 7'd64;
   localparam int          STEP_GOOD_RUN = 8;       // good samples in a row before a coarse step in lock
+
+  // Phases of the band search
+  localparam logic [2:0] SEARCH_CLIMB     = 3'd0;
+  localparam logic [2:0] SEARCH_CONFIRM   = 3'd1;
+  localparam logic [2:0] SEARCH_SLOW_END  = 3'd2;
+  localparam logic [2:0] SEARCH_COUNT     = 3'd3;
+  localparam logic [2:0] SEARCH_NEIGHBOUR = 3'd4;
 
   // Odd taps of the line are inverted at the sampling elements
   localparam logic [63:0] ODD_TAPS = {32{2'b10}};
@@ -170,9 +180,11 @@ module cedrin_loop
   logic [6:0]         fine_next;
   logic [I_WIDTH-1:0] integrator, integrator_next;
   logic [2:0]         mode_applied;
-  logic [10:0]        step_table [KINDS];
-  logic [6:0]         band_step_seen;
-  logic               step_write;
+  logic [10:0]        step_base;
+  logic               base_valid;
+  logic signed [8:0]  step_offset [KINDS];
+  logic [KINDS-1:0]   offset_valid;
+  logic               step_write, step_discard, steps_clear;
 
   cedrin_reg #(.WIDTH(4), .RESET(STATE_RESET)) state_reg (
     .clk(clk_fb), .reset, .enable(1'b1), .d(state_next), .q(state));
@@ -196,7 +208,7 @@ module cedrin_loop
 
   // Working registers, all zero at reset
   logic [11:0]        counter, counter_next;
-  logic [1:0]         phase, phase_next;
+  logic [2:0]         phase, phase_next;
   logic               window_run, window_run_next;
   logic [9:0]         window_start, window_start_next, window_count, window_count_next;
   logic [9:0]         window_length, window_length_next;
@@ -216,6 +228,9 @@ module cedrin_loop
   logic [I_WIDTH-1:0] refine_before, refine_before_next;
   logic               trial_done, trial_done_next;
   logic [10:0]        band_step_last_next;
+  logic [13:0]        band_count, band_count_next;
+  logic               neighbour_up, neighbour_up_next;
+  logic               estimate_run, estimate_run_next;
 
   always_ff @(posedge clk_fb or posedge reset)
     if (reset) begin
@@ -232,6 +247,7 @@ module cedrin_loop
       refine_armed   <= 1'b0;
       trial_done     <= 1'b0;
       band_step_last <= '0;
+      estimate_run   <= 1'b0;
     end else begin
       counter        <= counter_next;
       phase          <= phase_next;
@@ -246,6 +262,7 @@ module cedrin_loop
       refine_armed   <= refine_armed_next;
       trial_done     <= trial_done_next;
       band_step_last <= band_step_last_next;
+      estimate_run   <= estimate_run_next;
     end
 
   // Data registers, each written by the sequencer before it is read, so
@@ -264,6 +281,8 @@ module cedrin_loop
     refine_up     <= refine_up_next;
     refine_kind   <= refine_kind_next;
     refine_before <= refine_before_next;
+    band_count    <= band_count_next;
+    neighbour_up  <= neighbour_up_next;
     if (sample_valid)
       previous_code <= code;
   end
@@ -345,7 +364,7 @@ module cedrin_loop
 
   logic        tracking, acquiring, stepping, loop_closed, update;
   logic        lock_detected, good, settled;
-  logic [15:0] lock_run;
+  logic [9:0]  lock_run;
   logic        drift_up, drift_down, rail_up, rail_down, trial_up, trial_down;
   logic        step_up, step_down;
 
@@ -366,26 +385,31 @@ module cedrin_loop
   // the samples before this one, so the step is known before the code.
   logic good_run;
 
-  assign good_run   = lock_run >= 16'(STEP_GOOD_RUN);
-  assign drift_up   = lock_detected && good_run && settled && fine > FINE_HIGH && coarse != 5'd31;
-  assign drift_down = lock_detected && good_run && settled && fine < FINE_LOW  && coarse != 5'd0;
+  assign good_run   = lock_run >= 10'(STEP_GOOD_RUN);
+  // No coarse step in lock until a band step is known
+  logic step_ready;
+  logic [6:0] base_codes;
+
+  assign step_ready = lock_detected && good_run && settled && base_valid;
+  assign base_codes = step_base[10:4];
+  assign drift_up   = step_ready && fine > FINE_HIGH && coarse != 5'd31;
+  assign drift_down = step_ready && fine < FINE_LOW  && coarse != 5'd0;
   assign rail_up    = acquiring && settled && integrator == I_MAX && coarse != 5'd31;
   assign rail_down  = acquiring && settled && integrator == '0    && coarse != 5'd0;
   // The trial waits until the step lands TRIAL_MARGIN codes inside the centre
-  // window, so that drift tracking does not step straight back. Before the
-  // trial every boundary takes BAND_STEP.
-  assign trial_up   = tracking && !trial_done && lock_detected && good_run && settled && coarse != 5'd31 &&
-                      {1'b0, fine} >= {1'b0, band_step_seen} + 8'(FINE_LOW) + 8'(TRIAL_MARGIN);
-  assign trial_down = tracking && !trial_done && lock_detected && good_run && settled && coarse != 5'd0 &&
-                      {1'b0, fine} + {1'b0, band_step_seen} + 8'(TRIAL_MARGIN) <= 8'(FINE_HIGH);
+  // window, so that drift tracking does not step straight back.
+  assign trial_up   = tracking && !trial_done && step_ready && coarse != 5'd31 &&
+                      {1'b0, fine} >= {1'b0, base_codes} + 8'(FINE_LOW) + 8'(TRIAL_MARGIN);
+  assign trial_down = tracking && !trial_done && step_ready && coarse != 5'd0 &&
+                      {1'b0, fine} + {1'b0, base_codes} + 8'(TRIAL_MARGIN) <= 8'(FINE_HIGH);
 
   // The PI update's integrator base follows a step before sample_valid,
   // which comes from the falling edge, is known; without it no update is
   // taken at all.
   logic step_up_any, step_down_any;
 
-  assign step_up_any   = loop_closed && (drift_up || rail_up || trial_up);
-  assign step_down_any = loop_closed && !step_up_any && (drift_down || rail_down || trial_down);
+  assign step_up_any   = tracking && (drift_up || trial_up);
+  assign step_down_any = tracking && !step_up_any && (drift_down || trial_down);
   assign step_up       = sample_valid && step_up_any;
   assign step_down     = sample_valid && step_down_any;
 
@@ -427,12 +451,18 @@ module cedrin_loop
 
   logic [2:0] step_kind;
 
+  // The boundary's step is the base plus its own offset, once that is known
+  logic signed [8:0] offset_chosen;
+  logic [12:0]       step_sum;
+
   assign step_kind = step_up_any ? kind_up : kind_down;
   always_comb begin
-    step_size = {band_step_seen, 4'd0} & {11{!trial_done}};
+    offset_chosen = '0;
     for (int b = 0; b < KINDS; b++)
-      step_size = step_size | (step_table[b] & {11{trial_done && step_kind == 3'(b)}});
+      offset_chosen = offset_chosen | (step_offset[b] & {9{offset_valid[b] && step_kind == 3'(b)}});
   end
+  assign step_sum  = 13'(ripple_sum(24'(step_base), 24'(signed'(offset_chosen)), 1'b0));
+  assign step_size = step_sum[12] ? 11'd0 : step_sum[11] ? 11'd2047 : step_sum[10:0];
   assign step_moved = 13'(ripple_sum(24'(integrator[I_WIDTH-1:STEP_SHIFT]),
                                    step_up_any   ? ~24'(step_size) :
                                    step_down_any ?  24'(step_size) : 24'd0,
@@ -505,6 +535,13 @@ module cedrin_loop
   // rounded half up, and clamped
   assign fine_pi = clamp_fine((SUM_WIDTH - FRAC + 1)'(control >>> FRAC));
 
+  // Acquisition leaves a railed fine code, or lock outside the centre
+  // window, for the next band
+  logic acquire_up, acquire_down;
+
+  assign acquire_up   = rail_up   || (acquiring && lock_detected && fine_pi > FINE_HIGH && coarse != 5'd31);
+  assign acquire_down = rail_down || (acquiring && lock_detected && fine_pi < FINE_LOW  && coarse != 5'd0);
+
   assign integrator_readback = integrator[I_WIDTH-1:FRAC-8];
 
   // --------------------------------------------------------------------------
@@ -523,8 +560,7 @@ module cedrin_loop
   // Band-step refinement
   // --------------------------------------------------------------------------
   // SETTLE_CYCLES after a step taken in lock, the integrator's change across
-  // the step is the band step at that boundary. The first one measured also
-  // replaces the nominal value at every boundary not yet measured.
+  // the step is the band step at that boundary.
 
   logic signed [I_WIDTH:0] refine_difference, refine_signed;
   logic signed [12:0]      refine_rounded;
@@ -544,15 +580,123 @@ module cedrin_loop
   assign refine_now        = update && settle == 7'd1 && refine_armed && lock_detected;
   assign step_write        = refine_now && refine_valid;
 
-  // The table is read only once the trial is done. Until then every
-  // boundary takes BAND_STEP as it stood a cycle before, and the first step
-  // measured is written to every entry.
-  always_ff @(posedge clk_fb) begin
-    band_step_seen <= band_step;
-    for (int b = 0; b < KINDS; b++)
-      if (step_write && (b == int'(refine_kind) || !trial_done))
-        step_table[b] <= refine_value;
-  end
+  // Stored steps: a base and an offset for each kind of boundary. The first
+  // step measured since the base was set becomes the base; a later one moves
+  // the base, and with it every stored step, by its own change, or sets the
+  // offset of a kind not measured yet. A new estimate or a BAND_STEP write
+  // sets the base. A step followed by loss of lock loses its offset, and
+  // only reset or a ratio change clears them all.
+  logic signed [8:0]  offset_refined;
+  logic signed [11:0] refine_operand;
+  logic signed [12:0] refine_less;
+  logic               offset_known;
+  logic [10:0]        estimate_value;
+  logic               estimate_done;
+
+  assign offset_known   = offset_valid[refine_kind];
+  assign offset_refined = step_offset[refine_kind];
+  assign refine_operand = offset_known ? 12'(offset_refined) : {1'b0, step_base};
+  assign refine_less    = 13'(ripple_sum(24'(refine_value), ~24'(refine_operand), 1'b1));
+  assign steps_clear    = ratio != ratio_applied;
+
+  always_ff @(posedge clk_fb or posedge reset)
+    if (reset) begin
+      step_base    <= '0;
+      base_valid   <= 1'b0;
+      offset_valid <= '0;
+    end else if (steps_clear) begin
+      base_valid   <= 1'b0;
+      offset_valid <= '0;
+    end else if (band_step_new) begin
+      step_base    <= {band_step, 4'd0};
+      base_valid   <= 1'b1;
+      offset_valid <= '0;
+    end else if (estimate_done) begin
+      step_base  <= estimate_value;
+      base_valid <= 1'b1;
+    end else if (step_write) begin
+      if (offset_valid == '0) begin
+        step_base                 <= refine_value;
+        offset_valid[refine_kind] <= 1'b1;
+      end else if (offset_known)
+        step_base <= refine_less[12] ? 11'd16 : refine_less[10:0];
+      else
+        offset_valid[refine_kind] <= 1'b1;
+    end else if (step_discard)
+      offset_valid[refine_kind] <= 1'b0;
+
+  // offsets beyond 16 codes are held there
+  always_ff @(posedge clk_fb)
+    if (step_write && !offset_known && !steps_clear && !band_step_new && !estimate_done)
+      step_offset[refine_kind] <= offset_valid == '0                   ? 9'sd0    :
+                                  refine_less > 13'sd255               ? 9'sd255  :
+                                  refine_less < -13'sd255              ? -9'sd255 : 9'(refine_less);
+
+  assign band_step_base = step_base;
+
+  // --------------------------------------------------------------------------
+  // Band-step estimate
+  // --------------------------------------------------------------------------
+  // The band search counts DCO cycles (DIV cycles times N) over equal windows
+  // in the band found and its neighbour, so band_count ends as the band step
+  // in DCO cycles a window. The gain measurement gives G, the TDC codes that
+  // a fine code moves the phase in a reference cycle, as gain_sum = 256 G.
+  // A step of band_count over a window of W reference periods then spans
+  // band_count P / (W G) fine codes, P being the DCO period in taps. In
+  // Q7.4, with P in Q6.4 and W = 1024, that is band_count P / (4 gain_sum).
+  // The windows run 1,023 cycles, which the estimate leaves as a 0.1% error.
+  // The product takes P's bits high first, one a cycle, and the quotient
+  // one bit a cycle, on one shared adder.
+
+  localparam logic [5:0] ESTIMATE_PRODUCT = 6'd10;
+  localparam logic [5:0] ESTIMATE_LAST    = 6'd33;
+
+  logic [5:0]  estimate_cycle;
+  logic [23:0] estimate_acc, estimate_a, estimate_b, estimate_sum;
+  logic [13:0] estimate_rest;
+  logic        multiplying, estimate_fits;
+  logic        count_up;
+  logic [13:0] band_counted;
+
+  assign count_up     = phase == SEARCH_COUNT ? coarse != 5'd0 : neighbour_up;
+  assign band_counted = 14'(ripple_sum(24'(band_count), count_up ? 24'(ratio_applied) : ~24'(ratio_applied),
+                                       !count_up));
+
+  // the band above must run faster, and the difference must fit the product
+  logic band_difference_fits;
+
+  assign band_difference_fits = !band_count[13] && band_count != '0;
+
+  assign multiplying  = estimate_cycle < ESTIMATE_PRODUCT;
+  assign estimate_a   = multiplying ? {estimate_acc[22:0], 1'b0} : {9'd0, estimate_rest[13:0], estimate_acc[23]};
+  assign estimate_b   = multiplying ? (tdc_period[4'd9 - estimate_cycle[3:0]] ? 24'(band_count) : 24'd0)
+                                    : ~{10'd0, gain_sum, 2'd0};
+  assign estimate_sum = ripple_sum(estimate_a, estimate_b, !multiplying);
+  assign estimate_fits = !estimate_sum[23];
+
+  always_ff @(posedge clk_fb)
+    if (!estimate_run) begin
+      estimate_cycle <= '0;
+      estimate_acc   <= '0;
+      estimate_rest  <= '0;
+    end else begin
+      estimate_cycle <= estimate_cycle + 6'd1;
+      if (multiplying)
+        estimate_acc <= estimate_sum;
+      else begin
+        estimate_acc  <= {estimate_acc[22:0], estimate_fits};
+        estimate_rest <= estimate_fits ? estimate_sum[13:0] : estimate_a[13:0];
+      end
+    end
+
+  assign estimate_done  = estimate_run && estimate_cycle == ESTIMATE_LAST;
+  // the quotient's last bit arrives with the done cycle; a step outside
+  // 1 to 127 codes is held at the end
+  logic [23:0] quotient_final;
+
+  assign quotient_final = {estimate_acc[22:0], estimate_fits};
+  assign estimate_value = quotient_final > 24'd2032 ? 11'd2032 :
+                          quotient_final < 24'd16   ? 11'd16   : quotient_final[10:0];
 
   // --------------------------------------------------------------------------
   // Gain measurement
@@ -593,16 +737,17 @@ module cedrin_loop
 
   logic [2:0]  saturated_run;
   logic [5:0]  wide_count;
-  logic [16:0] lock_counted;
+  logic [10:0] lock_counted;
   logic        saturated, lock_reached, lost;
 
   assign good         = (error > -8'sd4) && (error < 8'sd4);
   assign saturated    = (code == 7'd0) || (code == 7'd64);
-  assign lock_counted = 17'(ripple_sum(24'(lock_run), 24'd0, 1'b1));
+  assign lock_counted = 11'(ripple_sum(24'(lock_run), 24'd0, 1'b1));
   assign lock_reached = good && lock_counted >= {1'b0, lock_count};
   assign lost         = tracking && update &&
                         ((saturated && saturated_run >= 3'd3) ||
                          (lock_detected && settled && !good && wide_count >= 6'(LOSS_COUNT - 1)));
+  assign step_discard = lost && !settled;
 
   // Tracking and its coarse steps form one span for the detector
   function automatic logic [1:0] lock_span(input logic [3:0] loop_state);
@@ -630,8 +775,8 @@ module cedrin_loop
       end else if (update) begin
         if (!good)
           lock_run <= '0;
-        else if (lock_run != 16'hffff)
-          lock_run <= lock_counted[15:0];
+        else if (lock_run != 10'h3ff)
+          lock_run <= lock_counted[9:0];
 
         if (!saturated)
           saturated_run <= '0;
@@ -659,8 +804,20 @@ module cedrin_loop
         lol <= 1'b0;
     end
 
-  assign lock     = lock_detected && (tracking || stepping);
-  assign cal_fail = state == LOOP_FAIL;
+  // Registered from the next state, so that no decode of the state reaches
+  // the status synchroniser and lock falls on the edge that sets lol
+  logic lock_detected_next;
+
+  assign lock_detected_next = !lock_restart && (update ? !lost && (lock_reached || lock_detected) : lock_detected);
+
+  always_ff @(posedge clk_fb or posedge reset)
+    if (reset) begin
+      lock     <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      lock     <= lock_detected_next && lock_span(state_next) == 2'd2;
+      cal_fail <= state_next == LOOP_FAIL;
+    end
 
   // --------------------------------------------------------------------------
   // Sequencer
@@ -687,7 +844,7 @@ module cedrin_loop
 
   // fine code moved by the count error, at a nominal 16 codes a count over 64
   // cycles and 4 over 256
-  assign codes_counted = phase == 2'd0 ? count_error <<< 4 : count_error <<< 2;
+  assign codes_counted = phase == 3'd0 ? count_error <<< 4 : count_error <<< 2;
   assign fine_moved    = $signed({9'd0, fine}) - codes_counted;
   assign fine_counted  = fine_moved < 0 ? 7'd0 : fine_moved > 127 ? 7'd127 : fine_moved[6:0];
 
@@ -709,14 +866,17 @@ module cedrin_loop
 
   // Error of a coarse step: 1/G is 8 Kp, since alpha = Kp G = 0.125, so one
   // TDC code of phase in a cycle is 8 Kp fine codes. A phase step of one
-  // code is within the quantisation, and the integrator is then kept.
+  // code is within the quantisation, and the integrator is then kept. So is
+  // one over 16 codes, a 30-code error of the stored step: such a sample is
+  // a disturbance, and correcting from it would throw the loop out of lock.
   localparam logic signed [SUM_WIDTH-1:0] STEP_MAX = SUM_I_MAX >>> 3;
 
   logic [I_WIDTH-1:0] integrator_corrected;
   logic [6:0]         fine_corrected;
   logic               step_missed;
 
-  assign step_missed          = code_step > 8'sd1 || code_step < -8'sd1;
+  assign step_missed          = (code_step > 8'sd1 || code_step < -8'sd1) &&
+                                code_step <= 8'sd16 && code_step >= -8'sd16;
   assign integrator_corrected = proportional < 0        ? '0 :
                                 proportional > STEP_MAX ? I_MAX :
                                                           {proportional[I_WIDTH-4:0], 3'd0};
@@ -755,6 +915,9 @@ module cedrin_loop
     refine_before_next   = refine_before;
     trial_done_next      = trial_done;
     band_step_last_next  = band_step_last;
+    band_count_next      = band_count;
+    neighbour_up_next    = neighbour_up;
+    estimate_run_next    = estimate_run && !estimate_done;
 
     // ------------------------------------------------------------------------
     // Closed loop: PI update, coarse steps and refinement
@@ -813,7 +976,7 @@ module cedrin_loop
         integrator_next    = {FINE_SEARCH, {FRAC{1'b0}}};
         ratio_applied_next = ratio;
         state_next         = LOOP_SEARCH;
-        phase_next         = 2'd0;
+        phase_next         = SEARCH_CLIMB;
         window_run_next    = 1'b0;
         counter_next       = '0;
       end
@@ -823,42 +986,54 @@ module cedrin_loop
           window_run_next    = 1'b1;
           window_start_next  = ref_count;
           window_count_next  = '0;
-          window_length_next = phase == 2'd0 ? WINDOW_SHORT : WINDOW_LONG;
+          window_length_next = phase == SEARCH_CLIMB    ? WINDOW_SHORT :
+                               phase >= SEARCH_COUNT    ? WINDOW_BAND  : WINDOW_LONG;
+          if (phase == SEARCH_COUNT)
+            band_count_next = '0;
         end else if (window_done) begin
           window_run_next = 1'b0;
           case (phase)
-            2'd0:
+            SEARCH_CLIMB:
               if (window_count <= WINDOW_SHORT - 10'd2) begin
                 if (coarse == 5'd31)
                   state_next = LOOP_FAIL;
                 else
                   coarse_next = coarse + 5'd1;
               end else
-                phase_next = 2'd1;
-            2'd1:
+                phase_next = SEARCH_CONFIRM;
+            SEARCH_CONFIRM:
               if (window_count >= WINDOW_LONG - 10'd1) begin
                 if (coarse == 5'd0) begin
-                  phase_next = 2'd2;
+                  phase_next = SEARCH_SLOW_END;
                   fine_next  = 7'd0;
-                end else begin
-                  phase_next = 2'd0;
-                  state_next = LOOP_FREQUENCY;
-                end
+                end else
+                  phase_next = SEARCH_COUNT;
               end else if (coarse == 5'd31)
                 state_next = LOOP_FAIL;
               else
                 coarse_next = coarse + 5'd1;
-            default:
+            SEARCH_SLOW_END:
               // the lowest band at its slow end still runs fast
               if (window_count >= WINDOW_LONG + 10'd2)
                 state_next = LOOP_FAIL;
               else begin
                 fine_next  = FINE_SEARCH;
-                phase_next = 2'd0;
-                state_next = LOOP_FREQUENCY;
+                phase_next = SEARCH_COUNT;
               end
+            SEARCH_COUNT: begin
+              // the band below, or band 1 when the search ended in band 0
+              neighbour_up_next = coarse == 5'd0;
+              coarse_next       = coarse == 5'd0 ? 5'd1 : coarse - 5'd1;
+              phase_next        = SEARCH_NEIGHBOUR;
+            end
+            default: begin
+              coarse_next = neighbour_up ? coarse - 5'd1 : coarse + 5'd1;
+              phase_next  = SEARCH_CLIMB;
+              state_next  = band_difference_fits ? LOOP_FREQUENCY : LOOP_FAIL;
+            end
           endcase
-        end
+        end else if (phase >= SEARCH_COUNT)
+          band_count_next = band_counted;
         integrator_next = {fine_next, {FRAC{1'b0}}};
       end
 
@@ -867,12 +1042,12 @@ module cedrin_loop
           window_run_next    = 1'b1;
           window_start_next  = ref_count;
           window_count_next  = '0;
-          window_length_next = phase == 2'd0 ? WINDOW_MEDIUM : WINDOW_LONG;
+          window_length_next = phase == 3'd0 ? WINDOW_MEDIUM : WINDOW_LONG;
         end else if (window_done) begin
           window_run_next = 1'b0;
           fine_next = fine_counted;
-          if (phase == 2'd0)
-            phase_next = 2'd1;
+          if (phase == 3'd0)
+            phase_next = 3'd1;
           else begin
             state_next   = LOOP_TDC_OFFSET;
             counter_next = '0;
@@ -907,10 +1082,19 @@ module cedrin_loop
       end
 
       LOOP_ACQUIRE: begin
+        // A railed fine code, or lock outside the centre window, moves to the
+        // next band through a new counted frequency step, since no band step
+        // is known before the gain measurement.
         if (counter >= ACQUIRE_LIMIT)
           state_next = LOOP_FAIL;
-        else if (update && lock_detected && settled && !step_up && !step_down &&
-                 fine_pi >= FINE_LOW && fine_pi <= FINE_HIGH) begin
+        else if (update && (acquire_up || acquire_down)) begin
+          coarse_next     = acquire_up ? coarse + 5'd1 : coarse - 5'd1;
+          integrator_next = {fine_pi, {FRAC{1'b0}}};
+          state_next      = LOOP_FREQUENCY;
+          phase_next      = 3'd0;
+          window_run_next = 1'b0;
+        end else if (update && lock_detected && settled &&
+                     fine_pi >= FINE_LOW && fine_pi <= FINE_HIGH) begin
           state_next     = LOOP_GAIN;
           counter_next   = '0;
           gain_base_next = fine_pi;
@@ -931,8 +1115,9 @@ module cedrin_loop
           if (gain_sum < 12'sd9)
             state_next = LOOP_FAIL;
           else begin
-            state_next       = LOOP_TRACK;
-            divide_run_next  = 1'b1;
+            state_next        = LOOP_TRACK;
+            estimate_run_next = 1'b1;
+            divide_run_next   = 1'b1;
             divide_bit_next  = 4'd13;
             divide_rest_next = '0;
           end
@@ -979,6 +1164,7 @@ module cedrin_loop
       integrator_next    = {FINE_SEARCH, {FRAC{1'b0}}};
       calibrated_next    = 1'b0;
       divide_run_next    = 1'b0;
+      estimate_run_next  = 1'b0;
       trial_done_next    = 1'b0;
       settle_next        = '0;
       refine_armed_next  = 1'b0;

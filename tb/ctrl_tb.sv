@@ -42,11 +42,16 @@ module ctrl_tb;
     end
   end
 
+  // The sequence test shortens clk_fb by 20 ps a band, so that the band
+  // search's pair of counts differ; every other test keeps it at PERIOD.
+  bit band_spread = 1'b0;
+  int fb_shorten  = 0;
+
   initial begin
     #PERIOD;
     forever begin
       clk_fb = 1'b1; #FB_HIGH;
-      clk_fb = 1'b0; #(PERIOD - FB_HIGH);
+      clk_fb = 1'b0; #(PERIOD - FB_HIGH - fb_shorten);
     end
   end
 
@@ -60,6 +65,9 @@ module ctrl_tb;
   logic [3:0]  div_p, default_div_p;
   logic        tdc_cal, tdc_late, lock, lol, cal_fail;
   logic        default_tdc_cal, default_tdc_late, default_lock, default_lol, default_cal_fail;
+
+  always @*
+    fb_shorten = band_spread ? 20 * int'(coarse) : 0;
 
   cedrin_ctrl #(
     .RESET_STATE      (DUT_STATE),
@@ -160,8 +168,13 @@ module ctrl_tb;
     end
 
   // The codes may change only at a rising edge of clk_fb, outside reset
+  time fb_rise_time = 0;
+
+  always @(posedge clk_fb)
+    fb_rise_time = $time;
+
   always @(coarse or fine)
-    if (watch && rst_n && ($time % PERIOD) != 0) begin
+    if (watch && rst_n && $time != fb_rise_time) begin
       untimed_changes++;
       $display("code change off the clk_fb edge at %0t ps", $time);
     end
@@ -548,6 +561,7 @@ module ctrl_tb;
 
     foreach (visited[k])
       visited[k] = 1'b0;
+    band_spread = 1'b1;
     reg_write(ADDR_STATE, 16'(STATE_START));
     while (dut.loop.state != LOOP_SEARCH && cycles < 20) begin
       present(32);
@@ -558,7 +572,7 @@ module ctrl_tb;
                     coarse, fine, div_p));
 
     cycles = 0;
-    while (dut.loop.state != LOOP_FAIL && cycles < 2000) begin
+    while (dut.loop.state != LOOP_FAIL && cycles < 4000) begin
       visited[dut.loop.state] = 1'b1;
       if (dut.loop.state == LOOP_TDC_OFFSET && tdc_cal && !tdc_late)
         offset_mode = 1'b1;
@@ -577,6 +591,7 @@ module ctrl_tb;
     present_cycles(32, 4);
     check(cal_fail && !lock && coarse == 5'd0 && fine == 7'd0,
           "a zero TDC period ends in cal_fail with the lowest band held");
+    band_spread = 1'b0;
     // the state field comes from the snapshot, one handshake round trip later
     settle;
     reg_read(ADDR_STATUS, data);

@@ -82,8 +82,8 @@ module logic_bench;
       worst_error = e < 0 ? -e : e;
     if (last_coarse >= 0 && int'(coarse) != last_coarse && watch_error) begin
       coarse_steps++;
-      $display("coarse step %0d to %0d at %0.3f us, fine %0d, stored step %0.2f", last_coarse, coarse,
-               now_us(), fine, real'(dut.loop.step_table[int'(coarse) > last_coarse ? last_coarse : coarse]) / 16.0);
+      $display("coarse step %0d to %0d at %0.3f us, fine %0d, stored base step %0.2f", last_coarse, coarse,
+               now_us(), fine, real'(dut.loop.step_base) / 16.0);
     end
     last_coarse = int'(coarse);
     if (lol)
