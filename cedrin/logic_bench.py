@@ -21,9 +21,12 @@ PLANT = ROOT / "model" / "cedrin_plant.sv"
 BENCH = ROOT / "tb" / "logic_bench.sv"
 RESET_TEST = ROOT / "tb" / "reset_test.sv"
 FIT = ROOT / "tests" / "cases" / "model_fit_tt.txt"
+SHORT_BAND_FIT = ROOT / "tests" / "cases" / "model_fit_short_band.txt"
 
 CASES = ("reset_start", "cold_16", "cold_20", "cold_24", "offset_sweep", "cal_fail_low", "cal_fail_high", "ratio_write",
-         "drift_step", "drift_sparse", "broken_run", "trial_mid", "trial_error", "crossing", "frequency_step")
+         "drift_step", "drift_sparse", "broken_run", "trial_mid", "trial_error", "crossing", "frequency_step",
+         "first_step", "restart_kept", "lock_count", "ring_stop")
+CASE_FITS = {"first_step": SHORT_BAND_FIT}
 TOOLS = ("verilator", "iverilog", "vvp")
 CASE_LIMIT_S = 600          # a hung simulation is a failure, never a pass
 
@@ -131,7 +134,7 @@ def main():
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
         raise BenchError(f"missing tools: {', '.join(missing)}")
-    for path in [*RTL, PLANT, BENCH, RESET_TEST, FIT]:
+    for path in [*RTL, PLANT, BENCH, RESET_TEST, FIT, SHORT_BAND_FIT]:
         if not path.exists():
             raise BenchError(f"missing input {path}")
 
@@ -141,10 +144,11 @@ def main():
 
     failures, misses = 0, []
     for name in CASES:
-        code, text = run([str(binary), f"+fit={FIT}", f"+case={name}"], folder / f"case_{name}.log",
+        code, text = run([str(binary), f"+fit={CASE_FITS.get(name, FIT)}", f"+case={name}"], folder / f"case_{name}.log",
                          folder, CASE_LIMIT_S)
         for line in text.splitlines():
-            if line.startswith(("reset_states", "cold_lock_us", "relock_us", "lol_cycles", "drift_", "broken_", "trial_", "crossing_", "ratio =", "sweep")):
+            if line.startswith(("reset_states", "cold_lock_us", "relock_us", "lol_cycles", "drift_", "broken_", "trial_", "crossing_", "ratio =", "sweep",
+                                "first_step", "restart", "lock_count", "ring_stop")):
                 print(f"# {name}: {line}")
         try:
             if code != 0:

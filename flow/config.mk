@@ -49,6 +49,12 @@ export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.60
 
+# Two sites of padding each side leave the router's pin access to itself:
+# detailed routing then needs one pass fewer (note "Flow bench over its CPU
+# budget", section 5)
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+
 # ps, as the kit's Liberty
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0

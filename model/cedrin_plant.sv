@@ -16,6 +16,7 @@
 // align_request     bit   0                    place the next REF edge, then clears
 // align_error_s     real  0                    phase error that the placed edge gives (s)
 // divider_max_hz    real  the fit's, or 7.0e9   highest DCO frequency the divider counts
+// ring_stopped      bit   0                    no DIV edges, as with the ring's supply off
 //
 // The fit file comes from +fit=FILE. Results readable through the hierarchy:
 // cycle, div_time_s, phase_error_s, tdc_code, dco_hz, coarse_now, fine_now,
@@ -59,6 +60,7 @@ module cedrin_plant (
   int  seed           = 1;
   bit  check_slips    = 1'b0;
   bit  align_request  = 1'b0;
+  bit  ring_stopped   = 1'b0;
   real align_error_s  = 0.0;
   real divider_max_hz = 7.0e9;
 
@@ -681,6 +683,10 @@ module cedrin_plant (
       // Divider
       if (clk_fb && div_fall_next <= now_s() + FS) begin
         clk_fb = 1'b0;
+      end else if (!clk_fb && div_rise_next <= now_s() + FS && ring_stopped) begin
+        // looked at again a reference period later
+        out_div_s     += REF_PERIOD_S;
+        div_rise_next += REF_PERIOD_S;
       end else if (!clk_fb && div_rise_next <= now_s() + FS) begin
         t_div = div_rise_next;
         cycle++;

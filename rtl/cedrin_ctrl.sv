@@ -289,12 +289,16 @@ module cedrin_ctrl
   // clk_fb stops with the ring, and its status flops then hold. clk_ref
   // watches a bit that clk_fb toggles: after STALL_CYCLES reference cycles
   // with no change, lock clears and lol sets. Lock stays clear until the
-  // loop's own lock has been seen low once the clock is back, and lol until
-  // a clear command, which is taken here since clk_fb may not answer.
+  // loop's own lock has been seen low once the clock is back, or the clock
+  // has run for HOLD_CYCLES, longer than the loop takes to lose lock. lol
+  // stays set until a clear command, which is taken here since clk_fb may
+  // not answer.
   localparam logic [3:0] STALL_CYCLES = 4'd8;
+  localparam logic [5:0] HOLD_CYCLES  = 6'd63;
 
   logic       fb_toggle, fb_toggle_ref, fb_toggle_seen;
   logic [3:0] stall_count;
+  logic [5:0] hold_count;
   logic       stalled, stall_hold, stall_lol, clear_lol_ref;
 
   always_ff @(posedge clk_fb or posedge reset_fb)
@@ -312,6 +316,7 @@ module cedrin_ctrl
     if (reset_ref) begin
       fb_toggle_seen <= 1'b0;
       stall_count    <= '0;
+      hold_count     <= '0;
       stall_hold     <= 1'b0;
       stall_lol      <= 1'b0;
     end else begin
@@ -321,9 +326,14 @@ module cedrin_ctrl
       else if (!stalled)
         stall_count <= stall_count + 4'd1;
 
+      if (stalled || !stall_hold)
+        hold_count <= '0;
+      else
+        hold_count <= hold_count + 6'd1;
+
       if (stalled)
         stall_hold <= 1'b1;
-      else if (!lock_ref)
+      else if (!lock_ref || hold_count == HOLD_CYCLES)
         stall_hold <= 1'b0;
 
       if (stalled)

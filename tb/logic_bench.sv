@@ -553,6 +553,143 @@ module logic_bench;
     check(lol, "lol stays set until cleared");
   endtask
 
+  // RV29: with the fast corner's band step of about 35 codes the first step
+  // in lock comes straight after lock, made with the estimate from the band
+  // search's counts and the measured fine gain
+  task automatic first_step;
+    int  unlocked = 0;
+    real estimate, measured;
+
+    cold_start(20);
+    estimate = real'(dut.loop.step_base) / 16.0;
+    check(dut.loop.base_valid && coarse_steps == 0,
+          $sformatf("a band step estimate (%0.2f codes) before any coarse step", estimate));
+    worst_error = 0;
+    watch_error = 1'b1;
+    for (int n = 0; n < 2000; n++) begin
+      @(posedge clk_ref);
+      if (!lock)
+        unlocked++;
+    end
+    watch_error = 1'b0;
+    measured = real'(dut.loop.band_step_last) / 16.0;
+    $display("first_step estimate = %0.2f measured = %0.2f worst_error = %0d", estimate, measured, worst_error);
+    check(dut.loop.trial_done, "the first step in lock was taken and measured");
+    check(abs_real(estimate - measured) <= 3.0,
+          $sformatf("estimate %0.2f within 3 codes of the step measured across it, %0.2f", estimate, measured));
+    check(worst_error <= 8, $sformatf("|e| at most 8 codes through the first step (%0d)", worst_error));
+    check(unlocked == 0 && lock && !lol, $sformatf("lock held through the first step (%0d cycles unlocked)", unlocked));
+  endtask
+
+  // Saturated TDC words for some samples, which the loop takes as loss of lock
+  task automatic force_saturated(input int samples);
+    for (int n = 0; n < samples; n++) begin
+      @(posedge clk_fb);
+      #2;
+      tdc_forced   = tdc_word(64);
+      tdc_override = 1'b1;
+    end
+    @(posedge clk_fb);
+    #2 tdc_override = 1'b0;
+  endtask
+
+  // A restart after loss of lock keeps the measured steps; a loss straight
+  // after a coarse step discards that boundary's step; a ratio write clears
+  // them all
+  task automatic restart_kept;
+    logic [4:0] valid_before;
+    real        lock_us;
+    int         kind, coarse_seen;
+
+    cold_start(20);
+    for (int n = 1; n <= 4000; n++) begin
+      @(posedge clk_ref);
+      plant.dco_factor = 1.0 - 0.028 * real'(n) / 4000.0;
+    end
+    wait_ref(300);
+    valid_before = dut.loop.offset_valid;
+    check(dut.loop.trial_done && valid_before != '0,
+          $sformatf("a step measured in lock (offsets known %b)", valid_before));
+
+    force_saturated(6);
+    check(dut.loop.lol, "loss of lock after saturated samples");
+    wait_lock(25.0, lock_us);
+    $display("restart relock_us = %0.2f offsets known %b", lock_us, dut.loop.offset_valid);
+    check(lock_us > 0.0, $sformatf("relocks after the loss (%0.2f us)", lock_us));
+    check(dut.loop.offset_valid == valid_before, "the measured steps are kept through the restart");
+
+    // drift across the boundary measured by the trial (22 to 23), then a
+    // loss straight after the step
+    coarse_seen = int'(coarse);
+    for (int n = 1; n <= 20000 && int'(coarse) == coarse_seen; n++) begin
+      @(posedge clk_ref);
+      plant.dco_factor = 0.972 + (coarse_seen == 23 ? 0.06 : -0.06) * real'(n) / 20000.0;
+    end
+    kind = int'(dut.loop.refine_kind);
+    check(int'(coarse) != coarse_seen && valid_before[kind],
+          $sformatf("a drift step across a measured boundary (coarse %0d to %0d, kind %0d)", coarse_seen, coarse, kind));
+    force_saturated(6);
+    $display("restart discard kind = %0d offsets known %b", kind, dut.loop.offset_valid);
+    check(!dut.loop.offset_valid[kind], $sformatf("the step of kind %0d is discarded after the loss", kind));
+    wait_lock(25.0, lock_us);
+    check(lock_us > 0.0, $sformatf("relocks after the second loss (%0.2f us)", lock_us));
+
+    reg_write(ADDR_RATIO, 16'd22);
+    wait_ref(20);
+    check(dut.loop.offset_valid == '0 && !dut.loop.base_valid, "a ratio write clears every stored step");
+  endtask
+
+  // RV36: LOCK_COUNT saturates below the acquisition watchdog
+  task automatic lock_count_bound;
+    logic [15:0] data;
+    real         lock_us;
+
+    start_from_reset;
+    reg_write(ADDR_LOCK_COUNT, 16'hffff);
+    wait_ref(20);
+    reg_read(ADDR_LOCK_COUNT, data);
+    check(data == 16'd1023, $sformatf("LOCK_COUNT reads 1023 after a write of 65535 (%0d)", data));
+    wait_lock(40.0, lock_us);
+    if (lock_us > 0.0)
+      lock_us = now_us() - reset_us;
+    $display("lock_count_bound lock_us = %0.2f", lock_us);
+    check(lock_us > 0.0 && !cal_fail, $sformatf("locks with the largest count, no cal_fail (%0.2f us)", lock_us));
+  endtask
+
+  // P4: clk_fb stops with the ring and starts again
+  task automatic ring_stop;
+    int  cycles = 0, early = 0;
+    real lock_us;
+
+    cold_start(20);
+    plant.ring_stopped = 1'b1;
+    while ((lock || !lol) && cycles < 40) begin
+      @(posedge clk_ref);
+      cycles++;
+    end
+    $display("ring_stop cycles = %0d", cycles);
+    // eight cycles without a toggle, after the synchroniser and the edges
+    // still in flight
+    check(!lock && lol && cycles <= 14,
+          $sformatf("lock clears and lol sets within 14 reference cycles of the stop (%0d)", cycles));
+    wait_ref(50);
+    check(!lock && lol, "lock stays clear while clk_fb is stopped");
+
+    plant.ring_stopped = 1'b0;
+    for (int n = 0; n < 20; n++) begin
+      @(posedge clk_ref);
+      if (lock)
+        early++;
+    end
+    check(early == 0, $sformatf("no stale lock as clk_fb starts again (%0d cycles)", early));
+    wait_lock(30.0, lock_us);
+    check(lock_us > 0.0, $sformatf("relocks after clk_fb starts again (%0.2f us)", lock_us));
+    check(lol, "lol stays set until cleared");
+    reg_write(ADDR_CONTROL, 16'd1 << CONTROL_CLEAR_LOL);
+    wait_ref(20);
+    check(!lol && lock, "a clear command clears lol");
+  endtask
+
   // --------------------------------------------------------------------------
   // Run
   // --------------------------------------------------------------------------
@@ -576,6 +713,10 @@ module logic_bench;
     else if (case_name == "trial_error")     trial_from_mid(52);
     else if (case_name == "crossing")        crossing;
     else if (case_name == "frequency_step")  frequency_step;
+    else if (case_name == "first_step")      first_step;
+    else if (case_name == "restart_kept")    restart_kept;
+    else if (case_name == "lock_count")      lock_count_bound;
+    else if (case_name == "ring_stop")       ring_stop;
     else
       $fatal(1, "unknown case %s", case_name);
 
