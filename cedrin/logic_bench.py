@@ -33,6 +33,7 @@ CASE_LIMIT_S = 600          # a hung simulation is a failure, never a pass
 CHECK = re.compile(r"^check (\w+): (pass|FAIL) (.*)$")
 SUMMARY = re.compile(r"^case (\w+) checks = (\d+) failed = (\d+)$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
+LOCK_REACHED = re.compile(r"^lock_reached = (yes|no)$")
 
 
 class BenchError(Exception):
@@ -73,6 +74,15 @@ def parse_reset(text):
     values = [int(match.group(1)) for line in text.splitlines() if (match := UNKNOWN.match(line))]
     if len(values) != 1:
         raise BenchError(f"the reset test printed {len(values)} unknown_outputs lines")
+    return values[0]
+
+
+def parse_reset_lock(text):
+    """Whether the reset test's product instance held lock; a missing line
+    raises BenchError."""
+    values = [match.group(1) == "yes" for line in text.splitlines() if (match := LOCK_REACHED.match(line))]
+    if len(values) != 1:
+        raise BenchError(f"the reset test printed {len(values)} lock_reached lines")
     return values[0]
 
 
@@ -163,12 +173,21 @@ def main():
         print(f"# case {name}: {checks} checks, {len(case_misses)} failed")
 
     code, text = run(["vvp", "-n", str(program)], folder / "reset_test.log", folder, CASE_LIMIT_S)
+    for line in text.splitlines():
+        if line.startswith(("lock_us", "lock_reached")):
+            print(f"# reset_test: {line}")
     try:
         unknown = parse_reset(text)
     except BenchError as error:
         failures += 1
         misses.append(f"reset_test: {error}")
         unknown = None
+    try:
+        if not parse_reset_lock(text):
+            raise BenchError("the product instance did not hold lock from reset")
+    except BenchError as error:
+        failures += 1
+        misses.append(f"reset_test: {error}")
 
     for miss in misses:
         print(f"# miss {miss}")
