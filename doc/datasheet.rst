@@ -983,9 +983,8 @@ resynchronised to clk_ref before they leave.
 7.2 Registers
 -------------
 
-The table lists the registers of the RTL of commit c59515d. The read
-fields of commit d94b744 are the same, read through one-hot selections in
-place of a case. Addresses 0 to 7 and 12 are written through the crossing.
+The table lists the registers of the present RTL. Addresses 0 to 7 and 12
+are written through the crossing.
 CODES, TDC_CODE, INTEGRATOR, the loop state and the last three registers are
 read from a snapshot that clk_fb refreshes every few cycles. After reset they
 read their reset values until the first snapshot has crossed.
@@ -1023,10 +1022,12 @@ synchroniser holds the register file until then.
        KI = KP gives Ki = Kp/32 exactly for every Kp.
    * - 3
      - LOCK_COUNT
-     - [15:0]
+     - [9:0]
      - 64
      - rw
-     - consecutive samples with \|e\| < 4 that declare lock
+     - consecutive samples with \|e\| < 4 that declare lock. A write above
+       1023 gives 1023, half the acquisition watchdog's 2,048 samples, so
+       acquisition always has time to reach the lock window.
    * - 4
      - PRESET_COARSE
      - [4:0]
@@ -1079,12 +1080,13 @@ synchroniser holds the register file until then.
      - integrator in fine codes, Q7.8
    * - 12
      - BAND_STEP
-     - [6:0]
-     - 64
+     - w [6:0], r [10:0]
+     - 0
      - rw
-     - nominal band step in fine codes, used at every coarse boundary until
-       one is measured (the DCO bench reads 34 to 66 over the corners and
-       wire loads, section 5)
+     - A write sets the stored band step of every boundary, in fine codes,
+       and clears the measured offsets. A read gives the base band step in
+       use, Q7.4, 0 until the first estimate or write (section 7.6). The
+       reset value is never used for a step.
    * - 13
      - TDC_PERIOD
      - [9:0]
@@ -1129,9 +1131,12 @@ in STATUS[7:4].
      - band search
      - Fine is held at 114 (10% of its range from the fast end). DIV cycles
        are counted over 32 clk_ref cycles while climbing from coarse 0, then
-       over 256 to confirm.
-     - frequency step, or cal_fail if the highest band is too slow or the
-       lowest band at fine 0 is too fast
+       over 256 to confirm. DCO cycles (N a DIV cycle) are then counted over
+       1,023 clk_ref cycles in the band found and in the band below it, or
+       in band 1 when the search ended in band 0.
+     - frequency step, or cal_fail if the highest band is too slow, the
+       lowest band at fine 0 is too fast, or the upper band of the pair
+       does not run faster
    * - 2
      - frequency step
      - fine code moved by 16 codes a count of error over 64 cycles, then by
@@ -1148,10 +1153,12 @@ in STATUS[7:4].
      - acquisition, or cal_fail outside 8 to 62 taps
    * - 5
      - acquisition
-     - PI with the preset gains, with a coarse step when the integrator
-       reaches an end of its range
-     - gain measurement once locked with fine 13 to 114, or cal_fail after
-       2,048 cycles
+     - PI with the preset gains. When the integrator reaches an end of its
+       range, or lock comes with the fine code outside 13 to 114, the coarse
+       code moves one band and the frequency step runs again, since no band
+       step is known yet.
+     - gain measurement once locked with fine 13 to 114, frequency step in
+       the next band, or cal_fail after 2,048 cycles
    * - 7
      - gain measurement
      - loop opened for 66 cycles, fine code stepped by 4 codes up and down
@@ -1159,8 +1166,9 @@ in STATUS[7:4].
      - tracking, or cal_fail if the sum is under 9 codes
    * - 6
      - tracking
-     - PI with the calibrated gains, drift tracking and the band-step trial,
-       with the lock output high once locked
+     - PI with the calibrated gains. The band-step estimate is computed in
+       the first 34 cycles (section 7.6). Drift tracking and the band-step
+       trial follow, with the lock output high once locked.
      - restart on a loss of lock
    * - 8
      - coarse step
@@ -1191,12 +1199,20 @@ to lock, with the times of the model runs named after them.
 3. To run at a ratio other than the reset ratio (20), write RATIO. The
    write restarts the sequence from the lowest band. Writing nothing is also
    a valid start.
-4. The sequencer runs band search, frequency step, TDC offset and period
-   calibration, acquisition and gain measurement, then tracks (section 7.3).
-   lock rises in tracking after LOCK_COUNT good samples.
-5. cal_fail high means that no band reached the target or that the TDC
-   period or the loop gain lay out of bounds. The bank is then held at its
-   lowest band, and a restart command or a ratio write starts again.
+4. The sequencer runs band search with the band-pair counts, frequency
+   step, TDC offset and period calibration, acquisition and gain
+   measurement, then tracks (section 7.3). lock rises in tracking after
+   LOCK_COUNT good samples.
+5. cal_fail high means that no band reached the target, that the band pair
+   did not differ, or that the TDC period or the loop gain lay out of
+   bounds. The bank is then held at its lowest band, and a restart command
+   or a ratio write starts again.
+6. lock and cal_fail are registered in clk_fb before they cross to clk_ref.
+   If clk_fb stops (with the ring's supply off, for example), clk_ref sees
+   no toggle of a clk_fb bit for 8 reference cycles, clears lock and sets
+   lol. lock then stays low until the loop's own lock has been seen low, or
+   clk_fb has run for 64 reference cycles. lol stays set until a clear
+   command.
 
 The logic bench's case ``reset_start`` releases reset and writes nothing:
 the states follow in order and lock is reached at N = 20 in 7.09 us (model,
@@ -1229,15 +1245,36 @@ cycles. The phase change over the first of them, D codes, is the error of the
 stored step, and when \|D\| is 2 or more the integrator is set to the fine
 code plus 8 Kp D, since 1/G is 8 Kp at alpha = 0.125. A step error of 20
 codes then costs about two cycles of phase error instead of a slow integral
-recovery, which would drop lock. The coarse bank is binary and its cells
-identical, so a boundary's band step depends only on the bits the step
-toggles. One band step is stored for each of the five kinds of boundary
-(one to five bits toggled), and every kind follows BAND_STEP until a step of
-that kind is measured. The band-step trial waits in tracking until the fine code
-lies far enough into an overlap region that the step lands 16 codes inside
-13 to 114, then steps towards the band that shares it. 64 cycles after any coarse step taken in lock, the change of the
-integrator is stored as that kind's band step, and the first one measured
-also replaces every kind not yet measured.
+recovery, which would drop lock. A phase change of more than 16 codes is
+taken as a disturbed sample, not as the step's error, and the integrator is
+kept.
+
+No coarse step is made in lock before a band step is known. The band search
+counts DCO cycles over two equal windows of 1,023 reference cycles, in the
+band found and in its neighbour, which resolves one DIV count, or 1.5 fine
+codes at ff and N = 16. The gain measurement gives G. A band step of C DCO
+cycles a window of W reference periods then spans C P / (W G) fine codes,
+with P the DCO period in taps from the TDC calibration. The logic forms
+this in Q7.4 as C P / (4 gain_sum), with W taken as 1,024 (a 0.1% error),
+by a serial product and quotient in the first 34 cycles of tracking. The
+first step in lock is made with this estimate. The logic bench's case
+``first_step`` runs it on a test fit with the fast corner's band step of
+about 35 codes.
+
+The coarse bank is binary and its cells identical, so a boundary's band
+step depends only on the bits the step toggles. The stored steps are a base
+and an offset for each of the five kinds of boundary (one to five bits
+toggled). A kind without an offset takes the base. 64 cycles after a coarse
+step in lock, the change of the integrator across it is that boundary's
+band step. The first one measured since the base was set becomes the base.
+A later one of a kind with an offset moves the base, so every stored step
+moves with it, and one of a kind without an offset sets that offset. The
+estimate, made again at every start-up sequence, and a BAND_STEP write set
+the base. A loss of lock within 64 cycles of a coarse step discards that
+kind's offset. A restart after a loss keeps the rest, and only reset or a
+ratio change clears them. The band-step trial waits in tracking until the
+fine code lies far enough into an overlap region that the step lands 16
+codes inside 13 to 114, then steps towards the band that shares it.
 
 Lock is declared after LOCK_COUNT samples with \|e\| < 4. In tracking, lock
 is lost and lol set after 4 saturated samples in a row, or while locked when

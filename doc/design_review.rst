@@ -16,7 +16,9 @@ second review of the plan and were checked against the design as built.
 Findings RV1 to RV15 come from a review of the first loop, made by reading
 its netlists, benches, logic and scripts and by short held-out runs.
 Findings RV16 to RV28 come from a review of Releases 2 and 3 made the same
-way, and the table holds those that the design now covers. The
+way, and findings RV29 to RV39 from a review of Release 4 that also ran the
+model across every ratio and temperature. The table holds those that the
+design now covers. The
 table gives each finding with its severity, the fix and the test or run that
 covers it. A run of a later release is marked *not run yet*.
 
@@ -435,3 +437,54 @@ covers it. A run of a later release is marked *not run yet*.
      - Row flow_setup_slow under ``signoff run --release``, *not run yet*
        on the present design (-0.629 ns after a patched flow run on three
        threads, outside signoff, on the logic of commit efcdffe).
+   * - RV29
+     - BAND_STEP resets to 64 codes while the band step is 35 codes at ff
+       and 66 at ss, and the first step in lock used it: at ff and -40 C it
+       hit the phase by 142 to 224 ps, and at ff and 125 C the loop lost
+       lock 2 to 11 times in 50 us, each restart repeating the same step.
+     - Serious
+     - The band search counts DCO cycles over two equal 1,023-cycle windows
+       in the band found and its neighbour, and the logic converts the
+       difference to fine codes with the fine gain that the TDC measures,
+       before any coarse step. Acquisition leaves a railed band through a new
+       frequency step. Stored steps are a base and an offset for each kind
+       of boundary, moved by each new measurement, discarded after a loss
+       of lock that follows a step and cleared only by reset or a ratio
+       change. The reset value of BAND_STEP is never used for a step.
+     - Row cold_start at tt, ss and ff as the worst of 27 cold starts, each
+       holding lock for 50 us, and project row coarse_hit (model bench);
+       logic-bench cases ``first_step``, ``restart_kept`` and
+       ``trial_error``.
+   * - RV34
+     - lock and cal_fail reach the synchroniser from combinational decodes,
+       so cal_fail can pulse on a restart and lock drop for a cycle on a
+       coarse step. With the ring's supply off, lock would read 1 for ever.
+     - Serious
+     - Both are registered in clk_fb from the next state. clk_ref watches a
+       bit that clk_fb toggles and, after 8 reference cycles without a
+       change, clears lock and sets lol.
+     - Logic-bench cases ``ring_stop`` and ``frequency_step``; ``make tb``.
+   * - RV35
+     - The reset test clocks clk_fb at 4.4 ns with random TDC words, so
+       the product instance never reaches calibration, and deleting the
+       clear of the calibration sum passes every test.
+     - Minor
+     - The Icarus reset test runs the product from reset to lock around a
+       small plant in four-state simulation.
+     - Row logic_reset (logic bench); ``tests/test_reset_test.py`` applies
+       ``cal_sum_clear_deleted.patch`` to a copy and expects unknown
+       outputs.
+   * - RV36
+     - A LOCK_COUNT of 1,950 or more always ends in cal_fail, since
+       acquisition has a fixed 2,048-cycle watchdog.
+     - Minor
+     - LOCK_COUNT is 10 bits and a larger write saturates at 1023, half the
+       watchdog.
+     - Logic-bench case ``lock_count``; register table in datasheet section
+       7.2.
+   * - RV39
+     - Two-core CI ran 108 minutes, its flow bench alone at the end.
+     - Minor
+     - The locked rows are ordered longest bench first, and the flow takes a
+       cell padding of two sites.
+     - The two-core clean-clone CI run recorded in the README.
