@@ -6,6 +6,7 @@ import csv
 import os
 import re
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -17,7 +18,11 @@ from cedrin import loopgain, model_fit, noise_budget
 # ----------------------------------------------------------------------------
 
 RATIOS          = tuple(range(16, 25))
-COLD_RATIOS     = (16, 20, 24)
+COLD_RATIOS     = RATIOS
+RAMP_RATIOS     = (16, 20, 24)
+ROOM_C          = 25.0
+TEMP_ENDS_C     = (-40.0, 125.0)
+HOLD_US         = 50.0           # lock held after a cold start's first lock
 FREF_HZ         = 250e6
 BANDWIDTH_MHZ   = (4.0, 16.0)
 PEAKING_DB      = 3.0
@@ -32,6 +37,7 @@ STEP_SHARES     = (0.4, 0.5, 0.6, -0.4, -0.5, -0.6)
 GATE_CYCLES     = 200
 SETTLE_CYCLES   = 300            # preset start to step, about three settling times
 WATCHDOG_CYCLES = 25000          # 100 us of reference cycles
+WATCHDOG_US     = WATCHDOG_CYCLES / FREF_HZ * 1e6
 RAMPS_MS        = (("ramp", 10.0), ("ramp5", 5.0))
 GRID_POINTS     = 4000
 DROP_DB         = 3.0
@@ -162,6 +168,94 @@ def worst(figures, low=None, high=None):
 
     key = min(figures, key=lambda name: margin(figures[name]))
     return key, figures[key]
+
+
+def largest(figures):
+    """(key, value) of the largest figure."""
+    if not figures:
+        raise ModelError("no figure to pick the largest from")
+    key = max(figures, key=lambda name: figures[name])
+    return key, figures[key]
+
+
+# ----------------------------------------------------------------------------
+# Cold starts, ramps and coarse steps
+# ----------------------------------------------------------------------------
+
+def cold_temperatures(corner_c):
+    """The corner's own temperature, then 25 C and the ends not yet named."""
+    if not np.isfinite(corner_c):
+        raise ModelError(f"the corner's temperature {corner_c!r} is not a number")
+    temperatures = [float(corner_c)]
+    for temp in (ROOM_C, *TEMP_ENDS_C):
+        if temp not in temperatures:
+            temperatures.append(temp)
+    return tuple(temperatures)
+
+
+def needed(figures, name, *keys):
+    for key in keys:
+        if key not in figures:
+            raise ModelError(f"model case {name} printed no {key}")
+    return [figures[key] for key in keys]
+
+
+def cold_outcome(figures, name, hold_us=HOLD_US):
+    """Lock time (us) of a cold start that held lock for hold_us, or None
+    with the reasons it failed."""
+    reasons = []
+    if figures.get("loop_failures"):
+        reasons.append(f"model assertion {figures['loop_failure']!r}")
+    slips, = needed(figures, name, "slips")
+    if figures.get("cal_fail"):
+        at = f" at {figures['cal_fail_us']:.2f} us" if "cal_fail_us" in figures else ""
+        reasons.append(f"cal_fail{at}" + (" after its first lock" if "lock_us" in figures else ""))
+    if "lock_us" not in figures:
+        if not figures.get("cal_fail"):
+            needed(figures, name, "watchdog_cycles")
+            reasons.append(f"watchdog, no lock in {WATCHDOG_US:.0f} us")
+        return None, reasons
+    lock_us, held_us, losses = needed(figures, name, "lock_us", "held_us", "lock_losses")
+    if losses > 0:
+        first = f", the first at {figures['first_loss_us']:.2f} us" if "first_loss_us" in figures else ""
+        reasons.append(f"loss of lock after its first lock, {losses:g} times{first}")
+    if slips > 0:
+        reasons.append(f"{slips:g} cycle slips after lock")
+    if held_us < hold_us:
+        reasons.append(f"lock held for {held_us:.2f} us, not {hold_us:g} us")
+    return (None if reasons else lock_us), reasons
+
+
+def ramp_figures(figures, name):
+    """Slips, peak error (UI) and lock losses of one ramp run. The peak over
+    the ramp alone where the model gives it, else the peak since lock."""
+    peak = "ramp_peak_error_ui" if "ramp_peak_error_ui" in figures else "peak_error_ui"
+    slips, peak_ui, losses = needed(figures, name, "slips", peak, "lock_losses")
+    return {"slips": slips, "peak_error_ui": peak_ui, "lock_losses": losses}
+
+
+def ramp_totals(rows):
+    """Slips and lock losses summed over the ratios, and the worst peak
+    error with its ratio."""
+    if not rows:
+        raise ModelError("no ramp figures to sum")
+    ratio, peak = largest({ratio: row["peak_error_ui"] for ratio, row in rows.items()})
+    return {"slips": sum(row["slips"] for row in rows.values()), "peak_error_ui": peak,
+            "lock_losses": sum(row["lock_losses"] for row in rows.values()), "peak_ratio": ratio}
+
+
+def coarse_hit(figures, name):
+    """Largest coarse-step phase hit of a run in taps, the steps counted
+    and where the largest was."""
+    taps, steps = needed(figures, name, "coarse_hit_taps", "coarse_hit_steps")
+    if not (np.isfinite(taps) and taps >= 0) or steps < 0:
+        raise ModelError(f"model case {name} printed a coarse hit of {taps!r} taps over {steps!r} steps")
+    where = None
+    if steps > 0:
+        start, end, at_us, temp = needed(figures, name, "coarse_hit_from", "coarse_hit_to", "coarse_hit_us",
+                                         "coarse_hit_temp_c")
+        where = f"coarse {start:g} to {end:g} at {at_us:.2f} us and {temp:.1f} C"
+    return {"taps": taps, "steps": steps, "where": where}
 
 
 # ----------------------------------------------------------------------------
@@ -403,6 +497,94 @@ def noise_figures(setup, log):
             print(f"noise_{ratio}_{name} = {row[name]:.4f}")
 
 
+def ramp_figures_of(setup, results, log):
+    """Each ramp's figures over RAMP_RATIOS, or none where a ratio failed."""
+    tap = setup["fit"].tdc_tap_s
+    for name, span in RAMPS_MS:
+        rows = {}
+        for ratio in RAMP_RATIOS:
+            run = f"{name}_{ratio}"
+            figures = results[run]
+            if failure := failed_loop(figures, run):
+                log(f"{name} at ratio {ratio}: {failure}; these are not slips")
+                continue
+            if figures.get("lock_cycle", -1) < 0:
+                log(f"{name} at ratio {ratio}: the model never locked before the ramp, so the ramp was not run")
+                continue
+            row = rows[ratio] = ramp_figures(figures, run)
+            taps = row["peak_error_ui"] * bench.TREF / tap
+            log(f"{name} at ratio {ratio}: -40 to 125 C in {span:g} ms in the model, "
+                f"{figures.get('coarse_steps', 0):g} coarse steps, {row['slips']:g} slips, {row['lock_losses']:g} "
+                f"lock losses, peak error {row['peak_error_ui']:.5f} UI ({taps:.1f} taps of the corner's tap)")
+        missing = [str(ratio) for ratio in RAMP_RATIOS if ratio not in rows]
+        if missing:
+            log(f"{name}: ratio {', '.join(missing)} gave no ramp figures, so {name}'s figures are not printed "
+                "and its rows fail unmeasured")
+            continue
+        totals = ramp_totals(rows)
+        log(f"{name}: slips and lock losses summed over ratios {', '.join(map(str, RAMP_RATIOS))}, "
+            f"the peak error the worst, at ratio {totals['peak_ratio']}")
+        print(f"{name}_slips = {totals['slips']:g}")
+        print(f"{name}_peak_error_ui = {totals['peak_error_ui']:.5f}")
+        print(f"{name}_lock_losses = {totals['lock_losses']:g}")
+
+
+def cold_figures_of(setup, results, log):
+    """Cold lock time, the worst over every ratio and temperature, and the
+    number of runs that failed."""
+    times, failed = {}, 0
+    for temp in cold_temperatures(setup["temp"]):
+        for ratio in COLD_RATIOS:
+            run = f"cold_{ratio}_{temp:g}c"
+            lock_us, reasons = cold_outcome(results[run], run)
+            if lock_us is None:
+                failed += 1
+                times[run] = WATCHDOG_US
+                log(f"ratio {ratio} at {temp:g} C: failed ({'; '.join(reasons)}); the watchdog's "
+                    f"{WATCHDOG_US:.0f} us stands in place of its lock time, so the row fails on its value")
+            else:
+                times[run] = lock_us
+                log(f"ratio {ratio} at {temp:g} C: lock {lock_us:.2f} us after reset in the model, "
+                    f"held for {HOLD_US:g} us")
+    run, value = largest(times)
+    log(f"time from reset to lock in the model over {len(times)} cold starts, worst in {run}")
+    print(f"cold_lock_us = {value:.3f}")
+    print(f"cold_failed_runs = {failed}")
+
+
+def hit_figures_of(results, log):
+    """Largest coarse-step phase hit in lock over every ramp and cold start."""
+    hits = {run: coarse_hit(figures, run) for run, figures in results.items()}
+    steps = sum(hit["steps"] for hit in hits.values())
+    if steps == 0:
+        log("no coarse step was made in lock in any ramp or cold start, so coarse_hit_taps is not printed")
+        return
+    run, value = largest({run: hit["taps"] for run, hit in hits.items() if hit["steps"] > 0})
+    log(f"largest phase hit of {steps:g} coarse steps in lock: {value:.2f} taps in {run}, {hits[run]['where']}")
+    print(f"coarse_hit_taps = {value:.3f}")
+
+
+def ramps_and_cold_starts(setup, binary, log):
+    """Drift ramps and cold starts, run side by side, with the coarse-step
+    phase hit over all of them."""
+    started_cpu = model_fit.CPU_SECONDS["model"]
+    cases = {f"{name}_{ratio}": ["+case=ramp", f"+ratio={ratio}", f"+ramp_ms={span:g}",
+                                 f"+max_cycles={WATCHDOG_CYCLES}"]
+             for name, span in RAMPS_MS for ratio in RAMP_RATIOS}
+    for temp in cold_temperatures(setup["temp"]):
+        for ratio in COLD_RATIOS:
+            cases[f"cold_{ratio}_{temp:g}c"] = ["+case=cold", f"+ratio={ratio}", f"+temp_c={temp:g}",
+                                               f"+hold_us={HOLD_US:g}", f"+max_cycles={WATCHDOG_CYCLES}"]
+    with ThreadPoolExecutor(model_fit.WORKERS) as pool:
+        runs = {name: pool.submit(run_model, setup, binary, name, arguments, loop_may_fail=True)
+                for name, arguments in cases.items()}
+        results = {name: run.result() for name, run in runs.items()}
+    log(f"{len(cases)} ramp and cold-start runs took {model_fit.CPU_SECONDS['model'] - started_cpu:.0f} s of model CPU")
+    ramp_figures_of(setup, results, log)
+    cold_figures_of(setup, results, log)
+    hit_figures_of(results, log)
+
+
 def main():
     started = time.time()
     setup = bench.environment()
@@ -457,49 +639,8 @@ def main():
         log(f"peaking from the model's phase-step response, worst at ratio {ratio}")
         print(f"peaking_db = {value:.3f}")
 
-    # drift ramps
-    for name, span in RAMPS_MS:
-        figures = run_model(setup, binary, name, ["+case=ramp", "+ratio=20", f"+ramp_ms={span:g}",
-                                                   f"+max_cycles={WATCHDOG_CYCLES}"], loop_may_fail=True)
-        if failure := failed_loop(figures, name):
-            log(f"{name}: {failure}; these are not slips, so the ramp's figures are not printed "
-                "and its rows fail unmeasured")
-            continue
-        if figures.get("lock_cycle", -1) < 0 or "slips" not in figures:
-            log(f"{name}: the model never locked before the ramp, so the ramp was not run and its figures are not printed")
-            continue
-        # the peak over the ramp alone where the model gives it, else the peak since lock
-        peak = "ramp_peak_error_ui" if "ramp_peak_error_ui" in figures else "peak_error_ui"
-        if peak not in figures:
-            raise ModelError(f"model case {name} printed no peak phase error")
-        if "lock_losses" not in figures:
-            raise ModelError(f"model case {name} printed no lock_losses")
-        log(f"{name}: -40 to 125 C in {span:g} ms at ratio 20 in the model, {figures.get('coarse_steps', 0):g} coarse steps, "
-            f"{figures['lock_losses']:g} lock losses, peak error {figures.get('peak_error_ui', float('nan')):.5f} UI since lock "
-            f"({figures[peak] * bench.TREF / setup['fit'].tdc_tap_s:.1f} taps of the corner's tap over the ramp); {peak} is printed")
-        print(f"{name}_slips = {figures['slips']:g}")
-        print(f"{name}_peak_error_ui = {figures[peak]:.5f}")
-        print(f"{name}_lock_losses = {figures['lock_losses']:g}")
-
-    # cold start
-    times = {}
-    for ratio in COLD_RATIOS:
-        figures = run_model(setup, binary, f"cold_{ratio}", ["+case=cold", f"+ratio={ratio}", f"+max_cycles={WATCHDOG_CYCLES}"],
-                            loop_may_fail=True)
-        if failure := failed_loop(figures, f"cold_{ratio}"):
-            times[ratio] = WATCHDOG_CYCLES / FREF_HZ * 1e6
-            log(f"ratio {ratio}: {failure}; the watchdog's {times[ratio]:.0f} us stands "
-                "in place of a lock time, so the row fails on its value")
-        elif "lock_us" in figures:
-            times[ratio] = figures["lock_us"]
-            log(f"ratio {ratio}: lock {times[ratio]:.2f} us after reset in the model")
-        else:
-            times[ratio] = WATCHDOG_CYCLES / FREF_HZ * 1e6
-            log(f"ratio {ratio}: no lock in the model ({'cal_fail' if figures.get('cal_fail') else 'watchdog'}); "
-                f"the watchdog's {times[ratio]:.0f} us stands in its place, so the row fails on its value")
-    ratio, value = worst(times, high=20.0)
-    log(f"time from reset to lock in the model, worst at ratio {ratio}")
-    print(f"cold_lock_us = {value:.3f}")
+    # drift ramps, cold starts and coarse steps
+    ramps_and_cold_starts(setup, binary, log)
 
     if bench.process(setup) == "tt":
         noise_figures(setup, log)

@@ -17,6 +17,7 @@ module cedrin_model;
   localparam real TEMP_LOW_C   = -40.0;
   localparam real TEMP_HIGH_C  = 125.0;
   localparam int  WRITE_LIMIT  = 64;     // clk_ref cycles for a settings transfer
+  localparam int  HIT_CYCLES   = 16;     // DIV cycles that a coarse step's hit is read over
 
   // --------------------------------------------------------------------------
   // Plant and logic
@@ -72,7 +73,7 @@ module cedrin_model;
   string case_name, csv_name;
   int    ratio, seed, preset_coarse, preset_fine, kp, ki, lock_count;
   int    cold, settle, after_cycles, max_cycles;
-  real   step_ps, start_ps, factor_step, ramp_ms, temp_c, jitter_fs;
+  real   step_ps, start_ps, factor_step, ramp_ms, temp_c, jitter_fs, hold_us;
   bit    settle_given, band_step_given;
   int    band_step;
 
@@ -111,6 +112,95 @@ module cedrin_model;
   endtask
 
   // --------------------------------------------------------------------------
+  // Coarse-step phase hits
+  // --------------------------------------------------------------------------
+  // A step of one code opens a window of HIT_CYCLES samples. Its hit is the
+  // largest |phase error| in the window less |phase error| at the sample
+  // taken on the edge that applies the step, in taps at that temperature.
+  // A window counts only if lock reads high in it. The logic steps only in
+  // its own lock, but the lock output lags it through the clk_ref
+  // synchroniser, so a trial step made at lock shows a cycle or two early.
+
+  real hit_base [HIT_CYCLES];
+  real hit_peak [HIT_CYCLES];
+  real hit_tap [HIT_CYCLES];
+  real hit_time [HIT_CYCLES];
+  real hit_temp [HIT_CYCLES];
+  int  hit_left [HIT_CYCLES];
+  int  hit_from [HIT_CYCLES];
+  int  hit_to [HIT_CYCLES];
+  bit  hit_locked [HIT_CYCLES];
+  int  hit_steps = 0;
+  real worst_hit = 0.0;
+  real worst_hit_time_s = -1.0;
+  real worst_hit_temp_c = 0.0;
+  int  worst_hit_from = -1;
+  int  worst_hit_to = -1;
+
+  initial
+    for (int slot = 0; slot < HIT_CYCLES; slot++)
+      hit_left[slot] = 0;
+
+  function automatic void close_hit(input int slot);
+    real taps;
+    hit_left[slot] = 0;
+    if (!hit_locked[slot])
+      return;
+    hit_steps++;
+    taps = (hit_peak[slot] - hit_base[slot]) / hit_tap[slot];
+    if (taps > worst_hit || worst_hit_from < 0) begin
+      worst_hit        = taps > 0.0 ? taps : 0.0;
+      worst_hit_time_s = hit_time[slot];
+      worst_hit_temp_c = hit_temp[slot];
+      worst_hit_from   = hit_from[slot];
+      worst_hit_to     = hit_to[slot];
+    end
+  endfunction
+
+  function automatic void follow_hits(input real error_s, input bit locked, input int from, input int to);
+    real size;
+    size = error_s < 0.0 ? -error_s : error_s;
+    for (int slot = 0; slot < HIT_CYCLES; slot++)
+      if (hit_left[slot] > 0) begin
+        if (size > hit_peak[slot])
+          hit_peak[slot] = size;
+        hit_locked[slot] |= locked;
+        hit_left[slot]--;
+        if (hit_left[slot] == 0)
+          close_hit(slot);
+      end
+    if (to == from + 1 || to == from - 1)
+      for (int slot = 0; slot < HIT_CYCLES; slot++)
+        if (hit_left[slot] == 0) begin
+          hit_base[slot]   = size;
+          hit_peak[slot]   = 0.0;
+          hit_tap[slot]    = plant.tdc_tap_s;
+          hit_time[slot]   = plant.div_time_s;
+          hit_temp[slot]   = plant.temperature_c;
+          hit_from[slot]   = from;
+          hit_to[slot]     = to;
+          hit_locked[slot] = locked;
+          hit_left[slot]   = HIT_CYCLES;
+          break;
+        end
+  endfunction
+
+  // Windows still open at the end are read over the samples they have
+  task automatic report_hits();
+    for (int slot = 0; slot < HIT_CYCLES; slot++)
+      if (hit_left[slot] > 0 && hit_left[slot] < HIT_CYCLES)
+        close_hit(slot);
+    $display("coarse_hit_steps = %0d", hit_steps);
+    $display("coarse_hit_taps = %.3f", worst_hit);
+    if (worst_hit_from >= 0) begin
+      $display("coarse_hit_us = %.3f", (worst_hit_time_s - release_s) * 1.0e6);
+      $display("coarse_hit_temp_c = %.2f", worst_hit_temp_c);
+      $display("coarse_hit_from = %0d", worst_hit_from);
+      $display("coarse_hit_to = %0d", worst_hit_to);
+    end
+  endtask
+
+  // --------------------------------------------------------------------------
   // Per-cycle record
   // --------------------------------------------------------------------------
 
@@ -125,6 +215,8 @@ module cedrin_model;
   bit  ramping = 1'b0;
   real ramp_peak_s = 0.0;
   bit  last_lock = 1'b0;
+  real loss_time_s = -1.0;
+  real cal_fail_time_s = -1.0;
   logic [4:0] last_coarse;
 
   always @(posedge clk_fb) begin
@@ -137,10 +229,16 @@ module cedrin_model;
         lock_time_s = plant.div_time_s;
         plant.check_slips = 1'b1;
       end
-      if (lock_seen && last_lock && lock !== 1'b1)
+      if (lock_seen && last_lock && lock !== 1'b1) begin
         lock_losses++;
+        if (loss_time_s < 0.0)
+          loss_time_s = plant.div_time_s;
+      end
+      if (cal_fail === 1'b1 && cal_fail_time_s < 0.0)
+        cal_fail_time_s = plant.div_time_s;
       if (lock_seen && plant.coarse_now != last_coarse)
         coarse_steps++;
+      follow_hits(plant.phase_error_s, lock === 1'b1, int'(last_coarse), int'(plant.coarse_now));
       if (ramping && plant.phase_error_s > ramp_peak_s)
         ramp_peak_s = plant.phase_error_s;
       if (ramping && -plant.phase_error_s > ramp_peak_s)
@@ -280,6 +378,7 @@ module cedrin_model;
     ramp_ms       = real_argument("ramp_ms", 10.0, 1.0e-3, 1000.0);
     jitter_fs     = real_argument("jitter_fs", 0.0, 0.0, 1.0e6);
     temp_c        = real_argument("temp_c", case_name == "ramp" ? TEMP_LOW_C : 1.0e30, -273.0, 1.0e30);
+    hold_us       = real_argument("hold_us", 0.0, 0.0, 1.0e5);
     if (case_name != "step" && case_name != "ramp" && case_name != "cold")
       $fatal(1, "+case=%s: expected step, ramp or cold", case_name);
     if ($value$plusargs("csv=%s", csv_name)) begin
@@ -357,16 +456,31 @@ module cedrin_model;
       finish(cpu_start);
     end
 
-    // Cold: reset to lock or calibration failure
+    // Cold: reset to lock or calibration failure, then the hold
     if (case_name == "cold") begin
       cold_start();
       wait_lock(max_cycles);
       if (lock_seen)
         $display("lock_us = %.3f", (lock_time_s - release_s) * 1.0e6);
-      else if (cal_fail === 1'b1)
-        $display("cal_fail = 1");
-      else
+      else if (cal_fail !== 1'b1)
         $display("watchdog_cycles = %0d", max_cycles);
+      if (lock_seen && hold_us > 0.0) begin
+        while ($realtime * 1.0e-12 - lock_time_s < hold_us * 1.0e-6)
+          wait_cycles(1);
+        $display("held_us = %.3f", ($realtime * 1.0e-12 - lock_time_s) * 1.0e6);
+        $display("lock_losses = %0d", lock_losses);
+        if (loss_time_s >= 0.0)
+          $display("first_loss_us = %.3f", (loss_time_s - release_s) * 1.0e6);
+        $display("lock_at_end = %0d", lock === 1'b1);
+      end
+      if (cal_fail === 1'b1 || cal_fail_time_s >= 0.0) begin
+        $display("cal_fail = 1");
+        if (cal_fail_time_s >= 0.0)
+          $display("cal_fail_us = %.3f", (cal_fail_time_s - release_s) * 1.0e6);
+      end
+      $display("slips = %0d", plant.slips);
+      $display("coarse_steps = %0d", coarse_steps);
+      report_hits();
       finish(cpu_start);
     end
 
@@ -401,6 +515,7 @@ module cedrin_model;
       $display("coarse_steps = %0d", coarse_steps);
       $display("lock_losses = %0d", lock_losses);
       $display("lock_at_end = %0d", lock === 1'b1);
+      report_hits();
       finish(cpu_start);
     end
   end

@@ -1,6 +1,8 @@
 # ============================================================================
-# test_model_bench.py  Bandwidth, peaking and worst picks of the model bench
+# test_model_bench.py  Model bench figures, cold starts, ramps and coarse hits
 # ============================================================================
+
+import sys
 
 import numpy as np
 import pytest
@@ -85,9 +87,10 @@ def test_a_response_that_no_loop_fits_is_refused():
         model_bench.fitted_figures(np.full(model_bench.GATE_CYCLES, np.nan))
 
 
-def test_every_ratio_is_judged_and_cold_lock_keeps_its_three():
+def test_every_ratio_is_judged_and_started_cold_and_the_ramps_keep_three():
     assert model_bench.RATIOS == tuple(range(16, 25))
-    assert model_bench.COLD_RATIOS == (16, 20, 24)
+    assert model_bench.COLD_RATIOS == tuple(range(16, 25))
+    assert model_bench.RAMP_RATIOS == (16, 20, 24)
 
 
 # ----------------------------------------------------------------------------
@@ -116,6 +119,20 @@ def test_worst_peaking_in_either_order(figures, expected):
 def test_worst_of_nothing_fails():
     with pytest.raises(ModelError):
         model_bench.worst({}, 4.0, 16.0)
+
+
+@pytest.mark.parametrize("figures, expected", [
+    ({"cold_16_25c": 12.2, "cold_24_125c": 16.4}, ("cold_24_125c", 16.4)),
+    ({"cold_16_25c": 16.4, "cold_24_125c": 12.2}, ("cold_16_25c", 16.4)),
+    ({16: -0.5, 20: -0.1}, (20, -0.1)),
+])
+def test_largest_in_either_order(figures, expected):
+    assert model_bench.largest(figures) == expected
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(ModelError, match="no figure"):
+        model_bench.largest({})
 
 
 # ----------------------------------------------------------------------------
@@ -255,3 +272,185 @@ def test_a_loop_that_fails_with_both_gains_reads_no_bandwidth(monkeypatch):
     assert model_bench.step_case({}, None, 16, (1, 1), said.append) == (0.0, None)
     assert calls == [True, False]
     assert "preset gains the model's loop gives no step response" in said[-1]
+
+
+# ----------------------------------------------------------------------------
+# Cold starts held in lock
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner_c, expected", [
+    (25.0, (25.0, -40.0, 125.0)),
+    (125.0, (125.0, 25.0, -40.0)),
+    (-40.0, (-40.0, 25.0, 125.0)),
+])
+def test_cold_temperatures_start_at_the_corner(corner_c, expected):
+    assert model_bench.cold_temperatures(corner_c) == expected
+
+
+def test_cold_temperatures_need_a_number():
+    with pytest.raises(ModelError, match="not a number"):
+        model_bench.cold_temperatures(float("nan"))
+
+
+HELD = {"lock_us": 14.37, "held_us": 50.004, "lock_losses": 0, "lock_at_end": 1, "slips": 0, "coarse_steps": 1,
+        "coarse_hit_steps": 1, "coarse_hit_taps": 1.25, "cycles": 16061, "assertion_failures": 0}
+
+
+def test_a_held_cold_start_gives_its_lock_time():
+    assert model_bench.cold_outcome(HELD, "cold_20_25c") == (14.37, [])
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"lock_losses": 2, "first_loss_us": 19.75}, "loss of lock after its first lock, 2 times, the first at 19.75 us"),
+    ({"slips": 201}, "201 cycle slips after lock"),
+    ({"cal_fail": 1, "cal_fail_us": 30.5}, "cal_fail at 30.50 us after its first lock"),
+    ({"held_us": 20.0}, "lock held for 20.00 us, not 50 us"),
+    ({"loop_failures": 3, "loop_failure": "DCO at 7.9 GHz"}, "model assertion 'DCO at 7.9 GHz'"),
+])
+def test_a_cold_start_that_does_not_hold_lock_fails(changes, reason):
+    lock_us, reasons = model_bench.cold_outcome({**HELD, **changes}, "cold_18_125c")
+    assert lock_us is None
+    assert reasons == [reason]
+
+
+@pytest.mark.parametrize("figures, reason", [
+    ({"cal_fail": 1, "cal_fail_us": 16.2, "slips": 0}, "cal_fail at 16.20 us"),
+    ({"watchdog_cycles": 25000, "slips": 0}, "watchdog, no lock in 100 us"),
+])
+def test_a_cold_start_without_lock_fails(figures, reason):
+    assert model_bench.cold_outcome({**figures, "cycles": 25100, "assertion_failures": 0}, "cold_23_-40c") == \
+        (None, [reason])
+
+
+@pytest.mark.parametrize("missing", ["held_us", "lock_losses", "slips"])
+def test_a_cold_start_missing_a_figure_stops_the_bench(missing):
+    figures = {key: value for key, value in HELD.items() if key != missing}
+    with pytest.raises(ModelError, match=f"cold_20_25c printed no {missing}"):
+        model_bench.cold_outcome(figures, "cold_20_25c")
+
+
+def test_a_cold_start_with_neither_lock_nor_cause_stops_the_bench():
+    with pytest.raises(ModelError, match="printed no watchdog_cycles"):
+        model_bench.cold_outcome({"slips": 0, "cycles": 900, "assertion_failures": 0}, "cold_16_25c")
+
+
+# ----------------------------------------------------------------------------
+# Ramps at three ratios
+# ----------------------------------------------------------------------------
+
+def test_ramp_figures_take_the_peak_over_the_ramp():
+    figures = {"slips": 0, "peak_error_ui": 0.03, "ramp_peak_error_ui": 0.02, "lock_losses": 1}
+    assert model_bench.ramp_figures(figures, "ramp_16") == {"slips": 0, "peak_error_ui": 0.02, "lock_losses": 1}
+
+
+@pytest.mark.parametrize("missing", ["slips", "lock_losses", "ramp_peak_error_ui"])
+def test_ramp_figures_missing_a_figure_stop_the_bench(missing):
+    figures = {key: value for key, value in {"slips": 0, "ramp_peak_error_ui": 0.02, "lock_losses": 0}.items()
+               if key != missing}
+    with pytest.raises(ModelError, match="ramp_24 printed no"):
+        model_bench.ramp_figures(figures, "ramp_24")
+
+
+@pytest.mark.parametrize("peaks, ratio", [((0.011, 0.029, 0.014), 20), ((0.029, 0.011, 0.014), 16),
+                                          ((0.011, 0.014, 0.029), 24)])
+def test_ramp_totals_sum_the_counts_and_keep_the_worst_peak(peaks, ratio):
+    rows = {n: {"slips": slips, "peak_error_ui": peak, "lock_losses": losses}
+            for n, peak, slips, losses in zip((16, 20, 24), peaks, (0, 2, 1), (1, 0, 3))}
+    assert model_bench.ramp_totals(rows) == {"slips": 3, "peak_error_ui": 0.029, "lock_losses": 4, "peak_ratio": ratio}
+
+
+def test_ramp_totals_of_nothing_fail():
+    with pytest.raises(ModelError, match="no ramp figures"):
+        model_bench.ramp_totals({})
+
+
+# ----------------------------------------------------------------------------
+# Coarse-step phase hit
+# ----------------------------------------------------------------------------
+
+HIT = {"coarse_hit_steps": 2, "coarse_hit_taps": 12.774, "coarse_hit_us": 2097.46, "coarse_hit_temp_c": 28.69,
+       "coarse_hit_from": 28, "coarse_hit_to": 29}
+
+
+def test_coarse_hit_says_where():
+    assert model_bench.coarse_hit(HIT, "ramp5_24") == {
+        "taps": 12.774, "steps": 2, "where": "coarse 28 to 29 at 2097.46 us and 28.7 C"}
+
+
+def test_a_run_without_coarse_steps_hits_nothing():
+    assert model_bench.coarse_hit({"coarse_hit_steps": 0, "coarse_hit_taps": 0.0}, "cold_23_-40c") == {
+        "taps": 0.0, "steps": 0, "where": None}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"coarse_hit_taps": None}, "printed no coarse_hit_taps"),
+    ({"coarse_hit_steps": None}, "printed no coarse_hit_steps"),
+    ({"coarse_hit_from": None}, "printed no coarse_hit_from"),
+    ({"coarse_hit_taps": float("nan")}, "coarse hit of nan"),
+    ({"coarse_hit_taps": -1.0}, "coarse hit of -1.0"),
+])
+def test_a_missing_or_garbled_coarse_hit_stops_the_bench(changes, message):
+    figures = {key: value for key, value in {**HIT, **changes}.items() if value is not None}
+    with pytest.raises(ModelError, match=message):
+        model_bench.coarse_hit(figures, "ramp_16")
+
+
+# ----------------------------------------------------------------------------
+# Ramps and cold starts through a stand-in model
+# ----------------------------------------------------------------------------
+
+STAND_IN = """#!{python}
+import sys
+given = dict(argument[1:].split("=", 1) for argument in sys.argv[1:] if "=" in argument)
+ratio, temp = int(given["ratio"]), float(given.get("temp_c", -40))
+lines = ["slips = 0", "cycles = 20000", "assertion_failures = 0", "coarse_hit_steps = 1",
+         f"coarse_hit_taps = {{ratio / 4 + temp / 100:.3f}}", "coarse_hit_us = 14.5", f"coarse_hit_temp_c = {{temp}}",
+         "coarse_hit_from = 10", "coarse_hit_to = 11"]
+if given["case"] == "ramp":
+    lines += ["lock_cycle = 3300", f"ramp_peak_error_ui = {{0.01 * (30 - ratio) / float(given['ramp_ms']):.5f}}",
+              f"lock_losses = {{int(ratio == 24)}}", "coarse_steps = 4"]
+elif (ratio, temp) == {failing}:
+    lines += ["cal_fail = 1", "cal_fail_us = 16.2"]
+else:
+    lines += [f"lock_us = {{10 + ratio / 10 + temp / 100:.3f}}", "held_us = 50.004", "lock_losses = 0"]
+print("\\n".join(lines))
+"""
+
+
+def stand_in(tmp_path, failing=None):
+    binary = tmp_path / "model"
+    binary.write_text(STAND_IN.format(python=sys.executable, failing=failing))
+    binary.chmod(0o755)
+    setup = {"folder": tmp_path, "fit_path": tmp_path / "none.fit", "fit": sample_fit(), "temp": -40.0}
+    return setup, binary
+
+
+def printed(text):
+    return model_bench.parse_figures(text)
+
+
+def test_ramps_and_cold_starts_print_the_worst_of_every_run(tmp_path, capsys):
+    setup, binary = stand_in(tmp_path)
+    said = []
+    model_bench.ramps_and_cold_starts(setup, binary, said.append)
+    figures = printed(capsys.readouterr().out)
+    assert figures["cold_lock_us"] == pytest.approx(10 + 2.4 + 1.25)
+    assert figures["cold_failed_runs"] == 0
+    assert figures["ramp_peak_error_ui"] == pytest.approx(0.014)
+    assert figures["ramp5_peak_error_ui"] == pytest.approx(0.028)
+    assert figures["ramp_lock_losses"] == figures["ramp5_lock_losses"] == 1
+    assert figures["ramp_slips"] == 0
+    assert figures["coarse_hit_taps"] == pytest.approx(6 + 1.25)
+    assert len([line for line in said if " C: lock " in line]) == 27
+    assert any("worst in cold_24_125c" in line for line in said)
+
+
+def test_a_cold_start_that_fails_reads_the_watchdog(tmp_path, capsys):
+    setup, binary = stand_in(tmp_path, failing=(17, 25.0))
+    said = []
+    model_bench.ramps_and_cold_starts(setup, binary, said.append)
+    figures = printed(capsys.readouterr().out)
+    assert figures["cold_lock_us"] == 100.0
+    assert figures["cold_failed_runs"] == 1
+    assert any(line.startswith("ratio 17 at 25 C: failed (cal_fail at 16.20 us)") for line in said)
+
