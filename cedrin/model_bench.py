@@ -218,7 +218,7 @@ def cold_outcome(figures, name, hold_us=HOLD_US):
     lock_us, held_us, losses = needed(figures, name, "lock_us", "held_us", "lock_losses")
     if losses > 0:
         first = f", the first at {figures['first_loss_us']:.2f} us" if "first_loss_us" in figures else ""
-        reasons.append(f"loss of lock after its first lock, {losses:g} times{first}")
+        reasons.append(f"lost lock {losses:g} {'time' if losses == 1 else 'times'} after its first lock{first}")
     if slips > 0:
         reasons.append(f"{slips:g} cycle slips after lock")
     if held_us < hold_us:

@@ -301,7 +301,8 @@ def test_a_held_cold_start_gives_its_lock_time():
 
 
 @pytest.mark.parametrize("changes, reason", [
-    ({"lock_losses": 2, "first_loss_us": 19.75}, "loss of lock after its first lock, 2 times, the first at 19.75 us"),
+    ({"lock_losses": 2, "first_loss_us": 19.75}, "lost lock 2 times after its first lock, the first at 19.75 us"),
+    ({"lock_losses": 1}, "lost lock 1 time after its first lock"),
     ({"slips": 201}, "201 cycle slips after lock"),
     ({"cal_fail": 1, "cal_fail_us": 30.5}, "cal_fail at 30.50 us after its first lock"),
     ({"held_us": 20.0}, "lock held for 20.00 us, not 50 us"),
