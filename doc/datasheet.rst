@@ -1132,7 +1132,7 @@ in STATUS[7:4].
      - Fine is held at 114 (10% of its range from the fast end). DIV cycles
        are counted over 32 clk_ref cycles while climbing from coarse 0, then
        over 256 to confirm. DCO cycles (N a DIV cycle) are then counted over
-       1,023 clk_ref cycles in the band found and in the band below it, or
+       1,020 clk_ref cycles in the band found and in the band below it, or
        in band 1 when the search ended in band 0.
      - frequency step, or cal_fail if the highest band is too slow, the
        lowest band at fine 0 is too fast, or the upper band of the pair
@@ -1250,12 +1250,12 @@ taken as a disturbed sample, not as the step's error, and the integrator is
 kept.
 
 No coarse step is made in lock before a band step is known. The band search
-counts DCO cycles over two equal windows of 1,023 reference cycles, in the
+counts DCO cycles over two equal windows of 1,020 reference cycles, in the
 band found and in its neighbour, which resolves one DIV count, or 1.5 fine
 codes at ff and N = 16. The gain measurement gives G. A band step of C DCO
 cycles a window of W reference periods then spans C P / (W G) fine codes,
 with P the DCO period in taps from the TDC calibration. The logic forms
-this in Q7.4 as C P / (4 gain_sum), with W taken as 1,024 (a 0.1% error),
+this in Q7.4 as C P / (4 gain_sum), with W taken as 1,024 (a 0.4% error),
 by a serial product and quotient in the first 34 cycles of tracking. The
 first step in lock is made with this estimate. The logic bench's case
 ``first_step`` runs it on a test fit with the fast corner's band step of

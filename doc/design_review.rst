@@ -443,7 +443,7 @@ covers it. A run of a later release is marked *not run yet*.
        hit the phase by 142 to 224 ps, and at ff and 125 C the loop lost
        lock 2 to 11 times in 50 us, each restart repeating the same step.
      - Serious
-     - The band search counts DCO cycles over two equal 1,023-cycle windows
+     - The band search counts DCO cycles over two equal 1,020-cycle windows
        in the band found and its neighbour, and the logic converts the
        difference to fine codes with the fine gain that the TDC measures,
        before any coarse step. Acquisition leaves a railed band through a new

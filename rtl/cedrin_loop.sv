@@ -103,7 +103,9 @@ module cedrin_loop
   localparam logic [9:0]  WINDOW_SHORT  = 10'd32;  // clk_ref cycles
   localparam logic [9:0]  WINDOW_MEDIUM = 10'd64;
   localparam logic [9:0]  WINDOW_LONG   = 10'd256;
-  localparam logic [9:0]  WINDOW_BAND   = 10'd1023; // the band pair's counts, the longest the count allows
+  // The band pair's windows stop short of the 10-bit count's wrap, since
+  // the reference count sampled by a slow clk_fb can move by two at once
+  localparam logic [9:0]  WINDOW_BAND   = 10'd1020;
   localparam int          CAL_SKIP      = 2;       // samples after a TDC mode change
   localparam int          CAL_SAMPLES   = 16;
   localparam int          GAIN_STEP     = 4;       // fine codes
@@ -644,7 +646,7 @@ module cedrin_loop
   // A step of band_count over a window of W reference periods then spans
   // band_count P / (W G) fine codes, P being the DCO period in taps. In
   // Q7.4, with P in Q6.4 and W = 1024, that is band_count P / (4 gain_sum).
-  // The windows run 1,023 cycles, which the estimate leaves as a 0.1% error.
+  // The windows run 1,020 cycles, which the estimate leaves as a 0.4% error.
   // The product takes P's bits high first, one a cycle, and the quotient
   // one bit a cycle, on one shared adder.
 
