@@ -1292,9 +1292,11 @@ The logic bench (``python3 -m cedrin.logic_bench``) builds the logic with
 the real-number plant around it in Verilator and runs each case in its own
 simulation, then runs the reset test in Icarus (``iverilog -g2012``). The
 table lists the cases and what they found in the logic bench of the two-core
-clean-clone CI run of commit d94b744. Every figure in it comes from the
+clean-clone CI run of commit 2922944. Every figure in it comes from the
 model with the typical-corner fit written for tests, which is derived from
-the recorded typical figures and not from CI's block runs.
+the recorded typical figures and not from CI's block runs, except
+``first_step``, which runs on a second test fit with the fast corner's band
+step of about 35 codes.
 
 .. list-table::
    :header-rows: 1
@@ -1305,36 +1307,54 @@ the recorded typical figures and not from CI's block runs.
    * - reset_start
      - reset released with no register written, the start-up states in
        order, lock within 20 us at the reset ratio
-     - every state in order, lock 7.09 us after reset at 5.00000 GHz, alpha
-       0.126
+     - every state in order, lock 15.05 us after reset at 5.00000 GHz,
+       alpha 0.118
    * - cold_16, cold_20, cold_24
      - lock within 20 us, alpha 0.10 to 0.15, DCO at N x 250 MHz, lock held
        500 cycles
-     - lock 6.92, 7.09 and 7.37 us after reset, alpha 0.127, 0.126 and 0.124
+     - lock 15.03, 15.05 and 15.44 us after reset, alpha 0.126, 0.118 and
+       0.125
    * - offset_sweep
      - cold starts at N = 20 with the DCO offset in eight steps of 0.65%
        across one band step
-     - all eight locked at 5 GHz within 7.68 us, alpha 0.122 to 0.126
+     - all eight locked at 5 GHz within 16.94 us, alpha 0.118 to 0.127
    * - cal_fail_low, cal_fail_high
      - a target below the lowest band (DCO doubled, N = 16) or above the
        highest (DCO halved, N = 24) ends in cal_fail with coarse 0
      - both end in cal_fail
    * - ratio_write
      - a write of N = 22 while locked at 20
-     - coarse 0 before div_p changed, relock 7.86 us after the write
+     - coarse 0 before div_p changed, relock 16.28 us after the write
    * - drift_step
      - DCO ramped to -4.5%, back, then to +10%, every coarse step within
        \|e\| of 10 codes and without lol
-     - 4 steps, worst \|e\| 6 codes
+     - 4 steps, worst \|e\| 4 codes
    * - trial_mid
      - locked at fine 71 the trial waits, then the DCO is ramped until the
-       trial runs from the reset BAND_STEP of 64, 8 codes below the fit
-     - measured band step 71.56 codes against 72.11 in the fit, worst \|e\|
-       5 codes
+       trial runs with the estimated band step
+     - measured band step 71.44 codes against 72.11 in the fit, worst \|e\|
+       3 codes
    * - trial_error
      - the same with BAND_STEP written as 52, 20 codes below the fit (DR8),
        lock held and the step measured within 2 codes
-     - measured 73.06 codes, lock held, worst \|e\| 15 codes
+     - measured 72.62 codes, lock held, worst \|e\| 16 codes
+   * - first_step
+     - short-band test fit: a band-step estimate before any coarse step,
+       the first step in lock made with it, \|e\| within 8 codes
+     - estimate 35.81 codes, 35.81 measured across the step, worst \|e\| 0
+   * - restart_kept
+     - a measured step kept through a restart after loss of lock, that
+       boundary's step discarded after a loss straight after a step, every
+       stored step cleared by a ratio write
+     - relock 14.99 us with the measured offset kept, discarded after the
+       second loss, cleared by the write
+   * - lock_count
+     - a LOCK_COUNT write of 65535 reads 1023, and a cold start still locks
+     - lock 22.72 us after reset, no cal_fail
+   * - ring_stop
+     - clk_fb stopped while locked, then started again
+     - lock low and lol set 13 reference cycles after the stop, no stale
+       lock after the restart, relock, lol held until cleared
    * - broken_run
      - locked at N = 20, then the TDC word forced to an error of +20 codes
        on 31 of every 32 samples for 2,000 samples
@@ -1350,19 +1370,19 @@ the recorded typical figures and not from CI's block runs.
      - DCO stepped by 10% while locked
      - lol after 8 cycles, then relock by the sequencer
    * - reset test
-     - every output bit of three instances (tracking, sequencer and hold
-       modes) after reset
-     - 0 unknown outputs
+     - the product instance from reset to lock around a small DCO, divider
+       and TDC plant, and two preset instances (tracking and hold), every
+       output bit in four-state simulation
+     - lock 15.58 us after reset, 0 unknown outputs
 
-The bench printed ``failures = 0``, ``cases = 15`` and ``unknown_outputs = 0``
-and took 39 s of CPU in that run, most of it in the Verilator build. The
-figures of every case are the same as in the CI run of commit 3c135d0, on
-the logic of 8,727 cells, and those of the twelve earlier cases the same as
-before the logic was first reduced (note "Logic: cell count at
-synthesis"). With the planted fault that
-gives the PI integrator the wrong sign, applied to a copy of the project, the
-same run's fault check read 32 failures on the reduced logic (logic bench on a
-patched copy, outside signoff).
+The bench printed ``failures = 0``, ``cases = 19`` and ``unknown_outputs = 0``
+and took 43.8 s of CPU in that run. Lock now comes about 8 us later than
+before the band-pair counts (7.09 us for reset_start in the CI run of commit
+d94b744). With the planted fault that deletes the clear of the calibration
+sum before its first use, applied to a copy, the reset test reads 11 unknown
+outputs (the TDC period read back and cal_fail) and no lock
+(``tests/test_reset_test.py``). The fault that gives the PI integrator the
+wrong sign is rerun by CI's fault check.
 
 7.8 Place and route
 -------------------

@@ -57,9 +57,10 @@ Each row of the specification is listed below with its limit, its worst figure, 
 | drift_slips, 10 ms ramp | 0 | 0 | model | model bench, tt ss ff |
 | drift_error, 10 ms ramp | at most 0.2 UI | 0.0429 UI (ff), no lock loss | model | model bench, tt ss ff |
 | drift_fast_slips, drift_fast_error (stretch), 5 ms ramp | 0, at most 0.2 UI | 0, 0.0436 UI (ff), no lock loss | model | model bench, tt ss ff |
-| cold_start, reset to lock at N = 16, 20, 24 | at most 20 us | 9.32 us (ss) | model | model bench, tt ss ff |
+| cold_start, reset to lock, worst of ratios 16 to 24 at three temperatures, each held 50 us | at most 20 us | 17.42 us (ss, N = 24, 125 C) | model | model bench, tt ss ff |
+| coarse_hit (project row), largest phase hit of a coarse step in lock | at most 8 taps | 11.96 taps (ff), open | model | model bench, tt ss ff |
 | logic_failures | 0 | 0 | model | logic bench |
-| logic_cases | at least 6 | 15 | model | logic bench |
+| logic_cases | at least 6 | 19 | model | logic bench |
 | logic_reset, outputs unknown after reset | 0 | 0 | Icarus | logic bench |
 | flow_route, violations after detailed routing | 0 | 0 | routed logic | flow bench |
 | flow_setup_slow, worst setup slack at the slow corner | at least 0 ns | 0.000 ns, the latch's borrowed path | routed logic | flow bench |
@@ -73,6 +74,8 @@ The model bench fits the model at its corner from its own block runs (band table
 The loop bench runs the specification's two-run form at each corner. Its settling run has the DCO, divider, reference buffer and TDC event-driven (XSPICE `d_osc` and `d_fdiv` and digital delay lines), fitted by the bench's own DCO and TDC runs at that corner, with the logic in co-simulation. It runs 240 cycles, is settled when the error's mean and slope over 16 cycles lie within half a tap and 0.02 tap a cycle, fails on any exit from the lock window after that point, and counts its held cycles back from its last cycle. Its runs write BAND_STEP as 127, which holds off the band-step trial, since the settling run's DCO models the preset band alone; the model bench and the logic bench run the trial. Its transistor runs have every analog block on transistors (1,595 FinFETs): at tt the 31-cycle run from a 130 ps start, and at ss and ff a run started in lock from the settled codes with a 60 ps reference step at the second sample, and the same run without the step. The model agreement compares the stepped-less-unstepped response of the transistors with that of the model run the same way, and a sign error is counted when a fine-code move does not follow the PI update of the decoded TDC words (note "Loop: model agreement from stepped and unstepped twins"). Up to commit 6975d10 the agreement missed at ss (36.7%), because the inner nets of the DCO's open bank cells floated and crept by leakage. Every bank net is now held by the circuit (note "DCO bank nets floated behind open switches"). The loop bench was not run at the doubled-wire corners on this DCO. Its lock transient is in `doc/lock_transient_tt.png`.
 
 The mismatch benches draw a 15 mV sigma threshold offset for every FinFET of the block from ten fixed seeds (`cedrin/mismatch.py`). The divider mismatch bench runs one transient at 6.3 GHz a seed with P stepped from 16 to 24. The TDC mismatch bench takes each code transition from the whole TDC's tap and clock arrivals and from each sampler's set point, found by sweeping all 64 stage copies of the seed at once, so its DNL is good to about a twelfth of a tap. The flow rows come from the flow bench (`make flow`, or `python3 -m cedrin.flow_bench`), which signoff runs on one thread. On the logic of 6,987 cells after the flow's synthesis it took 1,657 s of CPU, 28 minutes, most of it in detailed routing (note "Logic: cell count at synthesis", section 3). Its setup rows have been met since the third attempt, in which the logic reads the TDC word through a latch open during DIV's high state (datasheet section 7.8). The comparison against the original divider is in section 4 of the datasheet. signoff's own table labels the model rows "met on the schematic"; those figures come from the model, as the table above says.
+
+A two-core clean-clone run of `.ci/run` on commit 2922944 (`taskset -c 0,1`, empty HOME) took 98 minutes and ended `SIGNOFF OPEN cedrin: 2 passed; open: spec`, with 47 of 48 spec items and both CI faults caught. The open item is coarse_hit (note "Model: coarse-step phase hit over 8 taps"). A release run ran on the other six cores at the same time. The cold_start, coarse_hit, drift and logic figures in the table come from that run; the other rows above still name the run of commit d94b744 and have not been rechecked against the new run line by line.
 
 ## Tools
 
