@@ -552,8 +552,22 @@ def cold_figures_of(setup, results, log):
     print(f"cold_failed_runs = {failed}")
 
 
+def never_locked(figures):
+    """A ramp that stopped before its ramp since the model never locked; it
+    prints no coarse-step hit, having made no coarse step in lock."""
+    return figures.get("lock_cycle", 0) < 0 and "coarse_hit_taps" not in figures
+
+
 def hit_figures_of(results, log):
-    """Largest coarse-step phase hit in lock over every ramp and cold start."""
+    """Largest coarse-step phase hit in lock over every ramp and cold start.
+    A run that never locked has no hit to read, so where any did, the figure
+    is not printed and the row fails unmeasured, while the bench goes on to
+    print its other figures."""
+    unlocked = sorted(run for run, figures in results.items() if never_locked(figures))
+    if unlocked:
+        log(f"{len(unlocked)} of {len(results)} runs never locked ({', '.join(unlocked)}), so they have no "
+            "coarse step in lock to read and coarse_hit_taps is not printed")
+        return
     hits = {run: coarse_hit(figures, run) for run, figures in results.items()}
     steps = sum(hit["steps"] for hit in hits.values())
     if steps == 0:

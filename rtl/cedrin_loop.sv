@@ -182,7 +182,7 @@ module cedrin_loop
   logic [6:0]         fine_next;
   logic [I_WIDTH-1:0] integrator, integrator_next;
   logic [2:0]         mode_applied;
-  logic [10:0]        step_base;
+  logic [10:0]        step_base, base_scaled;
   logic               base_valid;
   logic signed [8:0]  step_offset [KINDS];
   logic [KINDS-1:0]   offset_valid;
@@ -217,6 +217,7 @@ module cedrin_loop
   logic [10:0]        cal_sum, cal_sum_next, offset_sum, offset_sum_next;
   logic signed [11:0] gain_sum, gain_sum_next;
   logic [6:0]         gain_base, gain_base_next, previous_code;
+  logic [3:0]         gain_fraction, gain_fraction_next, gain_dither, gain_dither_next;
   logic               tdc_cal_next, tdc_late_next;
   logic [9:0]         tdc_period_next, kp_calibrated_next;
   logic               calibrated, calibrated_next;
@@ -277,6 +278,8 @@ module cedrin_loop
     offset_sum    <= offset_sum_next;
     gain_sum      <= gain_sum_next;
     gain_base     <= gain_base_next;
+    gain_fraction <= gain_fraction_next;
+    gain_dither   <= gain_dither_next;
     divide_bit    <= divide_bit_next;
     divide_rest   <= divide_rest_next;
     quotient      <= quotient_next;
@@ -285,8 +288,6 @@ module cedrin_loop
     refine_before <= refine_before_next;
     band_count    <= band_count_next;
     neighbour_up  <= neighbour_up_next;
-    if (sample_valid)
-      previous_code <= code;
   end
 
   // --------------------------------------------------------------------------
@@ -393,7 +394,7 @@ module cedrin_loop
   logic [6:0] base_codes;
 
   assign step_ready = lock_detected && good_run && settled && base_valid;
-  assign base_codes = step_base[10:4];
+  assign base_codes = base_scaled[10:4];
   assign drift_up   = step_ready && fine > FINE_HIGH && coarse != 5'd31;
   assign drift_down = step_ready && fine < FINE_LOW  && coarse != 5'd0;
   assign rail_up    = acquiring && settled && integrator == I_MAX && coarse != 5'd31;
@@ -463,7 +464,7 @@ module cedrin_loop
     for (int b = 0; b < KINDS; b++)
       offset_chosen = offset_chosen | (step_offset[b] & {9{offset_valid[b] && step_kind == 3'(b)}});
   end
-  assign step_sum  = 13'(ripple_sum(24'(step_base), 24'(signed'(offset_chosen)), 1'b0));
+  assign step_sum  = 13'(ripple_sum(24'(base_scaled), 24'(signed'(offset_chosen)), 1'b0));
   assign step_size = step_sum[12] ? 11'd0 : step_sum[11] ? 11'd2047 : step_sum[10:0];
   assign step_moved = 13'(ripple_sum(24'(integrator[I_WIDTH-1:STEP_SHIFT]),
                                    step_up_any   ? ~24'(step_size) :
@@ -504,15 +505,19 @@ module cedrin_loop
   assign kp_digit[2] = top_negative ? ~(kp_top <<< 4) : kp_top <<< 4;
 
   // The integrator's sum starts from the base, and the proportional sum
-  // from the rounding half. In the cycle that corrects a coarse step the
-  // proportional sum is taken instead as fine / 8 + Kp (code - previous
-  // code), and the previous sample's Kp term is its proportional sum less
-  // the half.
+  // from the rounding half. In the cycles that correct a coarse step the
+  // proportional sum is taken instead as fine / 8 + Kp (code - held code)
+  // after one open cycle, or fine / 4 + Kp (code - held code) after two,
+  // the held code being the sample before the step shows, and the held
+  // sample's Kp term is its proportional sum less the half.
   wide_t proportional_operand, proportional_previous;
   logic  correcting;
 
   assign correcting           = stepping && counter != 12'd0;
-  assign proportional_operand = correcting ? ripple_sum({6'd0, {1'b0, fine} + 8'd4, 10'd0}, ~proportional_previous, 1'b1)
+  assign proportional_operand = correcting && counter == 12'd1 ?
+                                  ripple_sum({6'd0, {1'b0, fine} + 8'd4, 10'd0}, ~proportional_previous, 1'b1) :
+                                correcting ?
+                                  ripple_sum({5'd0, {1'b0, fine} + 8'd2, 11'd0}, ~proportional_previous, 1'b1)
                                            : HALF;
 
   // the late sums
@@ -597,7 +602,7 @@ module cedrin_loop
 
   assign offset_known   = offset_valid[refine_kind];
   assign offset_refined = step_offset[refine_kind];
-  assign refine_operand = offset_known ? 12'(offset_refined) : {1'b0, step_base};
+  assign refine_operand = offset_known ? 12'(offset_refined) : {1'b0, base_scaled};
   assign refine_less    = 13'(ripple_sum(24'(refine_value), ~24'(refine_operand), 1'b1));
   assign steps_clear    = ratio != ratio_applied;
 
@@ -622,8 +627,10 @@ module cedrin_loop
         offset_valid[refine_kind] <= 1'b1;
       end else if (offset_known)
         step_base <= refine_less[12] ? 11'd16 : refine_less[10:0];
-      else
+      else begin
+        step_base                 <= base_scaled;
         offset_valid[refine_kind] <= 1'b1;
+      end
     end else if (step_discard)
       offset_valid[refine_kind] <= 1'b0;
 
@@ -634,7 +641,78 @@ module cedrin_loop
                                   refine_less > 13'sd255               ? 9'sd255  :
                                   refine_less < -13'sd255              ? -9'sd255 : 9'(refine_less);
 
-  assign band_step_base = step_base;
+  assign band_step_base = base_scaled;
+
+  // --------------------------------------------------------------------------
+  // Band step against temperature
+  // --------------------------------------------------------------------------
+  // The band step in fine codes falls as the DCO warms: by 12% from -40 to
+  // 125 C at ff and 21% at ss, while the integrator climbs about 160 codes,
+  // counted across the bands it steps. Between measurements the loop reads
+  // the warming as the integrator's climb since the base was last written,
+  // and takes the base down by 1/1024 of itself a code of climb (0.07% to
+  // 0.13% a code at ff and ss), or up for a fall. The product runs serially,
+  // one bit of the climb a cycle, high first, and restarts whenever the base
+  // is written, when the scaled base is the base itself.
+
+  localparam logic [2:0] RESCALE_LAST = 3'd7;
+
+  logic [6:0]         drift_ref;
+  logic signed [7:0]  drift_now, drift_held;
+  logic [6:0]         drift_size;
+  logic [2:0]         rescale_cycle;
+  logic [17:0]        rescale_acc;
+  logic [17:0]        rescale_sum;
+  logic [12:0]        rescale_result;
+  logic               base_written, rescale_ready;
+  logic [10:0]        base_new;
+
+  assign base_written = !steps_clear && (band_step_new || estimate_done || step_write);
+  assign base_new     = band_step_new         ? {band_step, 4'd0} :
+                        estimate_done         ? estimate_value :
+                        offset_valid == '0    ? refine_value :
+                        !offset_known         ? base_scaled :
+                        refine_less[12]       ? 11'd16 : refine_less[10:0];
+
+  assign drift_now   = $signed({1'b0, integrator[I_WIDTH-1:FRAC]}) - $signed({1'b0, drift_ref});
+  assign drift_size  = drift_held[7] ? 7'(-drift_held) : drift_held[6:0];
+  assign rescale_sum = 18'(ripple_sum(24'({rescale_acc[16:0], 1'b0}),
+                                      drift_size[3'd6 - (rescale_cycle - 3'd1)] ? 24'(step_base) : 24'd0,
+                                      1'b0));
+  // 11-bit base less or plus the product's whole 2^-10 part, held to 1 to
+  // 127 codes
+  assign rescale_result = 13'(ripple_sum(24'(step_base),
+                                         drift_held[7] ? 24'(rescale_acc[17:10]) : ~24'(rescale_acc[17:10]),
+                                         !drift_held[7]));
+
+  always_ff @(posedge clk_fb or posedge reset)
+    if (reset) begin
+      drift_ref     <= '0;
+      drift_held    <= '0;
+      rescale_cycle <= '0;
+      rescale_acc   <= '0;
+      rescale_ready <= 1'b0;
+      base_scaled   <= '0;
+    end else if (base_written) begin
+      drift_ref     <= integrator[I_WIDTH-1:FRAC];
+      rescale_cycle <= '0;
+      rescale_ready <= 1'b0;
+      base_scaled   <= base_new;
+    end else if (rescale_cycle == 3'd0) begin
+      // the finished product is taken, and the next climb held
+      if (rescale_ready)
+        base_scaled <= rescale_result[12]            ? 11'd16   :
+                       rescale_result[11]            ? 11'd2032 :
+                       rescale_result[10:0] < 11'd16 ? 11'd16   :
+                       rescale_result[10:0] > 11'd2032 ? 11'd2032 : rescale_result[10:0];
+      drift_held    <= drift_now;
+      rescale_acc   <= '0;
+      rescale_cycle <= 3'd1;
+    end else begin
+      rescale_acc   <= rescale_sum;
+      rescale_cycle <= rescale_cycle == RESCALE_LAST ? 3'd0 : rescale_cycle + 3'd1;
+      rescale_ready <= rescale_cycle == RESCALE_LAST;
+    end
 
   // --------------------------------------------------------------------------
   // Band-step estimate
@@ -709,6 +787,11 @@ module cedrin_loop
   // moves the phase in one reference cycle. The sum over 64 cycles is 256 G,
   // and Kp = 0.125 / G, in 2^-8 units, is 8192 over that sum. A change of
   // fine code set at one rising edge shows in the sample read two edges later.
+  // The pattern is centred on the integrator, whose top four fraction bits a
+  // first-order accumulator adds back as a carry into the code, so its mean
+  // frequency is the locked one to 1/16 code and the phase stays near the
+  // set point. On a whole code alone the phase would drift by the dropped
+  // fraction, up to 7 taps in 16 cycles at ff, into the TDC's end.
 
   function automatic logic gain_sign(input logic [1:0] quarter);
     gain_sign = quarter == 2'd0 || quarter == 2'd3;
@@ -719,6 +802,12 @@ module cedrin_loop
 
   assign code_step       = $signed({1'b0, code}) - $signed({1'b0, previous_code});
   assign gain_quarter_seen = 2'((counter - 12'd2) >> 2);
+
+  logic [4:0] dither_sum;
+  logic [6:0] gain_code;
+
+  assign dither_sum = {1'b0, gain_dither} + {1'b0, gain_fraction};
+  assign gain_code  = gain_base + 7'(dither_sum[4]);
 
   // --------------------------------------------------------------------------
   // Lock detector
@@ -866,22 +955,37 @@ module cedrin_loop
 
   assign gain_quarter_now = counter[3:2];
 
-  // Error of a coarse step: 1/G is 8 Kp, since alpha = Kp G = 0.125, so one
-  // TDC code of phase in a cycle is 8 Kp fine codes. A phase step of one
-  // code is within the quantisation, and the integrator is then kept. So is
-  // one over 16 codes, a 30-code error of the stored step: such a sample is
-  // a disturbance, and correcting from it would throw the loop out of lock.
-  localparam logic signed [SUM_WIDTH-1:0] STEP_MAX = SUM_I_MAX >>> 3;
+  // Error of a coarse step: 1/G is 8 Kp, since alpha = Kp G = 0.125, so a
+  // phase change of one TDC code in a cycle is 8 Kp fine codes, and over two
+  // cycles 4 Kp. A change of 2 to 16 codes over the first open cycle is
+  // corrected at once. A smaller one lies within the quantisation, yet up
+  // to 1/G codes of frequency error left behind would park the phase 8
+  // codes off through the proportional path until the integrator took it,
+  // 9 taps at ff; so the loop stays open a second cycle and corrects from
+  // the change over both, which halves that. A change over 16 codes in a
+  // cycle, a 30-code error of the stored step, is a disturbance, and
+  // correcting from it would throw the loop out of lock.
+  localparam logic signed [SUM_WIDTH-1:0] STEP_MAX_ONE = SUM_I_MAX >>> 3;
+  localparam logic signed [SUM_WIDTH-1:0] STEP_MAX_TWO = SUM_I_MAX >>> 2;
 
   logic [I_WIDTH-1:0] integrator_corrected;
   logic [6:0]         fine_corrected;
-  logic               step_missed;
+  logic               step_missed, step_missed_one, step_missed_two, step_wait;
 
-  assign step_missed          = (code_step > 8'sd1 || code_step < -8'sd1) &&
+  assign step_missed_one      = (code_step > 8'sd1 || code_step < -8'sd1) &&
                                 code_step <= 8'sd16 && code_step >= -8'sd16;
-  assign integrator_corrected = proportional < 0        ? '0 :
-                                proportional > STEP_MAX ? I_MAX :
-                                                          {proportional[I_WIDTH-4:0], 3'd0};
+  assign step_missed_two      = code_step != 8'sd0 && code_step <= 8'sd32 && code_step >= -8'sd32;
+  assign step_wait            = counter == 12'd1 && code_step >= -8'sd1 && code_step <= 8'sd1;
+  assign step_missed          = counter == 12'd1 ? step_missed_one : step_missed_two;
+
+  // the code before the step shows is held over the first open cycle where
+  // the loop waits for a second
+  always_ff @(posedge clk_fb)
+    if (sample_valid && !(stepping && step_wait))
+      previous_code <= code;
+  assign integrator_corrected = proportional < 0 ? '0 :
+                                counter == 12'd1 ? (proportional > STEP_MAX_ONE ? I_MAX : {proportional[I_WIDTH-4:0], 3'd0}) :
+                                                   (proportional > STEP_MAX_TWO ? I_MAX : {proportional[I_WIDTH-3:0], 2'd0});
   assign fine_corrected       = integrator_corrected[I_WIDTH-1:FRAC] +
                                 7'(integrator_corrected[FRAC-1] && integrator_corrected[I_WIDTH-1:FRAC] != 7'd127);
 
@@ -901,6 +1005,8 @@ module cedrin_loop
     offset_sum_next      = offset_sum;
     gain_sum_next        = gain_sum;
     gain_base_next       = gain_base;
+    gain_fraction_next   = gain_fraction;
+    gain_dither_next     = gain_dither;
     tdc_cal_next         = 1'b0;
     tdc_late_next        = 1'b0;
     tdc_period_next      = tdc_period;
@@ -1099,16 +1205,21 @@ module cedrin_loop
                      fine_pi >= FINE_LOW && fine_pi <= FINE_HIGH) begin
           state_next     = LOOP_GAIN;
           counter_next   = '0;
-          gain_base_next = fine_pi;
-          gain_sum_next  = '0;
+          gain_base_next     = integrator_pi[I_WIDTH-1:FRAC];
+          gain_fraction_next = integrator_pi[FRAC-1:FRAC-4];
+          gain_dither_next   = '0;
+          gain_sum_next      = '0;
         end
       end
 
       LOOP_GAIN: begin
         // the integrator holds while the fine code is stepped
         integrator_next = integrator;
+        // lock was taken with the code in 13 to 114, so the integrator's
+        // whole part plus the carry stays 5 codes inside 0 to 127 either way
+        gain_dither_next = dither_sum[3:0];
         if (counter < 12'(GAIN_CYCLES))
-          fine_next = gain_sign(gain_quarter_now) ? gain_base + 7'(GAIN_STEP) : gain_base - 7'(GAIN_STEP);
+          fine_next = gain_sign(gain_quarter_now) ? gain_code + 7'(GAIN_STEP) : gain_code - 7'(GAIN_STEP);
         else
           fine_next = gain_base;
         if (counter >= 12'd2 && counter < 12'(GAIN_CYCLES + 2))
@@ -1127,8 +1238,9 @@ module cedrin_loop
       end
 
       LOOP_STEP: begin
-        // the step's error shows in the sample after the first open cycle
-        if (counter >= 12'd1 && sample_valid) begin
+        // the step's error shows in the sample after the first open cycle,
+        // or where that is within a code, after the second
+        if (counter >= 12'd1 && sample_valid && !step_wait) begin
           if (step_missed) begin
             integrator_next = integrator_corrected;
             fine_next       = fine_corrected;
