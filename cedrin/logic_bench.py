@@ -25,7 +25,7 @@ SHORT_BAND_FIT = ROOT / "tests" / "cases" / "model_fit_short_band.txt"
 
 CASES = ("reset_start", "cold_16", "cold_20", "cold_24", "offset_sweep", "cal_fail_low", "cal_fail_high", "ratio_write",
          "drift_step", "drift_sparse", "broken_run", "trial_mid", "trial_error", "crossing", "frequency_step",
-         "first_step", "restart_kept", "lock_count", "ring_stop")
+         "first_step", "restart_kept", "lock_count", "ring_stop", "step_rescale")
 CASE_FITS = {"first_step": SHORT_BAND_FIT}
 TOOLS = ("verilator", "iverilog", "vvp")
 CASE_LIMIT_S = 600          # a hung simulation is a failure, never a pass

@@ -1085,7 +1085,8 @@ synchroniser holds the register file until then.
      - rw
      - A write sets the stored band step of every boundary, in fine codes,
        and clears the measured offsets. A read gives the base band step in
-       use, Q7.4, 0 until the first estimate or write (section 7.6). The
+       use, scaled for the integrator's climb since it was written, Q7.4,
+       0 until the first estimate or write (section 7.6). The
        reset value is never used for a step.
    * - 13
      - TDC_PERIOD
@@ -1229,7 +1230,12 @@ The phase gain is alpha = Kp G, with G the TDC codes that one fine code
 moves the DIV edge in one reference cycle. G is measured directly, so the
 tap delay and the ring's fine step at the corner both enter through the same
 taps. During the gain measurement the fine code sits 4 codes above the
-locked code for 4 cycles, 4 below for 8, and 4 above for 4, four times. The
+integrator's whole part for 4 cycles, 4 below for 8, and 4 above for 4, four
+times, and the integrator's top four fraction bits are added to the code as
+the carry of a first-order accumulator. The pattern's mean frequency is then
+the locked one to 1/16 code, so the phase stays near the set point; on the
+whole code alone it drifted by the dropped fraction, up to 7 taps in 16
+cycles at ff, into the TDC's end, and read G about 20% low there. The
 phase steps, summed with the sign of the fine step against them, come to
 256 G, and Kp, in 2^-8 units, is set to 8192 over that sum, which gives
 alpha = 0.125. The TDC period from calibration is read back and bounds the
@@ -1247,7 +1253,14 @@ code plus 8 Kp D, since 1/G is 8 Kp at alpha = 0.125. A step error of 20
 codes then costs about two cycles of phase error instead of a slow integral
 recovery, which would drop lock. A phase change of more than 16 codes is
 taken as a disturbed sample, not as the step's error, and the integrator is
-kept.
+kept. When \|D\| is 1 or 0, within the TDC's quantisation, the loop stays
+open a third cycle and corrects from the change over the two open cycles,
+D2 codes, setting the integrator to the fine code plus 4 Kp D2 when D2 is
+not 0 (a change of more than 32 codes is again taken as disturbed). A
+frequency error left after the step parks the phase 8 codes off for each
+1/G codes of it, through the proportional path, until the integrator takes
+it up, so a read to one code in one cycle could leave about 9 taps at ff;
+over two cycles it is half that.
 
 No coarse step is made in lock before a band step is known. The band search
 counts DCO cycles over two equal windows of 1,020 reference cycles, in the
@@ -1272,9 +1285,21 @@ moves with it, and one of a kind without an offset sets that offset. The
 estimate, made again at every start-up sequence, and a BAND_STEP write set
 the base. A loss of lock within 64 cycles of a coarse step discards that
 kind's offset. A restart after a loss keeps the rest, and only reset or a
-ratio change clears them. The band-step trial waits in tracking until the
-fine code lies far enough into an overlap region that the step lands 16
-codes inside 13 to 114, then steps towards the band that shares it.
+ratio change clears them.
+
+The band step in fine codes falls as the DCO warms, by 12% from -40 to
+125 C at ff and 21% at ss (model fits of the model bench), while the
+integrator climbs about 160 codes counted across the bands it steps. The
+logic reads the warming as the integrator's climb since the base was last
+written, and lowers the base by 1/1024 of itself a code of climb, or raises
+it for a fall. A serial product, one bit of the climb a cycle, gives the
+scaled base every 8 cycles; each write of the base restarts it from the
+integrator's whole code at that moment. The scaled base is the one that
+steps use, the trial tests and a BAND_STEP read returns.
+
+The band-step trial waits in tracking until the fine code lies far enough
+into an overlap region that the step lands 16 codes inside 13 to 114, then
+steps towards the band that shares it.
 
 Lock is declared after LOCK_COUNT samples with \|e\| < 4. In tracking, lock
 is lost and lol set after 4 saturated samples in a row, or while locked when
@@ -1348,6 +1373,12 @@ step of about 35 codes.
        stored step cleared by a ratio write
      - relock 14.99 us with the measured offset kept, discarded after the
        second loss, cleared by the write
+   * - step_rescale
+     - locked at N = 20, the DCO slowed by 0.8% and then sped up by 1.6%
+       with no coarse step; the scaled base against the stored base less
+       1/1024 of itself a code of climb
+     - climb of 12 codes: base 75.94, scaled 75.06 codes as expected; fall
+       of 11 codes: scaled 76.75 as expected; lock held, no step
    * - lock_count
      - a LOCK_COUNT write of 65535 reads 1023, and a cold start still locks
      - lock 22.72 us after reset, no cal_fail

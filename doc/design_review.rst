@@ -451,6 +451,11 @@ covers it. A run of a later release is marked *not run yet*.
        of boundary, moved by each new measurement, discarded after a loss
        of lock that follows a step and cleared only by reset or a ratio
        change. The reset value of BAND_STEP is never used for a step.
+       The gain measurement's pattern is centred on the integrator with
+       its fraction dithered, the stored base is rescaled by the
+       integrator's climb since it was written, as the band step falls
+       with temperature, and a step whose error reads within a code after
+       one open cycle is read again over two.
      - Row cold_start at tt, ss and ff as the worst of 27 cold starts, each
        holding lock for 50 us, and project row coarse_hit (model bench);
        logic-bench cases ``first_step``, ``restart_kept`` and

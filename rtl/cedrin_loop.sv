@@ -536,6 +536,13 @@ module cedrin_loop
 
   assign integrator_pi = clamp_integrator(integrator_sum);
 
+  // whole part and top four fraction bits, where the gain pattern centres
+  logic [6:0] pi_whole;
+  logic [3:0] pi_fraction;
+
+  assign pi_whole    = integrator_pi[I_WIDTH-1:FRAC];
+  assign pi_fraction = integrator_pi[FRAC-1:FRAC-4];
+
   cedrin_add #(.WIDTH(SUM_WIDTH)) control_add (
     .a({{(SUM_WIDTH - I_WIDTH){1'b0}}, integrator_pi}), .b(proportional), .c('0), .d('0), .sum(control));
 
@@ -804,10 +811,12 @@ module cedrin_loop
   assign gain_quarter_seen = 2'((counter - 12'd2) >> 2);
 
   logic [4:0] dither_sum;
+  logic [3:0] dither_next;
   logic [6:0] gain_code;
 
-  assign dither_sum = {1'b0, gain_dither} + {1'b0, gain_fraction};
-  assign gain_code  = gain_base + 7'(dither_sum[4]);
+  assign dither_sum  = {1'b0, gain_dither} + {1'b0, gain_fraction};
+  assign dither_next = dither_sum[3:0];
+  assign gain_code   = gain_base + 7'(dither_sum[4]);
 
   // --------------------------------------------------------------------------
   // Lock detector
@@ -1205,8 +1214,8 @@ module cedrin_loop
                      fine_pi >= FINE_LOW && fine_pi <= FINE_HIGH) begin
           state_next     = LOOP_GAIN;
           counter_next   = '0;
-          gain_base_next     = integrator_pi[I_WIDTH-1:FRAC];
-          gain_fraction_next = integrator_pi[FRAC-1:FRAC-4];
+          gain_base_next     = pi_whole;
+          gain_fraction_next = pi_fraction;
           gain_dither_next   = '0;
           gain_sum_next      = '0;
         end
@@ -1217,7 +1226,7 @@ module cedrin_loop
         integrator_next = integrator;
         // lock was taken with the code in 13 to 114, so the integrator's
         // whole part plus the carry stays 5 codes inside 0 to 127 either way
-        gain_dither_next = dither_sum[3:0];
+        gain_dither_next = dither_next;
         if (counter < 12'(GAIN_CYCLES))
           fine_next = gain_sign(gain_quarter_now) ? gain_code + 7'(GAIN_STEP) : gain_code - 7'(GAIN_STEP);
         else

@@ -581,6 +581,38 @@ module logic_bench;
     check(unlocked == 0 && lock && !lol, $sformatf("lock held through the first step (%0d cycles unlocked)", unlocked));
   endtask
 
+  // RV29: the stored base falls by 1/1024 of itself for each code the
+  // integrator climbs after it was written, as the band step does when the
+  // DCO warms, and comes back when the integrator falls again
+  task automatic step_rescale;
+    int steps_before, climb;
+    int base, scaled, expected;
+
+    cold_start(20);
+    wait_ref(2000);
+    steps_before = coarse_steps;
+    for (int side = 0; side < 2; side++) begin
+      for (int n = 1; n <= 2000; n++) begin
+        @(posedge clk_ref);
+        plant.dco_factor = side == 0 ? 1.0 - 0.008 * real'(n) / 2000.0 : 0.992 + 0.016 * real'(n) / 2000.0;
+      end
+      wait_ref(200);
+      base     = int'(dut.loop.step_base);
+      scaled   = int'(dut.loop.base_scaled);
+      climb    = int'(dut.loop.integrator[19:13]) - int'(dut.loop.drift_ref);  // whole codes of Q7.13
+      expected = climb >= 0 ? base - (base * climb) / 1024 : base + (base * -climb) / 1024;
+      $display("step_rescale climb = %0d base = %0.2f scaled = %0.2f expected = %0.2f", climb,
+               real'(base) / 16.0, real'(scaled) / 16.0, real'(expected) / 16.0);
+      check(side == 0 ? climb >= 8 : climb <= -8,
+            $sformatf("the integrator %s by %0d codes since the base was written", side == 0 ? "climbed" : "fell",
+                      climb >= 0 ? climb : -climb));
+      check(scaled >= expected - 1 && scaled <= expected + 1,
+            $sformatf("scaled base %0.2f within 1/16 code of %0.2f", real'(scaled) / 16.0, real'(expected) / 16.0));
+    end
+    check(coarse_steps == steps_before && lock && !lol,
+          $sformatf("lock held with no coarse step through the drift (%0d steps)", coarse_steps - steps_before));
+  endtask
+
   // Saturated TDC words for some samples, which the loop takes as loss of lock
   task automatic force_saturated(input int samples);
     for (int n = 0; n < samples; n++) begin
@@ -717,6 +749,7 @@ module logic_bench;
     else if (case_name == "restart_kept")    restart_kept;
     else if (case_name == "lock_count")      lock_count_bound;
     else if (case_name == "ring_stop")       ring_stop;
+    else if (case_name == "step_rescale")    step_rescale;
     else
       $fatal(1, "unknown case %s", case_name);
 
