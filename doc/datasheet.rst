@@ -188,7 +188,7 @@ The table lists every row of the specification with its limit and its worst
 figure over the row's corners, at the specification's wire load, at twice it
 and under a 15 mV sigma threshold mismatch. The figures at the estimated
 wire load, the block rows at twice it and the flow rows come from the
-two-core clean-clone CI run of commit d94b744, whose benches are ``signoff
+two-core clean-clone CI run of commit 4514209, whose benches are ``signoff
 sim signoff/cedrin.toml BENCH --corner C`` at each corner of the row. Two
 groups of figures come from ``python3 -m cedrin.sweep wire2`` outside CI
 (section 12). The loop and model figures at twice the wire load were
@@ -340,49 +340,56 @@ from simulated sensitivities and device noise.
      - loop
    * - bandwidth (MHz), ratios 16 to 24
      - 4 to 16
-     - 6.83 (ff, N = 21)
+     - 6.58 (ff, N = 21)
      - 6.78 (tt_w2), earlier DCO
      -
      - model
      - model
    * - peaking (dB), ratios 16 to 24
      - under 3
-     - 1.93 (ff, N = 20)
+     - 2.04 (ss, N = 16)
      - 1.77 (ss_w2), earlier DCO
      -
      - model
      - model
    * - jitter (ps rms, estimate), N = 16, 20, 24
      - at most 5 (stretch 4)
-     - 3.13 (tt, N = 24, thermal floor)
+     - 3.20 (tt, N = 24, thermal floor)
      - 2.35 (tt_w2), earlier DCO
      -
      - model, schematic noise
      - model
    * - drift_slips, drift_error (UI)
      - 0, at most 0.2
-     - 0, 0.0429 (ff)
+     - 0, 0.0160 (ss)
      - 0, 0.0121 (tt_w2), earlier DCO
      -
      - model
      - model
    * - drift_fast_slips, drift_fast_error (UI, stretch)
      - 0, at most 0.2
-     - 0, 0.0436 (ff)
+     - 0, 0.0153 (ss)
      - 0, 0.0124 (tt_w2), earlier DCO
      -
      - model
      - model
-   * - cold_start (us)
+   * - cold_start (us), 27 cold starts a corner
      - at most 20
-     - 9.32 (ss)
-     - 8.64 (ss_w2), earlier DCO
+     - 17.31 (ss, N = 24, 125 C)
+     - 8.64 (ss_w2), earlier DCO, three cold starts
+     -
+     - model
+     - model
+   * - coarse_hit (taps, project row)
+     - at most 8
+     - 7.83 (ss, N = 24, 25 C)
+     -
      -
      - model
      - model
    * - logic_failures, logic_cases, logic_reset
      - 0, at least 6, 0
-     - 0, 15, 0
+     - 0, 20, 0
      -
      -
      - model and RTL, Icarus
@@ -403,7 +410,7 @@ from simulated sensitivities and device noise.
      - flow
    * - flow_hold_slow, flow_hold_fast (ns)
      - at least 0
-     - 0.041, 0.018
+     - 0.044, 0.016
      -
      -
      - routed logic
@@ -1216,12 +1223,14 @@ to lock, with the times of the model runs named after them.
    command.
 
 The logic bench's case ``reset_start`` releases reset and writes nothing:
-the states follow in order and lock is reached at N = 20 in 7.09 us (model,
-typical-corner test fit, logic bench in the two-core CI run of commit
-d94b744). The model bench's cold
-start, written through STATE at N = 16, 20 and 24, gives the cold_start
-row's figure. Its worst over the ratios is 7.11 us at tt, 9.32 us at ss and
-6.93 us at ff in the two-core CI run of commit d94b744.
+the states follow in order and lock is reached at N = 20 in 15.07 us (model,
+typical-corner test fit, logic bench in the two-core clean-clone CI run of
+commit 4514209). The model bench's cold starts, written through STATE at every
+ratio from 16 to 24 at the corner's temperature, at 25 C and at the other
+temperature end, each held in lock for 50 us, give the cold_start row's
+figure. Their worst is 15.94 us at tt (N = 19, 125 C), 17.31 us at ss
+(N = 24, 125 C) and 16.42 us at ff (N = 24, 125 C) in the same run, with no
+cal_fail, loss of lock or slip in any of the 81.
 
 7.5 Gain normalisation
 ----------------------
@@ -1317,7 +1326,7 @@ The logic bench (``python3 -m cedrin.logic_bench``) builds the logic with
 the real-number plant around it in Verilator and runs each case in its own
 simulation, then runs the reset test in Icarus (``iverilog -g2012``). The
 table lists the cases and what they found in the logic bench of the two-core
-clean-clone CI run of commit 2922944. Every figure in it comes from the
+clean-clone CI run of commit 4514209. Every figure in it comes from the
 model with the typical-corner fit written for tests, which is derived from
 the recorded typical figures and not from CI's block runs, except
 ``first_step``, which runs on a second test fit with the fast corner's band
@@ -1332,46 +1341,46 @@ step of about 35 codes.
    * - reset_start
      - reset released with no register written, the start-up states in
        order, lock within 20 us at the reset ratio
-     - every state in order, lock 15.05 us after reset at 5.00000 GHz,
-       alpha 0.118
+     - every state in order, lock 15.07 us after reset at 5.00000 GHz,
+       alpha 0.126
    * - cold_16, cold_20, cold_24
      - lock within 20 us, alpha 0.10 to 0.15, DCO at N x 250 MHz, lock held
        500 cycles
-     - lock 15.03, 15.05 and 15.44 us after reset, alpha 0.126, 0.118 and
-       0.125
+     - lock 15.01, 15.07 and 15.40 us after reset, alpha 0.121, 0.126 and
+       0.123
    * - offset_sweep
      - cold starts at N = 20 with the DCO offset in eight steps of 0.65%
        across one band step
-     - all eight locked at 5 GHz within 16.94 us, alpha 0.118 to 0.127
+     - all eight locked at 5 GHz within 16.93 us, alpha 0.120 to 0.126
    * - cal_fail_low, cal_fail_high
      - a target below the lowest band (DCO doubled, N = 16) or above the
        highest (DCO halved, N = 24) ends in cal_fail with coarse 0
      - both end in cal_fail
    * - ratio_write
      - a write of N = 22 while locked at 20
-     - coarse 0 before div_p changed, relock 16.28 us after the write
+     - coarse 0 before div_p changed, relock 16.29 us after the write
    * - drift_step
      - DCO ramped to -4.5%, back, then to +10%, every coarse step within
        \|e\| of 10 codes and without lol
-     - 4 steps, worst \|e\| 4 codes
+     - 4 steps, worst \|e\| 6 codes
    * - trial_mid
      - locked at fine 71 the trial waits, then the DCO is ramped until the
        trial runs with the estimated band step
-     - measured band step 71.44 codes against 72.11 in the fit, worst \|e\|
-       3 codes
+     - measured band step 71.38 codes against 72.11 in the fit, worst \|e\|
+       4 codes
    * - trial_error
      - the same with BAND_STEP written as 52, 20 codes below the fit (DR8),
        lock held and the step measured within 2 codes
-     - measured 72.62 codes, lock held, worst \|e\| 16 codes
+     - measured 73.00 codes, lock held, worst \|e\| 16 codes
    * - first_step
      - short-band test fit: a band-step estimate before any coarse step,
        the first step in lock made with it, \|e\| within 8 codes
-     - estimate 35.81 codes, 35.81 measured across the step, worst \|e\| 0
+     - estimate 35.50 codes, 35.50 measured across the step, worst \|e\| 1
    * - restart_kept
      - a measured step kept through a restart after loss of lock, that
        boundary's step discarded after a loss straight after a step, every
        stored step cleared by a ratio write
-     - relock 14.99 us with the measured offset kept, discarded after the
+     - relock 14.97 us with the measured offset kept, discarded after the
        second loss, cleared by the write
    * - step_rescale
      - locked at N = 20, the DCO slowed by 0.8% and then sped up by 1.6%
@@ -1381,7 +1390,7 @@ step of about 35 codes.
        of 11 codes: scaled 76.75 as expected; lock held, no step
    * - lock_count
      - a LOCK_COUNT write of 65535 reads 1023, and a cold start still locks
-     - lock 22.72 us after reset, no cal_fail
+     - lock 22.75 us after reset, no cal_fail
    * - ring_stop
      - clk_fb stopped while locked, then started again
      - lock low and lol set 13 reference cycles after the stop, no stale
@@ -1404,11 +1413,11 @@ step of about 35 codes.
      - the product instance from reset to lock around a small DCO, divider
        and TDC plant, and two preset instances (tracking and hold), every
        output bit in four-state simulation
-     - lock 15.58 us after reset, 0 unknown outputs
+     - lock 15.55 us after reset, 0 unknown outputs
 
-The bench printed ``failures = 0``, ``cases = 19`` and ``unknown_outputs = 0``
-and took 43.8 s of CPU in that run. Lock now comes about 8 us later than
-before the band-pair counts (7.09 us for reset_start in the CI run of commit
+The bench printed ``failures = 0``, ``cases = 20`` and ``unknown_outputs = 0``
+and took 54.9 s of CPU in that run. Lock comes about 8 us later than before
+the band-pair counts (7.09 us for reset_start in the CI run of commit
 d94b744). With the planted fault that deletes the clear of the calibration
 sum before its first use, applied to a copy, the reset test reads 11 unknown
 outputs (the TDC period read back and cal_fail) and no lock
@@ -1444,12 +1453,11 @@ of toggles. The flow's ``make lvs`` fails as installed and was not run.
 The flow bench (``python3 -m cedrin.flow_bench``, or ``make flow``) runs the
 script and times the routed netlist with its extracted parasitics in OpenSTA,
 one Liberty corner at a time. The table gives its figures from the two-core
-clean-clone CI run of commit d94b744, on the logic of 6,987 cells after
-synthesis (commit 428c474) with the constraints of commit 13ab448. signoff
-runs it on one thread, and it took 1,657 s of CPU, over the 25 minutes
-planned by the review of Releases 2 and 3 (RV21), because detailed routing
-needs five passes. A run on one core outside signoff, on a machine loaded by
-other runs, took 1,995 s and printed the same figures. The worst
+clean-clone CI run of commit 4514209, on the logic of 8,974 cells after
+synthesis with the constraints of commit 13ab448 and a cell padding of two
+sites. signoff runs it on one thread, and it took 1,550 s of CPU, over the 25
+minutes planned by the review of Releases 2 and 3 (RV21), because detailed
+routing needs five passes. The worst
 setup slack reads 0.000 ns at both corners because OpenSTA reports the
 borrowing latch's own path at zero slack and passes the borrowed time on to
 the paths after it.
@@ -1467,19 +1475,19 @@ the paths after it.
      - 0.000
      - at least 0
    * - Worst hold slack, slow corner (ns)
-     - 0.040
+     - 0.044
      - at least 0
    * - Worst setup slack, fast corner (ns)
      - 0.000
      - at least 0
    * - Worst hold slack, fast corner (ns)
-     - 0.018
+     - 0.016
      - at least 0
    * - Derate, early and late (%)
      - 5
      - at least 5
    * - Power at 250 MHz, typical Liberty corner (mW)
-     - 0.786
+     - 0.935
      -
 
 The logic synthesised to 15,497 cells before the band-step table was reduced
@@ -1541,17 +1549,24 @@ tables of the tt, ss and ff fits (note "CI time on two cores"). Bandwidth and pe
 six reference phase steps with the gains that the logic calibrated itself, at
 every ratio from 16 to 24. Beside each, the bench prints the bandwidth and
 peaking of the sampled PI loop fitted to the same response by least squares.
-Cold lock is timed at ratios 16, 20 and 24.
+Cold lock is the worst of 27 cold starts: every ratio from 16 to 24 at the
+corner's temperature, at 25 C and at the other temperature end, each held in
+lock for 50 us after its first lock, where a later loss of lock, a cal_fail
+or the watchdog fails the figure with the run named in the log. The 10 ms
+and 5 ms ramps run at N = 16, 20 and 24, and their figures are the worst.
+Over all of these runs the bench prints the largest phase hit of a coarse
+step in lock, in taps of the TDC at the step's temperature, for the project
+row coarse_hit (at most 8 taps).
 
 Each step run waits after lock until the coarse code has held and the error
 has stayed within two taps for 32 cycles, so that no step lands on the
 transient of a band-step trial made at lock. The model's loop at N = 20 is
-nearest the sampled loop with alpha 0.1286 and Ki/Kp 1/48.1 at tt. A 10 ms
-ramp of 2.5 million reference cycles takes about 8 s of CPU.
+nearest the sampled loop with alpha 0.1310 and Ki/Kp 1/37.4 at tt. A 10 ms
+ramp of 2.5 million reference cycles takes about 15 s of CPU.
 
 The table gives the model bench (``signoff sim signoff/cedrin.toml model --corner
-C``, model fitted on the schematic blocks) in the two-core CI run of commit
-d94b744. Bandwidth and peaking are the worst of ratios 16 to 24, with the
+C``, model fitted on the schematic blocks) in the two-core clean-clone CI run
+of commit 4514209. Bandwidth and peaking are the worst of ratios 16 to 24, with the
 ratio in parentheses, and the fitted rows give the range over the ratios of
 the sampled loop fitted to each response.
 
@@ -1564,54 +1579,59 @@ the sampled loop fitted to each response.
      - ff
      - Limit
    * - Bandwidth (MHz)
-     - 7.10 (18)
-     - 6.92 (21)
-     - 6.83 (21)
+     - 7.24 (22)
+     - 6.69 (16)
+     - 6.58 (21)
      - 4 to 16
    * - Peaking (dB)
-     - 1.73 (20)
-     - 1.76 (16)
-     - 1.93 (20)
+     - 1.70 (16)
+     - 2.04 (16)
+     - 1.85 (21)
      - under 3
    * - Fitted bandwidth (MHz)
-     - 7.56 to 8.59
-     - 7.33 to 8.04
-     - 7.65 to 8.34
+     - 7.39 to 8.01
+     - 7.51 to 8.10
+     - 7.50 to 8.10
      -
    * - Fitted peaking (dB)
-     - 0.99 to 1.42
-     - 1.27 to 1.44
-     - 0.93 to 1.38
+     - 1.07 to 1.33
+     - 1.26 to 1.41
+     - 1.14 to 1.45
      -
    * - Peak error, 10 ms ramp (UI)
-     - 0.0171
-     - 0.0423
-     - 0.0429
+     - 0.0092
+     - 0.0160
+     - 0.0058
      - 0.2
    * - Peak error, 5 ms ramp (UI)
-     - 0.0171
-     - 0.0420
-     - 0.0436
+     - 0.0091
+     - 0.0153
+     - 0.0080
      - 0.2 (stretch)
    * - Slips and lock losses, both ramps
      - 0
      - 0
      - 0
      - 0 slips
-   * - Reset to lock (us)
-     - 7.11
-     - 9.32
-     - 6.93
+   * - Reset to lock, worst of 27 (us)
+     - 15.94
+     - 17.31
+     - 16.42
      - 20
+   * - Largest coarse-step hit in lock (taps)
+     - 4.60
+     - 7.83
+     - 5.85
+     - 8 (project row)
    * - Divider limit (GHz)
      - 7.0
      - 7.0
      - 7.0
      -
    * - Bench CPU (s)
-     - 907
-     - 479
-     - 446
+     - 1,199
+     - 629
+     - 633
      -
 
 The bench CPU at tt includes the noise budget at three ratios (section 9).
@@ -1657,10 +1677,10 @@ simulated. Built rings sit 2 to 6 dB above the bound, and the ring's slow
 edges and the channel noise of its bank switches and varactors, which draw
 no power, place it in the middle of that range.
 
-The table gives the budget at each ratio (``signoff sim signoff/cedrin.toml
-model --corner tt`` on commit 865cfc6, schematic noise through the model's
-loop). The two-core CI run of commit d94b744 printed the same jitter, power
-and figures of merit to the last digit given here.
+The table gives the budget at each ratio from the model bench at tt
+(``signoff sim signoff/cedrin.toml model --corner tt``, schematic noise
+through the model's loop) in the two-core clean-clone CI run of commit
+4514209.
 
 .. list-table::
    :header-rows: 1
@@ -1698,39 +1718,40 @@ and figures of merit to the last digit given here.
      - 160.9, 161.2
      - 160.8, 161.2
    * - DCO thermal and flicker noise, floored (ps rms)
-     - 1.57
+     - 1.59
+     - 1.54
      - 1.55
-     - 1.51
    * - Fine-bank quantisation (ps rms)
-     - 1.96
-     - 2.28
-     - 2.64
+     - 1.98
+     - 2.27
+     - 2.71
    * - TDC quantisation, 7.1 ps tap (ps rms)
-     - 0.64
      - 0.62
-     - 0.67
+     - 0.64
+     - 0.64
    * - Reference buffer (ps rms)
-     - 0.25
      - 0.24
-     - 0.26
+     - 0.25
+     - 0.25
    * - Reference input, -150 dBc/Hz floor (ps rms)
      - 0.10
      - 0.10
      - 0.10
    * - Total, 10 kHz to 100 MHz (ps rms, limit 5, stretch 4)
-     - 2.60
-     - 2.84
-     - 3.13
+     - 2.63
+     - 2.83
+     - 3.20
    * - Total without the floor (ps rms)
-     - 2.25
+     - 2.27
      - 2.54
-     - 2.87
+     - 2.94
 
-The printed jitter is 3.13 ps at N = 24. The fine-bank term is the largest,
+The printed jitter is 3.20 ps at N = 24, an estimate of random jitter from
+simulated sensitivities and device noise. The fine-bank term is the largest,
 because below the bandwidth the loop's high-pass is of first order (a
-Ki/Kp of 1/33 to 1/48 puts the integral zero a decade or more lower) and
+Ki/Kp of 1/34 to 1/38 puts the integral zero a decade or more lower) and
 the term's 1/f^2 density passes nearly flat. It grows with the ratio, since the fine step
-grows faster than the carrier. The floor adds 0.26 to 0.35 ps, and the
+grows faster than the carrier. The floor adds 0.26 to 0.36 ps, and the
 floored figure of merit reads under 161.2 dB at 1 MHz where flicker adds to
 the floor. The figure ``phase_noise_tt.png`` shows the phase noise by source
 at N = 20, with the floored free-running DCO and the ring's thermal bound.
@@ -2082,7 +2103,7 @@ Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in the project's open-items list, which CI
 prints after each run. The table gives them at this release. The logic size
 comes from the flow's synthesis and the flow bench in the two-core CI run of
-commit d94b744 (section 7.8), the CI time from that run, the flow fault's hold slack from flow runs outside signoff on
+commit 4514209 (section 7.8), the CI time from that run, the flow fault's hold slack from flow runs outside signoff on
 the logic of commit 9fb3852, and the sampler's figure from the hundred-seed
 sweep of section 12, on the present TDC.
 
@@ -2092,17 +2113,20 @@ sweep of section 12, on the present TDC.
    * - Item
      - Figure
      - Reason
-   * - Flow CPU
-     - 1,657 s of flow bench CPU on one thread, against 25 minutes, on
-       6,987 cells after synthesis (7,000 planned)
-     - Detailed routing takes most of it and did not shorten when the logic
-       went from 8,727 to 6,987 cells (note "Logic: cell count at
+   * - Flow CPU and logic size
+     - 1,550 s of flow bench CPU on one thread, against 25 minutes, on
+       8,974 cells after synthesis (7,000 planned)
+     - The band-step estimate, the stored steps, the clk_fb watch, the
+       base's rescale and the second open cycle of the step correction
+       added about 2,000 cells to the 6,987 of commit 428c474. Detailed
+       routing takes most of the CPU (note "Logic: cell count at
        synthesis", section 3).
    * - CI time on two cores
-     - 108 minutes, against 105; 184 minutes of bench CPU, under 190
-     - signoff starts the one-thread flow bench after every other spec
-       bench, 78 minutes into the run, and it runs alone for the last
-       28 minutes (note "CI time on two cores", section 10).
+     - 118 minutes, against 105; 221 minutes of bench CPU for the spec
+       rows, against 200
+     - A release run used the other six cores for the first 73 minutes,
+       and the model bench read 15% to 21% more CPU than in that release
+       run. The CPU to take out is in the benches themselves.
    * - Planted flow fault
      - fast hold +5.3 ps with repair at the slow corner alone (18.1 ps with
        both corners)

@@ -492,4 +492,6 @@ covers it. A run of a later release is marked *not run yet*.
      - Minor
      - The locked rows are ordered longest bench first, and the flow takes a
        cell padding of two sites.
-     - The two-core clean-clone CI run recorded in the README.
+     - Not covered yet: the two-core clean-clone CI run of commit 4514209
+       took 118 minutes, with a release run on the other six cores for its
+       first 73 minutes, and stays an open item (``ci_two_core_time``).

@@ -15,7 +15,7 @@ Cedrin is an integer-N all-digital PLL that clocks the PHY of a wide stacked-mem
 
 ## Results
 
-Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges, the flow rows included, comes from a two-core clean-clone run of `.ci/run` on commit d94b744. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`) gives every row with its mismatch and doubled-wire figures in section 3, and the margins at both wire loads in section 12.
+Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges, the flow rows included, comes from a two-core clean-clone run of `.ci/run` on commit 4514209. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`) gives every row with its mismatch and doubled-wire figures in section 3, and the margins at both wire loads in section 12.
 
 | Row | Limit | Worst figure | From | Run |
 |---|---|---|---|---|
@@ -50,32 +50,32 @@ Each row of the specification is listed below with its limit, its worst figure, 
 | lock_sign_errors, DCO polarity, PI update and integrator | 0 | 0 | schematic | loop bench, transistor run, tt ss ff |
 | ref_spur | at most -35 dBc | -63.6 dBc | schematic | loop bench, ss, eight cycles of the unstepped locked run after its first two |
 | model_agreement, model against transistors after a phase step | at most 20% of the step | 16.8% (ff); 16.1% (ss), 9.6% (tt) | model and schematic, stepped less unstepped runs at ss and ff | loop bench, tt ss ff |
-| bandwidth, worst of ratios 16 to 24 | 4 to 16 MHz | 6.83 MHz (ff, N = 21) | model | model bench, tt ss ff |
-| peaking, worst of ratios 16 to 24 | under 3 dB | 1.93 dB (ff, N = 20) | model | model bench, tt ss ff |
-| jitter, random, 10 kHz to 100 MHz, worst of N = 16, 20, 24 | at most 5 ps rms | 3.13 ps (N = 24), an estimate from device noise and the DCO's impulse sensitivity, with the ring's thermal term floored 4 dB above its bound (2.87 ps without the floor) | model | model bench, tt |
-| jitter_stretch | at most 4 ps rms | 3.13 ps | model | model bench, tt |
+| bandwidth, worst of ratios 16 to 24 | 4 to 16 MHz | 6.58 MHz (ff, N = 21) | model | model bench, tt ss ff |
+| peaking, worst of ratios 16 to 24 | under 3 dB | 2.04 dB (ss, N = 16) | model | model bench, tt ss ff |
+| jitter, random, 10 kHz to 100 MHz, worst of N = 16, 20, 24 | at most 5 ps rms | 3.20 ps (N = 24), an estimate from device noise and the DCO's impulse sensitivity, with the ring's thermal term floored 4 dB above its bound (2.94 ps without the floor) | model | model bench, tt |
+| jitter_stretch | at most 4 ps rms | 3.20 ps | model | model bench, tt |
 | drift_slips, 10 ms ramp | 0 | 0 | model | model bench, tt ss ff |
-| drift_error, 10 ms ramp | at most 0.2 UI | 0.0429 UI (ff), no lock loss | model | model bench, tt ss ff |
-| drift_fast_slips, drift_fast_error (stretch), 5 ms ramp | 0, at most 0.2 UI | 0, 0.0436 UI (ff), no lock loss | model | model bench, tt ss ff |
-| cold_start, reset to lock, worst of ratios 16 to 24 at three temperatures, each held 50 us | at most 20 us | 17.42 us (ss, N = 24, 125 C) | model | model bench, tt ss ff |
-| coarse_hit (project row), largest phase hit of a coarse step in lock | at most 8 taps | 11.96 taps (ff), open | model | model bench, tt ss ff |
+| drift_error, 10 ms ramp at N = 16, 20 and 24 | at most 0.2 UI | 0.0160 UI (ss), no lock loss | model | model bench, tt ss ff |
+| drift_fast_slips, drift_fast_error (stretch), 5 ms ramp | 0, at most 0.2 UI | 0, 0.0153 UI (ss), no lock loss | model | model bench, tt ss ff |
+| cold_start, reset to lock, worst of ratios 16 to 24 at three temperatures, each held 50 us | at most 20 us | 17.31 us (ss, N = 24, 125 C) | model | model bench, tt ss ff |
+| coarse_hit (project row), largest phase hit of a coarse step in lock | at most 8 taps | 7.83 taps (ss, N = 24, 25 C) | model | model bench, tt ss ff |
 | logic_failures | 0 | 0 | model | logic bench |
-| logic_cases | at least 6 | 19 | model | logic bench |
+| logic_cases | at least 6 | 20 | model | logic bench |
 | logic_reset, outputs unknown after reset | 0 | 0 | Icarus | logic bench |
 | flow_route, violations after detailed routing | 0 | 0 | routed logic | flow bench |
 | flow_setup_slow, worst setup slack at the slow corner | at least 0 ns | 0.000 ns, the latch's borrowed path | routed logic | flow bench |
-| flow_hold_slow | at least 0 ns | 0.040 ns | routed logic | flow bench |
+| flow_hold_slow | at least 0 ns | 0.044 ns | routed logic | flow bench |
 | flow_setup_fast | at least 0 ns | 0.000 ns, the latch's borrowed path | routed logic | flow bench |
-| flow_hold_fast | at least 0 ns | 0.018 ns | routed logic | flow bench |
+| flow_hold_fast | at least 0 ns | 0.016 ns | routed logic | flow bench |
 | flow_derate, early and late | at least 5% | 5% | routed logic | flow bench |
 
 The model bench fits the model at its corner from its own block runs (band tables at three temperatures, the fine profile, the TDC, reference buffer and divider on the analog top at the corner and at each temperature end, and the divider bench's deck at 7.0 GHz for the divider limit) and closes it around the RTL. Bandwidth and peaking are judged at every ratio from 16 to 24, with the figures of the sampled loop fitted to each response printed beside them. The logic bench runs its cases around the model with a typical fit written for tests (`tests/cases/model_fit_tt.txt`, generated by `model/tt_test_fit.py` from the typical figures of the DCO before its banks were redesigned). The jitter is an estimate of random jitter from simulated sensitivities and device noise, the worst of N = 16, 20 and 24, with the ring's thermal phase noise floored 4 dB above the thermal bound of a ring oscillator, since BSIM-CMG's default channel noise puts the simulated ring at the bound (figure of merit 165.1 to 165.4 dB at 1 MHz against 165.2 dB): ngspice has no periodic noise analysis, the flicker term uses BSIM-CMG's default parameters, which the ASAP7 cards leave uncalibrated, and the ring's 40 nm devices lie outside the cards' 21 nm fit. The figures by corner and by source are in `doc/datasheet.rst`.
 
 The loop bench runs the specification's two-run form at each corner. Its settling run has the DCO, divider, reference buffer and TDC event-driven (XSPICE `d_osc` and `d_fdiv` and digital delay lines), fitted by the bench's own DCO and TDC runs at that corner, with the logic in co-simulation. It runs 240 cycles, is settled when the error's mean and slope over 16 cycles lie within half a tap and 0.02 tap a cycle, fails on any exit from the lock window after that point, and counts its held cycles back from its last cycle. Its runs write BAND_STEP as 127, which holds off the band-step trial, since the settling run's DCO models the preset band alone; the model bench and the logic bench run the trial. Its transistor runs have every analog block on transistors (1,595 FinFETs): at tt the 31-cycle run from a 130 ps start, and at ss and ff a run started in lock from the settled codes with a 60 ps reference step at the second sample, and the same run without the step. The model agreement compares the stepped-less-unstepped response of the transistors with that of the model run the same way, and a sign error is counted when a fine-code move does not follow the PI update of the decoded TDC words (note "Loop: model agreement from stepped and unstepped twins"). Up to commit 6975d10 the agreement missed at ss (36.7%), because the inner nets of the DCO's open bank cells floated and crept by leakage. Every bank net is now held by the circuit (note "DCO bank nets floated behind open switches"). The loop bench was not run at the doubled-wire corners on this DCO. Its lock transient is in `doc/lock_transient_tt.png`.
 
-The mismatch benches draw a 15 mV sigma threshold offset for every FinFET of the block from ten fixed seeds (`cedrin/mismatch.py`). The divider mismatch bench runs one transient at 6.3 GHz a seed with P stepped from 16 to 24. The TDC mismatch bench takes each code transition from the whole TDC's tap and clock arrivals and from each sampler's set point, found by sweeping all 64 stage copies of the seed at once, so its DNL is good to about a twelfth of a tap. The flow rows come from the flow bench (`make flow`, or `python3 -m cedrin.flow_bench`), which signoff runs on one thread. On the logic of 6,987 cells after the flow's synthesis it took 1,657 s of CPU, 28 minutes, most of it in detailed routing (note "Logic: cell count at synthesis", section 3). Its setup rows have been met since the third attempt, in which the logic reads the TDC word through a latch open during DIV's high state (datasheet section 7.8). The comparison against the original divider is in section 4 of the datasheet. signoff's own table labels the model rows "met on the schematic"; those figures come from the model, as the table above says.
+The mismatch benches draw a 15 mV sigma threshold offset for every FinFET of the block from ten fixed seeds (`cedrin/mismatch.py`). The divider mismatch bench runs one transient at 6.3 GHz a seed with P stepped from 16 to 24. The TDC mismatch bench takes each code transition from the whole TDC's tap and clock arrivals and from each sampler's set point, found by sweeping all 64 stage copies of the seed at once, so its DNL is good to about a twelfth of a tap. The flow rows come from the flow bench (`make flow`, or `python3 -m cedrin.flow_bench`), which signoff runs on one thread. On the logic of 8,974 cells after the flow's synthesis it took 1,550 s of CPU, 26 minutes, in the two-core CI run of commit 4514209, most of it in detailed routing (note "Logic: cell count at synthesis", section 3). Its setup rows have been met since the third attempt, in which the logic reads the TDC word through a latch open during DIV's high state (datasheet section 7.8). The comparison against the original divider is in section 4 of the datasheet. signoff's own table labels the model rows "met on the schematic"; those figures come from the model, as the table above says.
 
-A two-core clean-clone run of `.ci/run` on commit 2922944 (`taskset -c 0,1`, empty HOME) took 98 minutes and ended `SIGNOFF OPEN cedrin: 2 passed; open: spec`, with 47 of 48 spec items and both CI faults caught. The open item is coarse_hit (note "Model: coarse-step phase hit over 8 taps"). A release run ran on the other six cores at the same time. The cold_start, coarse_hit, drift and logic figures in the table come from that run; the other rows above still name the run of commit d94b744 and have not been rechecked against the new run line by line.
+A two-core clean-clone run of `.ci/run` on commit 4514209 (`taskset -c 0,1`, empty HOME) ended `SIGNOFF PASS cedrin: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 48 of 48 spec items and both CI faults caught. Every figure in the table comes from that run. It took 118 minutes, over the 105 planned, and is an open item (`ci_two_core_time` in `signoff/pending`): a release run used the other six cores for its first 73 minutes, and the benches' own CPU summed to 221 minutes for the spec rows.
 
 ## Tools
 
@@ -90,9 +90,9 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make crossings    # loop, DCO and TDC at slow and cold, and at fast, hot and low supply
     make flow         # the logic through the stock OpenROAD flow, with the layout PNG
 
-`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. A clean-clone run of `.ci/run` on commit d94b744, held to two cores (`taskset -c 0,1`) with an empty HOME and nothing else on the machine, took 108 minutes and ended `SIGNOFF PASS cedrin: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 47 of 47 spec items and both CI faults caught. That verdict leaves out the open items of the project's own keys in `signoff/pending`, which CI prints after it. The benches' own CPU (the analysis time for the deck benches) summed to 184 minutes, 181 for the spec rows, the flow bench's 28 among them, and 3 for the faults' reruns, under the 190 minutes that two cores can give. The run still took longer than 105 minutes, because signoff starts the one-thread flow bench after every other spec bench, 78 minutes into the run, and it runs alone at the end (note "CI time on two cores", section 10). The fine-varactor fault and the flow fault run with `--release` only, because each reruns a bench of more than a few minutes.
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. In the two-core clean-clone run of commit 4514209 the benches' own CPU (the analysis time for the deck benches) summed to 221 minutes for the spec rows, the flow bench's 26 and the loop bench's 72 over three corners among them, and the CI faults' reruns took 179 s. signoff starts the flow and loop benches first, since the locked rows are ordered longest bench first. The fine-varactor fault and the flow fault run with `--release` only, because each reruns a bench of more than a few minutes.
 
-`signoff run signoff/cedrin.toml --release` was run once on a clean clone of commit 09e2457, which holds the same design as db5b94c. Its last line was `SIGNOFF FAIL cedrin (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Under the release bars an open item fails, and seven spec items stood open then: model_agreement at ss (36.7% against 20%, since met on the held DCO banks) and the six flow rows, which the flow bench meets outside CI but which CI does not measure, because the bench takes 57 minutes of CPU on one thread. The faults check passed 3 of 3. The release run was not repeated on the present design. A release run of commit c59515d on two cores was stopped after about 95 minutes, before its flow bench and faults, because the logic and the model bench changed under it, so the release faults (the fine-varactor fault and the DIV low time written in ns) have not yet been run through `signoff run --release` on the present design.
+`signoff run signoff/cedrin.toml --release` was run once on a clean clone of commit 4514209, held to six cores (`taskset -c 2-7`) while the two-core CI run used the other two, and took 73 minutes. Its last line was `SIGNOFF PASS cedrin: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: spec passed 48 of 48 and faults 4 of 4, the fine-varactor fault caught by bandwidth (0 MHz at tt, ss and ff, since the model bench now prints its other figures when a run never locks) and the DIV low time written in ns by flow_setup_slow (-0.600 ns). Nothing of signoff's stands open. The project's own open items in `signoff/pending` (tdc_regeneration, fault_flow_fast_corner, logic_size and ci_two_core_time) lie outside its verdict and are printed by CI.
 
 ## Contents
 

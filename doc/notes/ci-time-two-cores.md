@@ -184,3 +184,34 @@ time is about the setup (2 minutes), half the CPU of every bench but the flow
 Meeting 105 minutes needs about 3 minutes less of that sum, and the flow
 bench, which stands alone at the end, is where a minute of CPU saved is a
 minute of wall time.
+
+## 11. Commit 4514209, beside a release run
+
+A two-core clean-clone run of `.ci/run` on commit 4514209 (`taskset -c 0,1`,
+empty HOME) passed with `SIGNOFF PASS` in 118 minutes. For its first 73
+minutes `signoff run --release` ran on the other six cores of the machine.
+The benches' own CPU, in seconds (analysis time for the deck benches):
+
+| Bench | tt | ss | ff | tt_w2 | ss_w2 | ff_w2 |
+|---|---|---|---|---|---|---|
+| dco | 412 | 371 | 551 | | 386 | 527 |
+| divider | | 139 | | | 166 | |
+| tdc | 94 | 95 | 114 | | | 146 |
+| power | 223 | | | 219 | | |
+| loop | 1,628 | 1,220 | 1,449 | | | |
+| model | 1,199 | 629 | 633 | | | |
+| tdc_mismatch | | | 966 | | | |
+| divider_mismatch | | 477 | | | | |
+| logic | 55 | | | | | |
+| flow | 1,550 | | | | | |
+
+The spec rows took 13,250 s, 221 minutes, and the faults' reruns 179 s.
+The DCO, divider, TDC and power benches run the same decks on the same
+circuits as in section 10, yet read 2% to 59% more CPU (the DCO bench 34% to
+49%), so most of the rise is the load of the release run beside it, not the
+benches. The model bench adds the 27 cold starts and the ramps at three
+ratios, and its runs at tt, ss and ff read 18%, 15% and 21% more than the
+same bench in the release run on the other cores. The flow bench, on 8,974
+cells, took 1,550 s against 1,657 s on 6,987 cells without the cell padding.
+The time is not met and stays an open item; the run was not repeated with
+the machine otherwise idle before this record was written.

@@ -78,3 +78,13 @@ The largest hit left is 7.8 taps at ss, N = 24 and 25 C, in a cold start,
 where the estimate is about 10% long: it is made with the fine gain at the
 locked code, while the step spans codes whose gain is higher, since the
 fine step grows by about 40% from code 0 to 127 at ss.
+
+## 5. Result
+
+The model bench in the two-core clean-clone CI run of commit 4514209
+printed coarse_hit_taps 4.60, 7.83 and 5.85 at tt, ss and ff, so the row is
+met, with 0.17 taps to spare at ss. Over its 81 cold starts no run ended in
+cal_fail or lost lock, and the ramps slipped no cycle. The largest hit still
+comes from the estimate's use of the fine gain at the locked code, which
+nothing here corrects; a gain read across the codes a step spans would take
+it out.
