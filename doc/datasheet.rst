@@ -1297,7 +1297,8 @@ kind's offset. A restart after a loss keeps the rest, and only reset or a
 ratio change clears them.
 
 The band step in fine codes falls as the DCO warms, by 12% from -40 to
-125 C at ff and 21% at ss (model fits of the model bench), while the
+125 C at ff and 21% at ss at N = 24 (read from the model bench's fits of
+runs outside CI on commit 11d37d8, the same circuits), while the
 integrator climbs about 160 codes counted across the bands it steps. The
 logic reads the warming as the integrator's climb since the base was last
 written, and lowers the base by 1/1024 of itself a code of climb, or raises
