@@ -2125,9 +2125,10 @@ sweep of section 12, on the present TDC.
    * - CI time on two cores
      - 118 minutes, against 105; 221 minutes of bench CPU for the spec
        rows, against 200
-     - A release run used the other six cores for the first 73 minutes,
-       and the model bench read 15% to 21% more CPU than in that release
-       run. The CPU to take out is in the benches themselves.
+     - The DCO bench read 34% to 49% more CPU on the same decks than in
+       the run of commit d94b744; a release run on the other six cores
+       does not explain it (note "CI time on two cores", section 11). The
+       CPU to take out is in the benches themselves.
    * - Planted flow fault
      - fast hold +5.3 ps with repair at the slow corner alone (18.1 ps with
        both corners)

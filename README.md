@@ -75,7 +75,7 @@ The loop bench runs the specification's two-run form at each corner. Its settlin
 
 The mismatch benches draw a 15 mV sigma threshold offset for every FinFET of the block from ten fixed seeds (`cedrin/mismatch.py`). The divider mismatch bench runs one transient at 6.3 GHz a seed with P stepped from 16 to 24. The TDC mismatch bench takes each code transition from the whole TDC's tap and clock arrivals and from each sampler's set point, found by sweeping all 64 stage copies of the seed at once, so its DNL is good to about a twelfth of a tap. The flow rows come from the flow bench (`make flow`, or `python3 -m cedrin.flow_bench`), which signoff runs on one thread. On the logic of 8,974 cells after the flow's synthesis it took 1,550 s of CPU, 26 minutes, in the two-core CI run of commit 4514209, most of it in detailed routing (note "Logic: cell count at synthesis", section 3). Its setup rows have been met since the third attempt, in which the logic reads the TDC word through a latch open during DIV's high state (datasheet section 7.8). The comparison against the original divider is in section 4 of the datasheet. signoff's own table labels the model rows "met on the schematic"; those figures come from the model, as the table above says.
 
-A two-core clean-clone run of `.ci/run` on commit 4514209 (`taskset -c 0,1`, empty HOME) ended `SIGNOFF PASS cedrin: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 48 of 48 spec items and both CI faults caught. Every figure in the table comes from that run. It took 118 minutes, over the 105 planned, and is an open item (`ci_two_core_time` in `signoff/pending`): a release run used the other six cores for its first 73 minutes, and the benches' own CPU summed to 221 minutes for the spec rows.
+A two-core clean-clone run of `.ci/run` on commit 4514209 (`taskset -c 0,1`, empty HOME) ended `SIGNOFF PASS cedrin: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 48 of 48 spec items and both CI faults caught. Every figure in the table comes from that run. It took 118 minutes, over the 105 planned, and is an open item (`ci_two_core_time` in `signoff/pending`). A release run used the other six cores for its first 73 minutes. The benches' own CPU summed to 221 minutes for the spec rows, over the 200 allowed, and the same decks read more CPU than in the run of commit d94b744 (note "CI time on two cores", section 11).
 
 ## Tools
 

@@ -208,10 +208,15 @@ The benches' own CPU, in seconds (analysis time for the deck benches):
 The spec rows took 13,250 s, 221 minutes, and the faults' reruns 179 s.
 The DCO, divider, TDC and power benches run the same decks on the same
 circuits as in section 10, yet read 2% to 59% more CPU (the DCO bench 34% to
-49%), so most of the rise is the load of the release run beside it, not the
-benches. The model bench adds the 27 cold starts and the ramps at three
-ratios, and its runs at tt, ss and ff read 18%, 15% and 21% more than the
-same bench in the release run on the other cores. The flow bench, on 8,974
-cells, took 1,550 s against 1,657 s on 6,987 cells without the cell padding.
-The time is not met and stays an open item; the run was not repeated with
-the machine otherwise idle before this record was written.
+49%). The model bench adds the 27 cold starts and the ramps at three
+ratios. The flow bench, on 8,974 cells, took 1,550 s against 1,657 s on
+6,987 cells without the cell padding.
+
+A second two-core clean-clone run of the same commit was started after the
+first, with nothing else on the machine. Before this record was written it
+had read the flow bench at 1,665 s, the logic bench at 52 s and the loop
+bench at tt at 1,788 s, each more than beside the release run, so the
+release run's load does not explain the rise: the same bench reads
+different CPU on this machine from run to run. That run had not ended when
+this was written. The time is not met and stays an open item, and the CPU
+to take out is in the benches themselves, the flow and the loop bench first.
