@@ -613,6 +613,19 @@ module cedrin_loop
   assign refine_less    = 13'(ripple_sum(24'(refine_value), ~24'(refine_operand), 1'b1));
   assign steps_clear    = ratio != ratio_applied;
 
+  // The base each write leaves: the first step measured, the base less a
+  // known kind's offset, or for a kind not measured yet the scaled base
+  // taken as it stands, its offset set against it
+  logic        base_written;
+  logic [10:0] base_new;
+
+  assign base_written = !steps_clear && (band_step_new || estimate_done || step_write);
+  assign base_new     = band_step_new      ? {band_step, 4'd0} :
+                        estimate_done      ? estimate_value :
+                        offset_valid == '0 ? refine_value :
+                        !offset_known      ? base_scaled :
+                        refine_less[12]    ? 11'd16 : refine_less[10:0];
+
   always_ff @(posedge clk_fb or posedge reset)
     if (reset) begin
       step_base    <= '0;
@@ -622,22 +635,16 @@ module cedrin_loop
       base_valid   <= 1'b0;
       offset_valid <= '0;
     end else if (band_step_new) begin
-      step_base    <= {band_step, 4'd0};
+      step_base    <= base_new;
       base_valid   <= 1'b1;
       offset_valid <= '0;
     end else if (estimate_done) begin
-      step_base  <= estimate_value;
+      step_base  <= base_new;
       base_valid <= 1'b1;
     end else if (step_write) begin
-      if (offset_valid == '0) begin
-        step_base                 <= refine_value;
+      step_base <= base_new;
+      if (!offset_known)
         offset_valid[refine_kind] <= 1'b1;
-      end else if (offset_known)
-        step_base <= refine_less[12] ? 11'd16 : refine_less[10:0];
-      else begin
-        step_base                 <= base_scaled;
-        offset_valid[refine_kind] <= 1'b1;
-      end
     end else if (step_discard)
       offset_valid[refine_kind] <= 1'b0;
 
@@ -671,20 +678,12 @@ module cedrin_loop
   logic [17:0]        rescale_acc;
   logic [17:0]        rescale_sum;
   logic [12:0]        rescale_result;
-  logic               base_written, rescale_ready;
-  logic [10:0]        base_new;
-
-  assign base_written = !steps_clear && (band_step_new || estimate_done || step_write);
-  assign base_new     = band_step_new         ? {band_step, 4'd0} :
-                        estimate_done         ? estimate_value :
-                        offset_valid == '0    ? refine_value :
-                        !offset_known         ? base_scaled :
-                        refine_less[12]       ? 11'd16 : refine_less[10:0];
+  logic               rescale_ready;
 
   assign drift_now   = $signed({1'b0, integrator[I_WIDTH-1:FRAC]}) - $signed({1'b0, drift_ref});
   assign drift_size  = drift_held[7] ? 7'(-drift_held) : drift_held[6:0];
   assign rescale_sum = 18'(ripple_sum(24'({rescale_acc[16:0], 1'b0}),
-                                      drift_size[3'd6 - (rescale_cycle - 3'd1)] ? 24'(step_base) : 24'd0,
+                                      drift_size[3'd7 - rescale_cycle] ? 24'(step_base) : 24'd0,
                                       1'b0));
   // 11-bit base less or plus the product's whole 2^-10 part, held to 1 to
   // 127 codes
