@@ -8,7 +8,7 @@ RATIO     = 24
 TARGET_HZ = RATIO * bench.FREF_HZ
 TOLERANCE = 0.005                        # of the target frequency
 SETTLE    = 2.5e-9
-WINDOW    = 2 * bench.TREF
+WINDOW    = bench.TREF                   # one period of everything the reference and DIV clock
 PERIODS   = int(0.9 * WINDOW * TARGET_HZ)  # DCO periods counted inside the window
 
 
