@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from cedrin import loop_bench as bench, loopgain, measure, model_fit
+from cedrin import loop_bench as bench, loopgain, measure, model_build, model_fit
 
 # ----------------------------------------------------------------------------
 # Run settings
@@ -301,10 +301,9 @@ def timed(setup, command, stream, cwd):
 
 
 def build_model(setup):
-    folder = setup["folder"] / "model"
-    with open(setup["folder"] / "model_build.log", "w") as stream:
-        code = timed(setup, [str(bench.ROOT / "model" / "build.sh"), str(folder)], stream, bench.ROOT)
-    binary = folder / "cedrin_model"
+    with open(setup["folder"] / "model_build.log", "w") as stream, model_build.held():
+        code = timed(setup, model_build.COMMAND, stream, bench.ROOT)
+    binary = model_build.BINARY
     if code != 0 or not binary.is_file():
         raise CornerError(f"the model runner did not build; see {setup['folder'] / 'model_build.log'}")
     return binary

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from cedrin import loop_bench as bench
-from cedrin import loopgain, model_fit, noise_budget
+from cedrin import loopgain, model_build, model_fit, noise_budget
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -263,13 +263,12 @@ def coarse_hit(figures, name):
 # ----------------------------------------------------------------------------
 
 def build_model(setup, log):
-    folder = setup["folder"] / "model"
-    with open(setup["folder"] / "model_build.log", "w") as stream:
-        code = model_fit.timed_run([str(bench.ROOT / "model" / "build.sh"), str(folder)], bench.ROOT, stream, "build")
-    binary = folder / "cedrin_model"
+    with open(setup["folder"] / "model_build.log", "w") as stream, model_build.held():
+        code = model_fit.timed_run(model_build.COMMAND, bench.ROOT, stream, "build")
+    binary = model_build.BINARY
     if code != 0 or not binary.is_file():
         raise ModelError(f"the model did not build; see {setup['folder'] / 'model_build.log'}")
-    log(f"model built in {folder}")
+    log(f"model runner {binary}, rebuilt only if a source is newer")
     return binary
 
 

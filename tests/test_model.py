@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from cedrin import model_build
+
 ROOT = Path(__file__).resolve().parents[1]
 FIT = ROOT / "tests" / "cases" / "model_fit_tt.txt"
 FIGURE = re.compile(r"(?m)^([a-z_0-9]+) = (\S+)$")
@@ -28,12 +30,11 @@ SET_POINT_PS = OFFSET_PS + 32.5 * TAP_PS
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def model(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model")
-    result = subprocess.run([str(ROOT / "model" / "build.sh"), str(folder)],
-                            capture_output=True, text=True, timeout=TIMEOUT_S)
-    assert result.returncode == 0, result.stderr
-    return folder / "cedrin_model"
+def model():
+    with model_build.held():
+        result = subprocess.run(model_build.COMMAND, capture_output=True, text=True, timeout=TIMEOUT_S)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return model_build.BINARY
 
 
 def run(model, *arguments, fit=FIT):

@@ -90,7 +90,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make crossings    # loop, DCO and TDC at slow and cold, and at fast, hot and low supply
     make flow         # the logic through the stock OpenROAD flow, with the layout PNG
 
-`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`), and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. In the two-core clean-clone run of commit 4514209 the benches' own CPU (the analysis time for the deck benches) summed to 221 minutes for the spec rows, the flow bench's 26 and the loop bench's 72 over three corners among them, and the CI faults' reruns took 179 s. signoff starts the flow and loop benches first, since the locked rows are ordered longest bench first. The fine-varactor fault and the flow fault run with `--release` only, because each reruns a bench of more than a few minutes.
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`). The loop and model benches and the model's tests take that runner through the same make target under a file lock, so it is built once and rebuilt only when a source is newer, and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. In the two-core clean-clone run of commit 4514209 the benches' own CPU (the analysis time for the deck benches) summed to 221 minutes for the spec rows, the flow bench's 26 and the loop bench's 72 over three corners among them, and the CI faults' reruns took 179 s. signoff starts the flow and loop benches first, since the locked rows are ordered longest bench first. The fine-varactor fault and the flow fault run with `--release` only, because each reruns a bench of more than a few minutes.
 
 `signoff run signoff/cedrin.toml --release` was run once on a clean clone of commit 4514209, held to six cores (`taskset -c 2-7`) while the two-core CI run used the other two, and took 73 minutes. Its last line was `SIGNOFF PASS cedrin: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: spec passed 48 of 48 and faults 4 of 4, the fine-varactor fault caught by bandwidth (0 MHz at tt, ss and ff, since the model bench now prints its other figures when a run never locks) and the DIV low time written in ns by flow_setup_slow (-0.600 ns). Nothing of signoff's stands open. The project's own open items in `signoff/pending` (tdc_regeneration, fault_flow_fast_corner, logic_size and ci_two_core_time) lie outside its verdict and are printed by CI.
 
