@@ -62,7 +62,10 @@ crossings: cosim model
 unit:
 	$(PYTHON) -m pytest tests -q
 
-test: unit tb cosim-smoke
+# The checks ahead of signoff run two at a time, each target's output kept
+# together
+test:
+	$(MAKE) -j2 --output-sync=target unit tb cosim-smoke
 	signoff run $(CONFIG)
 
 clean:
