@@ -91,3 +91,33 @@ and saved one pass, and two sites brought the bench to 1,286 s, under the
 25 minutes planned. The layer adjustment changed nothing, to the last
 violation. The padding is not yet in `flow/config.mk`, because no CI run has
 been made with it.
+
+## 6. The layer adjustment was never applied
+
+The `ROUTING_LAYER_ADJUSTMENT = 0.7` run of section 5 changed nothing
+because the setting is not read on this platform. The flow's floorplan step
+sources the platform's `FASTROUTE_TCL` when one is set, and the ASAP7
+platform sets it to its own script, which fixes the adjustment of layers M2
+to M7 at 0.25. The variable is only used where no such script exists.
+
+The logic of commit 89eeb1a was run through the flow bench three times at
+once outside signoff, one thread each (`OMP_NUM_THREADS=1 taskset -c N
+python3 -m cedrin.flow_bench`), with `FASTROUTE_TCL` pointing to a copy of
+the platform's script at adjustments of 0.25, 0.40 and 0.55. The table gives
+the detailed router's passes.
+
+| Adjustment | Violations after each pass | Detailed route CPU (s) | Bench CPU (s) |
+|---|---|---|---|
+| 0.25 (platform) | 1,835, 152, 98, ... | over 1,348 (stopped in its fourth pass) | not finished |
+| 0.40 | 1,606, 150, 59, 0 | 1,271 | 1,705 |
+| 0.55 | 1,368, 115, 55, 1, 1, 0 | 1,364 | not finished |
+
+A larger adjustment leaves fewer violations after the first pass, but the
+later passes cost about as much, and at 0.55 the router needed two more
+passes. The whole bench at 0.40 took 1,705 s, more than the 1,550 s of the
+platform's setting in the two-core CI run of commit 4514209, while the
+machine ran up to eight such jobs at once. The difference lies inside the
+spread of the same bench from run to run on this machine (note "CI time on
+two cores", section 11), so the setting was not changed. The run at 0.25
+and the one at 0.55 were stopped before their reports, and a run at 0.70
+was stopped before routing, so none of them has timing or power figures.

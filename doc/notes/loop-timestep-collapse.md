@@ -7,3 +7,5 @@
 **Fix.** Every deck of the loop and power benches runs with the default tolerances and a 3 ps step limit (about 67 steps a DCO cycle). A run that still stops is run once more with a 2 ps limit. The earlier fix, chgtol=1e-17 with abstol of 1e-10 or 1e-11 at 4 ps, also ran clean, but its step control took 590 accepted and 220 rejected steps a nanosecond, about twice the CPU (see the note on loop CPU).
 
 **Run.** `dco_c22_f71_settled` deck of the loop bench at tt (5 ns), about 35 variants, and a 10 ns whole-loop deck at tt, 20 variants, run side by side.
+
+**Retest on the held banks.** The collapses above were seen before the bank nets were held and the fine unit became a varactor (note "DCO bank nets floated behind open switches"), so the loop decks were run again at larger step limits on commit 89eeb1a, with every other deck of the bench at 3 ps (`signoff sim signoff/cedrin.toml loop` with the loop deck's `.tran` changed by hand). At 5 ps the whole transistor run at tt stopped at 9.92 ns, at a singular matrix in the divider's retiming flop (`xtop.xdivider.xretime.nqn`). At 4 ps the stepped locked run stopped at 38.0 ns at ss and at 22.1 ns at ff, both "cause unrecorded". Each stop would cost a rerun at 2 ps, so the loop decks keep their 3 ps limit. The whole run at tt at 4 ps was stopped by hand before its end, so it gives no figure.
