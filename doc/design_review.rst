@@ -491,7 +491,9 @@ covers it. A run of a later release is marked *not run yet*.
      - Two-core CI ran 108 minutes, its flow bench alone at the end.
      - Minor
      - The locked rows are ordered longest bench first, and the flow takes a
-       cell padding of two sites.
-     - Not covered yet: the two-core clean-clone CI run of commit 4514209
-       took 118 minutes, with a release run on the other six cores for its
-       first 73 minutes, and stays an open item (``ci_two_core_time``).
+       cell padding of two sites. The power bench reads one reference
+       period, the model runner is built once, and the checks ahead of
+       signoff run two at a time.
+     - Not covered yet: the two-core clean-clone CI run of commit 4d9d61d
+       took 109 minutes with nothing else on the machine, and stays an open
+       item (``ci_two_core_time``).

@@ -220,3 +220,71 @@ release run's load does not explain the rise: the same bench reads
 different CPU on this machine from run to run. That run had not ended when
 this was written. The time is not met and stays an open item, and the CPU
 to take out is in the benches themselves, the flow and the loop bench first.
+
+## 12. Commit 4d9d61d
+
+Four changes were made to take CPU and wall time out, and three were tried
+and dropped.
+
+- The power bench averages the supply current over one reference period in
+  place of two (note "Power: a deck that searched its own codes ran out of
+  time"). At tt it read 1.0310 mW against 1.0309 mW, in 194 s of bench CPU
+  against 247 s.
+- The loop and model benches and the model's tests take the model runner
+  from its make target under a file lock, so it is built once by `make`
+  and rebuilt only when a source is newer. Each of the six bench runs built
+  its own copy before, about 38 s of CPU each, and the model's tests a
+  seventh ahead of signoff.
+- The build and the checks ahead of signoff (unit tests, logic testbench
+  and co-simulation check) run two at a time. signoff started 1.8 minutes
+  after `.ci/run` began.
+- Steps of 4 ps and 5 ps in the loop decks, and global-route adjustments
+  of 0.40 and 0.55 in the flow, were tried and dropped (notes "Loop: time
+  step collapse with the DCO running" and "Flow bench over its CPU budget",
+  section 6).
+
+A clean-clone run of `.ci/run` on commit 4d9d61d, held to cores 0 and 1
+with an empty HOME and nothing else on the machine, took 109 minutes and
+ended `SIGNOFF PASS`, with 48 of 48 spec items and both CI faults caught.
+signoff's spec check took 6,280 s of wall time and its fault check 172 s.
+The table gives each bench's CPU in seconds, taken as in section 6.
+
+| Bench | tt | ss | ff | tt_w2 | ss_w2 | ff_w2 |
+|---|---|---|---|---|---|---|
+| dco | 353 | 283 | 416 | | 271 | 427 |
+| divider | | 148 | | | 149 | |
+| tdc | 108 | 116 | 151 | | | 109 |
+| power | 134 | | | 140 | | |
+| loop | 1,780 | 1,211 | 1,367 | | | |
+| model | 1,068 | 517 | 522 | | | |
+| tdc_mismatch | | | 764 | | | |
+| divider_mismatch | | 365 | | | | |
+| logic | 63 | | | | | |
+| flow | 1,892 | | | | | |
+
+The spec rows took 12,355 s, 206 minutes, against 221 in the run of section
+11. Every figure but the flow's hold slacks and power and the power bench's
+frequencies read as in that run. The benches that did not change read
+both more and less CPU than there: the DCO bench 14% to 30% less, the
+TDC mismatch bench 21% less, and the loop bench at tt 9% more. The flow
+bench took 1,892 s against 1,550 s, because its detailed routing needed
+seven passes (1,835, 152, 98, 10, 3, 3 and 0 violations) where it needed
+four (1,799, 182, 70 and 0), on the logic of commit 89eeb1a, whose
+synthesis gave 8,913 cells against 8,974. The flow bench at the platform's
+setting outside signoff, on the same logic, left the same 1,835, 152 and 98
+violations after its first three passes (section 6 of the note on the
+flow's CPU), so the extra passes come with the netlist and not with the
+run.
+
+The time is still over the 105 minutes planned, and a day on which the
+machine runs a fifth slower would bring it near CI's limit of 120. The CPU
+left to take out is mostly in the loop bench's transistor runs (73 minutes
+over three corners, of which the unstepped twins at ss and ff take about
+19) and in the flow's detailed routing. Removing the twin at ff needs the
+model agreement started from the transistor run's state, which the model's
+preset start cannot give yet: its first fine-code move comes five cycles
+after its first recorded sample, where the transistor run's comes one cycle
+after the step. The drift itself would not stand in the way. At fine 47
+the model drifts by 1.57 ps a cycle and the transistor twin by 1.55 ps a
+cycle (the loop bench's model runner on the fit and tables of the run of
+section 11, started from the stepped run's error at its step).
