@@ -19,11 +19,9 @@ COMMAND = ["make", "-s", "--no-print-directory", "-C", str(ROOT), TARGET]
 @contextmanager
 def held():
     """Benches run side by side and may all ask for the runner at once, so
-    each build is made under an exclusive lock."""
+    each build is made under an exclusive lock, which closing the file
+    releases."""
     LOCK.parent.mkdir(parents=True, exist_ok=True)
     with open(LOCK, "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        try:
-            yield
-        finally:
-            fcntl.flock(lock, fcntl.LOCK_UN)
+        yield
