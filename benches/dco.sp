@@ -94,11 +94,20 @@ Cwlate   div_late 0 {cwire}
 * alter, because alterparam and reset re-read the whole netlist and cost
 * several seconds each. The period is read at ring node n1 between its
 * second and third rising edges, within 0.005% of the period tens of cycles
-* later.
+* later. The third rising edge comes 2.05 to 2.11 periods after the start,
+* so each transient of the fine sweep stops at 2.26 periods of the code
+* before it.
 *
 * chgtol=1e-16 keeps the time step control aware of the small charges in
 * the kit cells' parasitic nodes. With the default, runs stop with
 * "timestep too small".
+*
+* At the slow corners (capacitors high) the band ends are read again at
+* -40 C, because the varactor step is smallest at slow and cold and the band
+* step in fine codes largest. The overlap figure is the worst of both
+* temperatures.
+
+.csparam coldpass = {cscale > 1.05}
 
 .control
 set noaskquit
@@ -110,8 +119,8 @@ save xdco.n1
 
 setplot new
 set results = $curplot
-let flo    = vector(32)*0
-let fhi    = vector(32)*0
+let flo    = vector(64)*0
+let fhi    = vector(64)*0
 let fsweep = vector(128)*0
 let vh     = $vhalf
 
@@ -119,11 +128,14 @@ let vh     = $vhalf
 let tmax    = 2e-12
 
 * state: 0 f_min, 1 f_max, 2 search for the lowest band reaching 4 GHz,
-* 3 band ends, 4 fine sweep of the 5 GHz band, 5 done
+* 3 band ends, 4 fine sweep of the 5 GHz band, 5 done; states 2 and 3 run
+* again at -40 C with their band ends stored from index 32
 let state  = 0
+let off    = 0
 let band   = 0
 let fine   = 0
 let fguess = 1.5
+let fgain  = 1
 let fmin   = 0
 let fmax   = 0
 let slope  = 0
@@ -228,10 +240,13 @@ while state < 5
       let state = 2
     else
       if state = 2
-        let fhi[band] = freq
+        let fhi[off + band] = freq
+        if fgain = 0
+          let fgain = freq/fhi[band]
+        end
         if freq >= 4.0
           if band > 0
-            if fhi[band - 1] = 0
+            if fhi[off + band - 1] = 0
               let band = band - 1
             else
               let fine = 0
@@ -245,21 +260,30 @@ while state < 5
           let band = band + 1
           if band > 31
             let state = 5
+          else
+            if fhi[off + band] > 0
+              let fine = 0
+              let state = 3
+            end
           end
         end
-        let fguess = 0.8/(1/fmax + (31 - band + 1.6*(1 - fine/127))*slope)
+        let fguess = fgain*0.8/(1/fmax + (31 - band + 1.6*(1 - fine/127))*slope)
       else
         if state = 3
           if fine = 127
-            let fhi[band] = freq
+            let fhi[off + band] = freq
           else
-            let flo[band] = freq
+            let flo[off + band] = freq
           end
           let fine = 127
-          if fhi[band] > 0
-            let flow = flo[band]
-            let fhigh = fhi[band]
-            echo "band $&band: $&flow $&fhigh GHz"
+          if fhi[off + band] > 0
+            let flow = flo[off + band]
+            let fhigh = fhi[off + band]
+            if off = 0
+              echo "band $&band: $&flow $&fhigh GHz"
+            else
+              echo "band $&band at -40 C: $&flow $&fhigh GHz"
+            end
             if flow > 6.0
               let bstop = band
               let state = 4
@@ -273,9 +297,14 @@ while state < 5
               end
             end
           else
-            if flo[band] > 6.0
+            if flo[off + band] > 6.0
               let bstop = band
               let state = 4
+            end
+          end
+          if state = 4
+            if off > 0
+              let state = 5
             end
           end
           if state = 4
@@ -308,17 +337,30 @@ while state < 5
               let fsweep[127] = fhi[b5]
             end
           end
-          let fguess = 0.8/(1/fmax + (31 - band + 1.6*(1 - fine/127))*slope)
+          let fguess = fgain*0.8/(1/fmax + (31 - band + 1.6*(1 - fine/127))*slope)
           if state = 4
-            let fguess = 0.97*flo[b5]
+            let fguess = 1.06*flo[b5]
           end
         else
           if state = 4
             let fsweep[fine] = freq
             let fine = fine + 1
-            let fguess = 0.97*freq
+            let fguess = 1.06*freq
             if fine > 126
               let state = 5
+              if coldpass > 0
+                * search down from the band that reached 4 GHz when hot
+                option temp=-40
+                let off = 32
+                let band = 0
+                while fhi[band] < 4.0
+                  let band = band + 1
+                end
+                let fine = 127
+                let fguess = 0.9*fhi[band]
+                let fgain = 0
+                let state = 2
+              end
             end
           end
         end
@@ -334,40 +376,63 @@ end
 echo "f_min_ghz = $&fmin"
 echo "f_max_ghz = $&fmax"
 
-* band step of every band reaching 4 to 6 GHz, overlap of pairs that both do
-let omin = 1e9
-let smin = 1e9
-let smax = -1e9
-let b = 0
-while b < 31
-  if flo[b] > 0
-    if fhi[b] >= 4.0
-      if flo[b] <= 6.0
-        if flo[b + 1] > 0
-          let step = 127*(flo[b + 1] - flo[b])/(fhi[b] - flo[b])
-          if step < smin
-            let smin = step
-          end
-          if step > smax
-            let smax = step
-          end
-          if fhi[b + 1] >= 4.0
-            if flo[b + 1] <= 6.0
-              let ov = 100*(fhi[b] - flo[b + 1])/(fhi[b] - flo[b])
-              if ov < omin
-                let omin = ov
+* band step of every band reaching 4 to 6 GHz, overlap of pairs that both
+* do, at the corner's temperature and then at -40 C
+let omin  = 1e9
+let ocold = 1e9
+let smin  = 1e9
+let smax  = -1e9
+let scold = -1e9
+let off = 0
+while off < 64
+  let b = 0
+  while b < 31
+    let i = off + b
+    if flo[i] > 0
+      if fhi[i] >= 4.0
+        if flo[i] <= 6.0
+          if flo[i + 1] > 0
+            let step = 127*(flo[i + 1] - flo[i])/(fhi[i] - flo[i])
+            if off = 0
+              if step < smin
+                let smin = step
+              end
+              if step > smax
+                let smax = step
+              end
+            else
+              if step > scold
+                let scold = step
+              end
+            end
+            if fhi[i + 1] >= 4.0
+              if flo[i + 1] <= 6.0
+                let ov = 100*(fhi[i] - flo[i + 1])/(fhi[i] - flo[i])
+                if ov < omin
+                  let omin = ov
+                end
+                if off > 0
+                  if ov < ocold
+                    let ocold = ov
+                  end
+                end
               end
             end
           end
         end
       end
     end
+    let b = b + 1
   end
-  let b = b + 1
+  let off = off + 32
 end
 echo "overlap_min_pct = $&omin"
 let spread = smax - smin
 echo "band_step_spread_codes = $&spread"
+if coldpass > 0
+  echo "overlap_cold_pct = $&ocold"
+  echo "band_step_cold_max_codes = $&scold"
+end
 
 if b5 >= 0
   let lsb = (fsweep[127] - fsweep[0])/127
