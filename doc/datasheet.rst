@@ -189,7 +189,9 @@ figure over the row's corners, at the specification's wire load, at twice it
 and under a 15 mV sigma threshold mismatch. The figures at the estimated
 wire load, the block rows at twice it and the flow rows come from the
 two-core clean-clone CI run of commit 4d9d61d, whose benches are ``signoff
-sim signoff/cedrin.toml BENCH --corner C`` at each corner of the row. Two
+sim signoff/cedrin.toml BENCH --corner C`` at each corner of the row. The
+overlap row's figures come from the DCO bench of commit e8e24ef at ss and
+ss_w2, which also reads the band ends at -40 C there (section 5). Two
 groups of figures come from ``python3 -m cedrin.sweep wire2`` outside CI
 (section 12). The loop and model figures at twice the wire load were
 recorded at commits 4ad094c (loop) and 1fc3d29 to dba1866 (model), on the
@@ -228,8 +230,8 @@ from simulated sensitivities and device noise.
      - dco
    * - dco_overlap (%)
      - at least 30
-     - 44.5 (ss)
-     - 45.5 (ss_w2)
+     - **28.4 (ss, -40 C), not met**
+     - 30.8 (ss_w2, -40 C)
      -
      - schematic
      - dco
@@ -566,7 +568,10 @@ Each of the three changes is backed by a figure of this design's benches.
 ======
 
 The ring's frequency is set by 32 coarse bands and 127 fine units, each band
-overlapping the next by 44 to 73% of its span. The table gives the DCO bench's
+overlapping the next by 44 to 73% of its span at the corners' own
+temperatures. At slow transistors and -40 C the overlap falls to 28.4%,
+under the 30% of the specification, and the row is open (section 13). The
+table gives the DCO bench's
 figures at each corner (``signoff sim signoff/cedrin.toml dco --corner C``,
 schematic) from the runs made with commit ecbf9e7, whose DCO and bench are
 unchanged since. The two-core clean-clone CI runs of commits 3c135d0 and
@@ -574,7 +579,9 @@ d94b744 printed the same figures, except three that it read one unit lower in th
 (3.706 GHz at ff, 6.655 GHz at ss_w2 and 53.1 codes at tt). The fine step and
 the band step are those of the band that holds 5.0 GHz, and the spread is the
 largest difference between band steps over 4.0 to 6.0 GHz. The bench was not
-run at tt_w2 on this DCO.
+run at tt_w2 on this DCO. At ss and ss_w2 the overlap column is that of the
+corner's temperature. The bench now also reads the band ends at -40 C at
+those corners, and the row takes the worst of both temperatures.
 
 .. list-table::
    :header-rows: 1
@@ -628,6 +635,35 @@ run at tt_w2 on this DCO.
      - 33.7
      - 2.53
 
+At the slow corners the DCO bench reads the band ends of every band that
+reaches 4.0 to 6.0 GHz again at -40 C, after its fine sweep. The table gives
+those reads from ``signoff sim signoff/cedrin.toml dco --corner C`` with the
+bench of commit e8e24ef (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Overlap at -40 C (%)
+     - Largest band step at -40 C (codes)
+     - Bands read
+   * - ss
+     - 28.4, not met
+     - 91.0
+     - 22 to 28
+   * - ss_w2
+     - 30.8
+     - 87.9
+     - 23 to 29
+
+The pair of bands 22 and 23 overlaps by 28.4% at ss, 23 and 24 by 29.2% and
+24 and 25 by 29.9%, and every higher pair by 30% or more. Coverage of 4.0
+to 6.0 GHz stays continuous, so the loop still locks there, but N = 16 and
+17 have less than the specified margin for the coarse steps of drift
+tracking. Widening the fine range meets the row, but with the present
+logic it takes the model's coarse-step hit at ss over 8 taps (note "DCO
+band overlap under 30% at slow and cold").
+
 Each coarse bit switches 2^k identical cells on every ring node (4.75 fF
 behind a six-fin switch, each cell with its own inner net), so the bit
 weights stay binary whatever the wire on the inner nets, and the unequal
@@ -639,13 +675,14 @@ at 40 nm with its gate on a ring node and its source and drain on the code
 line. It has no inner net, so nothing of the fine bank floats and the wire
 load does not enter its step. Its step follows the gate capacitance of the
 corner, which is why the band step in fine codes runs from 34 codes at ff to
-66 at ss. The fine units are taken in turn from the three nodes, which keeps
+66 at ss, and to 91 at ss and -40 C. The fine units are taken in turn from the three nodes, which keeps
 the band step in fine codes flat from band to band. A fixed 11.2 fF on each
 node keeps the bottom of the range under 4.0 GHz at ff. The fine code drivers
 grow with their bit (INVx1 on F0 to F3, INVx2, INVx4 and INVx8 on F4 to F6),
 one INVx1 of drive for every eight varactors, so that a line settles within
 a fraction of a DCO period. At every corner and wire load the fine range
-covers at least 1.9 band steps and f_max lies at least 10% above 6.0 GHz.
+covers at least 1.9 band steps at the corner's temperature, and 1.40 at ss
+and -40 C, and f_max lies at least 10% above 6.0 GHz.
 The design's tries are recorded in the notes "DCO bank nets floated behind
 open switches", "DCO band step drifted across bands with the fine bank on n3
 alone", "DCO coarse cells shared out over the ring nodes gave uneven
@@ -2028,7 +2065,7 @@ and are left out.
 Every block row keeps its margin at twice the wire load. On the earlier DCO
 the range top fell by 13% and the overlap by 4 points. On the present DCO
 the range top falls by 11%, from 7.456 to 6.655 GHz at ss, and the overlap
-rises by one point (section 3). The TDC's tap lengthens by 29% at ff, which
+at -40 C rises by 2.4 points, from 28.4 to 30.8% (section 5). The TDC's tap lengthens by 29% at ff, which
 widens its span, and the divider's retiming margin falls by 29% at ss, from
 78.55 to 55.67 ps in the CI run of commit 3c135d0.
 
@@ -2063,10 +2100,11 @@ before its sweeps were narrowed, with the same circuit.
 The table gives the runs outside CI at the two crossings, slow and cold (ss
 models, 0.665 V, -40 C) and fast, hot and low (ff models, 0.665 V, 125 C), from
 ``python3 -m cedrin.sweep crossings``, the generator behind ``make crossings``
-(records in ``doc/sweeps/crossings_*.csv``). The DCO row was recorded at
-commit 5d44048 and the TDC and loop rows at commit 1fc3d29. The DCO and loop
-rows are therefore of the DCO before its bank nets were held and were not
-run again, while the TDC row holds for the present TDC.
+(records in ``doc/sweeps/crossings_*.csv``). The DCO row was recorded with
+``python3 -m cedrin.sweep crossings --only dco`` on commit e8e24ef, on the
+present DCO, and the TDC and loop rows at commit 1fc3d29. The loop row is
+therefore of the DCO before its bank nets were held and was not run again,
+while the TDC row holds for the present TDC.
 
 .. list-table::
    :header-rows: 1
@@ -2075,8 +2113,8 @@ run again, while the TDC row holds for the present TDC.
      - Slow and cold
      - Fast, hot and low
    * - DCO: f_min, f_max (GHz), overlap (%), DNL (LSB)
-     - 1.544, 9.031, 51.5, 0.173
-     - 2.816, 12.34, 48.8, 0.093
+     - 1.578, 8.915, **28.4, not met**, 0.172
+     - 2.698, 11.61, 73.8, 0.186
    * - TDC: span (ps), tap (ps), code errors
      - 521.9, 8.15, 0
      - 446.7, 6.98, 0
@@ -2084,7 +2122,10 @@ run again, while the TDC row holds for the present TDC.
      - 66, 18, 0 and 0, **30.9% of the step, not met**
      - 36, 10, 0 and 0, 12.6% of the step
 
-Every block works at both crossings. At 20 ps steps the TDC bench stopped at
+Every block works at both crossings. The DCO misses the overlap row at slow
+and cold (section 5), where its band step reaches 91.0 fine codes, and CI
+now judges that case at ss and ss_w2 through the DCO bench's reads at
+-40 C. At 20 ps steps the TDC bench stopped at
 the slow and cold crossing with its time step collapsed, and it now holds its
 steps to 10 ps at every corner (note "TDC testbench stopped at ff_w2 once the
 samplers regenerate"). The hundred-seed sweep of the divider mismatch bench
@@ -2108,8 +2149,9 @@ yet, is listed with its reason in the project's open-items list, which CI
 prints after each run. The table gives them at this release. The logic size
 comes from the flow's synthesis and the flow bench in the two-core CI run of
 commit 4d9d61d (section 7.8), the CI time from that run, the flow fault's hold slack from flow runs outside signoff on
-the logic of commit 9fb3852, and the sampler's figure from the hundred-seed
-sweep of section 12, on the present TDC.
+the logic of commit 9fb3852, the sampler's figure from the hundred-seed
+sweep of section 12, on the present TDC, and the band overlap from the DCO
+bench at ss with the bench of commit e8e24ef (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -2117,6 +2159,15 @@ sweep of section 12, on the present TDC.
    * - Item
      - Figure
      - Reason
+   * - Band overlap at slow and cold (row dco_overlap)
+     - 28.4% at ss and -40 C, against at least 30%
+     - The varactor fine step falls at slow and cold, so the band step
+       reaches 91.0 fine codes. Five wider fine ranges met 31.8 to 40.6%
+       but took the model's coarse-step hit at ss to 8.5 to 11.0 taps,
+       against 8, because the logic converts a band step with the fine
+       gain at the locked code alone. The mean gain over the step's span
+       is logic that is not built (note "DCO band overlap under 30% at
+       slow and cold").
    * - Flow CPU and logic size
      - 1,892 s of flow bench CPU on one thread, against 25 minutes, on
        8,913 cells after synthesis (7,000 planned)

@@ -17,7 +17,8 @@ Findings RV1 to RV15 come from a review of the first loop, made by reading
 its netlists, benches, logic and scripts and by short held-out runs.
 Findings RV16 to RV28 come from a review of Releases 2 and 3 made the same
 way, and findings RV29 to RV39 from a review of Release 4 that also ran the
-model across every ratio and temperature. The table holds those that the
+model across every ratio and temperature. Finding RV40 comes from the DCO bench
+run at the slow and cold crossing. The table holds those that the
 design now covers. The
 table gives each finding with its severity, the fix and the test or run that
 covers it. A run of a later release is marked *not run yet*.
@@ -497,3 +498,9 @@ covers it. A run of a later release is marked *not run yet*.
      - Not covered yet: the two-core clean-clone CI run of commit 4d9d61d
        took 109 minutes with nothing else on the machine, and stays an open
        item (``ci_two_core_time``).
+   * - RV40
+     - At ss, 0.665 V and -40 C bands overlap by 28.4%, as the varactor
+       step falls.
+     - Minor
+     - None. Wider fine ranges took the model's coarse-step hit over 8 taps.
+     - Row dco_overlap at ss from the DCO bench at -40 C, open.

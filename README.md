@@ -15,17 +15,17 @@ Cedrin is an integer-N all-digital PLL that clocks the PHY of a wide stacked-mem
 
 ## Results
 
-Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges, the flow rows included, comes from a two-core clean-clone run of `.ci/run` on commit 4d9d61d. Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`) gives every row with its mismatch and doubled-wire figures in section 3, and the margins at both wire loads in section 12.
+Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges, the flow rows included, comes from a two-core clean-clone run of `.ci/run` on commit 4d9d61d. The two overlap rows come from the DCO bench of commit e8e24ef, which at the slow corners also reads the band ends at -40 C and takes the worst of both temperatures (note "DCO band overlap under 30% at slow and cold"). Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`) gives every row with its mismatch and doubled-wire figures in section 3, and the margins at both wire loads in section 12.
 
 | Row | Limit | Worst figure | From | Run |
 |---|---|---|---|---|
 | dco_low, lowest DCO frequency | at most 4.0 GHz | 3.706 GHz (ff) | schematic | dco bench, tt ss ff |
 | dco_high, highest DCO frequency | at least 6.0 GHz | 7.456 GHz (ss) | schematic | dco bench, tt ss ff |
-| dco_overlap, band overlap over 4 to 6 GHz | at least 30% | 44.5% (ss) | schematic | dco bench, tt ss ff |
+| dco_overlap, band overlap over 4 to 6 GHz | at least 30% | **28.4% (ss, -40 C), not met**, open in `signoff/pending` (44.5% at ss and 125 C) | schematic | dco bench, tt ss ff, at ss also the band ends at -40 C |
 | dco_fine_dnl, fine-bank DNL | at most 0.5 LSB | 0.242 LSB (ss) | schematic | dco bench, tt ss ff |
 | dco_low_wire2 | at most 4.0 GHz | 3.703 GHz (ff_w2) | schematic | dco bench, ss_w2 ff_w2 |
 | dco_high_wire2 | at least 6.0 GHz | 6.655 GHz (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
-| dco_overlap_wire2 | at least 30% | 45.5% (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
+| dco_overlap_wire2 | at least 30% | 30.8% (ss_w2, -40 C) | schematic | dco bench, ss_w2 ff_w2, at ss_w2 also the band ends at -40 C |
 | dco_fine_dnl_wire2 | at most 0.5 LSB | 0.211 LSB (ss_w2) | schematic | dco bench, ss_w2 ff_w2 |
 | divider_ratios, miscounts at 6.3 GHz | 0 | 0 | schematic | divider bench, ss |
 | divider_tested, ratios run | at least 9 | 9 | schematic | divider bench, ss |
