@@ -188,10 +188,11 @@ The table lists every row of the specification with its limit and its worst
 figure over the row's corners, at the specification's wire load, at twice it
 and under a 15 mV sigma threshold mismatch. The figures at the estimated
 wire load, the block rows at twice it and the flow rows come from the
-two-core clean-clone CI run of commit 4d9d61d, whose benches are ``signoff
-sim signoff/cedrin.toml BENCH --corner C`` at each corner of the row. The
-overlap row's figures come from the DCO bench of commit e8e24ef at ss and
-ss_w2, which also reads the band ends at -40 C there (section 5). Two
+two-core clean-clone CI run of commit b5ba46a, whose benches are ``signoff
+sim signoff/cedrin.toml BENCH --corner C`` at each corner of the row. Its DCO
+bench also reads the band ends at -40 C at ss and ss_w2 (section 5), and
+every figure but the overlap rows is the same as in the CI run of commit
+4d9d61d, which the sections below name. Two
 groups of figures come from ``python3 -m cedrin.sweep wire2`` outside CI
 (section 12). The loop and model figures at twice the wire load were
 recorded at commits 4ad094c (loop) and 1fc3d29 to dba1866 (model), on the
@@ -2148,7 +2149,7 @@ Every row of the specification that is not met yet, and every part not built
 yet, is listed with its reason in the project's open-items list, which CI
 prints after each run. The table gives them at this release. The logic size
 comes from the flow's synthesis and the flow bench in the two-core CI run of
-commit 4d9d61d (section 7.8), the CI time from that run, the flow fault's hold slack from flow runs outside signoff on
+commit 4d9d61d (section 7.8), the CI time from the two-core CI run of commit b5ba46a, the flow fault's hold slack from flow runs outside signoff on
 the logic of commit 9fb3852, the sampler's figure from the hundred-seed
 sweep of section 12, on the present TDC, and the band overlap from the DCO
 bench at ss with the bench of commit e8e24ef (section 5).
@@ -2177,11 +2178,13 @@ bench at ss with the bench of commit e8e24ef (section 5).
        routing takes most of the CPU (note "Logic: cell count at
        synthesis", section 3).
    * - CI time on two cores
-     - 109 minutes, against 105; 206 minutes of bench CPU for the spec
-       rows, against 200
-     - The same bench reads up to a fifth more or less CPU from run to run
-       on this machine, and the flow bench's detailed routing took seven
-       passes where it took four (note "CI time on two cores", section 12).
+     - 132 minutes, over CI's stop at 120 and the 105 planned; 252 minutes
+       of bench CPU for the spec rows, against 200
+     - On unchanged code the benches read from 19% less to 36% more CPU
+       than in the run of commit 4d9d61d (109 minutes, 206 minutes of bench
+       CPU), the loop bench 25% and the flow 21% more, while the DCO bench
+       does 1.1% less work than before (note "CI time on two cores",
+       section 13).
        The CPU to take out is in the loop and flow benches, which hold over
        half of it.
    * - Planted flow fault

@@ -495,9 +495,9 @@ covers it. A run of a later release is marked *not run yet*.
        cell padding of two sites. The power bench reads one reference
        period, the model runner is built once, and the checks ahead of
        signoff run two at a time.
-     - Not covered yet: the two-core clean-clone CI run of commit 4d9d61d
-       took 109 minutes with nothing else on the machine, and stays an open
-       item (``ci_two_core_time``).
+     - Not covered yet: the two-core clean-clone CI run of commit b5ba46a
+       took 132 minutes with nothing else on the machine (109 for commit
+       4d9d61d), and stays an open item (``ci_two_core_time``).
    * - RV40
      - At ss, 0.665 V and -40 C bands overlap by 28.4%, as the varactor
        step falls.

@@ -15,7 +15,7 @@ Cedrin is an integer-N all-digital PLL that clocks the PHY of a wide stacked-mem
 
 ## Results
 
-Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges, the flow rows included, comes from a two-core clean-clone run of `.ci/run` on commit 4d9d61d. The two overlap rows come from the DCO bench of commit e8e24ef, which at the slow corners also reads the band ends at -40 C and takes the worst of both temperatures (note "DCO band overlap under 30% at slow and cold"). Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`) gives every row with its mismatch and doubled-wire figures in section 3, and the margins at both wire loads in section 12.
+Each row of the specification is listed below with its limit, its worst figure, where that figure comes from (the schematic, meaning pre-layout SPICE with estimated wire loads, or the model) and the run that made it. A run is `signoff sim signoff/cedrin.toml BENCH --corner C`, which the CI run of `signoff run` repeats at every corner of the row. Every figure of a row that CI judges, the flow rows included, comes from a two-core clean-clone run of `.ci/run` on commit b5ba46a. Its DCO bench at the slow corners also reads the band ends at -40 C and takes the worst of both temperatures for the overlap rows (note "DCO band overlap under 30% at slow and cold"). Rows at tt_w2, ss_w2 and ff_w2 carry twice the estimated wire load on every local net. The datasheet (`doc/datasheet.rst`) gives every row with its mismatch and doubled-wire figures in section 3, and the margins at both wire loads in section 12.
 
 | Row | Limit | Worst figure | From | Run |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ The loop bench runs the specification's two-run form at each corner. Its settlin
 
 The mismatch benches draw a 15 mV sigma threshold offset for every FinFET of the block from ten fixed seeds (`cedrin/mismatch.py`). The divider mismatch bench runs one transient at 6.3 GHz a seed with P stepped from 16 to 24. The TDC mismatch bench takes each code transition from the whole TDC's tap and clock arrivals and from each sampler's set point, found by sweeping all 64 stage copies of the seed at once, so its DNL is good to about a twelfth of a tap. The flow rows come from the flow bench (`make flow`, or `python3 -m cedrin.flow_bench`), which signoff runs on one thread. On the logic of 8,913 cells after the flow's synthesis it took 1,892 s of CPU, 32 minutes, in the two-core CI run of commit 4d9d61d, most of it in detailed routing (note "Logic: cell count at synthesis", section 3). Its setup rows have been met since the third attempt, in which the logic reads the TDC word through a latch open during DIV's high state (datasheet section 7.8). The comparison against the original divider is in section 4 of the datasheet. signoff's own table labels the model rows "met on the schematic"; those figures come from the model, as the table above says.
 
-A two-core clean-clone run of `.ci/run` on commit 4d9d61d (`taskset -c 0,1`, empty HOME, nothing else on the machine) ended `SIGNOFF PASS cedrin: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with 48 of 48 spec items and both CI faults caught. Every figure in the table comes from that run, and every one but the flow's hold slacks and the power bench's frequencies is the same as in the run of commit 4514209. It took 109 minutes, over the 105 planned, and is an open item (`ci_two_core_time` in `signoff/pending`). The benches' own CPU summed to 206 minutes for the spec rows, over the 200 allowed (note "CI time on two cores", section 12).
+A two-core clean-clone run of `.ci/run` on commit b5ba46a (`taskset -c 0,1`, empty HOME, nothing else on the machine) ended `SIGNOFF OPEN cedrin (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Spec passed 47 of 48 items, the one open being dco_overlap at ss (28.38% at -40 C, listed in `signoff/pending`), and both CI faults were caught. The design is therefore not signed off. Every figure in the table comes from that run, and every one but the two overlap rows is the same as in the run of commit 4d9d61d, which ended `SIGNOFF PASS` before the DCO bench read the slow corners at -40 C. It took 132 minutes, over CI's stop at 120 and the 105 planned, and the benches' own CPU summed to 252 minutes for the spec rows, against 206 in the run of commit 4d9d61d, although only the DCO bench had changed and it does less work than before. It is an open item (`ci_two_core_time` in `signoff/pending`, note "CI time on two cores", section 13).
 
 ## Tools
 
@@ -90,7 +90,7 @@ The project needs the sign-off command `signoff`, which judges every row of the 
     make crossings    # loop, DCO and TDC at slow and cold, and at fast, hot and low supply
     make flow         # the logic through the stock OpenROAD flow, with the layout PNG
 
-`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`). The loop and model benches and the model's tests take that runner through the same make target under a file lock, so it is built once and rebuilt only when a source is newer, and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. In the two-core clean-clone run of commit 4d9d61d the benches' own CPU (the analysis time for the deck benches) summed to 206 minutes for the spec rows, the flow bench's 32 and the loop bench's 73 over three corners among them, and the CI faults' reruns took 172 s. signoff starts the flow and loop benches first, since the locked rows are ordered longest bench first. The fine-varactor fault and the flow fault run with `--release` only, because each reruns a bench of more than a few minutes.
+`make` alone builds the logic's co-simulation library and the model runner (`build/model/cedrin_model`). The loop and model benches and the model's tests take that runner through the same make target under a file lock, so it is built once and rebuilt only when a source is newer, and `make tuning` draws the DCO tuning curve at tt. `make logic-bench` runs the logic bench outside signoff. `.ci/run` installs what CI needs and runs `make test`. In the two-core clean-clone run of commit b5ba46a the benches' own CPU (the analysis time for the deck benches) summed to 252 minutes for the spec rows, the flow bench's 38 and the loop bench's 91 over three corners among them, and the CI faults' reruns took 161 s. signoff starts the flow and loop benches first, since the locked rows are ordered longest bench first. The fine-varactor fault and the flow fault run with `--release` only, because each reruns a bench of more than a few minutes.
 
 `signoff run signoff/cedrin.toml --release` was run once on a clean clone of commit 4514209, held to six cores (`taskset -c 2-7`) while the two-core CI run used the other two, and took 73 minutes. Its last line was `SIGNOFF PASS cedrin: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: spec passed 48 of 48 and faults 4 of 4, the fine-varactor fault caught by bandwidth (0 MHz at tt, ss and ff, since the model bench now prints its other figures when a run never locks) and the DIV low time written in ns by flow_setup_slow (-0.600 ns). Nothing of signoff's stands open. The project's own open items in `signoff/pending` (tdc_regeneration, fault_flow_fast_corner, logic_size and ci_two_core_time) lie outside its verdict and are printed by CI.
 

@@ -288,3 +288,43 @@ after the step. The drift itself would not stand in the way. At fine 47
 the model drifts by 1.57 ps a cycle and the transistor twin by 1.55 ps a
 cycle (the loop bench's model runner on the fit and tables of the run of
 section 11, started from the stepped run's error at its step).
+
+## 13. Commit b5ba46a
+
+The DCO bench now reads the band ends again at -40 C at ss and ss_w2, and
+each transient of its fine sweep stops at 2.26 periods of the code before it
+in place of 2.47 (note "DCO band overlap under 30% at slow and cold"). Over
+its five corners the bench took 798,708 Newton iterations against 807,900
+with the bench of commit 805fb19, counted by ngspice's `rusage all` in runs
+outside CI (ss and ss_w2 up by 11,759 and 11,412, tt, ff and ff_w2 down by
+9,990, 11,163 and 11,210).
+
+A clean-clone run of `.ci/run` on commit b5ba46a, held to cores 0 and 1
+with an empty HOME and nothing else on the machine, took 132 minutes and
+ended `SIGNOFF OPEN`, with 47 of 48 spec items (dco_overlap at ss, listed
+as open) and both CI faults caught. signoff's spec check took 7,676 s of
+wall time and its fault check 161 s. The table gives each bench's CPU in
+seconds, taken as in section 6.
+
+| Bench | tt | ss | ff | tt_w2 | ss_w2 | ff_w2 |
+|---|---|---|---|---|---|---|
+| dco | 368 | 361 | 447 | | 361 | 462 |
+| divider | | 184 | | | 169 | |
+| tdc | 141 | 111 | 123 | | | 148 |
+| power | 170 | | | 166 | | |
+| loop | 2,227 | 1,523 | 1,726 | | | |
+| model | 1,373 | 636 | 563 | | | |
+| tdc_mismatch | | | 1,039 | | | |
+| divider_mismatch | | 462 | | | | |
+| logic | 93 | | | | | |
+| flow | 2,291 | | | | | |
+
+The spec rows took 15,143 s, 252 minutes, against 206 in the run of
+section 12. Every figure but the two overlap rows read as there, the flow's
+hold slacks included. Only the DCO bench changed, yet the loop bench read
+25% to 26% more CPU at tt, ss and ff, the flow 21%, the model bench 29%, 23% and
+8%, the mismatch benches 36% and 27% and the TDC bench from 19% less to 36%
+more, so the machine ran slower than on the day of section 12. The DCO
+bench read 14% more in all for 1.1% less work. The run is over CI's stop at
+120 minutes, and the CPU left to take out is still in the loop bench's
+transistor runs and the flow's detailed routing (section 12).
