@@ -426,13 +426,27 @@ while off < 64
   end
   let off = off + 32
 end
-echo "overlap_min_pct = $&omin"
+
+* A pass that read no pair prints no overlap, so the row fails unmeasured
+let oread = 1
+if omin > 1e8
+  echo "no adjacent bands over 4.0 to 6.0 GHz were read"
+  let oread = 0
+end
+if coldpass > 0
+  if ocold > 1e8
+    echo "no adjacent bands over 4.0 to 6.0 GHz were read at -40 C"
+    let oread = 0
+  else
+    echo "overlap_cold_pct = $&ocold"
+    echo "band_step_cold_max_codes = $&scold"
+  end
+end
+if oread > 0
+  echo "overlap_min_pct = $&omin"
+end
 let spread = smax - smin
 echo "band_step_spread_codes = $&spread"
-if coldpass > 0
-  echo "overlap_cold_pct = $&ocold"
-  echo "band_step_cold_max_codes = $&scold"
-end
 
 if b5 >= 0
   let lsb = (fsweep[127] - fsweep[0])/127
